@@ -1,0 +1,60 @@
+"""Layout rules the generators draw to, one constant a rule, in nanometres (areas in nm^2).
+
+Every value is from "SG13G2 Layout Rules" (Rev. 0.4), cited by section and rule name.
+Where a generator keeps more than the minimum, the extra is named and explained where it is used.
+"""
+
+# Section 3.1, Grid Rules: every feature on a 5 nm drawing grid
+GRID = 5
+
+# Section 5.5, Activ
+ACT_A = 150            # Act.a  min. Activ width
+ACT_B = 210            # Act.b  min. Activ space or notch
+ACT_C = 230            # Act.c  min. Activ drain/source extension past the gate
+ACT_D_NM2 = 122_000    # Act.d  min. Activ area, 0.122 um^2
+
+# Section 5.8, GatPoly
+GAT_A = 130            # Gat.a / Gat.a1  min. GatPoly width = min. channel length of the 1.2 V NFET
+GAT_B = 180            # Gat.b  min. GatPoly space or notch
+GAT_C = 180            # Gat.c  min. GatPoly extension over Activ (end cap)
+GAT_D = 70             # Gat.d  min. GatPoly space to Activ
+GAT_E_NM2 = 90_000     # Gat.e  min. GatPoly area, 0.09 um^2
+
+# Section 5.10, pSD
+PSD_A = 310            # pSD.a  min. pSD width
+PSD_C1 = 30            # pSD.c1 min. pSD enclosure of P+Activ in PWell (the ptap ring)
+PSD_D = 180            # pSD.d  min. pSD space to unrelated N+Activ in PWell
+PSD_J = 300            # pSD.j  min. pSD space to NFET gate not inside ThickGateOx
+
+# Section 5.14, Cont
+CNT_A = 160            # Cnt.a  min. and max. Cont width
+CNT_B = 180            # Cnt.b  min. Cont space
+CNT_C = 70             # Cnt.c  min. Activ enclosure of Cont
+CNT_D = 70             # Cnt.d  min. GatPoly enclosure of Cont
+CNT_E = 140            # Cnt.e  min. Cont on GatPoly space to Activ
+CNT_F = 110            # Cnt.f  min. Cont on Activ space to GatPoly
+
+# Section 5.16, Metal1
+M1_A = 160             # M1.a   min. Metal1 width
+M1_B = 180             # M1.b   min. Metal1 space or notch
+M1_C = 0               # M1.c   min. Metal1 enclosure of Cont
+M1_C1 = 50             # M1.c1  min. Metal1 endcap enclosure of Cont
+M1_D_NM2 = 90_000      # M1.d   min. Metal1 area, 0.09 um^2
+M1_E = 220             # M1.e   min. space where one line is wider than 0.3 um
+M1_WIDE = 300          #        the width above which M1.e applies
+
+# Section 5.17, Metal(n=2-5)
+MN_A = 200             # Mn.a   min. Metal(n) width
+MN_B = 210             # Mn.b   min. Metal(n) space or notch
+MN_C = 5               # Mn.c   min. Metal(n) enclosure of Via(n-1)
+MN_C1 = 50             # Mn.c1  min. Metal(n) endcap enclosure of Via(n-1)
+MN_D_NM2 = 144_000     # Mn.d   min. Metal(n) area, 0.144 um^2
+
+# Section 5.19, Via1
+V1_A = 190             # V1.a   min. and max. Via1 width
+V1_B = 220             # V1.b   min. Via1 space
+V1_C = 10              # V1.c   min. Metal1 enclosure of Via1
+V1_C1 = 50             # V1.c1  min. Metal1 endcap enclosure of Via1
+
+# Section 7.2, Latch-up guidelines
+LU_B = 20_000          # LU.b   max. space from N+Activ in PWell to a substrate tie
