@@ -93,3 +93,34 @@ def test_off_grid_rect_refused():
         Rect("m1", 0, 0, 162, 100)
     with pytest.raises(LayoutError, match="empty"):
         Rect("m1", 0, 0, 0, 100)
+
+
+# Every test cell's area by hand. Strip: two end regions of 340 nm, inner regions of 380 nm,
+# gates of l. Left of the strip: the S riser's track end at -470 nm (one row), or the GA
+# riser's at -1375 nm (two rows; GB's mirrors it on the right). Vertically, a row's region
+# side takes 1665 nm (Gat.c, gap, three tracks, endcap) and its gate side 440 nm of gate
+# contact and head, 300 nm of gap, then the gate tracks (470 nm pitch, 200 nm wide, 45 nm
+# endcap). Ring and implant add 730 nm a side.
+def strip(gates, l_nm):
+    return 2 * 340 + (gates - 1) * 380 + gates * l_nm
+
+
+HAND_AREAS = {
+    # name: (width nm, height nm)
+    "pair_id_n_w1_l013_nf2": (470 + strip(6, 130) + 1460, 1665 + 1000 + 440 + 300 + 940 + 245 + 1460),
+    "pair_id_n_w1_l013_nf4": (470 + strip(10, 130) + 1460, 1665 + 1000 + 440 + 300 + 940 + 245 + 1460),
+    "pair_cc_n_w1_l013_nf4": (470 + strip(10, 130) + 1460, 1665 + 1000 + 440 + 300 + 940 + 245 + 1460),
+    "pair_cc2_n_w05_l013_nf4": (2 * 1375 + strip(6, 130) + 1460,
+                                2 * (1665 + 500 + 440 + 300) + 4 * 470 + 200 + 1460),
+    "pair_id_n_w05_l02_nf2_d2": (470 + strip(8, 200) + 1460, 1665 + 500 + 440 + 300 + 940 + 245 + 1460),
+}
+
+
+def test_every_test_cell_area_against_hand_number():
+    from thalcml import testcells
+    cells = {c.name: c for c in testcells.cells()}
+    assert set(cells) == set(HAND_AREAS)
+    for name, (w, h) in HAND_AREAS.items():
+        x0, y0, x1, y1 = cells[name].outline_nm()
+        assert (x1 - x0, y1 - y0) == (w, h), name
+    assert HAND_AREAS["pair_cc2_n_w05_l013_nf4"] == (7570, 9350)
