@@ -182,7 +182,7 @@ def mos_row(mos_type: str, w_um: float, l_um: float, gates: list, regions: list,
     cell.add("route: one Metal2 track a net", *m2)
 
     def via_on(cx, ya, yb):
-        """Via1 centred on a track, and the Metal1 that lands it (V1.c, V1.c1)."""
+        """Via1 centred on a track; the strap or line that lands it ends V1.c1 past it."""
         return via1(cx, (ya + yb) // 2, rect)
 
     straps = []
