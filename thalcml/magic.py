@@ -6,6 +6,7 @@ with the kit's magicrc in a scratch folder under build/, and only a run that wro
 """
 from __future__ import annotations
 
+import functools
 import os
 import re
 import shutil
@@ -19,11 +20,12 @@ from .files import FlowError, kit_path
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 TECH = "libs.tech/magic/ihp-sg13g2.tech"
 # Magic goes on after a bad command and exits 0: these lines in its log fail the run.
-COMPLAINT = re.compile(r"Unrecognized|Unknown|[Ee]rror|Usage:|invalid command|"
+COMPLAINT = re.compile(r"Unrecognized|Unknown|error|Usage:|invalid command|"
                        r"couldn't|can't|not found", re.I)
 
 
-def layers() -> set:
+@functools.cache
+def layers() -> frozenset:
     """Every layer name and alias of the kit's Magic technology (its 'types' section)."""
     text = kit_path(TECH).read_text()
     m = re.search(r"^types\n(.*?)^end", text, re.M | re.S)
@@ -34,7 +36,7 @@ def layers() -> set:
         parts = line.split()
         if len(parts) == 2 and not line.lstrip().startswith("#"):
             names.update(parts[1].split(","))
-    return names
+    return frozenset(names)
 
 
 def tcl(cell: Cell, origin: str = "") -> str:
