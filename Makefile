@@ -1,32 +1,43 @@
-# thalcml: the verbs a designer types. Everything made goes to build/.
-PYTHON ?= python3
+# Everything made goes to build/. The first target that needs Python makes build/venv.
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all primitives layout netlists signoff pytest test clean
+.PHONY: all venv primitives layout netlists klvs signoff pytest test clean
 
 all: signoff
 
-# Generate every primitive test cell: Magic Tcl, xschem symbol and schematic, area report.
-primitives:
+$(VENV)/installed: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+venv: $(VENV)/installed
+
+# Magic Tcl, xschem symbol and schematic, and the area report of every primitive test cell
+primitives: venv
 	$(PYTHON) -m thalcml primitives
 
-# Magic draws each cell from its Tcl and writes build/mag and build/gds.
 layout: primitives
 	$(PYTHON) -m thalcml layout
 
-# xschem netlists each cell's schematic into build/netlist.
+# the simulation netlist and the LVS netlist of every test cell
 netlists: primitives
 	$(PYTHON) -m thalcml netlists
 
-# The project's sign-off: only a last line of SIGNOFF PASS is signed off.
+# the kit's KLayout LVS deck on every test cell, a run folder a cell in build/klvs
+klvs: layout netlists
+	$(PYTHON) -m thalcml klvs
+
+# Only a last line of SIGNOFF PASS is signed off.
 signoff: layout netlists
 	signoff run signoff/primitives.toml
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-# The README's test command: the tests, then the generators, then sign-off.
-test: pytest signoff
+test: pytest klvs signoff
 
 clean:
 	rm -rf build

@@ -66,6 +66,8 @@ def test_pair_schematic_netlists_as_drawn(small, tmp_path):
     assert lines[1] == ["XMA", "DA", "GA", "S", "VSS", "sg13_lv_nmos", "w=1u", "l=0.13u",
                         "ng=2", "m=1"]
     assert lines[2][:6] == ["XMB", "DB", "GB", "S", "VSS", "sg13_lv_nmos"]
+    assert lines[3] == ["XMD", "S", "S", "S", "VSS", "sg13_lv_nmos", "w=1u", "l=0.13u",
+                        "ng=2", "m=1"]
 
 
 def test_bad_cell_writes_nothing(tmp_path, monkeypatch):

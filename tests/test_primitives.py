@@ -61,7 +61,10 @@ def test_pair_devices_and_ports():
     assert [p.name for p in c.ports] == ["DA", "DB", "S", "GA", "GB", "VSS"]
     assert [(d.name, d.w_um, d.ng, d.nets) for d in c.devices] == [
         ("MA", 2.0, 4, {"D": "DA", "G": "GA", "S": "S", "B": "VSS"}),
-        ("MB", 2.0, 4, {"D": "DB", "G": "GB", "S": "S", "B": "VSS"})]
+        ("MB", 2.0, 4, {"D": "DB", "G": "GB", "S": "S", "B": "VSS"}),
+        ("MD", 2.0, 4, {"D": "S", "G": "S", "S": "S", "B": "VSS"})]
+    assert [d.name for d in pair("n", 1.0, 0.13, 2, "id", dummies=0).devices] == ["MA", "MB"]
+    assert pair("n", 0.5, 0.2, 2, "id", dummies=2).devices[-1].ng == 4
 
 
 # Each parameter just past its rule fails, naming it; the value on the rule passes.

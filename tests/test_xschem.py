@@ -107,3 +107,18 @@ def test_bad_device_fails_and_keeps_earlier_schematic(tmp_path):
     with pytest.raises(XschemError, match=r"MC \(sg13_lv_nmos\) has terminals"):
         write_sch(cell, sch)
     assert sch.read_text() == before
+
+
+def test_netlist_without_pwd(tmp_path, xschem_home, monkeypatch):
+    # a shell started with env -i has no PWD, which the kit's xschemrc reads
+    monkeypatch.delenv("PWD", raising=False)
+    sch = write_pair(tmp_path, pair())
+    assert "XMA DA GA S VSS" in netlist(sch, tmp_path / "pairx.spice").read_text()
+
+
+def test_lvs_netlist_writes_m_cards(tmp_path, xschem_home):
+    sch = write_pair(tmp_path, pair())
+    lines = netlist(sch, tmp_path / "pairx.lvs.spice", lvs=True).read_text().splitlines()
+    devices = sorted(ln.split()[:6] for ln in lines if ln[:1] in "MX")
+    assert devices == [["MMA", "DA", "GA", "S", "VSS", "sg13_lv_nmos"],
+                       ["MMB", "DB", "GB", "S", "VSS", "sg13_lv_nmos"]]

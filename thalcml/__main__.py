@@ -1,20 +1,16 @@
-"""python -m thalcml VERB: the flow's steps for the primitive test cells.
-
-  primitives   generate every test cell: build/tcl/CELL.tcl, build/xschem/CELL.sym/.sch,
-               and build/area.tsv (each cell's own area report)
-  layout       Magic on every build/tcl/CELL.tcl -> build/mag/CELL.mag, build/gds/CELL.gds
-  netlists     xschem on every build/xschem/CELL.sch -> build/netlist/CELL.spice
-"""
+"""The flow's steps for the primitive test cells, as `python -m thalcml VERB`."""
 from __future__ import annotations
 
 import sys
 from pathlib import Path
 
+from . import klvs as kit_lvs
 from . import magic, testcells, xschem
 from .cell import LayoutError
 from .files import FlowError, write_atomic
 
 BUILD = Path("build")
+USAGE = "usage: python -m thalcml primitives|layout|netlists|klvs"
 
 
 def primitives() -> None:
@@ -30,27 +26,44 @@ def primitives() -> None:
 
 
 def layout() -> None:
-    names = [c.name for c in testcells.cells()]
-    for name in names:
+    for name in [c.name for c in testcells.cells()]:
         magic.run(name, BUILD / "tcl" / f"{name}.tcl", BUILD / "mag", BUILD / "gds",
                   BUILD / "tmp")
         print(f"{name}: build/gds/{name}.gds")
 
 
 def netlists() -> None:
+    # the simulation netlist, and beside it the LVS form the kit's KLayout deck reads
     for c in testcells.cells():
-        out = xschem.netlist(BUILD / "xschem" / f"{c.name}.sch",
-                             BUILD / "netlist" / f"{c.name}.spice", [BUILD / "xschem"])
-        print(f"{c.name}: {out}")
+        sch = BUILD / "xschem" / f"{c.name}.sch"
+        out = xschem.netlist(sch, BUILD / "netlist" / f"{c.name}.spice", [BUILD / "xschem"])
+        lvs = xschem.netlist(sch, BUILD / "netlist" / f"{c.name}.lvs.spice",
+                             [BUILD / "xschem"], lvs=True)
+        print(f"{c.name}: {out}, {lvs}")
 
 
-VERBS = {"primitives": primitives, "layout": layout, "netlists": netlists}
+def klvs() -> None:
+    failed = []
+    for c in testcells.cells():
+        try:
+            kit_lvs.run(c.name, BUILD / "gds" / f"{c.name}.gds",
+                        BUILD / "netlist" / f"{c.name}.lvs.spice", BUILD / "klvs" / c.name)
+            print(f"{c.name}: the kit's LVS deck matches")
+        except kit_lvs.LvsError as e:
+            failed.append(c.name)
+            print(f"{c.name}: {e}", file=sys.stderr)
+    if failed:
+        raise FlowError(f"{len(failed)} of {len(testcells.cells())} cells fail the kit's "
+                        f"LVS deck: {', '.join(failed)}")
+
+
+VERBS = {"primitives": primitives, "layout": layout, "netlists": netlists, "klvs": klvs}
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in VERBS:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         VERBS[argv[0]]()

@@ -147,12 +147,13 @@ def _complaints(text: str) -> list:
     return [ln.strip() for ln in text.splitlines() if ln.strip() and not STARTUP.match(ln)]
 
 
-def netlist(sch_path, out_spice_path, lib_dirs=()) -> Path:
+def netlist(sch_path, out_spice_path, lib_dirs=(), lvs: bool = False) -> Path:
     """Netlist CELL.sch with xschem and the kit's xschemrc into a `.subckt CELL` SPICE file.
 
     The folder of the .sch and LIB_DIRS (e.g. build/xschem) are on the library path after
-    the kit's, so a hand schematic finds the symbols written there. The netlist is written
-    to a temporary folder and moved in place only when xschem read the schematic without a
+    the kit's, so a hand schematic finds the symbols written there. With lvs, xschem writes
+    each kit device from its symbol's lvs_format (M cards), the form the kit's KLayout LVS
+    deck reads. The netlist is moved in place only when xschem read the schematic without a
     complaint and wrote the cell's subcircuit; a failed run leaves an earlier one intact.
     """
     sch, out = Path(sch_path).resolve(), Path(out_spice_path)
@@ -171,8 +172,12 @@ def netlist(sch_path, out_spice_path, lib_dirs=()) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=out.parent.resolve(), prefix=f".{cell}.xschem.") as tmp:
         log = Path(tmp) / "xschem.log"    # xschem -q -x closes stderr; its messages go here
-        cmd = ["xschem", "-n", "-s", "-q", "-x", "--tcl",
-               "set undo_type memory; set top_is_subckt 1", "--rcfile", str(rc),
+        # the kit's xschemrc reads env(PWD), which a shell started with env -i lacks
+        env["PWD"] = tmp
+        setup = "set undo_type memory; set top_is_subckt 1"
+        if lvs:
+            setup += "; set lvs_netlist 1"
+        cmd = ["xschem", "-n", "-s", "-q", "-x", "--tcl", setup, "--rcfile", str(rc),
                "-l", str(log), "-o", tmp, "-N", f"{cell}.spice", str(sch)]
         try:
             run = subprocess.run(cmd, env=env, cwd=tmp, capture_output=True, text=True,

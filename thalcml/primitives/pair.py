@@ -1,12 +1,8 @@
-"""Matched pairs: two devices A and B with a common source S, end dummies, in a ptap ring.
+"""Matched pairs of sg13g2 MOS devices with a common source, in a guard ring.
 
-Styles (the gate order along the row, dummies 'd' at both ends):
-  id   interdigitated, two-finger units alternating:      d AABB AABB ... d   (nf even)
-  cc   common centroid in one row, ABBA of two-finger units: d AABBBBAA ... d (nf a multiple of 4)
-  cc2  common centroid in two rows, cross-coupled quad:   row 1 AABB..., row 2 BBAA... (nf a multiple of 4)
-Every unit is two fingers sharing its drain, so A and B each own the same number of drain
-regions, all between two of their own gates: their drain diffusions match by construction.
-Dummy gates and their outer regions are tied to S (off at Vgs = 0; shorted, so LVS drops them).
+Every unit is two fingers sharing one drain region, so A and B own the same count of drain
+regions, each between two of their own gates, and their drain diffusions match by
+construction. Dummy gates and their outer regions are tied to S, which keeps them off.
 """
 from __future__ import annotations
 
@@ -15,7 +11,11 @@ from .. import rules as R
 from ..cell import Cell, Device, LayoutError, Rect
 from .ring import ring
 
-STYLES = {"id": 2, "cc": 4, "cc2": 4}     # style -> nf must be a multiple of this
+# gate orders, with dummies d at both ends:
+#   id   d AABB AABB ... d         interdigitated two-finger units
+#   cc   d AABBBBAA ... d          common centroid in one row
+#   cc2  AABB... over BBAA...      common centroid in two rows (cross-coupled quad)
+STYLES = {"id": 2, "cc": 4, "cc2": 4}     # fingers a device must be a multiple of this
 PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
 # Two-row drain risers stand this far outside the strip's ends, past the rows' own S risers.
 RISER_OFFSET = 2 * (D.STRAP_W + D.RISER_GAP) - 150
@@ -87,6 +87,14 @@ def pair(mos_type: str = "n", w_um: float = 1.0, l_um: float = 0.13, nf: int = 2
         core.devices.append(Device(f"M{dev}", f"sg13_lv_{mos_type}mos",
                                    {"D": "D" + dev, "G": "G" + dev, "S": "S", "B": "VSS"},
                                    w_um=round(w_um * nf, 6), l_um=l_um, ng=nf))
+    # The kit's KLayout LVS deck keeps shorted dummies as a device, so the schematic draws
+    # them too: every dummy finger of both rows as one device with all terminals on S.
+    dummy_fingers = sum(r.count("d") for r in rows)
+    if dummy_fingers:
+        core.devices.append(Device("MD", f"sg13_lv_{mos_type}mos",
+                                   {"D": "S", "G": "S", "S": "S", "B": "VSS"},
+                                   w_um=round(w_um * dummy_fingers, 6), l_um=l_um,
+                                   ng=dummy_fingers))
     return ring(core, "ptap", "VSS", name=name)
 
 

@@ -8,23 +8,31 @@ prescaler and, later, a CML ring VCO. The kit is the one under `$PDK_ROOT/ihp-sg
 ## On a fresh machine
 
     make signoff      # generate every primitive test cell, lay it out, netlist it, sign it off
-    make test         # the tests: pytest, then the generators, then signoff
+    make test         # the tests: pytest, the kit's KLayout LVS deck, then signoff
 
-`bash .ci/run` does the second in a venv, from an empty HOME, and prints the open list.
+The first target that needs Python makes `build/venv` with the package and its test extra,
+so these two commands do all the set-up. They need Python 3.11 with venv, make, and on PATH
+magic, netgen, klayout, xschem, ngspice, openvaf and `signoff`, with `PDK_ROOT` naming the
+folder that holds the kit.
 
 The project needs the tool `signoff` (`signoff help`), which judges DRC, LVS, extraction,
 the specification's rows and the lock. **Only a last line of SIGNOFF PASS is signed off.**
 SIGNOFF OPEN means every failing item is on `signoff/pending`, the one list of what is not
 met or not built yet; it is not a sign-off.
 
-Also needed on PATH: magic, netgen, klayout, xschem, ngspice, openvaf, make, python3 (3.11).
+## CI
+
+`bash .ci/run` installs the Debian packages it uses, runs `make test` from an empty HOME with
+nothing of the project installed before it, prints `signoff/pending`, and ends with its time
+and core count. CI must end within 60 minutes on 2 cores, so the transients of every
+configuration are planned at about 100 CPU-minutes and the rest of CI at under 5 minutes.
 
 ## Layout
 
 | path | what |
 |---|---|
-| `thalcml/` | rules, cell model, the MOS atom (`devices`), `primitives/` (pair, ring), Magic and xschem writers, `__main__` (`python -m thalcml primitives|layout|netlists`) |
+| `thalcml/` | rules, cell model, the MOS atom (`devices`), `primitives/` (pair, ring), Magic and xschem writers, the kit's LVS deck (`klvs`), `__main__` (`python -m thalcml primitives\|layout\|netlists\|klvs`) |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | pytest |
-| `docs/review.md` | the review table: each design-review finding and what shows it |
-| `build/` | everything generated; never committed |
+| `doc/` | `primitives.md` (the test cells), `design_review.rst` (the review table) |
+| `build/` | everything generated, never committed |
