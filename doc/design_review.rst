@@ -1,0 +1,435 @@
+Review table
+============
+
+The review table holds each finding against the design of the prescaler and its primitives,
+one row a finding. A row gives the case that fails, what that case would break, the fix taken
+or the reason for none, and the test or run that covers it. Where that test or run needs a part
+that is not built yet, the row names the part and its row on ``signoff/pending``, which stays
+open until the part is built and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 22 18 22 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A tuning span of 3 cannot be reached with k = 3, and the top of the Vcnt sweep does not
+       oscillate with an unbounded steering pair.
+     - At tt with k = 3 and 120 µA a latch, the latch runs at 0.64 GHz near x = 0 and at
+       1.63 GHz at x = 2, and stops oscillating from x = 3 up, a span of about 2.5. A plain
+       steering pair drives x towards infinity at Vcnt = vdd.
+     - The binding row tuning_span (at least 3) fails. A point of the sweep that does not
+       oscillate sets the span to 0.
+     - k is chosen from the span needed at the worst corner (5 to 6 or more). The steering is
+       bounded so that x stays within [x_min, x_max], and both ends oscillate at tt, ss and ff.
+     - Not built yet. Waits for the sizing code (``thalcml.sizing``), the latch schematic and the
+       freerun bench, where a sizing test checks oscillation at x_min and x_max at tt, ss and ff
+       and freerun must print osc_points = 13 at each corner. Pending:
+       ``thalcml:design:eq4_sizing``, ``thalcml:design:schematics``,
+       ``prescaler:spec:tuning_span``.
+   * - R2
+     - The free-run measure can read decaying ringing as a frequency, and a run without a kick
+       has nothing to measure.
+     - At x = 1000 with a kick, the swing decays from 173 mV to 5 pV while the crossings still
+       come every 0.518 ns, which reads as 1.93 GHz and a false span of 3.0. Without a kick the
+       output stays at 1.5e-14 V and the measure fails, which voids the run at each corner.
+     - A measurement that passes a failing design: tuning_span passes a latch that does not
+       sustain oscillation. A void run cannot show the M7 fault as a span below 3.
+     - A differential current kick starts each point. A point counts only if its last 10 cycles
+       swing at least 100 mVpp, within 5% of the 10 cycles before, with periods that agree
+       within 1%. The span is 0 when any point fails.
+     - Not built yet. Waits for ``thalcml.measure.freerun``, with tests on a synthetic decaying
+       sine that must not count and on a sustained one, and for the M7 fault, which must print a
+       span below 3 rather than a void run. Pending: ``prescaler:spec:tuning_span``,
+       ``thalcml:fault:m7_quarter_width``.
+   * - R3
+     - The stated 16-period lock test passes a divider that beats near the edge of lock.
+     - At fin = 1.6235 GHz the last 16 periods are each within 1% and their sum is off by 5.6e-5,
+       yet an 800-cycle run slips about once every 147 input cycles.
+     - A measurement that passes a failing design: lock_range reads locked where the divider
+       slips.
+     - The window is 48 output cycles after 48 input cycles of settling. The output phase against
+       the input must stay within ±10° of its window mean, in addition to the stated 16-period
+       test. S2 adds a drift test.
+     - Not built yet. Waits for ``thalcml.measure.lock``, with a test on a synthetic slipping
+       waveform that has one slip inside the window and must fail, and for the lock bench, which
+       prints phase_pp_deg. Pending: ``prescaler:spec:lock_range``.
+   * - R4
+     - A hole at the handover between two bands can fall between the grid points of the lock
+       test.
+     - A gap narrower than 100 MHz between the upper edge of setting 1 and the lower edge of
+       setting 2 passes at each grid point.
+     - lock_range passes a design that does not lock over the whole of 0.5 to 3 GHz.
+     - The two handover frequencies are grid points in ``design/bands.toml``, and both adjacent
+       settings must lock there. Each lock range is one interval.
+     - Not built yet. Waits for the lock bench and ``design/bands.toml``. At a handover point the
+       bench prints locked only when both settings lock. Pending: ``prescaler:spec:lock_range``.
+   * - R5
+     - The I/Q error was judged at tt only, and the iq and swing benches did not confirm lock.
+     - signoff runs a row that has mismatch samples at the typical corner only. A free-running
+       MS-DFF is in quadrature by itself, so an unlocked divider shows a small I/Q error and a
+       full swing.
+     - iq_error passes a design whose quadrature fails at ss or ff, and iq_error and swing pass a
+       divider that is not locked.
+     - The row iq_error_corners (no samples, judged at each corner) was added to the locked
+       specification. The iq and swing benches apply the lock test first and print a failing
+       value when the divider is not locked.
+     - The specification holds iq_error_corners at tt, ss and ff. The benches are not built yet.
+       They wait for the iq and swing benches, with a bench test on an unlocked case. Pending:
+       ``prescaler:spec:iq_error_corners``, ``prescaler:spec:swing``.
+   * - R6
+     - The I/Q error was taken from rising edges only, and the phase was not wrapped.
+     - With the master's M7 at 2.3 µm against 2 µm, the rising edges give −0.63° and the falling
+       edges +1.34°. Pairing the Nth crossing of I with the Nth crossing of Q printed 359.4°.
+     - A measurement that passes a failing design: the rising edges alone show less than half of
+       the error. The unwrapped pairing fails a divider that is in quadrature.
+     - Each I edge is paired with the next Q edge of the same direction, the phase is wrapped to
+       (−180°, 180°], and the worse of the rising and the falling error is taken.
+     - Not built yet. Waits for the iq measure, with tests on +1.34° and −0.63° in both orders, a
+       phase that wraps at 359°, and a missing edge. Pending: ``prescaler:spec:iq_error``,
+       ``prescaler:spec:iq_error_corners``.
+   * - R7
+     - Release 0.2 would have been signed off on an extraction with capacitance only.
+     - signoff extracts capacitance only ("c") unless a configuration asks for more, and the
+       brief asks for RC extraction.
+     - Each binding row of the prescaler, such as swing and lock_range, would be judged without
+       wire resistance, which can pass a design that fails with it.
+     - ``parasitics = "rc"`` is set in each configuration, and the benches probe the extracted
+       net pieces (``NET__*``) without uic.
+     - The primitives part is done. ``signoff/primitives.toml`` sets ``parasitics = "rc"``, and
+       ``make signoff`` extracts the five pair test cells with it (drc, lvs and pex pass). The
+       prescaler part is not built yet and waits for its layout. Pending:
+       ``thalcml:layout:prescaler``.
+   * - R8
+     - An rppd strip predicted from the sheet resistance alone misses rppd_r_err at ss.
+     - A strip of w 0.5 µm and l 7 µm is 4117 Ω in the model at wcs and 125 °C, against 4004 Ω
+       from rsh·l/w (−2.7%).
+     - The binding row rppd_r_err (at most 2%) fails at ss on a strip that is drawn correctly.
+     - The prediction uses the model's full expression: w + 0.012 µm, two heads of 35 Ω·µm / w,
+       a body temperature coefficient of 170 ppm/K and 0.4 ppm/K², and a head coefficient of
+       −950 ppm/K.
+     - Not built yet. Waits for the rppd load strips, with a pytest that compares the prediction
+       with ngspice on one strip at tt, ss and ff within 0.1%. Pending:
+       ``thalcml:primitive:rppd_strip``, ``primitives:spec:rppd_r_err``.
+   * - R9
+     - The planted faults could not be held open under the locked pending list, and a patch to
+       a part that is not rebuilt changes nothing.
+     - A fault whose target still fails needs a row ``prescaler:faults:NAME``, which the first
+       locked list did not hold. A patch to ``layout/*.tcl`` leaves the GDS in ``build/`` as it
+       was.
+     - The release 0.2 faults could not be carried as open items, and a fault check would pass
+       on a copy that was never rebuilt, so it would test nothing.
+     - Five fault rows were added to the locked list. Each ``[[fault]]`` carries
+       ``build = "make ..."``. A fault is added once its target passes clean.
+     - Not built yet. Waits for the prescaler layout and the five faults, each of which must fail
+       its named check in the faults log. Pending: ``thalcml:layout:prescaler``,
+       ``thalcml:fault:m7_quarter_width``, ``thalcml:fault:q_qb_short``,
+       ``thalcml:fault:tail_open``, ``thalcml:fault:pair_spacing``,
+       ``thalcml:fault:ring_segment`` and the ``prescaler:faults`` rows of the same names.
+   * - R10
+     - CI time overruns once the netlists are extracted.
+     - A 10k-step lock transient of 37 devices took 8.8 s on the schematic, 21.7 s with the
+       fingers split and 61.8 s with RC (34.5 s with klu). About 300 transients take 88 to
+       157 minutes on 2 cores.
+     - The CI budget: CI must end within 60 minutes on 2 cores.
+     - The number of runs of each bench is fixed, the maximum step is T_in/64 after an accuracy
+       check, sens uses 5 bisection steps, klu is adopted once it agrees within 0.1%, and each
+       bench states its minutes. The budget figures were replaced by T2, U2 and V4.
+     - ``.ci/run`` prints its time and core count on each run. No transient runs in CI yet, so
+       the transient part waits for the first bench (freerun). Pending:
+       ``prescaler:spec:tuning_span``.
+   * - R11
+     - The clock pair is in triode at the stated input level.
+     - At tt V_DS of M3 and M4 is 0.090 V against a V_DSAT of 0.201 V. At ss the tail has
+       0.238 V against 0.262 V, and the supply current moves from 185 to 231 µA across Vcnt.
+     - The tail current follows Vcnt at ss, so the sizing from equation (4) no longer holds
+       there, and supply_current and swing at ss rest on a current that was not sized.
+     - An on-chip level shift (MIM coupling onto a device-made clock bias near 0.55 to 0.6 V, or
+       source followers, which P2 rules out). V_DS − V_DSAT of M1 to M6 is printed at ss.
+     - Not built yet. Waits for the sizing report and the clock level shift, with an
+       operating-point table at ss and the supply current constant across Vcnt within 5%.
+       Pending: ``thalcml:design:eq4_sizing``, ``thalcml:design:schematics``,
+       ``prescaler:spec:supply_current``, ``thalcml:design:level_shift``.
+   * - R12
+     - 400 µA at ff cannot be met with a reference set by a resistor.
+     - The totals are 296 to 349 µA at tt, 440 to 499 µA at ff and 185 to 231 µA at ss (ff/tt
+       about 1.45).
+     - The binding row supply_current (at most 400 µA) fails at ff.
+     - A constant-gm (β-multiplier) reference with a start-up device. U1 later moved the sizing
+       corners for this reference.
+     - Not built yet. Waits for the bias circuit and the sizing report, with the supply_current
+       rows met at ff with margin. Pending: ``thalcml:design:schematics``,
+       ``prescaler:spec:supply_current``, ``prescaler:spec:supply_current_locked``.
+   * - S1
+     - No bench powers the block up, so a bias reference that does not start passes each row.
+     - A β-multiplier whose start-up device does not conduct. Each bench starts from the
+       operating point with VDD at its final value, the solver finds the running state, and each
+       row passes at each corner.
+     - A measurement that passes a failing design: supply_current, tuning_span, lock_range,
+       iq_error and swing all pass a block whose bias can stay off when the supply rises on
+       silicon.
+     - Each freerun transient starts with the VDD source at 0 V and ramps it to the corner's
+       supply in 10 ns before the kick. A ``startup`` bench ramps VDD over 1 µs with a coarse
+       step and checks the reference and the tails.
+     - Not built yet. Waits for the bias, the freerun bench and the startup bench, run at each
+       corner, and a patch that disconnects the start-up device, which must fail them. Pending:
+       ``thalcml:bench:power_up``.
+   * - S2
+     - The lock window can fit between two slips.
+     - At 1.6235 GHz the divider slips every 147 input cycles. A 96-input-cycle window centred
+       between slips moves about ±4.4° (limit ±10°), and its 16 periods sum to within about 0.03%
+       of 32/fin (limit 0.1%), so the window reads locked.
+     - A measurement that passes a failing design: lock_range reads locked where the divider
+       slips.
+     - A window also fails when the slope of a straight line fitted to its phase exceeds the
+       numerical error measured on a locked run.
+     - Not built yet. Waits for ``thalcml.measure.lock``, where the 1.6235 GHz run with its
+       window between slips is kept as a case that must fail. Pending:
+       ``thalcml:measure:lock_drift``.
+   * - T1
+     - The README's test command failed on a fresh machine.
+     - On a fresh clone with Python 3.11 and nothing installed, ``make test`` stopped at "No
+       module named pytest". Only ``.ci/run`` made the venv.
+     - A fresh machine's set-up: the README's two commands did not work as written.
+     - The Makefile makes ``build/venv`` itself the first time a target needs Python.
+     - ``.ci/run`` calls ``make test`` with nothing installed before it, so each CI run repeats
+       the fresh-machine case.
+   * - T2
+     - The budget was planned against 120 minutes of CI, where the specification allows 60.
+     - 273 extracted transients at 35 s are 160 CPU-minutes, or 80 minutes on 2 cores.
+     - The CI budget: CI runs past its 60 minutes.
+     - About 100 CPU-minutes for transients, about 20 s a transient (T_in/64, about 9k steps,
+       klu once it agrees). The long forms run outside CI.
+     - The README's CI paragraph states the budget (about 100 CPU-minutes of transients, CI
+       within 60 minutes on 2 cores), and ``.ci/run`` prints its time and core count. No
+       transient runs in CI yet, so the transient part waits for the first bench (freerun).
+       Pending: ``prescaler:spec:tuning_span``.
+   * - T3
+     - The kit's deck does not measure LU.b and the wide-metal spacings as the project needs.
+     - The deck grows substrate taps in 0.5 µm octagon steps for LU.b, and it skips LU.b and
+       M1.e in precheck mode.
+     - A measurement that passes a failing design: N+ Activ more than 20 µm from a substrate tie
+       (LU.b), or a too-narrow space beside a wide Metal1 line (M1.e), can pass the deck in
+       precheck mode, and the octagon steps misjudge distances near the LU.b limit.
+     - ``thalcml.rulecheck`` measures both rules as "SG13G2 Layout Rules" words them, with cases
+       just past each limit.
+     - Not built yet. Waits for ``thalcml.rulecheck``, with its tests and one case compared with
+       the deck in full mode. Pending: ``thalcml:check:rulecheck``.
+   * - T4
+     - The corners close without the crossings that the supply and temperature ranges allow.
+     - ss at −40 °C, or ff at 1.08 V and 125 °C, is not run, so a block that fails there is
+       signed off.
+     - A block that misses a binding row (tuning_span or swing, for example) inside the
+       specified ranges is signed off.
+     - The shortest bench of each block runs at the four crossings, outside CI
+       (``make crossings``). A miss is mended and kept as a test (U3), or listed as a pending row.
+     - Not built yet. Waits for the crossing runs, whose table goes in ``doc/crossings.md`` with
+       the run that made it. Pending: ``thalcml:crossing:primitives``,
+       ``thalcml:crossing:prescaler``.
+   * - U1
+     - The current and the swing were sized at the wrong corners for a constant-gm reference.
+     - Its current goes as 1/(µ·R²), about 1.2 to 1.4 times the ff value at ss and 125 °C, and
+       about 1.8 times tt with low-value resistors at that temperature. A design sized to 380 µA
+       at ff draws 460 to 530 µA at ss, and a swing sized at ss gives 225 to 265 mVpp at ff.
+     - supply_current (at most 400 µA) fails at ss, and swing (at least 300 mVpp) fails at ff.
+     - The reference is chosen by its spread. The current is sized at its worst corner and
+       crossing and the swing at its least, and the sizing report prints current, swing and
+       gm·R_L at each corner and crossing.
+     - Not built yet. Waits for the sizing code, the bias and the crossing runs, with the sizing
+       report, supply_current at each corner and the crossings table. Pending:
+       ``thalcml:design:eq4_sizing``, ``prescaler:spec:supply_current``,
+       ``prescaler:spec:swing``, ``thalcml:crossing:prescaler``.
+   * - U2
+     - The CI budget did not close against its own measurement.
+     - A 144-input-cycle lock run at T_in/64 is 9.2k steps, 32 s at 3.45 ms a step, so 231
+       lock-type runs take 122 CPU-minutes, 61 minutes on 2 cores before freerun and the M7
+       fault are counted.
+     - The CI budget: CI runs past its 60 minutes.
+     - T_in/48 where the T/256 check allows it, sens in 4 steps over 0 to 200 mVpp, and a budget
+       table that counts each run with the faults (about 101 CPU-minutes). The seconds a step are
+       measured on the first extracted run, and one CI run is timed on two cores.
+     - ``.ci/run`` prints its time and core count. The timed two-core run on the extracted
+       prescaler is not built yet and waits for its layout. Pending:
+       ``thalcml:layout:prescaler``, ``thalcml:budget:two_core_run``.
+   * - U3
+     - A mended crossing kept as a corner of the block would break the budget.
+     - A crossing corner in the prescaler configuration runs each row there, 81 more transients
+       and 13 for the M7 fault, about 73 minutes in all.
+     - The CI budget: CI runs past its 60 minutes.
+     - A mended crossing is kept as a test of the one bench that missed, run at that crossing.
+     - Not built yet. Waits for the crossing runs, and then for the crossing test in CI.
+       Pending: ``thalcml:crossing:primitives``, ``thalcml:crossing:prescaler``.
+   * - U4
+     - Equation (4) checked at the ends of the sweep fails a design that works.
+     - At k = 3, f_sim/(Ic/Icc) was 1.92, 1.37 and 1.16 GHz at x near 0, 1 and 2 (f follows
+       (Ic/Icc)^0.65). Over a 6:1 range a single C_load misses the factor of 1.4 at one end.
+     - The equation (4) check fails a working design, so the sizing part cannot close.
+     - The three check points are the tt band settings, and the residual over the whole sweep is
+       reported. The window stays [1/1.4, 1.4], with factor-2 tests in both directions.
+     - Not built yet. Waits for the sizing code, with its tests and the equation (4) report.
+       Pending: ``thalcml:design:eq4_sizing``.
+   * - U5
+     - The startup bench probed what extraction renumbers.
+     - After layout the device currents have no names and the block holds no zero-volt source,
+       so the run is void.
+     - The startup row cannot run on the extracted netlist, so a bias that does not start is
+       caught on the schematic only.
+     - startup judges the current of the VDD source and the labelled bias nets against the
+       values of the sizing code for that corner.
+     - Not built yet. Waits for the startup bench, run at each corner on the schematic and on the
+       extracted netlist. Pending: ``thalcml:bench:startup``.
+   * - U6
+     - The rule that a multiplied kit device uses its ng is wrong for this kit.
+     - In sg13_lv_nmos, w is the total width and ng only splits it. ``w=2u ng=4`` drawn as 8 µm
+       fails LVS.
+     - lvs fails on each cell with fingers, and a device drawn to the wrong rule is four times
+       too wide.
+     - w is the total width, ng splits it and m multiplies. Subcircuits of the project are
+       repeated and never given ``m=``.
+     - The pair schematics give w as the total width with ng fingers (pair_id_n_w1_l013_nf4 has
+       w = 4 µm and ng = 4), and signoff's lvs passes on the five pair test cells. The mirror
+       cells are not built yet. Pending: ``thalcml:primitive:mirror_array``.
+   * - P1
+     - One table of Vcnt settings cannot serve each corner.
+     - The free-run frequency at fixed x moves 1.6 times across the crossings (study runs
+       r10_free_v3 and r12_free_v3_cross). At ss the tt table x = {0.1, 0.3, 0.7} stops at
+       2.69 GHz (r11_lock_v3).
+     - lock_range fails at ss above 2.69 GHz.
+     - Bands calibrated per corner by one rule in code from that corner's free-run data, at most
+       three settings a corner, with the table generated. V3 replaced this with one calibration
+       a die.
+     - Not built yet. Waits for the band rule (``thalcml.bands``) and the lock bench, with the
+       lock row at each corner. Pending: ``prescaler:spec:lock_range``, ``thalcml:design:bands``.
+   * - P2
+     - Source followers cannot shift the clock to the level the clock pairs need.
+     - At ss they put the clock at 0.32 to 0.44 V at 125 °C and 0.24 to 0.34 V at −40 °C,
+       against the 0.70 to 0.78 V that the clock pairs need (study run r13_sf_level).
+     - The clock pairs fall into triode at ss and at the cold crossing (as in R11), which puts
+       swing and lock_range there at risk.
+     - MIM coupling onto a device-made clock bias that tracks process and temperature.
+     - Not built yet. Waits for the clock level shift and the crossing runs, with the
+       operating-point table at ss and at the crossings. Pending:
+       ``thalcml:design:level_shift``, ``thalcml:crossing:prescaler``.
+   * - P3
+     - The swing at 3 GHz input misses at ss with the sizing of the feasibility study.
+     - 277 mVpp (270 mVpp with MIM coupling) against 300 mVpp, at x = 0.85 (study run
+       r16_mim_ss).
+     - The binding row swing (at least 300 mVpp) fails at ss.
+     - More I·R_L with the headroom to carry it, or one device less in the stack.
+     - Not built yet. Waits for the sizing code and the swing bench, with the swing row at each
+       corner. Pending: ``thalcml:design:eq4_sizing``, ``prescaler:spec:swing``.
+   * - P4
+     - The tuning span fails at the crossings.
+     - x = 0.7 stops oscillating with fast devices at 1.08 V and 125 °C and with slow devices
+       against low-value resistors. x = 0.1 stays latched at ss and −40 °C and with fast devices
+       against high-value resistors (study run r12_free_v3_cross).
+     - tuning_span fails at those crossings, because a point that does not oscillate sets the
+       span to 0.
+     - The steering bounds are chosen at the crossings, or a bias or load holds gm·R_L.
+     - Not built yet. Waits for the crossing runs of the freerun bench and their table.
+       Pending: ``thalcml:crossing:prescaler``.
+   * - P5
+     - Near the edge of its range the divider settles slowly, so a fixed settling count fails a
+       point that locks.
+     - At x = 0.7 the period was correct from 1.84 to 2.22 GHz, but the phase settled only
+       after about 100 to 240 input cycles (study runs r11_lock_v3 and r15_lock_v3_long).
+     - lock_range fails a divider that locks. Settling each run for 240 input cycles would
+       break the CI budget.
+     - Pull-in at 400 mVpp for 16 input cycles, then 200 mVpp for the settling and the window,
+       since the row asks that lock holds at 200 mVpp. The long form from rest runs outside CI
+       for the datasheet.
+     - Not built yet. Waits for the lock bench in both forms. Pending:
+       ``prescaler:spec:lock_range``, ``thalcml:view:datasheet``.
+   * - V1
+     - No reference in the plan closes the current row and the swing row together with the
+       devices of the feasibility study.
+     - Constant-gm leaves about 220 µA at tt where the latches alone drew 300 µA for 304 mVpp,
+       and puts about 480 mV across R_L at ss when ff is sized to 300 mV. A vdd-referred replica
+       gives 288 mV at ss and needs about 206 µA a latch at 2.13 kΩ to reach 395 mV, which is
+       515 µA at ff.
+     - supply_current (at most 400 µA) and swing (at least 300 mVpp) cannot both be met.
+     - The sizing code closes both rows together at each corner and crossing and rejects an
+       option that misses either (a supply-independent replica reference, a higher R_L, or one
+       device less in the stack). If none closes, the row is listed as unmet with its best
+       figure.
+     - Not built yet. Waits for the sizing code and the bias, with the sizing report and the rows
+       supply_current and swing at each corner. Pending: ``thalcml:design:eq4_sizing``,
+       ``prescaler:spec:supply_current``, ``prescaler:spec:swing``.
+   * - V2
+     - x_max is a mirror ratio, the same at each corner, and it sat below what ss needs for
+       3 GHz.
+     - ff stopped oscillating at x = 1.0 and two crossings at x = 0.7 (study runs r10_free_v3
+       and r12_free_v3_cross), while ss locked 2.69 to 3 GHz only at x = 0.85 (r14_lock_v3_hi).
+       With x_max at 0.7 or less, 2.7 to 3.0 GHz fail at ss.
+     - lock_range fails at ss from 2.7 to 3.0 GHz, or tuning_span fails at ff where x_max does
+       not oscillate.
+     - The sizing shows, before layout, that x_max oscillates at ff and that ss locks 3 GHz at
+       an x no higher than x_max.
+     - Not built yet. Waits for the sizing code, with its test, and the lock bench at ss.
+       Pending: ``thalcml:design:eq4_sizing``, ``prescaler:spec:lock_range``.
+   * - V3
+     - Calibrating the bands per corner used what a die cannot know.
+     - A table picked from each corner's free run at its own supply and temperature comes to
+       as many as nine settings that depend on conditions. An ss die calibrated at 125 °C that
+       runs at −40 °C moves 6 to 14% and loses 2.9 and 3.0 GHz.
+     - A measurement that passes a failing design: lock_range passes with settings that no die
+       could hold, while a real die fails at 2.9 and 3.0 GHz.
+     - One calibration a die, at 1.2 V and 27 °C from free-run data only, with the lock-range
+       fractions of the tt characterisation. Lock is judged at each corner's supply and
+       temperature, and at the crossings with the settings of the same process.
+     - Not built yet. Waits for the band rule (``thalcml.bands``), the lock bench and the
+       crossing runs of its shortest form. Pending: ``prescaler:spec:lock_range``, ``thalcml:design:bands``,
+       ``thalcml:crossing:prescaler``.
+   * - V4
+     - The CI budget rested on the step cost of an older netlist, with under 10% margin.
+     - The bias, the level shift and the finger counts add about 15 devices. At 1.4 times the
+       step cost the transients take about 141 CPU-minutes, 71 minutes on 2 cores.
+     - The CI budget: CI runs past its 60 minutes.
+     - The seconds a step are measured on the whole schematic with the fingers split as soon as
+       it exists, and one CI run is timed on two cores before layout. The windows of the
+       stretch benches are shortened first.
+     - Not built yet. Waits for the whole schematic and the timed two-core run. ``.ci/run``
+       prints its time and core count. Pending: ``thalcml:budget:two_core_run``.
+   * - V5
+     - The freerun kick came before the AC-coupled clock bias had settled.
+     - 21 kΩ on about 0.65 pF is 13 ns. At the 10 ns kick the gates sit near 0.2 V and the kick
+       dies, and the two comparison windows differ by more than 5% as the bias settles, so the
+       point and the span read void.
+     - tuning_span reads 0 on a design that may work, and the bench cannot tell a slow bias from
+       a dead latch.
+     - The bias resistor bounds the coupling time constant to a few ns, the kick comes after
+       8 time constants, and the clock gate DC level is printed at the kick and in the window.
+     - Not built yet. Waits for the clock level shift and the freerun bench, with its prints and
+       a test of the settle count against the time constant of the network. Pending:
+       ``thalcml:design:level_shift``, ``prescaler:spec:tuning_span``.
+
+The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
+tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave
+them, without the name of a run.
+
+Power-up and slips between windows
+----------------------------------
+
+S1 and S2 were found by reading the plan. Nothing was simulated for either, because the bias and
+the lock measure are not built yet.
+
+A β-multiplier reference has two stable states, its design current and almost no current. A
+bench that starts from the ngspice operating point with VDD already at its final value lets the
+solver settle on the running state without any start-up path. A start-up device that is too
+weak or wrongly connected then passes current, span, lock, I/Q and swing at each corner, while
+on silicon the supply rises from 0 V with each node discharged and the reference can stay off.
+Starting each freerun transient with the VDD source at 0 V makes tuning_span fail when the bias
+does not start.
+
+Near the edge of lock, Adler's equation puts a divider that slips once every 147 input cycles
+near its bottleneck phase for most of that time. For the lock range of about ±29% that three
+settings need, the saddle-node passage time gives a phase excursion of about ±4.4° over a
+96-input-cycle window centred between two slips, which is inside the ±10° limit. The last 16
+periods of that window sum to within about 0.03% of 32/fin, inside 0.1%. These figures are a
+hand calculation. The drift test of S2 closes the gap, and the 1.6235 GHz run with its window
+between slips stays as a case that must fail.

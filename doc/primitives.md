@@ -4,7 +4,8 @@ Made by `make signoff` (`python -m thalcml primitives layout netlists`, then
 `signoff run signoff/primitives.toml`) at commit 900ddb0, 2026-12-24, 8 cores. Areas in µm²:
 the generator's own report (`build/area.tsv`), the hand number of
 `tests/test_primitives.py` (HAND_AREAS), and signoff's `CELL.area_um2` (its figures line,
-three decimals). drc, lvs and pex: signoff's checks of that run.
+three decimals). drc, lvs and pex are signoff's checks of that run. The kit's KLayout LVS deck
+(`make klvs`, deep mode) was run on each cell at commit 1bbb1f2 and matched each one.
 
 | cell | style | w × nf, l (µm) | generator | hand | signoff | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|---|
@@ -15,5 +16,5 @@ three decimals). drc, lvs and pex: signoff's checks of that run.
 | pair_id_n_w05_l02_nf2_d2 | AABB, 2 dummies a side | 0.5 × 2, 0.2 | 38.1285 | 6.870 × 5.550 = 38.1285 | 38.129 | pass | pass | pass |
 
 pair_id_n_w1_l013_nf2 is the size the prescaler's coupling pair is likely to use (2 µm a
-device). Not measured yet: the drain-capacitance mismatch of each pair (the row
-pair_cap_mismatch, with its bench, comes next); the kit's KLayout LVS deck on each cell.
+device). The drain-capacitance mismatch of each pair
+(the row pair_cap_mismatch) is not measured yet.
