@@ -25,21 +25,21 @@ def test_atom_row_against_hand_numbers():
 
 
 def test_pair_area_against_hand_number():
-    # pair_id_n_w1_l013_nf2: gates d A A B B d on one strip, S riser at the left end.
+    # pair_id_n_w1_l013_nf2: gates d A A B B d on one strip, S risers at both ends.
     c = pair("n", 1.0, 0.13, 2, "id")
     strip = 2 * 340 + 5 * 380 + 6 * 130                  # 3360 nm of diffusion
     riser_left = 150 - 105 - 250 - 210 - (50 + 95 - 105 + 15)  # S track's left end: -470 nm
     assert riser_left == -470
     ring = 400 + 300 + 30                                 # margin, ptap width, pSD.c1 implant
-    width = strip - riser_left + 2 * ring                 # 5290 nm
-    # Below the strip: Gat.c, 300 nm gap, three 200 nm tracks at a 470 nm pitch, and the S
-    # strap's Via1 endcap 45 nm under the last track. Above: the gate contact 210 nm over
+    width = strip - 2 * riser_left + 2 * ring             # 5760 nm
+    # Below the strip: Gat.c, 300 nm gap, four 200 nm tracks (S, DA, DB, S) at a 470 nm
+    # pitch, and the S riser's Via1 endcap 45 nm under the last track. Above: the gate contact 210 nm over
     # Activ, its 160 nm cut and 70 nm of poly head, 300 nm gap, three tracks, 45 nm endcap.
-    below = 180 + 300 + 2 * 470 + 200 + 45
+    below = 180 + 300 + 3 * 470 + 200 + 45
     above = 1000 + 210 + 160 + 70 + 300 + 2 * 470 + 200 + 45
-    height = below + above + 2 * ring                     # 6050 nm
-    assert (width, height) == (5290, 6050)
-    assert c.area_um2 == pytest.approx(5.290 * 6.050, abs=1e-9)
+    height = below + above + 2 * ring                     # 6520 nm
+    assert (width, height) == (5760, 6520)
+    assert c.area_um2 == pytest.approx(5.760 * 6.520, abs=1e-9)
     assert c.name == "pair_id_n_w1_l013_nf2"
 
 
@@ -100,8 +100,8 @@ def test_off_grid_rect_refused():
 
 # Every test cell's area by hand. Strip: two end regions of 340 nm, inner regions of 380 nm,
 # gates of l. Left of the strip: the S riser's track end at -470 nm (one row), or the GA
-# riser's at -1375 nm (two rows; GB's mirrors it on the right). Vertically, a row's region
-# side takes 1665 nm (Gat.c, gap, three tracks, endcap) and its gate side 440 nm of gate
+# riser's at -1375 nm (two rows); the right side mirrors it. Vertically, a row's region
+# side takes 2135 nm (Gat.c, gap, four tracks, endcap) and its gate side 440 nm of gate
 # contact and head, 300 nm of gap, then the gate tracks (470 nm pitch, 200 nm wide, 45 nm
 # endcap). Ring and implant add 730 nm a side.
 def strip(gates, l_nm):
@@ -110,12 +110,12 @@ def strip(gates, l_nm):
 
 HAND_AREAS = {
     # name: (width nm, height nm)
-    "pair_id_n_w1_l013_nf2": (470 + strip(6, 130) + 1460, 1665 + 1000 + 440 + 300 + 940 + 245 + 1460),
-    "pair_id_n_w1_l013_nf4": (470 + strip(10, 130) + 1460, 1665 + 1000 + 440 + 300 + 940 + 245 + 1460),
-    "pair_cc_n_w1_l013_nf4": (470 + strip(10, 130) + 1460, 1665 + 1000 + 440 + 300 + 940 + 245 + 1460),
+    "pair_id_n_w1_l013_nf2": (940 + strip(6, 130) + 1460, 2135 + 1000 + 440 + 300 + 940 + 245 + 1460),
+    "pair_id_n_w1_l013_nf4": (940 + strip(10, 130) + 1460, 2135 + 1000 + 440 + 300 + 940 + 245 + 1460),
+    "pair_cc_n_w1_l013_nf4": (940 + strip(10, 130) + 1460, 2135 + 1000 + 440 + 300 + 940 + 245 + 1460),
     "pair_cc2_n_w05_l013_nf4": (2 * 1375 + strip(6, 130) + 1460,
-                                2 * (1665 + 500 + 440 + 300) + 4 * 470 + 200 + 1460),
-    "pair_id_n_w05_l02_nf2_d2": (470 + strip(8, 200) + 1460, 1665 + 500 + 440 + 300 + 940 + 245 + 1460),
+                                2 * (2135 + 500 + 440 + 300) + 4 * 470 + 200 + 1460),
+    "pair_id_n_w05_l02_nf2_d2": (940 + strip(8, 200) + 1460, 2135 + 500 + 440 + 300 + 940 + 245 + 1460),
 }
 
 
@@ -126,4 +126,22 @@ def test_every_test_cell_area_against_hand_number():
     for name, (w, h) in HAND_AREAS.items():
         x0, y0, x1, y1 = cells[name].outline_nm()
         assert (x1 - x0, y1 - y0) == (w, h), name
-    assert HAND_AREAS["pair_cc2_n_w05_l013_nf4"] == (7570, 9350)
+    assert HAND_AREAS["pair_cc2_n_w05_l013_nf4"] == (7570, 10290)
+
+
+def test_matched_straps_shield_tracks_and_mirrored_risers():
+    row = devices.mos_row("n", 1.0, 0.13, ["GA", "GA", "GB", "GB"], ["S", "DA", "S", "DB", "S"],
+                          ["GA", "GB"], ["S", "DA", "DB", "S"], mirror=True,
+                          matched=("DA", "DB", "GA", "GB"))
+    m1 = [r for r in row.cell.shapes if r.layer == "m1"]
+    low_tracks = sorted(r.y0_nm for r in row.cell.shapes if r.layer == "m2" and r.y1_nm < 0)
+    assert len(low_tracks) == 4
+    # straps: DA's and DB's reach the DB track, S's stop at the nearest track
+    bottom = {x: min(r.y0_nm for r in m1 if r.x0_nm < x < r.x1_nm and r.y0_nm < 0)
+              for x in row.region_x_nm}
+    da, db = row.region_x_nm[1], row.region_x_nm[3]
+    assert bottom[da] == bottom[db] < bottom[row.region_x_nm[2]]
+    # the two S tracks are joined by a riser at each end of the strip
+    risers = [r for r in m1 if r.x1_nm < 0 or r.x0_nm > row.x_end_nm]
+    assert len(risers) == 2
+    assert -risers[0].x0_nm == risers[1].x1_nm - row.x_end_nm

@@ -93,11 +93,13 @@ class Row:
 
 def mos_row(mos_type: str, w_um: float, l_um: float, gates: list, regions: list,
             gate_order: list | None = None, region_order: list | None = None,
-            flip: bool = False, name: str = "row") -> Row:
+            flip: bool = False, mirror: bool = False, matched=(), name: str = "row") -> Row:
     """One finger row. gates[i] is the net of gate i, regions[i] of the region left of it.
 
     gate_order / region_order fix the order of the tracks away from the row (nearest first);
-    flip mirrors the row about y = 0 (gate tracks below, region tracks above).
+    flip mirrors the row about y = 0 (gate tracks below, region tracks above); mirror adds a
+    riser right of the strip for each one left of it; matched names the nets whose straps and
+    gate lines run to the same depth.
     """
     w_nm, l_nm = check_mos(mos_type, w_um, l_um, len(gates))
     if len(regions) != len(gates) + 1:
@@ -106,7 +108,8 @@ def mos_row(mos_type: str, w_um: float, l_um: float, gates: list, regions: list,
     lay = LAYERS[mos_type]
     gate_order = gate_order or list(dict.fromkeys(gates))
     region_order = region_order or list(dict.fromkeys(regions))
-    if set(gate_order) != set(gates) or set(region_order) != set(regions):
+    if set(gate_order) != set(gates) or set(region_order) != set(regions) \
+            or len(set(gate_order)) != len(gate_order):
         raise LayoutError("track order must name each gate and region net once")
     cell = Cell(name)
     sy = -1 if flip else 1
@@ -156,57 +159,73 @@ def mos_row(mos_type: str, w_um: float, l_um: float, gates: list, regions: list,
         polys.append(rect("pc", cxg - R.CNT_A // 2, pc_y, cxg + R.CNT_A // 2, pc_y + R.CNT_A))
     cell.add("place: gates, poly heads with contacts (Gat.c, Cnt.d, Cnt.e)", *polys)
 
-    # Route: Metal2 tracks, one a net, region nets below and gate nets above the row.
-    x_left = 0
-    shared = [net for net in gate_order if net in region_order]
-    risers = {net: -RISER_GAP - STRAP_W // 2 + (region_x[0] - STRAP_W // 2)
-              - k * (STRAP_W + RISER_GAP) for k, net in enumerate(shared)}
-    if risers:
-        x_left = min(risers.values()) - STRAP_W // 2 - R.MN_C1 - 5
+    # Route: Metal2 tracks, region nets below and gate nets above the row. A net named twice
+    # in region_order gets a second, farther track; its straps land on the nearer one.
     low0 = -R.GAT_C - TRACK_GAP
     high0 = head_y1 + TRACK_GAP
-    track_y = {}
+    low, high = {}, {}
     for k, net in enumerate(region_order):
         top = low0 - k * TRACK_PITCH
-        track_y.setdefault(net, {})["low"] = (top - TRACK_W, top)
+        low.setdefault(net, []).append((top - TRACK_W, top))
     for k, net in enumerate(gate_order):
         bottom = high0 + k * TRACK_PITCH
-        track_y.setdefault(net, {})["high"] = (bottom, bottom + TRACK_W)
+        high[net] = (bottom, bottom + TRACK_W)
+
+    # Risers left of the strip join a net's tracks: one that is both gate and region net, or
+    # one with two region tracks. With mirror, a second riser stands as far right of the strip.
+    joined = [net for net in gate_order if net in low]
+    joined += [net for net in low if len(low[net]) > 1 and net not in joined]
+    first = region_x[0] - STRAP_W // 2 - RISER_GAP - STRAP_W // 2
+    risers = {net: first - k * (STRAP_W + RISER_GAP) for k, net in enumerate(joined)}
+    x_left = min(risers.values()) - STRAP_W // 2 - R.MN_C1 - 5 if risers else 0
+    x_right = x_end - x_left if mirror else x_end
     tracks, m2 = {"low": {}, "high": {}}, []
-    for net, sides in track_y.items():
-        for side, (ya, yb) in sides.items():
-            xa = x_left if net in risers else 0
-            r = rect("m2", xa, ya, x_end, yb)
-            m2.append(r)
-            tracks[side][net] = r
-    cell.add("route: one Metal2 track a net", *m2)
+    spans = [("low", net, y) for net, ys in low.items() for y in ys]
+    spans += [("high", net, y) for net, y in high.items()]
+    for side, net, (ya, yb) in spans:
+        r = rect("m2", x_left, ya, x_right, yb) if net in risers else rect("m2", 0, ya, x_end, yb)
+        m2.append(r)
+        tracks[side].setdefault(net, r)
+    cell.add("route: Metal2 tracks", *m2)
 
     def via_on(cx, ya, yb):
         """Via1 centred on a track; the strap or line that lands it ends V1.c1 past it."""
         return via1(cx, (ya + yb) // 2, rect)
 
+    # Straps and gate lines of the nets in `matched` all reach the farthest of their tracks,
+    # so that A's and B's run the same length and cross the same tracks.
+    deepest = min([low[net][0] for net in matched if net in low], default=None)
+    highest = max([high[net] for net in matched if net in high], default=None)
+
     straps = []
     for cx, net in zip(region_x, regions):
-        ya, yb = track_y[net]["low"]
+        ya, yb = low[net][0]
         v = via_on(cx, ya, yb)
         top = y0 + col + R.M1_C1
+        if net in matched:
+            ya, yb = deepest
         bottom = ya + (yb - ya - R.V1_A) // 2 - R.V1_C1
         straps += [rect("m1", cx - STRAP_W // 2, bottom, cx + STRAP_W // 2, top), v]
-    cell.add("route: a Metal1 strap from each region down to its track", *straps)
+    cell.add("route: a Metal1 strap from each region down to its nearest track", *straps)
     lines = []
     for gx, net in zip(gate_x, gates):
         cxg = gate_centre(gx, l_nm)
-        ya, yb = track_y[net]["high"]
+        ya, yb = high[net]
         v = via_on(cxg, ya, yb)
+        if net in matched:
+            ya, yb = highest
         top = yb - (yb - ya - R.V1_A) // 2 + R.V1_C1
         lines += [rect("m1", cxg - STRAP_W // 2, pc_y - R.M1_C1, cxg + STRAP_W // 2, top), v]
     cell.add("route: a Metal1 line from each gate head up to its track", *lines)
     riser_shapes = []
     for net, cx in risers.items():
-        (la, lb), (ha, hb) = track_y[net]["low"], track_y[net]["high"]
-        riser_shapes += [rect("m1", cx - STRAP_W // 2, la + (lb - la - R.V1_A) // 2 - R.V1_C1,
-                              cx + STRAP_W // 2, hb - (hb - ha - R.V1_A) // 2 + R.V1_C1),
-                         via_on(cx, la, lb), via_on(cx, ha, hb)]
+        ys = low[net] + ([high[net]] if net in high else [])
+        (la, lb) = low[net][-1]
+        (ha, hb) = high[net] if net in high else low[net][0]
+        for x in ([cx, x_end - cx] if mirror else [cx]):
+            riser_shapes.append(rect("m1", x - STRAP_W // 2, la + (lb - la - R.V1_A) // 2 - R.V1_C1,
+                                     x + STRAP_W // 2, hb - (hb - ha - R.V1_A) // 2 + R.V1_C1))
+            riser_shapes += [via_on(x, ya, yb) for ya, yb in ys]
     if riser_shapes:
-        cell.add("route: Metal1 risers joining a net's lower and upper tracks", *riser_shapes)
+        cell.add("route: Metal1 risers joining a net's tracks", *riser_shapes)
     return Row(cell, tracks["low"], tracks["high"], x_end, region_x, gate_x)

@@ -17,6 +17,7 @@ from .ring import ring
 #   cc2  AABB... over BBAA...      common centroid in two rows (cross-coupled quad)
 STYLES = {"id": 2, "cc": 4, "cc2": 4}     # fingers a device must be a multiple of this
 PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
+MATCHED = ("DA", "DB", "GA", "GB")
 # Two-row drain risers stand this far outside the strip's ends, past the rows' own S risers.
 RISER_OFFSET = 2 * (D.STRAP_W + D.RISER_GAP) - 150
 
@@ -75,7 +76,8 @@ def pair(mos_type: str = "n", w_um: float = 1.0, l_um: float = 0.13, nf: int = 2
     core = Cell(name)
     # Row 1: drain tracks nearest the row, S outermost.
     row1 = D.mos_row(mos_type, w_um, l_um, [gate_nets[g] for g in rows[0]],
-                     regions_of(rows[0]), gate_order, ["DA", "DB", "S"], name=f"{name}_row1")
+                     regions_of(rows[0]), gate_order, ["S", "DA", "DB", "S"],
+                     mirror=True, matched=MATCHED, name=f"{name}_row1")
     core.place(row1.cell, 0, 0, why="row 1: ")
     if len(rows) == 2:
         two_rows(core, row1, rows[1], mos_type, w_um, l_um, gate_nets, gate_order, name)
@@ -100,16 +102,18 @@ def pair(mos_type: str = "n", w_um: float = 1.0, l_um: float = 0.13, nf: int = 2
 
 def two_rows(core, row1, order, mos_type, w_um, l_um, gate_nets, gate_order, name):
     """Row 2 mirrored above row 1. Between the rows: row 1's gate tracks, the S track of the
-    dummy gates (shared by both rows), row 2's gate tracks mirrored about it; no gate line
-    of one row reaches a track of the other. Risers outside the strip join each net's two
-    tracks, A's on the left and B's on the right at equal distances; row 2's drain tracks run
-    in the other order (DB nearest), so the DA and DB risers have equal length too."""
+    dummy gates (shared by both rows), row 2's gate tracks; no gate line of one row reaches a
+    track of the other. Risers outside the strip join each net's two tracks, A's on the left
+    and B's on the right at equal distances. Row 2's drain and gate tracks run in the other
+    order (B nearest), so that each A riser has the length of its B riser."""
+    order2 = ["GB", "GA"] + gate_order[2:]
     row2 = D.mos_row(mos_type, w_um, l_um, [gate_nets[g] for g in order], regions_of(order),
-                     gate_order, ["DB", "DA", "S"], flip=True, name=f"{name}_row2")
+                     order2, ["S", "DB", "DA", "S"], flip=True, mirror=True,
+                     matched=MATCHED, name=f"{name}_row2")
     if "S" in gate_order:
         dy = row1.gate_tracks["S"].y0_nm - row2.gate_tracks["S"].y0_nm
     else:
-        dy = row1.gate_tracks["GB"].y0_nm + D.TRACK_PITCH - row2.gate_tracks["GB"].y0_nm
+        dy = row1.gate_tracks["GB"].y0_nm + D.TRACK_PITCH - row2.gate_tracks["GA"].y0_nm
     core.place(row2.cell, 0, dy, why="row 2: ")
     step = D.STRAP_W + D.RISER_GAP
     left, right = -RISER_OFFSET, row1.x_end_nm + RISER_OFFSET
