@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venv primitives layout netlists klvs signoff pytest test clean
+.PHONY: all venv primitives layout netlists klvs ringcheck signoff pytest test clean
 
 all: signoff
 
@@ -30,6 +30,10 @@ netlists: primitives
 klvs: layout netlists
 	$(PYTHON) -m thalcml klvs
 
+# every pair's guard ring present and closed, on every built GDS
+ringcheck: layout
+	$(PYTHON) -m thalcml.ringcheck build/gds/*.gds
+
 # Only a last line of SIGNOFF PASS is signed off.
 signoff: layout netlists
 	signoff run signoff/primitives.toml
@@ -37,7 +41,7 @@ signoff: layout netlists
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest klvs signoff
+test: pytest klvs ringcheck signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,88 @@
+* drain capacitance of each pair test cell, biased as in an SCL latch
+
+* Each NMOS pair sits as the coupling pair of a latch: a tail current from S, both gates and
+* both drains at the output common mode vdd - 0.16 V. The drain sources stand in for the loads,
+* and the A drains, then the B drains, carry the AC drive, so the other drain and the gates are AC ground.
+.param vcm = {vdd - 0.16}
+.param itail = 100u
+
+vda1 da1 0 dc {vcm} ac 1
+vdb1 db1 0 dc {vcm} ac 0
+vg1 g1 0 dc {vcm}
+it1 s1 0 dc {itail}
+x1 da1 db1 s1 g1 g1 0 pair_id_n_w1_l013_nf2
+
+vda2 da2 0 dc {vcm} ac 1
+vdb2 db2 0 dc {vcm} ac 0
+vg2 g2 0 dc {vcm}
+it2 s2 0 dc {itail}
+x2 da2 db2 s2 g2 g2 0 pair_id_n_w1_l013_nf4
+
+vda3 da3 0 dc {vcm} ac 1
+vdb3 db3 0 dc {vcm} ac 0
+vg3 g3 0 dc {vcm}
+it3 s3 0 dc {itail}
+x3 da3 db3 s3 g3 g3 0 pair_cc_n_w1_l013_nf4
+
+vda4 da4 0 dc {vcm} ac 1
+vdb4 db4 0 dc {vcm} ac 0
+vg4 g4 0 dc {vcm}
+it4 s4 0 dc {itail}
+x4 da4 db4 s4 g4 g4 0 pair_cc2_n_w05_l013_nf4
+
+vda5 da5 0 dc {vcm} ac 1
+vdb5 db5 0 dc {vcm} ac 0
+vg5 g5 0 dc {vcm}
+it5 s5 0 dc {itail}
+x5 da5 db5 s5 g5 g5 0 pair_id_n_w05_l02_nf2_d2
+
+.control
+set num_threads=1
+
+* every A drain driven, then every B drain
+ac lin 1 100meg 100meg
+alter vda1 acmag = 0
+alter vdb1 acmag = 1
+alter vda2 acmag = 0
+alter vdb2 acmag = 1
+alter vda3 acmag = 0
+alter vdb3 acmag = 1
+alter vda4 acmag = 0
+alter vdb4 acmag = 1
+alter vda5 acmag = 0
+alter vdb5 acmag = 1
+ac lin 1 100meg 100meg
+let w = 2 * pi * 100e6
+
+echo pair_id_n_w1_l013_nf2
+let ca_ff = 1e15 * abs(imag(ac1.i(vda1))) / w
+let cb_ff = 1e15 * abs(imag(i(vdb1))) / w
+let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
+print ca_ff cb_ff cd_mismatch_pct
+
+echo pair_id_n_w1_l013_nf4
+let ca_ff = 1e15 * abs(imag(ac1.i(vda2))) / w
+let cb_ff = 1e15 * abs(imag(i(vdb2))) / w
+let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
+print ca_ff cb_ff cd_mismatch_pct
+
+echo pair_cc_n_w1_l013_nf4
+let ca_ff = 1e15 * abs(imag(ac1.i(vda3))) / w
+let cb_ff = 1e15 * abs(imag(i(vdb3))) / w
+let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
+print ca_ff cb_ff cd_mismatch_pct
+
+echo pair_cc2_n_w05_l013_nf4
+let ca_ff = 1e15 * abs(imag(ac1.i(vda4))) / w
+let cb_ff = 1e15 * abs(imag(i(vdb4))) / w
+let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
+print ca_ff cb_ff cd_mismatch_pct
+
+echo pair_id_n_w05_l02_nf2_d2
+let ca_ff = 1e15 * abs(imag(ac1.i(vda5))) / w
+let cb_ff = 1e15 * abs(imag(i(vdb5))) / w
+let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
+print ca_ff cb_ff cd_mismatch_pct
+
+.endc
+.end
