@@ -101,10 +101,10 @@ open until the part is built and passes.
        wire resistance, which can pass a design that fails with it.
      - ``parasitics = "rc"`` is set in each configuration, and the benches probe the extracted
        net pieces (``NET__*``) without uic.
-     - The primitives part is done. ``signoff/primitives.toml`` sets ``parasitics = "rc"``, and
-       ``make signoff`` extracts the five pair test cells with it (drc, lvs and pex pass). The
-       prescaler part is not built yet and waits for its layout. Pending:
-       ``thalcml:layout:prescaler``.
+     - The primitives part is done. ``signoff/primitives.toml`` sets ``parasitics = "rc"``, the
+       extracted pair netlists hold wire resistors, and the pair capacitance bench
+       (``benches/pairs.sp``) simulates them at tt, ss and ff. The prescaler part is not built
+       yet and waits for its layout. Pending: ``thalcml:layout:prescaler``.
    * - R8
      - An rppd strip predicted from the sheet resistance alone misses rppd_r_err at ss.
      - A strip of w 0.5 µm and l 7 µm is 4117 Ω in the model at wcs and 125 °C, against 4004 Ω
@@ -126,7 +126,10 @@ open until the part is built and passes.
        on a copy that was never rebuilt, so it would test nothing.
      - Five fault rows were added to the locked list. Each ``[[fault]]`` carries
        ``build = "make ..."``. A fault is added once its target passes clean.
-     - Not built yet. Waits for the prescaler layout and the five faults, each of which must fail
+     - The primitives part is done: ``signoff/primitives.toml`` plants a widened DA drain
+       (a patch, rebuilt by ``make layout netlists``), which pair_cap_mismatch must catch, and a
+       deleted ring side (a script on the built GDS), which the guard-ring check must catch.
+       The prescaler part waits for its layout and the five faults, each of which must fail
        its named check in the faults log. Pending: ``thalcml:layout:prescaler``,
        ``thalcml:fault:m7_quarter_width``, ``thalcml:fault:q_qb_short``,
        ``thalcml:fault:tail_open``, ``thalcml:fault:pair_spacing``,
@@ -407,6 +410,21 @@ open until the part is built and passes.
      - Not built yet. Waits for the clock level shift and the freerun bench, with its prints and
        a test of the settle count against the time constant of the network. Pending:
        ``thalcml:design:level_shift``, ``prescaler:spec:tuning_span``.
+   * - F1
+     - The pair generator routed the drains of one pair unequally. Found by reading the
+       generator, then measured.
+     - In the first pair cells, each DB strap crossed the DA track, the DB track ran beside
+       the S track while the DA track did not, and the S riser stood at the left end only. The
+       pair capacitance bench read 8.4% to 13.2% at tt on the five NMOS cells (run of
+       ``signoff sim signoff/primitives.toml pairs`` on the layout of commit 0bcc3a6).
+     - The binding row pair_cap_mismatch (at most 2%) fails at each corner. In a latch the
+       unequal drain loads would skew the crossings of Q and QB.
+     - An S track lies on either side of the DA and DB tracks, the straps and gate lines of A
+       and B run to the same depth and cross the same tracks, the S risers stand at both ends,
+       and row 2 of a two-row pair takes its gate tracks in the other order. The cells grow by
+       3 to 6 µm². The bench then read 0.04% to 0.54% at tt, ss and ff.
+     - The pair capacitance bench at each corner in ``signoff/primitives.toml``, and its planted
+       fault ``pair_drain_finger``, which must read above 2%.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave
