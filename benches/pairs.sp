@@ -1,8 +1,9 @@
 * drain capacitance of each pair test cell, biased as in an SCL latch
 
 * Each NMOS pair sits as the coupling pair of a latch: a tail current from S, both gates and
-* both drains at the output common mode vdd - 0.16 V. The drain sources stand in for the loads,
-* and the A drains, then the B drains, carry the AC drive, so the other drain and the gates are AC ground.
+* both drains at the output common mode vdd - 0.16 V. The drain sources stand in for the
+* loads. The A drains, then the B drains, carry the AC drive, while the other drain and the
+* gates stay at AC ground.
 .param vcm = {vdd - 0.16}
 .param itail = 100u
 
@@ -36,6 +37,29 @@ vg5 g5 0 dc {vcm}
 it5 s5 0 dc {itail}
 x5 da5 db5 s5 g5 g5 0 pair_id_n_w05_l02_nf2_d2
 
+* Each PMOS pair is biased as its mirror image: a current into S from the supply, both gates
+* and both drains at 0.16 V, the body on the supply.
+.param vcmp = 0.16
+vsup vdd 0 dc {vdd}
+
+vda6 da6 0 dc {vcmp} ac 1
+vdb6 db6 0 dc {vcmp} ac 0
+vg6 g6 0 dc {vcmp}
+it6 vdd s6 dc {itail}
+x6 da6 db6 s6 g6 g6 vdd pair_id_p_w1_l013_nf2
+
+vda7 da7 0 dc {vcmp} ac 1
+vdb7 db7 0 dc {vcmp} ac 0
+vg7 g7 0 dc {vcmp}
+it7 vdd s7 dc {itail}
+x7 da7 db7 s7 g7 g7 vdd pair_cc_p_w1_l013_nf4
+
+vda8 da8 0 dc {vcmp} ac 1
+vdb8 db8 0 dc {vcmp} ac 0
+vg8 g8 0 dc {vcmp}
+it8 vdd s8 dc {itail}
+x8 da8 db8 s8 g8 g8 vdd pair_cc2_p_w05_l013_nf4
+
 .control
 set num_threads=1
 
@@ -51,6 +75,12 @@ alter vda4 acmag = 0
 alter vdb4 acmag = 1
 alter vda5 acmag = 0
 alter vdb5 acmag = 1
+alter vda6 acmag = 0
+alter vdb6 acmag = 1
+alter vda7 acmag = 0
+alter vdb7 acmag = 1
+alter vda8 acmag = 0
+alter vdb8 acmag = 1
 ac lin 1 100meg 100meg
 let w = 2 * pi * 100e6
 
@@ -81,6 +111,24 @@ print ca_ff cb_ff cd_mismatch_pct
 echo pair_id_n_w05_l02_nf2_d2
 let ca_ff = 1e15 * abs(imag(ac1.i(vda5))) / w
 let cb_ff = 1e15 * abs(imag(i(vdb5))) / w
+let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
+print ca_ff cb_ff cd_mismatch_pct
+
+echo pair_id_p_w1_l013_nf2
+let ca_ff = 1e15 * abs(imag(ac1.i(vda6))) / w
+let cb_ff = 1e15 * abs(imag(i(vdb6))) / w
+let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
+print ca_ff cb_ff cd_mismatch_pct
+
+echo pair_cc_p_w1_l013_nf4
+let ca_ff = 1e15 * abs(imag(ac1.i(vda7))) / w
+let cb_ff = 1e15 * abs(imag(i(vdb7))) / w
+let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
+print ca_ff cb_ff cd_mismatch_pct
+
+echo pair_cc2_p_w05_l013_nf4
+let ca_ff = 1e15 * abs(imag(ac1.i(vda8))) / w
+let cb_ff = 1e15 * abs(imag(i(vdb8))) / w
 let cd_mismatch_pct = 200 * abs(ca_ff - cb_ff) / (ca_ff + cb_ff)
 print ca_ff cb_ff cd_mismatch_pct
 

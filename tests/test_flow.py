@@ -70,6 +70,31 @@ def test_pair_schematic_netlists_as_drawn(small, tmp_path):
                         "ng=2", "m=1"]
 
 
+def test_pmos_pair_through_magic_and_xschem(tmp_path):
+    c = pair("p", 0.5, 0.13, 2, "id")
+    text = magic.tcl(c, "a test")
+    assert [ln.split()[6] for ln in text.splitlines() if "; label " in ln] == \
+        ["DA", "DB", "S", "GA", "GB", "VDD"]
+    assert "port use power" in text.splitlines()[-2]
+    tcl = tmp_path / f"{c.name}.tcl"
+    tcl.write_text(text)
+    magic.run(c.name, tcl, tmp_path / "mag", tmp_path / "gds", tmp_path / "tmp")
+    # Magic keeps the PMOS diffusion and the ntap ring in the NWell as drawn
+    mag = (tmp_path / "mag" / f"{c.name}.mag").read_text()
+    sections = {ln for ln in mag.splitlines() if ln.startswith("<< ")}
+    assert {"<< nwell >>", "<< pmos >>", "<< pdiff >>", "<< ntapdiff >>"} <= sections
+    assert not sections & {"<< nmos >>", "<< ndiff >>", "<< ptapdiff >>"}
+    xschem.write_sym(c, tmp_path / f"{c.name}.sym")
+    xschem.write_sch(c, tmp_path / f"{c.name}.sch")
+    out = xschem.netlist(tmp_path / f"{c.name}.sch", tmp_path / "p.spice")
+    lines = [ln.split() for ln in out.read_text().splitlines() if ln[:1] in (".", "X")]
+    assert lines[0] == [".subckt", c.name, "DA", "DB", "S", "GA", "GB", "VDD"]
+    assert lines[1] == ["XMA", "DA", "GA", "S", "VDD", "sg13_lv_pmos", "w=1u", "l=0.13u",
+                        "ng=2", "m=1"]
+    assert lines[3] == ["XMD", "S", "S", "S", "VDD", "sg13_lv_pmos", "w=1u", "l=0.13u",
+                        "ng=2", "m=1"]
+
+
 def test_bad_cell_writes_nothing(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     earlier = tmp_path / "build" / "area.tsv"

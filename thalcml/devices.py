@@ -1,10 +1,11 @@
-"""The MOS atom: one row of sg13_lv_nmos fingers sharing diffusion.
+"""The MOS atom: one row of sg13_lv_nmos or sg13_lv_pmos fingers sharing diffusion.
 
 A row of n gates has n + 1 diffusion regions. The caller names the net of every gate and of
 every region; the atom draws the diffusion, one contact column and a Metal1 strap on every
 region, a poly head with a contact on every gate, and horizontal Metal2 tracks, one a net:
 region nets below the row, gate nets above it. A net that is both (a dummy gate tied to its
-source) is joined by a Metal1 riser at the row's left end. Coordinates in nm; rules from
+source) is joined by a Metal1 riser at the row's left end. NMOS and PMOS rows have the same
+geometry; a PMOS row needs the NWell that its ntap ring draws. Coordinates in nm; rules from
 `thalcml.rules` ("SG13G2 Layout Rules").
 """
 from __future__ import annotations
@@ -14,9 +15,9 @@ from dataclasses import dataclass
 from . import rules as R
 from .cell import Cell, LayoutError, Rect
 
-# Kit Magic layers of each device type. Only the NMOS row is drawn in this release of the
-# atom; the PMOS row comes with its ntap ring in NWell.
-LAYERS = {"n": {"diff": "ndiff", "cont": "ndc"}}
+# kit Magic layers and least channel length of each device type
+LAYERS = {"n": {"diff": "ndiff", "cont": "ndc", "l_min": (R.GAT_A1, "Gat.a1")},
+          "p": {"diff": "pdiff", "cont": "pdc", "l_min": (R.GAT_A2, "Gat.a2")}}
 
 STRAP_W = R.V1_A + 2 * R.V1_C            # 210: Metal1 strap wide enough to land Via1 (V1.c)
 TRACK_W = R.V1_A + 2 * R.MN_C            # 200: Metal2 track over Via1 (Mn.c), = Mn.a
@@ -58,8 +59,9 @@ def check_mos(mos_type: str, w_um: float, l_um: float, fingers: int) -> tuple:
     if w_nm < w_min:
         raise LayoutError(f"w per finger = {w_um} um is under {w_min / 1000} um, the least "
                           "width that holds a contact: Cnt.a + 2 Cnt.c")
-    if l_nm < R.GAT_A:
-        raise LayoutError(f"l = {l_um} um is under Gat.a1, {R.GAT_A / 1000} um")
+    l_min, rule = LAYERS[mos_type]["l_min"]
+    if l_nm < l_min:
+        raise LayoutError(f"l = {l_um} um is under {rule}, {l_min / 1000} um")
     if not isinstance(fingers, int) or fingers < 1:
         raise LayoutError(f"finger count {fingers!r} is not a whole number of at least 1")
     return w_nm, l_nm

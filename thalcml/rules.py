@@ -7,6 +7,14 @@ Where a generator keeps more than the minimum, the extra is named and explained 
 # Section 3.1, Grid Rules: every feature on a 5 nm drawing grid
 GRID = 5
 
+# Section 5.1, NWell
+NW_A = 620             # NW.a   min. NWell width
+NW_C = 310             # NW.c   min. NWell enclosure of P+Activ not inside ThickGateOx
+NW_E = 240             # NW.e   min. NWell enclosure of an NWell tie surrounded entirely by NWell
+
+# Section 5.3, nBuLay (the kit's Magic output draws it under every NWell that holds an ntap)
+NBL_A = 1000           # NBL.a  min. nBuLay width
+
 # Section 5.5, Activ
 ACT_A = 150            # Act.a  min. Activ width
 ACT_B = 210            # Act.b  min. Activ space or notch
@@ -14,7 +22,9 @@ ACT_C = 230            # Act.c  min. Activ drain/source extension past the gate
 ACT_D_NM2 = 122_000    # Act.d  min. Activ area, 0.122 um^2
 
 # Section 5.8, GatPoly
-GAT_A = 130            # Gat.a / Gat.a1  min. GatPoly width = min. channel length of the 1.2 V NFET
+GAT_A = 130            # Gat.a  min. GatPoly width
+GAT_A1 = 130           # Gat.a1 min. GatPoly width for channel length of the 1.2 V NFET
+GAT_A2 = 130           # Gat.a2 min. GatPoly width for channel length of the 1.2 V PFET
 GAT_B = 180            # Gat.b  min. GatPoly space or notch
 GAT_C = 180            # Gat.c  min. GatPoly extension over Activ (end cap)
 GAT_D = 70             # Gat.d  min. GatPoly space to Activ
@@ -22,8 +32,11 @@ GAT_E_NM2 = 90_000     # Gat.e  min. GatPoly area, 0.09 um^2
 
 # Section 5.10, pSD
 PSD_A = 310            # pSD.a  min. pSD width
+PSD_C = 180            # pSD.c  min. pSD enclosure of P+Activ in NWell (the PMOS diffusion)
 PSD_C1 = 30            # pSD.c1 min. pSD enclosure of P+Activ in PWell (the ptap ring)
 PSD_D = 180            # pSD.d  min. pSD space to unrelated N+Activ in PWell
+PSD_D1 = 30            # pSD.d1 min. pSD space to N+Activ in NWell (the ntap ring)
+PSD_I = 300            # pSD.i  min. pSD enclosure of PFET gate not inside ThickGateOx
 PSD_J = 300            # pSD.j  min. pSD space to NFET gate not inside ThickGateOx
 
 # Section 5.14, Cont

@@ -2,7 +2,8 @@
 
 Every unit is two fingers sharing one drain region, so A and B own the same count of drain
 regions, each between two of their own gates, and their drain diffusions match by
-construction. Dummy gates and their outer regions are tied to S, which keeps them off.
+construction. Dummy gates and their outer regions are tied to S, which keeps them off. An
+NMOS pair sits in a ptap ring on VSS, a PMOS pair in an ntap ring on VDD, its body.
 """
 from __future__ import annotations
 
@@ -16,8 +17,9 @@ from .ring import ring
 #   cc   d AABBBBAA ... d          common centroid in one row
 #   cc2  AABB... over BBAA...      common centroid in two rows (cross-coupled quad)
 STYLES = {"id": 2, "cc": 4, "cc2": 4}     # fingers a device must be a multiple of this
-PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
 MATCHED = ("DA", "DB", "GA", "GB")
+# device type -> its guard ring kind and the ring's net, which is also the body of every device
+RINGS = {"n": ("ptap", "VSS"), "p": ("ntap", "VDD")}
 # Two-row drain risers stand this far outside the strip's ends, past the rows' own S risers.
 RISER_OFFSET = 2 * (D.STRAP_W + D.RISER_GAP) - 150
 
@@ -67,8 +69,9 @@ def pair_name(mos_type: str, w_um: float, l_um: float, nf: int, style: str, dumm
 
 def pair(mos_type: str = "n", w_um: float = 1.0, l_um: float = 0.13, nf: int = 2,
          style: str = "id", dummies: int = 1) -> Cell:
-    """A matched pair: w_um per finger, nf fingers a device, in its ptap guard ring."""
+    """A matched pair: w_um per finger, nf fingers a device, in its guard ring."""
     D.check_mos(mos_type, w_um, l_um, nf)
+    kind, body = RINGS[mos_type]
     rows = gate_rows(style, nf, dummies)
     name = pair_name(mos_type, w_um, l_um, nf, style, dummies)
     gate_nets = {"A": "GA", "B": "GB", "d": "S"}
@@ -87,17 +90,17 @@ def pair(mos_type: str = "n", w_um: float = 1.0, l_um: float = 0.13, nf: int = 2
         core.port(net, row1.gate_tracks[net])
     for dev in "AB":
         core.devices.append(Device(f"M{dev}", f"sg13_lv_{mos_type}mos",
-                                   {"D": "D" + dev, "G": "G" + dev, "S": "S", "B": "VSS"},
+                                   {"D": "D" + dev, "G": "G" + dev, "S": "S", "B": body},
                                    w_um=round(w_um * nf, 6), l_um=l_um, ng=nf))
     # The kit's KLayout LVS deck keeps shorted dummies as a device, so the schematic draws
     # them too: every dummy finger of both rows as one device with all terminals on S.
     dummy_fingers = sum(r.count("d") for r in rows)
     if dummy_fingers:
         core.devices.append(Device("MD", f"sg13_lv_{mos_type}mos",
-                                   {"D": "S", "G": "S", "S": "S", "B": "VSS"},
+                                   {"D": "S", "G": "S", "S": "S", "B": body},
                                    w_um=round(w_um * dummy_fingers, 6), l_um=l_um,
                                    ng=dummy_fingers))
-    return ring(core, "ptap", "VSS", name=name)
+    return ring(core, kind, body, name=name)
 
 
 def two_rows(core, row1, order, mos_type, w_um, l_um, gate_nets, gate_order, name):

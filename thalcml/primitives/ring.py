@@ -1,23 +1,38 @@
 """Guard rings: a closed ring of tap diffusion, contacted along every side, under Metal1.
 
-Only the ptap ring (p-substrate, for NMOS) is drawn in this release; the ntap ring in NWell
-comes with the PMOS pairs. Rules from "SG13G2 Layout Rules" via `thalcml.rules`.
+A ptap ring ties the p-substrate around NMOS devices; an ntap ring ties an NWell drawn over
+the ring and everything inside it, around PMOS devices. Rules from "SG13G2 Layout Rules" via
+`thalcml.rules`.
 """
 from __future__ import annotations
 
 from .. import rules as R
 from ..cell import Cell, LayoutError, Rect
 
-KINDS = {"ptap": {"tap": "ptap", "cont": "ptapc"}}
+# Per kind: the tap and its contact, the NWell drawn over the ring (or none), and the
+# diffusion that cannot sit inside the ring outside an NWell of the enclosed cell.
+KINDS = {
+    "ptap": {"tap": "ptap", "cont": "ptapc", "well": None,
+             "refused": ("pdiff", "pdc", "ntap", "ntapc"),
+             "margin_rules": "Act.b, pSD.d with pSD.c1, pSD.j with pSD.c1, M1.b"},
+    "ntap": {"tap": "ntap", "cont": "ntapc", "well": "nwell",
+             "refused": ("ndiff", "ndc", "ptap", "ptapc"),
+             "margin_rules": "Act.b, pSD.c with pSD.d1, pSD.i with pSD.d1, M1.b"},
+}
 
 WIDTH = R.CNT_A + 2 * R.CNT_C        # 300: one contact and its Activ enclosure (Cnt.c)
 METAL_W = R.CNT_A + 2 * R.M1_C1      # 260: Metal1 over the contacts with endcaps (M1.c1),
                                      # under the 0.3 um of M1.e
-# The ring keeps this far from anything it encloses: more than Act.b (210) to Activ,
-# pSD.c1 + pSD.d (210) and pSD.j + pSD.c1 (330) from its pSD to N+Activ and gates,
-# M1.b (180) to Metal1.
+# The ring keeps this far from anything it encloses, more than Act.b (210) to Activ and
+# M1.b (180) to Metal1. A ptap ring's pSD keeps pSD.c1 + pSD.d (210) from N+Activ and
+# pSD.c1 + pSD.j (330) from NFET gates; an ntap ring keeps pSD.d1 (30) from the PMOS pSD,
+# which reaches pSD.c (180) past P+Activ and pSD.i (300) past PFET gates.
 MARGIN = 400
 PITCH = R.CNT_A + R.CNT_B            # 340: contact pitch along a side (Cnt.b)
+# An ntap ring's NWell reaches NW.e past the ring. Inside, P+Activ is at least MARGIN +
+# WIDTH + NW.e from the NWell edge, far more than NW.c. The kit's Magic output draws nBuLay
+# under the whole NWell, which is wider than NBL.a for any ring, so the ring stays 300 nm wide.
+WELL_ENCLOSURE = R.NW_E
 
 
 def ring(inner: Cell, kind: str = "ptap", net: str = "VSS", margin_nm: int = MARGIN,
@@ -25,10 +40,17 @@ def ring(inner: Cell, kind: str = "ptap", net: str = "VSS", margin_nm: int = MAR
     """A new cell holding `inner` (shapes and ports) inside a closed guard ring labelled `net`."""
     if kind not in KINDS:
         raise LayoutError(f"unknown guard ring kind {kind!r}: drawn are {', '.join(KINDS)}")
-    if margin_nm < MARGIN:
-        raise LayoutError(f"ring margin {margin_nm} nm is under {MARGIN} nm (Act.b, pSD.d, "
-                          "pSD.j with pSD.c1, M1.b)")
     lay = KINDS[kind]
+    if margin_nm < MARGIN:
+        raise LayoutError(f"{kind} ring margin {margin_nm} nm is under {MARGIN} nm "
+                          f"({lay['margin_rules']})")
+    # Magic turns ndiff and ptap painted under NWell into pdiff and ntap: an NMOS in an
+    # ntap ring would silently become a PMOS.
+    wells = [r for r in inner.shapes if r.layer == "nwell"] if kind == "ptap" else []
+    for r in inner.shapes:
+        if r.layer in lay["refused"] and not any(covers(w, r) for w in wells):
+            raise LayoutError(f"{inner.name}: {r.layer} at {r.box_um()} cannot sit inside the "
+                              f"{kind} ring")
     out = Cell(name or inner.name)
     for comment, rects in inner.groups:
         out.add(comment, *rects)
@@ -62,14 +84,25 @@ def ring(inner: Cell, kind: str = "ptap", net: str = "VSS", margin_nm: int = MAR
                 squares.append(Rect(lay["cont"], sx0 + off, a, sx0 + off + R.CNT_A, a + R.CNT_A))
     out.add("place: ring contacts along every side", *squares)
 
+    if lay["well"]:
+        e = WELL_ENCLOSURE
+        out.add(f"place: NWell over the ring and all it encloses, {e} nm past the ring (NW.e)",
+                Rect(lay["well"], ox0 - e, oy0 - e, ox1 + e, oy1 + e))
+
     m = (WIDTH - METAL_W) // 2
     metal = {side: Rect("m1", s[0] + m, s[1] + m, s[2] - m, s[3] - m) if side in ("bottom", "top")
              else Rect("m1", s[0] + m, oy0 + m, s[2] - m, oy1 - m)
              for side, s in sides.items()}
     out.add("route: Metal1 over the whole ring, closed at the corners", *metal.values())
-    # The kit's cifoutput draws pSD PSD_C1 around a ptap (pSD.c1): the GDS reaches past the ring.
-    out.implant_nm = R.PSD_C1
+    # The kit's cifoutput draws pSD PSD_C1 around a ptap (pSD.c1): the GDS reaches past the
+    # ring. An ntap ring's drawn NWell is its outermost shape.
+    out.implant_nm = R.PSD_C1 if kind == "ptap" else 0
     for p in inner.ports:
         out.port(p.name, p.rect, p.direction)
     out.port(net, metal["bottom"])
     return out
+
+
+def covers(outer: Rect, r: Rect) -> bool:
+    return (outer.x0_nm <= r.x0_nm and outer.y0_nm <= r.y0_nm
+            and r.x1_nm <= outer.x1_nm and r.y1_nm <= outer.y1_nm)
