@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venv primitives layout netlists klvs ringcheck signoff pytest test clean
+.PHONY: all venv primitives layout netlists klvs ringcheck signoff areas pytest test clean
 
 all: signoff
 
@@ -38,10 +38,14 @@ ringcheck: layout
 signoff: layout netlists
 	signoff run signoff/primitives.toml
 
+# each generator's own area against the area signoff measured on the GDS
+areas: venv
+	$(PYTHON) -m thalcml.areas build/area.tsv build/signoff/primitives/report.json
+
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-test: pytest klvs ringcheck signoff
+test: pytest klvs ringcheck signoff areas
 
 clean:
 	rm -rf build
