@@ -5,6 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from thalcml import magic, xschem
+from thalcml.primitives import pair
+
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
 
@@ -23,3 +26,17 @@ def pytest_collection_modifyitems(config, items):
         for test, reason in misses.items():
             if item.nodeid.endswith(test) or item.name == test:
                 item.add_marker(pytest.mark.xfail(reason=f"listed miss: {reason}", strict=True))
+
+
+@pytest.fixture(scope="session")
+def small_pair(tmp_path_factory):
+    """(name, GDS, LVS netlist) of a small NMOS pair, laid out by Magic and netlisted by xschem."""
+    folder = tmp_path_factory.mktemp("small_pair")
+    cell = pair("n", 0.5, 0.13, 2, "id")
+    tcl = folder / f"{cell.name}.tcl"
+    tcl.write_text(magic.tcl(cell))
+    magic.run(cell.name, tcl, folder, folder, folder / "tmp")
+    xschem.write_sym(cell, folder / f"{cell.name}.sym")
+    xschem.write_sch(cell, folder / f"{cell.name}.sch")
+    lvs = xschem.netlist(folder / f"{cell.name}.sch", folder / "lvs.spice", lvs=True)
+    return cell.name, folder / f"{cell.name}.gds", lvs

@@ -1,21 +1,12 @@
 """The kit's KLayout LVS deck on a small pair, and the cases it must refuse."""
 import pytest
 
-from thalcml import klvs, magic, xschem
-from thalcml.primitives import pair
+from thalcml import klvs
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("klvs")
-    cell = pair("n", 0.5, 0.13, 2, "id")
-    tcl = folder / f"{cell.name}.tcl"
-    tcl.write_text(magic.tcl(cell))
-    magic.run(cell.name, tcl, folder, folder, folder / "tmp")
-    xschem.write_sym(cell, folder / f"{cell.name}.sym")
-    xschem.write_sch(cell, folder / f"{cell.name}.sch")
-    lvs = xschem.netlist(folder / f"{cell.name}.sch", folder / "lvs.spice", lvs=True)
-    return cell.name, folder / f"{cell.name}.gds", lvs
+@pytest.fixture
+def built(small_pair):
+    return small_pair
 
 
 def test_pair_matches(built, tmp_path):

@@ -20,16 +20,21 @@ def deck_cells():
     return re.findall(r"^x\d+ (?:\S+ ){6}(\S+)$", DECK.read_text(), re.M)
 
 
-def run_deck(tmp_path, stand_ins):
-    """Run the deck on the stand-ins; return its figures, cell by cell, in deck order."""
+def ngspice(tmp_path, stand_ins):
+    """Run the deck on the stand-in cells in tmp_path, as signoff would with vdd = 1.2 V."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     title, rest = DECK.read_text().split("\n", 1)
     (tmp_path / "run.sp").write_text(f"{title}\n.param vdd=1.2\n{stand_ins}\n{rest}")
     shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), tmp_path / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
-                         stdin=subprocess.DEVNULL)
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
+                          stdin=subprocess.DEVNULL)
+
+
+def run_deck(tmp_path, stand_ins):
+    """The deck's figures on the stand-ins, cell by cell, in deck order."""
+    run = ngspice(tmp_path, stand_ins)
     assert run.returncode == 0, run.stdout + run.stderr
     figures = [(name, float(value)) for name, value in FIGURE.findall(run.stdout)]
     cells = [figures[i:i + 3] for i in range(0, len(figures), 3)]
@@ -75,12 +80,6 @@ def test_equal_and_just_past_the_limit(tmp_path):
 
 def test_a_missing_cell_voids_the_run(tmp_path):
     cells = deck_cells()
-    stand_ins = "".join(capacitors(n, 10, 10) for n in cells[1:])
-    title, rest = DECK.read_text().split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n.param vdd=1.2\n{stand_ins}\n{rest}")
-    shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), tmp_path / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
-                         stdin=subprocess.DEVNULL)
+    run = ngspice(tmp_path, "".join(capacitors(n, 10, 10) for n in cells[1:]))
     assert cells[0] in run.stdout + run.stderr
     assert "cd_mismatch_pct = " not in run.stdout

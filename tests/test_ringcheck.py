@@ -12,14 +12,9 @@ from thalcml.primitives import pair
 FAULT = Path(__file__).parent / "faults" / "delete_ring_segment.py"
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ringcheck")
-    cell = pair("n", 0.5, 0.13, 2, "id")
-    tcl = folder / f"{cell.name}.tcl"
-    tcl.write_text(magic.tcl(cell))
-    magic.run(cell.name, tcl, folder, folder, folder / "tmp")
-    return folder / f"{cell.name}.gds"
+@pytest.fixture
+def built(small_pair):
+    return small_pair[1]
 
 
 def layer(layout, name):
