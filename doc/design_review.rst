@@ -294,9 +294,10 @@ open until the part is built and passes.
        too wide.
      - w is the total width, ng splits it and m multiplies. Subcircuits of the project are
        repeated and never given ``m=``.
-     - The pair schematics give w as the total width with ng fingers (pair_id_n_w1_l013_nf4 has
-       w = 4 µm and ng = 4), and signoff's lvs passes on the five pair test cells. The mirror
-       cells are not built yet. Pending: ``thalcml:primitive:mirror_array``.
+     - The pair and mirror schematics give w as the total width with ng fingers
+       (pair_id_n_w1_l013_nf4 has w = 4 µm and ng = 4, and the 2× output of
+       mirror_n_w1_l05_u2_r1_1_2 has w = 8 µm and ng = 8), and signoff's lvs and the kit's
+       KLayout LVS deck pass on every pair and mirror test cell.
    * - P1
      - One table of Vcnt settings cannot serve each corner.
      - The free-run frequency at fixed x moves 1.6 times across the crossings (study runs

@@ -218,6 +218,21 @@ HAND_AREAS = {
     "pair_cc_p_w1_l013_nf4": (940 + strip(10, 130) + 1880, 2135 + 1000 + 440 + 300 + 940 + 245 + 1880),
     "pair_cc2_p_w05_l013_nf4": (2 * 1375 + strip(6, 130) + 1880,
                                 2 * (2135 + 500 + 440 + 300) + 4 * 470 + 200 + 1880),
+    # Mirrors: a G riser (centre at -310 nm) and, with dummies, an S riser one 460 nm pitch
+    # further left, so the tracks end 160 nm past it at -930 nm; nothing stands right of the
+    # strip. Below it: Gat.c, the 300 nm gap, a track for G, each output and S at a 470 nm
+    # pitch, and the 1000 nm bus under the 200 nm S track. Then the 1 um fingers, and above
+    # them the gate contact and head (440 nm), the 300 nm gap, the G and S gate tracks and
+    # the 45 nm endcap.
+    "mirror_n_w1_l05_u2_r1_1_2": (930 + strip(2 + 16, 500) + 1460,
+                                  180 + 300 + 3 * 470 + 200 + 1000 + 1000 + 440 + 300
+                                  + 470 + 200 + 45 + 1460),
+    "mirror_p_w1_l1_u2_r1_2": (930 + strip(2 + 12, 1000) + 1880,
+                               180 + 300 + 2 * 470 + 200 + 1000 + 1000 + 440 + 300
+                               + 470 + 200 + 45 + 1880),
+    "mirror_n_w1_l1_u1_r1_4_d2": (930 + strip(4 + 10, 1000) + 1460,
+                                  180 + 300 + 2 * 470 + 200 + 1000 + 1000 + 440 + 300
+                                  + 470 + 200 + 45 + 1460),
 }
 
 
@@ -231,6 +246,9 @@ def test_every_test_cell_area_against_hand_number():
     assert HAND_AREAS["pair_cc2_n_w05_l013_nf4"] == (7570, 10290)
     assert HAND_AREAS["pair_cc_p_w1_l013_nf4"] == (8220, 6940)
     assert HAND_AREAS["pair_cc2_p_w05_l013_nf4"] == (7990, 10710)
+    assert HAND_AREAS["mirror_n_w1_l05_u2_r1_1_2"] == (18530, 7005)
+    assert HAND_AREAS["mirror_p_w1_l1_u2_r1_2"] == (22430, 6955)
+    assert HAND_AREAS["mirror_n_w1_l1_u1_r1_4_d2"] == (22010, 6535)
 
 
 def test_matched_straps_shield_tracks_and_mirrored_risers():
@@ -309,7 +327,7 @@ def test_drain_nets_are_drawn_alike():
     # neighbours: equal Metal1 and Metal2 area, and equal side runs to every other net.
     from thalcml import testcells
     unlike = {c.name: (drain_wiring(c, "DA"), drain_wiring(c, "DB"))
-              for c in testcells.cells()}
+              for c in testcells.cells() if c.name.startswith("pair_")}
     assert {name: w for name, w in unlike.items() if w[0] != w[1]} == {}
 
 

@@ -1,7 +1,7 @@
 """The primitive test cells that signoff/primitives.toml lists, with their parameters."""
 from __future__ import annotations
 
-from .primitives import pair
+from .primitives import mirror, pair
 
 # pair_id_n_w1_l013_nf2 is the likely size of the prescaler's coupling pair (2 um a device);
 # the PMOS pairs, one of each style, are at sizes a PMOS load pair or a bias mirror pair
@@ -18,5 +18,14 @@ PAIRS = [
 ]
 
 
+# mirror_n_w1_l05_u2_r1_1_2 is the size of a tail mirror (50 uA into the reference gives 50 and
+# 100 uA tails); the others are bias mirrors of a few uA to tens of uA
+MIRRORS = [
+    dict(mos_type="n", w_um=1.0, l_um=0.5, ratios=[1, 2], units=2),
+    dict(mos_type="p", w_um=1.0, l_um=1.0, ratios=[2], units=2),
+    dict(mos_type="n", w_um=1.0, l_um=1.0, ratios=[4], units=1, dummies=2),
+]
+
+
 def cells() -> list:
-    return [pair(**p) for p in PAIRS]
+    return [pair(**p) for p in PAIRS] + [mirror(**m) for m in MIRRORS]

@@ -1,5 +1,6 @@
-"""The primitive families: pairs, guard rings (mirror arrays and rppd load strips come next)."""
+"""The primitive families: pairs, mirror arrays, guard rings (rppd load strips come next)."""
+from .mirror import mirror
 from .pair import pair
 from .ring import ring
 
-__all__ = ["pair", "ring"]
+__all__ = ["mirror", "pair", "ring"]

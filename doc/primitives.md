@@ -1,13 +1,13 @@
 # Primitive test cells
 
-The pair test cells below are the ones `signoff/primitives.toml` signs off. Each pair is two
+The pair and mirror test cells below are the ones `signoff/primitives.toml` signs off. Each pair is two
 devices A and B with a common source S and end dummies tied to S, inside a guard ring: a ptap
 ring on VSS for NMOS, an ntap ring on VDD with its NWell for PMOS. Below the row, an S track
 lies on either side of the DA and DB tracks, the straps and gate lines of A and B run to the
 same depth, and S risers stand at both ends of the strip, so that the two drain nets see the
 same wiring. A two-row pair (cc2) takes the track order of row 2 the other way round.
 
-All figures come from one run at commit 0fab5c0 on 8 cores: `make layout netlists klvs
+All pair figures come from one run at commit 0fab5c0 on 8 cores: `make layout netlists klvs
 ringcheck`, then `signoff run signoff/primitives.toml` (SIGNOFF OPEN, with only the mirror and
 rppd rows open).
 
@@ -58,6 +58,73 @@ styles do not show. Its cause was not traced. The method reads stand-in capacito
 and 10.3 fF within 1% (`tests/test_pairs_bench.py`), and the planted fault
 `pair_drain_finger`, which widens each DA drain region by one inner region, read 3.3% to 10.5% (all 24 values over 2%)
 in the same signoff run.
+
+## Mirror arrays
+
+A mirror is a diode-connected reference R, whose drain is the gate net G, and outputs D1, D2
+and so on of whole ratios 1:N1:N2. Every branch is built from equal units of two fingers around
+one drain region, all in one row with end dummies tied to S. Each finger therefore carries the
+same current, and every source region between two units carries the same current. Each branch
+puts half its units in the left half of the row, spread evenly, and the right half mirrors the
+left, so that the centroid of every branch lies on the centre of the row (B R A B B A R B for
+1:1:2 with two reference units). A branch with an odd unit count takes the centre, so only one
+branch may have one, and a 1:1 or 1:3 mirror needs an even count of reference units. An NMOS
+mirror sits in a ptap ring on VSS, a PMOS mirror in an ntap ring on VDD.
+
+Below the row lie the drain tracks (G nearest, then each output) and, farthest out, the S
+track. The source current of every branch runs along S, so 1 µm of Metal2 under the track widens
+it into a bus about 1.2 µm wide. The riser that joins the gate track to the reference drain
+stands at the left end only, so that the gate track carries no current and every gate sees one
+voltage. S is a port of its own and not the net of the ring, because the 260 nm Metal1 of the
+ring would otherwise carry the source current.
+
+| port | net |
+|---|---|
+| D1, D2, ... | drain of each output |
+| G | gates and the reference drain |
+| S | common source |
+| VSS or VDD | the guard ring and the body (NMOS or PMOS) |
+
+The name gives the device type, the width of a finger, l, the units of the reference, the ratio
+and, if not one a side, the dummies: `mirror_n_w1_l05_u2_r1_1_2` is an NMOS mirror of 1 µm
+fingers, l 0.5 µm, two units (four fingers) in the reference, and outputs of one and two times
+its current. In the schematic the reference and each output are one kit device with w the total
+width and ng its fingers, and the dummies one device with every terminal on S.
+
+The test cells cover a tail mirror (50 µA into the reference gives tails of 50 µA and 100 µA)
+and two bias mirrors. The mirror figures come from one run on 8 cores, on commit 598103b with
+the mirror arrays added: `make layout netlists klvs ringcheck`, then `signoff run
+signoff/primitives.toml` (SIGNOFF OPEN, with only the rppd row open). The kit's KLayout LVS
+deck and the guard-ring check passed on each cell.
+
+| cell | ratio | units × fingers × w, l (µm) | generator | hand | signoff | drc | lvs | pex |
+|---|---|---|---|---|---|---|---|---|
+| mirror_n_w1_l05_u2_r1_1_2 | 1:1:2 | 2 × 2 × 1, 0.5 | 129.8026 | 18.530 × 7.005 | 129.803 | pass | pass | pass |
+| mirror_p_w1_l1_u2_r1_2 | 1:2 | 2 × 2 × 1, 1 | 156.0007 | 22.430 × 6.955 | 156.001 | pass | pass | pass |
+| mirror_n_w1_l1_u1_r1_4_d2 | 1:4, 2 dummies a side | 1 × 2 × 1, 1 | 143.8354 | 22.010 × 6.535 | 143.835 | pass | pass | pass |
+
+## Mirror ratio error
+
+The bench `benches/mirrors.sp` drives a current from the supply into G of each NMOS mirror and
+draws one from G of each PMOS mirror (50 µA, 10 µA and 5 µA for the three cells), with S and
+the body on the rail. A unity VCVS holds every output at V(G), and a zero-volt source in series
+reads its current. The figure is 100 · |I_out / (N · I_ref) − 1| for each output. The row
+mirror_ratio_err allows at most 1%.
+
+| cell | output | I_out tt (µA) | error tt (%) | ss (%) | ff (%) |
+|---|---|---|---|---|---|
+| mirror_n_w1_l05_u2_r1_1_2 | D1 (1×) | 50.004 | 0.0073 | 0.0057 | 0.0086 |
+| mirror_n_w1_l05_u2_r1_1_2 | D2 (2×) | 100.071 | 0.0708 | 0.0550 | 0.0843 |
+| mirror_p_w1_l1_u2_r1_2 | D1 (2×) | 20.002 | 0.0118 | 0.0100 | 0.0135 |
+| mirror_n_w1_l1_u1_r1_4_d2 | D1 (4×) | 20.004 | 0.0210 | 0.0160 | 0.0256 |
+
+The larger error of D2 in the 1:1:2 cell comes mostly from the ends of the row. The source
+region between a dummy and the first unit carries one finger's current instead of two, so the
+outermost fingers, which are D2's, see less source resistance. The order therefore gives the
+ends to the branch with the most units: a probe run of the same bench with the reference at
+the ends (R B A B B A B R) read both outputs about 0.12% low at tt. The method reads stand-in
+outputs of known gain within 1% (`tests/test_mirrors_bench.py`). The figure is systematic
+only, because signoff did not simulate mismatch.
 
 ## Planted faults
 
