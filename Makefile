@@ -30,7 +30,7 @@ netlists: primitives
 klvs: layout netlists
 	$(PYTHON) -m thalcml klvs
 
-# every pair's guard ring present and closed, on every built GDS
+# every device's guard ring present and closed, on every built GDS
 ringcheck: layout
 	$(PYTHON) -m thalcml.ringcheck build/gds/*.gds
 

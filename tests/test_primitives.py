@@ -233,6 +233,14 @@ HAND_AREAS = {
     "mirror_n_w1_l1_u1_r1_4_d2": (930 + strip(4 + 10, 1000) + 1460,
                                   180 + 300 + 2 * 470 + 200 + 1000 + 1000 + 440 + 300
                                   + 470 + 200 + 45 + 1460),
+    # load strips: bodies side by side, 400 nm apart (Sal.c + Sal.d); each body l long with
+    # a 430 nm poly head at each end (Rppd.c 200, a 160 nm contact, Cnt.d 70), the Metal1
+    # inside the heads; a ptap ring and its pSD add 730 nm a side
+    "load_w1_l8_s1": (1000 + 1460, 8000 + 2 * 430 + 1460),
+    "load_w05_l7_s1": (500 + 1460, 7000 + 2 * 430 + 1460),
+    "load_w1_l4_s2": (2 * 1000 + 400 + 1460, 4000 + 2 * 430 + 1460),
+    "load_w1_l8_p2": (2 * 1000 + 400 + 1460, 8000 + 2 * 430 + 1460),
+    "load_pair_w1_l8_s1": (2 * 1000 + 400 + 1460, 8000 + 2 * 430 + 1460),
 }
 
 
@@ -249,6 +257,8 @@ def test_every_test_cell_area_against_hand_number():
     assert HAND_AREAS["mirror_n_w1_l05_u2_r1_1_2"] == (18530, 7005)
     assert HAND_AREAS["mirror_p_w1_l1_u2_r1_2"] == (22430, 6955)
     assert HAND_AREAS["mirror_n_w1_l1_u1_r1_4_d2"] == (22010, 6535)
+    assert HAND_AREAS["load_w1_l8_s1"] == (2460, 10320)
+    assert HAND_AREAS["load_pair_w1_l8_s1"] == (3860, 10320)
 
 
 def test_matched_straps_shield_tracks_and_mirrored_risers():

@@ -211,7 +211,7 @@ def test_bad_files_fail(built, tmp_path, capsys):
              text: "not a GDS file",
              truncated: "the GDS cannot be read",
              tmp_path / "two.gds": "2 top cells",
-             draw(tmp_path / "ring_only.gds", gate=False): "no MOS devices"}
+             draw(tmp_path / "ring_only.gds", gate=False): "has no devices"}
     assert ringcheck.main([]) == 2
     for path, message in cases.items():
         with pytest.raises(ringcheck.RingError, match=message) as error:
@@ -232,3 +232,28 @@ def test_layer_missing_from_the_kit_fails(tmp_path, monkeypatch):
             ringcheck.layers()
     finally:
         ringcheck.layers.cache_clear()
+
+
+@pytest.mark.parametrize("ring,fault", [
+    ("ptap", None),
+    (None, "no ptap ring around the resistor bodies"),
+    ("ntap", "no ptap ring around the resistor bodies")])
+def test_resistor_body_needs_a_ptap_ring(tmp_path, ring, fault):
+    gds = draw(tmp_path / "resistor.gds", mos="n", ring=ring, gate=False)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    # the drawn device's Activ becomes a resistor body: PolyRes over GatPoly, off Activ
+    body = db.Box(0, 0, 2000, 1000)
+    activ = top.shapes(layer(layout, "Activ"))
+    kept = db.Region(activ) - db.Region(body)
+    activ.clear()
+    activ.insert(kept)
+    for name in ("GatPoly", "PolyRes", "pSD"):
+        top.shapes(layer(layout, name)).insert(body)
+    layout.write(str(gds))
+    faults = ringcheck.check(gds)
+    if fault is None:
+        assert faults == []
+    else:
+        assert len(faults) == 1 and fault in faults[0], faults

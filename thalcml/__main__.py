@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 from . import klvs as kit_lvs
-from . import magic, testcells, xschem
+from . import extblock, magic, testcells, xschem
 from .cell import LayoutError
 from .files import FlowError, write_atomic
+from .primitives.load import holds_rppd
 
 BUILD = Path("build")
 USAGE = "usage: python -m thalcml primitives|layout|netlists|klvs"
@@ -26,10 +27,12 @@ def primitives() -> None:
 
 
 def layout() -> None:
-    for name in [c.name for c in testcells.cells()]:
-        magic.run(name, BUILD / "tcl" / f"{name}.tcl", BUILD / "mag", BUILD / "gds",
-                  BUILD / "tmp")
-        print(f"{name}: build/gds/{name}.gds")
+    for c in testcells.cells():
+        # the kit's Magic output has no EXTBlock over rppd: it is added before the GDS moves in
+        amend = extblock.add if holds_rppd(c) else None
+        magic.run(c.name, BUILD / "tcl" / f"{c.name}.tcl", BUILD / "mag", BUILD / "gds",
+                  BUILD / "tmp", amend=amend)
+        print(f"{c.name}: build/gds/{c.name}.gds")
 
 
 def netlists() -> None:

@@ -62,8 +62,10 @@ def tcl(cell: Cell, origin: str = "") -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(cell_name: str, tcl_path: Path, mag_dir: Path, gds_dir: Path, scratch: Path) -> None:
-    """Source the cell's Tcl in Magic and write CELL.mag and CELL.gds."""
+def run(cell_name: str, tcl_path: Path, mag_dir: Path, gds_dir: Path, scratch: Path,
+        amend=None) -> None:
+    """Source the cell's Tcl in Magic and write CELL.mag and CELL.gds. `amend`, if given,
+    is called on the new GDS before it moves into place (the EXTBlock step)."""
     if shutil.which("magic") is None:
         raise FlowError("magic is not on PATH")
     if not tcl_path.is_file():
@@ -86,6 +88,8 @@ def run(cell_name: str, tcl_path: Path, mag_dir: Path, gds_dir: Path, scratch: P
             or not gds.is_file():
         raise FlowError(f"magic failed on {cell_name} (log {work / 'magic.log'}): "
                         + ("; ".join(errors[:3]) or f"exit {proc.returncode}"))
+    if amend:
+        amend(gds)
     mag_dir.mkdir(parents=True, exist_ok=True)
     gds_dir.mkdir(parents=True, exist_ok=True)
     os.replace(mag, mag_dir / mag.name)

@@ -1,7 +1,8 @@
-"""Guard rings in a GDS: every MOS gate of the top cell inside a closed tap ring of its kind.
+"""Guard rings in a GDS: every device of the top cell inside a closed tap ring of its kind.
 
-An NMOS gate (GatPoly over Activ outside NWell) needs a ptap ring (Activ under pSD, outside
-NWell), a PMOS gate (inside NWell) an ntap ring (Activ in NWell, without pSD). A ring is
+An NMOS gate (GatPoly over Activ outside NWell) or a poly resistor body (the kit's PolyRes
+marker, which Magic draws over an rppd body) on the substrate needs a ptap ring (Activ under pSD, outside NWell), a PMOS gate or a
+body inside NWell an ntap ring (Activ in NWell, without pSD). A ring is
 closed when its merged tap diffusion is one polygon whose hole holds the gates. The ring must
 carry contacts on each of its four sides and a closed Metal1 ring over its diffusion.
 """
@@ -18,7 +19,7 @@ import klayout.db as db
 from .files import FlowError, kit_path
 
 LYP = "libs.tech/klayout/tech/sg13g2.lyp"
-LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1")
+LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "PolyRes")
 GDS_HEADER = b"\x00\x06\x00\x02"
 # gates closer than this are reported as one group
 GROUP_UM = 2.0
@@ -187,29 +188,32 @@ def check(path) -> list:
                               else db.Region(top.begin_shapes_rec(index)))
     activ, nwell, psd = shapes["Activ"], shapes["NWell"], shapes["pSD"]
     gates = merged(shapes["GatPoly"] & activ)
-    if gates.is_empty():
-        raise RingError(f"{path}: {top.name} has no MOS devices (no GatPoly over Activ), "
-                        "so there is nothing to check")
+    bodies = merged(shapes["PolyRes"] - activ)
+    if gates.is_empty() and bodies.is_empty():
+        raise RingError(f"{path}: {top.name} has no devices (no GatPoly over Activ, no "
+                        "PolyRes resistor body), so there is nothing to check")
 
     taps = {"ptap": merged((activ & psd) - nwell), "ntap": merged((activ & nwell) - psd)}
-    devices = [("NMOS", merged(gates - nwell), "ptap", "ntap"),
-               ("PMOS", merged(gates & nwell), "ntap", "ptap")]
+    devices = [("NMOS gates", merged(gates - nwell), "ptap", "ntap"),
+               ("PMOS gates", merged(gates & nwell), "ntap", "ptap"),
+               ("resistor bodies", merged(bodies - nwell), "ptap", "ntap"),
+               ("resistor bodies in NWell", merged(bodies & nwell), "ntap", "ptap")]
     faults = []
-    for mos, kind_gates, kind, other in devices:
+    for what, kind_gates, kind, other in devices:
         loose = kind_gates
         for ring, hole in rings(taps[kind]):
             inside = kind_gates.inside(hole)
             if inside.is_empty():
                 continue
             loose = loose.not_inside(hole)
-            where = f"the {kind} ring around the {mos} gates at {um(inside.bbox(), dbu)}"
+            where = f"the {kind} ring around the {what} at {um(inside.bbox(), dbu)}"
             faults += [f"{top.name}: {where} {fault}"
                        for fault in ring_faults(ring, hole, inside, shapes)]
 
         for group in groups(loose, taps[kind], dbu):
             box = group.bbox()
             near = taps[kind] & db.Region(box.enlarged(round(SEARCH_UM / dbu)))
-            where = f"the {mos} gates at {um(box, dbu)}"
+            where = f"the {what} at {um(box, dbu)}"
             if near.is_empty():
                 fault = f"no {kind} ring around {where}"
             else:
@@ -235,7 +239,7 @@ def main(argv: list) -> int:
         for fault in faults:
             print(f"{path}: {fault}")
         if not faults:
-            print(f"{path}: clean (every gate in a closed guard ring of its kind, contacted "
+            print(f"{path}: clean (every device in a closed guard ring of its kind, contacted "
                   "on four sides, closed Metal1 over it)")
         failed = failed or bool(faults)
     return 1 if failed else 0

@@ -39,6 +39,13 @@ PSD_D1 = 30            # pSD.d1 min. pSD space to N+Activ in NWell (the ntap rin
 PSD_I = 300            # pSD.i  min. pSD enclosure of PFET gate not inside ThickGateOx
 PSD_J = 300            # pSD.j  min. pSD space to NFET gate not inside ThickGateOx
 
+# Section 5.12, EXTBlock
+EXTB_B = 310           # EXTB.b min. EXTBlock space or notch
+
+# Section 5.13, SalBlock
+SAL_C = 200            # Sal.c  min. SalBlock extension over Activ or GatPoly
+SAL_D = 200            # Sal.d  min. SalBlock space to unrelated Activ or GatPoly
+
 # Section 5.14, Cont
 CNT_A = 160            # Cnt.a  min. and max. Cont width
 CNT_B = 180            # Cnt.b  min. Cont space
@@ -68,6 +75,13 @@ V1_A = 190             # V1.a   min. and max. Via1 width
 V1_B = 220             # V1.b   min. Via1 space
 V1_C = 10              # V1.c   min. Metal1 enclosure of Via1
 V1_C1 = 50             # V1.c1  min. Metal1 endcap enclosure of Via1
+
+# Section 6.3, Rppd
+RPPD_A = 500           # Rppd.a min. GatPoly width
+RPPD_B = 180           # Rppd.b min. pSD enclosure of GatPoly
+RPPD_C = 200           # Rppd.c min. and max. SalBlock space to Cont
+RPPD_D = 180           # Rppd.d min. EXTBlock enclosure of GatPoly
+RPPD_E = 500           # Rppd.e min. SalBlock length
 
 # Section 7.2, Latch-up guidelines
 LU_B = 20_000          # LU.b   max. space from N+Activ in PWell to a substrate tie

@@ -1,7 +1,7 @@
 """The primitive test cells that signoff/primitives.toml lists, with their parameters."""
 from __future__ import annotations
 
-from .primitives import mirror, pair
+from .primitives import load, mirror, pair
 
 # pair_id_n_w1_l013_nf2 is the likely size of the prescaler's coupling pair (2 um a device);
 # the PMOS pairs, one of each style, are at sizes a PMOS load pair or a bias mirror pair
@@ -27,5 +27,17 @@ MIRRORS = [
 ]
 
 
+# load_w1_l8_s1 is the study's load (2.13 kOhm tt); load_w05_l7_s1 the narrowest strip,
+# whose heads weigh most; a pair of the study's loads shares its VDD end
+LOADS = [
+    dict(w_um=1.0, l_um=8.0),
+    dict(w_um=0.5, l_um=7.0),
+    dict(w_um=1.0, l_um=4.0, segments=2),
+    dict(w_um=1.0, l_um=8.0, segments=2, connection="parallel"),
+    dict(w_um=1.0, l_um=8.0, matched_pair=True),
+]
+
+
 def cells() -> list:
-    return [pair(**p) for p in PAIRS] + [mirror(**m) for m in MIRRORS]
+    return ([pair(**p) for p in PAIRS] + [mirror(**m) for m in MIRRORS]
+            + [load(**p) for p in LOADS])

@@ -14,15 +14,23 @@ from pathlib import Path
 
 from .cell import Cell
 from .files import FlowError, kit_path, write_atomic
+from .primitives.load import strip_ohm
 
 XSCHEM_VERSION = "v {xschem version=3.4.4 file_version=1.2\n}\n"
 
-# Model -> (kit symbol, cell terminal -> the symbol's pin name). The pin names are those
-# of the B boxes in the kit symbol; adding a model is one line. (The kit's rppd symbol has
-# pins P and M, with its body as the attribute `body`, not a pin.)
+# Model -> (kit symbol, cell terminal -> the symbol's pin name, further attributes). The pin
+# names are those of the B boxes in the kit symbol; adding a model is one line. The kit's
+# rppd symbol has pins P and M and takes its body net as the attribute `body`, filled from
+# the device's terminal B; b=0 is a straight body with no bends. Its LVS netlist line
+# carries the symbol's `value`, an expr_eng() expression that this xschem writes out
+# unevaluated and the kit's KLayout deck cannot read, so the instance gives the value: the
+# generator's prediction at the typical corner (the deck does not compare it).
 SYMBOLS = {
-    "sg13_lv_nmos": ("sg13g2_pr/sg13_lv_nmos.sym", {"D": "D", "G": "G", "S": "S", "B": "B"}),
-    "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym", {"D": "D", "G": "G", "S": "S", "B": "B"}),
+    "sg13_lv_nmos": ("sg13g2_pr/sg13_lv_nmos.sym", {"D": "D", "G": "G", "S": "S", "B": "B"},
+                     "ng={ng}"),
+    "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym", {"D": "D", "G": "G", "S": "S", "B": "B"},
+                     "ng={ng}"),
+    "rppd": ("sg13g2_pr/rppd.sym", {"P": "P", "M": "M"}, "b=0 body={B} value={ohm:.7g}"),
 }
 
 # a port's direction -> xschem pin direction and the pin symbol the schematic uses
@@ -114,18 +122,24 @@ def write_sch(cell: Cell, path) -> None:
         if dev.model not in SYMBOLS:
             raise XschemError(f"{cell.name}: device {dev.name} has model {dev.model!r}, "
                               f"which has no kit symbol here (known: {', '.join(SYMBOLS)})")
-        sym, terminals = SYMBOLS[dev.model]
-        if set(dev.nets) != set(terminals):
+        sym, terminals, attributes = SYMBOLS[dev.model]
+        named = set(re.findall(r"\{(\w+)", attributes)) - {"ng", "ohm"}
+        if set(dev.nets) != set(terminals) | named:
             raise XschemError(f"{cell.name}: device {dev.name} ({dev.model}) has terminals "
-                              f"{sorted(dev.nets)}, the symbol needs {sorted(terminals)}")
+                              f"{sorted(dev.nets)}, the symbol needs "
+                              f"{sorted(set(terminals) | named)}")
+        for term in named:
+            _check_name(cell, f"net of {dev.name}.{term}", dev.nets[term])
         pins = symbol_pins(kit_xschem_dir() / sym)
         if set(pins) != set(terminals.values()):
             raise XschemError(f"kit symbol {sym} has pins {sorted(pins)}, the table here "
                               f"maps {sorted(terminals.values())}")
         x0 = DEVICE_PITCH[0] * (i % DEVICES_PER_ROW)
         y0 = DEVICE_PITCH[1] * (i // DEVICES_PER_ROW)
+        ohm = strip_ohm(dev.w_um, dev.l_um) / dev.m if "{ohm" in attributes else None
+        extra = attributes.format(ng=dev.ng, ohm=ohm, **dev.nets)
         out.append(f"C {{{sym}}} {x0} {y0} 0 0 {{name={dev.name} w={_um(dev.w_um)} "
-                   f"l={_um(dev.l_um)} ng={dev.ng} m={dev.m} model={dev.model} "
+                   f"l={_um(dev.l_um)} {extra} m={dev.m} model={dev.model} "
                    "spiceprefix=X}\n")
         for term, pin in terminals.items():
             net = dev.nets[term]

@@ -1,0 +1,89 @@
+"""EXTBlock over the rppd resistors of a GDS, which the kit's Magic output leaves out.
+
+The kit's KLayout LVS deck recognises an rppd only under EXTBlock, and its DRC checks Rppd.d,
+so the GDS handed to signoff and to the deck gets it here: every rppd body (PolyRes) and the
+poly heads that touch it, grown by Rppd.d, with gaps under EXTB.b filled.
+"""
+from __future__ import annotations
+
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from . import rules as R
+from .files import FlowError
+
+# "SG13G2 Layout Rules", section 2, Layer Table: (layer, datatype) of each drawing layer
+GATPOLY = (5, 0)
+POLYRES = (128, 0)
+EXTBLOCK = (111, 0)
+GDS_HEADER = b"\x00\x06\x00\x02"
+USAGE = "usage: python -m thalcml.extblock GDS..."
+
+
+def add(path) -> int:
+    """Add EXTBlock over every rppd of the GDS's one top cell, in place; returns the count of
+    rppd bodies. A GDS with no rppd body is refused: the caller draws one."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no such GDS")
+    with open(path, "rb") as f:
+        if f.read(4) != GDS_HEADER:
+            raise FlowError(f"{path}: not a GDS file (no GDS header record)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as e:
+        raise FlowError(f"{path}: the GDS cannot be read: {e}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise FlowError(f"{path}: {len(tops)} top cells, the EXTBlock step needs one")
+    top = tops[0]
+
+    def region(spec):
+        index = layout.find_layer(*spec)
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+    bodies = region(POLYRES).merged()
+    if bodies.is_empty():
+        raise FlowError(f"{path}: {top.name} holds no rppd body (PolyRes {POLYRES[0]}/"
+                        f"{POLYRES[1]}), where the cell draws one")
+    nm = 0.001 / layout.dbu
+    poly = region(GATPOLY).interacting(bodies) + bodies
+    half_gap = round(R.EXTB_B // 2 * nm)
+    block = poly.sized(round(R.RPPD_D * nm)).sized(half_gap).sized(-half_gap)
+    target = layout.layer(*EXTBLOCK)
+    block = (block + db.Region(top.shapes(target))).merged()
+    top.shapes(target).clear()
+    top.shapes(target).insert(block)
+
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".gds")
+    os.close(fd)
+    try:
+        layout.write(tmp)
+        os.replace(tmp, path)
+    except BaseException:
+        os.unlink(tmp)
+        raise
+    return bodies.count()
+
+
+def main(argv: list) -> int:
+    if not argv:
+        print(USAGE, file=sys.stderr)
+        return 2
+    failed = False
+    for path in argv:
+        try:
+            print(f"{path}: EXTBlock over {add(path)} rppd bodies")
+        except FlowError as e:
+            print(f"extblock: {e}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,6 +1,6 @@
 # Primitive test cells
 
-The pair and mirror test cells below are the ones `signoff/primitives.toml` signs off. Each pair is two
+The pair, mirror and load test cells below are the ones `signoff/primitives.toml` signs off. Each pair is two
 devices A and B with a common source S and end dummies tied to S, inside a guard ring: a ptap
 ring on VSS for NMOS, an ntap ring on VDD with its NWell for PMOS. Below the row, an S track
 lies on either side of the DA and DB tracks, the straps and gate lines of A and B run to the
@@ -125,6 +125,92 @@ ends to the branch with the most units: a probe run of the same bench with the r
 the ends (R B A B B A B R) read both outputs about 0.12% low at tt. The method reads stand-in
 outputs of known gain within 1% (`tests/test_mirrors_bench.py`). The figure is systematic
 only, because signoff did not simulate mismatch.
+
+## rppd load strips
+
+A load strip is one or more straight rppd bodies of width w and length l, each between two
+contacted poly heads, joined in series or in parallel. In series the strip snakes, its joints
+alternating between the two ends. The bodies stand upright, 400 nm apart (Sal.c + Sal.d). Each
+head reaches 430 nm past its body: the square contacts lie 200 nm from the SalBlock edge, which
+is the end of the body (Rppd.c), with 70 nm of poly beyond them (Cnt.d). A 1 µm head holds
+three contacts and a 0.5 µm head one. Metal1 as wide as the head covers its contacts, and the
+neighbouring heads of one net are joined by one Metal1 bar, so that no via adds to the
+resistance of a strip. The kit's Magic output draws the pSD (Rppd.b) and the SalBlock of each
+body. The EXTBlock (Rppd.d) that it leaves out is added to the GDS by the layout step
+(`thalcml.extblock`), because without it the kit's KLayout LVS deck does not recognise the
+resistor. Every strip sits in a ptap ring on VSS, which is also the body of its devices, so
+that the substrate under the bodies is held at VSS and is collected before noise from
+neighbouring stages reaches them.
+
+A matched pair of CML loads is two strips from a common VDD end to Q and to QB, mirrored about
+the centre of the pair so that their wiring matches. The two strips lie side by side and are not
+interleaved, so a gradient across the pair is not cancelled.
+
+| port | net |
+|---|---|
+| P, M | the two ends of a strip |
+| VDD, Q, QB | the common end and the two outputs of a pair |
+| VSS | the guard ring and the body |
+
+The name gives w, l and the segments with their connection: `load_w1_l4_s2` is two segments
+of 1 µm × 4 µm in series, `load_w1_l8_p2` two of 1 µm × 8 µm in parallel, and
+`load_pair_w1_l8_s1` a pair of one-segment strips. In the schematic each segment is one kit
+rppd with b = 0 and its body on VSS. The kit's LVS deck and signoff's LVS also accept a
+series or parallel strip written as one device, but one device a segment keeps the joints
+(J1, J2, ...) of the layout.
+
+The load figures come from one run on 8 cores, on commit 5b11a5d with the load strips added:
+`make layout netlists klvs ringcheck`, then `signoff run signoff/primitives.toml` (SIGNOFF
+PASS, with the row primitives:spec:rppd_r_err taken off `signoff/pending`). The kit's KLayout
+LVS deck passed on each cell. The guard-ring check judges MOS gates only, and the load cells,
+which have none, are left out of it. Hand numbers: the bodies and the 400 nm gaps across, l
+and two 430 nm heads up, and 730 nm a side of ring.
+
+| cell | segments | w × l (µm) | generator | hand | signoff | drc | lvs | pex |
+|---|---|---|---|---|---|---|---|---|
+| load_w1_l8_s1 | 1 | 1 × 8 | 25.3872 | 2.460 × 10.320 | 25.387 | pass | pass | pass |
+| load_w05_l7_s1 | 1 | 0.5 × 7 | 18.2672 | 1.960 × 9.320 | 18.267 | pass | pass | pass |
+| load_w1_l4_s2 | 2 in series | 1 × 4 | 24.3952 | 3.860 × 6.320 | 24.395 | pass | pass | pass |
+| load_w1_l8_p2 | 2 in parallel | 1 × 8 | 39.8352 | 3.860 × 10.320 | 39.835 | pass | pass | pass |
+| load_pair_w1_l8_s1 | 1 a load | 1 × 8 | 39.8352 | 3.860 × 10.320 | 39.835 | pass | pass | pass |
+
+## Load resistance
+
+The generator predicts each strip from the full expression of the kit's rppd model, at the
+sheet resistance of the resistor corner (260 Ω typ, 286 Ω wcs, 234 Ω bcs) and the
+temperature T of the run:
+
+R = R_sheet · l / (w + 0.012 µm) · (1 + 170 ppm/K · ΔT + 0.4 ppm/K² · ΔT²) + 2 · 35 Ω·µm / w · (1 − 950 ppm/K · ΔT), with ΔT = T − 27 °C,
+
+times the segments in series or divided by them in parallel. The model widens the body by
+12 nm (6 nm in the device and 6 nm in its r3_cmc card), where "SG13G2 Process Specification",
+section 2.8, gives a line width delta of 6 nm; the prediction follows the model. Alone in
+ngspice the kit's model agrees with the prediction within 0.001% at tt, ss and ff on the
+1 µm × 8 µm and 0.5 µm × 7 µm strips, while the sheet resistance alone misses the
+0.5 µm × 7 µm strip at ss by 2.7% (4004 Ω against 4117 Ω), `tests/test_load_prediction.py`.
+
+The bench `benches/loads.sp` puts a quarter of vdd across each strip, about the drop across a
+CML load at full swing, with the ring at ground, and reads the current at the low end
+(r_ohm). Its post step `benches/loads_post.py` prints r_err_pct = 100 · |R_sim / R_pred − 1|
+against the prediction for the corner of the run (SIGNOFF_RES and SIGNOFF_TEMP). The row
+rppd_r_err allows at most 2%.
+
+| strip | R_pred tt (Ω) | R_sim tt (Ω) | error tt (%) | R_pred ss (Ω) | R_sim ss (Ω) | error ss (%) | R_pred ff (Ω) | R_sim ff (Ω) | error ff (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| load_w1_l8_s1 | 2125.34 | 2126.41 | 0.050 | 2370.70 | 2372.61 | 0.081 | 1906.51 | 1907.01 | 0.026 |
+| load_w05_l7_s1 | 3694.69 | 3706.70 | 0.325 | 4117.29 | 4130.97 | 0.332 | 3317.44 | 3328.30 | 0.328 |
+| load_w1_l4_s2 | 2195.34 | 2197.87 | 0.116 | 2434.19 | 2438.40 | 0.173 | 1980.97 | 1982.36 | 0.070 |
+| load_w1_l8_p2 | 1062.67 | 1063.40 | 0.069 | 1185.35 | 1186.51 | 0.097 | 953.26 | 953.70 | 0.047 |
+| load_pair_w1_l8_s1, Q and QB | 2125.34 | 2126.61 | 0.060 | 2370.70 | 2372.81 | 0.089 | 1906.51 | 1907.21 | 0.037 |
+
+The extracted netlist carries each body in the model's post-layout form, which leaves the
+contact part of the head resistance (4.5 Ω·µm / w an end) to the extraction, and the
+extraction gives 15 Ω a contact: 5 Ω an end for the three contacts of a 1 µm head against
+4.5 Ω in the model, but 15 Ω for the one contact of a 0.5 µm head against 9 Ω. That is most
+of the 0.33% of the narrow strip. An earlier drawing, with one via on every head and Metal2
+tracks, read 1.7% to 1.9% on the series strip at the three corners in a bench run, which is
+why the heads are now joined in Metal1. The method reads stand-in resistors 1.99% and 2.01%
+off their prediction on the right side of the limit (`tests/test_loads_bench.py`).
 
 ## Planted faults
 
