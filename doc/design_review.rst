@@ -113,9 +113,11 @@ open until the part is built and passes.
      - The prediction uses the model's full expression: w + 0.012 µm, two heads of 35 Ω·µm / w,
        a body temperature coefficient of 170 ppm/K and 0.4 ppm/K², and a head coefficient of
        −950 ppm/K.
-     - Not built yet. Waits for the rppd load strips, with a pytest that compares the prediction
-       with ngspice on one strip at tt, ss and ff within 0.1%. Pending:
-       ``thalcml:primitive:rppd_strip``, ``primitives:spec:rppd_r_err``.
+     - ``tests/test_load_prediction.py`` compares the prediction of ``thalcml.primitives.load``
+       with ngspice on the kit's model for w 1 × l 8 µm and w 0.5 × l 7 µm at tt, ss and ff
+       (within 0.0001%, limit 0.1%) and shows the sheet-only figure 2.75% low at ss. The rppd
+       bench then met rppd_r_err at each corner on the extracted strips (worst 0.33%, run of
+       commit 951fa63).
    * - R9
      - The planted faults could not be held open under the locked pending list, and a patch to
        a part that is not rebuilt changes nothing.

@@ -8,7 +8,7 @@ prescaler and, later, a CML ring VCO. The kit is the one under `$PDK_ROOT/ihp-sg
 ## On a fresh machine
 
     make signoff      # generate every primitive test cell, lay it out, netlist it, sign it off
-    make test         # pytest, the kit's KLayout LVS deck, the guard-ring check, then signoff
+    make test         # pytest, the kit's LVS deck, the guard-ring check, signoff, the areas
 
 The first target that needs Python makes `build/venv` with the package and its test extra,
 so these two commands do all the set-up. They need Python 3.11 with venv, make, and on PATH
@@ -31,9 +31,9 @@ configuration are planned at about 100 CPU-minutes and the rest of CI at under 5
 
 | path | what |
 |---|---|
-| `thalcml/` | rules, cell model, the MOS atom (`devices`), `primitives/` (pair, ring), Magic and xschem writers, the kit's LVS deck (`klvs`), the guard-ring check (`ringcheck`), `__main__` (`python -m thalcml primitives\|layout\|netlists\|klvs`) |
-| `benches/` | ngspice decks that signoff runs (`pairs.sp`: drain capacitance of each pair) |
+| `thalcml/` | rules, cell model, the MOS atom (`devices`), `primitives/` (pair, mirror, load, ring), Magic and xschem writers, EXTBlock over rppd (`extblock`), the kit's LVS deck (`klvs`), the guard-ring check (`ringcheck`), the area comparison (`areas`), `__main__` (`python -m thalcml primitives\|layout\|netlists\|klvs`) |
+| `benches/` | ngspice decks that signoff runs: `pairs.sp` (drain capacitance of each pair), `mirrors.sp` (ratio error of each mirror output), `loads.sp` with `loads_post.py` (each rppd strip against the generator's prediction) |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | pytest; `faults/` holds the planted faults (deliberate test bugs) |
-| `doc/` | `primitives.md` (the test cells), `design_review.rst` (the review table) |
+| `doc/` | `primitives.md` (the test cells and their figures), `design_review.rst` (the review table) |
 | `build/` | everything generated, never committed |

@@ -1,15 +1,17 @@
 # Primitive test cells
 
-The pair, mirror and load test cells below are the ones `signoff/primitives.toml` signs off. Each pair is two
-devices A and B with a common source S and end dummies tied to S, inside a guard ring: a ptap
+The pair, mirror and load test cells below are the ones `signoff/primitives.toml` signs
+off. Each pair is two devices A and B with a common source S and end dummies tied to S, inside a guard ring: a ptap
 ring on VSS for NMOS, an ntap ring on VDD with its NWell for PMOS. Below the row, an S track
 lies on either side of the DA and DB tracks, the straps and gate lines of A and B run to the
 same depth, and S risers stand at both ends of the strip, so that the two drain nets see the
 same wiring. A two-row pair (cc2) takes the track order of row 2 the other way round.
 
-All pair figures come from one run at commit 0fab5c0 on 8 cores: `make layout netlists klvs
-ringcheck`, then `signoff run signoff/primitives.toml` (SIGNOFF OPEN, with only the mirror and
-rppd rows open).
+Every figure of this page comes from one run at commit 951fa63 on 8 cores: `make layout
+netlists klvs ringcheck`, then `signoff run signoff/primitives.toml`, which ended SIGNOFF PASS,
+then `make areas`, which found each generator area equal to signoff's. The kit's KLayout LVS
+deck (`make klvs`, deep mode) matched every cell, and the guard-ring check found every device
+of every cell inside a closed ring of its kind.
 
 ## Area and checks
 
@@ -92,10 +94,7 @@ its current. In the schematic the reference and each output are one kit device w
 width and ng its fingers, and the dummies one device with every terminal on S.
 
 The test cells cover a tail mirror (50 µA into the reference gives tails of 50 µA and 100 µA)
-and two bias mirrors. The mirror figures come from one run on 8 cores, on commit 598103b with
-the mirror arrays added: `make layout netlists klvs ringcheck`, then `signoff run
-signoff/primitives.toml` (SIGNOFF OPEN, with only the rppd row open). The kit's KLayout LVS
-deck and the guard-ring check passed on each cell.
+and two bias mirrors.
 
 | cell | ratio | units × fingers × w, l (µm) | generator | hand | signoff | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|---|
@@ -159,11 +158,7 @@ rppd with b = 0 and its body on VSS. The kit's LVS deck and signoff's LVS also a
 series or parallel strip written as one device, but one device a segment keeps the joints
 (J1, J2, ...) of the layout.
 
-The load figures come from one run on 8 cores, on commit 5b11a5d with the load strips added:
-`make layout netlists klvs ringcheck`, then `signoff run signoff/primitives.toml` (SIGNOFF
-PASS, with the row primitives:spec:rppd_r_err taken off `signoff/pending`). The kit's KLayout
-LVS deck passed on each cell. The guard-ring check judges MOS gates only, and the load cells,
-which have none, are left out of it. Hand numbers: the bodies and the 400 nm gaps across, l
+Hand numbers: the bodies and the 400 nm gaps across, l
 and two 430 nm heads up, and 730 nm a side of ring.
 
 | cell | segments | w × l (µm) | generator | hand | signoff | drc | lvs | pex |
