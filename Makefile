@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venv primitives layout netlists klvs ringcheck signoff areas pytest test clean
+.PHONY: all venv primitives layout netlists klvs schematics ringcheck signoff areas pytest test clean
 
 all: signoff
 
@@ -25,6 +25,10 @@ layout: primitives
 # the simulation netlist and the LVS netlist of every test cell
 netlists: primitives
 	$(PYTHON) -m thalcml netlists
+
+# the SCL latch and the MS-DFF, netlisted from their schematics in xschem/
+schematics: venv
+	$(PYTHON) -m thalcml schematics
 
 # the kit's KLayout LVS deck on every test cell, a run folder a cell in build/klvs
 klvs: layout netlists

@@ -1,4 +1,5 @@
-"""The flow's steps for the primitive test cells, as `python -m thalcml VERB`."""
+"""The flow's steps for the primitive test cells and the prescaler's schematics, as
+`python -m thalcml VERB`."""
 from __future__ import annotations
 
 import sys
@@ -11,7 +12,8 @@ from .files import FlowError, write_atomic
 from .primitives.load import holds_rppd
 
 BUILD = Path("build")
-USAGE = "usage: python -m thalcml primitives|layout|netlists|klvs"
+SCHEMATICS = Path("xschem")
+USAGE = "usage: python -m thalcml primitives|layout|netlists|klvs|schematics"
 
 
 def primitives() -> None:
@@ -60,7 +62,15 @@ def klvs() -> None:
                         f"LVS deck: {', '.join(failed)}")
 
 
-VERBS = {"primitives": primitives, "layout": layout, "netlists": netlists, "klvs": klvs}
+def schematics() -> None:
+    # the latch first, so that a broken latch stops the run before the flip-flop that holds it
+    for cell in ("scl_latch", "msdff"):
+        out = xschem.netlist(SCHEMATICS / f"{cell}.sch", BUILD / "netlist" / f"{cell}.spice")
+        print(f"{cell}: {out}")
+
+
+VERBS = {"primitives": primitives, "layout": layout, "netlists": netlists, "klvs": klvs,
+         "schematics": schematics}
 
 
 def main(argv=None) -> int:

@@ -31,7 +31,8 @@ configuration are planned at about 100 CPU-minutes and the rest of CI at under 5
 
 | path | what |
 |---|---|
-| `thalcml/` | rules, cell model, the MOS atom (`devices`), `primitives/` (pair, mirror, load, ring), Magic and xschem writers, EXTBlock over rppd (`extblock`), the kit's LVS deck (`klvs`), the guard-ring check (`ringcheck`), the area comparison (`areas`), `__main__` (`python -m thalcml primitives\|layout\|netlists\|klvs`) |
+| `thalcml/` | rules, cell model, the MOS atom (`devices`), `primitives/` (pair, mirror, load, ring), Magic and xschem writers, EXTBlock over rppd (`extblock`), the kit's LVS deck (`klvs`), the guard-ring check (`ringcheck`), the area comparison (`areas`), `__main__` (`python -m thalcml primitives\|layout\|netlists\|klvs\|schematics`) |
+| `xschem/` | hand schematics and symbols of the SCL latch (`scl_latch`) and the MS-DFF (`msdff`), drawn with the kit's symbols; `make schematics` netlists them into `build/netlist/` |
 | `benches/` | ngspice decks that signoff runs: `pairs.sp` (drain capacitance of each pair), `mirrors.sp` (ratio error of each mirror output), `loads.sp` with `loads_post.py` (each rppd strip against the generator's prediction) |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | pytest; `faults/` holds the planted faults (deliberate test bugs) |
