@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venv primitives layout netlists klvs schematics ringcheck signoff areas pytest test clean
+.PHONY: all venv primitives layout netlists klvs schematics ringcheck signoff areas freerun reports pytest test clean
 
 all: signoff
 
@@ -46,10 +46,21 @@ signoff: layout netlists
 areas: venv
 	$(PYTHON) -m thalcml.areas build/area.tsv build/signoff/primitives/report.json
 
-pytest: venv
+# the free-run bench on the MS-DFF schematic at tt, ss and ff, 13 steering points each
+freerun: schematics
+	$(PYTHON) -m thalcml.bench freerun
+
+# doc/freerun_results.toml, doc/eq4.md and doc/sizing.md from one run; commit first, because
+# each names the commit it ran on
+reports: schematics
+	$(PYTHON) -m thalcml.bench freerun --record
+	$(PYTHON) -m thalcml.bench eq4 --record
+	$(PYTHON) -m thalcml.sizing
+
+pytest: venv schematics
 	$(PYTHON) -m pytest -q
 
-test: pytest klvs ringcheck signoff areas
+test: pytest klvs ringcheck signoff areas freerun
 
 clean:
 	rm -rf build

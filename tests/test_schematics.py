@@ -7,24 +7,29 @@ from pathlib import Path
 import pytest
 
 import thalcml.__main__ as flow
+from thalcml import sizing
 from thalcml.spice import CORNERS, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 LATCH_PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "VB1", "VB2", "VDD", "VSS"]
 MSDFF_PORTS = ["CK", "CKB", "I", "IB", "Q", "QB", "VB1", "VB2", "VDD", "VSS"]
 
-# device -> (drain, gate, source, w, l, ng), the kit nmos pin order d g s b
+# device -> (drain, gate, source, w, l, ng), the kit nmos pin order d g s b; the sizes are
+# those of thalcml.sizing (k unit fingers of 2 um in M3/M6, four fingers in each pair)
+SIZES = sizing.size()
+CLOCK = (f"{SIZES.k * 2:g}u", "0.13u", f"{SIZES.k}")
+PAIR = (f"{SIZES.w_pair_um:g}u", "0.13u", "4")
 NMOS = {
     "M1": ("t1", "VB1", "VSS", "24u", "0.5u", "12"),
     "M2": ("t2", "VB2", "VSS", "24u", "0.5u", "12"),
-    "M3": ("a", "CK", "t1", "12u", "0.13u", "6"),
+    "M3": ("a", "CK", "t1") + CLOCK,
     "M4": ("b", "CKB", "t1", "2u", "0.13u", "1"),
     "M5": ("a", "CK", "t2", "2u", "0.13u", "1"),
-    "M6": ("b", "CKB", "t2", "12u", "0.13u", "6"),
-    "M7": ("QB", "D", "a", "8u", "0.13u", "4"),
-    "M8": ("Q", "DB", "a", "8u", "0.13u", "4"),
-    "M9": ("QB", "Q", "b", "8u", "0.13u", "4"),
-    "M10": ("Q", "QB", "b", "8u", "0.13u", "4"),
+    "M6": ("b", "CKB", "t2") + CLOCK,
+    "M7": ("QB", "D", "a") + PAIR,
+    "M8": ("Q", "DB", "a") + PAIR,
+    "M9": ("QB", "Q", "b") + PAIR,
+    "M10": ("Q", "QB", "b") + PAIR,
 }
 LOADS = {"RL1": "Q", "RL2": "QB"}
 
@@ -70,10 +75,11 @@ def test_latch_devices_sizes_and_connections(built):
         assert devices[f"X{name}"] == [drain, gate, source, "VSS", "sg13_lv_nmos", f"w={w}",
                                        f"l={l}", f"ng={ng}", "m=1"], name
     for name, net in LOADS.items():
-        assert devices[f"X{name}"] == ["VDD", net, "VSS", "rppd", "w=1u", "l=8u", "m=1", "b=0"]
+        assert devices[f"X{name}"] == ["VDD", net, "VSS", "rppd", "w=1u", f"l={SIZES.rl_l_um:g}u", "m=1",
+                                          "b=0"]
     # k = W3/W4 = W6/W5
     width = {n: float(devices[f"X{n}"][5].removeprefix("w=").rstrip("u")) for n in NMOS}
-    assert width["M3"] / width["M4"] == width["M6"] / width["M5"] == 6
+    assert width["M3"] / width["M4"] == width["M6"] / width["M5"] == SIZES.k
 
 
 def test_msdff_holds_two_latches_wired_as_master_and_slave(built):

@@ -18,22 +18,22 @@ C {devices/iopin.sym} -440 -100 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -440 -60 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 -380 0 0 {name=RL1
 w=1u
-l=8u
+l=10.9u
 b=0
 m=1
 body=VSS
 model=rppd
-value=2125.336
+value=2870.395
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 20 -380 0 0 {name=RL2
 w=1u
-l=8u
+l=10.9u
 b=0
 m=1
 body=VSS
 model=rppd
-value=2125.336
+value=2870.395
 spiceprefix=X
 }
 N 20 -410 160 -410 {lab=VDD}
@@ -48,7 +48,7 @@ N 300 -290 300 -230 {lab=Q}
 C {devices/lab_pin.sym} 300 -290 0 1 {name=l3 sig_type=std_logic lab=Q}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M7
 l=0.13u
-w=8u
+w=6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -60,7 +60,7 @@ N 20 -200 90 -200 {lab=VSS}
 C {devices/lab_pin.sym} 90 -200 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 1 {name=M8
 l=0.13u
-w=8u
+w=6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -72,7 +72,7 @@ N 300 -200 230 -200 {lab=VSS}
 C {devices/lab_pin.sym} 230 -200 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=M9
 l=0.13u
-w=8u
+w=6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -84,7 +84,7 @@ N 580 -200 650 -200 {lab=VSS}
 C {devices/lab_pin.sym} 650 -200 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -200 0 1 {name=M10
 l=0.13u
-w=8u
+w=6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -108,8 +108,8 @@ N 860 -230 860 -290 {lab=Q}
 C {devices/lab_pin.sym} 860 -290 0 1 {name=l15 sig_type=std_logic lab=Q}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3
 l=0.13u
-w=12u
-ng=6
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -144,8 +144,8 @@ N 580 60 650 60 {lab=VSS}
 C {devices/lab_pin.sym} 650 60 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 60 0 1 {name=M6
 l=0.13u
-w=12u
-ng=6
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -200,7 +200,7 @@ N 720 130 680 130 {lab=t2}
 C {devices/lab_pin.sym} 680 130 0 0 {name=l34 sig_type=std_logic lab=t2}
 N 720 230 720 270 {lab=VSS}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {Tails M1 and M2 carry 14 to 136 uA each over x = 0.1 to 0.85, 150 uA a latch.
+T {Tails M1 and M2 carry 14 to 136 uA each over x = 0.1 to 1.75, 150 uA a latch at ff.
 l = 0.5 um is chosen for output resistance and matching, and w = 24 um in 12 fingers of
 2 um (the finger width of the clock pairs) for moderate inversion at 136 uA: gm/Id about
 12 /V, V_GS 0.41 V and vdss 0.16 V at tt (vdss 0.20 V at ss and 125 C).

@@ -1,0 +1,147 @@
+"""Latch sizing from equation (4): the current ratio, one prediction by hand, the ratio window,
+the current budget, and refused targets and fixtures."""
+import math
+import re
+from dataclasses import replace
+
+import pytest
+
+from thalcml import devchar
+from thalcml.sizing import (FIXTURE, SizingError, FixtureError, Sizes, Targets, current_ratio,
+                            latch_ua, load_ohm, predict_f_osc, ratio_check, report, size,
+                            x_for_ratio)
+from thalcml.spice import CORNERS
+
+
+@pytest.mark.parametrize("k", [4, 6])
+def test_current_ratio_is_one_at_balance_and_runs_from_one_over_k_to_k(k):
+    assert current_ratio(k, 1.0) == 1.0
+    assert current_ratio(k, 0.0) == pytest.approx(1 / k)
+    assert current_ratio(k, 1e12) == pytest.approx(k)
+    ratios = [current_ratio(k, x / 10) for x in range(0, 100)]
+    assert all(a < b for a, b in zip(ratios, ratios[1:]))
+    assert x_for_ratio(k, current_ratio(k, 0.37)) == pytest.approx(0.37)
+
+
+def test_prediction_against_a_hand_calculation():
+    # w 8 um pairs, 160 uA ideal tails, x = 1, tt, no wiring: each device carries 40 uA, a
+    # characterised point. R_L = 260 * 8 / 1.012 + 2 * 35 = 2125.34 Ohm. C_load in fF:
+    # 20 load + 5.04152 M8 drain + (5.04152 + 4.254) M10 drain + (9.3907 + 3.65266) M9 gate
+    # + 9.3907 next coupling gate + 0.6243 rppd end = 57.3954 fF. Ic/Icc = 1.
+    # f = 1 / (2 pi * 2125.34 * 57.3954e-15) = 1.30471 GHz
+    sizes = Sizes(w_pair_um=8.0, rl_w_um=1.0, rl_l_um=8.0, latch_ua=160.0, reference="ideal",
+                  k=6, x_min=0.1, x_mid=1.0, x_max=1.5, wiring_f=5e-15)
+    assert load_ohm(sizes, "tt") == pytest.approx(2125.34, abs=0.01)
+    assert predict_f_osc(sizes, 1.0, "tt", wiring=False) == pytest.approx(1.30471e9, rel=1e-5)
+    # the wiring allowance adds its 5 fF
+    assert predict_f_osc(sizes, 1.0, "tt") == pytest.approx(1.30471e9 * 57.3954 / 62.3954,
+                                                            rel=1e-5)
+
+
+@pytest.mark.parametrize("f_sim,inside", [(1.399, True), (1.401, False), (0.715, True),
+                                          (0.713, False), (2.0, False), (0.5, False),
+                                          (1.0, True), (0.0, False)])
+def test_ratio_window(f_sim, inside):
+    assert ratio_check(f_sim * 1e9, 1e9) is inside
+
+
+def test_a_factor_of_two_fails_both_ways():
+    assert not ratio_check(2e9, 1e9)
+    assert not ratio_check(1e9, 2e9)
+    assert not ratio_check(1.401e9, 1e9)
+    assert not ratio_check(1e9, 1.401e9)
+    with pytest.raises(SizingError, match="f_sim"):
+        ratio_check(math.nan, 1e9)
+    with pytest.raises(SizingError, match="f_pred"):
+        ratio_check(1e9, 0.0)
+
+
+def test_budget_met_at_the_worst_corner_of_the_replica_reference():
+    # the replica holds I*R_L, so the current is greatest where rppd is least: ff (bcs, -40 C)
+    targets = Targets()
+    sizes = size(targets)
+    assert sizes.worst_corner == "ff"
+    assert min(CORNERS, key=lambda c: load_ohm(sizes, c)) == "ff"
+    supply = {c: 2 * latch_ua(sizes, c) + targets.bias_ua for c in CORNERS}
+    assert supply["ff"] == pytest.approx(targets.budget_ua)
+    assert max(supply.values()) <= targets.budget_ua + 1e-9
+    assert sizes.k >= 2 and 0 < sizes.x_min < sizes.x_mid < sizes.x_max
+
+
+@pytest.mark.parametrize("targets,message", [
+    (Targets(swing_vpp=-0.3), "swing_vpp"),
+    (Targets(budget_ua=90.0, bias_ua=100.0), "bias share"),
+    (Targets(budget_ua=100.0, bias_ua=100.0), "bias share"),
+    (Targets(f_in_min_hz=3e9, f_in_max_hz=0.5e9), "input band"),
+    (Targets(lock_below=1.0), "lock_below"),
+])
+def test_bad_targets_are_refused(targets, message):
+    with pytest.raises(SizingError, match=message):
+        size(targets)
+
+
+def test_a_missing_fixture_fails(tmp_path):
+    with pytest.raises(FixtureError, match="missing"):
+        size(fixture_path=tmp_path / "devchar.toml")
+
+
+@pytest.mark.parametrize("garble,message", [
+    (lambda t: t[:len(t) // 2] + "\nvs_v = [0.5,\n", "not readable TOML"),
+    (lambda t: t.replace("cgg_ff = [", 'cgg_ff = ["x", ', 1), "not a number"),
+    (lambda t: t.replace("[corner.ss]", "[corner.sx]"), "no corner ss"),
+    (lambda t: t.replace("cdd_ff = [", "cdd_ff = [5.0, ", 1), "unequal length"),
+    (lambda t: t.replace("temp = 125", "temp = 25", 1), "characterised at"),
+])
+def test_a_garbled_fixture_fails(tmp_path, garble, message):
+    path = tmp_path / "devchar.toml"
+    path.write_text(garble(FIXTURE.read_text()))
+    with pytest.raises(FixtureError, match=message):
+        size(fixture_path=path)
+
+
+def test_the_study_outcomes_must_stay_apart(tmp_path):
+    # gm 10% higher at ff lifts the study's dead point at ff, x = 1.0, from gm*R_L 1.17 to
+    # 1.29, above the least at which it oscillated (1.24 at tt, x = 1.0)
+    text = FIXTURE.read_text()
+    head, rest = text.split("[corner.ff.w8]", 1)
+    block, tail = rest.split("[corner.ff.rppd]", 1)
+    line = re.search(r"^gm_us = \[(.*)\]$", block, re.M)
+    scaled = ", ".join(f"{1.1 * float(v):.6g}" for v in line.group(1).split(","))
+    block = block.replace(line.group(0), f"gm_us = [{scaled}]")
+    path = tmp_path / "devchar.toml"
+    path.write_text(f"{head}[corner.ff.w8]{block}[corner.ff.rppd]{tail}")
+    with pytest.raises(FixtureError, match="dead point at ff, x = 1.0"):
+        size(fixture_path=path)
+
+
+def test_the_committed_deck_is_the_generators():
+    assert (FIXTURE.parent / "devchar.sp").read_text() == devchar.deck()
+
+
+def test_simulated_rows_come_only_from_the_results_file(tmp_path):
+    targets = Targets()
+    sizes = size(targets)
+    empty = report(sizes, targets, tmp_path / "none.toml")
+    simulated = empty.split("## Simulated", 1)[1]
+    assert simulated.count("not run") == 3 and "| yes |" not in simulated
+
+    f_pred = predict_f_osc(sizes, sizes.x_mid, "tt", wiring=False)
+    results = tmp_path / "freerun_results.toml"
+    results.write_text(f'[[point]]\nnetlist = "schematic"\ncorner = "tt"\nx = {sizes.x_mid}\n'
+                       f'f_hz = {2.1 * f_pred}\nrun = "r1"\n')
+    simulated = report(sizes, targets, results).split("## Simulated", 1)[1]
+    assert simulated.count("not run") == 2 and "| 2.100 | no | r1 |" in simulated
+
+    results.write_text('[[point]]\nnetlist = "schematic"\ncorner = "tt"\nx = 0.5\n')
+    with pytest.raises(SizingError, match="point 1"):
+        report(sizes, targets, results)
+    point = '[[point]]\nnetlist = "schematic"\ncorner = "tt"\nx = 0.5\nf_hz = 5e8\nrun = "r2"\n'
+    results.write_text(point + point)
+    with pytest.raises(SizingError, match="point 2.*twice"):
+        report(sizes, targets, results)
+
+
+def test_unknown_width_is_refused():
+    sizes = replace(size(), w_pair_um=5.0)
+    with pytest.raises(SizingError, match="not characterised"):
+        predict_f_osc(sizes, sizes.x_mid, "tt")

@@ -1,0 +1,291 @@
+"""The free-run bench of the MS-DFF on the schematic, run point by point through thalcml.spice."""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+DECK = Path("benches/freerun.sp")
+NETLIST = Path("build/netlist/msdff.spice")
+RUNS = Path("build/freerun")
+
+RAMP_S = 10e-9
+# clock coupling network of the bench: bias resistor, coupling capacitor, and a generous
+# allowance for the clock-pair gates on each clock net of both latches
+R_BIAS_OHM = 5e3
+C_COUPLE_F = 0.6e-12
+C_GATES_F = 0.05e-12
+SETTLE_TAU = 8
+CYCLES = 60
+STEPS_PER_CYCLE = 48
+# the bench sizes its window and step for a point from the sizing's prediction, with the
+# factor that equation (4) is allowed to miss by, so that a point 1.4x slower still gets its
+# 60 cycles and one 1.4x faster still 48 steps a cycle
+MARGIN = 1.4
+POINTS = 13
+WORKERS = 2
+
+
+class BenchError(spice.SpiceError):
+    """A bench that cannot be set up or read."""
+
+
+@dataclass(frozen=True)
+class Tail:
+    w_um: float
+    l_um: float
+    ng: int
+
+
+@dataclass
+class Point:
+    corner: str
+    x: float
+    f_pred_hz: float
+    result: measure.FreeRun
+    vck_kick_v: float
+    vck_window_v: float
+    idd_ua: float
+    run_dir: str
+
+
+def kick_time_s() -> float:
+    """VDD ramp plus SETTLE_TAU time constants of the clock coupling network, on 1 ns."""
+    tau = R_BIAS_OHM * (C_COUPLE_F + C_GATES_F)
+    return math.ceil((RAMP_S + SETTLE_TAU * tau) * 1e9) * 1e-9
+
+
+def sweep(x_min: float, x_max: float, points: int = POINTS) -> list:
+    """Steering points spaced evenly in log(x), because Ic/Icc moves fastest at small x."""
+    if not 0 < x_min < x_max:
+        raise BenchError(f"the steering range [{x_min}, {x_max}] is empty or not positive")
+    if points < 2:
+        raise BenchError(f"a sweep needs at least 2 points, got {points}")
+    ratio = x_max / x_min
+    return [x_min * ratio ** (k / (points - 1)) for k in range(points)]
+
+
+def deck_for(x: float, itail_a: float, vclk_v: float, tail: Tail, f_pred_hz: float) -> str:
+    if not f_pred_hz > 0:
+        raise BenchError(f"x = {x:g}: the predicted frequency {f_pred_hz!r} is not positive")
+    if not DECK.is_file():
+        raise BenchError(f"the bench deck {DECK} is missing")
+    tkick = kick_time_s()
+    tstop = tkick + CYCLES * MARGIN / f_pred_hz
+    tstep = 1 / (f_pred_hz * MARGIN * STEPS_PER_CYCLE)
+    title, rest = DECK.read_text().split("\n", 1)
+    params = (f".param x={x:.6g} itail={itail_a:.6g} vclk={vclk_v:.6g} wtail={tail.w_um:g}u "
+              f"ltail={tail.l_um:g}u ngtail={tail.ng} tkick={tkick:.6g} tstop={tstop:.6g} "
+              f"tstep={tstep:.6g}")
+    return f"{title}\n{params}\n{rest}"
+
+
+def at(t: np.ndarray, wave: np.ndarray, time_s: float) -> float:
+    return float(np.interp(time_s, t, wave))
+
+
+def point(corner: spice.Corner, x: float, itail_a: float, vclk_v: float, tail: Tail,
+          f_pred_hz: float, run_dir: Path) -> Point:
+    deck = deck_for(x, itail_a, vclk_v, tail, f_pred_hz)
+    if not NETLIST.is_file():
+        raise BenchError(f"{NETLIST} is missing: run make schematics first")
+    run = spice.simulate(deck, run_dir, corner, include=[NETLIST])
+    waves = run.vectors
+    for name in ("time", "v(q)", "v(qb)", "v(ck)", "i(vdd)"):
+        if name not in waves:
+            raise BenchError(f"the run in {run_dir} has no vector {name}")
+    t = waves["time"]
+    tkick = kick_time_s()
+    after = t > tkick
+    if after.sum() < 10:
+        raise BenchError(f"the run in {run_dir} ends before the kick")
+    result = measure.freerun(t[after], (waves["v(q)"] - waves["v(qb)"])[after])
+    window = t >= t[-1] - (t[-1] - tkick) / 3
+    return Point(corner.name, x, f_pred_hz, result, at(t, waves["v(ck)"], tkick),
+                 float(np.mean(waves["v(ck)"][window])),
+                 float(-np.mean(waves["i(vdd)"][window]) * 1e6), str(run_dir))
+
+
+def run_points(jobs: list) -> list:
+    """Each job is the keyword arguments of point(); WORKERS runs at once, one thread each."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: point(**job), jobs))
+
+
+LATCH_NETLIST = Path("build/netlist/scl_latch.spice")
+RESULTS = Path("build/freerun/results.toml")
+RECORD = Path("doc/freerun_results.toml")
+EQ4_REPORT = Path("doc/eq4.md")
+CLOCK_DC_V = 0.73
+# the steering points of the tt band settings until the band rule gives them: the study's
+EQ4_X = (0.1, 0.3, 0.7)
+# a kick that finds the clock bias still settling reads a wrong frequency
+SETTLED = 0.01
+USAGE = "usage: python -m thalcml.bench freerun|eq4 [--corners tt,ss,ff] [--record]"
+
+
+def tail_of(path: Path = LATCH_NETLIST) -> Tail:
+    """The size of the latch's tail M1, as its schematic draws it."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: run make schematics first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["XM1"]:
+            values = dict(w.split("=", 1) for w in words if "=" in w)
+            try:
+                return Tail(float(values["w"].removesuffix("u")),
+                            float(values["l"].removesuffix("u")), int(values["ng"]))
+            except (KeyError, ValueError):
+                raise BenchError(f"{path}: cannot read the size of M1 from {line!r}") from None
+    raise BenchError(f"{path} holds no tail M1")
+
+
+def jobs(corner_name: str, xs, sizes, tail: Tail, folder: str) -> list:
+    from . import sizing
+    corner = spice.CORNERS[corner_name]
+    itail = sizing.latch_ua(sizes, corner) * 1e-6
+    return [dict(corner=corner, x=x, itail_a=itail, vclk_v=CLOCK_DC_V, tail=tail,
+                 f_pred_hz=sizing.predict_f_osc(sizes, x, corner, wiring=False),
+                 run_dir=RUNS / corner_name / f"{folder}{k:02d}") for k, x in enumerate(xs)]
+
+
+def summary(points: list) -> dict:
+    results = [p.result for p in points]
+    oscillating = [r.f_hz for r in results if r.oscillates]
+    return {"osc_points": len(oscillating), "points": len(points),
+            "fmin_ghz": min(oscillating, default=0.0) / 1e9,
+            "fmax_ghz": max(oscillating, default=0.0) / 1e9,
+            "span": measure.span(results), "idd_max_ua": max(p.idd_ua for p in points)}
+
+
+def unsettled(points: list) -> list:
+    return [p for p in points if abs(p.vck_kick_v - CLOCK_DC_V) > SETTLED * CLOCK_DC_V]
+
+
+def print_points(points: list) -> None:
+    print(f"{'corner':8} {'x':>6} {'f_pred':>8} {'f_sim':>8} {'ratio':>6} {'swing':>7} "
+          f"{'idd':>6} {'vck_kick':>8} {'vck_win':>8}  verdict")
+    for p in points:
+        r = p.result
+        ratio = f"{r.f_hz / p.f_pred_hz:6.3f}" if r.oscillates else "     -"
+        print(f"{p.corner:8} {p.x:6.3f} {p.f_pred_hz / 1e9:8.3f} {r.f_hz / 1e9:8.3f} {ratio} "
+              f"{r.swing_v * 1e3:7.1f} {p.idd_ua:6.1f} {p.vck_kick_v:8.3f} "
+              f"{p.vck_window_v:8.3f}  {r.reason}")
+
+
+def commit() -> str:
+    import subprocess
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+def toml_points(points: list, run: str) -> str:
+    out = []
+    for p in points:
+        f_hz = p.result.f_hz if p.result.oscillates else 0.0
+        out += ["[[point]]", 'netlist = "schematic"', f'corner = "{p.corner}"',
+                f"x = {p.x:.6g}", f"f_hz = {f_hz:.6g}", f'run = "{run} ({p.run_dir})"', ""]
+    return "\n".join(out)
+
+
+def eq4_report(points: list, sweep_points: list, run: str) -> str:
+    from . import sizing
+    out = [f"<!-- generated by python -m thalcml.bench eq4 --record; {run} -->",
+           "# Equation (4) against the free-run bench", "",
+           "Equation (4) of the prescaler paper, f = (1/2π)(1/(R_L·C_load))(Ic/Icc), is checked "
+           "against the free-run bench on the MS-DFF schematic at tt, at the steering points "
+           "that the tt band settings will use (the study's x = 0.1, 0.3 and 0.7 until the band "
+           "rule gives them). The ratio f_sim/f_pred must lie within [1/1.4, 1.4]. C_load "
+           "comes from the device characterisation of `thalcml.sizing`, without the wiring "
+           "allowance, because the schematic has no wiring.", "",
+           f"All figures come from one run: {run}.", "",
+           "| x | Ic/Icc | f_pred (GHz) | f_sim (GHz) | f_sim/f_pred | within |",
+           "|---|---|---|---|---|---|"]
+    sizes = sizing.size()
+    for p in points:
+        r = p.result
+        ratio = r.f_hz / p.f_pred_hz if r.oscillates else 0.0
+        out.append(f"| {p.x:g} | {sizing.current_ratio(sizes.k, p.x):.3f} | "
+                   f"{p.f_pred_hz / 1e9:.3f} | {r.f_hz / 1e9:.3f} | {ratio:.3f} | "
+                   f"{'yes' if sizing.ratio_check(r.f_hz, p.f_pred_hz) else 'no'} |")
+    out += ["", "The residual over the whole tt sweep of the free-run bench (13 points from "
+            "x_min to x_max) shows how far equation (4) drifts outside the band settings.", "",
+            "| x | f_pred (GHz) | f_sim (GHz) | f_sim/f_pred |", "|---|---|---|---|"]
+    for p in sweep_points:
+        r = p.result
+        ratio = f"{r.f_hz / p.f_pred_hz:.3f}" if r.oscillates else "did not oscillate"
+        out.append(f"| {p.x:.3f} | {p.f_pred_hz / 1e9:.3f} | {r.f_hz / 1e9:.3f} | {ratio} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    import sys
+    from . import sizing
+    from .files import write_atomic
+    argv = sys.argv[1:] if argv is None else list(argv)
+    record = "--record" in argv
+    argv = [a for a in argv if a != "--record"]
+    corners = ["tt", "ss", "ff"]
+    if "--corners" in argv:
+        at = argv.index("--corners")
+        if at + 1 >= len(argv):
+            print(USAGE, file=sys.stderr)
+            return 2
+        corners = argv[at + 1].split(",")
+        del argv[at:at + 2]
+    if len(argv) != 1 or argv[0] not in ("freerun", "eq4"):
+        print(USAGE, file=sys.stderr)
+        return 2
+    unknown = [c for c in corners if c not in spice.CORNERS]
+    if unknown:
+        print(f"bench: unknown corner {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    try:
+        sizes, tail = sizing.size(), tail_of()
+        xs = sweep(sizes.x_min, sizes.x_max)
+        run = f"python -m thalcml.bench {argv[0]} at {commit()}"
+        if argv[0] == "freerun":
+            points = []
+            for name in corners:
+                found = run_points(jobs(name, xs, sizes, tail, "x"))
+                print_points(found)
+                print(f"{name}: " + ", ".join(f"{k} = {v:.4g}" if isinstance(v, float)
+                                              else f"{k} = {v}"
+                                              for k, v in summary(found).items()))
+                points += found
+        else:
+            sweep_points = run_points(jobs("tt", xs, sizes, tail, "x"))
+            points = run_points(jobs("tt", EQ4_X, sizes, tail, "eq4_"))
+            print_points(points)
+            if record:
+                write_atomic(EQ4_REPORT, eq4_report(points, sweep_points, run))
+            points += sweep_points
+    except (spice.SpiceError, sizing.SizingError) as e:
+        print(f"bench {argv[0]}: {e}", file=sys.stderr)
+        return 1
+    bad = unsettled(points)
+    for p in bad:
+        print(f"bench: {p.corner} x = {p.x:.3f}: the clock gate sat at {p.vck_kick_v:.3f} V at "
+              f"the kick, not {CLOCK_DC_V} V: the kick came before the bias settled",
+              file=sys.stderr)
+    text = f"# generated by {run}\n\n" + toml_points(points, run)
+    write_atomic(RESULTS, text)
+    if record and argv[0] == "freerun":
+        write_atomic(RECORD, text)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
