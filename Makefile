@@ -54,7 +54,6 @@ freerun: schematics
 # each names the commit it ran on
 reports: schematics
 	$(PYTHON) -m thalcml.bench freerun --record
-	$(PYTHON) -m thalcml.bench eq4 --record
 	$(PYTHON) -m thalcml.sizing
 
 pytest: venv schematics

@@ -27,11 +27,12 @@ open until the part is built and passes.
        oscillate sets the span to 0.
      - k is chosen from the span needed at the worst corner (5 to 6 or more). The steering is
        bounded so that x stays within [x_min, x_max], and both ends oscillate at tt, ss and ff.
-     - Not built yet. Waits for the sizing code (``thalcml.sizing``), the latch schematic and the
-       freerun bench, where a sizing test checks oscillation at x_min and x_max at tt, ss and ff
-       and freerun must print osc_points = 13 at each corner. Pending:
-       ``thalcml:design:eq4_sizing``, ``thalcml:design:schematics``,
-       ``prescaler:spec:tuning_span``.
+     - Part built. ``thalcml.sizing`` gives k = 4 and x from 0.10 to 1.75, and
+       ``tests/test_freerun.py`` runs x_min and x_max at tt, ss and ff on the schematic with
+       bench-held tails. All 13 points oscillate at tt (span 3.76) and ff (4.09). At ss the two
+       highest points do not (x = 1.38 and 1.75), so the span there is 0. That case is a listed
+       miss until the sizing closure. Pending:
+       ``thalcml:miss:test_x_min_and_x_max_oscillate[ss]``, ``prescaler:spec:tuning_span``.
    * - R2
      - The free-run measure can read decaying ringing as a frequency, and a run without a kick
        has nothing to measure.
@@ -43,10 +44,10 @@ open until the part is built and passes.
      - A differential current kick starts each point. A point counts only if its last 10 cycles
        swing at least 100 mVpp, within 5% of the 10 cycles before, with periods that agree
        within 1%. The span is 0 when any point fails.
-     - Not built yet. Waits for ``thalcml.measure.freerun``, with tests on a synthetic decaying
-       sine that must not count and on a sustained one, and for the M7 fault, which must print a
-       span below 3 rather than a void run. Pending: ``prescaler:spec:tuning_span``,
-       ``thalcml:fault:m7_quarter_width``.
+     - Part built. ``thalcml.measure.freerun`` has tests on a sustained sine, a decaying sine,
+       the review's x = 1000 case (173 mV down to 5 pV, crossings 0.518 ns apart), a swing just
+       under 100 mVpp and periods 1.1% apart, none of which counts. The M7 fault waits for the
+       layout. Pending: ``prescaler:spec:tuning_span``, ``thalcml:fault:m7_quarter_width``.
    * - R3
      - The stated 16-period lock test passes a divider that beats near the edge of lock.
      - At fin = 1.6235 GHz the last 16 periods are each within 1% and their sum is off by 5.6e-5,
@@ -276,8 +277,12 @@ open until the part is built and passes.
      - The equation (4) check fails a working design, so the sizing part cannot close.
      - The three check points are the tt band settings, and the residual over the whole sweep is
        reported. The window stays [1/1.4, 1.4], with factor-2 tests in both directions.
-     - Not built yet. Waits for the sizing code, with its tests and the equation (4) report.
-       Pending: ``thalcml:design:eq4_sizing``.
+     - Part built. The three check points are the study's x = 0.1, 0.3 and 0.7 at tt until the
+       band rule gives them, and ``doc/eq4.md`` shows them with the residual over the whole tt
+       sweep (f_sim/f_pred 1.06 to 1.26 on the schematic). ``tests/test_sizing.py`` holds the
+       cases just inside and outside 1.4 and 1/1.4 and a factor of 2 both ways, and
+       ``tests/test_freerun.py`` runs the three points. The check at Vcnt values waits for the
+       bias. Pending: ``thalcml:design:eq4_sizing``.
    * - U5
      - The startup bench probed what extraction renumbers.
      - After layout the device currents have no names and the block holds no zero-volt source,
@@ -410,8 +415,12 @@ open until the part is built and passes.
        a dead latch.
      - The bias resistor bounds the coupling time constant to a few ns, the kick comes after
        8 time constants, and the clock gate DC level is printed at the kick and in the window.
-     - Not built yet. Waits for the clock level shift and the freerun bench, with its prints and
-       a test of the settle count against the time constant of the network. Pending:
+     - Part built. The freerun bench (``benches/freerun.sp``) models the clock network with
+       5 kΩ on 0.6 pF and kicks at 36 ns, after the 10 ns ramp and 8 time constants
+       (``tests/test_bench.py`` checks the count against the time constant by hand). It prints
+       the clock gate DC at the kick and in the window, and a kick more than 1% off the bias
+       fails the run. In the run of ``doc/freerun_results.toml`` both read 0.729 to 0.731 V
+       against 0.73 V. The on-chip level shift is not built yet. Pending:
        ``thalcml:design:level_shift``, ``prescaler:spec:tuning_span``.
    * - F1
      - The pair generator routed the drains of one pair unequally. Found by reading the

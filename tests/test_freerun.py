@@ -27,7 +27,7 @@ def test_x_min_and_x_max_oscillate(corner, tmp_path):
 
 
 def test_eq4_at_the_tt_band_settings(tmp_path):
-    points = run("tt", bench.EQ4_X, tmp_path)
+    points = run("tt", sizing.BAND_X, tmp_path)
     for p in points:
         assert p.result.oscillates, f"x = {p.x}: {p.result.reason}"
         assert sizing.ratio_check(p.result.f_hz, p.f_pred_hz), \

@@ -6,6 +6,8 @@ from dataclasses import replace
 
 import pytest
 
+from thalcml import sizing
+
 from thalcml import devchar
 from thalcml.sizing import (FIXTURE, SizingError, FixtureError, Sizes, Targets, current_ratio,
                             latch_ua, load_ohm, predict_f_osc, ratio_check, report, size,
@@ -125,9 +127,9 @@ def test_simulated_rows_come_only_from_the_results_file(tmp_path):
     simulated = empty.split("## Simulated", 1)[1]
     assert simulated.count("not run") == 3 and "| yes |" not in simulated
 
-    f_pred = predict_f_osc(sizes, sizes.x_mid, "tt", wiring=False)
+    f_pred = predict_f_osc(sizes, sizing.BAND_X[1], "tt", wiring=False)
     results = tmp_path / "freerun_results.toml"
-    results.write_text(f'[[point]]\nnetlist = "schematic"\ncorner = "tt"\nx = {sizes.x_mid}\n'
+    results.write_text(f'[[point]]\nnetlist = "schematic"\ncorner = "tt"\nx = {sizing.BAND_X[1]}\n'
                        f'f_hz = {2.1 * f_pred}\nrun = "r1"\n')
     simulated = report(sizes, targets, results).split("## Simulated", 1)[1]
     assert simulated.count("not run") == 2 and "| 2.100 | no | r1 |" in simulated

@@ -22,6 +22,9 @@ REPORT = ROOT / "doc" / "sizing.md"
 RESULTS = ROOT / "doc" / "freerun_results.toml"
 COMMAND = "python -m thalcml.sizing"
 LOCKED = ("tt", "ss", "ff")
+# steering points of the tt band settings, where equation (4) is checked, until the band rule
+# gives them: the study's
+BAND_X = (0.1, 0.3, 0.7)
 RATIO_LIMIT = 1.4
 MOS_KEYS = ("vs_v", "gm_us", "gds_us", "cgg_ff", "cgd_ff", "cdd_ff", "cdg_ff")
 
@@ -708,11 +711,11 @@ def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
             "with netlist (schematic or extracted), corner, x, f_hz (0 where the point did not "
             "oscillate) and run (the run that made it). A schematic point is predicted without "
             "the wiring allowance. The ratio f_sim/f_pred must lie within [1/1.4, 1.4] at the "
-            "three tt band settings, here x_min, x_mid and x_max until the band table gives "
-            "them.", ""]
+            "three tt band settings, here the study's x = 0.1, 0.3 and 0.7 until the band "
+            "rule gives them.", ""]
     rows, used = [], set()
     netlists = sorted({p["netlist"] for p in points}) or ["schematic"]
-    wanted = [(n, "tt", x) for n in netlists for x in xs]
+    wanted = [(n, "tt", x) for n in netlists for x in BAND_X]
     wanted += [(p["netlist"], p["corner"], p["x"]) for p in points
                if (p["netlist"], p["corner"], p["x"]) not in wanted]
     for netlist, name, x in wanted:

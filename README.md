@@ -8,7 +8,8 @@ prescaler and, later, a CML ring VCO. The kit is the one under `$PDK_ROOT/ihp-sg
 ## On a fresh machine
 
     make signoff      # generate every primitive test cell, lay it out, netlist it, sign it off
-    make test         # pytest, the kit's LVS deck, the guard-ring check, signoff, the areas
+    make test         # pytest, the kit's LVS deck, the guard-ring check, signoff, the areas,
+                      # the free-run bench of the MS-DFF schematic
 
 The first target that needs Python makes `build/venv` with the package and its test extra,
 so these two commands do all the set-up. They need Python 3.11 with venv, make, and on PATH
@@ -31,10 +32,10 @@ configuration are planned at about 100 CPU-minutes and the rest of CI at under 5
 
 | path | what |
 |---|---|
-| `thalcml/` | rules, cell model, the MOS atom (`devices`), `primitives/` (pair, mirror, load, ring), Magic and xschem writers, EXTBlock over rppd (`extblock`), the kit's LVS deck (`klvs`), the guard-ring check (`ringcheck`), the area comparison (`areas`), `__main__` (`python -m thalcml primitives\|layout\|netlists\|klvs\|schematics`) |
+| `thalcml/` | rules, cell model, the MOS atom (`devices`), `primitives/` (pair, mirror, load, ring), Magic and xschem writers, EXTBlock over rppd (`extblock`), the kit's LVS deck (`klvs`), the guard-ring check (`ringcheck`), the area comparison (`areas`), `__main__` (`python -m thalcml primitives\|layout\|netlists\|klvs\|schematics`); the simulation runner (`spice`), the free-run measure (`measure`), the device characterisation (`devchar`), the sizing from equation (4) (`sizing`), the free-run bench (`bench`) |
 | `xschem/` | hand schematics and symbols of the SCL latch (`scl_latch`) and the MS-DFF (`msdff`), drawn with the kit's symbols; `make schematics` netlists them into `build/netlist/` |
-| `benches/` | ngspice decks that signoff runs: `pairs.sp` (drain capacitance of each pair), `mirrors.sp` (ratio error of each mirror output), `loads.sp` with `loads_post.py` (each rppd strip against the generator's prediction) |
+| `benches/` | ngspice decks that signoff runs: `pairs.sp` (drain capacitance of each pair), `mirrors.sp` (ratio error of each mirror output), `loads.sp` with `loads_post.py` (each rppd strip against the generator's prediction); `freerun.sp`, run point by point by `python -m thalcml.bench freerun` |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
-| `tests/` | pytest; `faults/` holds the planted faults (deliberate test bugs) |
-| `doc/` | `primitives.md` (the test cells and their figures), `design_review.rst` (the review table) |
+| `tests/` | pytest; `faults/` holds the planted faults (deliberate test bugs), `fixtures/devchar/` the device characterisation that the sizing reads |
+| `doc/` | `primitives.md` (the test cells and their figures), `design_review.rst` (the review table), and from `make reports`: `sizing.md`, `eq4.md`, `freerun_results.toml` |
 | `build/` | everything generated, never committed |
