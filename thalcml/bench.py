@@ -272,7 +272,9 @@ def main(argv=None) -> int:
                 or run_points(jobs("tt", xs, sizes, tail, "x"))
             if record:
                 write_atomic(EQ4_REPORT, eq4_report(band, sweep_points, run))
-            points = band + points
+            # a band setting that is also a point of the sweep is recorded once, from the sweep
+            swept = {(p.corner, round(p.x, 9)) for p in points}
+            points = [p for p in band if (p.corner, round(p.x, 9)) not in swept] + points
     except (spice.SpiceError, sizing.SizingError) as e:
         print(f"bench {argv[0]}: {e}", file=sys.stderr)
         return 1
