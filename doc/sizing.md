@@ -139,47 +139,48 @@ At x = 0.3 and 0.7 the study ran 1.23 to 1.27 times as fast as equation (4) at t
 
 ## Simulated
 
-Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run point with netlist (schematic or extracted), corner, x, f_hz (0 where the point did not oscillate) and run (the run that made it). A schematic point is predicted without the wiring allowance. The ratio f_sim/f_pred must lie within [1/1.4, 1.4] at the three tt band settings, here x_min, x_mid and x_max until the band table gives them.
+Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run point with netlist (schematic or extracted), corner, x, f_hz (0 where the point did not oscillate) and run (the run that made it). A schematic point is predicted without the wiring allowance. The ratio f_sim/f_pred must lie within [1/1.4, 1.4] at the three tt band settings, here the study's x = 0.1, 0.3 and 0.7 until the band rule gives them.
 
 | netlist | corner | x | f_pred (GHz) | f_sim (GHz) | f_sim/f_pred | within | run |
 |---|---|---|---|---|---|---|---|
-| schematic | tt | 0.10 | 0.389 | 0.447 | 1.148 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x00) |
-| schematic | tt | 0.53 | 0.784 | not run |  |  |  |
-| schematic | tt | 1.75 | 1.587 | 1.680 | 1.058 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x12) |
-| schematic | tt | 0.13 | 0.416 | 0.492 | 1.183 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x01) |
-| schematic | tt | 0.16 | 0.450 | 0.546 | 1.213 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x02) |
-| schematic | tt | 0.20 | 0.492 | 0.609 | 1.237 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x03) |
-| schematic | tt | 0.26 | 0.545 | 0.683 | 1.254 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x04) |
-| schematic | tt | 0.33 | 0.610 | 0.770 | 1.263 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x05) |
-| schematic | tt | 0.42 | 0.689 | 0.870 | 1.263 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x06) |
-| schematic | tt | 0.53 | 0.785 | 0.985 | 1.255 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x07) |
-| schematic | tt | 0.67 | 0.900 | 1.113 | 1.236 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x08) |
-| schematic | tt | 0.86 | 1.037 | 1.253 | 1.208 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x09) |
-| schematic | tt | 1.09 | 1.197 | 1.398 | 1.168 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x10) |
-| schematic | tt | 1.38 | 1.381 | 1.542 | 1.117 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/tt/x11) |
-| schematic | ss | 0.10 | 0.358 | 0.463 | 1.293 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x00) |
-| schematic | ss | 0.13 | 0.383 | 0.501 | 1.310 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x01) |
-| schematic | ss | 0.16 | 0.414 | 0.548 | 1.324 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x02) |
-| schematic | ss | 0.20 | 0.453 | 0.603 | 1.332 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x03) |
-| schematic | ss | 0.26 | 0.501 | 0.668 | 1.334 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x04) |
-| schematic | ss | 0.33 | 0.560 | 0.745 | 1.330 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x05) |
-| schematic | ss | 0.42 | 0.633 | 0.835 | 1.318 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x06) |
-| schematic | ss | 0.53 | 0.722 | 0.937 | 1.298 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x07) |
-| schematic | ss | 0.67 | 0.828 | 1.051 | 1.269 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x08) |
-| schematic | ss | 0.86 | 0.954 | 1.173 | 1.229 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x09) |
-| schematic | ss | 1.09 | 1.101 | 1.298 | 1.179 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x10) |
-| schematic | ss | 1.38 | 1.270 | 0.000 | did not oscillate | no | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x11) |
-| schematic | ss | 1.75 | 1.459 | 0.000 | did not oscillate | no | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ss/x12) |
-| schematic | ff | 0.10 | 0.421 | 0.442 | 1.050 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x00) |
-| schematic | ff | 0.13 | 0.450 | 0.495 | 1.100 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x01) |
-| schematic | ff | 0.16 | 0.486 | 0.557 | 1.145 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x02) |
-| schematic | ff | 0.20 | 0.532 | 0.629 | 1.181 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x03) |
-| schematic | ff | 0.26 | 0.589 | 0.712 | 1.209 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x04) |
-| schematic | ff | 0.33 | 0.658 | 0.808 | 1.227 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x05) |
-| schematic | ff | 0.42 | 0.744 | 0.918 | 1.234 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x06) |
-| schematic | ff | 0.53 | 0.848 | 1.043 | 1.231 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x07) |
-| schematic | ff | 0.67 | 0.972 | 1.184 | 1.217 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x08) |
-| schematic | ff | 0.86 | 1.120 | 1.336 | 1.193 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x09) |
-| schematic | ff | 1.09 | 1.293 | 1.495 | 1.156 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x10) |
-| schematic | ff | 1.38 | 1.491 | 1.653 | 1.109 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x11) |
-| schematic | ff | 1.75 | 1.714 | 1.806 | 1.053 | yes | python -m thalcml.bench freerun at commit 8e512b8 (build/freerun/ff/x12) |
+| schematic | tt | 0.10 | 0.389 | 0.447 | 1.148 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x00) |
+| schematic | tt | 0.30 | 0.583 | 0.734 | 1.261 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/band01) |
+| schematic | tt | 0.70 | 0.921 | 1.135 | 1.232 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/band02) |
+| schematic | tt | 0.13 | 0.416 | 0.492 | 1.183 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x01) |
+| schematic | tt | 0.16 | 0.450 | 0.546 | 1.213 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x02) |
+| schematic | tt | 0.20 | 0.492 | 0.609 | 1.237 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x03) |
+| schematic | tt | 0.26 | 0.545 | 0.683 | 1.254 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x04) |
+| schematic | tt | 0.33 | 0.610 | 0.770 | 1.263 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x05) |
+| schematic | tt | 0.42 | 0.689 | 0.870 | 1.263 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x06) |
+| schematic | tt | 0.53 | 0.785 | 0.985 | 1.255 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x07) |
+| schematic | tt | 0.67 | 0.900 | 1.113 | 1.236 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x08) |
+| schematic | tt | 0.86 | 1.037 | 1.253 | 1.208 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x09) |
+| schematic | tt | 1.09 | 1.197 | 1.398 | 1.168 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x10) |
+| schematic | tt | 1.38 | 1.381 | 1.542 | 1.117 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x11) |
+| schematic | tt | 1.75 | 1.587 | 1.680 | 1.058 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/tt/x12) |
+| schematic | ss | 0.10 | 0.358 | 0.463 | 1.293 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x00) |
+| schematic | ss | 0.13 | 0.383 | 0.501 | 1.310 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x01) |
+| schematic | ss | 0.16 | 0.414 | 0.548 | 1.324 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x02) |
+| schematic | ss | 0.20 | 0.453 | 0.603 | 1.332 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x03) |
+| schematic | ss | 0.26 | 0.501 | 0.668 | 1.334 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x04) |
+| schematic | ss | 0.33 | 0.560 | 0.745 | 1.330 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x05) |
+| schematic | ss | 0.42 | 0.633 | 0.835 | 1.318 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x06) |
+| schematic | ss | 0.53 | 0.722 | 0.937 | 1.298 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x07) |
+| schematic | ss | 0.67 | 0.828 | 1.051 | 1.269 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x08) |
+| schematic | ss | 0.86 | 0.954 | 1.173 | 1.229 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x09) |
+| schematic | ss | 1.09 | 1.101 | 1.298 | 1.179 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x10) |
+| schematic | ss | 1.38 | 1.270 | 0.000 | did not oscillate | no | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x11) |
+| schematic | ss | 1.75 | 1.459 | 0.000 | did not oscillate | no | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ss/x12) |
+| schematic | ff | 0.10 | 0.421 | 0.442 | 1.050 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x00) |
+| schematic | ff | 0.13 | 0.450 | 0.495 | 1.100 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x01) |
+| schematic | ff | 0.16 | 0.486 | 0.557 | 1.145 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x02) |
+| schematic | ff | 0.20 | 0.532 | 0.629 | 1.181 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x03) |
+| schematic | ff | 0.26 | 0.589 | 0.712 | 1.209 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x04) |
+| schematic | ff | 0.33 | 0.658 | 0.808 | 1.227 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x05) |
+| schematic | ff | 0.42 | 0.744 | 0.918 | 1.234 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x06) |
+| schematic | ff | 0.53 | 0.848 | 1.043 | 1.231 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x07) |
+| schematic | ff | 0.67 | 0.972 | 1.184 | 1.217 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x08) |
+| schematic | ff | 0.86 | 1.120 | 1.336 | 1.193 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x09) |
+| schematic | ff | 1.09 | 1.293 | 1.495 | 1.156 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x10) |
+| schematic | ff | 1.38 | 1.491 | 1.653 | 1.109 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x11) |
+| schematic | ff | 1.75 | 1.714 | 1.806 | 1.053 | yes | python -m thalcml.bench freerun --record at commit f9d8097 (build/freerun/ff/x12) |
