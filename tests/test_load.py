@@ -228,7 +228,7 @@ def test_a_failed_extblock_step_keeps_the_earlier_gds(tmp_path):
 
 
 def test_extblock_refuses_missing_and_garbled_files(tmp_path):
-    with pytest.raises(FlowError, match="no such GDS"):
+    with pytest.raises(FlowError, match="no such file"):
         extblock.add(tmp_path / "none.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a gds")

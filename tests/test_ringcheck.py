@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from thalcml import magic, ringcheck
+from thalcml import gds, magic, ringcheck
 from thalcml.primitives import pair
 
 FAULT = Path(__file__).parent / "faults" / "delete_ring_segment.py"
@@ -225,13 +225,13 @@ def test_layer_missing_from_the_kit_fails(tmp_path, monkeypatch):
     lyp = tmp_path / "nokit.lyp"
     lyp.write_text("<layer-properties><properties><name>Activ.drawing</name>"
                    "<source>1/0</source></properties></layer-properties>")
-    monkeypatch.setattr(ringcheck, "kit_path", lambda rel: lyp)
-    ringcheck.layers.cache_clear()
+    monkeypatch.setattr(gds, "kit_path", lambda rel: lyp)
+    gds.layer_sources.cache_clear()
     try:
         with pytest.raises(ringcheck.RingError, match="GatPoly.drawing is not in"):
             ringcheck.layers()
     finally:
-        ringcheck.layers.cache_clear()
+        gds.layer_sources.cache_clear()
 
 
 @pytest.mark.parametrize("ring,fault", [

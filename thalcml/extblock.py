@@ -13,14 +13,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds
 from . import rules as R
 from .files import FlowError
 
-# "SG13G2 Layout Rules", section 2, Layer Table: (layer, datatype) of each drawing layer
-GATPOLY = (5, 0)
-POLYRES = (128, 0)
-EXTBLOCK = (111, 0)
-GDS_HEADER = b"\x00\x06\x00\x02"
 USAGE = "usage: python -m thalcml.extblock GDS..."
 
 
@@ -28,34 +24,22 @@ def add(path) -> int:
     """Add EXTBlock over every rppd of the GDS's one top cell, in place; returns the count of
     rppd bodies. A GDS with no rppd body is refused: the caller draws one."""
     path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"{path}: no such GDS")
-    with open(path, "rb") as f:
-        if f.read(4) != GDS_HEADER:
-            raise FlowError(f"{path}: not a GDS file (no GDS header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        raise FlowError(f"{path}: the GDS cannot be read: {e}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise FlowError(f"{path}: {len(tops)} top cells, the EXTBlock step needs one")
-    top = tops[0]
+    layout, top = gds.top_cell(path, what="the EXTBlock step")
+    layers = gds.drawing(("GatPoly", "PolyRes", "EXTBlock"))
 
     def region(spec):
         index = layout.find_layer(*spec)
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
 
-    bodies = region(POLYRES).merged()
+    bodies = region(layers["PolyRes"]).merged()
     if bodies.is_empty():
-        raise FlowError(f"{path}: {top.name} holds no rppd body (PolyRes {POLYRES[0]}/"
-                        f"{POLYRES[1]}), where the cell draws one")
+        raise FlowError(f"{path}: {top.name} holds no rppd body (PolyRes "
+                        f"{layers['PolyRes'][0]}/{layers['PolyRes'][1]}), where the cell draws one")
     nm = 0.001 / layout.dbu
-    poly = region(GATPOLY).interacting(bodies) + bodies
+    poly = region(layers["GatPoly"]).interacting(bodies) + bodies
     half_gap = round(R.EXTB_B // 2 * nm)
     block = poly.sized(round(R.RPPD_D * nm)).sized(half_gap).sized(-half_gap)
-    target = layout.layer(*EXTBLOCK)
+    target = layout.layer(*layers["EXTBlock"])
     block = (block + db.Region(top.shapes(target))).merged()
     top.shapes(target).clear()
     top.shapes(target).insert(block)

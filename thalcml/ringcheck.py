@@ -8,19 +8,15 @@ carry contacts on each of its four sides and a closed Metal1 ring over its diffu
 """
 from __future__ import annotations
 
-import functools
-import re
 import sys
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as db
 
-from .files import FlowError, kit_path
+from . import gds
+from .files import FlowError
 
-LYP = "libs.tech/klayout/tech/sg13g2.lyp"
 LAYERS = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "PolyRes")
-GDS_HEADER = b"\x00\x06\x00\x02"
 # gates closer than this are reported as one group
 GROUP_UM = 2.0
 # how far out from its gates the diffusion of an open ring is looked for, to name the side
@@ -32,43 +28,13 @@ class RingError(FlowError):
     """A GDS that cannot be judged: missing, empty, not GDS, no single top cell, no devices."""
 
 
-@functools.cache
 def layers() -> dict:
     """(layer, datatype) of each drawing layer the check reads, from the kit's layer properties."""
-    path = kit_path(LYP)
-    try:
-        root = ET.parse(path).getroot()
-    except ET.ParseError as e:
-        raise RingError(f"the kit's layer properties {path} cannot be read: {e}") from None
-    sources = {p.findtext("name"): p.findtext("source") or "" for p in root.iter("properties")}
-    found = {}
-    for name in LAYERS:
-        m = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", sources.get(f"{name}.drawing", "").strip())
-        if not m:
-            raise RingError(f"{name}.drawing is not in the kit's layer properties {path}")
-        found[name] = (int(m[1]), int(m[2]))
-    return found
+    return gds.drawing(LAYERS, RingError)
 
 
 def top_cell(path: Path):
-    if not path.is_file():
-        raise RingError(f"{path}: no such file")
-    with open(path, "rb") as f:
-        head = f.read(4)
-    if not head:
-        raise RingError(f"{path}: the file is empty")
-    if head != GDS_HEADER:
-        raise RingError(f"{path}: not a GDS file (it does not begin with a GDS header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        raise RingError(f"{path}: the GDS cannot be read: {e}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(c.name for c in tops) or "none"
-        raise RingError(f"{path}: {len(tops)} top cells ({names}), the check needs one")
-    return layout, tops[0]
+    return gds.top_cell(path, RingError)
 
 
 def merged(region: db.Region) -> db.Region:
