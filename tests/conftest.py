@@ -1,11 +1,15 @@
 """A failing test stays in as a listed miss: a row `thalcml:miss:TEST` in signoff/pending
 marks the test whose id ends in TEST as an expected failure that must fail (strict xfail);
 once it passes, the row must be removed."""
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from thalcml import magic, xschem
+from thalcml.files import kit_path
 from thalcml.primitives import pair
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
@@ -40,3 +44,16 @@ def small_pair(tmp_path_factory):
     xschem.write_sch(cell, folder / f"{cell.name}.sch")
     lvs = xschem.netlist(folder / f"{cell.name}.sch", folder / "lvs.spice", lvs=True)
     return cell.name, folder / f"{cell.name}.gds", lvs
+
+
+def ngspice_on_stand_ins(deck, folder, stand_ins, header=".param vdd=1.2"):
+    """Run a bench deck in FOLDER as signoff would, its cells replaced by stand-in subcircuits
+    (with HEADER after the title line); return the finished process."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    title, rest = Path(deck).read_text().split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n{header}\n{stand_ins}\n{rest}")
+    shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
+                          stdin=subprocess.DEVNULL)

@@ -3,15 +3,14 @@ of known resistors, in place of the extracted strips that signoff gives it."""
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from conftest import ngspice_on_stand_ins
 
 from thalcml import testcells
-from thalcml.files import kit_path
 from thalcml.primitives.load import load_name, resistance_ohm
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,15 +50,8 @@ def stand_in(cell, ohms):
 def run_bench(folder, stand_ins, env, vdd=1.2):
     """Run the deck on the stand-ins as signoff would, then its post step; return the post
     step's process."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, rest = DECK.read_text().split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n.temp {env['SIGNOFF_TEMP']}\n"
-                                   f".param vdd={vdd}\n{stand_ins}\n{rest}")
-    shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                         text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
-                         stdin=subprocess.DEVNULL)
+    run = ngspice_on_stand_ins(DECK, folder, stand_ins,
+                               f".temp {env['SIGNOFF_TEMP']}\n.param vdd={vdd}")
     (folder / "run.log").write_text(run.stdout + run.stderr)
     return post(folder, env)
 

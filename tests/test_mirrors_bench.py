@@ -1,15 +1,12 @@
 """The mirror bench against hand numbers: its deck run on stand-in cells whose outputs are
 current-controlled sources of known gain, in place of the extracted mirrors signoff gives it."""
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import ngspice_on_stand_ins
 
 from thalcml import testcells
-from thalcml.files import kit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mirrors.sp"
@@ -34,14 +31,7 @@ def deck_cells():
 
 
 def write_run(tmp_path, stand_ins):
-    title, rest = DECK.read_text().split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n.param vdd=1.2\n{stand_ins}\n{rest}")
-    shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), tmp_path / ".spiceinit")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
-                          stdin=subprocess.DEVNULL)
+    return ngspice_on_stand_ins(DECK, tmp_path, stand_ins)
 
 
 def run_deck(tmp_path, stand_ins):

@@ -1,15 +1,12 @@
 """The pair capacitance bench against hand numbers: its deck run on stand-in cells of known
 capacitors, in place of the extracted pairs that signoff gives it."""
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import ngspice_on_stand_ins
 
 from thalcml import testcells
-from thalcml.files import kit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pairs.sp"
@@ -21,15 +18,7 @@ def deck_cells():
 
 
 def ngspice(tmp_path, stand_ins):
-    """Run the deck on the stand-in cells in tmp_path, as signoff would with vdd = 1.2 V."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    title, rest = DECK.read_text().split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n.param vdd=1.2\n{stand_ins}\n{rest}")
-    shutil.copy(kit_path("libs.tech/ngspice/.spiceinit"), tmp_path / ".spiceinit")
-    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
-                          stdin=subprocess.DEVNULL)
+    return ngspice_on_stand_ins(DECK, tmp_path, stand_ins)
 
 
 def run_deck(tmp_path, stand_ins):
