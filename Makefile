@@ -50,10 +50,13 @@ areas: venv
 freerun: schematics
 	$(PYTHON) -m thalcml.bench freerun
 
-# doc/freerun_results.toml, doc/eq4.md and doc/sizing.md from one run; commit first, because
-# each names the commit it ran on
+# doc/freerun_results.toml, doc/eq4.md, the closure attempts, doc/crossings.md and
+# doc/sizing.md from one run; commit first, because each names the commit it ran on
 reports: schematics
 	$(PYTHON) -m thalcml.bench freerun --record
+	$(PYTHON) -m thalcml.bench closure --reference replica --corners tt,ss,ff --record
+	$(PYTHON) -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record
+	$(PYTHON) -m thalcml.bench closure --record
 	$(PYTHON) -m thalcml.sizing
 
 pytest: venv schematics

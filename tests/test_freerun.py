@@ -1,12 +1,13 @@
 """The free-run bench on the MS-DFF schematic: oscillation at both ends of the steering range
-at tt, ss and ff, and equation (4) at the tt band settings. Each case runs ngspice."""
+at tt, ss and ff and at the four crossings, where the study's latch stopped or stuck, and
+equation (4) at the tt band settings. Each case runs ngspice."""
 from pathlib import Path
 
 import pytest
 
 from thalcml import bench, sizing, spice
 
-SIZES = sizing.size()
+SIZES = sizing.closed()
 
 
 def run(corner_name, xs, tmp_path):
@@ -18,7 +19,8 @@ def run(corner_name, xs, tmp_path):
     return bench.run_points(jobs)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "ss_cold", "ff_hot_lv", "ss_rbcs",
+                                    "ff_rwcs"])
 def test_x_min_and_x_max_oscillate(corner, tmp_path):
     points = run(corner, [SIZES.x_min, SIZES.x_max], tmp_path)
     assert bench.unsettled(points) == []

@@ -16,7 +16,7 @@ MSDFF_PORTS = ["CK", "CKB", "I", "IB", "Q", "QB", "VB1", "VB2", "VDD", "VSS"]
 
 # device -> (drain, gate, source, w, l, ng), the kit nmos pin order d g s b; the sizes are
 # those of thalcml.sizing (k unit fingers of 2 um in M3/M6, four fingers in each pair)
-SIZES = sizing.size()
+SIZES = sizing.closed()
 CLOCK = (f"{SIZES.k * 2:g}u", "0.13u", f"{SIZES.k}")
 PAIR = (f"{SIZES.w_pair_um:g}u", "0.13u", "4")
 NMOS = {

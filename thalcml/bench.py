@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -117,6 +117,79 @@ def run_points(jobs: list) -> list:
         return list(pool.map(lambda job: point(**job), jobs))
 
 
+LOCK_DECK = Path("benches/lock.sp")
+# input cycles: pull-in at 400 mVpp, settling at 200 mVpp, then the judged window of 48
+# output cycles
+PULL_IN, SETTLE, WINDOW = 16, 32, 96
+LOCK_STEPS_PER_CYCLE = 48
+
+
+@dataclass
+class LockPoint:
+    corner: str
+    x: float
+    fin_hz: float
+    result: object
+    swing_q_v: float
+    swing_i_v: float
+    idd_ua: float
+    run_dir: str
+
+    @property
+    def swing_v(self) -> float:
+        """The lesser differential swing of the Q and the I pair in the window."""
+        return min(self.swing_q_v, self.swing_i_v)
+
+
+def lock_deck(x: float, itail_a: float, vclk_v: float, tail: Tail, fin_hz: float) -> str:
+    if not fin_hz > 0:
+        raise BenchError(f"x = {x:g}: the input frequency {fin_hz!r} is not positive")
+    if not LOCK_DECK.is_file():
+        raise BenchError(f"the bench deck {LOCK_DECK} is missing")
+    tstart = kick_time_s()
+    title, rest = LOCK_DECK.read_text().split("\n", 1)
+    params = (f".param x={x:.6g} itail={itail_a:.6g} vclk={vclk_v:.6g} wtail={tail.w_um:g}u "
+              f"ltail={tail.l_um:g}u ngtail={tail.ng} fin={fin_hz:.6g} tstart={tstart:.6g} "
+              f"tpull={tstart + PULL_IN / fin_hz:.6g} "
+              f"tstop={tstart + (PULL_IN + SETTLE + WINDOW) / fin_hz:.6g} "
+              f"tstep={1 / (fin_hz * LOCK_STEPS_PER_CYCLE):.6g}")
+    return f"{title}\n{params}\n{rest}"
+
+
+def lock_point(corner: spice.Corner, x: float, itail_a: float, vclk_v: float, tail: Tail,
+               fin_hz: float, run_dir: Path) -> LockPoint:
+    """One lock transient: pull-in, settling, and the window judged by measure.lock.
+
+    For example lock_point(spice.CORNERS["tt"], 0.3, 134e-6, 0.73, tail_of(), 1.2e9, folder)
+    locks on the schematic of the sizing's sizes."""
+    deck = lock_deck(x, itail_a, vclk_v, tail, fin_hz)
+    if not NETLIST.is_file():
+        raise BenchError(f"{NETLIST} is missing: run make schematics first")
+    run = spice.simulate(deck, run_dir, corner, include=[NETLIST])
+    waves = run.vectors
+    for name in ("time", "v(q)", "v(qb)", "v(i)", "v(ib)", "i(vdd)"):
+        if name not in waves:
+            raise BenchError(f"the run in {run_dir} has no vector {name}")
+    t = waves["time"]
+    tstart = kick_time_s()
+    window_start = tstart + (PULL_IN + SETTLE) / fin_hz
+    q = waves["v(q)"] - waves["v(qb)"]
+    i = waves["v(i)"] - waves["v(ib)"]
+    result = measure.lock(t, q, fin_hz, tstart, window_start)
+    window = t >= window_start
+    if window.sum() < 10:
+        raise BenchError(f"the run in {run_dir} ends before its window")
+    return LockPoint(corner.name, x, fin_hz, result, float(np.ptp(q[window])),
+                     float(np.ptp(i[window])), float(-np.mean(waves["i(vdd)"][window]) * 1e6),
+                     str(run_dir))
+
+
+def run_locks(jobs: list) -> list:
+    """Each job is the keyword arguments of lock_point(); WORKERS runs at once."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: lock_point(**job), jobs))
+
+
 LATCH_NETLIST = Path("build/netlist/scl_latch.spice")
 RESULTS = Path("build/freerun/results.toml")
 RECORD = Path("doc/freerun_results.toml")
@@ -126,7 +199,8 @@ CLOCK_DC_V = 0.73
 SETTLED = 0.01
 # freerun --record also runs the tt band settings and writes doc/freerun_results.toml and
 # doc/eq4.md from that one run
-USAGE = "usage: python -m thalcml.bench freerun|eq4 [--corners tt,ss,ff] [--record]"
+USAGE = ("usage: python -m thalcml.bench freerun|eq4|closure [--corners tt,ss,ff] "
+         "[--reference replica|ptat|constant_gm|ideal] [--record]")
 
 
 def tail_of(path: Path = LATCH_NETLIST) -> Tail:
@@ -229,15 +303,103 @@ def eq4_report(points: list, sweep_points: list, run: str) -> str:
     return "\n".join(out) + "\n"
 
 
+HEADROOM_DECK = Path("benches/headroom.sp")
+CLOSURE = Path("doc/closure_constant_gm.toml")
+CROSSINGS = Path("doc/crossings.md")
+LOCK_GRID_HZ = (2.6e9, 2.8e9, 3.0e9, 3.2e9, 3.4e9, 3.6e9, 3.8e9, 4.0e9)
+TAILS_AND_CLOCK_PAIRS = ("m1", "m2", "m3", "m4", "m5", "m6")
+
+
+def headroom(corner: spice.Corner, x: float, itail_a: float, vclk_v: float, tail: Tail,
+             run_dir: Path) -> tuple:
+    """(least V_DS - V_DSAT in V, device) over M1 to M6 of both latches, in one clock phase."""
+    if not HEADROOM_DECK.is_file():
+        raise BenchError(f"the bench deck {HEADROOM_DECK} is missing")
+    title, rest = HEADROOM_DECK.read_text().split("\n", 1)
+    deck = (f"{title}\n.param x={x:.6g} itail={itail_a:.6g} vclk={vclk_v:.6g} "
+            f"wtail={tail.w_um:g}u ltail={tail.l_um:g}u ngtail={tail.ng}\n{rest}")
+    run = spice.simulate(deck, run_dir, corner, include=[NETLIST])
+    wanted = [f"{m}_{latch}" for latch in ("master", "slave") for m in TAILS_AND_CLOCK_PAIRS]
+    missing = [name for name in wanted if name not in run.measures]
+    if missing:
+        raise BenchError(f"the run in {run_dir} printed no {', '.join(missing)}")
+    name = min(wanted, key=lambda n: run.measures[n])
+    return run.measures[name], name
+
+
+def closure_rows(sizes, tail: Tail, corners, run: str) -> list:
+    from . import closure, sizing
+    rows = []
+    for name in corners:
+        corner = spice.CORNERS[name]
+        itail = sizing.latch_ua(sizes, corner) * 1e-6
+        free = run_points(jobs(name, [sizes.x_min, sizes.x_max], sizes, tail, "closure_x"))
+        locks = run_locks([dict(corner=corner, x=sizes.x_max, itail_a=itail, vclk_v=CLOCK_DC_V,
+                                tail=tail, fin_hz=fin,
+                                run_dir=RUNS / name / f"closure_lock{k:02d}")
+                           for k, fin in enumerate(LOCK_GRID_HZ)])
+        rooms = [headroom(corner, x, itail, CLOCK_DC_V, tail, RUNS / name / f"closure_op{k}")
+                 for k, x in enumerate((sizes.x_min, sizes.x_max))]
+        at_3 = next(p for p in locks if abs(p.fin_hz - closure.LOCK_FIN_HZ) < 1)
+        locked = [p.fin_hz for p in locks if p.result.locked]
+        room = min(rooms)
+        rows.append(closure.Row(
+            corner=name,
+            current_ua=max([p.idd_ua for p in free] + [p.idd_ua for p in locks])
+            + sizing.Targets().bias_ua,
+            swing_mvpp=at_3.swing_v * 1e3 if at_3.result.locked else 0.0,
+            locks_3ghz=at_3.result.locked,
+            x_min_oscillates=free[0].result.oscillates,
+            x_max_oscillates=free[1].result.oscillates,
+            f_x_min_ghz=free[0].result.f_hz / 1e9, f_x_max_ghz=free[1].result.f_hz / 1e9,
+            highest_lock_ghz=max(locked, default=0.0) / 1e9,
+            headroom_mv=room[0] * 1e3, headroom_device=room[1],
+            run=f"{run} ({RUNS / name}/closure_*)"))
+        print(closure.table([rows[-1]])[-1], flush=True)
+    return rows
+
+
+def crossings_report(rows: list, run: str) -> str:
+    from . import closure
+    out = [f"<!-- generated by {run} -->", "# Crossings",
+           "",
+           "The shortest benches of the prescaler's schematic run once at the crossings of "
+           "process, supply and temperature that the locked corners leave out, beside the "
+           "locked corners themselves. Each row is a free-run at x_min and x_max, a lock at "
+           "x_max over a grid of inputs from 2.6 to 4.0 GHz, and the operating point of one "
+           "clock phase, with the tails and the clock bias held by the bench and the latch "
+           "current the kept reference gives at that corner.", "",
+           f"All figures come from one run: {run}.", "",
+           "| corner | process, vdd, temp, res | f at x_min (GHz) | f at x_max (GHz) | "
+           "span over x_min..x_max | current (µA) | swing at 3 GHz (mVpp) | misses |",
+           "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        c = spice.CORNERS[row.corner]
+        span = row.f_x_max_ghz / row.f_x_min_ghz if row.f_x_min_ghz and row.f_x_max_ghz else 0
+        misses = "; ".join(row.misses()) or "none"
+        out.append(f"| {row.corner} | {c.process}, {c.vdd:g} V, {c.temp:g} °C, {c.res} | "
+                   f"{row.f_x_min_ghz:.3f} | {row.f_x_max_ghz:.3f} | {span:.2f} | "
+                   f"{row.current_ua:.1f} | {row.swing_mvpp:.1f} | {misses} |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None) -> int:
     import sys
-    from . import sizing
+    from . import closure, sizing
     from .files import write_atomic
     argv = sys.argv[1:] if argv is None else list(argv)
     words = " ".join(argv)
     record = "--record" in argv
     argv = [a for a in argv if a != "--record"]
     corners = ["tt", "ss", "ff"]
+    reference = sizing.REFERENCE
+    if "--reference" in argv:
+        at = argv.index("--reference")
+        if at + 1 >= len(argv) or argv[at + 1] not in sizing.REFERENCES:
+            print(USAGE, file=sys.stderr)
+            return 2
+        reference = argv[at + 1]
+        del argv[at:at + 2]
     if "--corners" in argv:
         at = argv.index("--corners")
         if at + 1 >= len(argv):
@@ -245,7 +407,7 @@ def main(argv=None) -> int:
             return 2
         corners = argv[at + 1].split(",")
         del argv[at:at + 2]
-    if len(argv) != 1 or argv[0] not in ("freerun", "eq4"):
+    if len(argv) != 1 or argv[0] not in ("freerun", "eq4", "closure"):
         print(USAGE, file=sys.stderr)
         return 2
     unknown = [c for c in corners if c not in spice.CORNERS]
@@ -253,10 +415,24 @@ def main(argv=None) -> int:
         print(f"bench: unknown corner {', '.join(unknown)}", file=sys.stderr)
         return 2
     try:
-        sizes, tail = sizing.size(), tail_of()
+        sizes, tail = sizing.closed(), tail_of()
         xs = sweep(sizes.x_min, sizes.x_max)
         run = f"python -m thalcml.bench {words} at {commit()}"
         points = []
+        if argv[0] == "closure":
+            names = corners if "--corners" in words else list(spice.CORNERS)
+            if reference != sizes.reference:
+                sizes = replace(sizes, reference=reference)
+                sizes = replace(sizes, worst_corner=sizing.worst_corner(sizes))
+            rows = closure_rows(sizes, tail, names, run)
+            text = closure.to_toml(rows, f"generated by {run}")
+            write_atomic(RUNS / f"closure_{reference}.toml", text)
+            if record:
+                write_atomic(CLOSURE.with_name(f"closure_{reference}.toml"), text)
+                if reference == sizing.REFERENCE:
+                    write_atomic(CROSSINGS, crossings_report(rows, run))
+            # another reference is an attempt: its misses are its verdict, not a failed run
+            return 0 if reference != sizing.REFERENCE or closure.closes(rows) else 1
         if argv[0] == "freerun":
             for name in corners:
                 found = run_points(jobs(name, xs, sizes, tail, "x"))
@@ -275,7 +451,7 @@ def main(argv=None) -> int:
             # a band setting that is also a point of the sweep is recorded once, from the sweep
             swept = {(p.corner, round(p.x, 9)) for p in points}
             points = [p for p in band if (p.corner, round(p.x, 9)) not in swept] + points
-    except (spice.SpiceError, sizing.SizingError) as e:
+    except (spice.SpiceError, sizing.SizingError, closure.ClosureError) as e:
         print(f"bench {argv[0]}: {e}", file=sys.stderr)
         return 1
     bad = unsettled(points)

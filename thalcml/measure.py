@@ -1,5 +1,5 @@
-"""Figures read from simulated waveforms: whether a free-running point sustains oscillation, and
-the tuning span over a sweep."""
+"""Figures read from simulated waveforms: whether a free-running point sustains oscillation, the
+tuning span over a sweep, and whether the divider holds lock to its input."""
 from __future__ import annotations
 
 import math
@@ -103,3 +103,126 @@ def span(points: list[FreeRun]) -> float:
     if not all(math.isfinite(f) and f > 0 for f in frequencies):
         raise MeasureError(f"an oscillating point has no frequency: {frequencies}")
     return max(frequencies) / min(frequencies)
+
+
+LOCK_CYCLES = 48
+LAST_PERIODS = 16
+PERIOD_ERROR = 0.01
+SUM_ERROR = 0.001
+PHASE_SPREAD_DEG = 10.0
+# A locked run read 2e-6 degrees a cycle (lock_point at tt, x = 0.3, 134 uA, fin = 1.2 GHz, on
+# the schematic at commit e6c14f8 with the lock bench uncommitted), and the divider slipping
+# every 147 input cycles at 1.6235 GHz reads 0.16 between slips. The limit sits 16 times below
+# the slipping case rather than near the locked run, because a point near the edge of its range
+# is still settling in the window (the same run read 0.015 with its window starting 4 input
+# cycles into the pull-in).
+DRIFT_LIMIT_DEG_PER_CYCLE = 0.01
+# the bench writes its stop time to 6 digits, so its waveform can end a hair before the window
+END_SLACK = 1e-3
+LEAST_POINTS_PER_CYCLE = 8
+
+
+@dataclass(frozen=True)
+class Lock:
+    locked: bool
+    period_err_pct: float
+    sum_err_pct: float
+    phase_pp_deg: float
+    slope_deg_per_cycle: float
+    swing_v: float
+    reason: str
+
+
+def number(name: str, value) -> float:
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} must be a number, not {value!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} must be finite, not {value!r}")
+    return value
+
+
+def mean_level(t: np.ndarray, v: np.ndarray, start: float, end: float) -> float:
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - start))
+
+
+def lock(t, v_diff, fin_hz, t_input0, window_start) -> Lock:
+    """Whether V_DIFF, the output of the divide-by-2, holds lock to an input at FIN_HZ.
+
+    The window is the 48 output cycles after WINDOW_START. Output periods run between rising
+    crossings of the time-weighted mean of the window, interpolated linearly. The phase of each
+    crossing is its time against the output period grid that starts at T_INPUT0, a rising
+    crossing of the input, in degrees of the output period. It is unwrapped by counting the
+    crossings, so a missed or extra output cycle reads as a step of 360 degrees.
+
+    Locked means that the last 16 periods are each within 1% of 2/FIN_HZ and their sum within
+    0.1% of 32/FIN_HZ, that the phase stays within 10 degrees of its window mean, that the
+    slope of a line fitted to the phase is within DRIFT_LIMIT_DEG_PER_CYCLE, and that the swing
+    in the window is at least 100 mVpp. The reason names the first of these that fails.
+    """
+    t, v = waveform(t, v_diff)
+    fin_hz = number("fin_hz", fin_hz)
+    t_input0 = number("t_input0", t_input0)
+    start = number("window_start", window_start)
+    if fin_hz <= 0:
+        raise MeasureError(f"fin_hz must be positive, not {fin_hz:g}")
+    period = 2 / fin_hz
+    end = start + LOCK_CYCLES * period
+
+    # the window
+    if start < t[0]:
+        raise MeasureError(f"the window starts at {start:g} s, before the waveform ({t[0]:g} s)")
+    if t[-1] < end - END_SLACK * period:
+        cycles = (t[-1] - start) / period
+        raise MeasureError(f"the waveform holds {cycles:.3f} output cycles after the window "
+                           f"start, {LOCK_CYCLES} needed")
+    end = min(end, float(t[-1]))
+    points = int(np.count_nonzero((t >= start) & (t <= end)))
+    if points < LEAST_POINTS_PER_CYCLE * LOCK_CYCLES:
+        raise MeasureError(f"the window holds {points} points, too few to place crossings "
+                           f"({LEAST_POINTS_PER_CYCLE * LOCK_CYCLES} needed)")
+
+    # crossings and phase
+    crossings = rising_crossings(t, v, mean_level(t, v, start, end))
+    crossings = crossings[(crossings >= start) & (crossings < end)]
+    swing_v = swing(t, v, start, end)
+    phase_pp = slope = math.inf
+    if crossings.size >= 2:
+        cycles = (crossings - t_input0) / period - np.arange(crossings.size)
+        phase = 360 * (cycles - round(cycles[0]))
+        phase_pp = float(np.ptp(phase))
+        spread = float(np.max(np.abs(phase - phase.mean())))
+        slope = float(np.polyfit(np.arange(crossings.size), phase, 1)[0])
+
+    # periods
+    needed = LAST_PERIODS + 1
+    if crossings.size < needed:
+        return Lock(False, math.inf, math.inf, phase_pp, slope, swing_v,
+                    f"{crossings.size} rising crossings in the window, {needed} needed")
+    periods = np.diff(crossings[-needed:])
+    period_err = float(np.max(np.abs(periods / period - 1)))
+    sum_err = abs(float(np.sum(periods)) / (LAST_PERIODS * period) - 1)
+
+    if period_err > PERIOD_ERROR:
+        reason = (f"an output period among the last {LAST_PERIODS} is {period_err:.2%} off "
+                  f"2/fin, more than {PERIOD_ERROR:.0%}")
+    elif sum_err > SUM_ERROR:
+        reason = (f"the last {LAST_PERIODS} output periods sum to {sum_err:.3%} off "
+                  f"{2 * LAST_PERIODS}/fin, more than {SUM_ERROR:.1%}")
+    elif spread > PHASE_SPREAD_DEG:
+        reason = (f"slip: the output phase moves {spread:.1f} degrees from its window mean, "
+                  f"more than {PHASE_SPREAD_DEG:g}")
+    elif abs(slope) > DRIFT_LIMIT_DEG_PER_CYCLE:
+        reason = (f"drift: the output phase moves {slope:+.3f} degrees a cycle, more than "
+                  f"{DRIFT_LIMIT_DEG_PER_CYCLE:g}")
+    elif swing_v < MIN_SWING_V:
+        reason = (f"swing {swing_v * 1e3:.3g} mVpp in the window, below "
+                  f"{MIN_SWING_V * 1e3:.0f} mVpp")
+    else:
+        reason = "locked"
+    return Lock(reason == "locked", period_err * 100, sum_err * 100, phase_pp, slope, swing_v,
+                reason)

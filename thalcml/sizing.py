@@ -259,13 +259,59 @@ def load_ohm(sizes: Sizes, corner) -> float:
     return resistance_ohm(sizes.rl_w_um, sizes.rl_l_um, res=c.res, temp_c=c.temp)
 
 
+REFERENCES = ("ideal", "replica", "ptat", "constant_gm")
+# Kept by the sizing closure: a beta-multiplier holds gm*R_L over the corners, which keeps the
+# oscillating range of x in place, and gives ss the current its swing at 3 GHz needs (the
+# attempts are in doc/sizing.md).
+REFERENCE = "constant_gm"
+
+
+def closed(targets=None) -> "Sizes":
+    """The sizes the bias and the layout are built on: the widths, k, R_L and x range of
+    size(), whose equation (4) estimate assumes a replica reference, with the reference the
+    closure kept, its current set to latch_ua at its own worst corner."""
+    sizes = size(targets or Targets())
+    sizes = replace(sizes, reference=REFERENCE)
+    return replace(sizes, worst_corner=worst_corner(sizes))
+
+
+def reference_scale(sizes: Sizes, corner: Corner) -> float:
+    """How a reference's current moves with the corner, up to a constant factor.
+
+    replica: a supply-independent voltage across an rppd, I = V/R. ptat: the difference of
+    two base-emitter voltages across an rppd, I = (kT/q) ln(N) / R. constant_gm: a
+    beta-multiplier on an rppd, whose current gives the pair devices a gm of 1/R times a
+    constant, read from the characterisation."""
+    r = load_ohm(sizes, corner)
+    if sizes.reference == "replica":
+        return 1 / r
+    if sizes.reference == "ptat":
+        return (corner.temp + 273.15) / r
+    if sizes.reference == "constant_gm":
+        lo, hi = 11.0, 600.0
+        # the latch current whose devices at balance (a quarter each) have gm = 1/R
+        for _ in range(60):
+            mid = math.sqrt(lo * hi)
+            gm = device(sizes, corner, "gm_us", mid / 4) * 1e-6
+            lo, hi = (mid, hi) if gm * r < 1 else (lo, mid)
+        return math.sqrt(lo * hi)
+    raise SizingError(f"unknown reference {sizes.reference!r}: {', '.join(REFERENCES)}")
+
+
 def latch_ua(sizes: Sizes, corner) -> float:
+    """The current of one latch at a corner: latch_ua at the reference's worst corner."""
     c = corner_of(corner)
     if sizes.reference == "ideal":
         return sizes.latch_ua
-    if sizes.reference == "replica":
-        return sizes.latch_ua * load_ohm(sizes, sizes.worst_corner) / load_ohm(sizes, c)
-    raise SizingError(f"unknown reference {sizes.reference!r}: replica or ideal")
+    return sizes.latch_ua * reference_scale(sizes, c) / reference_scale(
+        sizes, corner_of(sizes.worst_corner))
+
+
+def worst_corner(sizes: Sizes, corners=LOCKED) -> str:
+    """The corner where the reference gives the most current."""
+    if sizes.reference == "ideal":
+        return corners[0]
+    return max(corners, key=lambda c: reference_scale(sizes, corner_of(c)))
 
 
 def branches_ua(sizes: Sizes, ratio: float, corner: Corner) -> tuple:
@@ -733,7 +779,43 @@ def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
                      "yes" if ratio_check(f_sim, pred) else "no", point["run"]])
     out += table(["netlist", "corner", "x", "f_pred (GHz)", "f_sim (GHz)", "f_sim/f_pred",
                   "within", "run"], rows)
+    out += closure_section()
     return "\n".join(out).rstrip("\n") + "\n"
+
+
+# what each reference of the closure is, for its attempt in the report
+ATTEMPTS = {
+    "replica": "a supply-independent voltage held across an rppd of the load's kind (I·R_L "
+               "constant): the current goes as 1/R_L, the most at ff",
+    "ptat": "the difference of two base-emitter voltages across an rppd: the current goes as "
+            "T/R_L, the most at ss and 125 °C",
+    "constant_gm": "a beta-multiplier on an rppd: gm·R_L constant, the current the most at ff "
+                   "among the locked corners",
+}
+
+
+def closure_section() -> list:
+    """The attempts of the closure, one a reference, from doc/closure_REF.toml."""
+    from . import closure
+    out = ["", "## Closure", "",
+           "The current, the swing at 3 GHz input and the steering range are judged together "
+           "at each corner on the schematic, with the tails and the clock bias held by the "
+           "bench at the current the reference gives there (`python -m thalcml.bench closure "
+           "--reference NAME --record`). Each reference below was one attempt; its rows come "
+           f"from doc/closure_NAME.toml. The kept reference is {REFERENCE}.", ""]
+    for name, what in ATTEMPTS.items():
+        path = ROOT / "doc" / f"closure_{name}.toml"
+        if not path.exists():
+            out += [f"### {name}", "", f"{what[0].upper()}{what[1:]}. Not run.", ""]
+            continue
+        rows = closure.read(path)
+        locked = [r for r in rows if r.corner in closure.LOCKED]
+        misses = [f"{r.corner}: {m}" for r in locked for m in r.misses()]
+        verdict = ("kept" if name == REFERENCE else "closes, not kept") if not misses \
+            else "rejected: " + "; ".join(misses)
+        out += [f"### {name}", "", f"{what[0].upper()}{what[1:]}. Verdict: {verdict}.", ""]
+        out += closure.table(rows) + [""]
+    return out
 
 
 def main(argv=None) -> int:
