@@ -157,10 +157,12 @@ open until the part is built and passes.
        there, and supply_current and swing at ss rest on a current that was not sized.
      - An on-chip level shift (MIM coupling onto a device-made clock bias near 0.55 to 0.6 V, or
        source followers, which P2 rules out). V_DS − V_DSAT of M1 to M6 is printed at ss.
-     - Not built yet. Waits for the sizing report and the clock level shift, with an
-       operating-point table at ss and the supply current constant across Vcnt within 5%.
-       Pending: ``thalcml:design:eq4_sizing``, ``thalcml:design:schematics``,
-       ``prescaler:spec:supply_current``, ``thalcml:design:level_shift``.
+     - Part built. The closure prints the least V_DS − V_DSAT over M1 to M6 of both latches in
+       one clock phase at every corner (``doc/sizing.md``, Closure): −135 mV at ss and −187 mV
+       at ff_hot_lv with the clock bias at 0.73 V, so clock-pair and tail devices sit in triode
+       there while the latch still locks and swings. The device-made clock bias that tracks
+       process and temperature is not built yet. Pending: ``thalcml:design:level_shift``,
+       ``prescaler:spec:supply_current``.
    * - R12
      - 400 µA at ff cannot be met with a reference set by a resistor.
      - The totals are 296 to 349 µA at tt, 440 to 499 µA at ff and 185 to 231 µA at ss (ff/tt
@@ -246,10 +248,12 @@ open until the part is built and passes.
      - The reference is chosen by its spread. The current is sized at its worst corner and
        crossing and the swing at its least, and the sizing report prints current, swing and
        gm·R_L at each corner and crossing.
-     - Not built yet. Waits for the sizing code, the bias and the crossing runs, with the sizing
-       report, supply_current at each corner and the crossings table. Pending:
-       ``thalcml:design:eq4_sizing``, ``prescaler:spec:supply_current``,
-       ``prescaler:spec:swing``, ``thalcml:crossing:prescaler``.
+     - Part built. The closure table gives current, swing and gm·R_L behaviour at every
+       corner and crossing for three references (``doc/sizing.md``, ``doc/crossings.md``, runs
+       at 77e8254). Constant-gm is kept: its worst current among the locked corners is at ff
+       (396 µA with the bias's 100 µA reserved), and it exceeds 400 µA at two crossings, which
+       are listed. Pending: ``prescaler:spec:supply_current``,
+       ``thalcml:crossing:prescaler:ff_hot_lv``, ``thalcml:crossing:prescaler:ss_rbcs``.
    * - U2
      - The CI budget did not close against its own measurement.
      - A 144-input-cycle lock run at T_in/64 is 9.2k steps, 32 s at 3.45 ms a step, so 231
@@ -332,8 +336,11 @@ open until the part is built and passes.
        r16_mim_ss).
      - The binding row swing (at least 300 mVpp) fails at ss.
      - More I·R_L with the headroom to carry it, or one device less in the stack.
-     - Not built yet. Waits for the sizing code and the swing bench, with the swing row at each
-       corner. Pending: ``thalcml:design:eq4_sizing``, ``prescaler:spec:swing``.
+     - Part built. The closure's lock bench at 3 GHz input, 200 mVpp, at x_max reads
+       395, 360 and 424 mVpp at tt, ss and ff with the constant-gm reference, against 0 at ss
+       with the replica, which does not lock there (``doc/sizing.md``, Closure, run at
+       77e8254). The signed-off swing row waits for the extracted prescaler. Pending:
+       ``prescaler:spec:swing``.
    * - P4
      - The tuning span fails at the crossings.
      - x = 0.7 stops oscillating with fast devices at 1.08 V and 125 °C and with slow devices
@@ -342,8 +349,11 @@ open until the part is built and passes.
      - tuning_span fails at those crossings, because a point that does not oscillate sets the
        span to 0.
      - The steering bounds are chosen at the crossings, or a bias or load holds gm·R_L.
-     - Not built yet. Waits for the crossing runs of the freerun bench and their table.
-       Pending: ``thalcml:crossing:prescaler``.
+     - Part built. With the constant-gm reference x_min and x_max oscillate at all four
+       crossings on the schematic (``doc/crossings.md``, run at 77e8254), and
+       ``tests/test_freerun.py`` runs the free-run bench there on every CI run. Three crossings
+       still miss other rows and are listed: ``thalcml:crossing:prescaler:ss_cold``,
+       ``thalcml:crossing:prescaler:ff_hot_lv``, ``thalcml:crossing:prescaler:ss_rbcs``.
    * - P5
      - Near the edge of its range the divider settles slowly, so a fixed settling count fails a
        point that locks.
@@ -368,9 +378,13 @@ open until the part is built and passes.
        option that misses either (a supply-independent replica reference, a higher R_L, or one
        device less in the stack). If none closes, the row is listed as unmet with its best
        figure.
-     - Not built yet. Waits for the sizing code and the bias, with the sizing report and the rows
-       supply_current and swing at each corner. Pending: ``thalcml:design:eq4_sizing``,
-       ``prescaler:spec:supply_current``, ``prescaler:spec:swing``.
+     - Part built. Three references were run as attempts on the schematic
+       (``doc/sizing.md``, Closure, runs at 77e8254): the replica misses ss (x_max stops, no
+       lock at 3 GHz), PTAT misses tt (x_max stops) and ff (no lock at 3 GHz), and constant-gm
+       closes current and swing together at tt, ss and ff (369, 359 and 396 µA; 395, 360 and
+       424 mVpp) and is kept. The bias itself is not built yet. Pending:
+       ``thalcml:design:schematics``, ``prescaler:spec:supply_current``,
+       ``prescaler:spec:swing``.
    * - V2
      - x_max is a mirror ratio, the same at each corner, and it sat below what ss needs for
        3 GHz.
@@ -381,8 +395,10 @@ open until the part is built and passes.
        not oscillate.
      - The sizing shows, before layout, that x_max oscillates at ff and that ss locks 3 GHz at
        an x no higher than x_max.
-     - Not built yet. Waits for the sizing code, with its test, and the lock bench at ss.
-       Pending: ``thalcml:design:eq4_sizing``, ``prescaler:spec:lock_range``.
+     - Part built. The closure runs the lock bench at x_max over inputs of 2.6 to 4.0 GHz at
+       every corner: with the constant-gm reference ss locks 3.0 GHz at x_max = 1.75 and up
+       to 3.4 GHz (``doc/sizing.md``, Closure, run at 77e8254). The lock row with the band
+       rule waits for the bias. Pending: ``prescaler:spec:lock_range``.
    * - V3
      - Calibrating the bands per corner used what a die cannot know.
      - A table picked from each corner's free run at its own supply and temperature comes to
