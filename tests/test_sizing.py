@@ -124,14 +124,14 @@ def test_simulated_rows_come_only_from_the_results_file(tmp_path):
     targets = Targets()
     sizes = size(targets)
     empty = report(sizes, targets, tmp_path / "none.toml")
-    simulated = empty.split("## Simulated", 1)[1]
+    simulated = empty.split("## Simulated", 1)[1].split("## Closure", 1)[0]
     assert simulated.count("not run") == 3 and "| yes |" not in simulated
 
     f_pred = predict_f_osc(sizes, sizing.BAND_X[1], "tt", wiring=False)
     results = tmp_path / "freerun_results.toml"
     results.write_text(f'[[point]]\nnetlist = "schematic"\ncorner = "tt"\nx = {sizing.BAND_X[1]}\n'
                        f'f_hz = {2.1 * f_pred}\nrun = "r1"\n')
-    simulated = report(sizes, targets, results).split("## Simulated", 1)[1]
+    simulated = report(sizes, targets, results).split("## Simulated", 1)[1].split("## Closure", 1)[0]
     assert simulated.count("not run") == 2 and "| 2.100 | no | r1 |" in simulated
 
     results.write_text('[[point]]\nnetlist = "schematic"\ncorner = "tt"\nx = 0.5\n')
