@@ -70,19 +70,26 @@ def sweep(x_min: float, x_max: float, points: int = POINTS) -> list:
     return [x_min * ratio ** (k / (points - 1)) for k in range(points)]
 
 
+def with_params(deck: Path, x: float, itail_a: float, vclk_v: float, tail: Tail,
+                **times) -> str:
+    """A bench deck with the runner's .param line after its title: the steering point, the
+    latch current, the clock bias, the tail device, and the times of the run in seconds."""
+    if not deck.is_file():
+        raise BenchError(f"the bench deck {deck} is missing")
+    title, rest = deck.read_text().split("\n", 1)
+    params = (f".param x={x:.6g} itail={itail_a:.6g} vclk={vclk_v:.6g} wtail={tail.w_um:g}u "
+              f"ltail={tail.l_um:g}u ngtail={tail.ng}")
+    params += "".join(f" {name}={value:.6g}" for name, value in times.items())
+    return f"{title}\n{params}\n{rest}"
+
+
 def deck_for(x: float, itail_a: float, vclk_v: float, tail: Tail, f_pred_hz: float) -> str:
     if not f_pred_hz > 0:
         raise BenchError(f"x = {x:g}: the predicted frequency {f_pred_hz!r} is not positive")
-    if not DECK.is_file():
-        raise BenchError(f"the bench deck {DECK} is missing")
     tkick = kick_time_s()
-    tstop = tkick + CYCLES * MARGIN / f_pred_hz
-    tstep = 1 / (f_pred_hz * MARGIN * STEPS_PER_CYCLE)
-    title, rest = DECK.read_text().split("\n", 1)
-    params = (f".param x={x:.6g} itail={itail_a:.6g} vclk={vclk_v:.6g} wtail={tail.w_um:g}u "
-              f"ltail={tail.l_um:g}u ngtail={tail.ng} tkick={tkick:.6g} tstop={tstop:.6g} "
-              f"tstep={tstep:.6g}")
-    return f"{title}\n{params}\n{rest}"
+    return with_params(DECK, x, itail_a, vclk_v, tail, tkick=tkick,
+                       tstop=tkick + CYCLES * MARGIN / f_pred_hz,
+                       tstep=1 / (f_pred_hz * MARGIN * STEPS_PER_CYCLE))
 
 
 def at(t: np.ndarray, wave: np.ndarray, time_s: float) -> float:
@@ -144,16 +151,11 @@ class LockPoint:
 def lock_deck(x: float, itail_a: float, vclk_v: float, tail: Tail, fin_hz: float) -> str:
     if not fin_hz > 0:
         raise BenchError(f"x = {x:g}: the input frequency {fin_hz!r} is not positive")
-    if not LOCK_DECK.is_file():
-        raise BenchError(f"the bench deck {LOCK_DECK} is missing")
     tstart = kick_time_s()
-    title, rest = LOCK_DECK.read_text().split("\n", 1)
-    params = (f".param x={x:.6g} itail={itail_a:.6g} vclk={vclk_v:.6g} wtail={tail.w_um:g}u "
-              f"ltail={tail.l_um:g}u ngtail={tail.ng} fin={fin_hz:.6g} tstart={tstart:.6g} "
-              f"tpull={tstart + PULL_IN / fin_hz:.6g} "
-              f"tstop={tstart + (PULL_IN + SETTLE + WINDOW) / fin_hz:.6g} "
-              f"tstep={1 / (fin_hz * LOCK_STEPS_PER_CYCLE):.6g}")
-    return f"{title}\n{params}\n{rest}"
+    return with_params(LOCK_DECK, x, itail_a, vclk_v, tail, fin=fin_hz, tstart=tstart,
+                       tpull=tstart + PULL_IN / fin_hz,
+                       tstop=tstart + (PULL_IN + SETTLE + WINDOW) / fin_hz,
+                       tstep=1 / (fin_hz * LOCK_STEPS_PER_CYCLE))
 
 
 def lock_point(corner: spice.Corner, x: float, itail_a: float, vclk_v: float, tail: Tail,
@@ -315,11 +317,7 @@ TAILS_AND_CLOCK_PAIRS = ("m1", "m2", "m3", "m4", "m5", "m6")
 def headroom(corner: spice.Corner, x: float, itail_a: float, vclk_v: float, tail: Tail,
              run_dir: Path) -> tuple:
     """(least V_DS - V_DSAT in V, device) over M1 to M6 of both latches, in one clock phase."""
-    if not HEADROOM_DECK.is_file():
-        raise BenchError(f"the bench deck {HEADROOM_DECK} is missing")
-    title, rest = HEADROOM_DECK.read_text().split("\n", 1)
-    deck = (f"{title}\n.param x={x:.6g} itail={itail_a:.6g} vclk={vclk_v:.6g} "
-            f"wtail={tail.w_um:g}u ltail={tail.l_um:g}u ngtail={tail.ng}\n{rest}")
+    deck = with_params(HEADROOM_DECK, x, itail_a, vclk_v, tail)
     run = spice.simulate(deck, run_dir, corner, include=[NETLIST])
     wanted = [f"{m}_{latch}" for latch in ("master", "slave") for m in TAILS_AND_CLOCK_PAIRS]
     missing = [name for name in wanted if name not in run.measures]
