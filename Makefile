@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venv primitives layout netlists klvs schematics ringcheck signoff areas freerun reports pytest test clean
+.PHONY: all venv primitives layout netlists klvs schematics ringcheck signoff areas freerun reports crossings pytest test clean
 
 all: signoff
 
@@ -50,14 +50,19 @@ areas: venv
 freerun: schematics
 	$(PYTHON) -m thalcml.bench freerun
 
-# doc/freerun_results.toml, doc/eq4.md, the closure attempts, doc/crossings.md and
-# doc/sizing.md from one run; commit first, because each names the commit it ran on
+# doc/freerun_results.toml, doc/eq4.md, the closure attempts and doc/sizing.md from one
+# run, and doc/crossings.md from them; commit first, because each names its commit
 reports: schematics
 	$(PYTHON) -m thalcml.bench freerun --record
 	$(PYTHON) -m thalcml.bench closure --reference replica --corners tt,ss,ff --record
 	$(PYTHON) -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record
 	$(PYTHON) -m thalcml.bench closure --record
 	$(PYTHON) -m thalcml.sizing
+	$(PYTHON) -m thalcml.crossings report
+
+# the primitive benches at the four crossings, once, outside CI: doc/crossings.md
+crossings: layout netlists
+	$(PYTHON) -m thalcml.crossings run
 
 pytest: venv schematics
 	$(PYTHON) -m pytest -q
