@@ -236,9 +236,12 @@ open until the part is built and passes.
        specified ranges is signed off.
      - The shortest bench of each block runs at the four crossings, outside CI
        (``make crossings``). A miss is mended and kept as a test (U3), or listed as a pending row.
-     - Not built yet. Waits for the crossing runs, whose table goes in ``doc/crossings.md`` with
-       the run that made it. Pending: ``thalcml:crossing:primitives``,
-       ``thalcml:crossing:prescaler``.
+     - ``make crossings`` runs the pair, mirror and rppd benches on the extracted test cells at
+       the four crossings (``signoff/crossings.toml``), and every row is met there (worst
+       0.65%, 0.084% and 0.40% against 2%, 1% and 2%). The prescaler's closure runs at the
+       crossings too, and three of them still miss a row and are listed. Both tables are in
+       ``doc/crossings.md`` with their runs. Pending: ``thalcml:crossing:prescaler:ss_cold``,
+       ``thalcml:crossing:prescaler:ff_hot_lv``, ``thalcml:crossing:prescaler:ss_rbcs``.
    * - U1
      - The current and the swing were sized at the wrong corners for a constant-gm reference.
      - Its current goes as 1/(µ·R²), about 1.2 to 1.4 times the ff value at ss and 125 °C, and
