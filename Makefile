@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venv primitives layout netlists klvs schematics ringcheck signoff areas freerun reports crossings pytest test clean
+.PHONY: all venv primitives layout netlists klvs schematics ringcheck rulecheck signoff areas freerun reports crossings pytest test clean
 
 all: signoff
 
@@ -38,6 +38,10 @@ klvs: layout netlists
 ringcheck: layout
 	$(PYTHON) -m thalcml.ringcheck build/gds/*.gds
 
+# LU.b and the wide-line spaces as "SG13G2 Layout Rules" words them, on every built GDS
+rulecheck: layout
+	$(PYTHON) -m thalcml.rulecheck build/gds/*.gds
+
 # Only a last line of SIGNOFF PASS is signed off.
 signoff: layout netlists
 	signoff run signoff/primitives.toml
@@ -67,7 +71,7 @@ crossings: layout netlists
 pytest: venv schematics
 	$(PYTHON) -m pytest -q
 
-test: pytest klvs ringcheck signoff areas freerun
+test: pytest klvs ringcheck rulecheck signoff areas freerun
 
 clean:
 	rm -rf build

@@ -226,8 +226,11 @@ open until the part is built and passes.
        precheck mode, and the octagon steps misjudge distances near the LU.b limit.
      - ``thalcml.rulecheck`` measures both rules as "SG13G2 Layout Rules" words them, with cases
        just past each limit.
-     - Not built yet. Waits for ``thalcml.rulecheck``, with its tests and one case compared with
-       the deck in full mode. Pending: ``thalcml:check:rulecheck``.
+     - ``thalcml.rulecheck`` measures LU.b and the wide-line spaces as the rules word them, on
+       every built GDS (``make rulecheck``, in the test command), with tests just past each
+       limit. The kit's deck in full mode reports M1.e on the failing Metal1 case but not LU.b
+       on two failing LU.b cases (``doc/rulecheck.md``), which confirms the finding; that gap of
+       signoff's drc stands as ``thalcml:tool:drc_lu_b``, with the own check in its place.
    * - T4
      - The corners close without the crossings that the supply and temperature ranges allow.
      - ss at −40 °C, or ff at 1.08 V and 125 °C, is not run, so a block that fails there is

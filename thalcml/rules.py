@@ -62,6 +62,10 @@ M1_C1 = 50             # M1.c1  min. Metal1 endcap enclosure of Cont
 M1_D_NM2 = 90_000      # M1.d   min. Metal1 area, 0.09 um^2
 M1_E = 220             # M1.e   min. space where one line is wider than 0.3 um
 M1_WIDE = 300          #        the width above which M1.e applies
+M1_E_RUN = 1000        #        the parallel run above which M1.e applies
+M1_F = 600             # M1.f   min. space where one line is wider than 10 um over a run above 10 um
+M1_F_WIDE = 10_000
+M1_F_RUN = 10_000
 
 # Section 5.17, Metal(n=2-5)
 MN_A = 200             # Mn.a   min. Metal(n) width
@@ -69,6 +73,17 @@ MN_B = 210             # Mn.b   min. Metal(n) space or notch
 MN_C = 5               # Mn.c   min. Metal(n) enclosure of Via(n-1)
 MN_C1 = 50             # Mn.c1  min. Metal(n) endcap enclosure of Via(n-1)
 MN_D_NM2 = 144_000     # Mn.d   min. Metal(n) area, 0.144 um^2
+MN_E = 240             # Mn.e   min. space where one line is wider than 0.39 um over a run above 1 um
+MN_WIDE = 390
+MN_E_RUN = 1000
+MN_F = 600             # Mn.f   min. space where one line is wider than 10 um over a run above 10 um
+MN_F_WIDE = 10_000
+MN_F_RUN = 10_000
+
+# Section 5.25, TopMetal2
+TM2_BR = 5000          # TM2.bR min. space where one line is wider than 5 um over a run above 50 um
+TM2_WIDE = 5000
+TM2_BR_RUN = 50_000
 
 # Section 5.19, Via1
 V1_A = 190             # V1.a   min. and max. Via1 width
@@ -83,5 +98,5 @@ RPPD_C = 200           # Rppd.c min. and max. SalBlock space to Cont
 RPPD_D = 180           # Rppd.d min. EXTBlock enclosure of GatPoly
 RPPD_E = 500           # Rppd.e min. SalBlock length
 
-# Section 7.2, Latch-up guidelines
-LU_B = 20_000          # LU.b   max. space from N+Activ in PWell to a substrate tie
+# Section 7.2.2, Additional Rules for Substrate and NWell Ties
+LU_B = 20_000          # LU.b   max. space from any portion of N+Activ in PWell to a substrate tie
