@@ -56,17 +56,8 @@ def add(path) -> int:
 
 
 def main(argv: list) -> int:
-    if not argv:
-        print(USAGE, file=sys.stderr)
-        return 2
-    failed = False
-    for path in argv:
-        try:
-            print(f"{path}: EXTBlock over {add(path)} rppd bodies")
-        except FlowError as e:
-            print(f"extblock: {e}", file=sys.stderr)
-            failed = True
-    return 1 if failed else 0
+    return gds.each_file(argv, USAGE, "extblock",
+                         lambda path: ([f"EXTBlock over {add(path)} rppd bodies"], True))
 
 
 if __name__ == "__main__":

@@ -60,3 +60,25 @@ def top_cell(path, error=FlowError, what: str = "the check"):
         names = ", ".join(c.name for c in tops) or "none"
         raise error(f"{path}: {len(tops)} top cells ({names}), {what} needs one")
     return layout, tops[0]
+
+
+def each_file(argv: list, usage: str, name: str, judge) -> int:
+    """The command line of a GDS check: judge(path) gives (lines to print, clean) for each
+    file; 0 only when every file is clean, 1 on a fault or a file that cannot be judged, 2
+    without files."""
+    import sys
+    if not argv:
+        print(usage, file=sys.stderr)
+        return 2
+    failed = False
+    for path in argv:
+        try:
+            lines, clean = judge(path)
+        except FlowError as e:
+            print(f"{name}: {e}", file=sys.stderr)
+            failed = True
+            continue
+        for line in lines:
+            print(f"{path}: {line}")
+        failed = failed or not clean
+    return 1 if failed else 0

@@ -191,24 +191,11 @@ def check(path) -> list:
 
 
 def main(argv: list) -> int:
-    if not argv:
-        print(USAGE, file=sys.stderr)
-        return 2
-    failed = False
-    for path in argv:
-        try:
-            faults = check(path)
-        except FlowError as e:
-            print(f"ringcheck: {e}", file=sys.stderr)
-            failed = True
-            continue
-        for fault in faults:
-            print(f"{path}: {fault}")
-        if not faults:
-            print(f"{path}: clean (every device in a closed guard ring of its kind, contacted "
-                  "on four sides, closed Metal1 over it)")
-        failed = failed or bool(faults)
-    return 1 if failed else 0
+    def judge(path):
+        faults = check(path)
+        return faults or ["clean (every device in a closed guard ring of its kind, contacted on "
+                          "four sides, closed Metal1 over it)"], not faults
+    return gds.each_file(argv, USAGE, "ringcheck", judge)
 
 
 if __name__ == "__main__":

@@ -376,24 +376,12 @@ def lines(report: Report) -> list:
 
 
 def main(argv: list) -> int:
-    if not argv:
-        print(USAGE, file=sys.stderr)
-        return 2
-    failed = False
-    for path in argv:
-        try:
-            report = check(path)
-        except FlowError as e:
-            print(f"rulecheck: {e}", file=sys.stderr)
-            failed = True
-            continue
-        for line in lines(report) + report.faults:
-            print(f"{path}: {line}")
-        if not report.faults:
-            print(f"{path}: clean (LU.b, and the wide-line spaces of Metal1 to Metal5 and "
-                  "TopMetal2)")
-        failed = failed or bool(report.faults)
-    return 1 if failed else 0
+    def judge(path):
+        report = check(path)
+        clean = [] if report.faults else [
+            "clean (LU.b, and the wide-line spaces of Metal1 to Metal5 and TopMetal2)"]
+        return lines(report) + report.faults + clean, not report.faults
+    return gds.each_file(argv, USAGE, "rulecheck", judge)
 
 
 if __name__ == "__main__":
