@@ -626,7 +626,9 @@ def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
     out += table(["item", "value", "reason"], [
         ["reference", f"replica holding I·R_L = {sizes.latch_ua * r_worst * 1e-3:.0f} mV",
          f"swing at 3 GHz taken as {SWING_PER_VR} of I·R_L, the least the study saw; "
-         f"the current goes as 1/R_L and is greatest at {worst}"],
+         f"the current goes as 1/R_L and is greatest at {worst}; the estimate of this "
+         f"table only, because the closure kept {REFERENCE} (see Closure and "
+         "design/sizes.toml)"],
         ["latch current", f"{sizes.latch_ua:g} µA at {worst}",
          "half of the budget left after the bias share"],
         ["k", str(sizes.k), f"least whole k with x_min ≥ {X_FLOOR} for the Ic/Icc x_min needs"],

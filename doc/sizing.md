@@ -21,7 +21,7 @@ The lock reaches come from the feasibility study: at tt it locked 0.40 GHz with 
 
 | item | value | reason |
 |---|---|---|
-| reference | replica holding I·R_L = 386 mV | swing at 3 GHz taken as 0.78 of I·R_L, the least the study saw; the current goes as 1/R_L and is greatest at ff |
+| reference | replica holding I·R_L = 386 mV | swing at 3 GHz taken as 0.78 of I·R_L, the least the study saw; the current goes as 1/R_L and is greatest at ff; the estimate of this table only, because the closure kept constant_gm (see Closure and design/sizes.toml) |
 | latch current | 150 µA at ff | half of the budget left after the bias share |
 | k | 4 | least whole k with x_min ≥ 0.1 for the Ic/Icc x_min needs |
 | x_min, x_mid, x_max | 0.10, 0.53, 1.75 | Ic/Icc where equation (4) gives f_lo at the fastest and f_hi at the slowest locked corner; x_mid at their geometric mean |
