@@ -26,7 +26,7 @@ layout: primitives
 netlists: primitives
 	$(PYTHON) -m thalcml netlists
 
-# the SCL latch and the MS-DFF, netlisted from their schematics in xschem/
+# the SCL latch, the MS-DFF and the bias, netlisted from their schematics in xschem/
 schematics: venv
 	$(PYTHON) -m thalcml schematics
 

@@ -64,7 +64,7 @@ def klvs() -> None:
 
 def schematics() -> None:
     # the latch first, so that a broken latch stops the run before the flip-flop that holds it
-    for cell in ("scl_latch", "msdff"):
+    for cell in ("scl_latch", "msdff", "bias"):
         out = xschem.netlist(SCHEMATICS / f"{cell}.sch", BUILD / "netlist" / f"{cell}.spice")
         print(f"{cell}: {out}")
 
