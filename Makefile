@@ -26,7 +26,8 @@ layout: primitives
 netlists: primitives
 	$(PYTHON) -m thalcml netlists
 
-# the SCL latch, the MS-DFF and the bias, netlisted from their schematics in xschem/
+# the SCL latch, the MS-DFF, the bias, the clock level shift and the prescaler top, netlisted
+# from their schematics in xschem/
 schematics: venv
 	$(PYTHON) -m thalcml schematics
 

@@ -14,7 +14,7 @@ from thalcml.spice import CORNERS, simulate
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())
 FAULT = ROOT / "tests" / "faults" / "bias_startup_open.patch"
-PORTS = ["VCNT", "VB1", "VB2", "VDD", "VSS"]
+PORTS = ["VCNT", "VB1", "VB2", "VGREF", "VDD", "VSS"]
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
 CLOCK_DC_V = 0.73
 STEPS = 13
@@ -57,7 +57,7 @@ vlat vdd vdd_latch 0
 vcnt vcnt 0 {vcnt}
 vck ck 0 {clock}
 vckb ckb 0 {clock}
-xbias vcnt vb1 vb2 vdd 0 bias
+xbias vcnt vb1 vb2 vgref vdd 0 bias
 xdut ck ckb i ib q qb vb1 vb2 vdd_latch 0 msdff
 """
 
@@ -108,7 +108,7 @@ def test_ports_and_kit_devices_only(netlists):
         assert model in MODELS, words
         assert "m=1" in words, words
     nets = {w for words in lines for w in words[1:] if "=" not in w}
-    assert {"vref", "nref"} <= nets
+    assert {"vref", "VGREF"} <= nets
 
 
 @pytest.mark.parametrize("corner", LOCKED)
@@ -151,13 +151,13 @@ tran 10n 1.1u 0 10n
 meas tran i_vdd find i(vdd) at=1.1u
 meas tran vb1_v find v(vb1) at=1.1u
 meas tran vb2_v find v(vb2) at=1.1u
-meas tran nref_v find v(xbias.nref) at=1.1u
+meas tran vgref_v find v(vgref) at=1.1u
 let idd_ua = -i_vdd * 1e6
 print idd_ua
 .endc
 """
     found = simulate(deck, run_dir, c, include=load(netlists)).measures
-    return {k: found[k] for k in ("idd_ua", "vb1_v", "vb2_v", "nref_v")}
+    return {k: found[k] for k in ("idd_ua", "vb1_v", "vb2_v", "vgref_v")}
 
 
 def ramp_misses(fast: dict, slow: dict, latch_ua: float) -> list:
@@ -166,7 +166,7 @@ def ramp_misses(fast: dict, slow: dict, latch_ua: float) -> list:
     misses = []
     if fast["idd_ua"] < latch_ua:
         misses.append(f"10 ns ramp: {fast['idd_ua']:.1f} uA")
-    for name in ("idd_ua", "vb1_v", "vb2_v", "nref_v"):
+    for name in ("idd_ua", "vb1_v", "vb2_v", "vgref_v"):
         if abs(slow[name] / fast[name] - 1) > 0.10:
             misses.append(f"{name} {slow[name]:.4g} after 1 us against {fast[name]:.4g}")
     return misses
@@ -179,7 +179,7 @@ def startup_misses(netlists: Path, corner: str, folder: Path) -> list:
     return ramp_misses(fast, slow, SIZES["latch_ua"][corner])
 
 
-RUNNING = {"idd_ua": 300.0, "vb1_v": 0.35, "vb2_v": 0.39, "nref_v": 0.39}
+RUNNING = {"idd_ua": 300.0, "vb1_v": 0.35, "vb2_v": 0.39, "vgref_v": 0.39}
 
 
 @pytest.mark.parametrize("name", sorted(RUNNING))
@@ -199,7 +199,7 @@ def test_ramp_misses_a_reference_at_zero_current():
 
 def test_ramp_misses_fails_on_a_missing_figure():
     with pytest.raises(KeyError):
-        ramp_misses({k: v for k, v in RUNNING.items() if k != "nref_v"}, RUNNING, 140.0)
+        ramp_misses({k: v for k, v in RUNNING.items() if k != "vgref_v"}, RUNNING, 140.0)
 
 
 @pytest.mark.parametrize("corner", STARTUP_CORNERS)

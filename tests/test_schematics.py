@@ -13,6 +13,8 @@ from thalcml.spice import CORNERS, simulate
 ROOT = Path(__file__).resolve().parent.parent
 LATCH_PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "VB1", "VB2", "VDD", "VSS"]
 MSDFF_PORTS = ["CK", "CKB", "I", "IB", "Q", "QB", "VB1", "VB2", "VDD", "VSS"]
+SHIFT_PORTS = ["CLK", "CLKB", "CK", "CKB", "VDD", "VSS"]
+PRESCALER_PORTS = ["CLK", "CLKB", "VCNT", "I", "IB", "Q", "QB", "VDD", "VSS"]
 
 # device -> (drain, gate, source, w, l, ng), the kit nmos pin order d g s b; the sizes are
 # those of thalcml.sizing (k unit fingers of 2 um in M3/M6, four fingers in each pair)
@@ -66,6 +68,8 @@ def test_ports_in_interface_order(built):
     netlist = built / "build" / "netlist"
     assert subcircuits(netlist / "scl_latch.spice")["scl_latch"][0] == LATCH_PORTS
     assert subcircuits(netlist / "msdff.spice")["msdff"][0] == MSDFF_PORTS
+    assert subcircuits(netlist / "clock_shift.spice")["clock_shift"][0] == SHIFT_PORTS
+    assert subcircuits(netlist / "prescaler.spice")["prescaler"][0] == PRESCALER_PORTS
 
 
 def test_latch_devices_sizes_and_connections(built):
@@ -164,3 +168,12 @@ def test_latch_tail_nodes_at_operating_point(op):
 def test_latch_current_at_operating_point(op):
     # the two tails copy 70 + 80 uA from diodes of their own size
     assert op["irl_ua"] == pytest.approx(150, rel=0.05)
+
+
+def test_prescaler_instances_and_named_bias_nets(built):
+    _, devices = subcircuits(built / "build" / "netlist" / "prescaler.spice")["prescaler"]
+    assert devices == {
+        "xshift": ["CLK", "CLKB", "CK", "CKB", "VDD", "VSS", "clock_shift"],
+        "xdff": ["CK", "CKB", "I", "IB", "Q", "QB", "VB1", "VB2", "VDD", "VSS", "msdff"],
+        "xbias": ["VCNT", "VB1", "VB2", "VGREF", "VDD", "VSS", "bias"],
+    }

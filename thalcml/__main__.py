@@ -63,8 +63,8 @@ def klvs() -> None:
 
 
 def schematics() -> None:
-    # the latch first, so that a broken latch stops the run before the flip-flop that holds it
-    for cell in ("scl_latch", "msdff", "bias"):
+    # the parts before the top, so that a broken part stops the run before the cell that holds it
+    for cell in ("scl_latch", "msdff", "bias", "clock_shift", "prescaler"):
         out = xschem.netlist(SCHEMATICS / f"{cell}.sch", BUILD / "netlist" / f"{cell}.spice")
         print(f"{cell}: {out}")
 

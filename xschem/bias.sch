@@ -9,6 +9,7 @@ T {Bias} -340 -760 0 0 0.6 0.6 {}
 C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=VCNT}
 C {devices/opin.sym} -300 -460 0 0 {name=p2 lab=VB1}
 C {devices/opin.sym} -300 -420 0 0 {name=p3 lab=VB2}
+C {devices/opin.sym} -300 -400 0 0 {name=p6 lab=VGREF}
 C {devices/iopin.sym} -300 -380 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 -340 0 0 {name=p5 lab=VSS}
 T {constant-gm reference and its start-up} -40 -640 0 0 0.3 0.3 {}
@@ -36,7 +37,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l5 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=VGREF}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -140 0 0 {name=R1
@@ -59,7 +60,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 -470 0 1 {name=l11 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 240 -470 0 1 {name=l11 sig_type=std_logic lab=VGREF}
 C {devices/lab_pin.sym} 200 -500 0 0 {name=l12 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 240 -530 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 -500 0 1 {name=l14 sig_type=std_logic lab=VDD}
@@ -71,8 +72,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 -330 0 1 {name=l15 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 200 -300 0 0 {name=l16 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 240 -330 0 1 {name=l15 sig_type=std_logic lab=VGREF}
+C {devices/lab_pin.sym} 200 -300 0 0 {name=l16 sig_type=std_logic lab=VGREF}
 C {devices/lab_pin.sym} 240 -270 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 -300 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -500 0 0 {name=MS1
@@ -96,7 +97,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -330 0 1 {name=l23 sig_type=std_logic lab=su}
-C {devices/lab_pin.sym} 420 -300 0 0 {name=l24 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l24 sig_type=std_logic lab=VGREF}
 C {devices/lab_pin.sym} 460 -270 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 -300 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -140 0 0 {name=MS3
@@ -109,7 +110,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -170 0 1 {name=l27 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 420 -140 0 0 {name=l28 sig_type=std_logic lab=su}
-C {devices/lab_pin.sym} 460 -110 0 1 {name=l29 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 460 -110 0 1 {name=l29 sig_type=std_logic lab=VGREF}
 C {devices/lab_pin.sym} 460 -140 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 770.0 -500 0 0 {name=MPT
 l=1u
@@ -389,7 +390,7 @@ C {devices/lab_pin.sym} 2660 -270 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2660 -300 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {MN1, MN2 (four times MN1) and R1 hold gm of MN1 at a fixed multiple of 1/R1. R1 and the
 latch loads are both rppd, so the latch current keeps its pair devices at gm = 1/R_L.
-MS1 to MS3 start the reference: MS3 pulls pref down while nref is low, and is held off
+MS1 to MS3 start the reference: MS3 pulls pref down while VGREF is low, and is held off
 (V_GS below -0.29 V at every corner) once MS2 conducts.
 VB1 and VB2 are the gates of MD1 and MD2, each 1/6 of a latch tail. Each sits under MC1
 or MC2, 1/6 of the clock branch on that tail (M3 and M4, or M5 and M6), whose gate vcasc
