@@ -1,0 +1,58 @@
+* free-run of the whole prescaler across Vcnt, from power-up
+
+* Each of 13 points sets Vcnt from 0 to vdd, ramps VDD from 0 V in 10 ns with the clock inputs
+* at rest at vdd - 0.2 V, kicks the outputs at 150 ns, once the bias (up to 88 ns after the
+* ramp) and the clock coupling (8 time constants, 25 ns) have settled, and runs 60 cycles of
+* the point before it, with a step of that period over 48 x 1.3 (20 ps, a 48th of 1.04 GHz,
+* for the first point). A point whose own period turns out shorter than 48 steps is run once
+* more at its own period. The post script checks the bound at every point.
+.param vcnt_frac = 0
+vdd vdd 0 pwl(0 0 10n {vdd})
+vcnt vcnt 0 pwl(0 0 10n {vdd * vcnt_frac})
+vclk clk 0 pwl(0 0 10n {vdd - 0.2})
+vclkb clkb 0 pwl(0 0 10n {vdd - 0.2})
+xdut clk clkb vcnt i ib q qb vdd 0 prescaler
+cli i 0 20f
+clib ib 0 20f
+clq q 0 20f
+clqb qb 0 20f
+ikick q qb pulse(0 100u 150n 50p 50p 500p 1)
+
+.control
+set num_threads=1
+save v(q) v(qb) v(i) v(ib) v(xdut.ck) v(xdut.ckb) i(vdd)
+let tkick = 150n
+let tmax = 20e-12
+let tperiod = 48 * 1.3 * tmax
+let k = 0
+while k < 13
+  let frac = k / 12
+  alterparam vcnt_frac = $&frac
+  let tries = 0
+  while tries < 2
+    reset
+    let tstop = tkick + 60 * tperiod
+    tran $&tmax $&tstop 0 $&tmax
+    write freerun_{$&k}.raw v(q) v(qb) v(i) v(ib) v(xdut.ck) v(xdut.ckb) i(vdd)
+    let vd = v(q) - v(qb)
+    let tlast = tstop - 20 * tperiod
+    let t10 = 0
+    let t20 = 0
+    meas tran t10 when vd=0 rise=1 from=$&tlast
+    meas tran t20 when vd=0 rise=11 from=$&tlast
+    let tries = tries + 1
+    if t20 > t10
+      let tperiod = (t20 - t10) / 10
+      if tmax > tperiod / 48
+        let tmax = tperiod / (48 * 1.3)
+      else
+        let tries = 2
+      end
+    else
+      let tries = 2
+    end
+  end
+  let tmax = tperiod / (48 * 1.3)
+  let k = k + 1
+end
+.endc
