@@ -55,13 +55,16 @@ areas: venv
 freerun: schematics
 	$(PYTHON) -m thalcml.bench freerun
 
-# doc/freerun_results.toml, doc/eq4.md, the closure attempts and doc/sizing.md from one
-# run, and doc/crossings.md from them; commit first, because each names its commit
+# doc/freerun_results.toml, doc/eq4.md, the closure attempts, the whole prescaler's records
+# and doc/sizing.md from one run, and doc/crossings.md from them; commit first, because each
+# names its commit
 reports: schematics
 	$(PYTHON) -m thalcml.bench freerun --record
 	$(PYTHON) -m thalcml.bench closure --reference replica --corners tt,ss,ff --record
 	$(PYTHON) -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record
 	$(PYTHON) -m thalcml.bench closure --record
+	$(PYTHON) -m thalcml.prescaler eq4 --record
+	$(PYTHON) -m thalcml.prescaler headroom --record
 	$(PYTHON) -m thalcml.sizing
 	$(PYTHON) -m thalcml.crossings report
 

@@ -304,7 +304,12 @@ def eq4_report(points: list, sweep_points: list, run: str) -> str:
         r = p.result
         ratio = f"{r.f_hz / p.f_pred_hz:.3f}" if r.oscillates else "did not oscillate"
         out.append(f"| {p.x:.3f} | {p.f_pred_hz / 1e9:.3f} | {r.f_hz / 1e9:.3f} | {ratio} |")
-    return "\n".join(out) + "\n"
+    text = "\n".join(out) + "\n"
+    # the whole prescaler's section has a run of its own, kept in its record
+    from . import prescaler
+    if prescaler.EQ4_RECORD.is_file():
+        text = prescaler.with_section(text, prescaler.eq4_section(prescaler.read_eq4()))
+    return text
 
 
 HEADROOM_DECK = Path("benches/headroom.sp")

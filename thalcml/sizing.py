@@ -14,7 +14,7 @@ import numpy as np
 
 from .files import write_atomic
 from .primitives.load import resistance_ohm
-from .spice import CORNERS, Corner
+from .spice import CORNERS, Corner, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "devchar" / "devchar.toml"
@@ -782,6 +782,7 @@ def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
     out += table(["netlist", "corner", "x", "f_pred (GHz)", "f_sim (GHz)", "f_sim/f_pred",
                   "within", "run"], rows)
     out += closure_section()
+    out += headroom_section()
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -820,6 +821,16 @@ def closure_section() -> list:
     return out
 
 
+def headroom_section() -> list:
+    """The operating points of the whole prescaler, from doc/headroom_prescaler.toml."""
+    from . import prescaler
+    path = ROOT / prescaler.HEADROOM_RECORD
+    if not path.exists():
+        return ["", "## Headroom with the clock level shift", "",
+                "Not run (`python -m thalcml.prescaler headroom --record`).", ""]
+    return prescaler.headroom_section(prescaler.read_headroom(path))
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -830,7 +841,7 @@ def main(argv=None) -> int:
         sizes = size(targets)
         text = report(sizes, targets)
         design = design_sizes(closed(targets))
-    except SizingError as error:
+    except (SizingError, SpiceError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     write_atomic(REPORT, text)

@@ -1,0 +1,532 @@
+"""Equation (4) and the headroom of the tails and clock pairs on the whole prescaler
+schematic, with the bias and the clock level shift in place."""
+from __future__ import annotations
+
+import math
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, fields, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, measure, sizing, spice
+from .files import write_atomic
+
+NETLIST = Path("build/netlist/prescaler.spice")
+STEERING_DECK = Path("benches/prescaler_steering.sp")
+POINT_DECK = Path("benches/prescaler_point.sp")
+HEADROOM_DECK = Path("benches/prescaler_headroom.sp")
+RUNS = Path("build/prescaler")
+EQ4_RECORD = Path("doc/eq4_prescaler.toml")
+HEADROOM_RECORD = Path("doc/headroom_prescaler.toml")
+EQ4_HEADING = "## The whole prescaler"
+USAGE = "usage: python -m thalcml.prescaler eq4|headroom [--corners tt,ss,...] [--record]"
+
+# The bias settles up to 88 ns after the supply ramp at the slowest corner and the clock
+# coupling in 8 time constants of 3 ns, so the kick waits well past both.
+KICK_S = 150e-9
+# the DC sweep of Vcnt in a 240th of vdd, 5 mV at tt
+STEERING_STEPS = 240
+# master and slave share VB1 and VB2, so their x at rest differ only by numerical error
+LATCHES_AGREE = 0.01
+# ngspice may land a step a hair past its maximum at a breakpoint
+STEP_SLACK = 1.001
+# the closure's operating-point bench holds the clock 100 mV either side of its bias
+PHASE_V = 0.1
+HEADROOM_CORNERS = ("ss", "tt", "ff", "ss_cold")
+DEVICES = tuple(f"m{n}_{latch}" for latch in ("master", "slave") for n in range(1, 7))
+
+
+class PrescalerError(spice.SpiceError):
+    """A run of the whole prescaler, or a record of one, that is missing or garbled."""
+
+
+def tail_probe(latch: str, tail: str) -> str:
+    return f"i(@n.xdut.xdff.x{latch}.x{tail}.nsg13_lv_nmos[ids])"
+
+
+def with_values(deck: Path, **values) -> str:
+    """A bench deck with the runner's .param line after its title."""
+    if not deck.is_file():
+        raise PrescalerError(f"the bench deck {deck} is missing")
+    title, rest = deck.read_text().split("\n", 1)
+    line = " ".join(f"{name}={value:.6g}" for name, value in values.items())
+    return f"{title}\n.param {line}\n{rest}"
+
+
+def simulate(deck: str, run_dir: Path, corner: spice.Corner) -> spice.Result:
+    if not NETLIST.is_file():
+        raise PrescalerError(f"{NETLIST} is missing: run make schematics first")
+    return spice.simulate(deck, run_dir, corner, include=[NETLIST])
+
+
+def waves_of(run: spice.Result, names, run_dir) -> dict:
+    missing = [n for n in names if n not in run.vectors]
+    if missing:
+        raise PrescalerError(f"the run in {run_dir} has no vector {', '.join(missing)}")
+    return {n: run.vectors[n] for n in names}
+
+
+def steering_x(vcnt, tails: dict) -> tuple:
+    """(Vcnt, x) of the master, from the four tail currents of a DC sweep; the slave must
+    agree within LATCHES_AGREE and every tail must conduct."""
+    vcnt = np.asarray(vcnt, dtype=float)
+    xs = {}
+    for latch in ("master", "slave"):
+        ib1, ib2 = (np.asarray(tails[f"{latch}_{tail}"], dtype=float) for tail in ("m1", "m2"))
+        if not (ib1.shape == ib2.shape == vcnt.shape) or vcnt.size < 2:
+            raise PrescalerError("the sweep's Vcnt and tail currents are not of one length")
+        if not (np.all(np.isfinite(ib1)) and np.all(np.isfinite(ib2))
+                and np.all(ib1 > 0) and np.all(ib2 > 0)):
+            raise PrescalerError(f"a tail of the {latch} carries no current in the sweep")
+        xs[latch] = ib1 / ib2
+    apart = float(np.max(np.abs(xs["slave"] / xs["master"] - 1)))
+    if apart > LATCHES_AGREE:
+        raise PrescalerError(f"the slave's x is {apart:.1%} off the master's at rest")
+    return vcnt, xs["master"]
+
+
+def vcnt_for(vcnt, x, target: float) -> tuple:
+    """(Vcnt, reached): the Vcnt at which x reaches TARGET, interpolated linearly on the sweep,
+    or the first Vcnt with reached = False when x already starts above TARGET there."""
+    vcnt, x = np.asarray(vcnt, dtype=float), np.asarray(x, dtype=float)
+    if vcnt.shape != x.shape or vcnt.size < 2 or not np.all(np.isfinite(x)):
+        raise PrescalerError("the sweep is not two finite vectors of one length")
+    if np.any(np.diff(vcnt) <= 0):
+        raise PrescalerError("the sweep's Vcnt does not rise")
+    # the pair is off or fully steered at the ends, where x only creeps
+    if np.any(np.diff(x) < -1e-4 * x[:-1]):
+        raise PrescalerError("x falls somewhere over the sweep: Vcnt does not steer it")
+    if not target > 0:
+        raise PrescalerError(f"x = {target} is not a steering point")
+    if target < x[0]:
+        return float(vcnt[0]), False
+    if target > x[-1]:
+        raise PrescalerError(f"x = {target:g} lies beyond the {x[-1]:.3f} that Vcnt = "
+                             f"{vcnt[-1]:g} V gives")
+    k = int(np.argmax(x >= target))
+    if k == 0:
+        return float(vcnt[0]), True
+    share = (target - x[k - 1]) / (x[k] - x[k - 1])
+    return float(vcnt[k - 1] + share * (vcnt[k] - vcnt[k - 1])), True
+
+
+def steering(corner: spice.Corner, run_dir: Path) -> tuple:
+    """(Vcnt, x) over 0 .. vdd at rest, from a DC sweep of the whole prescaler."""
+    deck = with_values(STEERING_DECK, vstep=corner.vdd / STEERING_STEPS)
+    run = simulate(deck, run_dir, corner)
+    names = ["v(vcnt)"] + [tail_probe(latch, tail) for latch in ("master", "slave")
+                           for tail in ("m1", "m2")]
+    waves = waves_of(run, names, run_dir)
+    tails = {f"{latch}_{tail}": waves[tail_probe(latch, tail)]
+             for latch in ("master", "slave") for tail in ("m1", "m2")}
+    return steering_x(waves["v(vcnt)"], tails)
+
+
+def time_mean(t: np.ndarray, wave: np.ndarray) -> float:
+    return float(np.sum(np.diff(t) * (wave[1:] + wave[:-1]) / 2) / (t[-1] - t[0]))
+
+
+@dataclass
+class Point:
+    vcnt: float
+    result: measure.FreeRun
+    x: float
+    latch_ua: float
+    ck_kick_v: float
+    ck_window_v: float
+    run_dir: str
+    elapsed_s: float = 0.0
+
+
+def read_point(t, vdiff, ck, tails: dict, vcnt: float, run_dir) -> Point:
+    """A free-run point from its waves: the decision after the kick, and over the last 20
+    periods (the last third when it does not oscillate) x and the latch current from the tail
+    currents of both latches, and the clock gate level; a step longer than a 48th of the
+    period found is refused."""
+    try:
+        t, vdiff = measure.waveform(t, vdiff)
+        _, ck = measure.waveform(t, ck)
+        currents = {name: measure.waveform(t, wave)[1] for name, wave in tails.items()}
+    except measure.MeasureError as error:
+        raise PrescalerError(f"the run in {run_dir}: {error}") from None
+    if set(currents) != {f"{l}_{m}" for l in ("master", "slave") for m in ("m1", "m2")}:
+        raise PrescalerError(f"the run in {run_dir} lacks a tail current")
+    if t[-1] <= KICK_S or np.count_nonzero(t > KICK_S) < 10:
+        raise PrescalerError(f"the run in {run_dir} ends before the kick")
+    after = t > KICK_S
+    result = measure.freerun(t[after], vdiff[after])
+    start = t[-1] - (20 / result.f_hz if result.oscillates else (t[-1] - KICK_S) / 3)
+    window = t >= start
+    longest = float(np.diff(t[window]).max())
+    if result.oscillates and longest > STEP_SLACK / (result.f_hz * bench.STEPS_PER_CYCLE):
+        raise PrescalerError(f"the run in {run_dir} took a step of {longest * 1e12:.2f} ps, "
+                             f"over a {bench.STEPS_PER_CYCLE}th of its period "
+                             f"{1e12 / result.f_hz:.1f} ps")
+    mean = {name: time_mean(t[window], wave[window]) for name, wave in currents.items()}
+    if min(mean.values()) <= 0:
+        raise PrescalerError(f"the run in {run_dir}: a tail carries no current in the window")
+    ib1 = mean["master_m1"] + mean["slave_m1"]
+    ib2 = mean["master_m2"] + mean["slave_m2"]
+    kick = int(np.searchsorted(t, KICK_S))
+    return Point(vcnt, result, ib1 / ib2, (ib1 + ib2) / 2 * 1e6, float(ck[kick]),
+                 time_mean(t[window], ck[window]), str(run_dir))
+
+
+def point(corner: spice.Corner, vcnt: float, f_guess_hz: float, run_dir: Path) -> Point:
+    """One free-run transient at VCNT, its window and step sized from F_GUESS_HZ as the
+    MS-DFF's free-run bench sizes them from its prediction."""
+    if not f_guess_hz > 0:
+        raise PrescalerError(f"Vcnt = {vcnt:g} V: the frequency guess {f_guess_hz!r} is not "
+                             "positive")
+    deck = with_values(POINT_DECK, vcnt=vcnt, tkick=KICK_S,
+                       tstop=KICK_S + bench.CYCLES * bench.MARGIN / f_guess_hz,
+                       tstep=1 / (f_guess_hz * bench.MARGIN * bench.STEPS_PER_CYCLE))
+    start = time.monotonic()
+    run = simulate(deck, run_dir, corner)
+    elapsed = time.monotonic() - start
+    tails = {f"{latch}_{tail}": tail_probe(latch, tail)
+             for latch in ("master", "slave") for tail in ("m1", "m2")}
+    waves = waves_of(run, ["time", "v(q)", "v(qb)", "v(xdut.ck)"] + list(tails.values()),
+                     run_dir)
+    found = read_point(waves["time"], waves["v(q)"] - waves["v(qb)"], waves["v(xdut.ck)"],
+                       {name: waves[probe] for name, probe in tails.items()}, vcnt, run_dir)
+    return replace(found, elapsed_s=elapsed)
+
+
+@dataclass
+class Eq4Row:
+    x_target: float
+    reached: bool        # false where x at Vcnt = 0 already lies above the target
+    vcnt_v: float
+    x_sweep: float       # x at that Vcnt in the DC sweep at rest
+    x_run: float         # x from the tail currents in the free-run window
+    latch_ua: float
+    ic_icc: float
+    f_pred_hz: float
+    f_hz: float          # 0 where the point did not oscillate
+    ck_v: float          # clock gate level in the window
+    elapsed_s: float     # the ngspice run, one thread
+    run: str
+
+    @property
+    def ratio(self) -> float:
+        return self.f_hz / self.f_pred_hz
+
+    @property
+    def within(self) -> bool:
+        return sizing.ratio_check(self.f_hz, self.f_pred_hz)
+
+
+def predicted_hz(sizes: sizing.Sizes, x: float, latch_ua: float) -> float:
+    """Equation (4) at tt on the schematic with the simulated steering and latch current."""
+    simulated = replace(sizes, reference="ideal", latch_ua=latch_ua)
+    return sizing.f_at_ratio(simulated, sizing.current_ratio(sizes.k, x), "tt", wiring=False)
+
+
+def eq4_rows(run: str) -> list:
+    sizes = sizing.closed()
+    corner = spice.CORNERS["tt"]
+    vcnt, x = steering(corner, RUNS / "tt" / "steering")
+    picks = [vcnt_for(vcnt, x, target) for target in sizing.BAND_X]
+    jobs = []
+    for k, (target, (v, _)) in enumerate(zip(sizing.BAND_X, picks)):
+        x_here = float(np.interp(v, vcnt, x))
+        guess = sizing.predict_f_osc(sizes, max(target, x_here), corner, wiring=False)
+        jobs.append((v, guess, RUNS / "tt" / f"eq4_{k}"))
+    with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
+        points = list(pool.map(lambda job: point(corner, *job), jobs))
+    rows = []
+    for target, (v, reached), p in zip(sizing.BAND_X, picks, points):
+        rows.append(Eq4Row(
+            x_target=target, reached=reached, vcnt_v=v, x_sweep=float(np.interp(v, vcnt, x)),
+            x_run=p.x, latch_ua=p.latch_ua, ic_icc=sizing.current_ratio(sizes.k, p.x),
+            f_pred_hz=predicted_hz(sizes, p.x, p.latch_ua),
+            f_hz=p.result.f_hz if p.result.oscillates else 0.0, ck_v=p.ck_window_v,
+            elapsed_s=p.elapsed_s, run=f"{run} ({p.run_dir})"))
+        print(f"x {target:g}: Vcnt {v:.4f} V, x {p.x:.4f}, {p.latch_ua:.1f} uA, "
+              f"f_pred {rows[-1].f_pred_hz / 1e9:.3f} GHz, {p.result.reason}, "
+              f"{p.result.f_hz / 1e9:.3f} GHz, clock gate {p.ck_kick_v:.4f} V at the kick",
+              flush=True)
+    return rows
+
+
+@dataclass
+class Op:
+    corner: str
+    end: str             # x_min (Vcnt = 0) or x_max (Vcnt = vdd)
+    circuit: str         # prescaler, or the closure's bench with held tails and clock bias
+    clock: str           # rest, or one phase of PHASE_V either side
+    vcnt_v: float
+    x: float             # master's
+    latch_ua: float      # master's
+    gate_v: float        # clock gate DC level
+    m1_master: float     # V_DS - V_DSAT in mV, as each of the twelve below
+    m2_master: float
+    m3_master: float
+    m4_master: float
+    m5_master: float
+    m6_master: float
+    m1_slave: float
+    m2_slave: float
+    m3_slave: float
+    m4_slave: float
+    m5_slave: float
+    m6_slave: float
+    run: str
+
+    def least(self) -> tuple:
+        """(least V_DS - V_DSAT in mV, device); the first such on a tie."""
+        name = min(DEVICES, key=lambda d: getattr(self, d))
+        return getattr(self, name), name
+
+
+def figures_of(measures: dict, names, run_dir) -> dict:
+    missing = [n for n in names if n not in measures]
+    if missing:
+        raise PrescalerError(f"the run in {run_dir} printed no {', '.join(missing)}")
+    return {n: measures[n] for n in names}
+
+
+def prescaler_op(corner: spice.Corner, end: str, clock: str, run_dir: Path, run: str) -> Op:
+    vcnt = 0.0 if end == "x_min" else corner.vdd
+    deck = with_values(HEADROOM_DECK, vcnt=vcnt, dv=PHASE_V if clock == "phase" else 0.0)
+    found = figures_of(simulate(deck, run_dir, corner).measures,
+                       DEVICES + ("x_master", "latch_ua_master", "gate_v"), run_dir)
+    return Op(corner.name, end, "prescaler", clock, vcnt, found["x_master"],
+              found["latch_ua_master"], found["gate_v"],
+              **{d: found[d] * 1e3 for d in DEVICES}, run=f"{run} ({run_dir})")
+
+
+def closure_op(sizes: sizing.Sizes, corner: spice.Corner, end: str, run_dir: Path,
+               run: str) -> Op:
+    """The closure's operating point: tails held at the sizing's x and current, the clock
+    bias fixed at 0.73 V, one clock phase."""
+    x = sizes.x_min if end == "x_min" else sizes.x_max
+    itail = sizing.latch_ua(sizes, corner) * 1e-6
+    deck = bench.with_params(bench.HEADROOM_DECK, x, itail, bench.CLOCK_DC_V, bench.tail_of())
+    if not bench.NETLIST.is_file():
+        raise PrescalerError(f"{bench.NETLIST} is missing: run make schematics first")
+    found = figures_of(spice.simulate(deck, run_dir, corner, include=[bench.NETLIST]).measures,
+                       DEVICES, run_dir)
+    return Op(corner.name, end, "closure bench", "phase", math.nan, x, itail * 1e6,
+              bench.CLOCK_DC_V, **{d: found[d] * 1e3 for d in DEVICES},
+              run=f"{run} ({run_dir})")
+
+
+def headroom_ops(corners, run: str) -> list:
+    sizes = sizing.closed()
+    ops = []
+    for name in corners:
+        corner = spice.CORNERS[name]
+        folder = RUNS / name
+        for end in ("x_min", "x_max"):
+            ops += [prescaler_op(corner, end, clock, folder / f"op_{end}_{clock}", run)
+                    for clock in ("rest", "phase")]
+            ops.append(closure_op(sizes, corner, end, folder / f"op_{end}_closure", run))
+        for op in ops[-6:]:
+            least, device = op.least()
+            print(f"{name} {op.end} {op.circuit} {op.clock}: x {op.x:.3f}, gate "
+                  f"{op.gate_v:.3f} V, least {least:.0f} mV ({device})", flush=True)
+    return ops
+
+
+def to_toml(kind: str, items: list, header: str) -> str:
+    out = [f"# {header}", ""]
+    for item in items:
+        out.append(f"[[{kind}]]")
+        for name, value in asdict(item).items():
+            if isinstance(value, bool):
+                out.append(f"{name} = {str(value).lower()}")
+            elif isinstance(value, str):
+                out.append(f'{name} = "{value}"')
+            elif math.isnan(value):
+                out.append(f"{name} = nan")
+            else:
+                out.append(f"{name} = {value:.6g}")
+        out.append("")
+    return "\n".join(out)
+
+
+def read(path, kind: str, cls) -> list:
+    """The [[KIND]] tables of a record, each holding the fields of CLS and no more."""
+    path = Path(path)
+    if not path.is_file():
+        raise PrescalerError(f"{path} is missing: run python -m thalcml.prescaler --record")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PrescalerError(f"{path} is not readable TOML ({error})") from None
+    items = data.get(kind)
+    if not isinstance(items, list) or not items:
+        raise PrescalerError(f"{path} holds no [[{kind}]]")
+    names = {f.name: f.type for f in fields(cls)}
+    found = []
+    for n, item in enumerate(items, 1):
+        if not isinstance(item, dict) or set(item) != set(names):
+            raise PrescalerError(f"{path}, {kind} {n}: holds {', '.join(names)}, no more")
+        for name, value in item.items():
+            kind_of = names[name]
+            ok = (isinstance(value, bool) if kind_of == "bool" else
+                  isinstance(value, str) and value.strip() != "" if kind_of == "str" else
+                  isinstance(value, (int, float)) and not isinstance(value, bool)
+                  and (math.isfinite(value) or name == "vcnt_v" and math.isnan(value)))
+            if not ok:
+                raise PrescalerError(f"{path}, {kind} {n}: {name} = {value!r} is not a "
+                                     f"{kind_of}")
+        found.append(cls(**item))
+    return found
+
+
+def read_eq4(path=EQ4_RECORD) -> list:
+    rows = read(path, "row", Eq4Row)
+    targets = [row.x_target for row in rows]
+    if sorted(targets) != sorted(sizing.BAND_X):
+        raise PrescalerError(f"{path} holds x = {targets}, not the band settings "
+                             f"{list(sizing.BAND_X)}")
+    return rows
+
+
+def read_headroom(path=HEADROOM_RECORD) -> list:
+    ops = read(path, "op", Op)
+    keys = [(op.corner, op.end, op.circuit, op.clock) for op in ops]
+    for op, key in zip(ops, keys):
+        if op.corner not in spice.CORNERS or op.end not in ("x_min", "x_max") \
+                or (op.circuit, op.clock) not in (("prescaler", "rest"), ("prescaler", "phase"),
+                                                  ("closure bench", "phase")):
+            raise PrescalerError(f"{path}: {key} is not an operating point of this record")
+        if keys.count(key) > 1:
+            raise PrescalerError(f"{path}: {key} is given twice")
+    for corner in {op.corner for op in ops}:
+        if sum(op.corner == corner for op in ops) != 6:
+            raise PrescalerError(f"{path}: {corner} lacks some of its six operating points")
+    return ops
+
+
+def eq4_section(rows: list) -> list:
+    runs = sorted({row.run.split(" (")[0] for row in rows})
+    out = [EQ4_HEADING, "",
+           "Equation (4) is checked again on the whole prescaler schematic (clock level shift, "
+           "MS-DFF and bias) at tt. Each band setting's x is turned into Vcnt by a DC sweep "
+           f"of the prescaler at rest, in steps of a {STEERING_STEPS}th of vdd, with the "
+           "tails' drain currents as the steering. Each point then free-runs from power-up as "
+           "in the MS-DFF's free-run bench, with the clock inputs at rest at vdd − 0.2 V and a "
+           f"kick at {KICK_S * 1e9:.0f} ns. The prediction takes x and the latch current from "
+           "the tail currents of both latches over the last 20 periods, so that Ic/Icc = "
+           "(k·x + 1)/(x + k) comes from the bias as simulated.", "",
+           f"All figures in this section come from one run: {'; '.join(runs)}.", "",
+           "| x wanted | Vcnt (V) | x at rest | x running | latch (µA) | Ic/Icc | "
+           "f_pred (GHz) | f_sim (GHz) | f_sim/f_pred | within | ngspice (s) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        ratio = f"{row.ratio:.3f}" if row.f_hz else "did not oscillate"
+        out.append(f"| {row.x_target:g} | {row.vcnt_v:.3f} | {row.x_sweep:.3f} | "
+                   f"{row.x_run:.3f} | {row.latch_ua:.1f} | {row.ic_icc:.3f} | "
+                   f"{row.f_pred_hz / 1e9:.3f} | {row.f_hz / 1e9:.3f} | {ratio} | "
+                   f"{'yes' if row.within else 'no'} | {row.elapsed_s:.0f} |")
+    short = [row for row in rows if not row.reached]
+    for row in short:
+        out += ["", f"The bias gives x = {row.x_sweep:.3f} at Vcnt = 0, above the wanted "
+                f"{row.x_target:g}, so that point runs at Vcnt = 0 and is predicted at the x "
+                "it reaches."]
+    gates = sorted({f"{row.ck_v:.3f}" for row in rows})
+    level = gates[0] if len(gates) == 1 else f"{gates[0]} to {gates[-1]}"
+    out += ["", f"The clock gates sat at {level} V in the windows, the level that the clock "
+            "level shift gives at tt. Each point ran on one thread for the time given, "
+            f"{bench.WORKERS} at once."]
+    return out + [""]
+
+
+def with_section(text: str, section: list) -> str:
+    """TEXT with everything from EQ4_HEADING on replaced by SECTION."""
+    lines = text.rstrip("\n").split("\n")
+    if EQ4_HEADING in lines:
+        lines = lines[:lines.index(EQ4_HEADING)]
+    while lines and not lines[-1].strip():
+        lines.pop()
+    return "\n".join(lines + [""] + section).rstrip("\n") + "\n"
+
+
+def headroom_section(ops: list) -> list:
+    """The operating-point tables of the sizing report, ss first."""
+    corners = sorted({op.corner for op in ops},
+                     key=lambda c: HEADROOM_CORNERS.index(c) if c in HEADROOM_CORNERS else 99)
+    runs = sorted({op.run.split(" (")[0] for op in ops})
+    out = ["", "## Headroom with the clock level shift", "",
+           "V_DS − V_DSAT of the tails and clock pairs (mV), on the whole prescaler schematic "
+           "at both ends of Vcnt, beside the closure's operating point (tails held at x_min and "
+           f"x_max, clock bias fixed at {bench.CLOCK_DC_V} V). On the prescaler the bias sets "
+           "the tails and the clock level shift sets the clock gate level, with the clock "
+           f"inputs at vdd − 0.2 V. At rest both clock gates sit at that level, and in one "
+           f"phase they are held {PHASE_V * 1e3:.0f} mV either side of it by sources in series "
+           "with the gates, as in the closure's bench. A negative figure is a device in "
+           "triode. The ss table binds, the others are given for information.", "",
+           f"All figures come from one run: {'; '.join(runs)}.", ""]
+    columns = [(end, circuit, clock) for end in ("x_min", "x_max")
+               for circuit, clock in (("prescaler", "rest"), ("prescaler", "phase"),
+                                      ("closure bench", "phase"))]
+    head = {("prescaler", "rest"): "prescaler at rest", ("prescaler", "phase"):
+            "prescaler, one phase", ("closure bench", "phase"): "closure, one phase"}
+    for corner in corners:
+        mine = {(op.end, op.circuit, op.clock): op for op in ops if op.corner == corner}
+        cells = [mine[c] for c in columns]
+        out += [f"### {corner}", ""]
+        out += sizing.table(
+            ["figure", *[f"{head[c[1:]]}, {c[0]}" for c in columns]],
+            [["Vcnt (V)", *[("" if math.isnan(op.vcnt_v) else f"{op.vcnt_v:g}")
+                            for op in cells]],
+             ["x (master)", *[f"{op.x:.3f}" for op in cells]],
+             ["latch current (µA)", *[f"{op.latch_ua:.1f}" for op in cells]],
+             ["clock gate level (V)", *[f"{op.gate_v:.3f}" for op in cells]]]
+            + [[device.replace("_", " "), *[f"{getattr(op, device):.0f}" for op in cells]]
+               for device in DEVICES]
+            + [["least", *[f"{op.least()[0]:.0f} ({op.least()[1].replace('_', ' ')})"
+                           for op in cells]]])
+    return out
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    words = " ".join(argv)
+    record = "--record" in argv
+    argv = [a for a in argv if a != "--record"]
+    corners = list(HEADROOM_CORNERS)
+    if "--corners" in argv:
+        at = argv.index("--corners")
+        if at + 1 >= len(argv):
+            print(USAGE, file=sys.stderr)
+            return 2
+        corners = argv[at + 1].split(",")
+        del argv[at:at + 2]
+    if len(argv) != 1 or argv[0] not in ("eq4", "headroom") \
+            or any(c not in spice.CORNERS for c in corners):
+        print(USAGE, file=sys.stderr)
+        return 2
+    run = f"python -m thalcml.prescaler {words} at {bench.commit()}"
+    try:
+        if argv[0] == "eq4":
+            rows = eq4_rows(run)
+            text = to_toml("row", rows, f"generated by {run}")
+            write_atomic(RUNS / EQ4_RECORD.name, text)
+            if record:
+                write_atomic(EQ4_RECORD, text)
+                report = bench.EQ4_REPORT
+                old = report.read_text() if report.is_file() else ""
+                write_atomic(report, with_section(old, eq4_section(read_eq4())))
+            return 0 if all(row.within for row in rows) else 1
+        ops = headroom_ops(corners, run)
+        text = to_toml("op", ops, f"generated by {run}")
+        write_atomic(RUNS / HEADROOM_RECORD.name, text)
+        if record:
+            write_atomic(HEADROOM_RECORD, text)
+        return 0
+    except (spice.SpiceError, sizing.SizingError, measure.MeasureError) as error:
+        print(f"prescaler {argv[0]}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
