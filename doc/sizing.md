@@ -223,3 +223,98 @@ A beta-multiplier on an rppd: gm·R_L constant, the current the most at ff among
 | ff_hot_lv | 482.6 | 0.0 | no | yes | yes | 4.0 | -187 (m4_slave) | current 482.6 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ff_hot_lv/closure_*) |
 | ss_rbcs | 429.8 | 0.0 | no | yes | yes | 3.8 | -148 (m4_slave) | current 429.8 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ss_rbcs/closure_*) |
 | ff_rwcs | 326.4 | 352.7 | yes | yes | yes | 3.6 | 37 (m2_master) | none | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ff_rwcs/closure_*) |
+
+
+## Headroom with the clock level shift
+
+V_DS − V_DSAT of the tails and clock pairs (mV), on the whole prescaler schematic at both ends of Vcnt, beside the closure's operating point (tails held at x_min and x_max, clock bias fixed at 0.73 V). On the prescaler the bias sets the tails and the clock level shift sets the clock gate level, with the clock inputs at vdd − 0.2 V. At rest both clock gates sit at that level, and in one phase they are held 100 mV either side of it by sources in series with the gates, as in the closure's bench. A negative figure is a device in triode. The ss table binds, the others are given for information.
+
+All figures come from one run: python -m thalcml.prescaler headroom --record at commit 43ee96a.
+
+### ss
+
+| figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
+|---|---|---|---|---|---|---|
+| Vcnt (V) | 0 | 0 |  | 1.08 | 1.08 |  |
+| x (master) | 0.128 | 0.150 | 0.100 | 1.415 | 1.599 | 1.750 |
+| latch current (µA) | 126.9 | 116.2 | 136.7 | 135.4 | 140.7 | 136.7 |
+| clock gate level (V) | 0.698 | 0.698 | 0.730 | 0.698 | 0.698 | 0.730 |
+| m1 master | 73 | 116 | 143 | -62 | -14 | 13 |
+| m2 master | -108 | -126 | -91 | -25 | -44 | -3 |
+| m3 master | -2 | -125 | -134 | 9 | -94 | -108 |
+| m4 master | -59 | -23 | -47 | 21 | 65 | 58 |
+| m5 master | 77 | -29 | -40 | -5 | -72 | -91 |
+| m6 master | 20 | 137 | 110 | 7 | 104 | 88 |
+| m1 slave | 73 | 55 | 87 | -62 | -81 | -56 |
+| m2 slave | -108 | -70 | -28 | -25 | 26 | 64 |
+| m3 slave | -2 | 110 | 87 | 9 | 106 | 89 |
+| m4 slave | -59 | -129 | -135 | 21 | -51 | -64 |
+| m5 slave | 77 | 166 | 140 | -5 | 25 | 0 |
+| m6 slave | 20 | -98 | -105 | 7 | -97 | -114 |
+| least | -108 (m2 master) | -129 (m4 slave) | -135 (m4 slave) | -62 (m1 master) | -97 (m6 slave) | -114 (m6 slave) |
+
+### tt
+
+| figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
+|---|---|---|---|---|---|---|
+| Vcnt (V) | 0 | 0 |  | 1.2 | 1.2 |  |
+| x (master) | 0.120 | 0.141 | 0.100 | 1.516 | 1.660 | 1.750 |
+| latch current (µA) | 129.4 | 122.2 | 139.1 | 135.5 | 141.0 | 139.1 |
+| clock gate level (V) | 0.681 | 0.681 | 0.730 | 0.681 | 0.681 | 0.730 |
+| m1 master | 99 | 164 | 206 | -22 | 39 | 79 |
+| m2 master | -60 | -77 | -37 | 15 | 2 | 51 |
+| m3 master | 152 | 13 | -25 | 164 | 52 | 12 |
+| m4 master | 97 | 108 | 56 | 178 | 218 | 186 |
+| m5 master | 225 | 112 | 75 | 150 | 74 | 32 |
+| m6 master | 170 | 286 | 236 | 163 | 264 | 225 |
+| m1 slave | 99 | 103 | 146 | -22 | -39 | -1 |
+| m2 slave | -60 | -4 | 43 | 15 | 78 | 127 |
+| m3 slave | 152 | 257 | 211 | 164 | 265 | 226 |
+| m4 slave | 97 | 21 | -13 | 178 | 94 | 55 |
+| m5 slave | 225 | 314 | 266 | 150 | 169 | 124 |
+| m6 slave | 170 | 50 | 16 | 163 | 46 | 4 |
+| least | -60 (m2 master) | -77 (m2 master) | -37 (m2 master) | -22 (m1 master) | -39 (m1 slave) | -1 (m1 slave) |
+
+### ff
+
+| figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
+|---|---|---|---|---|---|---|
+| Vcnt (V) | 0 | 0 |  | 1.32 | 1.32 |  |
+| x (master) | 0.116 | 0.134 | 0.100 | 1.589 | 1.718 | 1.750 |
+| latch current (µA) | 140.4 | 135.3 | 150.0 | 143.7 | 149.0 | 150.0 |
+| clock gate level (V) | 0.665 | 0.665 | 0.730 | 0.665 | 0.665 | 0.730 |
+| m1 master | 126 | 195 | 249 | 9 | 74 | 126 |
+| m2 master | -27 | -45 | 6 | 48 | 36 | 94 |
+| m3 master | 291 | 151 | 92 | 303 | 187 | 125 |
+| m4 master | 237 | 242 | 174 | 318 | 364 | 309 |
+| m5 master | 358 | 241 | 181 | 288 | 206 | 143 |
+| m6 master | 303 | 421 | 355 | 304 | 410 | 351 |
+| m1 slave | 126 | 134 | 188 | 9 | -8 | 43 |
+| m2 slave | -27 | 35 | 90 | 48 | 114 | 171 |
+| m3 slave | 291 | 397 | 333 | 303 | 410 | 350 |
+| m4 slave | 237 | 162 | 104 | 318 | 225 | 163 |
+| m5 slave | 358 | 451 | 387 | 288 | 310 | 246 |
+| m6 slave | 303 | 187 | 128 | 304 | 181 | 119 |
+| least | -27 (m2 master) | -45 (m2 master) | 6 (m2 master) | 9 (m1 master) | -8 (m1 slave) | 43 (m1 slave) |
+
+### ss_cold
+
+| figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
+|---|---|---|---|---|---|---|
+| Vcnt (V) | 0 | 0 |  | 1.08 | 1.08 |  |
+| x (master) | 0.115 | 0.135 | 0.100 | 1.498 | 1.636 | 1.750 |
+| latch current (µA) | 80.5 | 77.6 | 103.9 | 82.5 | 86.7 | 103.9 |
+| clock gate level (V) | 0.720 | 0.720 | 0.730 | 0.720 | 0.720 | 0.730 |
+| m1 master | 84 | 153 | 156 | -7 | 59 | 54 |
+| m2 master | -37 | -49 | -50 | 20 | 17 | 23 |
+| m3 master | 106 | -30 | -50 | 115 | 2 | -22 |
+| m4 master | 62 | 70 | 51 | 126 | 171 | 156 |
+| m5 master | 159 | 46 | 25 | 105 | 21 | -5 |
+| m6 master | 115 | 230 | 211 | 116 | 219 | 196 |
+| m1 slave | 84 | 103 | 105 | -7 | -15 | -22 |
+| m2 slave | -37 | 25 | 24 | 20 | 87 | 93 |
+| m3 slave | 106 | 206 | 187 | 115 | 219 | 197 |
+| m4 slave | 62 | -18 | -41 | 126 | 34 | 12 |
+| m5 slave | 159 | 251 | 234 | 105 | 129 | 101 |
+| m6 slave | 115 | 2 | -21 | 116 | -4 | -28 |
+| least | -37 (m2 master) | -49 (m2 master) | -50 (m3 master) | -7 (m1 master) | -15 (m1 slave) | -28 (m6 slave) |
