@@ -44,8 +44,9 @@ rulecheck: layout
 	$(PYTHON) -m thalcml.rulecheck build/gds/*.gds
 
 # Only a last line of SIGNOFF PASS is signed off.
-signoff: layout netlists
+signoff: layout netlists schematics
 	signoff run signoff/primitives.toml
+	signoff run signoff/prescaler.toml
 
 # each generator's own area against the area signoff measured on the GDS
 areas: venv

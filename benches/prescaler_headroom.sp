@@ -11,11 +11,11 @@ vclkb clkb 0 {vdd - 0.2}
 xdut clk clkb vcnt i ib q qb vdd 0 prescaler_phase
 
 .subckt prescaler_phase CLK CLKB VCNT I IB Q QB VDD VSS
-xshift CLK CLKB CKS CKBS VDD VSS clock_shift
+xshift CLK CLKB CKS CKBS VCK VDD VSS clock_shift
 vph CK CKS {dv}
 vphb CKB CKBS {-dv}
 xdff CK CKB I IB Q QB VB1 VB2 VDD VSS msdff
-xbias VCNT VB1 VB2 VGREF VDD VSS bias
+xbias VCNT VCK VB1 VB2 VGREF VDD VSS bias
 .ends
 
 .control

@@ -14,7 +14,7 @@ from thalcml.spice import CORNERS, simulate
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())
 FAULT = ROOT / "tests" / "faults" / "bias_startup_open.patch"
-PORTS = ["VCNT", "VB1", "VB2", "VGREF", "VDD", "VSS"]
+PORTS = ["VCNT", "VCK", "VB1", "VB2", "VGREF", "VDD", "VSS"]
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
 CLOCK_DC_V = 0.73
 STEPS = 13
@@ -57,7 +57,7 @@ vlat vdd vdd_latch 0
 vcnt vcnt 0 {vcnt}
 vck ck 0 {clock}
 vckb ckb 0 {clock}
-xbias vcnt vb1 vb2 vgref vdd 0 bias
+xbias vcnt ck vb1 vb2 vgref vdd 0 bias
 xdut ck ckb i ib q qb vb1 vb2 vdd_latch 0 msdff
 """
 
@@ -75,7 +75,8 @@ dc vcnt 0 {vdd:g} {vdd / (STEPS - 1):.6g}
     waves = simulate(deck, run_dir, CORNERS[corner], include=load(netlists)).vectors
     tails = {name: waves[f"i({probe})"] * 1e6 for name, probe in TAILS.items()}
     assert all(np.all(t > 0) for t in tails.values()), tails
-    found = {"vcnt": waves["v(vcnt)"], "bias_ua": (-waves["i(vdd)"] - waves["i(vlat)"]) * 1e6}
+    found = {"vcnt": waves["v(vcnt)"], "bias_ua": (-waves["i(vdd)"] - waves["i(vlat)"]) * 1e6,
+             "supply_ua": -waves["i(vdd)"] * 1e6}
     for latch in ("master", "slave"):
         found[f"{latch}_ua"] = tails[f"{latch}_m1"] + tails[f"{latch}_m2"]
         found[f"{latch}_x"] = tails[f"{latch}_m1"] / tails[f"{latch}_m2"]
@@ -134,6 +135,12 @@ def test_x_inside_range_and_rising(sweeps, corner):
         # the pair is off or fully steered at the ends, where x only creeps
         assert np.all(np.diff(x) >= -1e-4 * x[:-1]), (latch, x)
         assert x[-1] >= 5 * x[0], (latch, x)
+
+
+@pytest.mark.parametrize("corner", LOCKED)
+def test_supply_current_constant_over_vcnt(sweeps, corner):
+    got = sweeps[corner]["supply_ua"]
+    assert got.max() / got.min() <= 1.05, got
 
 
 @pytest.mark.parametrize("corner", LOCKED)

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "clock_shift.spice"
 LOCK_DECK = ROOT / "benches" / "lock.sp"
 FREERUN_DECK = ROOT / "benches" / "freerun.sp"
-PORTS = ["CLK", "CLKB", "CK", "CKB", "VDD", "VSS"]
+PORTS = ["CLK", "CLKB", "CK", "CKB", "CB", "VDD", "VSS"]
 KIT_MODELS = {"cap_cmim", "rppd", "rhigh", "sg13_lv_nmos", "sg13_lv_pmos"}
 
 # Clock bias windows. At ss the least V_DS - V_DSAT over M1 to M6 of both latches peaks near
@@ -77,9 +77,9 @@ def shift_deck(text: str, name: str) -> str:
     block = lines[begin[0]:end[0]]
     if not any(line.startswith("rck ") for line in block):
         raise DeckError(f"{name}: the block '{start}' holds no bias resistor rck")
-    kept = lines[:begin[0]] + [f"xshift {inputs} ck ckb vdd 0 clock_shift", ""] + lines[end[0]:]
+    kept = lines[:begin[0]] + [f"xshift {inputs} ck ckb cb vdd 0 clock_shift", ""] + lines[end[0]:]
     kept = [line for line in kept if not line.startswith("vsrc vclk_src ")]
-    return "\n".join(kept).replace(" v(ck) v(ckb)", " v(ck) v(ckb) v(xshift.cb)") + "\n"
+    return "\n".join(kept).replace(" v(ck) v(ckb)", " v(ck) v(ckb) v(cb)") + "\n"
 
 
 def settled_at(t: np.ndarray, wave: np.ndarray, tolerance: float = SETTLED) -> float:
@@ -99,7 +99,7 @@ def level(corner: str, run_dir: Path) -> dict:
 vdd vdd 0 {vdd}
 vclk clk 0 {vdd - 0.2}
 vclkb clkb 0 {vdd - 0.2}
-xshift clk clkb ck ckb vdd 0 clock_shift
+xshift clk clkb ck ckb cb vdd 0 clock_shift
 .control
 op
 print v(ck)
@@ -134,7 +134,7 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="missing"):
         subckt(tmp_path / "clock_shift.spice")
     bad = tmp_path / "bad.spice"
-    bad.write_text(".subckt clock_shift CLK CLKB CK CKB VDD VSS\nXC1 CK\n.ends\n")
+    bad.write_text(".subckt clock_shift CLK CLKB CK CKB CB VDD VSS\nXC1 CK\n.ends\n")
     with pytest.raises(ValueError, match="unparsed line"):
         subckt(bad)
     bad.write_text(".subckt msdff CK CKB\n.ends\n")
@@ -234,7 +234,7 @@ def test_bias_settles_before_the_kick(netlists, corner, tmp_path):
 
 def test_deck_without_its_coupling_fails():
     text = LOCK_DECK.read_text()
-    assert "xshift clk_p clk_n ck ckb vdd 0 clock_shift" in shift_deck(text, LOCK_DECK.name)
+    assert "xshift clk_p clk_n ck ckb cb vdd 0 clock_shift" in shift_deck(text, LOCK_DECK.name)
     with pytest.raises(DeckError, match="clock coupling"):
         shift_deck(text, "other.sp")
     with pytest.raises(DeckError, match="one clock bias source"):

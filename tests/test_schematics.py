@@ -13,7 +13,7 @@ from thalcml.spice import CORNERS, simulate
 ROOT = Path(__file__).resolve().parent.parent
 LATCH_PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "VB1", "VB2", "VDD", "VSS"]
 MSDFF_PORTS = ["CK", "CKB", "I", "IB", "Q", "QB", "VB1", "VB2", "VDD", "VSS"]
-SHIFT_PORTS = ["CLK", "CLKB", "CK", "CKB", "VDD", "VSS"]
+SHIFT_PORTS = ["CLK", "CLKB", "CK", "CKB", "CB", "VDD", "VSS"]
 PRESCALER_PORTS = ["CLK", "CLKB", "VCNT", "I", "IB", "Q", "QB", "VDD", "VSS"]
 
 # device -> (drain, gate, source, w, l, ng), the kit nmos pin order d g s b; the sizes are
@@ -173,7 +173,7 @@ def test_latch_current_at_operating_point(op):
 def test_prescaler_instances_and_named_bias_nets(built):
     _, devices = subcircuits(built / "build" / "netlist" / "prescaler.spice")["prescaler"]
     assert devices == {
-        "xshift": ["CLK", "CLKB", "CK", "CKB", "VDD", "VSS", "clock_shift"],
+        "xshift": ["CLK", "CLKB", "CK", "CKB", "VCK", "VDD", "VSS", "clock_shift"],
         "xdff": ["CK", "CKB", "I", "IB", "Q", "QB", "VB1", "VB2", "VDD", "VSS", "msdff"],
-        "xbias": ["VCNT", "VB1", "VB2", "VGREF", "VDD", "VSS", "bias"],
+        "xbias": ["VCNT", "VCK", "VB1", "VB2", "VGREF", "VDD", "VSS", "bias"],
     }

@@ -7,6 +7,7 @@ S {}
 E {}
 T {Bias} -340 -760 0 0 0.6 0.6 {}
 C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=VCNT}
+C {devices/ipin.sym} -300 -480 0 0 {name=p7 lab=VCK}
 C {devices/opin.sym} -300 -460 0 0 {name=p2 lab=VB1}
 C {devices/opin.sym} -300 -420 0 0 {name=p3 lab=VB2}
 C {devices/opin.sym} -300 -400 0 0 {name=p6 lab=VGREF}
@@ -14,7 +15,6 @@ C {devices/iopin.sym} -300 -380 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 -340 0 0 {name=p5 lab=VSS}
 T {constant-gm reference and its start-up} -40 -640 0 0 0.3 0.3 {}
 T {tail replicas (1/6 of M1, M2) under replicas of a clock branch} 730.0 -640 0 0 0.3 0.3 {}
-T {cascode gate} 1500 -640 0 0 0.3 0.3 {}
 T {steering pair and VREF} 1830.0 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MP2
 l=1u
@@ -133,7 +133,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 790 -330 0 1 {name=l35 sig_type=std_logic lab=VB2}
-C {devices/lab_pin.sym} 750 -300 0 0 {name=l36 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 750 -300 0 0 {name=l36 sig_type=std_logic lab=VCK}
 C {devices/lab_pin.sym} 790 -270 0 1 {name=l37 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 790 -300 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 770.0 -140 0 0 {name=MD2
@@ -169,7 +169,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1010 -330 0 1 {name=l47 sig_type=std_logic lab=VB1}
-C {devices/lab_pin.sym} 970 -300 0 0 {name=l48 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 970 -300 0 0 {name=l48 sig_type=std_logic lab=VCK}
 C {devices/lab_pin.sym} 1010 -270 0 1 {name=l49 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1010 -300 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 990.0 -140 0 0 {name=MD1
@@ -193,7 +193,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1230 -330 0 1 {name=l55 sig_type=std_logic lab=VB2}
-C {devices/lab_pin.sym} 1190 -300 0 0 {name=l56 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 1190 -300 0 0 {name=l56 sig_type=std_logic lab=VCK}
 C {devices/lab_pin.sym} 1230 -270 0 1 {name=l57 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 1230 -300 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1210.0 -140 0 0 {name=MD3
@@ -208,54 +208,6 @@ C {devices/lab_pin.sym} 1230 -170 0 1 {name=l59 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 1190 -140 0 0 {name=l60 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 1230 -110 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1230 -140 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -500 0 0 {name=MPK
-l=1u
-w=2u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1560 -470 0 1 {name=l63 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 1520 -500 0 0 {name=l64 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1560 -530 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1560 -500 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1540 -300 0 0 {name=RT
-w=0.5u
-l=400u
-b=0
-m=1
-body=VSS
-model=rppd
-value=203265
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1540 -330 0 0 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1540 -270 0 0 {name=l68 sig_type=std_logic lab=vcasc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -140 0 0 {name=MK
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1560 -170 0 1 {name=l69 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 1520 -140 0 0 {name=l70 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 1560 -110 0 1 {name=l71 sig_type=std_logic lab=kr}
-C {devices/lab_pin.sym} 1560 -140 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1540 20 0 0 {name=RK
-w=0.5u
-l=58u
-b=0
-m=1
-body=VSS
-model=rppd
-value=29593.12
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1540 -10 0 0 {name=l73 sig_type=std_logic lab=kr}
-C {devices/lab_pin.sym} 1540 50 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1870.0 -500 0 0 {name=MPD
 l=1u
 w=1u
@@ -277,7 +229,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1890 -330 0 1 {name=l79 sig_type=std_logic lab=ntail}
-C {devices/lab_pin.sym} 1850 -300 0 0 {name=l80 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 1850 -300 0 0 {name=l80 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1890 -270 0 1 {name=l81 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 1890 -300 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1870.0 -140 0 0 {name=MND
@@ -306,8 +258,8 @@ C {devices/lab_pin.sym} 2110 -530 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2110 -500 0 1 {name=l90 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2090.0 -300 0 0 {name=MA
 l=1u
-w=1.5u
-ng=1
+w=6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -325,7 +277,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2110 -170 0 1 {name=l95 sig_type=std_logic lab=ts}
-C {devices/lab_pin.sym} 2070 -140 0 0 {name=l96 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 2070 -140 0 0 {name=l96 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2110 -110 0 1 {name=l97 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 2110 -140 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2090.0 20 0 0 {name=MNT
@@ -354,19 +306,19 @@ C {devices/lab_pin.sym} 2330 -530 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2330 -500 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2310.0 -300 0 0 {name=MB
 l=1u
-w=1.5u
-ng=1
+w=6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2330 -330 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2330 -330 0 1 {name=l107 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2290 -300 0 0 {name=l108 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2330 -270 0 1 {name=l109 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 2330 -300 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -500 0 0 {name=MR1
 l=8u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -388,19 +340,45 @@ C {devices/lab_pin.sym} 2660 -330 0 1 {name=l115 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2620 -300 0 0 {name=l116 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2660 -270 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2660 -300 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -500 0 0 {name=MPC
+l=1u
+w=5u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -470 0 1 {name=l119 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2880 -500 0 0 {name=l120 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2920 -530 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2920 -500 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -500 0 0 {name=MPE
+l=1u
+w=5u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3140 -470 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3100 -500 0 0 {name=l124 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 3140 -530 0 1 {name=l125 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3140 -500 0 1 {name=l126 sig_type=std_logic lab=VDD}
 T {MN1, MN2 (four times MN1) and R1 hold gm of MN1 at a fixed multiple of 1/R1. R1 and the
 latch loads are both rppd, so the latch current keeps its pair devices at gm = 1/R_L.
 MS1 to MS3 start the reference: MS3 pulls pref down while VGREF is low, and is held off
 (V_GS below -0.29 V at every corner) once MS2 conducts.
 VB1 and VB2 are the gates of MD1 and MD2, each 1/6 of a latch tail. Each sits under MC1
-or MC2, 1/6 of the clock branch on that tail (M3 and M4, or M5 and M6), whose gate vcasc
-is held near the clock level of 0.73 V, so MD1 and MD2 run at the tail node's own V_DS
-at their own current. A plain diode (V_DS = V_GS) copied only 89% into the tails, whose
-nodes sit at 0.13 to 0.28 V.
+or MC2, 1/6 of the clock branch on that tail (M3 and M4, or M5 and M6), whose gate VCK is
+the clock bias of the level shift, so MD1 and MD2 run at the tail node's own V_DS at their
+own current, also where the tails are in triode. A plain diode (V_DS = V_GS) copied only
+89% into the tails, whose nodes sit at 0.10 to 0.25 V.
 MPT gives ten units to VB2, MPF one unit to VB1, and MPB copies the pair current of MA
-into VB1 (up to five units). MD3 and MC3 take from VB2 what MD1 carries, so the two
-tails of a latch share six times ten units at every Vcnt, and x = Ib1/Ib2 runs from
-1/9 at Vcnt = 0 to 6/4 at Vcnt = vdd.
-vcasc is the V_GS of MK plus the drop on RK, with RT from VDD mixing in the supply so
-that it stays at 0.74 to 0.75 V at tt, ss and ff. The pair tail MNT is cascoded from
-vcasc so that it copies MND at every supply.} -340 120 0 0 0.3 0.3 {}
+into VB1 (up to five units). MPC and MPE mirror the current of MB into VSS in the same way,
+to keep the supply current constant over Vcnt. MD3 and MC3 take from VB2 what MD1 carries,
+and the two tails of a latch share six times ten units at every Vcnt. x = Ib1/Ib2 runs
+from 1/9 at Vcnt = 0 to 6/4 at Vcnt = vdd.
+MNT and MND are cascoded from VREF, which holds both drains near 0.15 V: at a drain
+voltage of 0.87 V, as MA's source reaches at Vcnt = vdd and ff, MNT would carry 12% more
+than its ratio and push x past x_max. MA and MB are wide, so that their common source stays
+above the cascode's knee at Vcnt = 0.} -340 120 0 0 0.3 0.3 {}

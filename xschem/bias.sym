@@ -13,18 +13,21 @@ L 4 80 -60 80 60 {}
 L 4 80 60 -80 60 {}
 L 4 -80 60 -80 -60 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VCNT dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=VCK dir=in}
 B 5 97.5 -22.5 102.5 -17.5 {name=VB1 dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=VB2 dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=VGREF dir=out}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 L 4 -100 0 -80 0 {}
+L 4 -100 20 -80 20 {}
 L 4 80 -20 100 -20 {}
 L 4 80 20 100 20 {}
 L 4 80 40 100 40 {}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
 T {VCNT} -75 -6 0 0 0.2 0.2 {}
+T {VCK} -75 14 0 0 0.2 0.2 {}
 T {VB1} 75 -26 0 1 0.2 0.2 {}
 T {VB2} 75 14 0 1 0.2 0.2 {}
 T {VGREF} 75 34 0 1 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {devices/ipin.sym} -380 -460 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -380 -420 0 0 {name=p2 lab=CLKB}
 C {devices/opin.sym} -440 -380 0 0 {name=p3 lab=CK}
 C {devices/opin.sym} -440 -340 0 0 {name=p4 lab=CKB}
+C {devices/opin.sym} -440 -320 0 0 {name=p7 lab=CB}
 C {devices/iopin.sym} -440 -300 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -440 -260 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1
@@ -146,5 +147,6 @@ gate from CB. M3 closes a loop around M1: it sinks the current of R3 and any cur
 coupled into CB, and holds CB where M1 carries the current of R4. CB is therefore a low
 impedance, and the common mode coupled in as the supply ramps drains from CK and CKB
 within a few coupling time constants. Through R4 the level also rises with VDD, as the
-room above the clock pairs does. CB sits near 0.70 V at ss and 125 C, where the clock
+room above the clock pairs does. CB is also a port, because the bias holds its tail replicas
+under cascodes at the clock level. CB sits near 0.70 V at ss and 125 C, where the clock
 pairs and tails have the least room, and within 40 mV of it at tt, ff and ss at -40 C.} -440 420 0 0 0.3 0.3 {}
