@@ -19,7 +19,8 @@ PRESCALER = Path("doc/closure_constant_gm.toml")
 REPORT = Path("doc/crossings.md")
 # signoff sim's verdict line of a row, e.g.
 # row pair_cap_mismatch, met: 0.6433308 % (at most 2) at ss_cold; 8 values from ...
-ROW = re.compile(r"^row (\w+), (met|missed): (\S+) (\S+) \((at most|at least) (\S+)\) "
+# and with --schematic "row startup_vb1, met on the schematic: 1.59 % (at most 10) at ss_cold"
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (\S+) (\S+) \((at most|at least) (\S+)\) "
                  r"at (\w+)")
 USAGE = "usage: python -m thalcml.crossings run|report"
 
