@@ -148,3 +148,11 @@ def test_prescaler_split_keeps_every_width():
     assert " ng=1 " in split and not any(f"ng={n} " in split for n in range(2, 13))
     for model, width in widths(text).items():
         assert widths(split)[model] == pytest.approx(width)
+
+
+def test_seconds_a_step_are_the_process_cpu_time():
+    run = timing([1e-9, 2e-9])
+    with pytest.raises(BudgetError, match="no CPU time"):
+        run.ms_per_step
+    run.process_cpu_s = 0.5
+    assert run.ms_per_step == pytest.approx(50.0)

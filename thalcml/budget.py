@@ -120,7 +120,10 @@ class Timing:
 
     @property
     def ms_per_step(self) -> float:
-        return self.analysis_s / self.accepted * 1e3
+        """CPU time of the process a step, its set-up included, because every run pays it."""
+        if not self.process_cpu_s > 0:
+            raise BudgetError(f"the run in {self.run_dir} has no CPU time of its process")
+        return self.process_cpu_s / self.accepted * 1e3
 
 
 def usage(log: str) -> dict:
@@ -328,7 +331,7 @@ def table_text(table: list, costs: dict) -> str:
 def print_timing(t: Timing) -> None:
     print(f"{t.name}: {t.accepted} steps ({t.rejected} rejected, {t.iterations} iterations, "
           f"{t.equations} equations), {t.analysis_s:.2f} s of analysis, "
-          f"{t.ms_per_step:.3f} ms a step, {t.process_cpu_s:.2f} s CPU of the process, "
+          f"{t.process_cpu_s:.2f} s CPU of the process, {t.ms_per_step:.3f} ms a step, "
           f"output period {t.period_s * 1e12:.3f} ps"
           + (", locked" if t.locked else "") + f" ({t.run_dir})")
 
@@ -365,7 +368,7 @@ def main(argv=None) -> int:
             print(f"split: {found[1].ms_per_step / found[0].ms_per_step:.3f} x the plain "
                   "netlist a step")
             shift = agreement(default, klu)
-            print(f"klu: {klu.analysis_s / default.analysis_s:.3f} x the time, output period "
+            print(f"klu: {klu.ms_per_step / default.ms_per_step:.3f} x the time, output period "
                   f"{(klu.period_s / default.period_s - 1) * 100:+.5f}% and crossings at most "
                   f"{shift * 100:.5f}% of it from the default solver's, "
                   + ("within" if shift <= KLU_AGREEMENT else "outside")
