@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venv primitives layout netlists klvs schematics ringcheck rulecheck signoff areas freerun reports crossings pytest test clean
+.PHONY: all venv primitives layout netlists klvs schematics ringcheck rulecheck signoff areas freerun reports crossings budget pytest test clean
 
 all: signoff
 
@@ -68,6 +68,13 @@ reports: schematics
 # the primitive benches at the four crossings, once, outside CI: doc/crossings.md
 crossings: layout netlists
 	$(PYTHON) -m thalcml.crossings run
+
+# seconds a step of a lock-type transient on the whole prescaler, plain and with fingers split,
+# and the RC factor of a pair cell's extraction: one run at a time on one core, outside CI
+budget: schematics layout netlists
+	signoff run signoff/primitives.toml --only pex -j 2
+	taskset -c 0 $(PYTHON) -m thalcml.budget lock
+	taskset -c 0 $(PYTHON) -m thalcml.budget pair
 
 pytest: venv schematics
 	$(PYTHON) -m pytest -q

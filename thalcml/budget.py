@@ -339,7 +339,7 @@ def print_timing(t: Timing) -> None:
 USAGE = """usage: python -m thalcml.budget lock | pair | table MS_PLAIN MS_EXTRACTED
   lock   the whole prescaler at tt, 2 GHz: plain, fingers split, split with .option klu
   pair   the pair test cell: schematic, fingers split, extracted (run signoff pex first)
-  table  the budget table at the given ms a step"""
+  table  the budget table at the given ms a step, as planned and with the levers"""
 
 
 def main(argv=None) -> int:
@@ -353,7 +353,11 @@ def main(argv=None) -> int:
                 print(USAGE, file=sys.stderr)
                 return 2
             costs = {"schematic": spice_number(argv[1]), "extracted": spice_number(argv[2])}
-            print(table_text(rows(), costs))
+            print("as planned:\n" + table_text(rows(), costs))
+            print("lockwide and sens on a 24-output-cycle window, sens in 3 bisection steps:\n"
+                  + table_text(rows(stretch_window=48, sens_steps=3), costs))
+            print("as above, with no step of the bias settling counted:\n"
+                  + table_text(rows(settle_s=0.0, stretch_window=48, sens_steps=3), costs))
             return 0
         RUNS.mkdir(parents=True, exist_ok=True)
         if argv[0] == "lock":
