@@ -92,8 +92,8 @@ def test_lock_steps_by_hand():
     assert budget.lock_steps(2e9, 0.0, window=48) == 96 * 48
 
 
-def test_table_without_settling_gives_the_architecture_figures():
-    # the architecture's table: 183 lock-type runs of 6.9k steps at 3.45 ms, 73 CPU-minutes,
+def test_table_without_settling_gives_the_planned_figures():
+    # the planned table: 183 lock-type runs of 6.9k steps at 3.45 ms, 73 CPU-minutes,
     # and the 30 mismatch samples, 12 CPU-minutes
     rows = budget.rows(settle_s=0.0)
     assert rows[0].runs == 183 and rows[1].runs == 30

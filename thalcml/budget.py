@@ -222,8 +222,8 @@ def pair_run(netlist: Path, run_dir: Path, fin_hz: float = FIN_HZ) -> Timing:
     return found
 
 
-# The architecture's runs. A lock-type run takes the settling of the bias plus 144 input cycles
-# at T_in/48. The two handover points are grid points; they are taken at the middle of the grid.
+# The runs of CI. A lock-type run takes the settling of the bias plus 144 input cycles at
+# T_in/48. The two handover points are grid points, taken at the middle of the grid.
 LOCK_GRID_HZ = [0.5e9 + 0.1e9 * k for k in range(26)]
 LOCK_TYPE_HZ = {
     "lock": LOCK_GRID_HZ + [1.75e9] * 2,
@@ -237,8 +237,8 @@ CORNER_COUNT = 3
 # tt free-running frequencies of the recorded sweep span 0.44 to 1.13 GHz; the free-run bench
 # gives each point 60 cycles at 1.4x its predicted period and a step of T/(1.4 x 48)
 FREERUN_HZ = list(np.geomspace(0.44e9, 1.13e9, bench.POINTS))
-# jitter and startup have no bench yet; the architecture gave them 3 CPU-minutes for 6 runs
-# at 3.45 ms a step, which is 8.7k steps a run
+# Jitter and startup have no bench yet. They keep the 3 CPU-minutes planned for their 6 runs
+# at 3.45 ms a step, which is 8.7k steps a run.
 OTHER_STEPS = 8700
 REST_MIN = 5.0
 CORES = 2
@@ -268,7 +268,7 @@ class Row:
 
 def rows(settle_s: float = SETTLE_S, stretch_window: int = bench.WINDOW,
          sens_steps: int = 4) -> list:
-    """The rows of the architecture's budget table, with their steps over every corner.
+    """The rows of the budget table, with their steps over every corner.
     STRETCH_WINDOW (input cycles) and SENS_STEPS are the lever on the stretch benches."""
     lock_type = []
     for name, grid in LOCK_TYPE_HZ.items():

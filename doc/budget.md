@@ -1,0 +1,136 @@
+# Compute budget
+
+CI must end within 60 minutes on two cores. Nearly all of that time is spent in transients, and
+signoff runs one transient a core, so the budget is counted in CPU time, as the steps of each
+transient times the seconds a step. This document gives the seconds a step of a lock-type
+transient on the whole prescaler, with the device fingers as drawn and split as an extraction
+gives them, the factor that extracted wiring adds, and the budget table recomputed from them.
+
+The figures below were measured on a machine with 8 cores (AMD EPYC, one thread a core). Each
+run was pinned to core 0 (`taskset -c 0`) and ran alone among the runs of this document, while
+other jobs ran on the machine at a load of 3 to 4. Under that load the same
+run varied by up to 17% in CPU time, so each figure is the median of three runs, with the least
+and greatest beside it.
+
+## Seconds a step of the prescaler
+
+The testbench `benches/budget_lock.sp` drives the prescaler top (`xdut clk clkb vcnt i ib q qb
+vdd 0 prescaler`) as the lock bench drives the MS-DFF. VDD ramps from 0 V in 10 ns, Vcnt is at
+vdd/2 and each of I, IB, Q and QB carries 20 fF. The input is a differential sine at 2 GHz about
+vdd − 0.2 V on the level shift's pins, 400 mVpp for 16 input cycles of pull-in and 200 mVpp for
+the 32 settling cycles and the 96-cycle window. It starts at 70 ns, because VB1, VB2 and the
+supply current are within 1% of their final values 67 ns after time zero at tt. The step is held
+to T_in/48 (10.42 ps) from time zero. The runs are at tt, one thread each, with the settings of
+`thalcml.spice`.
+
+The split netlist replaces each device of ng = N > 1 by N devices of ng = 1 and w/N
+(`thalcml.budget.split_fingers`). Both netlists hold the same 11 resistors and 2 MIM capacitors.
+
+| netlist | MOS devices | equations | steps | ms a step | least | greatest |
+|---|---|---|---|---|---|---|
+| as drawn | 51 | 253 | 13643 | 0.776 | 0.746 | 0.876 |
+| fingers split | 165 | 595 | 13643 | 2.483 | 2.255 | 2.506 |
+| fingers split, `.option klu` | 165 | 595 | 13643 | 2.380 | 2.294 | 2.426 |
+| fingers split, with the RC factor | | | | 3.52 | | 3.75 |
+
+The seconds a step are the CPU time of the ngspice process, its set-up included, over the
+accepted time points. ngspice prints its analysis times as elapsed time, not CPU time. Two
+copies of the split pair run below, started together on one core, each reported 25.5 s of
+transient analysis for 12.9 s of CPU.
+Every run locked, with an output period of 1000.000 ps.
+
+With KLU the split netlist took between 0.92 and 1.08 times the time of the default solver, and
+its output crossings in the window lay within about 1e-7 of the output period of those of the
+default solver. KLU is not adopted, because it brings no gain on this circuit and the other kinds of
+bench have not been compared.
+
+The figures come from `taskset -c 0 build/venv/bin/python -m thalcml.budget lock`, run three
+times at commit b059960.
+
+## RC factor
+
+The pair test cell pair_cc_n_w1_l013_nf4 is run as drawn, with its fingers split, and as
+extracted by signoff with parasitics = "rc" (10 devices, 56 resistors and 54 capacitors). The
+testbench `benches/budget_pair.sp` steers a 100 µA tail between two 2 kΩ loads with 20 fF each,
+the gates driven 400 mVpp differential at 2 GHz, for 1440 cycles at T/48.
+
+| netlist | MOS devices | equations | steps | ms a step | least | greatest |
+|---|---|---|---|---|---|---|
+| as drawn | 3 | 19 | 69128 | 0.053 | 0.052 | 0.054 |
+| fingers split | 10 | 40 | 69128 | 0.156 | 0.154 | 0.163 |
+| extracted, rc | 10 | 79 | 69128 | 0.221 | 0.209 | 0.231 |
+
+The RC factor is taken against the split netlist, because the extraction splits the fingers too
+and the split is already in the prescaler's figure. It is 1.42 a step (1.28, 1.42 and 1.50 in
+the three runs) and 1.000 in steps. Note that the cell holds no wiring between blocks, so the
+factor stands for the extracted prescaler only until that is measured in release 0.2.
+
+The extraction was made by `signoff run signoff/primitives.toml --only pex -j 2`, and the
+figures come from `taskset -c 0 build/venv/bin/python -m thalcml.budget pair`, run three times
+at commit b059960. `make budget` makes the extraction and both kinds of run once.
+
+## Steps a run
+
+A lock-type run takes 13.6k steps at 2 GHz, not the 6.9k of 144 input cycles alone, because the
+70 ns of settling before the first input cycle are stepped at T_in/48 too. The settling costs
+48 · fin · 70 ns steps, from 1.7k at 0.5 GHz to 10.1k at 3 GHz and 16.8k at 5 GHz. The free-run
+bench gives each point 60 cycles at 1.4 times the predicted period with a step of
+1/(1.4 · 48) of it. That is 5.6k steps a point besides the settling, and 118k for a sweep of 13
+points with the settling, where 37k were planned. The free-running frequencies are taken evenly in
+log(f) over 0.44 to 1.13 GHz, the span of the tt sweep in `doc/freerun_results.toml`. Jitter
+and startup have no bench yet and keep the 8.7k steps a run that the plan gave them.
+
+## Budget table
+
+The table counts the runs of the plan at three corners, each lock-type run at its own input
+frequency (the two handover points at 1.75 GHz). The schematic column uses 0.776 ms a step, the
+prescaler as drawn today, and the extracted column 3.52 ms a step, the split netlist with the RC
+factor. The rest of CI is taken as 5 minutes.
+
+| runs | a corner | all | steps (k) | CPU-minutes, schematic | CPU-minutes, extracted |
+|---|---|---|---|---|---|
+| lock 26 + 2 handover, iq 1, swing 1, lockwide 7, sens 24 | 61 | 183 | 2413 | 31.2 | 141.6 |
+| iq mismatch samples at tt | — | 30 | 409 | 5.3 | 24.0 |
+| freerun, 13 points of 60 output cycles | 1 | 3 | 355 | 4.6 | 20.8 |
+| M7 fault (freerun again) | 1 | 3 | 355 | 4.6 | 20.8 |
+| jitter, startup | 2 | 6 | 52 | 0.7 | 3.1 |
+| total | | 225 | 3585 | 46 | 210 |
+| minutes on 2 cores, with 5 for the rest of CI | | | | 28 | 110 |
+
+The schematic closes within 60 minutes. The extracted prescaler does not, by a factor of about
+two, and at the greatest figures of the runs (3.75 ms a step) it needs 224 CPU-minutes, or 117
+minutes on two cores.
+
+The table is printed by `build/venv/bin/python -m thalcml.budget table 0.776 3.52` at commit
+842a53d, with the two tables of the levers below.
+
+## Levers
+
+The stretch benches are shortened first, because they gate nothing. With lockwide and sens on a
+24-output-cycle window and sens in 3 bisection steps, the extracted total falls to 187
+CPU-minutes (98 minutes on two cores), which does not close.
+
+The next lever is the step during the settling of the bias. Those 70 ns hold 45% of all steps
+and nothing is judged in them, so a coarse step there leaves the steps a cycle of every judged
+window at T_in/48. With both levers the extracted total is 98 CPU-minutes, 54 minutes on two
+cores, which closes with 6 minutes to spare.
+
+| lever | CPU-minutes, extracted | minutes on 2 cores |
+|---|---|---|
+| none | 210 | 110 |
+| stretch benches on 24 output cycles, sens in 3 steps | 187 | 98 |
+| and the settling not stepped at T_in/48 | 98 | 54 |
+
+ngspice holds one maximum step for the whole of a transient, so the coarse settling needs the
+run in two parts, the bias settled at a coarse step and the lock run continued from that state.
+That form must first give the output crossings of the single run within 0.1% for each kind of
+bench. If it cannot, the steps a cycle in the window come down next (T_in/32 where the crossing
+check against a T/256 run allows it). Rows, corners and grid points stay as they are.
+
+## Two-core CI run
+
+One whole `.ci/run` is timed limited to two cores at the end of Prescaler 2.
+
+| run | cores | time |
+|---|---|---|
+| `taskset -c 0,1 .ci/run` | 2 | not measured yet |
