@@ -33,14 +33,14 @@ The residual over the whole tt sweep of the free-run bench (13 points from x_min
 
 Equation (4) is checked again on the whole prescaler schematic (clock level shift, MS-DFF and bias) at tt. Each band setting's x is turned into Vcnt by a DC sweep of the prescaler at rest, in steps of a 240th of vdd, with the tails' drain currents as the steering. Each point then free-runs from power-up as in the MS-DFF's free-run bench, with the clock inputs at rest at vdd − 0.2 V and a kick at 150 ns. The prediction takes x and the latch current from the tail currents of both latches over the last 20 periods, so that Ic/Icc = (k·x + 1)/(x + k) comes from the bias as simulated.
 
-All figures in this section come from one run: python -m thalcml.prescaler eq4 --record at commit 43ee96a.
+All figures in this section come from one run: python -m thalcml.prescaler eq4 --record at commit b531ef2.
 
 | x wanted | Vcnt (V) | x at rest | x running | latch (µA) | Ic/Icc | f_pred (GHz) | f_sim (GHz) | f_sim/f_pred | within | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.1 | 0.000 | 0.120 | 0.120 | 130.2 | 0.359 | 0.410 | 0.447 | 1.091 | yes | 9 |
-| 0.3 | 0.509 | 0.300 | 0.300 | 132.9 | 0.511 | 0.582 | 0.701 | 1.203 | yes | 13 |
-| 0.7 | 0.642 | 0.700 | 0.700 | 135.4 | 0.808 | 0.920 | 1.119 | 1.216 | yes | 15 |
+| 0.1 | 0.000 | 0.114 | 0.113 | 144.9 | 0.353 | 0.402 | 0.402 | 1.000 | yes | 11 |
+| 0.3 | 0.595 | 0.300 | 0.299 | 144.5 | 0.511 | 0.581 | 0.685 | 1.181 | yes | 12 |
+| 0.7 | 0.684 | 0.700 | 0.699 | 144.2 | 0.808 | 0.918 | 1.114 | 1.213 | yes | 15 |
 
-The bias gives x = 0.120 at Vcnt = 0, above the wanted 0.1, so that point runs at Vcnt = 0 and is predicted at the x it reaches.
+The bias gives x = 0.114 at Vcnt = 0, above the wanted 0.1, so that point runs at Vcnt = 0 and is predicted at the x it reaches.
 
 The clock gates sat at 0.681 V in the windows, the level that the clock level shift gives at tt. Each point ran on one thread for the time given, 2 at once.

@@ -229,92 +229,92 @@ A beta-multiplier on an rppd: gm·R_L constant, the current the most at ff among
 
 V_DS − V_DSAT of the tails and clock pairs (mV), on the whole prescaler schematic at both ends of Vcnt, beside the closure's operating point (tails held at x_min and x_max, clock bias fixed at 0.73 V). On the prescaler the bias sets the tails and the clock level shift sets the clock gate level, with the clock inputs at vdd − 0.2 V. At rest both clock gates sit at that level, and in one phase they are held 100 mV either side of it by sources in series with the gates, as in the closure's bench. A negative figure is a device in triode. The ss table binds, the others are given for information.
 
-All figures come from one run: python -m thalcml.prescaler headroom --record at commit 43ee96a.
+All figures come from one run: python -m thalcml.prescaler headroom --record at commit b531ef2.
 
 ### ss
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.08 | 1.08 |  |
-| x (master) | 0.128 | 0.150 | 0.100 | 1.415 | 1.599 | 1.750 |
-| latch current (µA) | 126.9 | 116.2 | 136.7 | 135.4 | 140.7 | 136.7 |
+| x (master) | 0.120 | 0.142 | 0.100 | 1.416 | 1.619 | 1.750 |
+| latch current (µA) | 137.2 | 123.4 | 136.7 | 142.2 | 148.1 | 136.7 |
 | clock gate level (V) | 0.698 | 0.698 | 0.730 | 0.698 | 0.698 | 0.730 |
-| m1 master | 73 | 116 | 143 | -62 | -14 | 13 |
-| m2 master | -108 | -126 | -91 | -25 | -44 | -3 |
-| m3 master | -2 | -125 | -134 | 9 | -94 | -108 |
-| m4 master | -59 | -23 | -47 | 21 | 65 | 58 |
-| m5 master | 77 | -29 | -40 | -5 | -72 | -91 |
-| m6 master | 20 | 137 | 110 | 7 | 104 | 88 |
-| m1 slave | 73 | 55 | 87 | -62 | -81 | -56 |
-| m2 slave | -108 | -70 | -28 | -25 | 26 | 64 |
-| m3 slave | -2 | 110 | 87 | 9 | 106 | 89 |
-| m4 slave | -59 | -129 | -135 | 21 | -51 | -64 |
-| m5 slave | 77 | 166 | 140 | -5 | 25 | 0 |
-| m6 slave | 20 | -98 | -105 | 7 | -97 | -114 |
-| least | -108 (m2 master) | -129 (m4 slave) | -135 (m4 slave) | -62 (m1 master) | -97 (m6 slave) | -114 (m6 slave) |
+| m1 master | 69 | 104 | 143 | -69 | -24 | 13 |
+| m2 master | -126 | -143 | -91 | -31 | -51 | -3 |
+| m3 master | -18 | -138 | -134 | -2 | -103 | -108 |
+| m4 master | -77 | -27 | -47 | 11 | 57 | 58 |
+| m5 master | 63 | -47 | -40 | -15 | -82 | -91 |
+| m6 master | 4 | 126 | 110 | -3 | 94 | 88 |
+| m1 slave | 69 | 44 | 87 | -69 | -89 | -56 |
+| m2 slave | -126 | -94 | -28 | -31 | 18 | 64 |
+| m3 slave | -18 | 99 | 87 | -2 | 95 | 89 |
+| m4 slave | -77 | -149 | -135 | 11 | -61 | -64 |
+| m5 slave | 63 | 157 | 140 | -15 | 17 | 0 |
+| m6 slave | 4 | -117 | -105 | -3 | -106 | -114 |
+| least | -126 (m2 master) | -149 (m4 slave) | -135 (m4 slave) | -69 (m1 master) | -106 (m6 slave) | -114 (m6 slave) |
 
 ### tt
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.2 | 1.2 |  |
-| x (master) | 0.120 | 0.141 | 0.100 | 1.516 | 1.660 | 1.750 |
-| latch current (µA) | 129.4 | 122.2 | 139.1 | 135.5 | 141.0 | 139.1 |
+| x (master) | 0.114 | 0.136 | 0.100 | 1.534 | 1.692 | 1.750 |
+| latch current (µA) | 143.5 | 132.8 | 139.1 | 144.6 | 150.9 | 139.1 |
 | clock gate level (V) | 0.681 | 0.681 | 0.730 | 0.681 | 0.681 | 0.730 |
-| m1 master | 99 | 164 | 206 | -22 | 39 | 79 |
-| m2 master | -60 | -77 | -37 | 15 | 2 | 51 |
-| m3 master | 152 | 13 | -25 | 164 | 52 | 12 |
-| m4 master | 97 | 108 | 56 | 178 | 218 | 186 |
-| m5 master | 225 | 112 | 75 | 150 | 74 | 32 |
-| m6 master | 170 | 286 | 236 | 163 | 264 | 225 |
-| m1 slave | 99 | 103 | 146 | -22 | -39 | -1 |
-| m2 slave | -60 | -4 | 43 | 15 | 78 | 127 |
-| m3 slave | 152 | 257 | 211 | 164 | 265 | 226 |
-| m4 slave | 97 | 21 | -13 | 178 | 94 | 55 |
-| m5 slave | 225 | 314 | 266 | 150 | 169 | 124 |
-| m6 slave | 170 | 50 | 16 | 163 | 46 | 4 |
-| least | -60 (m2 master) | -77 (m2 master) | -37 (m2 master) | -22 (m1 master) | -39 (m1 slave) | -1 (m1 slave) |
+| m1 master | 95 | 158 | 206 | -30 | 30 | 79 |
+| m2 master | -76 | -93 | -37 | 9 | -5 | 51 |
+| m3 master | 132 | -13 | -25 | 151 | 39 | 12 |
+| m4 master | 74 | 92 | 56 | 165 | 207 | 186 |
+| m5 master | 207 | 86 | 75 | 136 | 60 | 32 |
+| m6 master | 149 | 271 | 236 | 151 | 251 | 225 |
+| m1 slave | 95 | 96 | 146 | -30 | -47 | -1 |
+| m2 slave | -76 | -25 | 43 | 9 | 72 | 127 |
+| m3 slave | 132 | 240 | 211 | 151 | 252 | 226 |
+| m4 slave | 74 | -12 | -13 | 165 | 81 | 55 |
+| m5 slave | 207 | 303 | 266 | 136 | 157 | 124 |
+| m6 slave | 149 | 20 | 16 | 151 | 34 | 4 |
+| least | -76 (m2 master) | -93 (m2 master) | -37 (m2 master) | -30 (m1 master) | -47 (m1 slave) | -1 (m1 slave) |
 
 ### ff
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.32 | 1.32 |  |
-| x (master) | 0.116 | 0.134 | 0.100 | 1.589 | 1.718 | 1.750 |
-| latch current (µA) | 140.4 | 135.3 | 150.0 | 143.7 | 149.0 | 150.0 |
+| x (master) | 0.112 | 0.131 | 0.100 | 1.591 | 1.724 | 1.750 |
+| latch current (µA) | 155.2 | 147.3 | 150.0 | 154.3 | 160.0 | 150.0 |
 | clock gate level (V) | 0.665 | 0.665 | 0.730 | 0.665 | 0.665 | 0.730 |
-| m1 master | 126 | 195 | 249 | 9 | 74 | 126 |
-| m2 master | -27 | -45 | 6 | 48 | 36 | 94 |
-| m3 master | 291 | 151 | 92 | 303 | 187 | 125 |
-| m4 master | 237 | 242 | 174 | 318 | 364 | 309 |
-| m5 master | 358 | 241 | 181 | 288 | 206 | 143 |
-| m6 master | 303 | 421 | 355 | 304 | 410 | 351 |
-| m1 slave | 126 | 134 | 188 | 9 | -8 | 43 |
-| m2 slave | -27 | 35 | 90 | 48 | 114 | 171 |
-| m3 slave | 291 | 397 | 333 | 303 | 410 | 350 |
-| m4 slave | 237 | 162 | 104 | 318 | 225 | 163 |
-| m5 slave | 358 | 451 | 387 | 288 | 310 | 246 |
-| m6 slave | 303 | 187 | 128 | 304 | 181 | 119 |
-| least | -27 (m2 master) | -45 (m2 master) | 6 (m2 master) | 9 (m1 master) | -8 (m1 slave) | 43 (m1 slave) |
+| m1 master | 122 | 190 | 249 | 1 | 66 | 126 |
+| m2 master | -40 | -58 | 6 | 41 | 29 | 94 |
+| m3 master | 272 | 129 | 92 | 288 | 172 | 125 |
+| m4 master | 216 | 226 | 174 | 304 | 352 | 309 |
+| m5 master | 339 | 218 | 181 | 274 | 191 | 143 |
+| m6 master | 282 | 406 | 355 | 290 | 398 | 351 |
+| m1 slave | 122 | 128 | 188 | 1 | -16 | 43 |
+| m2 slave | -40 | 19 | 90 | 41 | 108 | 171 |
+| m3 slave | 272 | 381 | 333 | 288 | 397 | 350 |
+| m4 slave | 216 | 135 | 104 | 304 | 210 | 163 |
+| m5 slave | 339 | 439 | 387 | 274 | 297 | 246 |
+| m6 slave | 282 | 161 | 128 | 290 | 167 | 119 |
+| least | -40 (m2 master) | -58 (m2 master) | 6 (m2 master) | 1 (m1 master) | -16 (m1 slave) | 43 (m1 slave) |
 
 ### ss_cold
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.08 | 1.08 |  |
-| x (master) | 0.115 | 0.135 | 0.100 | 1.498 | 1.636 | 1.750 |
-| latch current (µA) | 80.5 | 77.6 | 103.9 | 82.5 | 86.7 | 103.9 |
+| x (master) | 0.114 | 0.134 | 0.100 | 1.504 | 1.645 | 1.750 |
+| latch current (µA) | 83.2 | 79.8 | 103.9 | 84.3 | 88.6 | 103.9 |
 | clock gate level (V) | 0.720 | 0.720 | 0.730 | 0.720 | 0.720 | 0.730 |
-| m1 master | 84 | 153 | 156 | -7 | 59 | 54 |
-| m2 master | -37 | -49 | -50 | 20 | 17 | 23 |
-| m3 master | 106 | -30 | -50 | 115 | 2 | -22 |
-| m4 master | 62 | 70 | 51 | 126 | 171 | 156 |
-| m5 master | 159 | 46 | 25 | 105 | 21 | -5 |
-| m6 master | 115 | 230 | 211 | 116 | 219 | 196 |
-| m1 slave | 84 | 103 | 105 | -7 | -15 | -22 |
-| m2 slave | -37 | 25 | 24 | 20 | 87 | 93 |
-| m3 slave | 106 | 206 | 187 | 115 | 219 | 197 |
-| m4 slave | 62 | -18 | -41 | 126 | 34 | 12 |
-| m5 slave | 159 | 251 | 234 | 105 | 129 | 101 |
-| m6 slave | 115 | 2 | -21 | 116 | -4 | -28 |
-| least | -37 (m2 master) | -49 (m2 master) | -50 (m3 master) | -7 (m1 master) | -15 (m1 slave) | -28 (m6 slave) |
+| m1 master | 83 | 151 | 156 | -8 | 57 | 54 |
+| m2 master | -40 | -53 | -50 | 19 | 16 | 23 |
+| m3 master | 102 | -35 | -50 | 112 | -1 | -22 |
+| m4 master | 58 | 67 | 51 | 123 | 168 | 156 |
+| m5 master | 155 | 41 | 25 | 102 | 18 | -5 |
+| m6 master | 111 | 227 | 211 | 113 | 216 | 196 |
+| m1 slave | 83 | 101 | 105 | -8 | -18 | -22 |
+| m2 slave | -40 | 20 | 24 | 19 | 86 | 93 |
+| m3 slave | 102 | 203 | 187 | 112 | 217 | 197 |
+| m4 slave | 58 | -25 | -41 | 123 | 31 | 12 |
+| m5 slave | 155 | 249 | 234 | 102 | 126 | 101 |
+| m6 slave | 111 | -4 | -21 | 113 | -7 | -28 |
+| least | -40 (m2 master) | -53 (m2 master) | -50 (m3 master) | -8 (m1 master) | -18 (m1 slave) | -28 (m6 slave) |
