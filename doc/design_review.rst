@@ -160,9 +160,12 @@ open until the part is built and passes.
      - Part built. The closure prints the least V_DS − V_DSAT over M1 to M6 of both latches in
        one clock phase at every corner (``doc/sizing.md``, Closure): −135 mV at ss and −187 mV
        at ff_hot_lv with the clock bias at 0.73 V, so clock-pair and tail devices sit in triode
-       there while the latch still locks and swings. The device-made clock bias that tracks
-       process and temperature is not built yet. Pending: ``thalcml:design:level_shift``,
-       ``prescaler:spec:supply_current``.
+       there while the latch still locks and swings. The clock level shift now makes the clock
+       bias from devices (0.698 V at ss, 0.720 V at ss and −40 °C), and the tail replicas sit
+       under cascodes on it, so the supply current moves 2.5% over Vcnt at ss
+       (``doc/prescaler.md``, run of ``signoff run signoff/prescaler.toml`` at b531ef2). At ss
+       M2 still has −126 mV at rest (``doc/sizing.md``, headroom at b531ef2). Pending:
+       ``thalcml:find:clock_pair_triode``, ``prescaler:spec:supply_current``.
    * - R12
      - 400 µA at ff cannot be met with a reference set by a resistor.
      - The totals are 296 to 349 µA at tt, 440 to 499 µA at ff and 185 to 231 µA at ss (ff/tt
@@ -170,8 +173,11 @@ open until the part is built and passes.
      - The binding row supply_current (at most 400 µA) fails at ff.
      - A constant-gm (β-multiplier) reference with a start-up device. U1 later moved the sizing
        corners for this reference.
-     - Not built yet. Waits for the bias circuit and the sizing report, with the supply_current
-       rows met at ff with margin. Pending: ``thalcml:design:schematics``,
+     - Part built. The bias holds the free-running supply current at 361.1, 353.9 and
+       392.1 µA at tt, ss and ff on the whole schematic (``doc/prescaler.md``, run at b531ef2),
+       2% under the limit at ff. Two crossings with low-value resistors reach 527.0 and
+       437.3 µA. Pending: ``thalcml:find:supply_margin_ff``,
+       ``thalcml:crossing:prescaler:ff_hot_lv``, ``thalcml:crossing:prescaler:ss_rbcs``,
        ``prescaler:spec:supply_current``, ``prescaler:spec:supply_current_locked``.
    * - S1
      - No bench powers the block up, so a bias reference that does not start passes each row.
@@ -184,9 +190,12 @@ open until the part is built and passes.
      - Each freerun transient starts with the VDD source at 0 V and ramps it to the corner's
        supply in 10 ns before the kick. A ``startup`` bench ramps VDD over 1 µs with a coarse
        step and checks the reference and the tails.
-     - Not built yet. Waits for the bias, the freerun bench and the startup bench, run at each
-       corner, and a patch that disconnects the start-up device, which must fail them. Pending:
-       ``thalcml:bench:power_up``.
+     - Built. The free-run bench of the whole prescaler ramps VDD from 0 V at each point and
+       prints the clock gate level at the kick and in the window. The startup bench ramps VDD
+       over 1 µs and holds the supply current, VB1, VB2 and VGREF to the values of
+       ``thalcml.startup``. Without its start-up device the reference still starts from leakage
+       at tt, ss and ff, so the patch ``bias_startup_open`` is caught at ss and −40 °C by
+       ``tests/test_startup.py``, which signoff runs as the fault's command.
    * - S2
      - The lock window can fit between two slips.
      - At 1.6235 GHz the divider slips every 147 input cycles. A 96-input-cycle window centred
@@ -333,9 +342,11 @@ open until the part is built and passes.
      - The clock pairs fall into triode at ss and at the cold crossing (as in R11), which puts
        swing and lock_range there at risk.
      - MIM coupling onto a device-made clock bias that tracks process and temperature.
-     - Not built yet. Waits for the clock level shift and the crossing runs, with the
-       operating-point table at ss and at the crossings. Pending:
-       ``thalcml:design:level_shift``, ``thalcml:crossing:prescaler``.
+     - Built. MIM coupling (16 µm × 16 µm) onto a clock bias made by M1 to M3, 0.665 to
+       0.720 V over tt, ss, ff and ss at −40 °C, with the gate swing at least 91.9% of the
+       input (``doc/prescaler.md``, ``tests/test_clock_shift.py``). The operating-point table
+       is in ``doc/sizing.md`` (headroom at b531ef2). Pending:
+       ``thalcml:find:clock_pair_triode``.
    * - P3
      - The swing at 3 GHz input misses at ss with the sizing of the feasibility study.
      - 277 mVpp (270 mVpp with MIM coupling) against 300 mVpp, at x = 0.85 (study run
@@ -388,8 +399,11 @@ open until the part is built and passes.
        (``doc/sizing.md``, Closure, runs at 77e8254): the replica misses ss (x_max stops, no
        lock at 3 GHz), PTAT misses tt (x_max stops) and ff (no lock at 3 GHz), and constant-gm
        closes current and swing together at tt, ss and ff (369, 359 and 396 µA; 395, 360 and
-       424 mVpp) and is kept. The bias itself is not built yet. Pending:
-       ``thalcml:design:schematics``, ``prescaler:spec:supply_current``,
+       424 mVpp) and is kept. The bias is built and gives 361.1, 353.9 and 392.1 µA at tt, ss
+       and ff on the whole schematic (run at b531ef2). At ss and −40 °C it gives 20% less than
+       the sizing's model of the reference, and 4 of 13 free-run points stop. The swing on the
+       whole prescaler waits for the swing bench. Pending:
+       ``thalcml:crossing:prescaler:ss_cold``, ``prescaler:spec:supply_current``,
        ``prescaler:spec:swing``.
    * - V2
      - x_max is a mirror ratio, the same at each corner, and it sat below what ss needs for
@@ -426,8 +440,11 @@ open until the part is built and passes.
      - The seconds a step are measured on the whole schematic with the fingers split as soon as
        it exists, and one CI run is timed on two cores before layout. The windows of the
        stretch benches are shortened first.
-     - Not built yet. Waits for the whole schematic and the timed two-core run. ``.ci/run``
-       prints its time and core count. Pending: ``thalcml:budget:two_core_run``.
+     - Part built. ``doc/budget.md`` gives 0.776 ms a step on the whole schematic, 2.483 ms
+       with the fingers split and an RC factor of 1.42 from a pair cell's extraction. The
+       budget closes on the schematic (28 minutes on two cores) and not on the extracted
+       prescaler (110 minutes), unless the bias settling is also stepped coarsely, which is not
+       built. Pending: ``thalcml:budget:extracted_prescaler``, ``thalcml:budget:two_core_run``.
    * - V5
      - The freerun kick came before the AC-coupled clock bias had settled.
      - 21 kΩ on about 0.65 pF is 13 ns. At the 10 ns kick the gates sit near 0.2 V and the kick
@@ -442,8 +459,10 @@ open until the part is built and passes.
        (``tests/test_bench.py`` checks the count against the time constant by hand). It prints
        the clock gate DC at the kick and in the window, and a kick more than 1% off the bias
        fails the run. In the run of ``doc/freerun_results.toml`` both read 0.729 to 0.731 V
-       against 0.73 V. The on-chip level shift is not built yet. Pending:
-       ``thalcml:design:level_shift``, ``prescaler:spec:tuning_span``.
+       against 0.73 V. On the whole prescaler the level shift's time constant is about 3 ns,
+       the kick comes at 150 ns, after the bias has settled, and the clock gates move by
+       1.6 mV at most between the kick and the window (run at b531ef2). Pending:
+       ``prescaler:spec:tuning_span``.
    * - F1
      - The pair generator routed the drains of one pair unequally. Found by reading the
        generator, then measured.
@@ -459,6 +478,37 @@ open until the part is built and passes.
        3 to 6 µm². The bench then read 0.04% to 0.54% at tt, ss and ff.
      - The pair capacitance bench at each corner in ``signoff/primitives.toml``, and its planted
        fault ``pair_drain_finger``, which must read above 2%.
+   * - F2
+     - The supply current followed Vcnt on the whole prescaler.
+     - On the first drawing of the bias the free-run supply current moved 7.8%, 10.1% and 5.5%
+       over Vcnt at tt, ss and ff (``signoff sim signoff/prescaler.toml freerun --schematic``
+       on the bias of da53b0c). MPB added the steering current to the supply only when MA
+       conducted, the steering tail was squeezed at Vcnt = 0, and the replica cascodes sat at
+       0.74 V while the clock gates sat at 0.665 to 0.720 V.
+     - The supply current at most 400 µA must hold at every Vcnt, and a current that follows
+       Vcnt moves the gain of the latch across the band. The constancy within 5% that the
+       prescaler is held to failed.
+     - MPC and MPE mirror MB's current into VSS, the steering tail is cascoded from VREF with
+       wider pair devices, and the replica cascodes take VCK from the level shift. The spread
+       became 0.34%, 2.52% and 1.08% (run at b531ef2).
+     - ``tests/test_bias.py`` (supply current within 5% over Vcnt at tt, ss and ff, DC), and the
+       stretch row ``supply_current_flat`` of ``signoff/prescaler.toml``.
+   * - F3
+     - The one-phase case of the headroom benches holds each clock gate 100 mV off its level.
+     - ``benches/headroom.sp`` and ``benches/prescaler_headroom.sp`` hold the gates ±100 mV,
+       while the rows' 200 mVpp differential input is ±50 mV on each pin.
+     - A measurement that fails a passing design: the one-phase columns of ``doc/sizing.md``
+       read deeper triode than the input of the rows gives.
+     - None yet. The at-rest columns bound the figures from the other side.
+     - Listed: ``thalcml:find:headroom_phase_swing``.
+   * - F4
+     - Rows of the project's own configuration cannot stay open for a missing layout.
+     - signoff fails an own row of ``signoff/prescaler.toml`` because the prescaler has no
+       layout, and the locked pending list holds no ``prescaler:spec`` row for it.
+     - The startup rows and the supply constancy row would turn SIGNOFF OPEN into SIGNOFF FAIL.
+     - The rows are stretch rows until the layout exists, printed at every corner, and
+       ``tests/test_startup.py`` gates the startup bench at tt, ss, ff and ss at −40 °C.
+     - ``tests/test_startup.py``; the rows in ``signoff/prescaler.toml``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave

@@ -9,7 +9,7 @@ TABLE = Path(__file__).resolve().parent.parent / "doc" / "design_review.rst"
 
 IDS = ([f"R{n}" for n in range(1, 13)] + ["S1", "S2"] + [f"T{n}" for n in range(1, 5)]
        + [f"U{n}" for n in range(1, 7)] + [f"P{n}" for n in range(1, 6)]
-       + [f"V{n}" for n in range(1, 6)] + ["F1"])
+       + [f"V{n}" for n in range(1, 6)] + ["F1", "F2", "F3", "F4"])
 
 
 def problems(path):
