@@ -80,6 +80,14 @@ points with the settling, where 37k were planned. The free-running frequencies a
 log(f) over 0.44 to 1.13 GHz, the span of the tt sweep in `doc/freerun_results.toml`. Jitter
 and startup have no bench yet and keep the 8.7k steps a run that the plan gave them.
 
+The free-run bench of the whole prescaler (`benches/prescaler_freerun.sp`) differs from that
+estimate. It steps each point at a 62nd of the period of the point before it from time zero,
+kicks at 150 ns and runs 60 cycles, and a point whose own period is shorter is run once more.
+In the run of `signoff run signoff/prescaler.toml` at b531ef2 the 13 points took 182 s of
+elapsed time at tt (10 to 26 s a point), with the three corners side by side on a machine of 8
+cores, so the bench costs about 3 CPU-minutes a corner on the schematic, or 9 for the three
+corners where the table plans 4.6.
+
 ## Budget table
 
 The table counts the runs of the plan at three corners, each lock-type run at its own input
