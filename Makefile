@@ -69,9 +69,11 @@ reports: schematics
 	$(PYTHON) -m thalcml.sizing
 	$(PYTHON) -m thalcml.crossings report
 
-# the primitive benches at the four crossings, once, outside CI: doc/crossings.md
-crossings: layout netlists
+# the primitive benches and the whole prescaler's freerun and startup benches at the four
+# crossings, once, outside CI: doc/crossings.md; commit first, because each record names its commit
+crossings: layout netlists schematics
 	$(PYTHON) -m thalcml.crossings run
+	$(PYTHON) -m thalcml.crossings prescaler
 
 # seconds a step of a lock-type transient on the whole prescaler, plain and with fingers split,
 # and the RC factor of a pair cell's extraction: one run at a time on one core, outside CI

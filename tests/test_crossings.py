@@ -1,7 +1,7 @@
 """Reading signoff sim's verdicts at a crossing, and the crossings report's inputs."""
 import pytest
 
-from thalcml import crossings
+from thalcml import bench, crossings
 
 OUTPUT = """pairs ss_cold: ca_ff=2.3772..5.2645, cd_mismatch_pct=0.036428..0.64333
 row pair_cap_mismatch, met: 0.6433308 % (at most 2) at ss_cold; 8 values from 0.036 to 0.64
@@ -35,3 +35,148 @@ def test_results_file_refused_when_missing_or_garbled(tmp_path):
     bad.write_text("[[row]\n")
     with pytest.raises(crossings.CrossingError, match="not readable"):
         crossings.read_primitives(bad)
+
+
+# the whole prescaler at the crossings
+
+FREERUN = ("freerun {corner}: t10=1.7923e-07..2.4517e-07, t20=none, osc_points=9, "
+           "fmin_ghz=0.42645, fmax_ghz=1.3363, span=0, idd_max_ua=210.93, idd_spread_pct=1.3408, "
+           "ck_drift_mv=0.67828\n"
+           "row supply_current, met on the schematic: 210.93 uA (at most 400) at {corner}\n"
+           "row tuning_span, missed on the schematic: 0 (at least 3) at {corner}\n"
+           "row supply_current_flat, met on the schematic: 1.3408 % (at most 5) at {corner}\n"
+           "Not a sign-off. Schematic of prescaler; runs in build/signoff/x\n")
+STARTUP = ("startup {corner}: idd_ua=207.44, vb1_v=0.3689, vb2_v=0.46728, vgref_v=0.45287, "
+           "expected_idd_ua=258.49, expected_vb1_v=0.37408, expected_vb2_v=0.47044, "
+           "expected_vgref_v=0.46237, idd_err_pct=19.748, vb1_err_pct=1.3841, "
+           "vb2_err_pct=0.67235, vgref_err_pct=2.0548\n"
+           "row startup_idd, missed on the schematic: 19.7476 % (at most 10) at {corner}; "
+           "1 values from 19.748 to 19.748, 1 outside\n"
+           "row startup_vb1, met on the schematic: 1.3841 % (at most 10) at {corner}\n")
+
+
+def test_summary_keeps_the_figures_and_skips_the_step_measures():
+    figures = crossings.summary(FREERUN.format(corner="ss_cold"), "freerun", "ss_cold")
+    assert list(figures) == list(crossings.WHOLE_FIGURES["freerun"])
+    assert figures["osc_points"] == 9 and figures["span"] == 0
+    assert figures["fmax_ghz"] == 1.3363 and figures["ck_drift_mv"] == 0.67828
+    figures = crossings.summary(STARTUP.format(corner="ff_rwcs"), "startup", "ff_rwcs")
+    assert figures["expected_idd_ua"] == 258.49 and figures["idd_err_pct"] == 19.748
+
+
+@pytest.mark.parametrize("change,words", [
+    (("fmin_ghz=0.42645", "fmin_ghz=none"), "fmin_ghz is 'none'"),
+    (("span=0", "span=0..3.1"), "span is '0..3.1'"),
+    (("span=0", "span=nan"), "span is nan"),
+    (("span=0, ", "span=0,"), "span is '0,idd_max_ua=210.93'"),
+    (("span=0", "span"), "'span' in the summary line"),
+    (("span=0", "fmin_ghz=0.4"), "'fmin_ghz=0.4' in the summary line"),
+    (("ck_drift_mv=0.67828", "t10=1e-9"), "printed no ck_drift_mv"),
+    (("freerun ss_cold: ", "freerun ss_cold: ngspice failed\nfreerun ss_cold: "),
+     "printed 2 summary lines"),
+    (("freerun ss_cold: ", "freerun tt: "), "printed 0 summary lines")])
+def test_garbled_or_missing_figure_fails(change, words):
+    text = FREERUN.format(corner="ss_cold").replace(*change, 1)
+    with pytest.raises(crossings.CrossingError, match=words):
+        crossings.summary(text, "freerun", "ss_cold")
+
+
+def test_row_without_a_unit():
+    found = crossings.strict_verdicts(FREERUN.format(corner="ss_rbcs"), "freerun", "ss_rbcs")
+    assert found[1] == ("tuning_span", False, 0.0, "", "at least", 3.0)
+    assert [row for row, *_ in found] == ["supply_current", "tuning_span", "supply_current_flat"]
+
+
+@pytest.mark.parametrize("text", [
+    "freerun ss_cold: ngspice: error\n",
+    FREERUN.format(corner="ss_cold") + "row supply_current_locked, not measured: 0 of 1 runs\n",
+    FREERUN.format(corner="ss_cold").replace("at ss_cold\nrow supply_current_flat",
+                                             "at ff_rwcs\nrow supply_current_flat")])
+def test_crossing_without_its_verdicts_fails(text):
+    with pytest.raises(crossings.CrossingError, match="judged no row|no verdict at ss_cold"):
+        crossings.strict_verdicts(text, "freerun", "ss_cold")
+
+
+class FakeSim:
+    """Stands in for signoff sim, printing OUTPUTS[bench] at the corner it is given."""
+    OUTPUTS = {"freerun": FREERUN, "startup": STARTUP}
+
+    def __init__(self, args, **kwargs):
+        self.args = args
+
+    def communicate(self):
+        name, corner = self.args[3], self.args[self.args.index("--corner") + 1]
+        assert self.args[:3] == ["signoff", "sim", crossings.WHOLE_CONFIG]
+        assert "--schematic" in self.args
+        return self.OUTPUTS[name].format(corner=corner), None
+
+
+def test_record_round_trip(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "Popen", FakeSim)
+    path = tmp_path / "crossings_prescaler.toml"
+    path.write_text(crossings.prescaler("commit abc1234"))
+    made, figures, rows = crossings.read_prescaler(path)
+    assert made == "python -m thalcml.crossings prescaler at commit abc1234"
+    assert set(figures) == {(b, c) for b in ("freerun", "startup") for c in crossings.CROSSINGS}
+    assert figures["freerun", "ff_hot_lv"]["idd_spread_pct"] == 1.3408
+    assert figures["startup", "ss_rbcs"]["vgref_err_pct"] == 2.0548
+    assert len(rows) == 4 * 5
+    assert {"bench": "freerun", "corner": "ss_cold", "row": "tuning_span", "met": False,
+            "value": 0.0, "unit": "", "bound": "at least", "limit": 3.0} in rows
+
+
+def test_a_crossing_without_a_verdict_writes_nothing(tmp_path, monkeypatch):
+    class Silent(FakeSim):
+        def communicate(self):
+            text, _ = super().communicate()
+            if "ff_hot_lv" in self.args:
+                text = text.split("\nrow ")[0] + "\n"
+            return text, None
+    monkeypatch.setattr(crossings.subprocess, "Popen", Silent)
+    monkeypatch.setattr(bench, "commit", lambda: "commit abc1234")
+    monkeypatch.chdir(tmp_path)
+    assert crossings.main(["prescaler"]) == 1
+    assert not (tmp_path / crossings.WHOLE).exists()
+    assert not (tmp_path / crossings.REPORT).exists()
+
+
+def test_garbled_record_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "Popen", FakeSim)
+    text = crossings.prescaler("commit abc1234")
+    path = tmp_path / "crossings_prescaler.toml"
+    path.write_text(text.replace('corner = "ss_rbcs"', 'corner = "ss"'))
+    with pytest.raises(crossings.CrossingError, match="unknown, repeated"):
+        crossings.read_prescaler(path)
+    path.write_text(text.replace("ck_drift_mv = ", "drift_mv = "))
+    with pytest.raises(crossings.CrossingError, match="unknown, repeated"):
+        crossings.read_prescaler(path)
+    path.write_text(text.replace("osc_points = 9", 'osc_points = "9"', 1))
+    with pytest.raises(crossings.CrossingError, match="not a number"):
+        crossings.read_prescaler(path)
+    path.write_text(text.replace('[[row]]\nbench = "startup"\ncorner = "ff_rwcs"',
+                                 '[[row]]\nbench = "startup"\ncorner = "tt"', 1))
+    with pytest.raises(crossings.CrossingError, match="row of startup at tt has no figures"):
+        crossings.read_prescaler(path)
+    kept = [block for block in text.split("\n\n") if 'corner = "ss_rbcs"' not in block
+            or 'bench = "freerun"' not in block]
+    path.write_text("\n\n".join(kept))
+    with pytest.raises(crossings.CrossingError, match="no figures of freerun at ss_rbcs"):
+        crossings.read_prescaler(path)
+    path.write_text(text.replace("# generated by", "# made by"))
+    with pytest.raises(crossings.CrossingError, match="does not open with the run"):
+        crossings.read_prescaler(path)
+
+
+def test_report_section_of_the_whole_prescaler(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "Popen", FakeSim)
+    path = tmp_path / "crossings_prescaler.toml"
+    path.write_text(crossings.prescaler("commit abc1234"))
+    lines = crossings.whole(path)
+    assert lines[0] == "## Whole prescaler with its own bias"
+    assert "python -m thalcml.crossings prescaler at commit abc1234" in lines[2]
+    assert ("| ss_cold | 9 of 13 | 0.426 | 1.336 | 0.00 | 210.9 | 1.34 | 0.68 | "
+            "tuning_span 0 (≥ 3) |") in lines
+    assert "| ff_rwcs | supply current (µA) | 207.4 | 258.5 | 19.75 |" in lines
+    assert "| ss_rbcs | reference gate (V) | 0.4529 | 0.4624 | 2.05 |" in lines
+    assert lines[-1].startswith("Rows of the startup bench missed: ss_cold: startup_idd "
+                                "19.7476 % (≤ 10);")

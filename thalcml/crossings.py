@@ -1,7 +1,9 @@
-"""The crossings outside the locked corners: the primitive benches run there by signoff sim,
-and doc/crossings.md written from the recorded results of the primitives and the prescaler."""
+"""The crossings outside the locked corners: the primitive benches and the whole prescaler's
+freerun and startup benches run there by signoff sim, and doc/crossings.md written from the
+recorded results of the primitives, the sizing closure and the whole prescaler."""
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 import sys
@@ -16,13 +18,26 @@ BENCHES = ("pairs", "mirrors", "loads")
 CROSSINGS = ("ss_cold", "ff_hot_lv", "ss_rbcs", "ff_rwcs")
 PRIMITIVES = Path("doc/crossings_primitives.toml")
 PRESCALER = Path("doc/closure_constant_gm.toml")
+WHOLE_CONFIG = "signoff/prescaler_crossings.toml"
+WHOLE = Path("doc/crossings_prescaler.toml")
+WHOLE_FIGURES = {
+    "freerun": ("osc_points", "fmin_ghz", "fmax_ghz", "span", "idd_max_ua", "idd_spread_pct",
+                "ck_drift_mv"),
+    "startup": ("idd_ua", "vb1_v", "vb2_v", "vgref_v",
+                "expected_idd_ua", "expected_vb1_v", "expected_vb2_v", "expected_vgref_v",
+                "idd_err_pct", "vb1_err_pct", "vb2_err_pct", "vgref_err_pct"),
+}
+# the deck's own step measures, a range over the points that may read 'none'
+STEP_MEASURES = ("t10", "t20")
 REPORT = Path("doc/crossings.md")
 # signoff sim's verdict line of a row, e.g.
 # row pair_cap_mismatch, met: 0.6433308 % (at most 2) at ss_cold; 8 values from ...
-# and with --schematic "row startup_vb1, met on the schematic: 1.59 % (at most 10) at ss_cold"
-ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (\S+) (\S+) \((at most|at least) (\S+)\) "
-                 r"at (\w+)")
-USAGE = "usage: python -m thalcml.crossings run|report"
+# and with --schematic "row startup_vb1, met on the schematic: 1.59 % (at most 10) at ss_cold";
+# a row without a unit reads "row tuning_span, missed on the schematic: 0 (at least 3) at ss_cold"
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (\S+)(?: (\S+))? "
+                 r"\((at most|at least) (\S+)\) at (\w+)")
+ROW_KEYS = {"bench", "corner", "row", "met", "value", "unit", "bound", "limit"}
+USAGE = "usage: python -m thalcml.crossings run|prescaler|report"
 
 
 class CrossingError(FlowError):
@@ -35,12 +50,63 @@ def verdicts(output: str, bench: str, corner: str) -> list:
     for line in output.splitlines():
         m = ROW.match(line.strip())
         if m and m.group(7) == corner:
-            found.append((m.group(1), m.group(2) == "met", float(m.group(3)), m.group(4),
+            found.append((m.group(1), m.group(2) == "met", float(m.group(3)), m.group(4) or "",
                           m.group(5), float(m.group(6))))
     if not found:
         raise CrossingError(f"signoff sim {bench} at {corner} judged no row: "
                             f"{output.strip().splitlines()[-1:] or ['no output']}")
     return found
+
+
+def strict_verdicts(output: str, bench: str, corner: str) -> list:
+    """As verdicts, where each line of signoff sim that starts with 'row ' must be a verdict at
+    the corner, so a row that was not measured fails the run."""
+    for line in output.splitlines():
+        line = line.strip()
+        m = ROW.match(line)
+        if line.startswith("row ") and (not m or m.group(7) != corner):
+            raise CrossingError(f"signoff sim {bench} at {corner}: no verdict at {corner} in "
+                                f"{line!r}")
+    return verdicts(output, bench, corner)
+
+
+def summary(output: str, bench: str, corner: str) -> dict:
+    """The bench's figures from signoff sim's summary line, e.g. 'freerun ss_cold: t10=none,
+    osc_points=9, fmin_ghz=0.42645, ...'; each of WHOLE_FIGURES[bench] is a number there."""
+    head = f"{bench} {corner}: "
+    lines = [line.strip() for line in output.splitlines() if line.strip().startswith(head)]
+    if len(lines) != 1:
+        raise CrossingError(f"signoff sim {bench} at {corner} printed {len(lines)} summary lines")
+    figures = {}
+    for pair in lines[0].removeprefix(head).split(", "):
+        name, equals, value = pair.partition("=")
+        if not equals or not re.fullmatch(r"\w+", name) or name in figures:
+            raise CrossingError(f"signoff sim {bench} at {corner}: {pair!r} in the summary line")
+        if name in STEP_MEASURES:
+            continue
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise CrossingError(f"signoff sim {bench} at {corner}: {name} is {value!r}") from None
+        if not math.isfinite(figures[name]):
+            raise CrossingError(f"signoff sim {bench} at {corner}: {name} is {value}")
+    missing = [name for name in WHOLE_FIGURES[bench] if name not in figures]
+    if missing:
+        raise CrossingError(f"signoff sim {bench} at {corner} printed no {', '.join(missing)}")
+    return {name: figures[name] for name in WHOLE_FIGURES[bench]}
+
+
+def toml_row(bench: str, corner: str, verdict: tuple) -> list:
+    row, met, value, unit, bound, limit = verdict
+    return ["[[row]]", f'bench = "{bench}"', f'corner = "{corner}"', f'row = "{row}"',
+            f"met = {str(met).lower()}", f"value = {value:.6g}", f'unit = "{unit}"',
+            f'bound = "{bound}"', f"limit = {limit:g}", ""]
+
+
+def show(bench: str, corner: str, verdict: tuple) -> None:
+    row, met, value, unit, bound, limit = verdict
+    print(f"{bench} {corner}: {row} {'met' if met else 'missed'} "
+          f"{value:g} {unit} ({bound} {limit:g})", flush=True)
 
 
 def run(commit: str) -> str:
@@ -49,32 +115,135 @@ def run(commit: str) -> str:
         for corner in CROSSINGS:
             proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
                                   capture_output=True, text=True, stdin=subprocess.DEVNULL)
-            text = proc.stdout + proc.stderr
-            for row, met, value, unit, bound, limit in verdicts(text, bench, corner):
-                print(f"{bench} {corner}: {row} {'met' if met else 'missed'} "
-                      f"{value:g} {unit} ({bound} {limit:g})", flush=True)
-                out += ["[[row]]", f'bench = "{bench}"', f'corner = "{corner}"',
-                        f'row = "{row}"', f"met = {str(met).lower()}", f"value = {value:.6g}",
-                        f'unit = "{unit}"', f'bound = "{bound}"', f"limit = {limit:g}", ""]
+            for verdict in verdicts(proc.stdout + proc.stderr, bench, corner):
+                show(bench, corner, verdict)
+                out += toml_row(bench, corner, verdict)
     return "\n".join(out)
 
 
-def read_primitives(path: Path = PRIMITIVES) -> tuple:
+def prescaler(commit: str) -> str:
+    """The whole prescaler's schematic, each bench at the four crossings side by side, a
+    signoff sim of its own for each crossing, so that each row is judged there."""
+    out = [f"# generated by python -m thalcml.crossings prescaler at {commit}", ""]
+    for bench in WHOLE_FIGURES:
+        procs = {corner: subprocess.Popen(
+            ["signoff", "sim", WHOLE_CONFIG, bench, "--schematic", "--corner", corner,
+             "-j", "1", "--out", f"build/signoff/prescaler-crossings/{bench}-{corner}"],
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            stdin=subprocess.DEVNULL) for corner in CROSSINGS}
+        texts = {corner: proc.communicate()[0] for corner, proc in procs.items()}
+        for corner in CROSSINGS:
+            figures = summary(texts[corner], bench, corner)
+            print(f"{bench} {corner}: " + ", ".join(f"{k}={v:g}" for k, v in figures.items()),
+                  flush=True)
+            out += ["[[figures]]", f'bench = "{bench}"', f'corner = "{corner}"']
+            out += [f"{name} = {value:.6g}" for name, value in figures.items()] + [""]
+            for verdict in strict_verdicts(texts[corner], bench, corner):
+                show(bench, corner, verdict)
+                out += toml_row(bench, corner, verdict)
+    return "\n".join(out)
+
+
+def load(path: Path) -> tuple:
+    """The run named on the first line of a generated file, and its TOML."""
     if not path.is_file():
         raise CrossingError(f"{path} is missing: run make crossings")
     text = path.read_text()
     try:
-        rows = tomllib.loads(text).get("row")
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise CrossingError(f"{path} is not readable TOML ({e})") from None
-    keys = {"bench", "corner", "row", "met", "value", "unit", "bound", "limit"}
+    first = (text.splitlines() or [""])[0]
+    if not first.startswith("# generated by "):
+        raise CrossingError(f"{path} does not open with the run that made it")
+    return first.removeprefix("# generated by "), data
+
+
+def checked_rows(path: Path, rows) -> list:
     if not isinstance(rows, list) or not rows or any(
-            not isinstance(r, dict) or set(r) != keys for r in rows):
-        raise CrossingError(f"{path}: each [[row]] holds {', '.join(sorted(keys))}")
-    return text.splitlines()[0].removeprefix("# generated by "), rows
+            not isinstance(r, dict) or set(r) != ROW_KEYS for r in rows):
+        raise CrossingError(f"{path}: each [[row]] holds {', '.join(sorted(ROW_KEYS))}")
+    return rows
 
 
-def report() -> str:
+def read_primitives(path: Path = PRIMITIVES) -> tuple:
+    made, data = load(path)
+    return made, checked_rows(path, data.get("row"))
+
+
+def read_prescaler(path: Path = WHOLE) -> tuple:
+    """The run, the figures of each bench and crossing, and the rows judged there."""
+    made, data = load(path)
+    rows = checked_rows(path, data.get("row"))
+    figures = {}
+    for entry in data.get("figures", []):
+        if not isinstance(entry, dict):
+            raise CrossingError(f"{path}: a [[figures]] entry is not a table")
+        key = (entry.get("bench"), entry.get("corner"))
+        names = set(WHOLE_FIGURES.get(key[0], ())) | {"bench", "corner"}
+        if key in figures or key[1] not in CROSSINGS or set(entry) != names:
+            raise CrossingError(f"{path}: [[figures]] of {key[0]} at {key[1]} is unknown, "
+                                f"repeated or not {', '.join(sorted(names))}")
+        if any(isinstance(entry[name], bool) or not isinstance(entry[name], (int, float))
+               for name in WHOLE_FIGURES[key[0]]):
+            raise CrossingError(f"{path}: a figure of {key[0]} at {key[1]} is not a number")
+        figures[key] = entry
+    for r in rows:
+        if (r["bench"], r["corner"]) not in figures:
+            raise CrossingError(f"{path}: a row of {r['bench']} at {r['corner']} has no figures")
+    for bench in WHOLE_FIGURES:
+        for corner in CROSSINGS:
+            if (bench, corner) not in figures:
+                raise CrossingError(f"{path}: no figures of {bench} at {corner}")
+            if not any(r["bench"] == bench and r["corner"] == corner for r in rows):
+                raise CrossingError(f"{path}: no row of {bench} at {corner}")
+    return made, figures, rows
+
+
+def missed_rows(rows: list, bench: str, corner: str) -> str:
+    missed = [f"{r['row']} {r['value']:g}{' ' + r['unit'] if r['unit'] else ''} "
+              f"({'≤' if r['bound'] == 'at most' else '≥'} {r['limit']:g})"
+              for r in rows if r["bench"] == bench and r["corner"] == corner and not r["met"]]
+    return "; ".join(missed) or "none"
+
+
+def whole(path: Path = WHOLE) -> list:
+    made, figures, rows = read_prescaler(path)
+    out = ["## Whole prescaler with its own bias", "",
+           "The whole prescaler's schematic, with its own bias, clock level shift and "
+           "start-up, runs its freerun and startup benches at each crossing "
+           f"(`signoff sim {WHOLE_CONFIG} BENCH --schematic --corner NAME`). The freerun "
+           "bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench "
+           "ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets "
+           "with the values the sizing expects at the crossing. The rows are those of the "
+           "prescaler's configuration, stretch rows included. The figures come from one run: "
+           f"{made}.", "",
+           "| crossing | oscillating points | fmin (GHz) | fmax (GHz) | span | "
+           "idd max (µA) | idd spread (%) | clock gate drift (mV) | rows missed |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CROSSINGS:
+        f = figures["freerun", corner]
+        out.append(f"| {corner} | {f['osc_points']:g} of 13 | {f['fmin_ghz']:.3f} | "
+                   f"{f['fmax_ghz']:.3f} | {f['span']:.2f} | {f['idd_max_ua']:.1f} | "
+                   f"{f['idd_spread_pct']:.2f} | {f['ck_drift_mv']:.2f} | "
+                   f"{missed_rows(rows, 'freerun', corner)} |")
+    out += ["", "| crossing | figure | simulated | expected | error (%) |",
+            "|---|---|---|---|---|"]
+    labels = (("idd", "supply current (µA)", "ua"), ("vb1", "VB1 (V)", "v"),
+              ("vb2", "VB2 (V)", "v"), ("vgref", "reference gate (V)", "v"))
+    for corner in CROSSINGS:
+        f = figures["startup", corner]
+        for name, label, unit in labels:
+            digits = 1 if unit == "ua" else 4
+            out.append(f"| {corner} | {label} | {f[f'{name}_{unit}']:.{digits}f} | "
+                       f"{f[f'expected_{name}_{unit}']:.{digits}f} | "
+                       f"{f[f'{name}_err_pct']:.2f} |")
+    out += ["", "Rows of the startup bench missed: " + "; ".join(
+        f"{corner}: {missed_rows(rows, 'startup', corner)}" for corner in CROSSINGS) + "."]
+    return out
+
+
+def report(whole_path: Path = WHOLE) -> str:
     run_primitives, rows = read_primitives()
     prescaler = closure.read(PRESCALER)
     run_prescaler = next((r.run.split(" (")[0] for r in prescaler), "")
@@ -95,7 +264,7 @@ def report() -> str:
         bound = "≤" if r["bound"] == "at most" else "≥"
         out.append(f"| {r['bench']} | {r['corner']} | {r['row']} | {r['value']:g} {r['unit']} | "
                    f"{bound} {r['limit']:g} | {'yes' if r['met'] else 'no'} |")
-    out += ["", "## Prescaler", "",
+    out += ["", "## Sizing closure with bench-held tails", "",
             "The prescaler's schematic runs its free-run bench at x_min and x_max, its lock "
             "bench at x_max over inputs from 2.6 to 4.0 GHz and the operating point of one "
             "clock phase, with the tails and the clock bias held by the bench at the current "
@@ -108,18 +277,21 @@ def report() -> str:
         misses = "; ".join(row.misses()) or "none"
         out.append(f"| {row.corner} | {row.f_x_min_ghz:.3f} | {row.f_x_max_ghz:.3f} | "
                    f"{span:.2f} | {row.current_ua:.1f} | {row.swing_mvpp:.1f} | {misses} |")
+    out += [""] + whole(whole_path)
     return "\n".join(out) + "\n"
 
 
 def main(argv=None) -> int:
     from .bench import commit
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in (["run"], ["report"]):
+    if argv not in (["run"], ["prescaler"], ["report"]):
         print(USAGE, file=sys.stderr)
         return 2
     try:
         if argv == ["run"]:
             write_atomic(PRIMITIVES, run(commit()))
+        if argv == ["prescaler"]:
+            write_atomic(WHOLE, prescaler(commit()))
         write_atomic(REPORT, report())
     except (CrossingError, closure.ClosureError) as e:
         print(f"crossings: {e}", file=sys.stderr)
