@@ -178,5 +178,5 @@ def test_report_section_of_the_whole_prescaler(tmp_path, monkeypatch):
             "tuning_span 0 (≥ 3) |") in lines
     assert "| ff_rwcs | supply current (µA) | 207.4 | 258.5 | 19.75 |" in lines
     assert "| ss_rbcs | reference gate (V) | 0.4529 | 0.4624 | 2.05 |" in lines
-    assert lines[-1].startswith("Rows of the startup bench missed: ss_cold: startup_idd "
-                                "19.7476 % (≤ 10);")
+    assert lines[-4:] == [f"| {corner} | startup_idd 19.7476 % (≤ 10) |"
+                          for corner in crossings.CROSSINGS]

@@ -106,7 +106,7 @@ def toml_row(bench: str, corner: str, verdict: tuple) -> list:
 def show(bench: str, corner: str, verdict: tuple) -> None:
     row, met, value, unit, bound, limit = verdict
     print(f"{bench} {corner}: {row} {'met' if met else 'missed'} "
-          f"{value:g} {unit} ({bound} {limit:g})", flush=True)
+          f"{value:g}{' ' + unit if unit else ''} ({bound} {limit:g})", flush=True)
 
 
 def run(commit: str) -> str:
@@ -238,8 +238,8 @@ def whole(path: Path = WHOLE) -> list:
             out.append(f"| {corner} | {label} | {f[f'{name}_{unit}']:.{digits}f} | "
                        f"{f[f'expected_{name}_{unit}']:.{digits}f} | "
                        f"{f[f'{name}_err_pct']:.2f} |")
-    out += ["", "Rows of the startup bench missed: " + "; ".join(
-        f"{corner}: {missed_rows(rows, 'startup', corner)}" for corner in CROSSINGS) + "."]
+    out += ["", "| crossing | startup rows missed |", "|---|---|"]
+    out += [f"| {corner} | {missed_rows(rows, 'startup', corner)} |" for corner in CROSSINGS]
     return out
 
 
