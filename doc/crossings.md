@@ -29,7 +29,7 @@ Each primitive bench of `signoff/primitives.toml` runs on the extracted test cel
 | loads | ss_rbcs | rppd_r_err | 0.40344 % | ≤ 2 | yes |
 | loads | ff_rwcs | rppd_r_err | 0.270225 % | ≤ 2 | yes |
 
-## Prescaler
+## Sizing closure with bench-held tails
 
 The prescaler's schematic runs its free-run bench at x_min and x_max, its lock bench at x_max over inputs from 2.6 to 4.0 GHz and the operating point of one clock phase, with the tails and the clock bias held by the bench at the current the kept reference gives at each corner, beside the locked corners. The figures come from one run: python -m thalcml.bench closure --record at commit 77e8254.
 
@@ -42,3 +42,40 @@ The prescaler's schematic runs its free-run bench at x_min and x_max, its lock b
 | ff_hot_lv | 0.529 | 1.891 | 3.57 | 482.6 | 0.0 | current 482.6 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max |
 | ss_rbcs | 0.571 | 1.831 | 3.21 | 429.8 | 0.0 | current 429.8 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max |
 | ff_rwcs | 0.364 | 1.506 | 4.14 | 326.4 | 352.7 | none |
+
+## Whole prescaler with its own bias
+
+The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun and startup benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration, stretch rows included. The figures come from one run: python -m thalcml.crossings prescaler at commit 68d65c4.
+
+| crossing | oscillating points | fmin (GHz) | fmax (GHz) | span | idd max (µA) | idd spread (%) | clock gate drift (mV) | rows missed |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 9 of 13 | 0.426 | 1.336 | 0.00 | 210.9 | 1.34 | 0.68 | tuning_span 0 (≥ 3) |
+| ff_hot_lv | 13 of 13 | 0.475 | 1.787 | 3.76 | 527.0 | 2.33 | 1.54 | supply_current 527 uA (≤ 400) |
+| ss_rbcs | 13 of 13 | 0.556 | 1.702 | 3.06 | 437.3 | 2.41 | 1.27 | supply_current 437.322 uA (≤ 400) |
+| ff_rwcs | 13 of 13 | 0.298 | 1.507 | 5.06 | 318.2 | 2.65 | 1.26 | none |
+
+| crossing | figure | simulated | expected | error (%) |
+|---|---|---|---|---|
+| ss_cold | supply current (µA) | 207.4 | 258.5 | 19.75 |
+| ss_cold | VB1 (V) | 0.3689 | 0.3741 | 1.38 |
+| ss_cold | VB2 (V) | 0.4673 | 0.4704 | 0.67 |
+| ss_cold | reference gate (V) | 0.4529 | 0.4624 | 2.05 |
+| ff_hot_lv | supply current (µA) | 507.8 | 465.6 | 9.08 |
+| ff_hot_lv | VB1 (V) | 0.1811 | 0.1720 | 5.31 |
+| ff_hot_lv | VB2 (V) | 0.3989 | 0.3519 | 13.34 |
+| ff_hot_lv | reference gate (V) | 0.3051 | 0.2973 | 2.62 |
+| ss_rbcs | supply current (µA) | 422.1 | 449.7 | 6.14 |
+| ss_rbcs | VB1 (V) | 0.2702 | 0.2734 | 1.17 |
+| ss_rbcs | VB2 (V) | 0.4631 | 0.4540 | 1.99 |
+| ss_rbcs | reference gate (V) | 0.3995 | 0.4013 | 0.44 |
+| ff_rwcs | supply current (µA) | 315.6 | 284.0 | 11.12 |
+| ff_rwcs | VB1 (V) | 0.2799 | 0.2757 | 1.50 |
+| ff_rwcs | VB2 (V) | 0.3990 | 0.3735 | 6.80 |
+| ff_rwcs | reference gate (V) | 0.3638 | 0.3611 | 0.75 |
+
+| crossing | startup rows missed |
+|---|---|
+| ss_cold | startup_idd 19.7476 % (≤ 10) |
+| ff_hot_lv | startup_vb2 13.3406 % (≤ 10) |
+| ss_rbcs | none |
+| ff_rwcs | startup_idd 11.1234 % (≤ 10) |
