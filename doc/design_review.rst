@@ -278,9 +278,10 @@ open until the part is built and passes.
      - T_in/48 where the T/256 check allows it, sens in 4 steps over 0 to 200 mVpp, and a budget
        table that counts each run with the faults (about 101 CPU-minutes). The seconds a step are
        measured on the first extracted run, and one CI run is timed on two cores.
-     - ``.ci/run`` prints its time and core count. The timed two-core run on the extracted
-       prescaler is not built yet and waits for its layout. Pending:
-       ``thalcml:layout:prescaler``, ``thalcml:budget:two_core_run``.
+     - ``.ci/run`` prints its time and core count, and one run on two cores took 616 s at
+       7d5ccb3 on the schematic (``doc/budget.md``). The run on the extracted prescaler waits
+       for its layout, and the budget table does not close for it yet. Pending:
+       ``thalcml:layout:prescaler``, ``thalcml:budget:extracted_prescaler``.
    * - U3
      - A mended crossing kept as a corner of the block would break the budget.
      - A crossing corner in the prescaler configuration runs each row there, 81 more transients
@@ -444,7 +445,8 @@ open until the part is built and passes.
        with the fingers split and an RC factor of 1.42 from a pair cell's extraction. The
        budget closes on the schematic (28 minutes on two cores) and not on the extracted
        prescaler (110 minutes), unless the bias settling is also stepped coarsely, which is not
-       built. Pending: ``thalcml:budget:extracted_prescaler``, ``thalcml:budget:two_core_run``.
+       built. One ``.ci/run`` on two cores took 616 s at 7d5ccb3. Pending:
+       ``thalcml:budget:extracted_prescaler``.
    * - V5
      - The freerun kick came before the AC-coupled clock bias had settled.
      - 21 kΩ on about 0.65 pF is 13 ns. At the 10 ns kick the gates sit near 0.2 V and the kick

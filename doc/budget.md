@@ -137,8 +137,15 @@ check against a T/256 run allows it). Rows, corners and grid points stay as they
 
 ## Two-core CI run
 
-One whole `.ci/run` is timed limited to two cores at the end of Prescaler 2.
+One whole `.ci/run` was timed on a clean clone at 7d5ccb3, limited to two cores, with an empty
+HOME (`CI=true taskset -c 0,1 bash .ci/run`). It holds the transients of the free-run and
+startup benches of the prescaler at tt, ss and ff (signoff), the free-run bench of the MS-DFF
+at three corners, and the pytest suite with its short transients.
 
 | run | cores | time |
 |---|---|---|
-| `taskset -c 0,1 .ci/run` | 2 | not measured yet |
+| `taskset -c 0,1 bash .ci/run` at 7d5ccb3 | 2 | 616 s |
+
+Of that time signoff spent 290 s on the rows of the prescaler, most of it in the free-run
+bench. The lock, iq, swing, lockwide, sens and jitter benches are not built yet, so the table
+above, not this run, is the plan for the full configuration.
