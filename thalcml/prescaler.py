@@ -1,5 +1,5 @@
-"""Equation (4) and the headroom of the tails and clock pairs on the whole prescaler
-schematic, with the bias and the clock level shift in place."""
+"""Equation (4), the headroom of the tails and clock pairs, and the bias currents at every
+corner on the whole prescaler schematic, with the bias and the clock level shift in place."""
 from __future__ import annotations
 
 import math
@@ -22,8 +22,11 @@ HEADROOM_DECK = Path("benches/prescaler_headroom.sp")
 RUNS = Path("build/prescaler")
 EQ4_RECORD = Path("doc/eq4_prescaler.toml")
 HEADROOM_RECORD = Path("doc/headroom_prescaler.toml")
+SPREAD_RECORD = Path("doc/spread_prescaler.toml")
 EQ4_HEADING = "## The whole prescaler"
-USAGE = "usage: python -m thalcml.prescaler eq4|headroom [--corners tt,ss,...] [--record]"
+SPREAD_HEADING = "## Bias on the whole prescaler at every corner"
+USAGE = ("usage: python -m thalcml.prescaler eq4|headroom|spread [--corners tt,ss,...] "
+         "[--record]")
 
 # The bias settles up to 88 ns after the supply ramp at the slowest corner and the clock
 # coupling in 8 time constants of 3 ns, so the kick waits well past both.
@@ -37,6 +40,8 @@ STEP_SLACK = 1.001
 # the closure's operating-point bench holds the clock 100 mV either side of its bias
 PHASE_V = 0.1
 HEADROOM_CORNERS = ("ss", "tt", "ff", "ss_cold")
+# Vcnt of the bias operating points, as fractions of vdd, with their run folders
+SPREAD_SETTINGS = ((0.0, "vcnt_0"), (0.5, "vcnt_half"), (1.0, "vcnt_vdd"))
 DEVICES = tuple(f"m{n}_{latch}" for latch in ("master", "slave") for n in range(1, 7))
 
 
@@ -334,6 +339,49 @@ def headroom_ops(corners, run: str) -> list:
     return ops
 
 
+@dataclass
+class Spread:
+    corner: str
+    vcnt_v: float
+    x: float                 # master's
+    latch_ua_master: float   # tails M1 + M2
+    latch_ua_slave: float
+    supply_ua: float         # into VDD
+    run: str
+
+    @property
+    def latch_ua(self) -> float:
+        return (self.latch_ua_master + self.latch_ua_slave) / 2
+
+
+def spread_op(corner: spice.Corner, fraction: float, run_dir: Path, run: str) -> Spread:
+    """The whole prescaler at rest at Vcnt = FRACTION of vdd: the headroom bench with no clock
+    phase."""
+    vcnt = corner.vdd * fraction
+    result = simulate(with_values(HEADROOM_DECK, vcnt=vcnt, dv=0.0), run_dir, corner)
+    found = figures_of(result.measures, ("x_master", "latch_ua_master", "latch_ua_slave"),
+                       run_dir)
+    supply = waves_of(result, ["i(vdd)"], run_dir)["i(vdd)"]
+    if supply.size != 1:
+        raise PrescalerError(f"the run in {run_dir} holds {supply.size} values of i(vdd), "
+                             "not one operating point")
+    return Spread(corner.name, vcnt, found["x_master"], found["latch_ua_master"],
+                  found["latch_ua_slave"], -float(supply[0]) * 1e6, run=f"{run} ({run_dir})")
+
+
+def spread_ops(corners, run: str) -> list:
+    items = []
+    for name in corners:
+        corner = spice.CORNERS[name]
+        for fraction, folder in SPREAD_SETTINGS:
+            item = spread_op(corner, fraction, RUNS / name / f"spread_{folder}", run)
+            items.append(item)
+            print(f"{name} Vcnt {item.vcnt_v:g} V: x {item.x:.3f}, latches "
+                  f"{item.latch_ua_master:.1f} and {item.latch_ua_slave:.1f} uA, supply "
+                  f"{item.supply_ua:.1f} uA", flush=True)
+    return items
+
+
 def to_toml(kind: str, items: list, header: str) -> str:
     out = [f"# {header}", ""]
     for item in items:
@@ -404,6 +452,35 @@ def read_headroom(path=HEADROOM_RECORD) -> list:
         if sum(op.corner == corner for op in ops) != 6:
             raise PrescalerError(f"{path}: {corner} lacks some of its six operating points")
     return ops
+
+
+def read_spread(path=SPREAD_RECORD) -> list:
+    """The bias operating points: each corner of thalcml.spice at each Vcnt setting, once."""
+    items = read(path, "op", Spread)
+    keys = []
+    for n, item in enumerate(items, 1):
+        if item.corner not in spice.CORNERS:
+            raise PrescalerError(f"{path}, op {n}: {item.corner!r} is not a corner")
+        vdd = spice.CORNERS[item.corner].vdd
+        settings = [f for f, _ in SPREAD_SETTINGS if abs(item.vcnt_v - f * vdd) < 1e-6]
+        if not settings:
+            allowed = ", ".join(f"{f * vdd:g}" for f, _ in SPREAD_SETTINGS)
+            raise PrescalerError(f"{path}, op {n}: Vcnt = {item.vcnt_v:g} V is not a setting "
+                                 f"of {item.corner} ({allowed} V)")
+        for name in ("x", "latch_ua_master", "latch_ua_slave", "supply_ua"):
+            if not getattr(item, name) > 0:
+                raise PrescalerError(f"{path}, op {n}: {name} = {getattr(item, name):g} is not "
+                                     "positive")
+        key = (item.corner, settings[0])
+        if key in keys:
+            raise PrescalerError(f"{path}: {item.corner} at Vcnt = {item.vcnt_v:g} V is given "
+                                 "twice")
+        keys.append(key)
+    missing = [f"{c} at Vcnt = {f:g}·vdd" for c in spice.CORNERS for f, _ in SPREAD_SETTINGS
+               if (c, f) not in keys]
+    if missing:
+        raise PrescalerError(f"{path} lacks {', '.join(missing)}")
+    return items
 
 
 def eq4_section(rows: list) -> list:
@@ -488,12 +565,57 @@ def headroom_section(ops: list) -> list:
     return out
 
 
+def spread_section(items: list, sizes: sizing.Sizes) -> list:
+    """The bias table of the sizing report, in the order of thalcml.spice's corners and by
+    Vcnt; derived figures are taken from SIZES."""
+    order = list(spice.CORNERS)
+    items = sorted(items, key=lambda item: (order.index(item.corner), item.vcnt_v))
+    runs = sorted({item.run.split(" (")[0] for item in items})
+    ratios = [item.latch_ua / sizing.latch_ua(sizes, item.corner) for item in items]
+
+    def where(item):
+        return f"{item.corner} at Vcnt = {item.vcnt_v:g} V"
+    least = min(items, key=lambda item: item.supply_ua)
+    most = max(items, key=lambda item: item.supply_ua)
+    out = [SPREAD_HEADING, "",
+           f"The kept reference ({sizes.reference}, as drawn in the bias schematic) is costed "
+           "on the whole prescaler schematic at each corner and crossing. Each row is a DC "
+           "operating point at rest, from the headroom bench with no clock phase and the "
+           "clock inputs at vdd − 0.2 V, at Vcnt = 0, vdd/2 and vdd. The latch current is the "
+           "sum of the drain currents of the tails M1 and M2 of one latch, x is Ib1/Ib2 of the "
+           "master, and the supply current is the current into VDD of the whole block. The "
+           "sizing current is latch_ua of the kept sizes at the corner, as in design/sizes.toml. "
+           "The ratio and I·R_L take the mean of the two latches, with R_L from the load "
+           "generator at the corner. gm·R_L is that of one regeneration device at balance, "
+           "which carries a quarter of the latch current, with gm read from the device "
+           f"characterisation (w {sizes.w_pair_um:g} µm, ng {sizing.PAIR_FINGERS}, log-log "
+           "between the characterised currents) as the constant-gm scale of the sizing "
+           "reads it.", "",
+           f"The supply current runs from {least.supply_ua:.1f} µA ({where(least)}) to "
+           f"{most.supply_ua:.1f} µA ({where(most)}), and the latch current from "
+           f"{min(ratios):.3f} to {max(ratios):.3f} times the sizing current.", "",
+           f"All figures come from one run: {'; '.join(runs)}.", ""]
+    rows = []
+    for item, ratio in zip(items, ratios):
+        ohm = sizing.load_ohm(sizes, item.corner)
+        rows.append([item.corner, f"{item.vcnt_v:g}", f"{item.x:.3f}",
+                     f"{item.latch_ua_master:.1f}", f"{item.latch_ua_slave:.1f}",
+                     f"{sizing.latch_ua(sizes, item.corner):.1f}", f"{ratio:.3f}",
+                     f"{item.supply_ua:.1f}", f"{ohm / 1e3:.3f}",
+                     f"{item.latch_ua * ohm * 1e-3:.0f}",
+                     f"{sizing.gm_rl_of_latch(sizes, item.corner, item.latch_ua):.3f}"])
+    out += sizing.table(["corner", "Vcnt (V)", "x (master)", "master (µA)", "slave (µA)",
+                         "sizing (µA)", "ratio", "supply (µA)", "R_L (kΩ)", "I·R_L (mV)",
+                         "gm·R_L"], rows)
+    return out
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
     words = " ".join(argv)
     record = "--record" in argv
     argv = [a for a in argv if a != "--record"]
-    corners = list(HEADROOM_CORNERS)
+    corners = None
     if "--corners" in argv:
         at = argv.index("--corners")
         if at + 1 >= len(argv):
@@ -501,9 +623,14 @@ def main(argv=None) -> int:
             return 2
         corners = argv[at + 1].split(",")
         del argv[at:at + 2]
-    if len(argv) != 1 or argv[0] not in ("eq4", "headroom") \
-            or any(c not in spice.CORNERS for c in corners):
+    if len(argv) != 1 or argv[0] not in ("eq4", "headroom", "spread") \
+            or any(c not in spice.CORNERS for c in corners or ()):
         print(USAGE, file=sys.stderr)
+        return 2
+    if argv[0] == "spread" and record and corners is not None \
+            and sorted(corners) != sorted(spice.CORNERS):
+        print("prescaler spread: the record holds every corner, so --record takes no "
+              "--corners", file=sys.stderr)
         return 2
     run = f"python -m thalcml.prescaler {words} at {bench.commit()}"
     try:
@@ -517,7 +644,15 @@ def main(argv=None) -> int:
                 old = report.read_text() if report.is_file() else ""
                 write_atomic(report, with_section(old, eq4_section(read_eq4())))
             return 0 if all(row.within for row in rows) else 1
-        ops = headroom_ops(corners, run)
+        if argv[0] == "spread":
+            items = spread_ops(corners or list(spice.CORNERS), run)
+            text = to_toml("op", items, f"generated by {run}")
+            write_atomic(RUNS / SPREAD_RECORD.name, text)
+            if record:
+                write_atomic(SPREAD_RECORD, text)
+                read_spread()
+            return 0
+        ops = headroom_ops(corners or list(HEADROOM_CORNERS), run)
         text = to_toml("op", ops, f"generated by {run}")
         write_atomic(RUNS / HEADROOM_RECORD.name, text)
         if record:

@@ -380,6 +380,13 @@ def gm_rl(sizes: Sizes, x: float, corner) -> float:
     return gm_rl_at_ratio(sizes, current_ratio(sizes.k, x), corner)
 
 
+def gm_rl_of_latch(sizes: Sizes, corner, latch_ua: float) -> float:
+    """gm of one regeneration device at balance, which carries a quarter of LATCH_UA, times
+    R_L."""
+    c = corner_of(corner)
+    return device(sizes, c, "gm_us", latch_ua / 4) * 1e-6 * load_ohm(sizes, c)
+
+
 def sources_at_ratio(sizes: Sizes, ratio: float, corner) -> tuple:
     """(node a, node b) at balance: the level the clock pairs and tails stand on."""
     c = corner_of(corner)
@@ -783,6 +790,7 @@ def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
                   "within", "run"], rows)
     out += closure_section()
     out += headroom_section()
+    out += spread_section(closed(targets))
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -829,6 +837,16 @@ def headroom_section() -> list:
         return ["", "## Headroom with the clock level shift", "",
                 "Not run (`python -m thalcml.prescaler headroom --record`).", ""]
     return prescaler.headroom_section(prescaler.read_headroom(path))
+
+
+def spread_section(sizes: Sizes) -> list:
+    """The bias on the whole prescaler at every corner, from doc/spread_prescaler.toml."""
+    from . import prescaler
+    path = ROOT / prescaler.SPREAD_RECORD
+    if not path.exists():
+        return [prescaler.SPREAD_HEADING, "",
+                "Not run (`python -m thalcml.prescaler spread --record`).", ""]
+    return prescaler.spread_section(prescaler.read_spread(path), sizes)
 
 
 def main(argv=None) -> int:
