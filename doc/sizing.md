@@ -318,3 +318,35 @@ All figures come from one run: python -m thalcml.prescaler headroom --record at 
 | m5 slave | 155 | 249 | 234 | 102 | 126 | 101 |
 | m6 slave | 111 | -4 | -21 | 113 | -7 | -28 |
 | least | -40 (m2 master) | -53 (m2 master) | -50 (m3 master) | -8 (m1 master) | -18 (m1 slave) | -28 (m6 slave) |
+
+## Bias on the whole prescaler at every corner
+
+The kept reference (constant_gm, as drawn in the bias schematic) is costed on the whole prescaler schematic at each corner and crossing. Each row is a DC operating point at rest, from the headroom bench with no clock phase and the clock inputs at vdd − 0.2 V, at Vcnt = 0, vdd/2 and vdd. The latch current is the sum of the drain currents of the tails M1 and M2 of one latch, x is Ib1/Ib2 of the master, and the supply current is the current into VDD of the whole block. The sizing current is latch_ua of the kept sizes at the corner, as in design/sizes.toml. The ratio and I·R_L take the mean of the two latches, with R_L from the load generator at the corner. gm·R_L is that of one regeneration device at balance, which carries a quarter of the latch current, with gm read from the device characterisation (w 6 µm, ng 4, log-log between the characterised currents) as the constant-gm scale of the sizing reads it.
+
+The supply current runs from 207.4 µA (ss_cold at Vcnt = 0 V) to 525.7 µA (ff_hot_lv at Vcnt = 1.08 V), and the latch current from 0.801 to 1.131 times the sizing current.
+
+All figures come from one run: python -m thalcml.prescaler spread --record at commit 0374964.
+
+| corner | Vcnt (V) | x (master) | master (µA) | slave (µA) | sizing (µA) | ratio | supply (µA) | R_L (kΩ) | I·R_L (mV) | gm·R_L |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.114 | 143.5 | 143.5 | 139.1 | 1.032 | 358.2 | 2.870 | 412 | 1.472 |
+| tt | 0.6 | 0.316 | 143.8 | 143.8 | 139.1 | 1.034 | 358.9 | 2.870 | 413 | 1.474 |
+| tt | 1.2 | 1.534 | 144.6 | 144.6 | 139.1 | 1.040 | 360.8 | 2.870 | 415 | 1.480 |
+| ss | 0 | 0.120 | 137.2 | 137.2 | 136.7 | 1.004 | 340.9 | 3.207 | 440 | 1.452 |
+| ss | 0.54 | 0.333 | 139.4 | 139.4 | 136.7 | 1.020 | 346.1 | 3.207 | 447 | 1.469 |
+| ss | 1.08 | 1.416 | 142.2 | 142.2 | 136.7 | 1.040 | 353.2 | 3.207 | 456 | 1.489 |
+| ff | 0 | 0.112 | 155.2 | 155.2 | 150.0 | 1.035 | 390.4 | 2.571 | 399 | 1.477 |
+| ff | 0.66 | 0.236 | 154.6 | 154.6 | 150.0 | 1.031 | 389.2 | 2.571 | 397 | 1.472 |
+| ff | 1.32 | 1.591 | 154.3 | 154.3 | 150.0 | 1.029 | 388.7 | 2.571 | 397 | 1.471 |
+| ss_cold | 0 | 0.114 | 83.2 | 83.2 | 103.9 | 0.801 | 207.4 | 3.125 | 260 | 1.233 |
+| ss_cold | 0.54 | 0.411 | 83.8 | 83.8 | 103.9 | 0.807 | 208.9 | 3.125 | 262 | 1.239 |
+| ss_cold | 1.08 | 1.504 | 84.3 | 84.3 | 103.9 | 0.811 | 210.9 | 3.125 | 263 | 1.243 |
+| ff_hot_lv | 0 | 0.127 | 203.9 | 203.9 | 187.1 | 1.090 | 507.8 | 2.636 | 537 | 1.546 |
+| ff_hot_lv | 0.54 | 0.314 | 206.5 | 206.5 | 187.1 | 1.103 | 513.8 | 2.636 | 544 | 1.559 |
+| ff_hot_lv | 1.08 | 1.415 | 211.7 | 211.7 | 187.1 | 1.131 | 525.7 | 2.636 | 558 | 1.587 |
+| ss_rbcs | 0 | 0.120 | 169.8 | 169.8 | 180.3 | 0.942 | 422.1 | 2.636 | 448 | 1.382 |
+| ss_rbcs | 0.54 | 0.330 | 172.4 | 172.4 | 180.3 | 0.956 | 428.4 | 2.636 | 454 | 1.396 |
+| ss_rbcs | 1.08 | 1.340 | 175.3 | 175.3 | 180.3 | 0.972 | 436.6 | 2.636 | 462 | 1.413 |
+| ff_rwcs | 0 | 0.109 | 126.5 | 126.5 | 112.8 | 1.121 | 315.6 | 3.125 | 395 | 1.554 |
+| ff_rwcs | 0.66 | 0.217 | 125.7 | 125.7 | 112.8 | 1.114 | 314.0 | 3.125 | 393 | 1.547 |
+| ff_rwcs | 1.32 | 1.629 | 124.5 | 124.5 | 112.8 | 1.103 | 311.6 | 3.125 | 389 | 1.536 |
