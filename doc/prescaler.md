@@ -91,5 +91,11 @@ the span is at least 3 at every corner. The first drawing of the bias (at da53b0
 by `signoff sim signoff/prescaler.toml freerun --schematic`) gave spans of 3.62, 3.32 and 3.84
 and a supply current that moved 7.8%, 10.1% and 5.5% over Vcnt at tt, ss and ff.
 
+The latch current, I·R_L and gm·R_L that the bias gives at every corner and crossing are in
+`doc/sizing.md` (Bias on the whole prescaler at every corner). At tt, ss and ff the latch
+current lies 0.4% to 4.0% over the sizing's, and gm·R_L between 1.45 and 1.49. At the
+crossings the reference moves further than the sizing's model of it, from 0.80 of the
+sizing's current at ss and −40 °C to 1.13 at ff, 1.08 V and 125 °C.
+
 The startup bench and the crossings are given in `doc/crossings.md`, equation (4) on the whole
 prescaler in `doc/eq4.md`, and the compute cost in `doc/budget.md`.
