@@ -66,6 +66,7 @@ reports: schematics
 	$(PYTHON) -m thalcml.bench closure --record
 	$(PYTHON) -m thalcml.prescaler eq4 --record
 	$(PYTHON) -m thalcml.prescaler headroom --record
+	$(PYTHON) -m thalcml.prescaler spread --record
 	$(PYTHON) -m thalcml.sizing
 	$(PYTHON) -m thalcml.crossings report
 
