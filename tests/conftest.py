@@ -57,3 +57,16 @@ def ngspice_on_stand_ins(deck, folder, stand_ins, header=".param vdd=1.2"):
     return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                           text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
                           stdin=subprocess.DEVNULL)
+
+
+@pytest.fixture
+def kit_with_activ_only(tmp_path, monkeypatch):
+    """The kit's layer map replaced by one that holds Activ.drawing alone."""
+    from thalcml import gds
+    lyp = tmp_path / "nokit.lyp"
+    lyp.write_text("<layer-properties><properties><name>Activ.drawing</name>"
+                   "<source>1/0</source></properties></layer-properties>")
+    monkeypatch.setattr(gds, "kit_path", lambda rel: lyp)
+    gds.layer_sources.cache_clear()
+    yield
+    gds.layer_sources.cache_clear()

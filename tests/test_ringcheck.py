@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from thalcml import gds, magic, ringcheck
+from thalcml import magic, ringcheck
 from thalcml.primitives import pair
 
 FAULT = Path(__file__).parent / "faults" / "delete_ring_segment.py"
@@ -221,17 +221,9 @@ def test_bad_files_fail(built, tmp_path, capsys):
         assert message in capsys.readouterr().err
 
 
-def test_layer_missing_from_the_kit_fails(tmp_path, monkeypatch):
-    lyp = tmp_path / "nokit.lyp"
-    lyp.write_text("<layer-properties><properties><name>Activ.drawing</name>"
-                   "<source>1/0</source></properties></layer-properties>")
-    monkeypatch.setattr(gds, "kit_path", lambda rel: lyp)
-    gds.layer_sources.cache_clear()
-    try:
-        with pytest.raises(ringcheck.RingError, match="GatPoly.drawing is not in"):
-            ringcheck.layers()
-    finally:
-        gds.layer_sources.cache_clear()
+def test_layer_missing_from_the_kit_fails(kit_with_activ_only):
+    with pytest.raises(ringcheck.RingError, match="GatPoly.drawing is not in"):
+        ringcheck.layers()
 
 
 @pytest.mark.parametrize("ring,fault", [

@@ -4,7 +4,7 @@ import math
 import klayout.db as db
 import pytest
 
-from thalcml import gds, rulecheck
+from thalcml import rulecheck
 
 
 def draw(path, shapes: dict, name="drawn"):
@@ -326,14 +326,6 @@ def test_bad_files_fail(tmp_path, capsys):
         assert message in capsys.readouterr().err
 
 
-def test_layer_missing_from_the_kit_fails(tmp_path, monkeypatch):
-    lyp = tmp_path / "nokit.lyp"
-    lyp.write_text("<layer-properties><properties><name>Activ.drawing</name>"
-                   "<source>1/0</source></properties></layer-properties>")
-    monkeypatch.setattr(gds, "kit_path", lambda rel: lyp)
-    gds.layer_sources.cache_clear()
-    try:
-        with pytest.raises(rulecheck.RuleError, match="pSD.drawing is not in"):
-            rulecheck.layers()
-    finally:
-        gds.layer_sources.cache_clear()
+def test_layer_missing_from_the_kit_fails(kit_with_activ_only):
+    with pytest.raises(rulecheck.RuleError, match="pSD.drawing is not in"):
+        rulecheck.layers()
