@@ -483,18 +483,25 @@ open until the part is built and passes.
    * - F2
      - The supply current followed Vcnt on the whole prescaler.
      - On the first drawing of the bias the free-run supply current moved 7.8%, 10.1% and 5.5%
-       over Vcnt at tt, ss and ff (``signoff sim signoff/prescaler.toml freerun --schematic``
-       on the bias of da53b0c). MPB added the steering current to the supply only when MA
-       conducted, the steering tail was squeezed at Vcnt = 0, and the replica cascodes sat at
-       0.74 V while the clock gates sat at 0.665 to 0.720 V.
+       over Vcnt at tt, ss and ff, with spans of 3.62, 3.32 and 3.84 (``signoff sim
+       signoff/prescaler.toml freerun --schematic`` on the bias of da53b0c). MPB added the
+       steering current to the supply only when MA conducted, and the steering tail was
+       squeezed at Vcnt = 0. The replica cascodes sat on a generator of their own at 0.74 V
+       (MPK, a 400 µm rppd, MK and RK) while the clock gates sat at 0.665 to 0.720 V, so at ss
+       the replicas ran 40 mV off the tail nodes. Without a cascode the steering tail MNT
+       carried 12% more than its ratio at ff, where its drain reaches 0.87 V at Vcnt = vdd, and
+       x passed x_max there.
      - The supply current at most 400 µA must hold at every Vcnt, and a current that follows
        Vcnt moves the gain of the latch across the band. The constancy within 5% that the
        prescaler is held to failed.
-     - MPC and MPE mirror MB's current into VSS, the steering tail is cascoded from VREF with
-       wider pair devices, and the replica cascodes take VCK from the level shift. The spread
-       became 0.34%, 2.52% and 1.08% (run at b531ef2).
+     - MPC and MPE mirror MB's current into VSS, the steering tail MNT and its diode MND are
+       cascoded from VREF with wider pair devices, and the replica cascodes take VCK from the
+       level shift, which removed the generator. The spread became 0.34%, 2.52% and 1.08%
+       (run at b531ef2).
      - ``tests/test_bias.py`` (supply current within 5% over Vcnt at tt, ss and ff, DC), and the
-       stretch row ``supply_current_flat`` of ``signoff/prescaler.toml``.
+       own row ``supply_current_flat`` of ``signoff/prescaler.toml`` on the schematic at each
+       corner. Its extracted item waits for the layout. Pending:
+       ``prescaler:spec:supply_current_flat``.
    * - F3
      - The one-phase case of the headroom benches holds each clock gate 100 mV off its level.
      - ``benches/headroom.sp`` and ``benches/prescaler_headroom.sp`` hold the gates ±100 mV,
@@ -504,13 +511,139 @@ open until the part is built and passes.
      - None yet. The at-rest columns bound the figures from the other side.
      - Listed: ``thalcml:find:headroom_phase_swing``.
    * - F4
-     - Rows of the project's own configuration cannot stay open for a missing layout.
+     - Rows of the project's own configuration could not stay open for a missing layout.
      - signoff fails an own row of ``signoff/prescaler.toml`` because the prescaler has no
-       layout, and the locked pending list holds no ``prescaler:spec`` row for it.
-     - The startup rows and the supply constancy row would turn SIGNOFF OPEN into SIGNOFF FAIL.
-     - The rows are stretch rows until the layout exists, printed at every corner, and
-       ``tests/test_startup.py`` gates the startup bench at tt, ss, ff and ss at −40 °C.
-     - ``tests/test_startup.py``; the rows in ``signoff/prescaler.toml``.
+       layout, and the locked pending list held no ``prescaler:spec`` row for it.
+     - The startup rows and the supply constancy row would have turned SIGNOFF OPEN into SIGNOFF
+       FAIL, so they were stretch rows that gated nothing in signoff.
+     - The locked pending list now holds the extracted items of the own rows startup_idd,
+       startup_vb1, startup_vb2, startup_vgref, supply_current_flat and
+       supply_current_mismatch. The startup rows and supply_current_flat gate in
+       ``signoff/prescaler.toml`` (no ``stretch``), and their ``/schematic`` items must pass at
+       tt, ss and ff. ``tests/test_startup.py`` still runs the startup bench at tt, ss, ff and
+       ss at −40 °C.
+     - ``signoff run signoff/prescaler.toml`` in CI. Pending: ``prescaler:spec:startup_idd``,
+       ``prescaler:spec:startup_vb1``, ``prescaler:spec:startup_vb2``,
+       ``prescaler:spec:startup_vgref``, ``prescaler:spec:supply_current_flat`` (the layout)
+       and ``thalcml:row:supply_current_mismatch`` (the row waits for the iq bench).
+
+   * - W1
+     - The redesign for mismatch came after the band table and the lock runs that it moves.
+     - The levers of the margins for mismatch and layout (larger clock devices, a lower R_L with
+       more current, a flatter steering curve) move the free-run curve, so bands and lock runs
+       made before them must be made again.
+     - Work done twice. A band table generated before the redesign no longer fits the design
+       that it is judged on.
+     - The I/Q bench and the redesign for mismatch, current and the bias's share come before
+       the lock bench and its bands. The locked pending list holds ``/schematic`` rows that
+       carry a miss with its figure while a step closes it.
+     - The order of work (I/Q bench, then the redesign, then the lock bench and bands, then the
+       swing with the layout allowance). Pending: ``thalcml:design:bands``,
+       ``prescaler:spec:iq_error``, ``prescaler:spec:lock_range``.
+   * - W2
+     - The time-zero check of a lock-type run failed correct runs, and its comparison with a run
+       from power-up could fail on the output phase.
+     - VB1 moves about 10% over the steering range, so one expected value a corner uses the
+       whole 10% window at one end. A divider that settles in its other output phase puts every
+       crossing one input period (500 ps at 2 GHz) away.
+     - A measurement that fails a passing design: lock-type runs at one end of the Vcnt range,
+       and the comparison of a run from the operating point with one from power-up.
+     - VGREF and the supply current are checked at time zero, VB1 and VB2 against the value for
+       the run's Vcnt. The output phase is compared folded into one input period.
+     - Not built yet. Waits for the iq bench, which starts from the operating point with the
+       time-zero check, and its comparison test with a run from a supply ramp. Pending:
+       ``prescaler:spec:iq_error``, ``prescaler:spec:iq_error_corners``.
+   * - W3
+     - The swing measure kept the max − min fault that was removed from the lock measure.
+     - A swing still falling from 330 to 280 mVpp through the last 16 cycles, with the phase
+       already flat, reads 330 mVpp.
+     - A measurement that passes a failing design: the binding row swing (at least 300 mVpp).
+     - The swing is the least single-cycle peak-to-peak of each pair over the last 16 cycles,
+       and those cycles must agree within 5%.
+     - Part built. The least single-cycle peak-to-peak is the rule of ``thalcml.measure`` for
+       the lock and free-run judges (Q2). The swing bench and its falling-swing case wait for
+       step 8c. Pending: ``prescaler:spec:swing``.
+   * - W4
+     - The budget left out the free-run ramp and wait and the kept crossing tests.
+     - The 10 ns ramp and the wait before the kick add about 15k steps a corner, about 5
+       CPU-minutes with the M7 fault, and each kept crossing test about 3 CPU-minutes, about
+       118 CPU-minutes in all.
+     - CI overruns its 60 minutes on 2 cores once the extracted benches run.
+     - The free-run bench starts from the operating point with the time-zero check and kicks at
+       once. Every kept crossing test is counted, and ``.ci/run`` is timed on two cores again
+       after step 8c.
+     - Not built yet. ``doc/budget.md`` holds the present table. Pending:
+       ``thalcml:budget:extracted_prescaler``.
+   * - W5
+     - The clock-device lever for mismatch costs MIM area that the area plan did not count.
+     - Four times the clock-device area raises the gate load from about 32 fF to 120 fF a side,
+       which leaves about 165 mVpp at the gates through the same capacitor. 190 mVpp then needs
+       about 2.3 pF a side, about 3000 µm² of MIM.
+     - The area row (at most 5000 µm²) and the gate amplitude that lock and sensitivity stand
+       on.
+     - Each lever is costed in MIM area and in gate amplitude in the sizing report. The area
+       plan counts the MIM and the clock bias resistors, and MIM is placed over the active
+       circuit only where "SG13G2 Layout Rules" (section 6.11) allows it.
+     - Not built yet. Waits for the redesign for mismatch. Pending:
+       ``thalcml:design:lever_costs``, ``prescaler:spec:area``.
+   * - D1
+     - The I/Q error misses with mismatch.
+     - A design review of the drawn schematic (lumped capacitances, 30 mismatch samples, outside
+       the project's benches) locked every sample at 2 GHz and tt, but 5 of 30 were above 4°,
+       the worst 6.7°, σ about 2.8°. The clock devices are 2 µm × 0.13 µm, with σVt about
+       7.6 mV against about 92 mV of gate drive.
+     - The binding row iq_error (every one of 30 samples within 4°) fails.
+     - Larger clock devices (four times the area halves σ), costed in MIM area and gate
+       amplitude (W5).
+     - Not built yet. The iq bench (step 8a) measures it, and the redesign closes it. Pending:
+       ``prescaler:spec:iq_error``.
+   * - D2
+     - The supply current spreads too far with mismatch.
+     - In the same review the supply current at tt had a σ of 7.7% over 30 samples (306 to
+       411 µA), from the reference devices of about 0.4 µm².
+     - The supply current at most 400 µA fails in some samples.
+     - Reference devices of 5 to 10 times the area. The own row supply_current_mismatch (every
+       one of 30 samples at tt within 400 µA) takes its figure from the iq bench.
+     - Not built yet. Pending: ``thalcml:row:supply_current_mismatch``.
+   * - D3
+     - The supply current at ff leaves no room for mismatch and layout.
+     - The free-run bench of the whole prescaler reads 392.1 µA at ff against the 400 µA limit
+       (``signoff run signoff/prescaler.toml`` at b531ef2).
+     - The row supply_current would fail once extraction or mismatch adds a few percent.
+     - The design must hold at least 5% under the limit at tt, ss and ff. The bias's own
+       current (D6) and the replica ratio are the levers.
+     - Listed until the redesign. Pending: ``thalcml:find:supply_margin_ff``.
+   * - D4
+     - The outputs have too little room for the capacitance that the layout adds.
+     - In the design review, 3 GHz at ss still locked with 7 fF added on each of I, IB, Q and QB
+       (317 mVpp), failed the swing row at 8 fF and lost lock at 9 fF, while the sizing's own
+       wiring allowance was 5 fF.
+     - The rows swing and lock_range fail after extraction.
+     - Swing and lock at 3 GHz at ss must hold with 10 fF added on each output beyond the
+       sizing's wiring allowance, by more latch current with a lower R_L, a shorter stack or
+       smaller output devices.
+     - Not built yet. The swing bench with its capacitance parameter and the margin test at ss
+       (step 8c). Pending: ``thalcml:bench:layout_allowance``, ``prescaler:spec:swing``.
+   * - D5
+     - The band handovers have no frequency to spare.
+     - In the design review the Vcnt = 0 band ended at the 1.5 GHz handover itself at tt and ss,
+       and the top band started at 2.4 GHz at ff. x moves about 5 a volt near VREF.
+     - The row lock_range fails at a handover once the design or the die moves a little.
+     - Each handover must be locked by both settings with at least 5% of frequency to spare on
+       each side, at tt, ss and ff.
+     - Not built yet. The band rule and the handover margins (steps 8b and 8c). Pending:
+       ``thalcml:design:bands``, ``thalcml:bench:handover_margin``,
+       ``prescaler:spec:lock_range``.
+   * - D6
+     - The bias takes too large a share of the supply current.
+     - The bias draws about 71 µA of its own at tt (replicas at a sixth of a tail, a dump mirror
+       for MB, a start-up leg that never turns off), against about 40 µA that the latches could
+       use as current or keep as margin.
+     - No row fails by itself, but the share leaves the supply current at ff 2% under its limit
+       (D3).
+     - Replicas at 1/12 of a tail, a start-up leg that switches itself off, and the dump mirror
+       dropped if the current stays flat over Vcnt.
+     - Listed until the redesign. Pending: ``thalcml:find:bias_own_current``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave

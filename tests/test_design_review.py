@@ -9,7 +9,9 @@ TABLE = Path(__file__).resolve().parent.parent / "doc" / "design_review.rst"
 
 IDS = ([f"R{n}" for n in range(1, 13)] + ["S1", "S2"] + [f"T{n}" for n in range(1, 5)]
        + [f"U{n}" for n in range(1, 7)] + [f"P{n}" for n in range(1, 6)]
-       + [f"V{n}" for n in range(1, 6)] + ["F1", "F2", "F3", "F4"])
+       + [f"V{n}" for n in range(1, 6)] + ["F1", "F2", "F3", "F4"]
+       + [f"Q{n}" for n in range(1, 7)] + [f"W{n}" for n in range(1, 6)]
+       + [f"D{n}" for n in range(1, 7)])
 
 
 def problems(path):

@@ -26,18 +26,15 @@ start-up branch (MS1 to MS3) pulls the PMOS gate down while VGREF is low.
 
 The tails are set by replicas MD1 and MD2, each a sixth of a tail device, under replicas MC1
 and MC2 of the clock branch. The gates of MC1 to MC3 are on VCK, so the replicas run at the
-tail node's own voltage, also at ss where the tails are in triode. The first drawing (at da53b0c)
-held these gates on a generator of its own at 0.74 V, while the level shift gives 0.665 to
-0.720 V, so at ss the replicas sat 40 mV off the tail nodes and the tail currents followed
-Vcnt. The generator (MPK, a 400 µm rppd, MK and RK) was removed when the gates moved to VCK.
+tail node's own voltage, also at ss where the tails are in triode.
 
 An NMOS steering pair (MA on VCNT, MB on VREF from the MR1, MR2 divider) moves up to five
 units into VB1, against a floor of one unit on VB1 and nine on VB2, so x = Ib1/Ib2 runs from
 1/9 to 6/4 and Ib1 + Ib2 stays at ten units. The current of MB is mirrored into VSS by MPC and
 MPE, as that of MA is mirrored into VB1 by MPA and MPB, so the supply current does not follow
 Vcnt. The pair tail MNT and its diode MND are cascoded from VREF, which holds both drains near
-0.15 V. Without the cascode MNT carried 12% more than its ratio at ff, where its drain reaches
-0.87 V at Vcnt = vdd, and x passed x_max there.
+0.15 V, so that MNT keeps its ratio at ff, where its drain would otherwise reach 0.87 V at
+Vcnt = vdd.
 
 ## Clock level shift
 
@@ -87,9 +84,7 @@ are the run of `signoff run signoff/prescaler.toml` at b531ef2.
 | ff | 13 | 0.409 | 1.774 | 4.33 | 392.1 | 1.08% | 1.6 |
 
 The supply current is within its limit of 400 µA at every corner, with 2% to spare at ff, and
-the span is at least 3 at every corner. The first drawing of the bias (at da53b0c, in the same bench
-by `signoff sim signoff/prescaler.toml freerun --schematic`) gave spans of 3.62, 3.32 and 3.84
-and a supply current that moved 7.8%, 10.1% and 5.5% over Vcnt at tt, ss and ff.
+the span is at least 3 at every corner.
 
 The latch current, I·R_L and gm·R_L that the bias gives at every corner and crossing are in
 `doc/sizing.md` (Bias on the whole prescaler at every corner). At tt, ss and ff the latch
