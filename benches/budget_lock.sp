@@ -1,10 +1,8 @@
 * lock-type transient of the whole prescaler, to measure the seconds a step for the compute budget
 
-* The runner sets fin, tstart (the first input cycle, once the bias has settled), tpull (the
-* end of the pull-in), tstop and tstep, as the lock bench does. The input is a differential
-* sine about vdd - 0.2 V on the level shift's pins: 400 mVpp for the pull-in, then 200 mVpp.
 vdd vdd 0 pwl(0 0 10n {vdd})
 vcnt vcnt 0 pwl(0 0 10n {vdd / 2})
+* 400 mVpp pull-in, then 200 mVpp
 bclk clk 0 v = {vdd} * min(time / 10n, 1) - 0.2
 + + (time >= {tstart} ? (time < {tpull} ? 0.1 : 0.05) : 0) * sin(2 * pi * {fin} * (time - {tstart}))
 bclkb clkb 0 v = {vdd} * min(time / 10n, 1) - 0.2

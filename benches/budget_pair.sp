@@ -1,7 +1,5 @@
 * switching transient of one pair test cell, to compare its schematic and extracted netlists
 
-* The runner sets fin, tstop and tstep. The pair steers a 100 uA tail between two 2 kOhm
-* loads, its gates driven 400 mVpp differential about the output common mode.
 vdd vdd 0 {vdd}
 rla vdd da 2k
 rlb vdd db 2k

@@ -1,8 +1,5 @@
 * free-run of the MS-DFF with bench-held tails and clock bias, at one steering point x
 
-* The runner sets x, itail (Ib1 + Ib2 of one latch), vclk (the clock DC at the gates), the
-* tail device (wtail, ltail, ngtail), tkick, tstop and tstep. VDD and the bias sources ramp
-* up from 0 V in 10 ns, so every node starts discharged.
 vdd vdd 0 pwl(0 0 10n {vdd})
 vbench vbench 0 pwl(0 0 10n {vdd})
 vsrc vclk_src 0 pwl(0 0 10n {vclk})

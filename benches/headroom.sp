@@ -1,10 +1,8 @@
 * operating point of the MS-DFF in one clock phase: V_DS - V_DSAT of the tails and clock pairs
 
-* The runner sets x, itail, vclk and the tail device (wtail, ltail, ngtail). The clock sits
-* 100 mV either side of its bias (a 200 mVpp differential input at its peak), the tails are
-* held as in the free-run bench.
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
+* each clock gate 100 mV off its bias, twice the 50 mV a pin of a 200 mVpp input
 vck ck 0 {vclk + 0.1}
 vckb ckb 0 {vclk - 0.1}
 vtail ttail 0 0.2

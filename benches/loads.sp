@@ -1,9 +1,6 @@
 * resistance of each rppd load strip from a DC run
 
-* Each strip carries a quarter of the supply from end to end, about the drop across a CML
-* load at full swing, with its ring and substrate at ground. Its resistance is read from the
-* current of the source at its low end. The post step (benches/loads_post.py) turns every
-* r_ohm into r_err_pct against the generator's prediction for the run's corner.
+* a quarter of the supply across each strip, about a CML load at full swing
 .param vr = {vdd / 4}
 
 vp1 p1 0 dc {vr}

@@ -1,10 +1,3 @@
-"""r_err_pct of every rppd strip of the loads bench, against the generator's prediction.
-
-signoff runs this after each run of benches/loads.sp, from the project's root, with the run's
-corner in its environment. The deck's log holds each strip's name (a cell, and Q or QB for
-either load of a pair) and then its r_ohm. A strip missing or measured twice, a value that
-is not a positive number, or a strip that no load test cell has, fails the run.
-"""
 from __future__ import annotations
 
 import math

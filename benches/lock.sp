@@ -1,12 +1,9 @@
 * lock of the MS-DFF to a differential sine on its clock, bench-held tails and clock bias
 
-* The runner sets x, itail, vclk, the tail device (wtail, ltail, ngtail), fin, tstart (the
-* first input cycle, once the clock bias has settled), tpull (the end of the pull-in),
-* tstop and tstep. The input is a differential sine about vdd - 0.2 V: 400 mVpp for the
-* pull-in, then 200 mVpp (each pin +-50 mV in antiphase), as the lock row names it.
 vdd vdd 0 pwl(0 0 10n {vdd})
 vbench vbench 0 pwl(0 0 10n {vdd})
 vsrc vclk_src 0 pwl(0 0 10n {vclk})
+* 400 mVpp pull-in, then 200 mVpp
 bclk clk_p 0 v = {vdd} * min(time / 10n, 1) - 0.2
 + + (time >= {tstart} ? (time < {tpull} ? 0.1 : 0.05) : 0) * sin(2 * pi * {fin} * (time - {tstart}))
 bclkb clk_n 0 v = {vdd} * min(time / 10n, 1) - 0.2

@@ -1,9 +1,6 @@
 * mirror ratio error of each mirror test cell, every output held at the reference's drain voltage
 
-* A current from the supply into G sets each NMOS mirror's reference; a PMOS reference draws
-* its current from G to ground. Each output is held at V(G) by a unity VCVS, and the zero-volt
-* source in series reads its current. The errors are hundredths of a percent, so the operating
-* point is solved to a relative tolerance of 1e-6.
+* the errors are hundredths of a percent, so the operating point is solved to 1e-6
 .options reltol=1e-6
 vsup vdd 0 dc {vdd}
 

@@ -1,9 +1,6 @@
 * drain capacitance of each pair test cell, biased as in an SCL latch
 
-* Each NMOS pair sits as the coupling pair of a latch: a tail current from S, both gates and
-* both drains at the output common mode vdd - 0.16 V. The drain sources stand in for the
-* loads. The A drains, then the B drains, carry the AC drive, while the other drain and the
-* gates stay at AC ground.
+* each pair as the coupling pair of a latch; the A drains, then the B drains, take the AC drive
 .param vcm = {vdd - 0.16}
 .param itail = 100u
 

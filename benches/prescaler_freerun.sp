@@ -1,11 +1,5 @@
 * free-run of the whole prescaler across Vcnt, from power-up
 
-* Each of 13 points sets Vcnt from 0 to vdd, ramps VDD from 0 V in 10 ns with the clock inputs
-* at rest at vdd - 0.2 V, kicks the outputs at 150 ns, once the bias (up to 88 ns after the
-* ramp) and the clock coupling (8 time constants, 25 ns) have settled, and runs 60 cycles of
-* the point before it, with a step of that period over 48 x 1.3 (20 ps, a 48th of 1.04 GHz,
-* for the first point). A point whose own period turns out shorter than 48 steps is run once
-* more at its own period. The post script checks the bound at every point.
 .param vcnt_frac = 0
 vdd vdd 0 pwl(0 0 10n {vdd})
 vcnt vcnt 0 pwl(0 0 10n {vdd * vcnt_frac})
@@ -16,6 +10,7 @@ cli i 0 20f
 clib ib 0 20f
 clq q 0 20f
 clqb qb 0 20f
+* kick once the bias (88 ns after the ramp) and the clock coupling (25 ns) have settled
 ikick q qb pulse(0 100u 150n 50p 50p 500p 1)
 
 .control
@@ -28,6 +23,7 @@ let k = 0
 while k < 13
   let frac = k / 12
   alterparam vcnt_frac = $&frac
+* a point whose own period is shorter than 48 steps runs once more at its own period
   let tries = 0
   while tries < 2
     reset

@@ -1,6 +1,3 @@
-"""Figures of the prescaler's free-run bench, from the 13 points that
-benches/prescaler_freerun.sp writes into SIGNOFF_DIR: osc_points, fmin_ghz, fmax_ghz, span,
-idd_max_ua, idd_spread_pct and ck_drift_mv."""
 import os
 import sys
 from pathlib import Path

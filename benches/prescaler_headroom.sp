@@ -1,9 +1,5 @@
 * operating point of the whole prescaler: V_DS - V_DSAT of the tails and clock pairs
 
-* The runner sets vcnt and dv. The blocks are wired as in the prescaler schematic, and two
-* sources in series with the clock gates hold them dv either side of the level that the clock
-* level shift gives. The MIM capacitors pass no DC, so a clock phase cannot come in through
-* CLK and CLKB. With dv = 0 this is the prescaler at rest.
 vdd vdd 0 {vdd}
 vcnt vcnt 0 {vcnt}
 vclk clk 0 {vdd - 0.2}
@@ -12,6 +8,7 @@ xdut clk clkb vcnt i ib q qb vdd 0 prescaler_phase
 
 .subckt prescaler_phase CLK CLKB VCNT I IB Q QB VDD VSS
 xshift CLK CLKB CKS CKBS VCK VDD VSS clock_shift
+* clock gates held dv either side of the level shift's level
 vph CK CKS {dv}
 vphb CKB CKBS {-dv}
 xdff CK CKB I IB Q QB VB1 VB2 VDD VSS msdff

@@ -1,9 +1,5 @@
 * free-run of the whole prescaler at one Vcnt, from power-up
 
-* The runner sets vcnt, tkick, tstop and tstep. VDD, Vcnt and the clock inputs, at rest at
-* vdd - 0.2 V, ramp up from 0 V in 10 ns, so every node starts discharged. The kick comes once
-* the bias and the clock coupling have settled, and the tail currents are saved so that the
-* steering point is read from the run itself.
 vdd vdd 0 pwl(0 0 10n {vdd})
 vcnt vcnt 0 pwl(0 0 10n {vcnt})
 vclk clk 0 pwl(0 0 10n {vdd - 0.2})

@@ -1,7 +1,5 @@
 * steering of the whole prescaler: tail currents of both latches over Vcnt at rest
 
-* The runner sets vstep. The clock inputs rest at vdd - 0.2 V, so each latch sits at clock
-* balance and its tails carry what the bias gives.
 vdd vdd 0 {vdd}
 vcnt vcnt 0 0
 vclk clk 0 {vdd - 0.2}
