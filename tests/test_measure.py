@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from thalcml.measure import FreeRun, MeasureError, freerun, span
+from thalcml.measure import FreeRun, MeasureError, cycle_swing, cycle_swings, freerun, span
 
 
 def cycles(periods, swings, points=200):
@@ -113,9 +113,16 @@ def test_garbled_waveform_fails(t, v, error):
         freerun(t, v)
 
 
-def test_garbled_cycle_count_fails():
+@pytest.mark.parametrize("count", [0, -1, np.int64(0), True, 10.0, "10", None])
+def test_garbled_cycle_count_fails(count):
     with pytest.raises(MeasureError, match="cycles"):
-        freerun(*steady(30), cycles=0)
+        freerun(*steady(30), cycles=count)
+
+
+@pytest.mark.parametrize("count", [10, np.int64(10), np.int32(10), np.uint8(10)])
+def test_any_integral_cycle_count_is_taken(count):
+    point = freerun(*steady(30), cycles=count)
+    assert point.oscillates and point.f_hz == pytest.approx(1e9), point.reason
 
 
 def oscillating(ghz):
@@ -140,3 +147,106 @@ def test_span_is_zero_when_a_point_does_not_oscillate():
 def test_span_refuses_an_oscillating_point_without_frequency():
     with pytest.raises(MeasureError, match="no frequency"):
         span([oscillating(1.0), FreeRun(True, 0.0, 0.4, "garbled")])
+
+
+def run_of_60_ns(stop_s=None, held_v=0.0, ghz=1.0):
+    t = np.linspace(0, 60e-9, 12001)
+    v = 0.2 * np.sin(2 * np.pi * ghz * 1e9 * t)
+    if stop_s is not None:
+        v[t >= stop_s] = held_v
+    return t, v
+
+
+@pytest.mark.parametrize("stop_s, held_v", [(40e-9, 0.2), (30e-9, 0.0)])
+def test_oscillation_that_stops_before_the_end_of_the_run(stop_s, held_v):
+    point = freerun(*run_of_60_ns(stop_s, held_v))
+    assert not point.oscillates and point.f_hz == 0.0
+    assert point.reason.startswith("stopped"), point.reason
+    assert freerun(*run_of_60_ns()).oscillates
+
+
+@pytest.mark.parametrize("stop_s, held_v", [(40e-9, 0.2), (30e-9, 0.0)])
+def test_span_is_zero_when_a_point_stops_before_the_end(stop_s, held_v):
+    points = [freerun(*run_of_60_ns(ghz=1.0)), freerun(*run_of_60_ns(ghz=2.0))]
+    assert span(points + [freerun(*run_of_60_ns(ghz=1.0))]) == pytest.approx(2.0, rel=1e-3)
+    assert span(points + [freerun(*run_of_60_ns(stop_s, held_v))]) == 0.0
+
+
+def test_swing_collapsing_in_the_last_3_cycles():
+    point = freerun(*cycles([1e-9] * 60, [0.4] * 57 + [0.02] * 3))
+    assert not point.oscillates and point.f_hz == 0.0
+    assert point.swing_v == pytest.approx(0.02)
+    assert point.reason == "swing 20 mVpp over the last 10 cycles, below 100 mVpp"
+
+
+def test_stuck_output_then_a_clean_sine():
+    # 30 ns stuck at +0.25 V moves the mean of the whole run to 0.125 V, above the sine's peak
+    t = np.linspace(0, 60e-9, 12001)
+    v = np.where(t < 30e-9, 0.25, 0.1 * np.sin(2 * np.pi * 1e9 * (t - 30e-9)))
+    point = freerun(t, v)
+    assert point.oscillates, point.reason
+    assert point.f_hz == pytest.approx(1e9, rel=1e-4)
+    assert point.swing_v == pytest.approx(0.2, rel=1e-3)
+
+
+def held_after(t, v, gap):
+    """T, V followed by a quarter cycle rising to the peak and held there, so that the last
+    rising crossing lies GAP periods of 1 ns before the end."""
+    tail = t[-1] + np.linspace(0, gap * 1e-9, 401)[1:]
+    rise = 0.2 * np.sin(2 * np.pi * np.minimum(tail - t[-1], 0.25e-9) / 1e-9)
+    return np.r_[t, tail], np.r_[v, rise]
+
+
+@pytest.mark.parametrize("gap, counts", [(0.99, True), (1.01, False)])
+def test_last_crossing_within_one_period_of_the_end(gap, counts):
+    point = freerun(*held_after(*steady(30), gap))
+    assert point.oscillates is counts, point.reason
+    if not counts:
+        assert point.reason == ("stopped: 1.01 ns from the last rising crossing to the end of "
+                                "the run, more than the longest period (1 ns)")
+
+
+@pytest.mark.parametrize("at", [20, 29])
+def test_least_cycle_among_the_last_10(at):
+    # one cycle at 99 mVpp, the first or the last of the judged ones; the run goes on for half
+    # a cycle, so that the crossing that closes the last of them is not its last point
+    swings = [0.4] * 30
+    swings[at] = 0.099
+    point = freerun(*held_after(*cycles([1e-9] * 30, swings), 0.5))
+    assert not point.oscillates and point.swing_v == pytest.approx(0.099)
+    assert point.reason.startswith("swing 99 mVpp")
+
+
+def test_cycle_swing_picks_the_least_cycle_in_both_orders():
+    for swings in ([0.3, 0.2, 0.4], [0.4, 0.2, 0.3]):
+        t, v = cycles([1e-9] * 3, swings)
+        edges = np.array([0.0, 1e-9, 2e-9, 3e-9])
+        assert cycle_swings(t, v, edges) == pytest.approx(swings)
+        assert cycle_swing(t, v, edges) == pytest.approx(0.2)
+
+
+def test_cycle_swing_ignores_a_spike_outside_the_least_cycle():
+    t, v = cycles([1e-9] * 3, [0.04] * 3)
+    v[250] = 0.1
+    edges = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    assert cycle_swings(t, v, edges) == pytest.approx([0.04, 0.12, 0.04])
+    assert cycle_swing(t, v, edges) == pytest.approx(0.04)
+
+
+def test_cycle_swing_of_no_whole_cycle_is_zero():
+    t, v = steady(3)
+    assert cycle_swing(t, v, [1e-9]) == 0.0 and cycle_swings(t, v, []).size == 0
+
+
+@pytest.mark.parametrize("edges, error", [
+    ([2e-9, 1e-9], "increase"),
+    ([1e-9, 1e-9], "increase"),
+    ([1e-9, np.nan], "finite"),
+    ([-1e-9, 1e-9], "outside"),
+    ([1e-9, 4e-9], "outside"),
+    ([[1e-9, 2e-9]], "vector"),
+    (["soon", 2e-9], "numbers"),
+])
+def test_garbled_crossings_fail(edges, error):
+    with pytest.raises(MeasureError, match=error):
+        cycle_swing(*steady(3), edges)

@@ -3,6 +3,7 @@ tuning span over a sweep, and whether the divider holds lock to its input."""
 from __future__ import annotations
 
 import math
+import numbers
 from dataclasses import dataclass
 
 import numpy as np
@@ -10,6 +11,9 @@ import numpy as np
 MIN_SWING_V = 0.100
 SWING_DRIFT = 0.05
 PERIOD_SPREAD = 0.01
+# A run that ends on a crossing shows it only when rounding puts its last point above the
+# level, so a gap of one period to within rounding still lies within one period.
+GAP_ROUNDING = 1e-9
 
 
 class MeasureError(ValueError):
@@ -45,42 +49,96 @@ def waveform(t, v) -> tuple[np.ndarray, np.ndarray]:
     return t, v
 
 
-def rising_crossings(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+def number(name: str, value) -> float:
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} must be a number, not {value!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} must be finite, not {value!r}")
+    return value
+
+
+def rising_crossings(t: np.ndarray, v: np.ndarray, level) -> np.ndarray:
+    """Times where V rises through LEVEL (one value, or one at each point), interpolated."""
     s = v - level
     i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
     return t[i] + (t[i + 1] - t[i]) * (-s[i]) / (s[i + 1] - s[i])
 
 
-def swing(t: np.ndarray, v: np.ndarray, start: float, end: float) -> float:
-    window = v[(t >= start) & (t <= end)]
-    return float(window.max() - window.min())
+def mean_level(t: np.ndarray, v: np.ndarray, start: float, end: float) -> float:
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - start))
+
+
+def cycle_swings(t, v, crossings) -> np.ndarray:
+    """The peak-to-peak of V over each cycle between consecutive CROSSINGS."""
+    t, v = waveform(t, v)
+    try:
+        crossings = np.asarray(crossings, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the crossings must be numbers, not {crossings!r}") from None
+    if crossings.ndim != 1:
+        raise MeasureError(f"the crossings must be a vector, not of shape {crossings.shape}")
+    if not np.all(np.isfinite(crossings)):
+        raise MeasureError("the crossings must be finite")
+    if np.any(np.diff(crossings) <= 0):
+        raise MeasureError("the crossings do not increase")
+    if crossings.size and (crossings[0] < t[0] or crossings[-1] > t[-1]):
+        raise MeasureError(f"a crossing lies outside the waveform ({t[0]:g} s to {t[-1]:g} s)")
+    first = np.searchsorted(t, crossings[:-1], side="left")
+    last = np.searchsorted(t, crossings[1:], side="right")
+    return np.array([np.ptp(v[a:b]) if b > a else 0.0 for a, b in zip(first, last)])
+
+
+def cycle_swing(t, v, crossings) -> float:
+    """The least peak-to-peak of V over one cycle between consecutive CROSSINGS, or 0.0 when
+    they hold no whole cycle."""
+    swings = cycle_swings(t, v, crossings)
+    return float(swings.min()) if swings.size else 0.0
 
 
 def freerun(t, v_diff, cycles: int = 10) -> FreeRun:
     """Whether V_DIFF sustains oscillation over its last 2 x CYCLES periods, and its frequency.
 
-    Periods run between rising crossings of the time-weighted mean of the whole waveform,
-    interpolated linearly. The periods agree when the longest is within 1% of the shortest.
+    Periods run between rising crossings of the time-weighted mean of the judged cycles,
+    interpolated linearly; the midpoint of the run's extremes places them first. The
+    periods agree when the longest is within 1% of the shortest. The swing of CYCLES cycles is
+    the least peak-to-peak of one of them. The last rising crossing must lie within the
+    longest judged period of the end of the run.
     """
-    if not isinstance(cycles, int) or cycles < 1:
+    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
         raise MeasureError(f"cycles must be a whole number of at least 1, not {cycles!r}")
+    cycles = int(cycles)
     t, v = waveform(t, v_diff)
-    level = float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (t[-1] - t[0]))
-    crossings = rising_crossings(t, v, level)
+    needed = 2 * cycles + 1
+
+    # level of the judged cycles
+    crossings = rising_crossings(t, v, (v.max() + v.min()) / 2)
+    if crossings.size >= 2:
+        judged = crossings[-needed:]
+        crossings = rising_crossings(t, v, mean_level(t, v, judged[0], judged[-1]))
 
     # two windows of CYCLES periods each, the last one ending at the last crossing
-    needed = 2 * cycles + 1
     if crossings.size < needed:
         return FreeRun(False, 0.0, 0.0, f"{crossings.size} rising crossings of the mean, "
                                         f"{needed} needed")
     edges = crossings[-needed:]
     periods = np.diff(edges)
-    last = swing(t, v, edges[cycles], edges[-1])
-    before = swing(t, v, edges[0], edges[cycles])
+    swings = cycle_swings(t, v, edges)
+    last = float(swings[cycles:].min())
+    before = float(swings[:cycles].min())
     spread = float(periods.max() / periods.min() - 1)
     drift = abs(last - before) / before if before > 0 else math.inf
+    gap = float(t[-1] - edges[-1])
+    longest = float(periods.max())
 
-    if last < MIN_SWING_V:
+    if gap > longest * (1 + GAP_ROUNDING):
+        reason = (f"stopped: {gap * 1e9:.3g} ns from the last rising crossing to the end of "
+                  f"the run, more than the longest period ({longest * 1e9:.3g} ns)")
+    elif last < MIN_SWING_V:
         reason = (f"swing {last * 1e3:.3g} mVpp over the last {cycles} cycles, below "
                   f"{MIN_SWING_V * 1e3:.0f} mVpp")
     elif drift > SWING_DRIFT:
@@ -133,21 +191,9 @@ class Lock:
     reason: str
 
 
-def number(name: str, value) -> float:
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} must be a number, not {value!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} must be finite, not {value!r}")
-    return value
-
-
-def mean_level(t: np.ndarray, v: np.ndarray, start: float, end: float) -> float:
-    inside = (t > start) & (t < end)
-    times = np.concatenate(([start], t[inside], [end]))
-    values = np.interp(times, t, v)
-    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - start))
+def swing(t: np.ndarray, v: np.ndarray, start: float, end: float) -> float:
+    window = v[(t >= start) & (t <= end)]
+    return float(window.max() - window.min())
 
 
 def lock(t, v_diff, fin_hz, t_input0, window_start) -> Lock:
