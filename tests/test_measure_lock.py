@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from thalcml.measure import DRIFT_LIMIT_DEG_PER_CYCLE, MeasureError, lock
+from thalcml.measure import (DRIFT_LIMIT_DEG_PER_CYCLE, MeasureError, cycle_swing, lock,
+                             window_crossings)
 
 FIN = 1.2e9
 T_OUT = 2 / FIN
@@ -16,15 +17,16 @@ FIRST = 8
 
 def divider(phases, swing=0.4, square=False, points=96, fin=FIN):
     """An output whose k-th rising crossing of zero lies at T_INPUT0 + (k + phase/360) * 2/fin,
-    with one cycle of sine, or of a squared-up sine, between each crossing and the next. Each
-    cycle holds a whole period, which keeps the mean at zero."""
+    with one cycle of sine, or of a squared-up sine, between each crossing and the next, of
+    SWING peak to peak (one value, or one a cycle). Each cycle holds a whole period, which keeps
+    the mean at zero."""
     edges = T_INPUT0 + (np.arange(len(phases)) + np.asarray(phases) / 360) * 2 / fin
     j = np.arange(points)
     shape = np.sin(2 * np.pi * j / points)
     if square:
         shape = np.tanh(4 * shape) / np.tanh(4)
     t = [start + (end - start) * j / points for start, end in zip(edges[:-1], edges[1:])]
-    v = [swing / 2 * shape] * (len(edges) - 1)
+    v = [s / 2 * shape for s in np.broadcast_to(swing, len(edges) - 1)]
     return np.concatenate(t + [[edges[-1]]]), np.concatenate(v + [[0.0]]), edges
 
 
@@ -106,13 +108,14 @@ def test_review_case_slipping_every_147_input_cycles_between_slips():
     # fin = 1.6235 GHz with the window centred on the bottleneck between two slips. A coupling
     # of 0.44 rad an input cycle makes the phase move 8.8 degrees over the window, -4.4 to +4.4
     # about its mean. The test reads the last 16 periods within 0.1% each and their sum
-    # 0.055% off, the phase 8.8 degrees peak to peak, and a slope of 0.156 degrees a cycle, so
-    # only the drift test fails
+    # 0.055% off, the phase 8.8 degrees peak to peak, and a slope of 0.152 degrees a cycle
+    # between the thirds of the window (0.156 from a line fitted to the whole window), so only
+    # the drift test fails
     result = judge(adler(np.arange(48) - 23.5), fin=1.6235e9)
     assert not result.locked and result.reason.startswith("drift"), result.reason
     assert result.period_err_pct < 0.1 and result.sum_err_pct < 0.06
     assert result.phase_pp_deg == pytest.approx(8.8, abs=0.05)
-    assert result.slope_deg_per_cycle == pytest.approx(0.156, abs=0.002)
+    assert result.slope_deg_per_cycle == pytest.approx(0.152, abs=0.002)
 
 
 def test_review_case_slipping_every_147_input_cycles_across_a_slip():
@@ -323,3 +326,150 @@ def test_garbled_timing_fails(fin, t_input0, start, error):
     t, v, edges = divider(np.zeros(CYCLES))
     with pytest.raises(MeasureError, match=error):
         lock(t, v, fin, t_input0, start)
+
+
+def window_of(edges, before=0.25):
+    """The window that starts BEFORE of an output period ahead of the crossing FIRST."""
+    return edges[FIRST] - before * T_OUT
+
+
+@pytest.mark.parametrize("stuck_from, held_v, crossings", [
+    (FIRST + 16 + 0.25, 0.2, 17),
+    (FIRST + 28 - 0.25, -0.2, 28)])
+def test_output_that_stops_toggling_in_the_window(stuck_from, held_v, crossings):
+    # stuck high after 17 rising crossings in the window, or low for its last 20 cycles: the
+    # last 16 periods found are each right and sum right
+    t, v, edges = divider(np.zeros(CYCLES))
+    v[t >= T_INPUT0 + stuck_from * T_OUT] = held_v
+    start = window_of(edges)
+    result = lock(t, v, FIN, T_INPUT0, start)
+    assert not result.locked
+    assert result.reason.startswith("the output stops toggling"), result.reason
+    assert result.period_err_pct < 1e-6 and result.sum_err_pct < 1e-6
+    found = window_crossings(t, v, start, start + 48 * T_OUT)
+    assert found.size == crossings
+
+
+@pytest.mark.parametrize("gap, locked", [(0.99, True), (1.01, False)])
+def test_last_crossing_within_one_period_of_the_window_end(gap, locked):
+    # the output rises through the crossing FIRST + 47 to its peak and stays there, and the
+    # window ends GAP output periods after that crossing
+    t, v, edges = divider(np.zeros(CYCLES))
+    v[t >= edges[FIRST + 47] + T_OUT / 4] = 0.2
+    start = edges[FIRST + 47] + gap * T_OUT - 48 * T_OUT
+    result = lock(t, v, FIN, T_INPUT0, start)
+    assert result.locked is locked, result.reason
+    if not locked:
+        assert result.reason == ("the output stops toggling: its last rising crossing lies "
+                                 "1.010 output periods before the end of the window, more "
+                                 "than 1")
+
+
+@pytest.mark.parametrize("gap, locked", [(0.99, True), (1.01, False)])
+def test_first_crossing_within_one_period_of_the_window_start(gap, locked):
+    # the output sits at its trough until a quarter period before the crossing FIRST, and the
+    # window starts GAP output periods before that crossing
+    t, v, edges = divider(np.zeros(CYCLES))
+    v[t < edges[FIRST] - T_OUT / 4] = -0.2
+    result = lock(t, v, FIN, T_INPUT0, edges[FIRST] - gap * T_OUT)
+    assert result.locked is locked, result.reason
+    if not locked:
+        assert result.reason == ("the output starts toggling late: its first rising crossing "
+                                 "lies 1.010 output periods after the start of the window, "
+                                 "more than 1")
+
+
+def window_swings(last16_v, before_v=0.4):
+    """One swing a cycle: BEFORE_V up to the last 16 cycles of the window, LAST16_V from
+    there on."""
+    swings = np.full(CYCLES - 1, before_v)
+    swings[FIRST + 32:] = last16_v
+    return swings
+
+
+@pytest.mark.parametrize("last16_v, locked", [(0.099, False), (0.020, False), (0.101, True)])
+def test_swing_falling_in_the_last_16_cycles(last16_v, locked):
+    result = judge(np.zeros(48), swing=window_swings(last16_v))
+    assert result.locked is locked, result.reason
+    assert result.swing_v == pytest.approx(last16_v)
+    if not locked:
+        assert result.reason.startswith(f"swing {last16_v * 1e3:.3g} mVpp")
+
+
+@pytest.mark.parametrize("at", [FIRST, FIRST + 46])
+def test_least_cycle_of_the_window_in_both_orders(at):
+    # one cycle at 99 mVpp, the first or the last whole cycle of the window
+    swings = np.full(CYCLES - 1, 0.4)
+    swings[at] = 0.099
+    result = judge(np.zeros(48), swing=swings)
+    assert not result.locked and result.swing_v == pytest.approx(0.099)
+
+
+def test_one_sample_spiking_is_not_swing():
+    # a 40 mVpp output with one sample at its peak in the middle of the window lifted to 100 mV
+    t, v, edges = divider(np.zeros(CYCLES), swing=0.04)
+    spike = int(np.searchsorted(t, edges[FIRST + 24] + T_OUT / 4))
+    v[spike] = 0.1
+    result = lock(t, v, FIN, T_INPUT0, window_of(edges))
+    assert not result.locked, result.reason
+    assert result.swing_v == pytest.approx(0.04)
+    assert result.reason == "swing 40 mVpp in the window, below 100 mVpp"
+
+
+@pytest.mark.parametrize("square", [False, True])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dc_ramp_across_the_window(square, sign):
+    t, v, edges = divider(np.zeros(CYCLES), square=square)
+    start = window_of(edges)
+    v = v + sign * 2e-3 * (t - start) / (48 * T_OUT)
+    result = lock(t, v, FIN, T_INPUT0, start)
+    assert result.locked, result.reason
+    assert abs(result.slope_deg_per_cycle) < 1e-4
+
+
+@pytest.mark.parametrize("shift", range(16))
+def test_phase_ripple_of_16_cycles_at_any_alignment(shift):
+    # +-1 degree with a 16-cycle period, started SHIFT cycles out of step with the window
+    ripple = np.sin(2 * np.pi * (np.arange(48) + shift) / 16)
+    result = judge(ripple)
+    assert result.locked, result.reason
+    assert abs(result.slope_deg_per_cycle) < 1e-9
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.25, 0.5])
+def test_phase_ripple_of_16_cycles_at_a_fraction_of_a_cycle(shift):
+    ripple = np.sin(2 * np.pi * (np.arange(48) + 4 + shift) / 16)
+    result = judge(ripple)
+    assert result.locked, result.reason
+    assert abs(result.slope_deg_per_cycle) < 1e-9
+
+
+def test_ripple_on_a_drift_just_past_the_limit():
+    drift = 1.02 * DRIFT_LIMIT_DEG_PER_CYCLE * np.arange(48)
+    for shift in range(0, 16, 4):
+        ripple = np.sin(2 * np.pi * (np.arange(48) + shift) / 16)
+        result = judge(drift + ripple)
+        assert not result.locked and result.reason.startswith("drift"), result.reason
+
+
+@pytest.mark.parametrize("edges, error", [
+    ([2e-9, 1e-9], "increase"),
+    ([1e-9, np.inf], "finite"),
+    ([-1.0, 1e-9], "outside"),
+])
+def test_garbled_crossings_fail(edges, error):
+    t, v, _ = divider(np.zeros(CYCLES))
+    with pytest.raises(MeasureError, match=error):
+        cycle_swing(t, v, edges)
+
+
+@pytest.mark.parametrize("start, end, error", [
+    (None, 1e-8, "start must be a number"),
+    (1e-8, math.nan, "end must be finite"),
+    (2e-8, 1e-8, "ends before it starts"),
+    (-1.0, 1e-8, "before the waveform"),
+])
+def test_garbled_crossing_window_fails(start, end, error):
+    t, v, _ = divider(np.zeros(CYCLES))
+    with pytest.raises(MeasureError, match=error):
+        window_crossings(t, v, start, end)

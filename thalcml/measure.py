@@ -191,24 +191,66 @@ class Lock:
     reason: str
 
 
-def swing(t: np.ndarray, v: np.ndarray, start: float, end: float) -> float:
-    window = v[(t >= start) & (t <= end)]
-    return float(window.max() - window.min())
+def window_crossings(t, v, start, end) -> np.ndarray:
+    """Rising crossings of V in [START, END) through a level that follows its DC: a straight
+    line fitted to the mean of V over each whole cycle of the window, the cycles found first
+    between rising crossings of the window mean."""
+    t, v = waveform(t, v)
+    start = number("start", start)
+    end = number("end", end)
+    if end <= start:
+        raise MeasureError(f"the window ends before it starts ({start:g} s to {end:g} s)")
+    if start < t[0] or end > t[-1]:
+        raise MeasureError(f"the window {start:g} s to {end:g} s lies before the waveform or "
+                           f"after it ({t[0]:g} s to {t[-1]:g} s)")
+
+    def inside(crossings):
+        return crossings[(crossings >= start) & (crossings < end)]
+
+    first = inside(rising_crossings(t, v, mean_level(t, v, start, end)))
+    if first.size < 2:
+        return first
+    means = [mean_level(t, v, a, b) for a, b in zip(first[:-1], first[1:])]
+    if len(means) == 1:
+        level = means[0]
+    else:
+        # A line fitted to the waveform itself would not do: over whole cycles a sine of
+        # amplitude A still tilts it by 12 A / (2 pi N) across N cycles.
+        slope, offset = np.polyfit((first[:-1] + first[1:]) / 2 - start, means, 1)
+        level = offset + slope * (t - start)
+    return inside(rising_crossings(t, v, level))
+
+
+def drift_slope(crossings: np.ndarray, phase: np.ndarray, start: float, end: float,
+                period: float) -> float:
+    """Degrees a cycle between the mean phase of the crossings in the first and in the last
+    third of the window. A phase ripple whose period divides 16 output cycles cancels in each
+    third, where it would tilt a line fitted to the whole window."""
+    third = LOCK_CYCLES // 3 * period
+    first = crossings < start + third
+    last = crossings >= end - third
+    if not (first.any() and last.any()):
+        return math.inf
+    index = np.arange(crossings.size)
+    return float((phase[last].mean() - phase[first].mean())
+                 / (index[last].mean() - index[first].mean()))
 
 
 def lock(t, v_diff, fin_hz, t_input0, window_start) -> Lock:
     """Whether V_DIFF, the output of the divide-by-2, holds lock to an input at FIN_HZ.
 
     The window is the 48 output cycles after WINDOW_START. Output periods run between rising
-    crossings of the time-weighted mean of the window, interpolated linearly. The phase of each
-    crossing is its time against the output period grid that starts at T_INPUT0, a rising
-    crossing of the input, in degrees of the output period. It is unwrapped by counting the
-    crossings, so a missed or extra output cycle reads as a step of 360 degrees.
+    crossings of window_crossings, interpolated linearly. The phase of each crossing is its
+    time against the output period grid that starts at T_INPUT0, a rising crossing of the
+    input, in degrees of the output period. It is unwrapped by counting the crossings, so a
+    missed or extra output cycle reads as a step of 360 degrees.
 
     Locked means that the last 16 periods are each within 1% of 2/FIN_HZ and their sum within
-    0.1% of 32/FIN_HZ, that the phase stays within 10 degrees of its window mean, that the
-    slope of a line fitted to the phase is within DRIFT_LIMIT_DEG_PER_CYCLE, and that the swing
-    in the window is at least 100 mVpp. The reason names the first of these that fails.
+    0.1% of 32/FIN_HZ, that the first and the last crossing lie within one output period of the
+    window's start and end, that the phase stays within 10 degrees of its window mean, that
+    its drift (drift_slope) is within DRIFT_LIMIT_DEG_PER_CYCLE, and that every whole output
+    cycle of the window swings at least 100 mVpp. The reason names the first of these that
+    fails.
     """
     t, v = waveform(t, v_diff)
     fin_hz = number("fin_hz", fin_hz)
@@ -233,16 +275,15 @@ def lock(t, v_diff, fin_hz, t_input0, window_start) -> Lock:
                            f"({LEAST_POINTS_PER_CYCLE * LOCK_CYCLES} needed)")
 
     # crossings and phase
-    crossings = rising_crossings(t, v, mean_level(t, v, start, end))
-    crossings = crossings[(crossings >= start) & (crossings < end)]
-    swing_v = swing(t, v, start, end)
+    crossings = window_crossings(t, v, start, end)
+    swing_v = cycle_swing(t, v, crossings)
     phase_pp = slope = math.inf
     if crossings.size >= 2:
         cycles = (crossings - t_input0) / period - np.arange(crossings.size)
         phase = 360 * (cycles - round(cycles[0]))
         phase_pp = float(np.ptp(phase))
         spread = float(np.max(np.abs(phase - phase.mean())))
-        slope = float(np.polyfit(np.arange(crossings.size), phase, 1)[0])
+        slope = drift_slope(crossings, phase, start, end, period)
 
     # periods
     needed = LAST_PERIODS + 1
@@ -252,6 +293,8 @@ def lock(t, v_diff, fin_hz, t_input0, window_start) -> Lock:
     periods = np.diff(crossings[-needed:])
     period_err = float(np.max(np.abs(periods / period - 1)))
     sum_err = abs(float(np.sum(periods)) / (LAST_PERIODS * period) - 1)
+    late_end = (end - crossings[-1]) / period
+    late_start = (crossings[0] - start) / period
 
     if period_err > PERIOD_ERROR:
         reason = (f"an output period among the last {LAST_PERIODS} is {period_err:.2%} off "
@@ -259,6 +302,12 @@ def lock(t, v_diff, fin_hz, t_input0, window_start) -> Lock:
     elif sum_err > SUM_ERROR:
         reason = (f"the last {LAST_PERIODS} output periods sum to {sum_err:.3%} off "
                   f"{2 * LAST_PERIODS}/fin, more than {SUM_ERROR:.1%}")
+    elif late_end > 1 + GAP_ROUNDING:
+        reason = (f"the output stops toggling: its last rising crossing lies {late_end:.3f} "
+                  f"output periods before the end of the window, more than 1")
+    elif late_start > 1 + GAP_ROUNDING:
+        reason = (f"the output starts toggling late: its first rising crossing lies "
+                  f"{late_start:.3f} output periods after the start of the window, more than 1")
     elif spread > PHASE_SPREAD_DEG:
         reason = (f"slip: the output phase moves {spread:.1f} degrees from its window mean, "
                   f"more than {PHASE_SPREAD_DEG:g}")
