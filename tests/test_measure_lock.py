@@ -473,3 +473,38 @@ def test_garbled_crossing_window_fails(start, end, error):
     t, v, _ = divider(np.zeros(CYCLES))
     with pytest.raises(MeasureError, match=error):
         window_crossings(t, v, start, end)
+
+
+class Run:
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+
+@pytest.mark.parametrize("falling", ["q", "i"])
+def test_lock_point_swing_is_the_least_cycle_of_either_pair(falling, monkeypatch, tmp_path):
+    # a locked output whose swing still falls from 330 to 280 mVpp through the window reads
+    # 280, not the window's max - min of 330; the other pair holds 300
+    from thalcml import bench, spice
+    fin = 2e9
+    tstart = bench.kick_time_s()
+    window_start = tstart + (bench.PULL_IN + bench.SETTLE) / fin
+    t = np.arange(0, tstart + (bench.PULL_IN + bench.SETTLE + bench.WINDOW) / fin + 1e-15,
+                  1 / (fin * bench.LOCK_STEPS_PER_CYCLE))
+    fall = 0.33 - 0.05 * np.clip((t - window_start) / (bench.WINDOW / fin), 0, 1)
+    theta = np.pi * fin * (t - tstart)
+    swings = {"q": np.where(falling == "q", fall, 0.3), "i": np.where(falling == "i", fall, 0.3)}
+    waves = {"time": t, "i(vdd)": np.full(t.size, -300e-6),
+             "v(q)": swings["q"] / 4 * np.sin(theta), "v(qb)": -swings["q"] / 4 * np.sin(theta),
+             "v(i)": -swings["i"] / 4 * np.cos(theta), "v(ib)": swings["i"] / 4 * np.cos(theta)}
+    netlist = tmp_path / "msdff.spice"
+    netlist.write_text("* stand-in\n")
+    monkeypatch.setattr(bench, "NETLIST", netlist)
+    monkeypatch.setattr(spice, "simulate", lambda *args, **options: Run(waves))
+    point = bench.lock_point(spice.CORNERS["tt"], 1.0, 150e-6, 0.73, bench.Tail(24, 0.5, 12),
+                             fin, tmp_path)
+    assert point.result.locked, point.result.reason
+    assert point.swing_v == pytest.approx(0.28, abs=0.002)
+    least = point.swing_q_v if falling == "q" else point.swing_i_v
+    other = point.swing_i_v if falling == "q" else point.swing_q_v
+    assert least == pytest.approx(0.28, abs=0.002) and other == pytest.approx(0.3, abs=1e-3)
+    assert np.ptp(waves[f"v({falling})"] - waves[f"v({falling}b)"]) == pytest.approx(0.33, abs=2e-3)

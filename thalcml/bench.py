@@ -144,7 +144,8 @@ class LockPoint:
 
     @property
     def swing_v(self) -> float:
-        """The lesser differential swing of the Q and the I pair in the window."""
+        """The lesser of the Q and the I pair's least single-cycle differential swing in the
+        window."""
         return min(self.swing_q_v, self.swing_i_v)
 
 
@@ -181,9 +182,14 @@ def lock_point(corner: spice.Corner, x: float, itail_a: float, vclk_v: float, ta
     window = t >= window_start
     if window.sum() < 10:
         raise BenchError(f"the run in {run_dir} ends before its window")
-    return LockPoint(corner.name, x, fin_hz, result, float(np.ptp(q[window])),
-                     float(np.ptp(i[window])), float(-np.mean(waves["i(vdd)"][window]) * 1e6),
-                     str(run_dir))
+    window_end = min(window_start + measure.LOCK_CYCLES * 2 / fin_hz, float(t[-1]))
+
+    def least_swing(wave):
+        crossings = measure.window_crossings(t, wave, window_start, window_end)
+        return measure.cycle_swing(t, wave, crossings)
+
+    return LockPoint(corner.name, x, fin_hz, result, least_swing(q), least_swing(i),
+                     float(-np.mean(waves["i(vdd)"][window]) * 1e6), str(run_dir))
 
 
 def run_locks(jobs: list) -> list:
