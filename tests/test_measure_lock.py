@@ -452,6 +452,15 @@ def test_ripple_on_a_drift_just_past_the_limit():
         assert not result.locked and result.reason.startswith("drift"), result.reason
 
 
+def test_slipping_every_700_input_cycles_between_slips():
+    # the review's divider at 0.44 rad an input cycle, with the window centred on the
+    # bottleneck between two slips 700 input cycles apart: the phase moves about
+    # omega^2 / (2 coupling) rad an input cycle there, and the test reads 0.0053 degrees an
+    # output cycle, 0.25 degrees peak to peak
+    result = judge(adler(np.arange(48) - 23.5, slip_every=700))
+    assert not result.locked and result.reason.startswith("drift"), result.reason
+
+
 @pytest.mark.parametrize("edges, error", [
     ([2e-9, 1e-9], "increase"),
     ([1e-9, np.inf], "finite"),

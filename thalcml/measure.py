@@ -168,12 +168,16 @@ LAST_PERIODS = 16
 PERIOD_ERROR = 0.01
 SUM_ERROR = 0.001
 PHASE_SPREAD_DEG = 10.0
-# A locked run read 2e-6 degrees a cycle (lock_point at tt, x = 0.3, 134 uA, fin = 1.2 GHz, on
-# the schematic at commit e6c14f8 with the lock bench uncommitted), and the divider slipping
-# every 147 input cycles at 1.6235 GHz reads 0.16 between slips. The limit sits 16 times below
-# the slipping case rather than near the locked run, because a point near the edge of its range
-# is still settling in the window (the same run read 0.015 with its window starting 4 input
-# cycles into the pull-in).
+# The lock bench on the MS-DFF schematic at tt (lock_point, 139 uA, commit ca7232d) reads at
+# most 4.3e-5 degrees a cycle on a settled locked run (x = 1.75, fin = 3.037 GHz: -4.3e-5;
+# x = 0.3, 1.458 GHz: -6.0e-6). Near the upper edge of a range the phase is still settling in
+# the window: x = 0.7 at 3.13 GHz reads +0.0047, x = 1.75 at 3.95 and 3.97 GHz +0.0028 and
+# -0.0051, and at 3.96, 3.98 and 3.985 GHz -0.022, -0.027 and -0.029, although each of these
+# holds its phase to 2e-6 a cycle once settled in a run of 1500 input cycles. A divider
+# slipping every 700 input cycles reads 0.0053 between slips, inside that spread, so no limit
+# tells the two apart. The limit stays at 0.01 and is not raised to pass 3.96 to 3.985 GHz,
+# because nearer the edge (3.988 GHz) a run still settling misses the 10 degree spread and
+# the 100 mVpp swing as well. The 147-cycle slip reads 0.152.
 DRIFT_LIMIT_DEG_PER_CYCLE = 0.01
 # the bench writes its stop time to 6 digits, so its waveform can end a hair before the window
 END_SLACK = 1e-3
