@@ -189,6 +189,17 @@ def test_stuck_output_then_a_clean_sine():
     assert point.swing_v == pytest.approx(0.2, rel=1e-3)
 
 
+def test_kick_far_beyond_the_swing():
+    # as the bench's x_max point at tt: the kick drives the output to -0.51 V for 0.6 ns, and
+    # the oscillation then holds 174 mVpp, wholly above the midpoint of the run's extremes
+    t = np.linspace(0, 53e-9, 10601)
+    v = np.where(t < 0.6e-9, -0.51, 0.087 * np.sin(2 * np.pi * 1.68e9 * (t - 0.6e-9)))
+    point = freerun(t, v)
+    assert point.oscillates, point.reason
+    assert point.f_hz == pytest.approx(1.68e9, rel=1e-4)
+    assert point.swing_v == pytest.approx(0.174, rel=1e-3)
+
+
 def held_after(t, v, gap):
     """T, V followed by a quarter cycle rising to the peak and held there, so that the last
     rising crossing lies GAP periods of 1 ns before the end."""

@@ -104,10 +104,10 @@ def freerun(t, v_diff, cycles: int = 10) -> FreeRun:
     """Whether V_DIFF sustains oscillation over its last 2 x CYCLES periods, and its frequency.
 
     Periods run between rising crossings of the time-weighted mean of the judged cycles,
-    interpolated linearly; the midpoint of the run's extremes places them first. The
-    periods agree when the longest is within 1% of the shortest. The swing of CYCLES cycles is
-    the least peak-to-peak of one of them. The last rising crossing must lie within the
-    longest judged period of the end of the run.
+    interpolated linearly; the mean of the run or of its last third, whichever V_DIFF crosses
+    more often, places them first. The periods agree when the longest is within 1% of the
+    shortest. The swing of CYCLES cycles is the least peak-to-peak of one of them. The last
+    rising crossing must lie within the longest judged period of the end of the run.
     """
     if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
         raise MeasureError(f"cycles must be a whole number of at least 1, not {cycles!r}")
@@ -116,7 +116,9 @@ def freerun(t, v_diff, cycles: int = 10) -> FreeRun:
     needed = 2 * cycles + 1
 
     # level of the judged cycles
-    crossings = rising_crossings(t, v, (v.max() + v.min()) / 2)
+    third = t[-1] - (t[-1] - t[0]) / 3
+    crossings = max((rising_crossings(t, v, mean_level(t, v, start, t[-1]))
+                     for start in (third, t[0])), key=len)
     if crossings.size >= 2:
         judged = crossings[-needed:]
         crossings = rising_crossings(t, v, mean_level(t, v, judged[0], judged[-1]))
