@@ -527,6 +527,42 @@ open until the part is built and passes.
        ``prescaler:spec:startup_vgref``, ``prescaler:spec:supply_current_flat`` (the layout)
        and ``thalcml:row:supply_current_mismatch`` (the row waits for the iq bench).
 
+   * - Q1
+     - Both waveform judges stopped looking at their last crossing.
+     - A locked 400 mVpp output at 1.2 GHz input that stops toggling after 17 rising crossings of the window, or for its last 20 cycles, read locked; a free-run point that stops at 30 or 40 ns of a 60 ns run read oscillating.
+     - A measurement that passes a failing design: lock_range, iq, swing and tuning_span.
+     - The last rising crossing must lie within one period of the end of the window or run.
+     - ``tests/test_measure.py`` and ``tests/test_measure_lock.py``.
+   * - Q2
+     - The lock judge took the swing as the max − min of the window.
+     - A swing falling to 99 or 20 mVpp for the last 16 output cycles, or a 40 mVpp output with one 100 mV spike, read locked.
+     - A measurement that passes a failing design: criterion (iv) of lock_range.
+     - The swing is the least single-cycle peak-to-peak, also in the printed figures of the free-run judge and the lock bench.
+     - ``tests/test_measure.py`` and ``tests/test_measure_lock.py``.
+   * - Q3
+     - The free-run judge took its level from the whole waveform.
+     - A run stuck at +0.25 V for 30 ns and then a clean 200 mVpp sine for 30 cycles read not oscillating.
+     - A measurement that fails a passing design: tuning_span.
+     - The level comes from the judged cycles.
+     - ``tests/test_measure.py`` and ``tests/test_measure_lock.py``.
+   * - Q4
+     - The drift test read a DC ramp and a phase ripple as drift.
+     - A locked sine with a 2 mV DC ramp across the window, and a ±1° ripple with a 16-cycle period, got a verdict that depended on the ramp and on the ripple's alignment with the window start.
+     - A measurement that fails a passing design: lock_range.
+     - The level is a line fitted to the means of whole cycles, and the drift is read between the mean phases of the first and last thirds of the window.
+     - ``tests/test_measure.py`` and ``tests/test_measure_lock.py``.
+   * - Q5
+     - A divider that slips slowly reads locked between slips.
+     - The S2 divider slipping once every 700 input cycles reads 0.0053° a cycle between slips, under the 0.01 limit, while runs of the lock bench still settling near the edge of a range read up to 0.029.
+     - A measurement that passes a failing design: lock_range near the edge of a range.
+     - None yet. No limit on a 48-cycle window tells the two apart.
+     - Listed: ``thalcml:miss:test_slipping_every_700_input_cycles_between_slips``, ``thalcml:measure:lock_drift``.
+   * - Q6
+     - The free-run judge refused a numpy integer as its cycle count.
+     - ``freerun(..., cycles=numpy.int64(10))`` raised an error.
+     - A runner that computes the count with numpy fails.
+     - Any integral number is accepted; a bool, a float or a count under 1 still fails.
+     - ``tests/test_measure.py``.
    * - W1
      - The redesign for mismatch came after the band table and the lock runs that it moves.
      - The levers of the margins for mismatch and layout (larger clock devices, a lower R_L with
