@@ -217,7 +217,7 @@ def test_spread_record_round_trip_and_section(tmp_path):
     sizes = sizing.closed()
     text = "\n".join(prescaler.spread_section(list(reversed(read)), sizes))
     # by hand at tt, Vcnt = vdd/2: 120 uA over the sizing's 139.09 uA is 0.863, I*R_L is
-    # 120 uA * 2870.4 Ohm = 344 mV, and gm at 30 uA of the fixture's w 6 um device is
+    # 120 uA * 2870.4 Ohm = 344 mV, and gm at 30 uA of the characterised w 6 um device is
     # 452.652 uS, times 2870.4 Ohm 1.299
     row = "| tt | 0.6 | 0.600 | 120.0 | 120.0 | 139.1 | 0.863 | 360.0 | 2.870 | 344 | 1.299 |"
     assert row in text

@@ -1,5 +1,5 @@
 """Latch sizing from equation (4): the current ratio, one prediction by hand, the ratio window,
-the current budget, and refused targets and fixtures."""
+the current budget, and refused targets and characterisations."""
 import math
 import re
 from dataclasses import replace
@@ -9,9 +9,9 @@ import pytest
 from thalcml import sizing
 
 from thalcml import devchar
-from thalcml.sizing import (FIXTURE, SizingError, FixtureError, Sizes, Targets, current_ratio,
-                            latch_ua, load_ohm, predict_f_osc, ratio_check, report, size,
-                            x_for_ratio)
+from thalcml.sizing import (CHARACTERISATION, CharacterisationError, SizingError, Sizes, Targets,
+                            current_ratio, latch_ua, load_ohm, predict_f_osc, ratio_check, report,
+                            size, x_for_ratio)
 from thalcml.spice import CORNERS
 
 
@@ -82,9 +82,9 @@ def test_bad_targets_are_refused(targets, message):
         size(targets)
 
 
-def test_a_missing_fixture_fails(tmp_path):
-    with pytest.raises(FixtureError, match="missing"):
-        size(fixture_path=tmp_path / "devchar.toml")
+def test_a_missing_characterisation_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="devchar.toml is missing"):
+        size(characterisation_path=tmp_path / "devchar.toml")
 
 
 @pytest.mark.parametrize("garble,message", [
@@ -94,17 +94,17 @@ def test_a_missing_fixture_fails(tmp_path):
     (lambda t: t.replace("cdd_ff = [", "cdd_ff = [5.0, ", 1), "unequal length"),
     (lambda t: t.replace("temp = 125", "temp = 25", 1), "characterised at"),
 ])
-def test_a_garbled_fixture_fails(tmp_path, garble, message):
+def test_a_garbled_characterisation_fails(tmp_path, garble, message):
     path = tmp_path / "devchar.toml"
-    path.write_text(garble(FIXTURE.read_text()))
-    with pytest.raises(FixtureError, match=message):
-        size(fixture_path=path)
+    path.write_text(garble(CHARACTERISATION.read_text()))
+    with pytest.raises(CharacterisationError, match=message):
+        size(characterisation_path=path)
 
 
 def test_the_study_outcomes_must_stay_apart(tmp_path):
     # gm 10% higher at ff lifts the study's dead point at ff, x = 1.0, from gm*R_L 1.17 to
     # 1.29, above the least at which it oscillated (1.24 at tt, x = 1.0)
-    text = FIXTURE.read_text()
+    text = CHARACTERISATION.read_text()
     head, rest = text.split("[corner.ff.w8]", 1)
     block, tail = rest.split("[corner.ff.rppd]", 1)
     line = re.search(r"^gm_us = \[(.*)\]$", block, re.M)
@@ -112,12 +112,12 @@ def test_the_study_outcomes_must_stay_apart(tmp_path):
     block = block.replace(line.group(0), f"gm_us = [{scaled}]")
     path = tmp_path / "devchar.toml"
     path.write_text(f"{head}[corner.ff.w8]{block}[corner.ff.rppd]{tail}")
-    with pytest.raises(FixtureError, match="dead point at ff, x = 1.0"):
-        size(fixture_path=path)
+    with pytest.raises(CharacterisationError, match="dead point at ff, x = 1.0"):
+        size(characterisation_path=path)
 
 
 def test_the_committed_deck_is_the_generators():
-    assert (FIXTURE.parent / "devchar.sp").read_text() == devchar.deck()
+    assert (CHARACTERISATION.parent / "devchar.sp").read_text() == devchar.deck()
 
 
 def test_simulated_rows_come_only_from_the_results_file(tmp_path):
@@ -156,7 +156,7 @@ def test_design_file_holds_the_kept_sizes():
 
 def test_gm_rl_of_a_latch_against_a_hand_calculation():
     # the kept sizes at tt: R_L = 260 * 10.9 / 1.012 + 2 * 35 = 2870.395 Ohm. At 120 uA a
-    # latch each device at balance carries 30 uA, where the fixture's w 6 um device has
+    # latch each device at balance carries 30 uA, where the characterised w 6 um device has
     # gm 452.652 uS: gm*R_L = 1.29929. At 180 uA (45 uA) gm lies log-log between 452.652 uS
     # at 30 uA and 734.105 uS at 60 uA: 452.652 * 1.5 ** 0.697584 = 600.624 uS, times R_L
     # 1.72403.

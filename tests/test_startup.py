@@ -54,7 +54,7 @@ def test_unit_counts_follow_the_netlist():
     assert bias["MP1"][0] / unit_w == startup.REFERENCE_UNITS
 
 
-# By hand at tt from tests/fixtures/startup/startup.toml and a latch of 139.1 uA
+# By hand at tt from design/startup/startup.toml and a latch of 139.1 uA
 # (design/sizes.toml): a unit of 139.1/60 = 2.318 uA. Each voltage lies between the two
 # characterised currents either side, linear in log current.
 #   MD1 at 1 unit, 2.318 uA, between 2.0 and 2.8 uA: 0.278328 + 0.4390 * 0.014384 = 0.28464 V
@@ -84,23 +84,27 @@ def test_expected_refuses_an_unknown_corner():
         startup.expected("sf")
 
 
+def test_the_committed_deck_is_the_generators():
+    assert (startup.CHARACTERISATION / "startup.sp").read_text() == startup.deck()
+
+
 def test_characterisation_refused_when_missing_or_garbled(tmp_path):
     with pytest.raises(startup.StartupError, match="is missing"):
-        startup.fixture(str(tmp_path / "none.toml"))
-    text = (startup.FIXTURE / "startup.toml").read_text()
+        startup.characterisation(str(tmp_path / "none.toml"))
+    text = (startup.CHARACTERISATION / "startup.toml").read_text()
     bad = tmp_path / "bad.toml"
     bad.write_text(text.replace("ms1_ua = ", "ms1_ua = -", 1))
     with pytest.raises(startup.StartupError, match="ms1_ua"):
-        startup.fixture(str(bad))
+        startup.characterisation(str(bad))
     bad.write_text(text.replace("clock_level_v = 0.73", "clock_level_v = 0.7"))
     with pytest.raises(startup.StartupError, match="other levels"):
-        startup.fixture(str(bad))
+        startup.characterisation(str(bad))
     bad.write_text(text.replace("[corner.ss_cold]", "[corner.cold]"))
     with pytest.raises(startup.StartupError, match="no corner ss_cold"):
-        startup.fixture(str(bad))
+        startup.characterisation(str(bad))
     bad.write_text(text + "[[")
     with pytest.raises(startup.StartupError, match="not readable"):
-        startup.fixture(str(bad))
+        startup.characterisation(str(bad))
 
 
 def log_of(values: dict) -> str:

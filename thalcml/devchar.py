@@ -1,5 +1,5 @@
 """Small-signal characterisation of the SCL latch's pair devices and rppd loads at every
-corner, written as the fixture that `thalcml.sizing` reads (`python -m thalcml.devchar`)."""
+corner, written to design/devchar/ for `thalcml.sizing` (`python -m thalcml.devchar`)."""
 from __future__ import annotations
 
 import sys
@@ -9,7 +9,7 @@ from .files import write_atomic
 from .spice import CORNERS, SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "tests" / "fixtures" / "devchar"
+CHARACTERISATION = ROOT / "design" / "devchar"
 RUNS = ROOT / "build" / "devchar"
 COMMAND = "python -m thalcml.devchar"
 
@@ -127,9 +127,9 @@ def main(argv=None) -> int:
     for corner in CORNERS.values():
         lines += characterise(corner, RUNS / corner.name)
         print(f"{corner.name}: {RUNS / corner.name}")
-    write_atomic(FIXTURE / "devchar.sp", deck())
-    write_atomic(FIXTURE / "devchar.toml", "\n".join(lines))
-    print(FIXTURE / "devchar.toml")
+    write_atomic(CHARACTERISATION / "devchar.sp", deck())
+    write_atomic(CHARACTERISATION / "devchar.toml", "\n".join(lines))
+    print(CHARACTERISATION / "devchar.toml")
     return 0
 
 

@@ -17,7 +17,7 @@ from .primitives.load import resistance_ohm
 from .spice import CORNERS, Corner, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "tests" / "fixtures" / "devchar" / "devchar.toml"
+CHARACTERISATION = ROOT / "design" / "devchar" / "devchar.toml"
 REPORT = ROOT / "doc" / "sizing.md"
 RESULTS = ROOT / "doc" / "freerun_results.toml"
 COMMAND = "python -m thalcml.sizing"
@@ -47,7 +47,7 @@ RL_STEP_UM = 0.1
 # k stays within ten unit fingers of clock load.
 X_FLOOR = 0.1
 K_MAX = 10
-# the fixture's devices sit at vdd - drop_v; a latch whose I*R_L/2 is further off is refused
+# the characterised devices sit at vdd - drop_v; a latch whose I*R_L/2 is further off is refused
 DROP_TOLERANCE_V = 0.08
 
 # The study's v3 latch (ideal tails of 150 uA at every corner) and its free-run outcomes,
@@ -72,7 +72,7 @@ class SizingError(ValueError):
     """Targets that cannot be sized, or a figure asked for outside what is characterised."""
 
 
-class FixtureError(SizingError):
+class CharacterisationError(SizingError):
     """The device characterisation is missing or garbled."""
 
 
@@ -107,7 +107,7 @@ class Sizes:
     x_max: float | None = None
     load_f: float = 20e-15
     wiring_f: float = WIRING_F
-    fixture: str = str(FIXTURE)
+    devchar: str = str(CHARACTERISATION)
     unmet: tuple = ()
 
     @property
@@ -162,46 +162,47 @@ def ratio_check(f_sim: float, f_pred: float) -> bool:
 
 def numbers(value, what: str, path) -> list:
     if not isinstance(value, list) or len(value) < 2:
-        raise FixtureError(f"{path}: {what} is not a list of at least two numbers")
+        raise CharacterisationError(f"{path}: {what} is not a list of at least two numbers")
     for v in value:
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise FixtureError(f"{path}: {what} holds {v!r}, not a number")
+            raise CharacterisationError(f"{path}: {what} holds {v!r}, not a number")
     return [float(v) for v in value]
 
 
 def rising(values: list, what: str, path) -> None:
     if any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
-        raise FixtureError(f"{path}: {what} is not positive and rising")
+        raise CharacterisationError(f"{path}: {what} is not positive and rising")
 
 
 @lru_cache(maxsize=8)
-def fixture(path: str = str(FIXTURE)) -> dict:
+def characterisation(path: str = str(CHARACTERISATION)) -> dict:
     """The characterisation, checked: every corner of thalcml.spice, every table whole."""
     path = Path(path)
     if not path.is_file():
-        raise FixtureError(f"the device characterisation {path} is missing: make it with "
-                           "python -m thalcml.devchar")
+        raise CharacterisationError(f"the device characterisation {path} is missing: make it "
+                                    "with python -m thalcml.devchar")
     try:
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise FixtureError(f"{path} is not readable TOML ({error})") from None
+        raise CharacterisationError(f"{path} is not readable TOML ({error})") from None
     drop = data.get("drop_v")
     if isinstance(drop, bool) or not isinstance(drop, (int, float)) or not 0 < drop < 1:
-        raise FixtureError(f"{path}: drop_v = {drop!r} is not a voltage between 0 and 1 V")
+        raise CharacterisationError(f"{path}: drop_v = {drop!r} is not a voltage between 0 "
+                                    "and 1 V")
     tables = data.get("corner")
     if not isinstance(tables, dict):
-        raise FixtureError(f"{path} holds no [corner.*] tables")
+        raise CharacterisationError(f"{path} holds no [corner.*] tables")
     corners = {}
     for name, corner in CORNERS.items():
         table = tables.get(name)
         if not isinstance(table, dict) or "process" not in table:
-            raise FixtureError(f"{path} has no corner {name}: remake it with "
-                               "python -m thalcml.devchar")
+            raise CharacterisationError(f"{path} has no corner {name}: remake it with "
+                                        "python -m thalcml.devchar")
         stated = (table.get("process"), table.get("vdd"), table.get("temp"), table.get("res"),
                   table.get("cap"))
         if stated != (corner.process, corner.vdd, corner.temp, corner.res, corner.cap):
-            raise FixtureError(f"{path}: corner {name} was characterised at {stated}, not at "
-                               f"{corner.describe()}")
+            raise CharacterisationError(f"{path}: corner {name} was characterised at {stated}, "
+                                        f"not at {corner.describe()}")
         widths = {}
         for key, device in table.items():
             if not key.startswith("w"):
@@ -209,28 +210,30 @@ def fixture(path: str = str(FIXTURE)) -> dict:
             what = f"corner {name}, {key}"
             if not isinstance(device, dict) or device.get("l_um") != L_UM \
                     or device.get("ng") != PAIR_FINGERS or device.get("w_um") != float(key[1:]):
-                raise FixtureError(f"{path}: {what} is not a w {key[1:]} um, l {L_UM} um, "
-                                   f"ng {PAIR_FINGERS} device")
+                raise CharacterisationError(f"{path}: {what} is not a w {key[1:]} um, l {L_UM} "
+                                            f"um, ng {PAIR_FINGERS} device")
             columns = {k: numbers(device.get(k), f"{what}, {k}", path)
                        for k in ("id_ua",) + MOS_KEYS}
             if len({len(c) for c in columns.values()}) != 1:
-                raise FixtureError(f"{path}: {what} has lists of unequal length")
+                raise CharacterisationError(f"{path}: {what} has lists of unequal length")
             rising(columns["id_ua"], f"{what}, id_ua", path)
             for k in MOS_KEYS[1:]:
                 if min(columns[k]) <= 0:
-                    raise FixtureError(f"{path}: {what}, {k} is not positive throughout")
+                    raise CharacterisationError(f"{path}: {what}, {k} is not positive "
+                                                "throughout")
             widths[float(device["w_um"])] = columns
         if not widths:
-            raise FixtureError(f"{path}: corner {name} holds no device table")
+            raise CharacterisationError(f"{path}: corner {name} holds no device table")
         rppd = table.get("rppd")
         if not isinstance(rppd, dict) or rppd.get("w_um") != RL_W_UM:
-            raise FixtureError(f"{path}: corner {name} has no rppd table of w {RL_W_UM} um")
+            raise CharacterisationError(f"{path}: corner {name} has no rppd table of w "
+                                        f"{RL_W_UM} um")
         lengths = numbers(rppd.get("l_um"), f"corner {name}, rppd l_um", path)
         c_end = numbers(rppd.get("c_end_ff"), f"corner {name}, rppd c_end_ff", path)
         rising(lengths, f"corner {name}, rppd l_um", path)
         if len(c_end) != len(lengths) or min(c_end) <= 0:
-            raise FixtureError(f"{path}: corner {name}, rppd c_end_ff is not one positive "
-                               "value a length")
+            raise CharacterisationError(f"{path}: corner {name}, rppd c_end_ff is not one "
+                                        "positive value a length")
         corners[name] = {"mos": widths, "rppd": (lengths, c_end)}
     return {"drop_v": float(drop), "corners": corners}
 
@@ -238,7 +241,7 @@ def fixture(path: str = str(FIXTURE)) -> dict:
 def device(sizes: Sizes, corner: Corner, key: str, id_ua: float) -> float:
     """One figure of a pair device at a drain current, linear in log current between the
     characterised points (gm log-log)."""
-    widths = fixture(sizes.fixture)["corners"][corner.name]["mos"]
+    widths = characterisation(sizes.devchar)["corners"][corner.name]["mos"]
     if sizes.w_pair_um not in widths:
         raise SizingError(f"a {sizes.w_pair_um} um pair device is not characterised: widths "
                           f"{', '.join(f'{w:g}' for w in widths)} um")
@@ -319,10 +322,11 @@ def branches_ua(sizes: Sizes, ratio: float, corner: Corner) -> tuple:
     total = latch_ua(sizes, corner)
     icc = total / (1 + ratio)
     drop = icc * (1 + ratio) * load_ohm(sizes, corner) * 1e-6 / 2
-    if abs(drop - fixture(sizes.fixture)["drop_v"]) > DROP_TOLERANCE_V:
+    if abs(drop - characterisation(sizes.devchar)["drop_v"]) > DROP_TOLERANCE_V:
         raise SizingError(f"the output common mode at {corner.name} is vdd - {drop:.3f} V, "
                           f"too far from the characterisation's vdd - "
-                          f"{fixture(sizes.fixture)['drop_v']:g} V: remake the fixture there")
+                          f"{characterisation(sizes.devchar)['drop_v']:g} V: remake the "
+                          "characterisation there")
     return total - icc, icc
 
 
@@ -332,7 +336,7 @@ def load_parts(sizes: Sizes, ratio: float, corner, wiring: bool = True) -> dict:
     loss, not capacitance)."""
     c = corner_of(corner)
     ic, icc = branches_ua(sizes, ratio, c)
-    lengths, c_end = fixture(sizes.fixture)["corners"][c.name]["rppd"]
+    lengths, c_end = characterisation(sizes.devchar)["corners"][c.name]["rppd"]
     if not lengths[0] <= sizes.rl_l_um <= lengths[-1] or sizes.rl_w_um != RL_W_UM:
         raise SizingError(f"an rppd of w {sizes.rl_w_um:g} um, l {sizes.rl_l_um:g} um is not "
                           f"characterised (w {RL_W_UM:g} um, l {lengths[0]:g} to "
@@ -391,7 +395,8 @@ def sources_at_ratio(sizes: Sizes, ratio: float, corner) -> tuple:
     """(node a, node b) at balance: the level the clock pairs and tails stand on."""
     c = corner_of(corner)
     ic, icc = branches_ua(sizes, ratio, c)
-    shift = fixture(sizes.fixture)["drop_v"] - latch_ua(sizes, c) * load_ohm(sizes, c) * 5e-7
+    shift = characterisation(sizes.devchar)["drop_v"] \
+        - latch_ua(sizes, c) * load_ohm(sizes, c) * 5e-7
     return (device(sizes, c, "vs_v", ic / 2) + shift, device(sizes, c, "vs_v", icc / 2) + shift)
 
 
@@ -411,19 +416,19 @@ def tails_ua(sizes: Sizes, x: float, corner=None) -> tuple:
     return total * x / (1 + x), total / (1 + x)
 
 
-def guides(path: str = str(FIXTURE)) -> dict:
+def guides(path: str = str(CHARACTERISATION)) -> dict:
     """What the study's v3 shows on this characterisation: the least and the most gm*R_L at
     which it oscillated (each dead point must lie below the first, each stuck point above
     the second), and its lowest pair source level over the locked corners, with the corner."""
-    v3 = replace(study_v3(), fixture=str(path))
+    v3 = replace(study_v3(), devchar=str(path))
     points = [(c, x, f, gm_rl(v3, x, c)) for c, x, f in STUDY_FREE_RUN]
     alive = [g for _, _, f, g in points if not isinstance(f, str)]
     least, most = min(alive), max(alive)
     for c, x, f, g in points:
         if (f == "dead" and g >= least) or (f == "stuck" and g <= most):
-            raise FixtureError(f"{path}: the study's {f} point at {c}, x = {x} has gm*R_L "
-                               f"{g:.2f}, inside the {least:.2f} to {most:.2f} it oscillated "
-                               "over")
+            raise CharacterisationError(f"{path}: the study's {f} point at {c}, x = {x} has "
+                                        f"gm*R_L {g:.2f}, inside the {least:.2f} to "
+                                        f"{most:.2f} it oscillated over")
     ends = [current_ratio(v3.k, v3.x_min), current_ratio(v3.k, v3.x_max)]
     floor = min((source_floor(v3, *ends, c), c) for c in LOCKED)
     return {"regen": least, "stick": most, "floor": floor, "points": points}
@@ -491,11 +496,11 @@ def options(targets: Targets, path: str) -> list:
         steps += 1
     l_um = round(steps * RL_STEP_UM, 6)
     base = Sizes(w_pair_um=0.0, rl_w_um=RL_W_UM, rl_l_um=l_um, latch_ua=latch,
-                 worst_corner=least_ohm(l_um)[1], load_f=targets.load_f, fixture=path)
+                 worst_corner=least_ohm(l_um)[1], load_f=targets.load_f, devchar=path)
 
     f_lo, f_hi = free_run_band(targets)
     rows = []
-    for w in sorted(fixture(path)["corners"]["tt"]["mos"]):
+    for w in sorted(characterisation(path)["corners"]["tt"]["mos"]):
         trial = replace(base, w_pair_um=w)
         r_lo = min(ratio_for(trial, f_lo, CORNERS[c]) for c in LOCKED)
         r_hi = max(ratio_for(trial, f_hi, CORNERS[c]) for c in LOCKED)
@@ -509,9 +514,9 @@ def options(targets: Targets, path: str) -> list:
     return rows
 
 
-def size(targets: Targets = Targets(), fixture_path=FIXTURE) -> Sizes:
+def size(targets: Targets = Targets(), characterisation_path=CHARACTERISATION) -> Sizes:
     check(targets)
-    path = str(fixture_path)
+    path = str(characterisation_path)
     guide = guides(path)
 
     # The pair width kept leaves most margin on the least of three guides from the study's
@@ -594,14 +599,14 @@ def table(head: list, rows: list) -> list:
 
 
 def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
-    guide = guides(sizes.fixture)
+    guide = guides(sizes.devchar)
     points = results(results_path)
     f_lo, f_hi = free_run_band(targets)
     xs = (sizes.x_min, sizes.x_mid, sizes.x_max)
     worst = sizes.worst_corner
     r_worst = load_ohm(sizes, worst)
-    fixture_name = Path(sizes.fixture).name
-    out = [f"Generated by `{COMMAND}` from the device characterisation {fixture_name} "
+    devchar_name = Path(sizes.devchar).name
+    out = [f"Generated by `{COMMAND}` from the device characterisation {devchar_name} "
            "(`python -m thalcml.devchar`, deck devchar.sp beside it); not edited by hand.", "",
            "# SCL latch sizing", "",
            "The latch is sized from equation (4) of the prescaler paper, "
@@ -684,7 +689,7 @@ def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
              f"{row['stick'][0]:.3f} ({row['stick'][1]})",
              f"{row['room'][0]:.3f} ({row['room'][1]})",
              f"{row['margin']:.3f}"]
-            for row in options(targets, sizes.fixture)]
+            for row in options(targets, sizes.devchar)]
     out += table(["w (µm)", "Ic/Icc at x_min", "Ic/Icc at x_max", "gm·R_L at x_max, least",
                   "gm·R_L at x_min, most", "pair source, least (V)", "margin"], rows)
 
@@ -703,7 +708,7 @@ def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
     rows.append(["total at x_mid, schematic (no wiring)"]
                 + [f"{c_load(sizes, sizes.x_mid, n, wiring=False) * 1e15:.2f}" for n in LOCKED])
     out += table(["part", "tt", "ss", "ff"], rows)
-    lengths, c_end = fixture(sizes.fixture)["corners"]["tt"]["rppd"]
+    lengths, c_end = characterisation(sizes.devchar)["corners"]["tt"]["rppd"]
     per_um = (c_end[-1] - c_end[0]) / (lengths[-1] - lengths[0])
     out += [f"The rppd model carries capacitance to its body at each end: at tt, "
             f"{c_end[0] - per_um * lengths[0]:.3f} fF plus {per_um:.4f} fF per µm of length "
@@ -723,7 +728,7 @@ def report(sizes: Sizes, targets: Targets, results_path=RESULTS) -> str:
             "The feasibility study's v3 (k = 6, pairs of w 8 µm, RL w 1 µm l 8 µm, ideal tails "
             "of 150 µA) free-ran as below in its runs r10_free_v3 and r12_free_v3_cross. "
             "Equation (4) on this characterisation, without wiring, is set beside it.", ""]
-    v3 = replace(study_v3(), fixture=sizes.fixture)
+    v3 = replace(study_v3(), devchar=sizes.devchar)
     rows = []
     for name, x, f, g in guide["points"]:
         pred = predict_f_osc(v3, x, name, wiring=False)

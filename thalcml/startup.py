@@ -2,7 +2,7 @@
 from the sizing and the bias block's unit currents, for the startup bench at each corner.
 
 The device figures come from a small ngspice characterisation of the bias's own devices, kept
-as tests/fixtures/startup/ (`python -m thalcml.startup` writes it)."""
+in design/startup/ (`python -m thalcml.startup` writes it)."""
 from __future__ import annotations
 
 import math
@@ -19,7 +19,7 @@ from .sizing import SizingError, closed, corner_of, latch_ua
 from .spice import CORNERS, SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = ROOT / "tests" / "fixtures" / "startup"
+CHARACTERISATION = ROOT / "design" / "startup"
 RUNS = ROOT / "build" / "startup_char"
 COMMAND = "python -m thalcml.startup"
 
@@ -135,7 +135,7 @@ def characterise(corner, run_dir: Path) -> list:
 
 
 @lru_cache(maxsize=4)
-def fixture(path: str = str(FIXTURE / "startup.toml")) -> dict:
+def characterisation(path: str = str(CHARACTERISATION / "startup.toml")) -> dict:
     """The characterisation, checked: every corner of thalcml.spice, every table whole."""
     path = Path(path)
     if not path.is_file():
@@ -190,11 +190,11 @@ def voltage_at(figures: dict, key: str, i_ua: float, where: str) -> float:
     return float(np.interp(math.log(i_ua), np.log(currents), volts))
 
 
-def expected(corner, sizes=None, path: str = str(FIXTURE / "startup.toml")) -> dict:
+def expected(corner, sizes=None, path: str = str(CHARACTERISATION / "startup.toml")) -> dict:
     """idd_ua, vb1_v, vb2_v and vgref_v that the startup bench must reach at a corner, with
     Vcnt at 0 V and the clock inputs at rest."""
     c = corner_of(corner)
-    figures = fixture(path)[c.name]
+    figures = characterisation(path)[c.name]
     latch = latch_ua(sizes or closed(), c)
     unit = latch / LATCH_UNITS
 
@@ -245,9 +245,9 @@ def main(argv=None) -> int:
     for corner in CORNERS.values():
         lines += characterise(corner, RUNS / corner.name)
         print(f"{corner.name}: {RUNS / corner.name}")
-    write_atomic(FIXTURE / "startup.sp", deck())
-    write_atomic(FIXTURE / "startup.toml", "\n".join(lines))
-    print(FIXTURE / "startup.toml")
+    write_atomic(CHARACTERISATION / "startup.sp", deck())
+    write_atomic(CHARACTERISATION / "startup.toml", "\n".join(lines))
+    print(CHARACTERISATION / "startup.toml")
     return 0
 
 
