@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, spice
+from .sizing import CLOCK_DC_V
 
 DECK = Path("benches/freerun.sp")
 NETLIST = Path("build/netlist/msdff.spice")
@@ -196,7 +197,6 @@ LATCH_NETLIST = Path("build/netlist/scl_latch.spice")
 RESULTS = Path("build/freerun/results.toml")
 RECORD = Path("doc/freerun_results.toml")
 EQ4_REPORT = Path("doc/eq4.md")
-CLOCK_DC_V = 0.73
 # a kick that finds the clock bias still settling reads a wrong frequency
 SETTLED = 0.01
 # freerun --record also runs the tt band settings and writes doc/freerun_results.toml and

@@ -37,6 +37,8 @@ WIRING_F = 5e-15
 # M4/M5 one finger of 2 um as in the study, whose clock pairs held saturation at ss with a
 # 0.73 V clock level; M3/M6 are k such fingers.
 CLOCK_UNIT_UM = 2.0
+# clock DC level at the gates of the clock pairs
+CLOCK_DC_V = 0.73
 L_UM = 0.13
 PAIR_FINGERS = 4
 # rppd 1 um wide as in the study: half the width doubles the width error and the

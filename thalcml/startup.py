@@ -13,9 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import CLOCK_DC_V
 from .files import write_atomic
-from .sizing import SizingError, closed, corner_of, latch_ua
+from .sizing import CLOCK_DC_V, SizingError, closed, corner_of, latch_ua
 from .spice import CORNERS, SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
