@@ -1,7 +1,8 @@
 """Reading signoff sim's verdicts at a crossing, and the crossings report's inputs."""
 import pytest
 
-from thalcml import bench, crossings
+from thalcml import bench, commands, crossings
+from thalcml.reports import crossings as crossings_report
 
 OUTPUT = """pairs ss_cold: ca_ff=2.3772..5.2645, cd_mismatch_pct=0.036428..0.64333
 row pair_cap_mismatch, met: 0.6433308 % (at most 2) at ss_cold; 8 values from 0.036 to 0.64
@@ -135,9 +136,9 @@ def test_a_crossing_without_a_verdict_writes_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings.subprocess, "Popen", Silent)
     monkeypatch.setattr(bench, "commit", lambda: "commit abc1234")
     monkeypatch.chdir(tmp_path)
-    assert crossings.main(["prescaler"]) == 1
+    assert commands.crossings_main(["prescaler"]) == 1
     assert not (tmp_path / crossings.WHOLE).exists()
-    assert not (tmp_path / crossings.REPORT).exists()
+    assert not (tmp_path / crossings_report.REPORT).exists()
 
 
 def test_garbled_record_refused(tmp_path, monkeypatch):
@@ -171,7 +172,7 @@ def test_report_section_of_the_whole_prescaler(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings.subprocess, "Popen", FakeSim)
     path = tmp_path / "crossings_prescaler.toml"
     path.write_text(crossings.prescaler("commit abc1234"))
-    lines = crossings.whole(path)
+    lines = crossings_report.whole(path)
     assert lines[0] == "## Whole prescaler with its own bias"
     assert "python -m thalcml.crossings prescaler at commit abc1234" in lines[2]
     assert ("| ss_cold | 9 of 13 | 0.426 | 1.336 | 0.00 | 210.9 | 1.34 | 0.68 | "

@@ -9,9 +9,10 @@ import pytest
 from thalcml import sizing
 
 from thalcml import devchar
+from thalcml.reports.sizing import report
 from thalcml.sizing import (CHARACTERISATION, CharacterisationError, SizingError, Sizes, Targets,
-                            current_ratio, latch_ua, load_ohm, predict_f_osc, ratio_check, report,
-                            size, x_for_ratio)
+                            current_ratio, latch_ua, load_ohm, predict_f_osc, ratio_check, size,
+                            x_for_ratio)
 from thalcml.spice import CORNERS
 
 

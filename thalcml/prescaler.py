@@ -3,7 +3,6 @@ corner on the whole prescaler schematic, with the bias and the clock level shift
 from __future__ import annotations
 
 import math
-import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, measure, sizing, spice
-from .files import write_atomic
 
 NETLIST = Path("build/netlist/prescaler.spice")
 STEERING_DECK = Path("benches/prescaler_steering.sp")
@@ -23,10 +21,6 @@ RUNS = Path("build/prescaler")
 EQ4_RECORD = Path("doc/eq4_prescaler.toml")
 HEADROOM_RECORD = Path("doc/headroom_prescaler.toml")
 SPREAD_RECORD = Path("doc/spread_prescaler.toml")
-EQ4_HEADING = "## The whole prescaler"
-SPREAD_HEADING = "## Bias on the whole prescaler at every corner"
-USAGE = ("usage: python -m thalcml.prescaler eq4|headroom|spread [--corners tt,ss,...] "
-         "[--record]")
 
 # The bias settles up to 88 ns after the supply ramp at the slowest corner and the clock
 # coupling in 8 time constants of 3 ns, so the kick waits well past both.
@@ -483,185 +477,8 @@ def read_spread(path=SPREAD_RECORD) -> list:
     return items
 
 
-def eq4_section(rows: list) -> list:
-    runs = sorted({row.run.split(" (")[0] for row in rows})
-    out = [EQ4_HEADING, "",
-           "Equation (4) is checked again on the whole prescaler schematic (clock level shift, "
-           "MS-DFF and bias) at tt. Each band setting's x is turned into Vcnt by a DC sweep "
-           f"of the prescaler at rest, in steps of a {STEERING_STEPS}th of vdd, with the "
-           "tails' drain currents as the steering. Each point then free-runs from power-up as "
-           "in the MS-DFF's free-run bench, with the clock inputs at rest at vdd − 0.2 V and a "
-           f"kick at {KICK_S * 1e9:.0f} ns. The prediction takes x and the latch current from "
-           "the tail currents of both latches over the last 20 periods, so that Ic/Icc = "
-           "(k·x + 1)/(x + k) comes from the bias as simulated.", "",
-           f"All figures in this section come from one run: {'; '.join(runs)}.", "",
-           "| x wanted | Vcnt (V) | x at rest | x running | latch (µA) | Ic/Icc | "
-           "f_pred (GHz) | f_sim (GHz) | f_sim/f_pred | within | ngspice (s) |",
-           "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for row in rows:
-        ratio = f"{row.ratio:.3f}" if row.f_hz else "did not oscillate"
-        out.append(f"| {row.x_target:g} | {row.vcnt_v:.3f} | {row.x_sweep:.3f} | "
-                   f"{row.x_run:.3f} | {row.latch_ua:.1f} | {row.ic_icc:.3f} | "
-                   f"{row.f_pred_hz / 1e9:.3f} | {row.f_hz / 1e9:.3f} | {ratio} | "
-                   f"{'yes' if row.within else 'no'} | {row.elapsed_s:.0f} |")
-    short = [row for row in rows if not row.reached]
-    for row in short:
-        out += ["", f"The bias gives x = {row.x_sweep:.3f} at Vcnt = 0, above the wanted "
-                f"{row.x_target:g}, so that point runs at Vcnt = 0 and is predicted at the x "
-                "it reaches."]
-    gates = sorted({f"{row.ck_v:.3f}" for row in rows})
-    level = gates[0] if len(gates) == 1 else f"{gates[0]} to {gates[-1]}"
-    out += ["", f"The clock gates sat at {level} V in the windows, the level that the clock "
-            "level shift gives at tt. Each point ran on one thread for the time given, "
-            f"{bench.WORKERS} at once."]
-    return out + [""]
-
-
-def with_section(text: str, section: list) -> str:
-    """TEXT with everything from EQ4_HEADING on replaced by SECTION."""
-    lines = text.rstrip("\n").split("\n")
-    if EQ4_HEADING in lines:
-        lines = lines[:lines.index(EQ4_HEADING)]
-    while lines and not lines[-1].strip():
-        lines.pop()
-    return "\n".join(lines + [""] + section).rstrip("\n") + "\n"
-
-
-def headroom_section(ops: list) -> list:
-    """The operating-point tables of the sizing report, ss first."""
-    corners = sorted({op.corner for op in ops},
-                     key=lambda c: HEADROOM_CORNERS.index(c) if c in HEADROOM_CORNERS else 99)
-    runs = sorted({op.run.split(" (")[0] for op in ops})
-    out = ["", "## Headroom with the clock level shift", "",
-           "V_DS − V_DSAT of the tails and clock pairs (mV), on the whole prescaler schematic "
-           "at both ends of Vcnt, beside the closure's operating point (tails held at x_min and "
-           f"x_max, clock bias fixed at {bench.CLOCK_DC_V} V). On the prescaler the bias sets "
-           "the tails and the clock level shift sets the clock gate level, with the clock "
-           f"inputs at vdd − 0.2 V. At rest both clock gates sit at that level, and in one "
-           f"phase they are held {PHASE_V * 1e3:.0f} mV either side of it by sources in series "
-           "with the gates, as in the closure's bench. A negative figure is a device in "
-           "triode. The ss table binds, the others are given for information.", "",
-           f"All figures come from one run: {'; '.join(runs)}.", ""]
-    columns = [(end, circuit, clock) for end in ("x_min", "x_max")
-               for circuit, clock in (("prescaler", "rest"), ("prescaler", "phase"),
-                                      ("closure bench", "phase"))]
-    head = {("prescaler", "rest"): "prescaler at rest", ("prescaler", "phase"):
-            "prescaler, one phase", ("closure bench", "phase"): "closure, one phase"}
-    for corner in corners:
-        mine = {(op.end, op.circuit, op.clock): op for op in ops if op.corner == corner}
-        cells = [mine[c] for c in columns]
-        out += [f"### {corner}", ""]
-        out += sizing.table(
-            ["figure", *[f"{head[c[1:]]}, {c[0]}" for c in columns]],
-            [["Vcnt (V)", *[("" if math.isnan(op.vcnt_v) else f"{op.vcnt_v:g}")
-                            for op in cells]],
-             ["x (master)", *[f"{op.x:.3f}" for op in cells]],
-             ["latch current (µA)", *[f"{op.latch_ua:.1f}" for op in cells]],
-             ["clock gate level (V)", *[f"{op.gate_v:.3f}" for op in cells]]]
-            + [[device.replace("_", " "), *[f"{getattr(op, device):.0f}" for op in cells]]
-               for device in DEVICES]
-            + [["least", *[f"{op.least()[0]:.0f} ({op.least()[1].replace('_', ' ')})"
-                           for op in cells]]])
-    return out
-
-
-def spread_section(items: list, sizes: sizing.Sizes) -> list:
-    """The bias table of the sizing report, in the order of thalcml.spice's corners and by
-    Vcnt; derived figures are taken from SIZES."""
-    order = list(spice.CORNERS)
-    items = sorted(items, key=lambda item: (order.index(item.corner), item.vcnt_v))
-    runs = sorted({item.run.split(" (")[0] for item in items})
-    ratios = [item.latch_ua / sizing.latch_ua(sizes, item.corner) for item in items]
-
-    def where(item):
-        return f"{item.corner} at Vcnt = {item.vcnt_v:g} V"
-    least = min(items, key=lambda item: item.supply_ua)
-    most = max(items, key=lambda item: item.supply_ua)
-    out = [SPREAD_HEADING, "",
-           f"The kept reference ({sizes.reference}, as drawn in the bias schematic) is costed "
-           "on the whole prescaler schematic at each corner and crossing. Each row is a DC "
-           "operating point at rest, from the headroom bench with no clock phase and the "
-           "clock inputs at vdd − 0.2 V, at Vcnt = 0, vdd/2 and vdd. The latch current is the "
-           "sum of the drain currents of the tails M1 and M2 of one latch, x is Ib1/Ib2 of the "
-           "master, and the supply current is the current into VDD of the whole block. The "
-           "sizing current is latch_ua of the kept sizes at the corner, as in design/sizes.toml. "
-           "The ratio and I·R_L take the mean of the two latches, with R_L from the load "
-           "generator at the corner. gm·R_L is that of one regeneration device at balance, "
-           "which carries a quarter of the latch current, with gm read from the device "
-           f"characterisation (w {sizes.w_pair_um:g} µm, ng {sizing.PAIR_FINGERS}, log-log "
-           "between the characterised currents) as the constant-gm scale of the sizing "
-           "reads it.", "",
-           f"The supply current runs from {least.supply_ua:.1f} µA ({where(least)}) to "
-           f"{most.supply_ua:.1f} µA ({where(most)}), and the latch current from "
-           f"{min(ratios):.3f} to {max(ratios):.3f} times the sizing current.", "",
-           f"All figures come from one run: {'; '.join(runs)}.", ""]
-    rows = []
-    for item, ratio in zip(items, ratios):
-        ohm = sizing.load_ohm(sizes, item.corner)
-        rows.append([item.corner, f"{item.vcnt_v:g}", f"{item.x:.3f}",
-                     f"{item.latch_ua_master:.1f}", f"{item.latch_ua_slave:.1f}",
-                     f"{sizing.latch_ua(sizes, item.corner):.1f}", f"{ratio:.3f}",
-                     f"{item.supply_ua:.1f}", f"{ohm / 1e3:.3f}",
-                     f"{item.latch_ua * ohm * 1e-3:.0f}",
-                     f"{sizing.gm_rl_of_latch(sizes, item.corner, item.latch_ua):.3f}"])
-    out += sizing.table(["corner", "Vcnt (V)", "x (master)", "master (µA)", "slave (µA)",
-                         "sizing (µA)", "ratio", "supply (µA)", "R_L (kΩ)", "I·R_L (mV)",
-                         "gm·R_L"], rows)
-    return out
-
-
-def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else list(argv)
-    words = " ".join(argv)
-    record = "--record" in argv
-    argv = [a for a in argv if a != "--record"]
-    corners = None
-    if "--corners" in argv:
-        at = argv.index("--corners")
-        if at + 1 >= len(argv):
-            print(USAGE, file=sys.stderr)
-            return 2
-        corners = argv[at + 1].split(",")
-        del argv[at:at + 2]
-    if len(argv) != 1 or argv[0] not in ("eq4", "headroom", "spread") \
-            or any(c not in spice.CORNERS for c in corners or ()):
-        print(USAGE, file=sys.stderr)
-        return 2
-    if argv[0] == "spread" and record and corners is not None \
-            and sorted(corners) != sorted(spice.CORNERS):
-        print("prescaler spread: the record holds every corner, so --record takes no "
-              "--corners", file=sys.stderr)
-        return 2
-    run = f"python -m thalcml.prescaler {words} at {bench.commit()}"
-    try:
-        if argv[0] == "eq4":
-            rows = eq4_rows(run)
-            text = to_toml("row", rows, f"generated by {run}")
-            write_atomic(RUNS / EQ4_RECORD.name, text)
-            if record:
-                write_atomic(EQ4_RECORD, text)
-                report = bench.EQ4_REPORT
-                old = report.read_text() if report.is_file() else ""
-                write_atomic(report, with_section(old, eq4_section(read_eq4())))
-            return 0 if all(row.within for row in rows) else 1
-        if argv[0] == "spread":
-            items = spread_ops(corners or list(spice.CORNERS), run)
-            text = to_toml("op", items, f"generated by {run}")
-            write_atomic(RUNS / SPREAD_RECORD.name, text)
-            if record:
-                write_atomic(SPREAD_RECORD, text)
-                read_spread()
-            return 0
-        ops = headroom_ops(corners or list(HEADROOM_CORNERS), run)
-        text = to_toml("op", ops, f"generated by {run}")
-        write_atomic(RUNS / HEADROOM_RECORD.name, text)
-        if record:
-            write_atomic(HEADROOM_RECORD, text)
-        return 0
-    except (spice.SpiceError, sizing.SizingError, measure.MeasureError) as error:
-        print(f"prescaler {argv[0]}: {error}", file=sys.stderr)
-        return 1
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    # with --record the command rewrites doc/eq4.md, whose writer sits above the runs
+    import sys
+    from .commands import prescaler_main
+    sys.exit(prescaler_main())
