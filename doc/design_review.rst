@@ -43,11 +43,15 @@ open until the part is built and passes.
        sustain oscillation. A void run cannot show the M7 fault as a span below 3.
      - A differential current kick starts each point. A point counts only if its last 10 cycles
        swing at least 100 mVpp, within 5% of the 10 cycles before, with periods that agree
-       within 1%. The span is 0 when any point fails.
+       within 1%. The swing of 10 cycles is the least peak-to-peak of one of them, the level
+       comes from the judged cycles, and the last rising crossing must lie within the longest
+       judged period of the end of the run. The span is 0 when any point fails.
      - Part built. ``thalcml.measure.freerun`` has tests on a sustained sine, a decaying sine,
        the review's x = 1000 case (173 mV down to 5 pV, crossings 0.518 ns apart), a swing just
-       under 100 mVpp and periods 1.1% apart, none of which counts. The M7 fault waits for the
-       layout. Pending: ``prescaler:spec:tuning_span``, ``thalcml:fault:m7_quarter_width``.
+       under 100 mVpp, periods 1.1% apart, an oscillation that stops before the end of the run
+       and a swing that collapses in its last 3 cycles, none of which counts. The M7 fault
+       waits for the layout. Pending: ``prescaler:spec:tuning_span``,
+       ``thalcml:fault:m7_quarter_width``.
    * - R3
      - The stated 16-period lock test passes a divider that beats near the edge of lock.
      - At fin = 1.6235 GHz the last 16 periods are each within 1% and their sum is off by 5.6e-5,
@@ -57,9 +61,10 @@ open until the part is built and passes.
      - The window is 48 output cycles after 48 input cycles of settling. The output phase against
        the input must stay within ±10° of its window mean, in addition to the stated 16-period
        test. S2 adds a drift test.
-     - Not built yet. Waits for ``thalcml.measure.lock``, with a test on a synthetic slipping
-       waveform that has one slip inside the window and must fail, and for the lock bench, which
-       prints phase_pp_deg. Pending: ``prescaler:spec:lock_range``.
+     - Part built. ``thalcml.measure.lock`` fails a synthetic waveform with one slip inside the
+       window, and the review's 147-cycle slip both across a slip and between two slips
+       (``tests/test_measure_lock.py``). The lock bench of the whole prescaler, which prints
+       phase_pp_deg, is not built yet. Pending: ``prescaler:spec:lock_range``.
    * - R4
      - A hole at the handover between two bands can fall between the grid points of the lock
        test.
@@ -203,11 +208,15 @@ open until the part is built and passes.
        of 32/fin (limit 0.1%), so the window reads locked.
      - A measurement that passes a failing design: lock_range reads locked where the divider
        slips.
-     - A window also fails when the slope of a straight line fitted to its phase exceeds the
-       numerical error measured on a locked run.
-     - Not built yet. Waits for ``thalcml.measure.lock``, where the 1.6235 GHz run with its
-       window between slips is kept as a case that must fail. Pending:
-       ``thalcml:measure:lock_drift``.
+     - A window also fails when its phase drifts by more than 0.01° an output cycle, read
+       between the mean phases of the first and last thirds of the window, so that a DC ramp or
+       a 16-cycle ripple does not read as drift.
+     - Part built. ``thalcml.measure.lock`` fails the synthetic 147-cycle slip with its window
+       between slips, and a drift just past the limit. A slip every 700 input cycles reads
+       0.0053° a cycle and passes (row Q6, listed miss). The case on the whole prescaler, a run
+       just outside a lock edge, waits for the lock bench. Pending:
+       ``thalcml:measure:lock_drift``,
+       ``thalcml:miss:test_slipping_every_700_input_cycles_between_slips``.
    * - T1
      - The README's test command failed on a fresh machine.
      - On a fresh clone with Python 3.11 and nothing installed, ``make test`` stopped at "No
