@@ -31,7 +31,7 @@ Each primitive bench of `signoff/primitives.toml` runs on the extracted test cel
 
 ## Sizing closure with bench-held tails
 
-The prescaler's schematic runs its free-run bench at x_min and x_max, its lock bench at x_max over inputs from 2.6 to 4.0 GHz and the operating point of one clock phase, with the tails and the clock bias held by the bench at the current the kept reference gives at each corner, beside the locked corners. The figures come from one run: python -m thalcml.bench closure --record at commit 77e8254.
+The prescaler's schematic runs its free-run bench at x_min and x_max, its lock bench at x_max over inputs from 2.6 to 4.0 GHz and the operating point of one clock phase, with the tails and the clock bias held by the bench at the current the kept reference gives at each corner, beside the locked corners. The figures come from one run: python -m thalcml.bench closure --record at commit dc15109.
 
 | corner | f at x_min (GHz) | f at x_max (GHz) | span over x_min..x_max | current (µA) | swing at 3 GHz (mVpp) | misses |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The prescaler's schematic runs its free-run bench at x_min and x_max, its lock b
 
 ## Whole prescaler with its own bias
 
-The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun and startup benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration, stretch rows included. The figures come from one run: python -m thalcml.crossings prescaler at commit 68d65c4.
+The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun and startup benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml.crossings prescaler at commit dc15109.
 
 | crossing | oscillating points | fmin (GHz) | fmax (GHz) | span | idd max (µA) | idd spread (%) | clock gate drift (mV) | rows missed |
 |---|---|---|---|---|---|---|---|---|

@@ -75,7 +75,7 @@ The free-run bench (`benches/prescaler_freerun.sp` with `prescaler_freerun_post.
 VDD from 0 V in 10 ns at each of 13 Vcnt points from 0 to vdd, with the clock inputs at rest,
 kicks the outputs at 150 ns and runs 60 cycles. Each point runs with a step of at most a 48th
 of its own period, taken from the point before it and checked on the run. The figures below
-are the run of `signoff run signoff/prescaler.toml` at b531ef2.
+are the run of `signoff run signoff/prescaler.toml` at dc15109.
 
 | corner | points oscillating | fmin (GHz) | fmax (GHz) | span | supply current, most (µA) | over Vcnt | clock gate drift (mV) |
 |---|---|---|---|---|---|---|---|

@@ -143,47 +143,47 @@ Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run
 
 | netlist | corner | x | f_pred (GHz) | f_sim (GHz) | f_sim/f_pred | within | run |
 |---|---|---|---|---|---|---|---|
-| schematic | tt | 0.10 | 0.389 | 0.438 | 1.125 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x00) |
-| schematic | tt | 0.30 | 0.583 | 0.729 | 1.252 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/band01) |
-| schematic | tt | 0.70 | 0.921 | 1.132 | 1.230 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/band02) |
-| schematic | tt | 0.13 | 0.416 | 0.484 | 1.163 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x01) |
-| schematic | tt | 0.16 | 0.450 | 0.539 | 1.197 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x02) |
-| schematic | tt | 0.20 | 0.492 | 0.603 | 1.224 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x03) |
-| schematic | tt | 0.26 | 0.545 | 0.678 | 1.244 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x04) |
-| schematic | tt | 0.33 | 0.610 | 0.765 | 1.255 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x05) |
-| schematic | tt | 0.42 | 0.689 | 0.866 | 1.257 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x06) |
-| schematic | tt | 0.53 | 0.785 | 0.981 | 1.250 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x07) |
-| schematic | tt | 0.67 | 0.900 | 1.111 | 1.233 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x08) |
-| schematic | tt | 0.86 | 1.037 | 1.252 | 1.207 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x09) |
-| schematic | tt | 1.09 | 1.197 | 1.399 | 1.169 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x10) |
-| schematic | tt | 1.38 | 1.381 | 1.546 | 1.120 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x11) |
-| schematic | tt | 1.75 | 1.587 | 1.687 | 1.063 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/tt/x12) |
-| schematic | ss | 0.10 | 0.358 | 0.445 | 1.244 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x00) |
-| schematic | ss | 0.13 | 0.383 | 0.486 | 1.269 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x01) |
-| schematic | ss | 0.16 | 0.414 | 0.534 | 1.290 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x02) |
-| schematic | ss | 0.20 | 0.453 | 0.591 | 1.305 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x03) |
-| schematic | ss | 0.26 | 0.501 | 0.658 | 1.313 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x04) |
-| schematic | ss | 0.33 | 0.560 | 0.735 | 1.312 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x05) |
-| schematic | ss | 0.42 | 0.633 | 0.826 | 1.304 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x06) |
-| schematic | ss | 0.53 | 0.722 | 0.928 | 1.286 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x07) |
-| schematic | ss | 0.67 | 0.828 | 1.043 | 1.260 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x08) |
-| schematic | ss | 0.86 | 0.954 | 1.168 | 1.225 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x09) |
-| schematic | ss | 1.09 | 1.101 | 1.299 | 1.180 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x10) |
-| schematic | ss | 1.38 | 1.270 | 1.429 | 1.126 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x11) |
-| schematic | ss | 1.75 | 1.459 | 1.553 | 1.065 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ss/x12) |
-| schematic | ff | 0.10 | 0.421 | 0.442 | 1.050 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x00) |
-| schematic | ff | 0.13 | 0.450 | 0.495 | 1.100 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x01) |
-| schematic | ff | 0.16 | 0.486 | 0.557 | 1.145 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x02) |
-| schematic | ff | 0.20 | 0.532 | 0.629 | 1.181 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x03) |
-| schematic | ff | 0.26 | 0.589 | 0.712 | 1.209 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x04) |
-| schematic | ff | 0.33 | 0.658 | 0.808 | 1.227 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x05) |
-| schematic | ff | 0.42 | 0.744 | 0.918 | 1.234 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x06) |
-| schematic | ff | 0.53 | 0.848 | 1.043 | 1.231 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x07) |
-| schematic | ff | 0.67 | 0.972 | 1.184 | 1.217 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x08) |
-| schematic | ff | 0.86 | 1.120 | 1.336 | 1.193 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x09) |
-| schematic | ff | 1.09 | 1.293 | 1.495 | 1.156 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x10) |
-| schematic | ff | 1.38 | 1.491 | 1.653 | 1.109 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x11) |
-| schematic | ff | 1.75 | 1.714 | 1.806 | 1.053 | yes | python -m thalcml.bench freerun --record at commit 77e8254 (build/freerun/ff/x12) |
+| schematic | tt | 0.10 | 0.389 | 0.438 | 1.125 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x00) |
+| schematic | tt | 0.30 | 0.583 | 0.729 | 1.252 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/band01) |
+| schematic | tt | 0.70 | 0.921 | 1.132 | 1.230 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/band02) |
+| schematic | tt | 0.13 | 0.416 | 0.484 | 1.163 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x01) |
+| schematic | tt | 0.16 | 0.450 | 0.539 | 1.197 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x02) |
+| schematic | tt | 0.20 | 0.492 | 0.603 | 1.224 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x03) |
+| schematic | tt | 0.26 | 0.545 | 0.678 | 1.244 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x04) |
+| schematic | tt | 0.33 | 0.610 | 0.765 | 1.255 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x05) |
+| schematic | tt | 0.42 | 0.689 | 0.866 | 1.257 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x06) |
+| schematic | tt | 0.53 | 0.785 | 0.981 | 1.250 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x07) |
+| schematic | tt | 0.67 | 0.900 | 1.111 | 1.233 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x08) |
+| schematic | tt | 0.86 | 1.037 | 1.252 | 1.207 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x09) |
+| schematic | tt | 1.09 | 1.197 | 1.399 | 1.169 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x10) |
+| schematic | tt | 1.38 | 1.381 | 1.546 | 1.120 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x11) |
+| schematic | tt | 1.75 | 1.587 | 1.687 | 1.063 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x12) |
+| schematic | ss | 0.10 | 0.358 | 0.445 | 1.244 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x00) |
+| schematic | ss | 0.13 | 0.383 | 0.486 | 1.269 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x01) |
+| schematic | ss | 0.16 | 0.414 | 0.534 | 1.290 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x02) |
+| schematic | ss | 0.20 | 0.453 | 0.591 | 1.305 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x03) |
+| schematic | ss | 0.26 | 0.501 | 0.658 | 1.313 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x04) |
+| schematic | ss | 0.33 | 0.560 | 0.735 | 1.312 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x05) |
+| schematic | ss | 0.42 | 0.633 | 0.826 | 1.304 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x06) |
+| schematic | ss | 0.53 | 0.722 | 0.928 | 1.286 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x07) |
+| schematic | ss | 0.67 | 0.828 | 1.043 | 1.260 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x08) |
+| schematic | ss | 0.86 | 0.954 | 1.168 | 1.225 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x09) |
+| schematic | ss | 1.09 | 1.101 | 1.299 | 1.180 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x10) |
+| schematic | ss | 1.38 | 1.270 | 1.429 | 1.126 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x11) |
+| schematic | ss | 1.75 | 1.459 | 1.553 | 1.065 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x12) |
+| schematic | ff | 0.10 | 0.421 | 0.442 | 1.050 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x00) |
+| schematic | ff | 0.13 | 0.450 | 0.495 | 1.100 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x01) |
+| schematic | ff | 0.16 | 0.486 | 0.557 | 1.145 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x02) |
+| schematic | ff | 0.20 | 0.532 | 0.629 | 1.181 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x03) |
+| schematic | ff | 0.26 | 0.589 | 0.712 | 1.209 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x04) |
+| schematic | ff | 0.33 | 0.658 | 0.808 | 1.227 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x05) |
+| schematic | ff | 0.42 | 0.744 | 0.918 | 1.234 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x06) |
+| schematic | ff | 0.53 | 0.848 | 1.043 | 1.231 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x07) |
+| schematic | ff | 0.67 | 0.972 | 1.184 | 1.217 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x08) |
+| schematic | ff | 0.86 | 1.120 | 1.336 | 1.193 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x09) |
+| schematic | ff | 1.09 | 1.293 | 1.495 | 1.156 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x10) |
+| schematic | ff | 1.38 | 1.491 | 1.653 | 1.109 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x11) |
+| schematic | ff | 1.75 | 1.714 | 1.806 | 1.053 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x12) |
 
 
 ## Closure
@@ -196,9 +196,9 @@ A supply-independent voltage held across an rppd of the load's kind (I·R_L cons
 
 | corner | current (µA) | swing at 3 GHz (mVpp) | locks 3 GHz at x_max | x_min osc. | x_max osc. | highest lock at x_max (GHz) | least V_DS − V_DSAT (mV) | misses | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 360.5 | 373.2 | yes | yes | yes | 3.8 | -33 (m2_master) | none | python -m thalcml.bench closure --reference replica --corners tt,ss,ff --record at commit 77e8254 (build/freerun/tt/closure_*) |
-| ss | 331.1 | 0.0 | no | yes | no | 0.0 | -122 (m3_master) | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max; x_max does not oscillate | python -m thalcml.bench closure --reference replica --corners tt,ss,ff --record at commit 77e8254 (build/freerun/ss/closure_*) |
-| ff | 396.0 | 424.2 | yes | yes | yes | 4.0 | 6 (m2_master) | none | python -m thalcml.bench closure --reference replica --corners tt,ss,ff --record at commit 77e8254 (build/freerun/ff/closure_*) |
+| tt | 360.5 | 373.2 | yes | yes | yes | 3.8 | -33 (m2_master) | none | python -m thalcml.bench closure --reference replica --corners tt,ss,ff --record at commit dc15109 (build/freerun/tt/closure_*) |
+| ss | 331.1 | 0.0 | no | yes | no | 0.0 | -122 (m3_master) | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max; x_max does not oscillate | python -m thalcml.bench closure --reference replica --corners tt,ss,ff --record at commit dc15109 (build/freerun/ss/closure_*) |
+| ff | 396.0 | 424.2 | yes | yes | yes | 4.0 | 6 (m2_master) | none | python -m thalcml.bench closure --reference replica --corners tt,ss,ff --record at commit dc15109 (build/freerun/ff/closure_*) |
 
 ### ptat
 
@@ -206,9 +206,9 @@ The difference of two base-emitter voltages across an rppd: the current goes as 
 
 | corner | current (µA) | swing at 3 GHz (mVpp) | locks 3 GHz at x_max | x_min osc. | x_max osc. | highest lock at x_max (GHz) | least V_DS − V_DSAT (mV) | misses | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 346.0 | 334.6 | yes | yes | no | 3.4 | -26 (m2_master) | x_max does not oscillate | python -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record at commit 77e8254 (build/freerun/tt/closure_*) |
-| ss | 381.2 | 423.4 | yes | yes | yes | 3.6 | -148 (m4_slave) | none | python -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record at commit 77e8254 (build/freerun/ss/closure_*) |
-| ff | 320.4 | 0.0 | no | yes | no | 0.0 | 42 (m2_master) | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max; x_max does not oscillate | python -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record at commit 77e8254 (build/freerun/ff/closure_*) |
+| tt | 346.0 | 334.6 | yes | yes | no | 3.4 | -26 (m2_master) | x_max does not oscillate | python -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record at commit dc15109 (build/freerun/tt/closure_*) |
+| ss | 381.2 | 423.4 | yes | yes | yes | 3.6 | -148 (m4_slave) | none | python -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record at commit dc15109 (build/freerun/ss/closure_*) |
+| ff | 320.4 | 0.0 | no | yes | no | 0.0 | 42 (m2_master) | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max; x_max does not oscillate | python -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record at commit dc15109 (build/freerun/ff/closure_*) |
 
 ### constant_gm
 
@@ -216,13 +216,13 @@ A beta-multiplier on an rppd: gm·R_L constant, the current the most at ff among
 
 | corner | current (µA) | swing at 3 GHz (mVpp) | locks 3 GHz at x_max | x_min osc. | x_max osc. | highest lock at x_max (GHz) | least V_DS − V_DSAT (mV) | misses | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 369.1 | 394.5 | yes | yes | yes | 3.8 | -37 (m2_master) | none | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/tt/closure_*) |
-| ss | 359.4 | 359.9 | yes | yes | yes | 3.4 | -135 (m4_slave) | none | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ss/closure_*) |
-| ff | 396.0 | 424.2 | yes | yes | yes | 4.0 | 6 (m2_master) | none | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ff/closure_*) |
-| ss_cold | 284.4 | 278.9 | yes | yes | yes | 3.4 | -50 (m3_master) | swing 278.9 mVpp under 300 mVpp | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ss_cold/closure_*) |
-| ff_hot_lv | 482.6 | 0.0 | no | yes | yes | 4.0 | -187 (m4_slave) | current 482.6 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ff_hot_lv/closure_*) |
-| ss_rbcs | 429.8 | 0.0 | no | yes | yes | 3.8 | -148 (m4_slave) | current 429.8 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ss_rbcs/closure_*) |
-| ff_rwcs | 326.4 | 352.7 | yes | yes | yes | 3.6 | 37 (m2_master) | none | python -m thalcml.bench closure --record at commit 77e8254 (build/freerun/ff_rwcs/closure_*) |
+| tt | 369.1 | 394.5 | yes | yes | yes | 3.8 | -37 (m2_master) | none | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/tt/closure_*) |
+| ss | 359.4 | 359.9 | yes | yes | yes | 3.4 | -135 (m4_slave) | none | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ss/closure_*) |
+| ff | 396.0 | 424.2 | yes | yes | yes | 4.0 | 6 (m2_master) | none | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ff/closure_*) |
+| ss_cold | 284.4 | 278.9 | yes | yes | yes | 3.4 | -50 (m3_master) | swing 278.9 mVpp under 300 mVpp | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ss_cold/closure_*) |
+| ff_hot_lv | 482.6 | 0.0 | no | yes | yes | 4.0 | -187 (m4_slave) | current 482.6 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ff_hot_lv/closure_*) |
+| ss_rbcs | 429.8 | 0.0 | no | yes | yes | 3.8 | -148 (m4_slave) | current 429.8 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ss_rbcs/closure_*) |
+| ff_rwcs | 326.4 | 352.7 | yes | yes | yes | 3.6 | 37 (m2_master) | none | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ff_rwcs/closure_*) |
 
 
 ## Headroom with the clock level shift
