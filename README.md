@@ -37,7 +37,7 @@ configuration are planned at about 100 CPU-minutes and the rest of CI at under 5
 | `thalcml/`: writers | Magic Tcl and Magic runs (`magic`), xschem symbols, schematics and netlists (`xschem`), GDS layers (`gds`), EXTBlock over rppd (`extblock`), file helpers (`files`), `__main__` (`python -m thalcml primitives\|layout\|netlists\|klvs\|schematics`) |
 | `thalcml/`: checks | guard rings (`ringcheck`), LU.b and the wide-line spaces (`rulecheck`), the kit's LVS deck (`klvs`), generator against signoff areas (`areas`) |
 | `thalcml/`: design | the sizing from equation (4) and the kept sizes (`sizing`), the startup values (`startup`), the device characterisation (`devchar`); imports no runner or report |
-| `thalcml/`: runners and measures | corners and ngspice runs (`spice`), the free-run and lock measures (`measure`), the MS-DFF free-run, lock and closure runs (`bench`), the whole-prescaler runs (`prescaler`), the prescaler's free-run points (`freerun_points`), the closure record (`closure`), the crossing runs (`crossings`), the compute budget (`budget`) |
+| `thalcml/`: runners and measures | corners and ngspice runs (`spice`), the free-run and lock measures (`measure`), the I/Q error (`iq`), the MS-DFF free-run, lock and closure runs (`bench`), the whole-prescaler runs (`prescaler`), the prescaler's free-run points (`freerun_points`), the closure record (`closure`), the crossing runs (`crossings`), the compute budget (`budget`) |
 | `thalcml/`: reports | `reports/` with one module a report (`sizing`, `eq4`, `crossings`), and `commands`, which runs `python -m thalcml.sizing\|bench\|prescaler\|crossings` |
 | `xschem/` | hand schematics and symbols of the SCL latch (`scl_latch`), the MS-DFF (`msdff`), the bias (`bias`), the clock level shift (`clock_shift`) and the prescaler top (`prescaler`), drawn with the kit's symbols; `make schematics` netlists them into `build/netlist/` |
 | `benches/` | ngspice decks that signoff runs: `pairs.sp` (drain capacitance of each pair), `mirrors.sp` (ratio error of each mirror output), `loads.sp` with `loads_post.py` (each rppd strip against the generator's prediction); `freerun.sp`, run point by point by `python -m thalcml.bench freerun`; `prescaler_freerun.sp` with `prescaler_freerun_post.py` (the whole prescaler free-running at 13 Vcnt points from power-up); `prescaler_startup.sp` with `prescaler_startup_post.py` (supply current and bias nets after a 1 µs supply ramp, against `thalcml.startup`) |
