@@ -17,7 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from thalcml import startup  # noqa: E402
-from thalcml.sizing import corner_of  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
@@ -45,29 +44,8 @@ def measured(log: str) -> dict:
     return values
 
 
-def corner(env) -> str:
-    """The run's corner, which must be thalcml's corner of that name."""
-    name = env.get("SIGNOFF_CORNER")
-    if not name:
-        raise startup.StartupError("SIGNOFF_CORNER is not set")
-    known = corner_of(name)
-    for key, want in (("SIGNOFF_VDD", known.vdd), ("SIGNOFF_TEMP", known.temp)):
-        try:
-            value = float(env.get(key, ""))
-        except ValueError:
-            raise startup.StartupError(f"{key} = {env.get(key)!r} is not a number") from None
-        if abs(value - want) > 1e-9:
-            raise startup.StartupError(f"corner {name} runs at {key} = {value:g}, where "
-                                       f"thalcml's {known.describe()}")
-    if env.get("SIGNOFF_PROCESS") != known.process:
-        raise startup.StartupError(f"corner {name} runs at process "
-                                   f"{env.get('SIGNOFF_PROCESS')!r}, where thalcml's "
-                                   f"{known.describe()}")
-    return name
-
-
 def report(log: str, env) -> str:
-    name = corner(env)
+    name = startup.corner_from_env(env)
     want = startup.expected(name)
     lines = [f"expected_{key} = {value:.6g}" for key, value in want.items()]
     lines += [f"{key} = {value:.6g}"

@@ -2,9 +2,10 @@
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
+
+from .files import read_toml
 
 CURRENT_MAX_UA = 400.0
 SWING_MIN_MVPP = 300.0
@@ -81,12 +82,8 @@ def to_toml(rows: list, header: str) -> str:
 
 def read(path) -> list:
     path = Path(path)
-    if not path.is_file():
-        raise ClosureError(f"{path} is missing: run python -m thalcml.bench closure --record")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
-        raise ClosureError(f"{path} is not readable TOML ({e})") from None
+    data = read_toml(path, ClosureError,
+                     f"{path} is missing: run python -m thalcml.bench closure --record")
     rows = data.get("row")
     if not isinstance(rows, list) or not rows:
         raise ClosureError(f"{path} holds no [[row]]")

@@ -21,6 +21,19 @@ PRESCALER_USAGE = ("usage: python -m thalcml.prescaler eq4|headroom|spread "
 CROSSINGS_USAGE = "usage: python -m thalcml.crossings run|prescaler|report"
 
 
+def option(argv: list, name: str):
+    """The value after NAME in ARGV, both taken out of it; None when NAME is not given, and
+    ValueError when no value follows it."""
+    if name not in argv:
+        return None
+    at = argv.index(name)
+    if at + 1 >= len(argv):
+        raise ValueError(f"{name} takes a value")
+    value = argv[at + 1]
+    del argv[at:at + 2]
+    return value
+
+
 def sizing_main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -48,20 +61,16 @@ def bench_main(argv=None) -> int:
     argv = [a for a in argv if a != "--record"]
     corners = ["tt", "ss", "ff"]
     reference = sizing.REFERENCE
-    if "--reference" in argv:
-        at = argv.index("--reference")
-        if at + 1 >= len(argv) or argv[at + 1] not in sizing.REFERENCES:
-            print(BENCH_USAGE, file=sys.stderr)
-            return 2
-        reference = argv[at + 1]
-        del argv[at:at + 2]
-    if "--corners" in argv:
-        at = argv.index("--corners")
-        if at + 1 >= len(argv):
-            print(BENCH_USAGE, file=sys.stderr)
-            return 2
-        corners = argv[at + 1].split(",")
-        del argv[at:at + 2]
+    try:
+        reference = option(argv, "--reference") or reference
+        given = option(argv, "--corners")
+    except ValueError:
+        print(BENCH_USAGE, file=sys.stderr)
+        return 2
+    if reference not in sizing.REFERENCES:
+        print(BENCH_USAGE, file=sys.stderr)
+        return 2
+    corners = given.split(",") if given is not None else corners
     if len(argv) != 1 or argv[0] not in ("freerun", "eq4", "closure"):
         print(BENCH_USAGE, file=sys.stderr)
         return 2
@@ -124,14 +133,12 @@ def prescaler_main(argv=None) -> int:
     words = " ".join(argv)
     record = "--record" in argv
     argv = [a for a in argv if a != "--record"]
-    corners = None
-    if "--corners" in argv:
-        at = argv.index("--corners")
-        if at + 1 >= len(argv):
-            print(PRESCALER_USAGE, file=sys.stderr)
-            return 2
-        corners = argv[at + 1].split(",")
-        del argv[at:at + 2]
+    try:
+        given = option(argv, "--corners")
+    except ValueError:
+        print(PRESCALER_USAGE, file=sys.stderr)
+        return 2
+    corners = given.split(",") if given is not None else None
     if len(argv) != 1 or argv[0] not in ("eq4", "headroom", "spread") \
             or any(c not in spice.CORNERS for c in corners or ()):
         print(PRESCALER_USAGE, file=sys.stderr)

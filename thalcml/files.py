@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import tempfile
+import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -35,3 +36,15 @@ def write_atomic(path, text: str) -> None:
     except BaseException:
         os.unlink(tmp)
         raise
+
+
+def read_toml(path, error, missing: str) -> dict:
+    """The tables of the TOML file PATH; ERROR with the message MISSING when there is no file,
+    and ERROR naming the file when it is not TOML."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(missing)
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise error(f"{path} is not readable TOML ({e})") from None

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
@@ -12,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, measure, sizing, spice
+from .files import read_toml
 
 NETLIST = Path("build/netlist/prescaler.spice")
 STEERING_DECK = Path("benches/prescaler_steering.sp")
@@ -396,12 +396,8 @@ def to_toml(kind: str, items: list, header: str) -> str:
 def read(path, kind: str, cls) -> list:
     """The [[KIND]] tables of a record, each holding the fields of CLS and no more."""
     path = Path(path)
-    if not path.is_file():
-        raise PrescalerError(f"{path} is missing: run python -m thalcml.prescaler --record")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise PrescalerError(f"{path} is not readable TOML ({error})") from None
+    data = read_toml(path, PrescalerError,
+                     f"{path} is missing: run python -m thalcml.prescaler --record")
     items = data.get(kind)
     if not isinstance(items, list) or not items:
         raise PrescalerError(f"{path} holds no [[{kind}]]")

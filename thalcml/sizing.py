@@ -5,13 +5,13 @@ from __future__ import annotations
 
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
+from .files import read_toml
 from .primitives.load import resistance_ohm
 from .spice import CORNERS, Corner
 
@@ -177,13 +177,9 @@ def rising(values: list, what: str, path) -> None:
 def characterisation(path: str = str(CHARACTERISATION)) -> dict:
     """The characterisation, checked: every corner of thalcml.spice, every table whole."""
     path = Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"the device characterisation {path} is missing: make it "
-                                    "with python -m thalcml.devchar")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CharacterisationError(f"{path} is not readable TOML ({error})") from None
+    data = read_toml(path, CharacterisationError,
+                     f"the device characterisation {path} is missing: make it with python -m "
+                     "thalcml.devchar")
     drop = data.get("drop_v")
     if isinstance(drop, bool) or not isinstance(drop, (int, float)) or not 0 < drop < 1:
         raise CharacterisationError(f"{path}: drop_v = {drop!r} is not a voltage between 0 "

@@ -193,6 +193,14 @@ def simulate(deck: str, run_dir, corner: Corner, include=()) -> Result:
     The runner writes the title line, so a title the deck brings must be a comment. Vectors are
     those of the plot current at the end of the run.
     """
+    return simulate_under(f"thalcml run at {corner.describe()}",
+                          [corner.header().rstrip("\n"), ".option seed=1"], deck, run_dir,
+                          include)
+
+
+def simulate_under(title: str, header: list, deck: str, run_dir, include=()) -> Result:
+    """Run DECK in RUN_DIR (emptied first) under the HEADER lines (models, temperature, supply
+    and seed), with the files of INCLUDE; a signoff command brings its own header."""
     run_dir = Path(run_dir).resolve()
     includes = [Path(p).resolve() for p in include]
     for path in includes:
@@ -201,8 +209,7 @@ def simulate(deck: str, run_dir, corner: Corner, include=()) -> Result:
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice is not on PATH")
-    lines = [f"* thalcml run at {corner.describe()}", corner.header().rstrip("\n"),
-             ".option seed=1"]
+    lines = [f"* {title}", *header]
     lines += [f".include {path}" for path in includes]
     lines += body(deck) + [".end"]
     spiceinit = kit_path("libs.tech/ngspice/.spiceinit")

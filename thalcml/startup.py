@@ -7,13 +7,12 @@ from __future__ import annotations
 
 import math
 import sys
-import tomllib
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from .files import write_atomic
+from .files import read_toml, write_atomic
 from .sizing import CLOCK_DC_V, SizingError, closed, corner_of, latch_ua
 from .spice import CORNERS, SpiceError, simulate
 
@@ -137,12 +136,8 @@ def characterise(corner, run_dir: Path) -> list:
 def characterisation(path: str = str(CHARACTERISATION / "startup.toml")) -> dict:
     """The characterisation, checked: every corner of thalcml.spice, every table whole."""
     path = Path(path)
-    if not path.is_file():
-        raise StartupError(f"the characterisation {path} is missing: make it with {COMMAND}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StartupError(f"{path} is not readable TOML ({error})") from None
+    data = read_toml(path, StartupError,
+                     f"the characterisation {path} is missing: make it with {COMMAND}")
     stated = (data.get("replica_vds_v"), data.get("clock_level_v"), data.get("current_ua"),
               data.get("m3_current_ua"))
     if stated != (REPLICA_VDS_V, CLOCK_DC_V, list(CURRENTS_UA), list(M3_CURRENTS_UA)):
@@ -227,6 +222,27 @@ def errors_pct(measured: dict, want: dict) -> dict:
             raise StartupError(f"the expected {name} = {want[name]!r} is not positive")
         out[f"{name.rsplit('_', 1)[0]}_err_pct"] = 100 * abs(value / want[name] - 1)
     return out
+
+
+def corner_from_env(env) -> str:
+    """The corner of a signoff run (SIGNOFF_CORNER), which must be thalcml's corner of that
+    name at the same supply, temperature and process."""
+    name = env.get("SIGNOFF_CORNER")
+    if not name:
+        raise StartupError("SIGNOFF_CORNER is not set")
+    known = corner_of(name)
+    for key, want in (("SIGNOFF_VDD", known.vdd), ("SIGNOFF_TEMP", known.temp)):
+        try:
+            value = float(env.get(key, ""))
+        except ValueError:
+            raise StartupError(f"{key} = {env.get(key)!r} is not a number") from None
+        if abs(value - want) > 1e-9:
+            raise StartupError(f"corner {name} runs at {key} = {value:g}, where "
+                               f"thalcml's {known.describe()}")
+    if env.get("SIGNOFF_PROCESS") != known.process:
+        raise StartupError(f"corner {name} runs at process {env.get('SIGNOFF_PROCESS')!r}, "
+                           f"where thalcml's {known.describe()}")
+    return name
 
 
 def main(argv=None) -> int:

@@ -3,11 +3,11 @@ and the operating points and bias of the whole prescaler from their records."""
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 from .. import closure, prescaler, sizing, spice
+from ..files import read_toml
 from ..prescaler import DEVICES, HEADROOM_CORNERS, PHASE_V
 from ..sizing import (BAND_X, CLOCK_DC_V, COMMAND, CORNERS, L_UM, LOCKED, PAIR_FINGERS,
                       REFERENCE, RL_STEP_UM, RL_W_UM, ROOT, SWING_PER_VR, WIRING_F, X_FLOOR,
@@ -28,10 +28,7 @@ def results(path=RESULTS) -> list:
     path = Path(path)
     if not path.exists():
         return []
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path} is not readable TOML ({error})") from None
+    data = read_toml(path, SizingError, f"{path} is missing")
     points = data.get("point")
     if not isinstance(points, list) or not points:
         raise SizingError(f"{path} holds no [[point]]")

@@ -1,0 +1,28 @@
+* I/Q error of the prescaler at 2 GHz input, from its operating point
+
+.param fin = 2e9
+.param vcnt_v = 0
+.param pull_in_s = {16 / fin}
+.param omega = {6.283185307179586 * fin}
+.csparam tmax = {1 / (48 * fin)}
+.csparam tstop = {144 / fin}
+
+vdd vdd 0 {vdd}
+vcnt vcnt 0 {vcnt_v}
+
+* 400 mVpp for 16 input cycles pulls the divider in, then 200 mVpp; the step falls on a zero
+* crossing of the sine
+bclk clk 0 v = {vdd - 0.2} + (time < {pull_in_s} ? 0.1 : 0.05) * sin({omega} * time)
+bclkb clkb 0 v = {vdd - 0.2} - (time < {pull_in_s} ? 0.1 : 0.05) * sin({omega} * time)
+
+xdut clk clkb vcnt i ib q qb vdd 0 prescaler
+cli i 0 20f
+clib ib 0 20f
+clq q 0 20f
+clqb qb 0 20f
+
+.control
+set num_threads=1
+save v(i) v(ib) v(q) v(qb) i(vdd) v(xdut.vgref)
+tran $&tmax $&tstop 0 $&tmax
+.endc
