@@ -60,37 +60,43 @@ def time_zero(waves: dict, corner: str) -> dict:
 
 
 def judge(waves: dict, corner: str, vcnt_v: float) -> list:
-    """The figures of one run, in print order; BenchError when the run fails."""
+    """The figures of one run, in print order; BenchError, which carries the figures found,
+    when the run fails. Each figure is found before the first failure is raised, so the log of
+    a failed run still shows them."""
     missing = [name for name in WAVES if name not in waves]
     if missing:
         raise BenchError(f"the run lacks {', '.join(missing)}")
     t = np.abs(np.asarray(waves["time"], dtype=float))
     figures = [("vcnt_v", vcnt_v)]
+    failures = []
 
     zero = time_zero(waves, corner)
     figures += list(zero.items())
     late = [f"{name} = {value:.3g}" for name, value in zero.items() if value > TIME_ZERO_PCT]
     if late:
-        raise BenchError(f"at time zero {', '.join(late)}, more than {TIME_ZERO_PCT:g}%: the "
-                         "operating point is not the running bias", figures)
+        failures.append(f"at time zero {', '.join(late)}, more than {TIME_ZERO_PCT:g}%: the "
+                        "operating point is not the running bias")
 
     start = SETTLED_INPUT_CYCLES / FIN_HZ
     end = start + 2 * measure.LOCK_CYCLES / FIN_HZ
     window = (t >= start) & (t <= end)
     step = float(np.diff(t[window]).max()) if np.count_nonzero(window) > 1 else np.inf
     if step > STEP_SLACK / (STEPS_PER_INPUT_CYCLE * FIN_HZ):
-        raise BenchError(f"a step of {step * 1e12:.2f} ps in the window, over a "
-                         f"{STEPS_PER_INPUT_CYCLE}th of the input period", figures)
+        failures.append(f"a step of {step * 1e12:.2f} ps in the window, over a "
+                        f"{STEPS_PER_INPUT_CYCLE}th of the input period")
     idd_a = measure.mean_level(t, -np.asarray(waves["i(vdd)"], dtype=float), start, end)
     figures.append(("idd_ua", idd_a * 1e6))
 
     v_i = np.asarray(waves["v(i)"], dtype=float) - np.asarray(waves["v(ib)"], dtype=float)
     v_q = np.asarray(waves["v(q)"], dtype=float) - np.asarray(waves["v(qb)"], dtype=float)
     result = iq.iq(t, v_i, v_q, FIN_HZ, 0.0, start)
-    if not result.locked:
-        raise BenchError(f"not locked at {FIN_HZ / 1e9:g} GHz: {result.reason}", figures)
-    figures += [("rising_deg", result.rising_deg), ("falling_deg", result.falling_deg),
-                ("dft_phase_deg", result.dft_phase_deg), ("error_deg", result.error_deg)]
+    if result.locked:
+        figures += [("rising_deg", result.rising_deg), ("falling_deg", result.falling_deg),
+                    ("dft_phase_deg", result.dft_phase_deg), ("error_deg", result.error_deg)]
+    else:
+        failures.append(f"not locked at {FIN_HZ / 1e9:g} GHz: {result.reason}")
+    if failures:
+        raise BenchError("; ".join(failures), figures)
     return figures
 
 

@@ -90,6 +90,14 @@ def test_time_zero_just_inside_and_past_ten_percent(name, scale, passes):
             bench.judge(made, "tt", 0.66)
 
 
+def test_failed_time_zero_still_logs_the_error():
+    with pytest.raises(bench.BenchError) as caught:
+        bench.judge(waves(idd_scale=1.2), "tt", 0.66)
+    message, found = caught.value.args
+    assert "idd0_err_pct = 20" in message
+    assert dict(found)["error_deg"] < 0.05
+
+
 def test_reference_off_at_time_zero_fails():
     with pytest.raises(bench.BenchError, match="operating point"):
         bench.judge(waves(idd_scale=0.02, vgref_scale=0.1), "tt", 0.66)
