@@ -595,9 +595,11 @@ open until the part is built and passes.
        and the comparison of a run from the operating point with one from power-up.
      - VGREF and the supply current are checked at time zero, VB1 and VB2 against the value for
        the run's Vcnt. The output phase is compared folded into one input period.
-     - Not built yet. Waits for the iq bench, which starts from the operating point with the
-       time-zero check, and its comparison test with a run from a supply ramp. Pending:
-       ``prescaler:spec:iq_error``, ``prescaler:spec:iq_error_corners``.
+     - Part built. The iq bench starts from the operating point and checks VGREF and the
+       supply current at time zero. ``tests/test_iq_bench.py`` compares the output phase at tt,
+       folded into one input period, with a run from a 10 ns supply ramp and 70 ns of settling,
+       and the two lie 0.36 ps apart (limit 1 ps). The check of VB1 and VB2 against the run's
+       Vcnt waits for the lock bench. Row I1 gives the time-zero check under mismatch.
    * - W3
      - The swing measure kept the max − min fault that was removed from the lock measure.
      - A swing still falling from 330 to 280 mVpp through the last 16 cycles, with the phase
@@ -640,8 +642,9 @@ open until the part is built and passes.
      - The binding row iq_error (every one of 30 samples within 4°) fails.
      - Larger clock devices (four times the area halves σ), costed in MIM area and gate
        amplitude (W5).
-     - Not built yet. The iq bench (step 8a) measures it, and the redesign closes it. Pending:
-       ``prescaler:spec:iq_error``.
+     - Measured. At tt 6 of 30 samples lie above 4°, the worst 7.77° (sample 4), the mean
+       3.17° and σ 1.86° (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94). The redesign closes it. Pending:
+       ``prescaler:spec:iq_error/schematic``, ``prescaler:spec:iq_error``.
    * - D2
      - The supply current spreads too far with mismatch.
      - In the same review the supply current at tt had a σ of 7.7% over 30 samples (306 to
@@ -649,7 +652,10 @@ open until the part is built and passes.
      - The supply current at most 400 µA fails in some samples.
      - Reference devices of 5 to 10 times the area. The own row supply_current_mismatch (every
        one of 30 samples at tt within 400 µA) takes its figure from the iq bench.
-     - Not built yet. Pending: ``thalcml:row:supply_current_mismatch``.
+     - Measured. Over 30 samples at tt the supply current in the window runs from 286.4 to
+       399.9 µA, σ 7.7% (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94). The redesign closes it. Pending:
+       ``prescaler:spec:supply_current_mismatch/schematic``,
+       ``prescaler:spec:supply_current_mismatch``.
    * - D3
      - The supply current at ff leaves no room for mismatch and layout.
      - The free-run bench of the whole prescaler reads 392.1 µA at ff against the 400 µA limit
@@ -689,6 +695,18 @@ open until the part is built and passes.
      - Replicas at 1/12 of a tail, a start-up leg that switches itself off, and the dump mirror
        dropped if the current stays flat over Vcnt.
      - Listed until the redesign. Pending: ``thalcml:find:bias_own_current``.
+   * - I1
+     - The time-zero check of the iq bench fails mismatch samples whose bias runs.
+     - At tt 8 of 30 samples draw 10.7% to 17.9% more or less than thalcml.startup expects at
+       time zero, with VGREF within 5.3%. Each of them divides, and draws 286 to 400 µA in the
+       window (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94).
+     - Rows iq_error and supply_current_mismatch have no value for those samples, so both fail
+       for the check rather than for their own figures.
+     - None in the bench, because the 10% window is what tells the reference's zero-current
+       state from a running bias. The larger reference devices of the redesign bring the
+       spread of the supply current inside it.
+     - The /schematic rows of both. Pending: ``prescaler:spec:iq_error/schematic``,
+       ``prescaler:spec:supply_current_mismatch/schematic``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave

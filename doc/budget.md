@@ -147,5 +147,6 @@ at three corners, and the pytest suite with its short transients.
 | `taskset -c 0,1 bash .ci/run` at 7d5ccb3 | 2 | 616 s |
 
 Of that time signoff spent 290 s on the rows of the prescaler, most of it in the free-run
-bench. The lock, iq, swing, lockwide, sens and jitter benches are not built yet, so the table
-above, not this run, is the plan for the full configuration.
+bench. The iq bench was built after it. One of its runs at tt, with the deck of b420d75, took
+4.8 s for 6920 steps (0.69 ms a step), and the bench makes 33 such runs. The lock, swing, lockwide, sens and jitter benches
+are not built yet, so the table above, not this run, is the plan for the full configuration.

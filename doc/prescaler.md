@@ -92,5 +92,43 @@ current lies 0.4% to 4.0% over the sizing's, and gm·R_L between 1.45 and 1.49. 
 crossings the reference moves further than the sizing's model of it, from 0.80 of the
 sizing's current at ss and −40 °C to 1.13 at ff, 1.08 V and 125 °C.
 
+## I/Q error
+
+The iq bench (`benches/prescaler_iq.sp`, run by `benches/prescaler_iq.py`) drives CLK and CLKB
+at 2 GHz, 400 mVpp for 16 input cycles and then 200 mVpp for 32 cycles of settling and a window
+of 96 input cycles, with a step of at most a 48th of the input period. Vcnt is the corner's
+value in `design/interim_vcnt.toml`, where the corner's free-run sweep gives 1 GHz. The run
+starts from the operating point. At time zero the supply current and the reference's gate must
+lie within 10% of the values of `thalcml.startup`, and the divider must hold lock in the window,
+or the run fails. The error pairs each crossing of I with the next crossing of Q in the same
+direction over the last 16 output cycles, and the worse of the rising and falling edges is
+reported. The supply current is the mean over the window. The figures below come from
+`signoff sim signoff/prescaler.toml iq --schematic` at fd25a94.
+
+| corner | Vcnt (V) | error (°) | supply current (µA) | supply current at time zero, off `thalcml.startup` |
+|---|---|---|---|---|
+| tt | 0.660 | 0.000 | 361.1 | 3.3% |
+| ss | 0.638 | 0.000 | 353.0 | 3.1% |
+| ff | 0.718 | 0.000 | 389.5 | 2.5% |
+
+Without mismatch the outputs lie in quadrature to better than 0.001° at every corner. Over the
+30 mismatch samples at tt the design does not meet the rows yet.
+
+| figure over 30 samples at tt | value | row |
+|---|---|---|
+| samples above 4° | 6 (samples 1, 4, 18, 22, 25, 27) | iq_error, at most 4° |
+| worst error | 7.77° (sample 4) | |
+| mean and σ of the error | 3.17°, 1.86° | |
+| supply current in the window | 286.4 to 399.9 µA, σ 7.7% | supply_current_mismatch, at most 400 µA |
+| samples failing the time-zero check | 8, with the supply current 10.7% to 17.9% off at time zero | |
+
+The supply current spreads with the mismatch of the reference, and the samples that fail the
+time-zero check still divide. The rows give no value for them, so both rows fail on those
+samples too. The I/Q error spreads with the mismatch of the clock devices. Note that the phase
+of the fundamentals of I and Q reads 84.8° to 93.6° over the samples, which differs from the
+edge phases wherever the mismatch also changes the shape of one pair's edges. The edge phases
+are what the row judges. At tt without mismatch, both readings agree within 0.001°, and within
+0.01° when Q is moved by ±5° of the output period (`tests/test_iq_bench.py`).
+
 The startup bench and the crossings are given in `doc/crossings.md`, equation (4) on the whole
 prescaler in `doc/eq4.md`, and the compute cost in `doc/budget.md`.
