@@ -29,6 +29,7 @@ STEPS_PER_INPUT_CYCLE = 48
 # ngspice may land a step a hair past its maximum at a breakpoint
 STEP_SLACK = 1.001
 TIME_ZERO_PCT = 10.0
+LOCKED = ("tt", "ss", "ff")
 WAVES = ("time", "v(i)", "v(ib)", "v(q)", "v(qb)", "i(vdd)", "v(xdut.vgref)")
 
 
@@ -110,7 +111,8 @@ def run(env) -> list:
     for path in (header, netlist, DECK):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
-    vcnt_v = interim_vcnt.vcnt(corner)
+    # at a crossing the die keeps the setting of its own process, as it will keep its band
+    vcnt_v = interim_vcnt.vcnt(corner if corner in LOCKED else env["SIGNOFF_PROCESS"])
     deck = with_params(DECK.read_text(), {"fin": FIN_HZ, "vcnt_v": vcnt_v})
     title = f"iq at {corner}, sample {env.get('SIGNOFF_SEED') or 'none'}"
     result = spice.simulate_under(title, [f".include {header}"], deck,

@@ -1,4 +1,6 @@
 """Reading signoff sim's verdicts at a crossing, and the crossings report's inputs."""
+import math
+
 import pytest
 
 from thalcml import bench, commands, crossings
@@ -98,18 +100,49 @@ def test_crossing_without_its_verdicts_fails(text):
         crossings.strict_verdicts(text, "freerun", "ss_cold")
 
 
+IQ = ("iq {corner}: vcnt_v=0.63778, idd0_err_pct=3.7624, vgref0_err_pct=0.44385, "
+      "idd_ua=436.25, rising_deg=1.011e-06, falling_deg=9.7788e-07, dft_phase_deg=90, "
+      "error_deg=1.011e-06\n"
+      "row iq_error_corners, met on the schematic: 1.01104e-06 deg (at most 4) at {corner}\n")
+IQ_LOG = ("SIGNOFF_CORNER={corner}\nvcnt_v = 0.63778\nidd0_err_pct = 3.7624\n"
+          "vgref0_err_pct = 0.44385\nidd_ua = 436.25\nrising_deg = 1.011e-06\n"
+          "falling_deg = 9.7788e-07\ndft_phase_deg = 90\nerror_deg = 1.011e-06\n")
+# at ss_cold the made-up run fails its time-zero check, as the schematic's run did
+IQ_FAILED = ("iq {corner}: the command of bench iq exited with 1: prescaler_iq: at time zero "
+             "idd0_err_pct = 18.8, more than 10%: the operating point is not the running bias\n"
+             "row iq_error_corners, not measured: 1 of 1 runs gave no value: at {corner}\n")
+IQ_FAILED_LOG = ("vcnt_v = 0.637783\nidd0_err_pct = 18.7991\nvgref0_err_pct = 2.05477\n"
+                 "idd_ua = 210.897\nerror_deg = 4.22419e-07\nprescaler_iq: at time zero "
+                 "idd0_err_pct = 18.8, more than 10%: the operating point is not the running "
+                 "bias\n")
+
+
 class FakeSim:
-    """Stands in for signoff sim, printing OUTPUTS[bench] at the corner it is given."""
-    OUTPUTS = {"freerun": FREERUN, "startup": STARTUP}
+    """Stands in for signoff sim, printing OUTPUTS[bench] at the corner it is given, and for the
+    iq bench writing the command's log where signoff keeps it."""
+    OUTPUTS = {"freerun": FREERUN, "startup": STARTUP, "iq": IQ}
 
     def __init__(self, args, **kwargs):
         self.args = args
+        name, corner = args[3], args[args.index("--corner") + 1]
+        if name == "iq":
+            log = (crossings.WHOLE_RUNS / f"iq-{corner}" / "spec" / "iq" / corner
+                   / "command.log")
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text((IQ_FAILED_LOG if corner == "ss_cold" else IQ_LOG)
+                           .format(corner=corner))
 
     def communicate(self):
         name, corner = self.args[3], self.args[self.args.index("--corner") + 1]
         assert self.args[:3] == ["signoff", "sim", crossings.WHOLE_CONFIG]
         assert "--schematic" in self.args
-        return self.OUTPUTS[name].format(corner=corner), None
+        text = IQ_FAILED if (name, corner) == ("iq", "ss_cold") else self.OUTPUTS[name]
+        return text.format(corner=corner), None
+
+
+@pytest.fixture(autouse=True)
+def runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "WHOLE_RUNS", tmp_path / "runs")
 
 
 def test_record_round_trip(tmp_path, monkeypatch):
@@ -118,10 +151,14 @@ def test_record_round_trip(tmp_path, monkeypatch):
     path.write_text(crossings.prescaler("commit abc1234"))
     made, figures, rows = crossings.read_prescaler(path)
     assert made == "python -m thalcml.crossings prescaler at commit abc1234"
-    assert set(figures) == {(b, c) for b in ("freerun", "startup") for c in crossings.CROSSINGS}
+    assert set(figures) == {(b, c) for b in ("freerun", "startup", "iq")
+                            for c in crossings.CROSSINGS}
     assert figures["freerun", "ff_hot_lv"]["idd_spread_pct"] == 1.3408
     assert figures["startup", "ss_rbcs"]["vgref_err_pct"] == 2.0548
-    assert len(rows) == 4 * 5
+    assert figures["iq", "ff_rwcs"]["verdict"] == "ran"
+    assert figures["iq", "ss_cold"]["idd0_err_pct"] == 18.7991
+    assert figures["iq", "ss_cold"]["verdict"].startswith("at time zero idd0_err_pct = 18.8")
+    assert len(rows) == 4 * 5 + 3
     assert {"bench": "freerun", "corner": "ss_cold", "row": "tuning_span", "met": False,
             "value": 0.0, "unit": "", "bound": "at least", "limit": 3.0} in rows
 
@@ -179,5 +216,34 @@ def test_report_section_of_the_whole_prescaler(tmp_path, monkeypatch):
             "tuning_span 0 (≥ 3) |") in lines
     assert "| ff_rwcs | supply current (µA) | 207.4 | 258.5 | 19.75 |" in lines
     assert "| ss_rbcs | reference gate (V) | 0.4529 | 0.4624 | 2.05 |" in lines
-    assert lines[-4:] == [f"| {corner} | startup_idd 19.7476 % (≤ 10) |"
-                          for corner in crossings.CROSSINGS]
+    startup = lines.index("| crossing | startup rows missed |")
+    assert lines[startup + 2:startup + 6] == [f"| {corner} | startup_idd 19.7476 % (≤ 10) |"
+                                              for corner in crossings.CROSSINGS]
+    assert lines[-4].startswith("| ss_cold | 0.638 | 0.000 | 210.9 | 18.8 | 2.1 | at time zero")
+    assert lines[-1] == "| ff_rwcs | 0.638 | 0.000 | 436.2 | 3.8 | 0.4 | ran, none missed |"
+
+
+def test_iq_log_missing_or_garbled_fails(tmp_path):
+    log = tmp_path / "command.log"
+    with pytest.raises(crossings.CrossingError, match="is missing"):
+        crossings.logged(log, "iq", "ss_cold")
+    log.write_text("")
+    with pytest.raises(crossings.CrossingError, match="is empty"):
+        crossings.logged(log, "iq", "ss_cold")
+    log.write_text(IQ_LOG.format(corner="ss_cold").replace("idd_ua = 436.25", "idd_ua = lots"))
+    with pytest.raises(crossings.CrossingError, match="idd_ua is 'lots'"):
+        crossings.logged(log, "iq", "ss_cold")
+    log.write_text(IQ_LOG.format(corner="ss_cold") + "idd_ua = 1\n")
+    with pytest.raises(crossings.CrossingError, match="printed twice"):
+        crossings.logged(log, "iq", "ss_cold")
+    log.write_text(IQ_LOG.format(corner="ss_cold").replace("error_deg = 1.011e-06\n", ""))
+    with pytest.raises(crossings.CrossingError, match="ran but printed no error_deg"):
+        crossings.logged(log, "iq", "ss_cold")
+
+
+def test_iq_run_failed_before_its_error_keeps_nan(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(IQ_FAILED_LOG.replace("error_deg = 4.22419e-07\n", ""))
+    figures, verdict = crossings.logged(log, "iq", "ss_cold")
+    assert math.isnan(figures["error_deg"]) and figures["idd_ua"] == 210.897
+    assert verdict.startswith("at time zero")

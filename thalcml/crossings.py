@@ -1,8 +1,9 @@
 """The crossings outside the locked corners: the primitive benches and the whole prescaler's
-freerun and startup benches run there by signoff sim, and their records read back for
+freerun, startup and iq benches run there by signoff sim, and their records read back for
 doc/crossings.md."""
 from __future__ import annotations
 
+import json
 import math
 import re
 import subprocess
@@ -18,13 +19,20 @@ CROSSINGS = ("ss_cold", "ff_hot_lv", "ss_rbcs", "ff_rwcs")
 PRIMITIVES = Path("doc/crossings_primitives.toml")
 WHOLE_CONFIG = "signoff/prescaler_crossings.toml"
 WHOLE = Path("doc/crossings_prescaler.toml")
+WHOLE_RUNS = Path("build/signoff/prescaler-crossings")
 WHOLE_FIGURES = {
     "freerun": ("osc_points", "fmin_ghz", "fmax_ghz", "span", "idd_max_ua", "idd_spread_pct",
                 "ck_drift_mv"),
     "startup": ("idd_ua", "vb1_v", "vb2_v", "vgref_v",
                 "expected_idd_ua", "expected_vb1_v", "expected_vb2_v", "expected_vgref_v",
                 "idd_err_pct", "vb1_err_pct", "vb2_err_pct", "vgref_err_pct"),
+    "iq": ("vcnt_v", "idd0_err_pct", "vgref0_err_pct", "idd_ua", "error_deg"),
 }
+# The iq bench's command fails a run that misses its time-zero check or its lock, and signoff
+# then gives its rows no value. The figures found before the failure and the reason stand in
+# the run's own log, so they are read there, with NaN for a figure the run did not reach.
+LOGGED = {"iq": "prescaler_iq: "}
+LOG_FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # the deck's own step measures, a range over the points that may read 'none'
 STEP_MEASURES = ("t10", "t20")
 # signoff sim's verdict line of a row, e.g.
@@ -92,6 +100,35 @@ def summary(output: str, bench: str, corner: str) -> dict:
     return {name: figures[name] for name in WHOLE_FIGURES[bench]}
 
 
+def logged(path: Path, bench: str, corner: str) -> tuple:
+    """The figures of WHOLE_FIGURES[bench] in one run's command log, and its verdict: the
+    reason the run failed, or 'ran'."""
+    if not path.is_file():
+        raise CrossingError(f"{bench} at {corner}: the command log {path} is missing")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()
+             if line.strip() and not line.startswith("SIGNOFF_")]
+    figures = {}
+    for line in lines:
+        m = LOG_FIGURE.match(line)
+        if not m or m.group(1) not in WHOLE_FIGURES[bench]:
+            continue
+        if m.group(1) in figures:
+            raise CrossingError(f"{bench} at {corner}: {m.group(1)} printed twice in {path}")
+        try:
+            figures[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise CrossingError(f"{bench} at {corner}: {m.group(1)} is {m.group(2)!r} in "
+                                f"{path}") from None
+    if not lines:
+        raise CrossingError(f"{bench} at {corner}: the command log {path} is empty")
+    verdict = lines[-1].removeprefix(LOGGED[bench]) if lines[-1].startswith(LOGGED[bench]) \
+        else "ran"
+    if verdict == "ran" and len(figures) != len(WHOLE_FIGURES[bench]):
+        raise CrossingError(f"{bench} at {corner} ran but printed no "
+                            f"{', '.join(n for n in WHOLE_FIGURES[bench] if n not in figures)}")
+    return {name: figures.get(name, math.nan) for name in WHOLE_FIGURES[bench]}, verdict
+
+
 def toml_row(bench: str, corner: str, verdict: tuple) -> list:
     row, met, value, unit, bound, limit = verdict
     return ["[[row]]", f'bench = "{bench}"', f'corner = "{corner}"', f'row = "{row}"',
@@ -124,16 +161,27 @@ def prescaler(commit: str) -> str:
     for bench in WHOLE_FIGURES:
         procs = {corner: subprocess.Popen(
             ["signoff", "sim", WHOLE_CONFIG, bench, "--schematic", "--corner", corner,
-             "-j", "1", "--out", f"build/signoff/prescaler-crossings/{bench}-{corner}"],
+             "--samples", "0", "-j", "1",
+             "--out", str(WHOLE_RUNS / f"{bench}-{corner}")],
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
             stdin=subprocess.DEVNULL) for corner in CROSSINGS}
         texts = {corner: proc.communicate()[0] for corner, proc in procs.items()}
         for corner in CROSSINGS:
-            figures = summary(texts[corner], bench, corner)
-            print(f"{bench} {corner}: " + ", ".join(f"{k}={v:g}" for k, v in figures.items()),
-                  flush=True)
+            if bench in LOGGED:
+                folder = WHOLE_RUNS / f"{bench}-{corner}"
+                figures, ran = logged(folder / "spec" / bench / corner / "command.log", bench,
+                                      corner)
+            else:
+                figures, ran = summary(texts[corner], bench, corner), "ran"
+            print(f"{bench} {corner}: " + ", ".join(f"{k}={v:g}" for k, v in figures.items())
+                  + ("" if ran == "ran" else f"; failed: {ran}"), flush=True)
             out += ["[[figures]]", f'bench = "{bench}"', f'corner = "{corner}"']
-            out += [f"{name} = {value:.6g}" for name, value in figures.items()] + [""]
+            out += [f"{name} = {value:.6g}" for name, value in figures.items()]
+            if bench in LOGGED:
+                out.append(f"verdict = {json.dumps(ran)}")
+            out.append("")
+            if ran != "ran":
+                continue
             for verdict in strict_verdicts(texts[corner], bench, corner):
                 show(bench, corner, verdict)
                 out += toml_row(bench, corner, verdict)
@@ -177,12 +225,16 @@ def read_prescaler(path: Path = WHOLE) -> tuple:
             raise CrossingError(f"{path}: a [[figures]] entry is not a table")
         key = (entry.get("bench"), entry.get("corner"))
         names = set(WHOLE_FIGURES.get(key[0], ())) | {"bench", "corner"}
+        if key[0] in LOGGED:
+            names.add("verdict")
         if key in figures or key[1] not in CROSSINGS or set(entry) != names:
             raise CrossingError(f"{path}: [[figures]] of {key[0]} at {key[1]} is unknown, "
                                 f"repeated or not {', '.join(sorted(names))}")
         if any(isinstance(entry[name], bool) or not isinstance(entry[name], (int, float))
                for name in WHOLE_FIGURES[key[0]]):
             raise CrossingError(f"{path}: a figure of {key[0]} at {key[1]} is not a number")
+        if key[0] in LOGGED and not isinstance(entry["verdict"], str):
+            raise CrossingError(f"{path}: the verdict of {key[0]} at {key[1]} is not text")
         figures[key] = entry
     for r in rows:
         if (r["bench"], r["corner"]) not in figures:
@@ -191,7 +243,8 @@ def read_prescaler(path: Path = WHOLE) -> tuple:
         for corner in CROSSINGS:
             if (bench, corner) not in figures:
                 raise CrossingError(f"{path}: no figures of {bench} at {corner}")
-            if not any(r["bench"] == bench and r["corner"] == corner for r in rows):
+            ran = figures[bench, corner].get("verdict", "ran") == "ran"
+            if ran and not any(r["bench"] == bench and r["corner"] == corner for r in rows):
                 raise CrossingError(f"{path}: no row of {bench} at {corner}")
     return made, figures, rows
 

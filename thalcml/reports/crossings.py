@@ -2,6 +2,7 @@
 prescaler at the crossings."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from .. import closure, spice
@@ -51,6 +52,22 @@ def whole(path: Path = WHOLE) -> list:
                        f"{f[f'{name}_err_pct']:.2f} |")
     out += ["", "| crossing | startup rows missed |", "|---|---|"]
     out += [f"| {corner} | {missed_rows(rows, 'startup', corner)} |" for corner in CROSSINGS]
+
+    out += ["", "The iq bench runs at 2 GHz input from the operating point, with the Vcnt of the "
+            "locked corner of the same process (`design/interim_vcnt.toml`). A run whose supply "
+            "current or reference gate at time zero lies more than 10% off the value of "
+            "`thalcml.startup`, or that does not lock, fails, and its figures come from its "
+            "own log.", "",
+            "| crossing | Vcnt (V) | I/Q error (°) | supply current (µA) | at time zero, "
+            "supply current off (%) | at time zero, reference gate off (%) | run |",
+            "|---|---|---|---|---|---|---|"]
+    for corner in CROSSINGS:
+        f = figures["iq", corner]
+        error = "—" if math.isnan(f["error_deg"]) else f"{f['error_deg']:.3f}"
+        run = f["verdict"] if f["verdict"] != "ran" else \
+            f"ran, {missed_rows(rows, 'iq', corner)} missed"
+        out.append(f"| {corner} | {f['vcnt_v']:.3f} | {error} | {f['idd_ua']:.1f} | "
+                   f"{f['idd0_err_pct']:.1f} | {f['vgref0_err_pct']:.1f} | {run} |")
     return out
 
 
