@@ -10,7 +10,6 @@ free-running MS-DFF is in quadrature by itself.
 from __future__ import annotations
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -35,17 +34,6 @@ WAVES = ("time", "v(i)", "v(ib)", "v(q)", "v(qb)", "i(vdd)", "v(xdut.vgref)")
 
 class BenchError(ValueError):
     """A run that cannot be judged, or one that fails before its I/Q error means anything."""
-
-
-def with_params(text: str, values: dict) -> str:
-    """The deck TEXT with each `.param NAME = ...` line of VALUES set to its value."""
-    for name, value in values.items():
-        line = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE | re.IGNORECASE)
-        if len(line.findall(text)) != 1:
-            raise BenchError(f"the deck sets .param {name} {len(line.findall(text))} times, "
-                             "not once")
-        text = line.sub(f".param {name} = {value:.6g}", text)
-    return text
 
 
 def time_zero(waves: dict, corner: str) -> dict:
@@ -113,7 +101,7 @@ def run(env) -> list:
             raise BenchError(f"{path} is missing")
     # at a crossing the die keeps the setting of its own process, as it will keep its band
     vcnt_v = interim_vcnt.vcnt(corner if corner in LOCKED else env["SIGNOFF_PROCESS"])
-    deck = with_params(DECK.read_text(), {"fin": FIN_HZ, "vcnt_v": vcnt_v})
+    deck = spice.set_params(DECK.read_text(), {"fin": FIN_HZ, "vcnt_v": vcnt_v})
     title = f"iq at {corner}, sample {env.get('SIGNOFF_SEED') or 'none'}"
     result = spice.simulate_under(title, [f".include {header}"], deck,
                                   Path(env["SIGNOFF_DIR"]) / "iq", include=[netlist])

@@ -101,6 +101,14 @@ def test_table_without_settling_gives_the_planned_figures():
     assert rows[1].cpu_min(3.45) == pytest.approx(12, abs=0.5)
 
 
+def test_lock_type_runs_from_the_operating_point_keep_the_free_run_settling():
+    full, from_op = budget.rows(), budget.rows(lock_settle_s=0.0)
+    # 30 samples of 144 input cycles at 48 steps, as the iq run at tt accepted 6920 points
+    assert from_op[1].steps == 30 * 144 * 48
+    assert from_op[0].steps < full[0].steps
+    assert [r.steps for r in from_op[2:]] == [r.steps for r in full[2:]]
+
+
 def test_stretch_lever_shortens_only_the_stretch_rows():
     full, lever = budget.rows(), budget.rows(stretch_window=48, sens_steps=3)
     assert lever[0].runs == 3 * 55

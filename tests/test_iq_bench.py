@@ -45,18 +45,18 @@ def figures(result) -> dict:
 # deck parameters
 
 def test_params_set_once():
-    text = bench.with_params(".param fin = 1\n.param vcnt_v = 0\n", {"fin": 2e9, "vcnt_v": 0.66})
+    text = spice.set_params(".param fin = 1\n.param vcnt_v = 0\n", {"fin": 2e9, "vcnt_v": 0.66})
     assert ".param fin = 2e+09" in text and ".param vcnt_v = 0.66" in text
 
 
 @pytest.mark.parametrize("text", ["* no parameter\n", ".param vcnt_v = 0\n.param vcnt_v = 1\n"])
 def test_param_missing_or_twice_fails(text):
-    with pytest.raises(bench.BenchError, match="vcnt_v"):
-        bench.with_params(text, {"vcnt_v": 0.5})
+    with pytest.raises(spice.SpiceError, match="vcnt_v"):
+        spice.set_params(text, {"vcnt_v": 0.5})
 
 
 def test_committed_deck_takes_both_params():
-    text = bench.with_params(bench.DECK.read_text(), {"fin": FIN, "vcnt_v": 0.5})
+    text = spice.set_params(bench.DECK.read_text(), {"fin": FIN, "vcnt_v": 0.5})
     assert ".param vcnt_v = 0.5" in text
 
 
@@ -153,7 +153,7 @@ def test_command_with_missing_files_fails(tmp_path, capsys):
 def run_deck(text: str, folder: Path) -> dict:
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing: run make netlists")
-    deck = bench.with_params(text, {"fin": FIN, "vcnt_v": interim_vcnt.vcnt("tt")})
+    deck = spice.set_params(text, {"fin": FIN, "vcnt_v": interim_vcnt.vcnt("tt")})
     return spice.simulate(deck, folder, corner_of("tt"), include=[NETLIST]).vectors
 
 

@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, measure, spice
-from .files import write_atomic
+from . import bench, interim_vcnt, measure, spice
+from .files import FlowError, write_atomic
 
 LOCK_DECK = Path("benches/budget_lock.sp")
+IQ_DECK = Path("benches/prescaler_iq.sp")
 PAIR_DECK = Path("benches/budget_pair.sp")
 NETLIST = Path("build/netlist/prescaler.spice")
 PAIR_CELL = "pair_cc_n_w1_l013_nf4"
@@ -204,6 +205,37 @@ def lock_run(netlist: Path, run_dir: Path, klu: bool = False, fin_hz: float = FI
     return found
 
 
+def iq_run(netlist: Path, run_dir: Path) -> Timing:
+    """One run of the iq bench's deck at tt, from the operating point at the Vcnt of
+    design/interim_vcnt.toml, with the step counts printed."""
+    if not netlist.is_file():
+        raise BudgetError(f"{netlist} is missing: run make schematics first")
+    if not IQ_DECK.is_file():
+        raise BudgetError(f"the deck {IQ_DECK} is missing")
+    deck = spice.set_params(IQ_DECK.read_text(), {"fin": FIN_HZ,
+                                                  "vcnt_v": interim_vcnt.vcnt("tt")})
+    lines = deck.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise BudgetError(f"the deck {IQ_DECK} has {len(ends)} .endc lines, not one")
+    lines[ends[0]:ends[0]] = ["let points = length(time)", "print points",
+                              "rusage time traniter tranpoints accept rejected trantime "
+                              "equations"]
+    run, process_s = simulate("\n".join(lines) + "\n", Path(run_dir), netlist)
+    w = run.vectors
+    window_start = (bench.PULL_IN + bench.SETTLE) / FIN_HZ
+    q = w["v(q)"] - w["v(qb)"]
+    result = measure.lock(w["time"], q, FIN_HZ, 0.0, window_start)
+    crossings = measure.rising_crossings(w["time"], q, 0.0)
+    crossings = crossings[crossings >= window_start]
+    if crossings.size < 2:
+        raise BudgetError(f"the run in {run_dir} has no output period in its window")
+    period = float((crossings[-1] - crossings[0]) / (crossings.size - 1))
+    found = timing("iq", run, Path(run_dir), period, result.locked, crossings)
+    found.process_cpu_s = process_s
+    return found
+
+
 def pair_run(netlist: Path, run_dir: Path, fin_hz: float = FIN_HZ) -> Timing:
     """PAIR_CYCLES of a 2 GHz differential drive on the gates of PAIR_CELL at tt, T/48 at most."""
     if not netlist.is_file():
@@ -267,22 +299,25 @@ class Row:
 
 
 def rows(settle_s: float = SETTLE_S, stretch_window: int = bench.WINDOW,
-         sens_steps: int = 4) -> list:
+         sens_steps: int = 4, lock_settle_s: float | None = None) -> list:
     """The rows of the budget table, with their steps over every corner.
-    STRETCH_WINDOW (input cycles) and SENS_STEPS are the lever on the stretch benches."""
+    STRETCH_WINDOW (input cycles) and SENS_STEPS are the lever on the stretch benches, and
+    LOCK_SETTLE_S, when given, the settling of the lock-type runs alone (0 for runs from the
+    operating point)."""
+    lock_settle_s = settle_s if lock_settle_s is None else lock_settle_s
     lock_type = []
     for name, grid in LOCK_TYPE_HZ.items():
         if name == "sens":
             grid = [0.5e9 * k for k in range(1, 7)] * sens_steps
         window = stretch_window if name in ("lockwide", "sens") else bench.WINDOW
-        lock_type += [lock_steps(f, settle_s, window) for f in grid]
+        lock_type += [lock_steps(f, lock_settle_s, window) for f in grid]
     freerun = sum(freerun_steps(f, settle_s) for f in FREERUN_HZ)
     return [
         Row("lock 26 + 2 handover, iq 1, swing 1, lockwide 7, sens "
             f"{6 * sens_steps}", str(len(lock_type)), CORNER_COUNT * len(lock_type),
             CORNER_COUNT * sum(lock_type)),
         Row("iq mismatch samples at tt", "—", MISMATCH_SAMPLES,
-            MISMATCH_SAMPLES * lock_steps(2e9, settle_s)),
+            MISMATCH_SAMPLES * lock_steps(2e9, lock_settle_s)),
         Row(f"freerun, {bench.POINTS} points of {bench.CYCLES} output cycles",
             "1", CORNER_COUNT, CORNER_COUNT * freerun),
         Row("M7 fault (freerun again)", "1", CORNER_COUNT, CORNER_COUNT * freerun),
@@ -336,15 +371,16 @@ def print_timing(t: Timing) -> None:
           + (", locked" if t.locked else "") + f" ({t.run_dir})")
 
 
-USAGE = """usage: python -m thalcml.budget lock | pair | table MS_PLAIN MS_EXTRACTED
+USAGE = """usage: python -m thalcml.budget lock | iq | pair | table MS_PLAIN MS_EXTRACTED
   lock   the whole prescaler at tt, 2 GHz: plain, fingers split, split with .option klu
+  iq     one run of the iq bench's deck at tt, from the operating point
   pair   the pair test cell: schematic, fingers split, extracted (run signoff pex first)
   table  the budget table at the given ms a step, as planned and with the levers"""
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
-    if not argv or argv[0] not in ("lock", "pair", "table"):
+    if not argv or argv[0] not in ("lock", "iq", "pair", "table"):
         print(USAGE, file=sys.stderr)
         return 2
     try:
@@ -354,13 +390,20 @@ def main(argv=None) -> int:
                 return 2
             costs = {"schematic": spice_number(argv[1]), "extracted": spice_number(argv[2])}
             print("as planned:\n" + table_text(rows(), costs))
+            print("lock-type runs from the operating point:\n"
+                  + table_text(rows(lock_settle_s=0.0), costs))
+            print("and lockwide and sens on a 24-output-cycle window, sens in 3 bisection "
+                  "steps:\n" + table_text(rows(lock_settle_s=0.0, stretch_window=48,
+                                                 sens_steps=3), costs))
             print("lockwide and sens on a 24-output-cycle window, sens in 3 bisection steps:\n"
                   + table_text(rows(stretch_window=48, sens_steps=3), costs))
             print("as above, with no step of the bias settling counted:\n"
                   + table_text(rows(settle_s=0.0, stretch_window=48, sens_steps=3), costs))
             return 0
         RUNS.mkdir(parents=True, exist_ok=True)
-        if argv[0] == "lock":
+        if argv[0] == "iq":
+            print_timing(iq_run(NETLIST, RUNS / "iq"))
+        elif argv[0] == "lock":
             split = RUNS / "prescaler_split.spice"
             write_atomic(split, split_fingers(NETLIST.read_text()))
             found = [lock_run(NETLIST, RUNS / "lock_plain"),
@@ -392,7 +435,7 @@ def main(argv=None) -> int:
                   f"{rc.accepted / split_run.accepted:.3f} in steps against the split "
                   f"schematic, {rc.ms_per_step / plain.ms_per_step:.3f} a step against the "
                   "plain one")
-    except (spice.SpiceError, measure.MeasureError, OSError) as e:
+    except (FlowError, measure.MeasureError, OSError) as e:
         print(f"budget {argv[0]}: {e}", file=sys.stderr)
         return 1
     return 0

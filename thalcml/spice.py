@@ -105,6 +105,17 @@ def body(deck: str) -> list[str]:
             + lines[end:])
 
 
+def set_params(text: str, values: dict) -> str:
+    """The deck TEXT with each `.param NAME = ...` line of VALUES set to its value."""
+    for name, value in values.items():
+        line = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+        found = len(line.findall(text))
+        if found != 1:
+            raise SpiceError(f"the deck sets .param {name} {found} times, not once")
+        text = line.sub(f".param {name} = {value:.6g}", text)
+    return text
+
+
 def empty(run_dir: Path) -> None:
     """Remove the files of an earlier run; a folder holding folders is not a run folder."""
     if run_dir.exists() and not run_dir.is_dir():

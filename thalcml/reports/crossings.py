@@ -23,7 +23,7 @@ def whole(path: Path = WHOLE) -> list:
     made, figures, rows = read_prescaler(path)
     out = ["## Whole prescaler with its own bias", "",
            "The whole prescaler's schematic, with its own bias, clock level shift and "
-           "start-up, runs its freerun and startup benches at each crossing "
+           "start-up, runs its freerun, startup and iq benches at each crossing "
            f"(`signoff sim {WHOLE_CONFIG} BENCH --schematic --corner NAME`). The freerun "
            "bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench "
            "ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets "

@@ -45,7 +45,7 @@ The prescaler's schematic runs its free-run bench at x_min and x_max, its lock b
 
 ## Whole prescaler with its own bias
 
-The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun and startup benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml.crossings prescaler at commit dc15109.
+The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup and iq benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml.crossings prescaler at commit f40826d.
 
 | crossing | oscillating points | fmin (GHz) | fmax (GHz) | span | idd max (µA) | idd spread (%) | clock gate drift (mV) | rows missed |
 |---|---|---|---|---|---|---|---|---|
@@ -79,3 +79,12 @@ The whole prescaler's schematic, with its own bias, clock level shift and start-
 | ff_hot_lv | startup_vb2 13.3406 % (≤ 10) |
 | ss_rbcs | none |
 | ff_rwcs | startup_idd 11.1234 % (≤ 10) |
+
+The iq bench runs at 2 GHz input from the operating point, with the Vcnt of the locked corner of the same process (`design/interim_vcnt.toml`). A run whose supply current or reference gate at time zero lies more than 10% off the value of `thalcml.startup`, or that does not lock, fails, and its figures come from its own log.
+
+| crossing | Vcnt (V) | I/Q error (°) | supply current (µA) | at time zero, supply current off (%) | at time zero, reference gate off (%) | run |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.638 | 0.000 | 210.9 | 18.8 | 2.1 | at time zero idd0_err_pct = 18.8, more than 10%: the operating point is not the running bias |
+| ff_hot_lv | 0.718 | 0.000 | 525.2 | 12.0 | 2.6 | at time zero idd0_err_pct = 12, more than 10%: the operating point is not the running bias |
+| ss_rbcs | 0.638 | 0.000 | 436.2 | 3.8 | 0.4 | ran, none missed |
+| ff_rwcs | 0.718 | 0.000 | 312.7 | 9.5 | 0.8 | ran, none missed |

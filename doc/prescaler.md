@@ -119,7 +119,7 @@ Without mismatch the outputs lie in quadrature to better than 0.001° at every c
 | samples above 4° | 6 (samples 1, 4, 18, 22, 25, 27) | iq_error, at most 4° |
 | worst error | 7.77° (sample 4) | |
 | mean and σ of the error | 3.17°, 1.86° | |
-| supply current in the window | 286.4 to 399.9 µA, σ 7.7% | supply_current_mismatch, at most 400 µA |
+| supply current in the window | mean 361.6 µA, σ 7.7%, least 286.4 µA, most 399.9 µA | supply_current_mismatch, at most 400 µA |
 | samples failing the time-zero check | 8, with the supply current 10.7% to 17.9% off at time zero | |
 
 The supply current spreads with the mismatch of the reference, and the samples that fail the
