@@ -112,6 +112,43 @@ minutes on two cores.
 The table is printed by `build/venv/bin/python -m thalcml.budget table 0.776 3.52` at commit
 842a53d, with the two tables of the levers below.
 
+## Runs from the operating point
+
+The lock-type runs start from the DC operating point, as the iq bench does, so the 70 ns of
+bias settling leave every lock-type run. One run of the iq bench's deck at tt (2 GHz, 144
+input cycles at T_in/48, Vcnt from `design/interim_vcnt.toml`) accepted 6920 steps with no
+step rejected, in 20756 iterations over 242 equations.
+
+| run | steps | CPU of the process (s) | ms a step |
+|---|---|---|---|
+| median of three | 6920 | 7.65 | 1.106 |
+| least | 6920 | 6.94 | 1.002 |
+| greatest | 6920 | 8.17 | 1.181 |
+
+These come from `taskset -c 0 build/venv/bin/python -m thalcml.budget iq`, run three times at
+commit 9cae063 on an otherwise idle machine. A step costs more than in the lock testbench above
+(0.776 ms), because the operating point and the set-up are spread over half the steps. The
+same command gave 0.81 to 1.19 ms a step in six earlier runs of the same deck, so the spread
+between runs on this machine is about 20% either way.
+
+With the lock-type runs from the operating point and the free-run bench as it stands, the table
+becomes the one below (`build/venv/bin/python -m thalcml.budget table 1.106 3.52` at 9cae063,
+the schematic column at the iq run's median).
+
+| runs | a corner | all | steps (k) | CPU-minutes, schematic | CPU-minutes, extracted |
+|---|---|---|---|---|---|
+| lock 26 + 2 handover, iq 1, swing 1, lockwide 7, sens 24 | 61 | 183 | 1265 | 23.3 | 74.2 |
+| iq mismatch samples at tt | — | 30 | 207 | 3.8 | 12.2 |
+| freerun, 13 points of 60 output cycles | 1 | 3 | 355 | 6.5 | 20.8 |
+| M7 fault (freerun again) | 1 | 3 | 355 | 6.5 | 20.8 |
+| jitter, startup | 2 | 6 | 52 | 1.0 | 3.1 |
+| total | | 225 | 2235 | 41 | 131 |
+| minutes on 2 cores, with 5 for the rest of CI | | | | 26 | 71 |
+
+The extracted prescaler still does not close (71 minutes on two cores against 60). With the
+stretch benches shortened as well, it needs 114 CPU-minutes, 62 minutes on two cores. The free-run
+bench from the operating point, which kicks at once, is the next lever.
+
 ## Levers
 
 The stretch benches are shortened first, because they gate nothing. With lockwide and sens on a
@@ -147,6 +184,6 @@ at three corners, and the pytest suite with its short transients.
 | `taskset -c 0,1 bash .ci/run` at 7d5ccb3 | 2 | 616 s |
 
 Of that time signoff spent 290 s on the rows of the prescaler, most of it in the free-run
-bench. The iq bench was built after it. One of its runs at tt, with the deck of b420d75, took
-4.8 s for 6920 steps (0.69 ms a step), and the bench makes 33 such runs. The lock, swing, lockwide, sens and jitter benches
+bench. The iq bench was built after it, with 33 runs of 6920 steps (section Runs from the
+operating point). The lock, swing, lockwide, sens and jitter benches
 are not built yet, so the table above, not this run, is the plan for the full configuration.
