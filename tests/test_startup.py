@@ -43,7 +43,7 @@ def test_unit_counts_follow_the_netlist():
         pytest.fail(f"{NETLIST} is missing: make schematics")
     bias = widths(NETLIST, "bias")
     latch = widths(NETLIST, "scl_latch")
-    unit_w, unit_l = bias["MPF"]
+    unit_w, unit_l = bias["MPF"][0] / startup.BIAS_UNITS["MPF"], bias["MPF"][1]
     for name in ("MP1", "MP2", "MPT", "MPF", "MPD"):
         assert bias[name] == (startup.BIAS_UNITS[name] * unit_w, unit_l), name
     assert bias["MNT"][0] / bias["MND"][0] == startup.PAIR_UNITS
@@ -56,14 +56,15 @@ def test_unit_counts_follow_the_netlist():
 
 # By hand at tt from design/startup/startup.toml and a latch of 139.1 uA
 # (design/sizes.toml): a unit of 139.1/60 = 2.318 uA. Each voltage lies between the two
-# characterised currents either side, linear in log current.
-#   MD1 at 1 unit, 2.318 uA, between 2.0 and 2.8 uA: 0.278328 + 0.4390 * 0.014384 = 0.28464 V
-#   MD2 at 9 units, 20.87 uA, between 16 and 22 uA: 0.390581 + 0.8338 * 0.024558 = 0.41106 V
+# characterised currents either side, linear in log current. The replicas are half a unit
+# wide for each unit of the table's device, so MD1 and MD2 sit at its current density.
+#   MD1 at 0.5 unit, 1.159 uA, between 1.0 and 1.4 uA: 0.278328 + 0.4387 * 0.014384 = 0.28464 V
+#   MD2 at 4.5 units, 10.43 uA, between 8 and 11 uA: 0.390581 + 0.8338 * 0.024558 = 0.41106 V
 #   MN1 at 2 units, 4.637 uA, between 4.0 and 5.6 uA: 0.377528 + 0.4390 * 0.019763 = 0.38620 V
-#   supply: latches 2 * 139.1 = 278.2, bias 26 units = 60.27, MS1 1.152, divider 0.687,
+#   supply: latches 2 * 139.1 = 278.2, bias 15.5 units = 35.93, MS1 1.152, divider 0.687,
 #   R3 0.47 V / 194606 = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.877 (M3 at 2.415 uA:
-#   0.391536 + 0.5606 * 0.015163 = 0.40004 V), 347.60 uA in all
-HAND_TT = {"idd_ua": 347.60, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.38620}
+#   0.391536 + 0.5606 * 0.015163 = 0.40004 V), 323.26 uA in all
+HAND_TT = {"idd_ua": 323.26, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.38620}
 
 
 def test_expected_against_a_hand_calculation_at_tt():

@@ -17,6 +17,7 @@ NETLIST = Path("build/netlist/prescaler.spice")
 STEERING_DECK = Path("benches/prescaler_steering.sp")
 POINT_DECK = Path("benches/prescaler_point.sp")
 HEADROOM_DECK = Path("benches/prescaler_headroom.sp")
+CLOCK_GAIN_DECK = Path("benches/prescaler_clock_gain.sp")
 RUNS = Path("build/prescaler")
 EQ4_RECORD = Path("doc/eq4_prescaler.toml")
 HEADROOM_RECORD = Path("doc/headroom_prescaler.toml")
@@ -374,6 +375,26 @@ def spread_ops(corners, run: str) -> list:
                   f"{item.latch_ua_master:.1f} and {item.latch_ua_slave:.1f} uA, supply "
                   f"{item.supply_ua:.1f} uA", flush=True)
     return items
+
+
+# clock gate amplitude over the input's, at both ends of Vcnt and both ends of the input range;
+# the least is that of the level shift's gate-swing test, a transient on the MS-DFF
+CLOCK_GAIN_MIN = 0.90
+CLOCK_GAIN_HZ = (0.5e9, 3e9)
+
+
+def clock_gains(corner: spice.Corner, run_dir: Path) -> dict:
+    """{(Vcnt, fin): gate amplitude over input amplitude} at Vcnt = 0 and vdd, at 0.5 and
+    3 GHz, from a small-signal run at the operating point."""
+    found = {}
+    for end, vcnt in (("vcnt_0", 0.0), ("vcnt_vdd", corner.vdd)):
+        run = simulate(with_values(CLOCK_GAIN_DECK, vcnt=vcnt), run_dir / end, corner)
+        for name, fin in zip(("gain_0g5", "gain_3g"), CLOCK_GAIN_HZ):
+            value = run.measures.get(name)
+            if value is None or not 0 < value < 2:
+                raise PrescalerError(f"the run in {run_dir / end} gives {name} = {value!r}")
+            found[vcnt, fin] = value
+    return found
 
 
 def to_toml(kind: str, items: list, header: str) -> str:

@@ -21,18 +21,18 @@ CHARACTERISATION = ROOT / "design" / "startup"
 RUNS = ROOT / "build" / "startup_char"
 COMMAND = "python -m thalcml.startup"
 
-# One unit is a sixtieth of a latch: the two tails of a latch share six times the ten units of
-# MPT. Units drawn from VDD at Vcnt = 0, where the steering pair MA is off and MPA, MPB carry
-# nothing: MP1, MP2 (the reference), MPT, MPF, MPD, and the pair tail MNT (five units of MND)
+# One unit is a sixtieth of a latch: the two tails of a latch share twelve times the five units
+# of MPT. Units drawn from VDD at Vcnt = 0, where the steering pair MA is off and MPA, MPB carry
+# nothing: MP1, MP2 (the reference), MPT, MPF, MPD, and the pair tail MNT (2.5 units of MND)
 # through MB into MPC, which MPE mirrors into VSS.
 LATCH_UNITS = 60
 REFERENCE_UNITS = 2
-BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPT": 10, "MPF": 1, "MPD": 1, "MPC": 5, "MPE": 5}
+BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPT": 5, "MPF": 0.5, "MPD": 1, "MPC": 2.5, "MPE": 2.5}
 # MNT over MND
-PAIR_UNITS = 5
-# replica currents at Vcnt = 0: MD1 takes MPF's unit, MD2 what MD3 leaves of MPT's ten
-VB1_UNITS = 1
-VB2_UNITS = 9
+PAIR_UNITS = 2.5
+# replica currents at Vcnt = 0: MD1 takes MPF's half unit, MD2 what MD3 leaves of MPT's five
+VB1_UNITS = 0.5
+VB2_UNITS = 4.5
 
 # the replicas' drain sits at about the tail node's voltage
 REPLICA_VDS_V = 0.2
@@ -66,7 +66,7 @@ def deck() -> str:
     # A tail replica (MD1, MD2) has its drain at about the tail node's voltage; MN1 is a
     # diode; the level shift's M3 has its source at the clock level and its drain on VSS.
     lines += ["vsrep vds rd 0",
-              "xrep rd g 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1",
+              "xrep rd g 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "emn mnx 0 g 0 1", "vsmn mnx mn 0",
               "xmn1 mn mn 0 0 sg13_lv_nmos w=1.35u l=0.3u ng=1 m=1",
               "em3 m3g 0 cb g 1", "vsm3 cb m3s 0",
