@@ -47,9 +47,9 @@ def test_unit_counts_follow_the_netlist():
     for name in ("MP1", "MP2", "MPT", "MPF", "MPD"):
         assert bias[name] == (startup.BIAS_UNITS[name] * unit_w, unit_l), name
     assert bias["MNT"][0] / bias["MND"][0] == startup.PAIR_UNITS
-    # MPC and MPE are as wide as MPA, each carrying the pair tail at Vcnt = 0
-    for name in ("MPC", "MPE"):
-        assert bias[name] == bias["MPA"] and startup.BIAS_UNITS[name] == startup.PAIR_UNITS
+    # MPC is as wide as MPA, carrying the pair tail at Vcnt = 0
+    assert bias["MPC"] == bias["MPA"] and startup.BIAS_UNITS["MPC"] == startup.PAIR_UNITS
+    assert "MPE" not in bias
     assert latch["M1"][0] / bias["MD1"][0] * startup.BIAS_UNITS["MPT"] == startup.LATCH_UNITS
     assert bias["MP1"][0] / unit_w == startup.REFERENCE_UNITS
 
@@ -61,10 +61,10 @@ def test_unit_counts_follow_the_netlist():
 #   MD1 at 0.5 unit, 1.159 uA, between 1.0 and 1.4 uA: 0.278328 + 0.4387 * 0.014384 = 0.28464 V
 #   MD2 at 4.5 units, 10.43 uA, between 8 and 11 uA: 0.390581 + 0.8338 * 0.024558 = 0.41106 V
 #   MN1 at 2 units, 4.637 uA, between 4.0 and 5.6 uA: 0.377528 + 0.4390 * 0.019763 = 0.38620 V
-#   supply: latches 2 * 139.1 = 278.2, bias 15.5 units = 35.93, MS1 1.152, divider 0.687,
+#   supply: latches 2 * 139.1 = 278.2, bias 13 units = 30.14, MS1 1.152, divider 0.687,
 #   R3 0.47 V / 194606 = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.877 (M3 at 2.415 uA:
-#   0.391536 + 0.5606 * 0.015163 = 0.40004 V), 323.26 uA in all
-HAND_TT = {"idd_ua": 323.26, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.38620}
+#   0.391536 + 0.5606 * 0.015163 = 0.40004 V), 317.47 uA in all
+HAND_TT = {"idd_ua": 317.47, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.38620}
 
 
 def test_expected_against_a_hand_calculation_at_tt():

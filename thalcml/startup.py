@@ -24,10 +24,10 @@ COMMAND = "python -m thalcml.startup"
 # One unit is a sixtieth of a latch: the two tails of a latch share twelve times the five units
 # of MPT. Units drawn from VDD at Vcnt = 0, where the steering pair MA is off and MPA, MPB carry
 # nothing: MP1, MP2 (the reference), MPT, MPF, MPD, and the pair tail MNT (2.5 units of MND)
-# through MB into MPC, which MPE mirrors into VSS.
+# through MB from MPC.
 LATCH_UNITS = 60
 REFERENCE_UNITS = 2
-BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPT": 5, "MPF": 0.5, "MPD": 1, "MPC": 2.5, "MPE": 2.5}
+BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPT": 5, "MPF": 0.5, "MPD": 1, "MPC": 2.5}
 # MNT over MND
 PAIR_UNITS = 2.5
 # replica currents at Vcnt = 0: MD1 takes MPF's half unit, MD2 what MD3 leaves of MPT's five

@@ -352,18 +352,6 @@ C {devices/lab_pin.sym} 2920 -470 0 1 {name=l119 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2880 -500 0 0 {name=l120 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2920 -530 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2920 -500 0 1 {name=l122 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -500 0 0 {name=MPE
-l=1u
-w=2.5u
-ng=5
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3140 -470 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3100 -500 0 0 {name=l124 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 3140 -530 0 1 {name=l125 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3140 -500 0 1 {name=l126 sig_type=std_logic lab=VDD}
 T {MN1, MN2 (four times MN1) and R1 hold gm of MN1 at a fixed multiple of 1/R1. R1 and the
 latch loads are both rppd, so the latch current keeps its pair devices at gm = 1/R_L.
 MS1 to MS3 start the reference: MS3 pulls pref down while VGREF is low, and is held off
@@ -374,8 +362,8 @@ the clock bias of the level shift, so MD1 and MD2 run at the tail node's own V_D
 own current, also where the tails are in triode. A plain diode (V_DS = V_GS) copied only
 89% into the tails, whose nodes sit at 0.10 to 0.25 V.
 MPT gives five units to VB2, MPF half a unit to VB1, and MPB copies the pair current of MA
-into VB1 (up to 2.5 units). MPC and MPE mirror the current of MB into VSS in the same way,
-to keep the supply current constant over Vcnt. MD3 and MC3 take from VB2 what MD1 carries,
+into VB1 (up to 2.5 units). MPC takes the current of MB from VDD, as MPA takes that of MA,
+so the supply current moves by MB's current over Vcnt, under 2% of it. MD3 and MC3 take from VB2 what MD1 carries,
 and the two tails of a latch share twelve times five units at every Vcnt. x = Ib1/Ib2 runs
 from 1/9 at Vcnt = 0 to 6/4 at Vcnt = vdd.
 MNT and MND are cascoded from VREF, which holds both drains near 0.15 V: at a drain

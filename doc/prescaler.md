@@ -24,17 +24,17 @@ holds gm·R_L of the latch pair devices, because R1 and the latch loads are both
 sizing closure kept it against a replica and a PTAT reference (`doc/sizing.md`, Closure). A
 start-up branch (MS1 to MS3) pulls the PMOS gate down while VGREF is low.
 
-The tails are set by replicas MD1 and MD2, each a sixth of a tail device, under replicas MC1
-and MC2 of the clock branch. The gates of MC1 to MC3 are on VCK, so the replicas run at the
-tail node's own voltage, also at ss where the tails are in triode.
+The tails are set by replicas MD1 and MD2, each a twelfth of a tail device, under replicas
+MC1 and MC2 of the clock branch. The gates of MC1 to MC3 are on VCK, so the replicas run at
+the tail node's own voltage, also at ss where the tails are in triode.
 
-An NMOS steering pair (MA on VCNT, MB on VREF from the MR1, MR2 divider) moves up to five
-units into VB1, against a floor of one unit on VB1 and nine on VB2, so x = Ib1/Ib2 runs from
-1/9 to 6/4 and Ib1 + Ib2 stays at ten units. The current of MB is mirrored into VSS by MPC and
-MPE, as that of MA is mirrored into VB1 by MPA and MPB, so the supply current does not follow
-Vcnt. The pair tail MNT and its diode MND are cascoded from VREF, which holds both drains near
-0.15 V, so that MNT keeps its ratio at ff, where its drain would otherwise reach 0.87 V at
-Vcnt = vdd.
+An NMOS steering pair (MA on VCNT, MB on VREF from the MR1, MR2 divider) moves up to 2.5
+units into VB1, against a floor of half a unit on VB1 and 4.5 on VB2, so x = Ib1/Ib2 runs from
+1/9 to 6/4 and Ib1 + Ib2 stays at five units. The current of MA is mirrored into VB1 by MPA
+and MPB, and MPC takes that of MB from VDD, so the supply current moves by MB's current over
+Vcnt, under 2% of it. The pair tail MNT and its diode MND are cascoded from VREF, which holds
+both drains near 0.15 V, so that MNT keeps its ratio at ff, where its drain would otherwise
+reach 0.87 V at Vcnt = vdd.
 
 ## Clock level shift
 
