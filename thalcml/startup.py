@@ -68,7 +68,7 @@ def deck() -> str:
     lines += ["vsrep vds rd 0",
               "xrep rd g 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "emn mnx 0 g 0 1", "vsmn mnx mn 0",
-              "xmn1 mn mn 0 0 sg13_lv_nmos w=1.35u l=0.3u ng=1 m=1",
+              "xmn1 mn mn 0 0 sg13_lv_nmos w=2.7u l=0.6u ng=1 m=1",
               "em3 m3g 0 cb g 1", "vsm3 cb m3s 0",
               "xm3 0 m3g m3s m3s sg13_lv_pmos w=3u l=0.13u ng=1 m=1", ""]
 

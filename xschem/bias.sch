@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN2
-l=0.3u
-w=5.4u
+l=0.6u
+w=10.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} 200 -500 0 0 {name=l12 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 240 -530 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 -500 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -300 0 0 {name=MN1
-l=0.3u
-w=1.35u
+l=0.6u
+w=2.7u
 ng=1
 m=1
 model=sg13_lv_nmos
