@@ -41,6 +41,11 @@ GROUPS = {
     "tail": (("scl_latch", "XM1"), ("scl_latch", "XM2")),
     "load": (("scl_latch", "XRL1"), ("scl_latch", "XRL2")),
     "bias": (("bias", "*"),),
+    "reference": tuple(("bias", name) for name in ("XMN1", "XMN2", "XMP1", "XMP2", "XR1")),
+    "replica": tuple(("bias", name) for name in ("XMD1", "XMD2", "XMD3", "XMC1", "XMC2",
+                                                  "XMC3")),
+    "mirror": tuple(("bias", name) for name in ("XMPT", "XMPF", "XMPD", "XMND", "XMNDC",
+                                                 "XMNT", "XMNTC", "XMPA", "XMPB")),
     "shift": (("clock_shift", "*"),),
 }
 
