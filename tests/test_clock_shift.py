@@ -27,9 +27,9 @@ FIXED_LEVEL_V = 0.73
 LEAST_GAIN = 0.90
 
 # the coupling time constant by hand: R1 from the rppd sheet resistance (260 ohm/sq, 29 squares)
-# and C1 from the MIM area and perimeter capacitance (16 x 16 um, 1.5 fF/um2, 40 aF/um) of the
+# and C1 from the MIM area and perimeter capacitance (22 x 22 um, 1.5 fF/um2, 40 aF/um) of the
 # "SG13G2 Process Specification", sections 2.8 and 2.12, plus the bench's gate allowance
-TAU_HAND_S = 260 * 14.5 / 0.5 * (16 * 16 * 1.5e-15 + 4 * 16 * 40e-18 + bench.C_GATES_F)
+TAU_HAND_S = 260 * 14.5 / 0.5 * (22 * 22 * 1.5e-15 + 4 * 22 * 40e-18 + bench.C_GATES_F)
 TAU_SPREAD = 1.3
 SETTLE_TAUS = 8
 SETTLED = 0.01

@@ -17,16 +17,17 @@ SHIFT_PORTS = ["CLK", "CLKB", "CK", "CKB", "CB", "VDD", "VSS"]
 PRESCALER_PORTS = ["CLK", "CLKB", "VCNT", "I", "IB", "Q", "QB", "VDD", "VSS"]
 
 # device -> (drain, gate, source, w, l, ng), the kit nmos pin order d g s b; the sizes are
-# those of thalcml.sizing (k unit fingers of 2 um in M3/M6, four fingers in each pair)
+# those of thalcml.sizing (k unit fingers in M3/M6, one in M4/M5, four fingers in each pair)
 SIZES = sizing.closed()
-CLOCK = (f"{SIZES.k * 2:g}u", "0.13u", f"{SIZES.k}")
+CLOCK = (f"{SIZES.w_clock_um:g}u", "0.13u", f"{SIZES.k}")
+UNIT = (f"{SIZES.w_unit_um:g}u", "0.13u", "1")
 PAIR = (f"{SIZES.w_pair_um:g}u", "0.13u", "4")
 NMOS = {
     "M1": ("t1", "VB1", "VSS", "24u", "0.5u", "12"),
     "M2": ("t2", "VB2", "VSS", "24u", "0.5u", "12"),
     "M3": ("a", "CK", "t1") + CLOCK,
-    "M4": ("b", "CKB", "t1", "2u", "0.13u", "1"),
-    "M5": ("a", "CK", "t2", "2u", "0.13u", "1"),
+    "M4": ("b", "CKB", "t1") + UNIT,
+    "M5": ("a", "CK", "t2") + UNIT,
     "M6": ("b", "CKB", "t2") + CLOCK,
     "M7": ("QB", "D", "a") + PAIR,
     "M8": ("Q", "DB", "a") + PAIR,

@@ -60,11 +60,11 @@ def test_unit_counts_follow_the_netlist():
 # wide for each unit of the table's device, so MD1 and MD2 sit at its current density.
 #   MD1 at 0.5 unit, 1.159 uA, between 1.0 and 1.4 uA: 0.278328 + 0.4387 * 0.014384 = 0.28464 V
 #   MD2 at 4.5 units, 10.43 uA, between 8 and 11 uA: 0.390581 + 0.8338 * 0.024558 = 0.41106 V
-#   MN1 at 2 units, 4.637 uA, between 4.0 and 5.6 uA: 0.377528 + 0.4390 * 0.019763 = 0.38620 V
+#   MN1 at 2 units, 4.637 uA, between 4.0 and 5.6 uA: 0.317399 + 0.4392 * 0.018603 = 0.32557 V
 #   supply: latches 2 * 139.1 = 278.2, bias 13 units = 30.14, MS1 1.152, divider 0.687,
 #   R3 0.47 V / 194606 = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.877 (M3 at 2.415 uA:
 #   0.391536 + 0.5606 * 0.015163 = 0.40004 V), 317.47 uA in all
-HAND_TT = {"idd_ua": 317.47, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.38620}
+HAND_TT = {"idd_ua": 317.47, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.32557}
 
 
 def test_expected_against_a_hand_calculation_at_tt():

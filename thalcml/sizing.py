@@ -31,9 +31,9 @@ SWING_PER_VR = 0.78
 # Q and QB routes of about 40 um between the latches at about 0.1 fF/um, and the straps
 # inside the primitives; schematic runs have none of it.
 WIRING_F = 5e-15
-# M4/M5 one finger of 2 um as in the study, whose clock pairs held saturation at ss with a
-# 0.73 V clock level; M3/M6 are k such fingers.
-CLOCK_UNIT_UM = 2.0
+# M4/M5 one finger of 4 um, twice the study's 2 um, which halves the clock pairs' share of
+# the I/Q error under mismatch; M3/M6 are k such fingers.
+CLOCK_UNIT_UM = 4.0
 # clock DC level at the gates of the clock pairs
 CLOCK_DC_V = 0.73
 L_UM = 0.13

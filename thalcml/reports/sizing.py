@@ -121,7 +121,7 @@ def sizes_section(sizes: Sizes) -> list:
         ["M1, M2", "not sized here", "tails mirror the bias and are sized with it"],
         ["M3, M6", f"w {sizes.w_clock_um:g} µm, ng {sizes.k}, l {L_UM} µm", "k unit fingers"],
         ["M4, M5", f"w {sizes.w_unit_um:g} µm, ng 1, l {L_UM} µm",
-         "the study's unit, whose clock pairs held saturation at ss"],
+         "twice the study's unit, for the clock pairs' offset under mismatch"],
         ["M7 to M10", f"w {sizes.w_pair_um:g} µm, ng {PAIR_FINGERS}, l {L_UM} µm",
          "most margin on the least of three guides (Pair width below)"],
         ["RL1, RL2", f"rppd w {sizes.rl_w_um:g} µm, l {sizes.rl_l_um:g} µm",

@@ -29,8 +29,8 @@ The lock reaches come from the feasibility study: at tt it locked 0.40 GHz with 
 | Ib1, Ib2 at x_min | 13.6 µA, 136.4 µA at ff |  |
 | Ib1, Ib2 at x_max | 95.5 µA, 54.5 µA at ff |  |
 | M1, M2 | not sized here | tails mirror the bias and are sized with it |
-| M3, M6 | w 8 µm, ng 4, l 0.13 µm | k unit fingers |
-| M4, M5 | w 2 µm, ng 1, l 0.13 µm | the study's unit, whose clock pairs held saturation at ss |
+| M3, M6 | w 16 µm, ng 4, l 0.13 µm | k unit fingers |
+| M4, M5 | w 4 µm, ng 1, l 0.13 µm | the study's unit, whose clock pairs held saturation at ss |
 | M7 to M10 | w 6 µm, ng 4, l 0.13 µm | most margin on the least of three guides (Pair width below) |
 | RL1, RL2 | rppd w 1 µm, l 10.9 µm | least l in 0.1 µm steps that carries I·R_L at ff |
 
