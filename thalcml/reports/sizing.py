@@ -6,7 +6,7 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from .. import closure, prescaler, sizing, spice
+from .. import closure, prescaler, redesign, sizing, spice
 from ..files import read_toml
 from ..prescaler import DEVICES, HEADROOM_CORNERS, PHASE_V
 from ..sizing import (BAND_X, CLOCK_DC_V, COMMAND, CORNERS, L_UM, LOCKED, PAIR_FINGERS,
@@ -328,7 +328,7 @@ def closure_section() -> list:
             else "rejected: " + "; ".join(misses)
         out += [f"### {name}", "", f"{what[0].upper()}{what[1:]}. Verdict: {verdict}.", ""]
         out += closure.table(rows) + [""]
-    return out
+    return out + redesign.section()
 
 
 def headroom_section() -> list:
