@@ -43,7 +43,7 @@ def test_unit_counts_follow_the_netlist():
         pytest.fail(f"{NETLIST} is missing: make schematics")
     bias = widths(NETLIST, "bias")
     latch = widths(NETLIST, "scl_latch")
-    unit_w, unit_l = bias["MPF"][0] / startup.BIAS_UNITS["MPF"], bias["MPF"][1]
+    unit_w, unit_l = bias["MPF"]
     for name in ("MP1", "MP2", "MPT", "MPF", "MPD"):
         assert bias[name] == (startup.BIAS_UNITS[name] * unit_w, unit_l), name
     assert bias["MNT"][0] / bias["MND"][0] == startup.PAIR_UNITS
@@ -55,16 +55,16 @@ def test_unit_counts_follow_the_netlist():
 
 
 # By hand at tt from design/startup/startup.toml and a latch of 139.1 uA
-# (design/sizes.toml): a unit of 139.1/60 = 2.318 uA. Each voltage lies between the two
-# characterised currents either side, linear in log current. The replicas are half a unit
-# wide for each unit of the table's device, so MD1 and MD2 sit at its current density.
-#   MD1 at 0.5 unit, 1.159 uA, between 1.0 and 1.4 uA: 0.278328 + 0.4387 * 0.014384 = 0.28464 V
-#   MD2 at 4.5 units, 10.43 uA, between 8 and 11 uA: 0.390581 + 0.8338 * 0.024558 = 0.41106 V
-#   MN1 at 2 units, 4.637 uA, between 4.0 and 5.6 uA: 0.317399 + 0.4392 * 0.018603 = 0.32557 V
-#   supply: latches 2 * 139.1 = 278.2, bias 13 units = 30.14, MS1 1.152, divider 0.687,
+# (design/sizes.toml): a unit of 139.1/120 = 1.159 uA. Each voltage lies between the two
+# characterised currents either side, linear in log current. The replicas are half as wide as
+# the table's device, so MD1 and MD2 sit at half its current.
+#   MD1 at 1 unit, 1.159 uA, between 1.0 and 1.4 uA: 0.278328 + 0.4387 * 0.014384 = 0.28464 V
+#   MD2 at 9 units, 10.43 uA, between 8 and 11 uA: 0.390581 + 0.8338 * 0.024558 = 0.41106 V
+#   MN1 at 2 units, 2.318 uA, between 2.0 and 2.8 uA: 0.284216 + 0.4385 * 0.015353 = 0.29095 V
+#   supply: latches 2 * 139.1 = 278.2, bias 21 units = 24.34, MS1 1.152, divider 0.687,
 #   R3 0.47 V / 194606 = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.877 (M3 at 2.415 uA:
-#   0.391536 + 0.5606 * 0.015163 = 0.40004 V), 317.47 uA in all
-HAND_TT = {"idd_ua": 317.47, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.32557}
+#   0.391536 + 0.5606 * 0.015163 = 0.40004 V), 311.67 uA in all
+HAND_TT = {"idd_ua": 311.67, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.29095}
 
 
 def test_expected_against_a_hand_calculation_at_tt():

@@ -21,18 +21,18 @@ CHARACTERISATION = ROOT / "design" / "startup"
 RUNS = ROOT / "build" / "startup_char"
 COMMAND = "python -m thalcml.startup"
 
-# One unit is a sixtieth of a latch: the two tails of a latch share twelve times the five units
-# of MPT. Units drawn from VDD at Vcnt = 0, where the steering pair MA is off and MPA, MPB carry
-# nothing: MP1, MP2 (the reference), MPT, MPF, MPD, and the pair tail MNT (2.5 units of MND)
+# One unit is a 120th of a latch: the two tails of a latch share twelve times the ten units of
+# MPT. Units drawn from VDD at Vcnt = 0, where the steering pair MA is off and MPA, MPB carry
+# nothing: MP1, MP2 (the reference), MPT, MPF, MPD, and the pair tail MNT (five units of MND)
 # through MB from MPC.
-LATCH_UNITS = 60
+LATCH_UNITS = 120
 REFERENCE_UNITS = 2
-BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPT": 5, "MPF": 0.5, "MPD": 1, "MPC": 2.5}
+BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPT": 10, "MPF": 1, "MPD": 1, "MPC": 5}
 # MNT over MND
-PAIR_UNITS = 2.5
-# replica currents at Vcnt = 0: MD1 takes MPF's half unit, MD2 what MD3 leaves of MPT's five
-VB1_UNITS = 0.5
-VB2_UNITS = 4.5
+PAIR_UNITS = 5
+# replica currents at Vcnt = 0: MD1 takes MPF's unit, MD2 what MD3 leaves of MPT's ten
+VB1_UNITS = 1
+VB2_UNITS = 9
 
 # the replicas' drain sits at about the tail node's voltage
 REPLICA_VDS_V = 0.2

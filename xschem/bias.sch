@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -140 0 0 {name=R1
 w=0.5u
-l=30.6u
+l=55.5u
 b=0
 m=1
 body=VSS
 model=rppd
-value=15679.06
+value=28430
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l9 sig_type=std_logic lab=sref}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 460 -110 0 1 {name=l29 sig_type=std_logic lab=VGREF}
 C {devices/lab_pin.sym} 460 -140 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 770.0 -500 0 0 {name=MPT
 l=1u
-w=5u
-ng=5
+w=10u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 790 -110 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 790 -140 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 990.0 -500 0 0 {name=MPF
 l=1u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 1890 -110 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1890 -140 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2090.0 -500 0 0 {name=MPA
 l=1u
-w=2.5u
+w=5u
 ng=5
 m=1
 model=sg13_lv_pmos
@@ -258,8 +258,8 @@ C {devices/lab_pin.sym} 2110 -530 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2110 -500 0 1 {name=l90 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2090.0 -300 0 0 {name=MA
 l=1u
-w=3u
-ng=2
+w=6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 2110 -270 0 1 {name=l93 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 2110 -300 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2090.0 -140 0 0 {name=MNTC
 l=0.5u
-w=1u
+w=2u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 2110 -110 0 1 {name=l97 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 2110 -140 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2090.0 20 0 0 {name=MNT
 l=2u
-w=2u
+w=4u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -294,7 +294,7 @@ C {devices/lab_pin.sym} 2110 50 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2110 20 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2310.0 -500 0 0 {name=MPB
 l=1u
-w=2.5u
+w=5u
 ng=5
 m=1
 model=sg13_lv_pmos
@@ -306,8 +306,8 @@ C {devices/lab_pin.sym} 2330 -530 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2330 -500 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2310.0 -300 0 0 {name=MB
 l=1u
-w=3u
-ng=2
+w=6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -342,7 +342,7 @@ C {devices/lab_pin.sym} 2660 -270 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2660 -300 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -500 0 0 {name=MPC
 l=1u
-w=2.5u
+w=5u
 ng=5
 m=1
 model=sg13_lv_pmos
@@ -354,6 +354,8 @@ C {devices/lab_pin.sym} 2920 -530 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2920 -500 0 1 {name=l122 sig_type=std_logic lab=VDD}
 T {MN1, MN2 (four times MN1) and R1 hold gm of MN1 at a fixed multiple of 1/R1. R1 and the
 latch loads are both rppd, so the latch current keeps its pair devices at gm = 1/R_L.
+MN1 and MN2 are 0.6 um long, four times the area of a 0.3 um pair, for the supply current
+under mismatch, and the reference runs at a unit of 1/120 of a latch.
 MS1 to MS3 start the reference: MS3 pulls pref down while VGREF is low, and is held off
 (V_GS below -0.29 V at every corner) once MS2 conducts.
 VB1 and VB2 are the gates of MD1 and MD2, each 1/12 of a latch tail. Each sits under MC1
@@ -361,10 +363,12 @@ or MC2, 1/12 of the clock branch on that tail (M3 and M4, or M5 and M6), whose g
 the clock bias of the level shift, so MD1 and MD2 run at the tail node's own V_DS at their
 own current, also where the tails are in triode. A plain diode (V_DS = V_GS) copied only
 89% into the tails, whose nodes sit at 0.10 to 0.25 V.
-MPT gives five units to VB2, MPF half a unit to VB1, and MPB copies the pair current of MA
-into VB1 (up to 2.5 units). MPC takes the current of MB from VDD, as MPA takes that of MA,
-so the supply current moves by MB's current over Vcnt, under 2% of it. MD3 and MC3 take from VB2 what MD1 carries,
-and the two tails of a latch share twelve times five units at every Vcnt. x = Ib1/Ib2 runs
+MPT gives ten units to VB2, MPF one unit to VB1, and MPB copies the pair current of MA
+into VB1 (up to five units). MPF, MPD and each finger of MPT are 1 um wide, so that the
+floor of VB2 at Vcnt = vdd, a difference of two currents, keeps its ratio. MPC takes the current of MB from VDD, as MPA takes that of MA,
+so the supply current moves by MB's current over Vcnt, under 3% of it. MD3 and MC3 take
+from VB2 what MD1 carries, and the two tails of a latch share twelve times ten units at
+every Vcnt. x = Ib1/Ib2 runs
 from 1/9 at Vcnt = 0 to 6/4 at Vcnt = vdd.
 MNT and MND are cascoded from VREF, which holds both drains near 0.15 V: at a drain
 voltage of 0.87 V, as MA's source reaches at Vcnt = vdd and ff, MNT would carry 12% more
