@@ -631,7 +631,9 @@ open until the part is built and passes.
      - Each lever is costed in MIM area and in gate amplitude in the sizing report. The area
        plan counts the MIM and the clock bias resistors, and MIM is placed over the active
        circuit only where "SG13G2 Layout Rules" (section 6.11) allows it.
-     - Not built yet. Waits for the redesign for mismatch. Pending:
+     - Part built. The clock unit was doubled in the redesign, and the MIM grew from 16 to
+       22 µm a side (968 µm² for both) to keep 0.914 of the input at the gates. The other
+       levers are not costed, and the area plan is not made. Pending:
        ``thalcml:design:lever_costs``, ``prescaler:spec:area``.
    * - D1
      - The I/Q error misses with mismatch.
@@ -642,9 +644,12 @@ open until the part is built and passes.
      - The binding row iq_error (every one of 30 samples within 4°) fails.
      - Larger clock devices (four times the area halves σ), costed in MIM area and gate
        amplitude (W5).
-     - Measured. At tt 6 of 30 samples lie above 4°, the worst 7.77° (sample 4), the mean
-       3.17° and σ 1.86° (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94). The redesign closes it. Pending:
-       ``prescaler:spec:iq_error/schematic``, ``prescaler:spec:iq_error``.
+     - Open after the redesign. At tt 6 of 30 samples lay above 4°, the worst 7.77° and σ
+       1.86° (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94). The clock unit doubled (attempts 4 and 5) left 6
+       samples above 4°, the worst 6.50° and σ 1.58° (at 8d055e1). The mismatch share
+       (``python -m thalcml.mismatch_share`` at d3601f2) puts about half of the spread in the
+       coupling pairs, which load Q and QB. Pending: ``prescaler:spec:iq_error/schematic``,
+       ``prescaler:spec:iq_error``.
    * - D2
      - The supply current spreads too far with mismatch.
      - In the same review the supply current at tt had a σ of 7.7% over 30 samples (306 to
@@ -652,8 +657,10 @@ open until the part is built and passes.
      - The supply current at most 400 µA fails in some samples.
      - Reference devices of 5 to 10 times the area. The own row supply_current_mismatch (every
        one of 30 samples at tt within 400 µA) takes its figure from the iq bench.
-     - Measured. Over 30 samples at tt the supply current in the window runs from 286.4 to
-       399.9 µA, σ 7.7% (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94). The redesign closes it. Pending:
+     - Part met. Over 30 samples at tt the supply current ran from 286.4 to 399.9 µA, σ 7.7%
+       (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94). With the reference devices at four times their area
+       and the bias at about half its own current it runs from 268.9 to 350.8 µA, σ 6.4%
+       (at 8d055e1), but 3 samples still fail the time-zero check (row I1). Pending:
        ``prescaler:spec:supply_current_mismatch/schematic``,
        ``prescaler:spec:supply_current_mismatch``.
    * - D3
@@ -663,7 +670,9 @@ open until the part is built and passes.
      - The row supply_current would fail once extraction or mismatch adds a few percent.
      - The design must hold at least 5% under the limit at tt, ss and ff. The bias's own
        current (D6) and the replica ratio are the levers.
-     - Listed until the redesign. Pending: ``thalcml:find:supply_margin_ff``.
+     - Fixed by the redesign. The free-run bench reads at most 319.1, 337.4 and 342.7 µA at tt,
+       ss and ff (the sweeps of ``python -m thalcml.interim_vcnt`` at 5c65595), at least 10%
+       under the limit. Covered by the rows supply_current and supply_current_flat.
    * - D4
      - The outputs have too little room for the capacitance that the layout adds.
      - In the design review, 3 GHz at ss still locked with 7 fF added on each of I, IB, Q and QB
@@ -694,7 +703,10 @@ open until the part is built and passes.
        (D3).
      - Replicas at 1/12 of a tail, a start-up leg that switches itself off, and the dump mirror
        dropped if the current stays flat over Vcnt.
-     - Listed until the redesign. Pending: ``thalcml:find:bias_own_current``.
+     - Fixed by the redesign. The replicas at 1/12 of a tail, the reference at a unit of 1/120
+       of a latch and the dump mirror dropped bring the bias's own current at tt to 33.6 µA
+       (``python -m thalcml.prescaler spread`` at 5c65595). The start-up leg was not changed.
+       Covered by the startup rows, whose expected supply current counts the units.
    * - I1
      - The time-zero check of the iq bench fails mismatch samples whose bias runs.
      - At tt 8 of 30 samples draw 10.7% to 17.9% more or less than thalcml.startup expects at
@@ -703,8 +715,9 @@ open until the part is built and passes.
      - Rows iq_error and supply_current_mismatch have no value for those samples, so both fail
        for the check rather than for their own figures.
      - None in the bench, because the 10% window is what tells the reference's zero-current
-       state from a running bias. The larger reference devices of the redesign bring the
-       spread of the supply current inside it.
+       state from a running bias. The larger reference devices of the redesign took the
+       failing samples from 8 to 3 (``signoff sim signoff/prescaler.toml iq --schematic`` at
+       8d055e1), whose supply current lies 11.3% to 14.2% off at time zero.
      - The /schematic rows of both. Pending: ``prescaler:spec:iq_error/schematic``,
        ``prescaler:spec:supply_current_mismatch/schematic``.
 

@@ -315,7 +315,9 @@ def closure_section() -> list:
            "at each corner on the schematic, with the tails and the clock bias held by the "
            "bench at the current the reference gives there (`python -m thalcml.bench closure "
            "--reference NAME --record`). Each reference below was one attempt; its rows come "
-           f"from doc/closure_NAME.toml. The kept reference is {REFERENCE}.", ""]
+           f"from doc/closure_NAME.toml, and each run named in its rows holds the design it "
+           f"judged. The kept reference is {REFERENCE}. Its current adds the sizing's "
+           f"allowance of {Targets().bias_ua:g} µA for the bias to the latches' own.", ""]
     for name, what in ATTEMPTS.items():
         path = ROOT / "doc" / f"closure_{name}.toml"
         if not path.exists():
@@ -325,7 +327,8 @@ def closure_section() -> list:
         locked = [r for r in rows if r.corner in closure.LOCKED]
         misses = [f"{r.corner}: {m}" for r in locked for m in r.misses()]
         verdict = ("kept" if name == REFERENCE else "closes, not kept") if not misses \
-            else "rejected: " + "; ".join(misses)
+            else ("kept, with misses: " if name == REFERENCE else "rejected: ") \
+            + "; ".join(misses)
         out += [f"### {name}", "", f"{what[0].upper()}{what[1:]}. Verdict: {verdict}.", ""]
         out += closure.table(rows) + [""]
     return out + redesign.section()

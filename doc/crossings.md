@@ -31,60 +31,60 @@ Each primitive bench of `signoff/primitives.toml` runs on the extracted test cel
 
 ## Sizing closure with bench-held tails
 
-The prescaler's schematic runs its free-run bench at x_min and x_max, its lock bench at x_max over inputs from 2.6 to 4.0 GHz and the operating point of one clock phase, with the tails and the clock bias held by the bench at the current the kept reference gives at each corner, beside the locked corners. The figures come from one run: python -m thalcml.bench closure --record at commit dc15109.
+The prescaler's schematic runs its free-run bench at x_min and x_max, its lock bench at x_max over inputs from 2.6 to 4.0 GHz and the operating point of one clock phase, with the tails and the clock bias held by the bench at the current the kept reference gives at each corner, beside the locked corners. The figures come from one run: python -m thalcml.bench closure --record at commit 8d055e1.
 
 | corner | f at x_min (GHz) | f at x_max (GHz) | span over x_min..x_max | current (µA) | swing at 3 GHz (mVpp) | misses |
 |---|---|---|---|---|---|---|
-| tt | 0.438 | 1.687 | 3.85 | 369.1 | 394.5 | none |
-| ss | 0.445 | 1.553 | 3.49 | 359.4 | 359.9 | none |
-| ff | 0.442 | 1.806 | 4.09 | 396.0 | 424.2 | none |
-| ss_cold | 0.411 | 1.465 | 3.56 | 284.4 | 278.9 | swing 278.9 mVpp under 300 mVpp |
-| ff_hot_lv | 0.529 | 1.891 | 3.57 | 482.6 | 0.0 | current 482.6 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max |
-| ss_rbcs | 0.571 | 1.831 | 3.21 | 429.8 | 0.0 | current 429.8 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max |
-| ff_rwcs | 0.364 | 1.506 | 4.14 | 326.4 | 352.7 | none |
+| tt | 0.481 | 1.701 | 3.54 | 381.1 | 438.6 | none |
+| ss | 0.490 | 1.562 | 3.19 | 373.6 | 414.1 | none |
+| ff | 0.490 | 1.825 | 3.72 | 408.3 | 465.3 | current 408.3 uA over 400 uA |
+| ss_cold | 0.435 | 1.487 | 3.42 | 294.5 | 324.3 | none |
+| ff_hot_lv | 0.642 | 1.863 | 2.90 | 496.2 | 511.5 | current 496.2 uA over 400 uA |
+| ss_rbcs | 0.615 | 1.849 | 3.01 | 453.6 | 475.9 | current 453.6 uA over 400 uA |
+| ff_rwcs | 0.405 | 1.522 | 3.75 | 335.7 | 393.7 | none |
 
 ## Whole prescaler with its own bias
 
-The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup and iq benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml.crossings prescaler at commit f40826d.
+The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup and iq benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml.crossings prescaler at commit 8d055e1.
 
 | crossing | oscillating points | fmin (GHz) | fmax (GHz) | span | idd max (µA) | idd spread (%) | clock gate drift (mV) | rows missed |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 9 of 13 | 0.426 | 1.336 | 0.00 | 210.9 | 1.34 | 0.68 | tuning_span 0 (≥ 3) |
-| ff_hot_lv | 13 of 13 | 0.475 | 1.787 | 3.76 | 527.0 | 2.33 | 1.54 | supply_current 527 uA (≤ 400) |
-| ss_rbcs | 13 of 13 | 0.556 | 1.702 | 3.06 | 437.3 | 2.41 | 1.27 | supply_current 437.322 uA (≤ 400) |
-| ff_rwcs | 13 of 13 | 0.298 | 1.507 | 5.06 | 318.2 | 2.65 | 1.26 | none |
+| ss_cold | 8 of 13 | 0.467 | 1.298 | 0.00 | 190.5 | 2.24 | 0.58 | tuning_span 0 (≥ 3) |
+| ff_hot_lv | 13 of 13 | 0.559 | 1.875 | 3.36 | 479.8 | 2.63 | 1.80 | supply_current 479.745 uA (≤ 400) |
+| ss_rbcs | 13 of 13 | 0.677 | 1.764 | 2.61 | 414.8 | 2.58 | 1.23 | supply_current 414.814 uA (≤ 400); tuning_span 2.60616 (≥ 3) |
+| ff_rwcs | 13 of 13 | 0.331 | 1.578 | 4.77 | 313.2 | 1.05 | 1.42 | none |
 
 | crossing | figure | simulated | expected | error (%) |
 |---|---|---|---|---|
-| ss_cold | supply current (µA) | 207.4 | 258.5 | 19.75 |
-| ss_cold | VB1 (V) | 0.3689 | 0.3741 | 1.38 |
-| ss_cold | VB2 (V) | 0.4673 | 0.4704 | 0.67 |
-| ss_cold | reference gate (V) | 0.4529 | 0.4624 | 2.05 |
-| ff_hot_lv | supply current (µA) | 507.8 | 465.6 | 9.08 |
-| ff_hot_lv | VB1 (V) | 0.1811 | 0.1720 | 5.31 |
-| ff_hot_lv | VB2 (V) | 0.3989 | 0.3519 | 13.34 |
-| ff_hot_lv | reference gate (V) | 0.3051 | 0.2973 | 2.62 |
-| ss_rbcs | supply current (µA) | 422.1 | 449.7 | 6.14 |
-| ss_rbcs | VB1 (V) | 0.2702 | 0.2734 | 1.17 |
-| ss_rbcs | VB2 (V) | 0.4631 | 0.4540 | 1.99 |
-| ss_rbcs | reference gate (V) | 0.3995 | 0.4013 | 0.44 |
-| ff_rwcs | supply current (µA) | 315.6 | 284.0 | 11.12 |
-| ff_rwcs | VB1 (V) | 0.2799 | 0.2757 | 1.50 |
-| ff_rwcs | VB2 (V) | 0.3990 | 0.3735 | 6.80 |
-| ff_rwcs | reference gate (V) | 0.3638 | 0.3611 | 0.75 |
+| ss_cold | supply current (µA) | 186.0 | 231.7 | 19.70 |
+| ss_cold | VB1 (V) | 0.3671 | 0.3741 | 1.85 |
+| ss_cold | VB2 (V) | 0.4612 | 0.4704 | 1.96 |
+| ss_cold | reference gate (V) | 0.3619 | 0.3697 | 2.10 |
+| ff_hot_lv | supply current (µA) | 463.3 | 417.2 | 11.05 |
+| ff_hot_lv | VB1 (V) | 0.1799 | 0.1720 | 4.65 |
+| ff_hot_lv | VB2 (V) | 0.3683 | 0.3519 | 4.65 |
+| ff_hot_lv | reference gate (V) | 0.2013 | 0.1955 | 2.97 |
+| ss_rbcs | supply current (µA) | 400.0 | 403.2 | 0.78 |
+| ss_rbcs | VB1 (V) | 0.2710 | 0.2734 | 0.91 |
+| ss_rbcs | VB2 (V) | 0.4542 | 0.4540 | 0.03 |
+| ss_rbcs | reference gate (V) | 0.2873 | 0.2865 | 0.26 |
+| ff_rwcs | supply current (µA) | 309.5 | 254.8 | 21.45 |
+| ff_rwcs | VB1 (V) | 0.2823 | 0.2757 | 2.38 |
+| ff_rwcs | VB2 (V) | 0.3923 | 0.3735 | 5.03 |
+| ff_rwcs | reference gate (V) | 0.2884 | 0.2797 | 3.13 |
 
 | crossing | startup rows missed |
 |---|---|
-| ss_cold | startup_idd 19.7476 % (≤ 10) |
-| ff_hot_lv | startup_vb2 13.3406 % (≤ 10) |
+| ss_cold | startup_idd 19.704 % (≤ 10) |
+| ff_hot_lv | startup_idd 11.0538 % (≤ 10) |
 | ss_rbcs | none |
-| ff_rwcs | startup_idd 11.1234 % (≤ 10) |
+| ff_rwcs | startup_idd 21.4505 % (≤ 10) |
 
 The iq bench runs at 2 GHz input from the operating point, with the Vcnt of the locked corner of the same process (`design/interim_vcnt.toml`). A run whose supply current or reference gate at time zero lies more than 10% off the value of `thalcml.startup`, or that does not lock, fails, and its figures come from its own log.
 
 | crossing | Vcnt (V) | I/Q error (°) | supply current (µA) | at time zero, supply current off (%) | at time zero, reference gate off (%) | run |
 |---|---|---|---|---|---|---|
-| ss_cold | 0.638 | 0.000 | 210.9 | 18.8 | 2.1 | at time zero idd0_err_pct = 18.8, more than 10%: the operating point is not the running bias |
-| ff_hot_lv | 0.718 | 0.000 | 525.2 | 12.0 | 2.6 | at time zero idd0_err_pct = 12, more than 10%: the operating point is not the running bias |
-| ss_rbcs | 0.638 | 0.000 | 436.2 | 3.8 | 0.4 | ran, none missed |
-| ff_rwcs | 0.718 | 0.000 | 312.7 | 9.5 | 0.8 | ran, none missed |
+| ss_cold | 0.612 | 0.000 | 190.8 | 18.2 | 2.1 | at time zero idd0_err_pct = 18.2, more than 10%: the operating point is not the running bias |
+| ff_hot_lv | 0.709 | — | 475.2 | 13.5 | 3.0 | at time zero idd0_err_pct = 13.5, more than 10%: the operating point is not the running bias; not locked at 2 GHz: an output period among the last 16 is 33.17% off 2/fin, more than 1% |
+| ss_rbcs | 0.612 | 0.000 | 411.8 | 1.1 | 0.3 | ran, none missed |
+| ff_rwcs | 0.709 | 0.000 | 310.4 | 21.0 | 3.1 | at time zero idd0_err_pct = 21, more than 10%: the operating point is not the running bias |

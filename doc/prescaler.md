@@ -21,53 +21,52 @@ startup bench probes the first three, and the layout will label all four.
 
 The current reference is a constant-gm (β-multiplier) reference on an rppd resistor R1. It
 holds gm·R_L of the latch pair devices, because R1 and the latch loads are both rppd, and the
-sizing closure kept it against a replica and a PTAT reference (`doc/sizing.md`, Closure). A
-start-up branch (MS1 to MS3) pulls the PMOS gate down while VGREF is low.
+sizing closure kept it against a replica and a PTAT reference (`doc/sizing.md`, Closure). MN1
+and MN2 are 0.6 µm long (MN1 2.7 µm × 0.6 µm, MN2 four times MN1), four times the area of the
+first 0.3 µm drawing, for the supply current under mismatch. A start-up branch (MS1 to MS3)
+pulls the PMOS gate down while VGREF is low.
 
-The tails are set by replicas MD1 and MD2, each a twelfth of a tail device, under replicas
-MC1 and MC2 of the clock branch. The gates of MC1 to MC3 are on VCK, so the replicas run at
-the tail node's own voltage, also at ss where the tails are in triode.
+The reference runs at a unit of 1/120 of a latch. The tails are set by replicas MD1 and MD2,
+each a twelfth of a tail device, under replicas MC1 and MC2 of the clock branch. The gates of
+MC1 to MC3 are on VCK, so the replicas run at the tail node's own voltage, also at ss where the
+tails are in triode.
 
-An NMOS steering pair (MA on VCNT, MB on VREF from the MR1, MR2 divider) moves up to 2.5
-units into VB1, against a floor of half a unit on VB1 and 4.5 on VB2, so x = Ib1/Ib2 runs from
-1/9 to 6/4 and Ib1 + Ib2 stays at five units. The current of MA is mirrored into VB1 by MPA
-and MPB, and MPC takes that of MB from VDD, so the supply current moves by MB's current over
-Vcnt, under 2% of it. The pair tail MNT and its diode MND are cascoded from VREF, which holds
-both drains near 0.15 V, so that MNT keeps its ratio at ff, where its drain would otherwise
-reach 0.87 V at Vcnt = vdd.
+An NMOS steering pair (MA on VCNT, MB on VREF from the MR1, MR2 divider) moves up to five
+units into VB1, against a floor of one unit on VB1 and nine on VB2, so x = Ib1/Ib2 runs from
+1/9 to 6/4 and Ib1 + Ib2 stays at ten units. MPF, MPD and each finger of MPT are 1 µm wide,
+because the floor of VB2 at Vcnt = vdd is the difference of two currents and half-width
+devices moved it (`doc/sizing.md`, Redesign for mismatch and current). The current of MA is
+mirrored into VB1 by MPA and MPB, and MPC takes that of MB from VDD, so the supply current
+moves by MB's current over Vcnt, under 3% of it. The pair tail MNT and its diode MND are
+cascoded from VREF, which holds both drains near 0.15 V, so that MNT keeps its ratio at ff,
+where its drain would otherwise reach 0.87 V at Vcnt = vdd.
+
+The bias draws 33.6 µA of its own at tt and Vcnt = 0, with the level shift
+(`python -m thalcml.prescaler spread` at 5c65595).
 
 ## Clock level shift
 
-Each clock input drives a 16 µm × 16 µm MIM capacitor (cap_cmim, bottom plate on the input)
+Each clock input drives a 22 µm × 22 µm MIM capacitor (cap_cmim, bottom plate on the input)
 onto its clock gate net, which a 0.5 µm × 14.5 µm rppd resistor (7.5 kΩ) ties to the clock
 bias CB. CB is made by M1 (the clock pairs' length, at about the current density of a switched
 clock pair) on M2 (the tails' length), with M3 closing a loop that holds CB at low impedance.
-R3 and R4 are rhigh resistors from VDD. CB reads 0.681 V at tt, 0.698 V at ss, 0.665 V at ff
-and 0.720 V at ss and −40 °C (`doc/sizing.md`, Headroom with the clock level shift). The
-coupling time constant is about 3 ns, and the clock gates move by 1.6 mV at most between the
-kick and the window of the free-run bench.
+R3 and R4 are rhigh resistors from VDD. The clock bias levels at each corner are in
+`doc/sizing.md` (Headroom with the clock level shift). The coupling time constant is
+about 6 ns by hand (7.5 kΩ on about 0.8 pF).
 
-The capacitor was sized down until the gate swing fell below 90% of the input swing at some
-corner, steering end or frequency (0.5 and 3 GHz, x_min and x_max, tt, ss, ff and ss at
-−40 °C, 200 mVpp in). The least ratio of each size follows. Each comes from the gate-swing
-function of `tests/test_clock_shift.py` on a copy of the netlist with the capacitor changed,
-at b531ef2.
+The capacitor follows the clock pairs. With the 2 µm clock unit, 16 µm a side (512 µm² of MIM
+for both) gave at least 0.919 of the input swing at the gates (b531ef2), and sides of 15, 14,
+12 and 10 µm gave 0.893, 0.897, 0.859 and 0.800. With the 4 µm clock unit of the redesign, the
+small-signal gate amplitude of the whole prescaler (`prescaler.clock_gains`, Vcnt at 0 and
+vdd, 0.5 and 3 GHz, tt, ss and ff) is 0.848 at 16 µm, 0.914 at 22 µm and 0.927 at 24 µm, the
+least each time at ff, Vcnt = 0 and 0.5 GHz (ced15bc). The 22 µm side is kept, at 968 µm² of
+MIM for both. The gate-swing test of the suite (`tests/test_clock_shift.py`) holds at least
+0.90 at tt, ss, ff and ss at −40 °C, and `tests/test_clock_gain.py` the same on the whole
+prescaler.
 
-| side (µm) | MIM area, both (µm²) | least gate over input swing | where |
-|---|---|---|---|
-| 16 | 512 | 0.919 | tt, 0.5 GHz, x_min |
-| 15 | 450 | 0.893 | ff, 0.5 GHz, x_min |
-| 14 | 392 | 0.897 | tt, 0.5 GHz, x_min |
-| 12 | 288 | 0.859 | tt, 0.5 GHz, x_min |
-| 10 | 200 | 0.800 | tt, 0.5 GHz, x_min |
-
-The 16 µm side is kept. The 15 µm run at ff is the gate-swing test of the suite, and the 14,
-12 and 10 µm runs covered tt, ss and ss at −40 °C only. The feasibility study used 0.6 pF a
-side (about 800 µm² of MIM).
-
-The level shift has no layout yet. Its drawn parts come to 512 µm² of MIM, 14.5 µm² of rppd
+The level shift has no layout yet. Its drawn parts come to 968 µm² of MIM, 14.5 µm² of rppd
 body and 57.5 µm² of rhigh body, with three small MOS devices. With the MIM enclosures and the
-resistor heads it is estimated at about 700 µm², most of it the two capacitors.
+resistor heads it is estimated at about 1150 µm², most of it the two capacitors.
 
 ## Free-run and supply current
 
@@ -75,22 +74,23 @@ The free-run bench (`benches/prescaler_freerun.sp` with `prescaler_freerun_post.
 VDD from 0 V in 10 ns at each of 13 Vcnt points from 0 to vdd, with the clock inputs at rest,
 kicks the outputs at 150 ns and runs 60 cycles. Each point runs with a step of at most a 48th
 of its own period, taken from the point before it and checked on the run. The figures below
-are the run of `signoff run signoff/prescaler.toml` at dc15109.
+are the run of `signoff run signoff/prescaler.toml` at 8d055e1.
 
 | corner | points oscillating | fmin (GHz) | fmax (GHz) | span | supply current, most (µA) | over Vcnt | clock gate drift (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | 0.401 | 1.640 | 4.09 | 361.1 | 0.34% | 1.1 |
-| ss | 13 | 0.411 | 1.471 | 3.58 | 353.9 | 2.52% | 1.2 |
-| ff | 13 | 0.409 | 1.774 | 4.33 | 392.1 | 1.08% | 1.6 |
+| tt | 13 | 0.474 | 1.657 | 3.50 | 319.1 | 1.89% | 1.3 |
+| ss | 13 | 0.470 | 1.529 | 3.26 | 337.4 | 2.34% | 1.3 |
+| ff | 13 | 0.493 | 1.808 | 3.67 | 342.7 | 2.15% | 1.4 |
 
-The supply current is within its limit of 400 µA at every corner, with 2% to spare at ff, and
-the span is at least 3 at every corner.
+The supply current is at least 14% under its limit of 400 µA at every corner, and the span is
+at least 3 at every corner, with 9% to spare at ss.
 
 The latch current, I·R_L and gm·R_L that the bias gives at every corner and crossing are in
-`doc/sizing.md` (Bias on the whole prescaler at every corner). At tt, ss and ff the latch
-current lies 0.4% to 4.0% over the sizing's, and gm·R_L between 1.45 and 1.49. At the
-crossings the reference moves further than the sizing's model of it, from 0.80 of the
-sizing's current at ss and −40 °C to 1.13 at ff, 1.08 V and 125 °C.
+`doc/sizing.md` (Bias on the whole prescaler at every corner). At tt and ff the latch current
+lies within 1.5% of the sizing's, and at ss 7.4% to 8.8% over it, because the 0.6 µm reference
+moves with temperature more than the sizing's model of it. gm·R_L lies between 1.43 and 1.54.
+At the crossings the reference moves further, from 0.80 of the sizing's current at ss and
+−40 °C to 1.22 at ff, 1.32 V and −40 °C with high-value resistors.
 
 ## I/Q error
 
@@ -103,32 +103,55 @@ lie within 10% of the values of `thalcml.startup`, and the divider must hold loc
 or the run fails. The error pairs each crossing of I with the next crossing of Q in the same
 direction over the last 16 output cycles, and the worse of the rising and falling edges is
 reported. The supply current is the mean over the window. The figures below come from
-`signoff sim signoff/prescaler.toml iq --schematic` at fd25a94.
+`signoff sim signoff/prescaler.toml iq --schematic` at 8d055e1.
 
 | corner | Vcnt (V) | error (°) | supply current (µA) | supply current at time zero, off `thalcml.startup` |
 |---|---|---|---|---|
-| tt | 0.660 | 0.000 | 361.1 | 3.3% |
-| ss | 0.638 | 0.000 | 353.0 | 3.1% |
-| ff | 0.718 | 0.000 | 389.5 | 2.5% |
+| tt | 0.648 | 0.000 | 316.3 | 0.9% |
+| ss | 0.612 | 0.000 | 334.5 | 9.0% |
+| ff | 0.709 | 0.000 | 339.0 | 0.7% |
 
-Without mismatch the outputs lie in quadrature to better than 0.001° at every corner. Over the
-30 mismatch samples at tt the design does not meet the rows yet.
+Without mismatch the outputs lie in quadrature to better than 0.001° at every corner. Note
+that at ss the supply current at time zero lies 9.0% off the value of `thalcml.startup`, close
+to the check's 10%, because the 0.6 µm reference gives 7% more latch current at ss than the
+sizing's constant-gm model of it. Over the 30 mismatch samples at tt the design does not meet
+the rows yet.
 
 | figure over 30 samples at tt | value | row |
 |---|---|---|
 | samples above 4° | 6 (samples 1, 4, 18, 22, 25, 27) | iq_error, at most 4° |
-| worst error | 7.77° (sample 4) | |
-| mean and σ of the error | 3.17°, 1.86° | |
-| supply current in the window | mean 361.6 µA, σ 7.7%, least 286.4 µA, most 399.9 µA | supply_current_mismatch, at most 400 µA |
-| samples failing the time-zero check | 8, with the supply current 10.7% to 17.9% off at time zero | |
+| worst error | 6.50° (sample 4) | |
+| mean and σ of the error | 2.74°, 1.58° | |
+| supply current in the window | mean 320.0 µA, σ 6.4%, least 268.9 µA, most 350.8 µA | supply_current_mismatch, at most 400 µA |
+| samples failing the time-zero check | 3 (samples 2, 3 and 9, the supply current 11.3% to 14.2% off at time zero) | |
 
-The supply current spreads with the mismatch of the reference, and the samples that fail the
-time-zero check still divide. The rows give no value for them, so both rows fail on those
-samples too. The I/Q error spreads with the mismatch of the clock devices. Note that the phase
-of the fundamentals of I and Q reads 84.8° to 93.6° over the samples, which differs from the
-edge phases wherever the mismatch also changes the shape of one pair's edges. The edge phases
-are what the row judges. At tt without mismatch, both readings agree within 0.001°, and within
-0.01° when Q is moved by ±5° of the output period (`tests/test_iq_bench.py`).
+Every sample draws less than 400 µA, but the rows give no value for the three samples that
+fail the time-zero check, so both rows fail on them. Those samples still divide, and their
+reference gate lies within 3.1% of its value.
+
+The share of each group of devices in the spread was found by rerunning the 30 samples with the
+mismatch of one group only (`python -m thalcml.mismatch_share`, the other devices at
+mm_ok = 0). Each group's run draws its own 30 samples, so its σ is uncertain by about 13%.
+
+| group | σ of the I/Q error (°) | σ of the supply current (%) | design and run |
+|---|---|---|---|
+| all | 1.86 | 7.74 | as drawn before the redesign, d3601f2 |
+| clock pairs M3 to M6 | 1.33 | 0.24 | d3601f2 |
+| coupling pairs M7 to M10 | 1.28 | 0.01 | d3601f2 |
+| tails M1, M2 | 0.28 | 0.65 | d3601f2 |
+| loads RL1, RL2 | 0.44 | 0.00 | d3601f2 |
+| bias | 0.00 | 10.16 | d3601f2 |
+| level shift | 0.00 | 0.23 | d3601f2 |
+| reference MN1, MN2, MP1, MP2, R1 | 0.00 | 5.41 | attempt 3, 7df06c5 |
+| replicas MD1 to MD3, MC1 to MC3 | 0.00 | 3.82 | attempt 3, 7df06c5 |
+| mirrors and steering | 0.00 | 0.71 | attempt 3, 7df06c5 |
+
+The clock and coupling pairs carry the I/Q error between them, about half each. The clock unit
+was doubled in the redesign, which took σ from 1.86° to 1.58°. To keep all 30 samples within
+4° with 20% to spare, the latch's devices need about six times their area, the coupling pairs
+included. The coupling pairs load Q and QB, whose capacitance sets the free-run frequency, so
+that lever needs more latch current at a lower R_L and is not taken here. The supply-current
+spread comes from the bias alone, shared between the reference and the replicas.
 
 The startup bench and the crossings are given in `doc/crossings.md`, equation (4) on the whole
 prescaler in `doc/eq4.md`, and the compute cost in `doc/budget.md`.

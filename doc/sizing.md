@@ -30,7 +30,7 @@ The lock reaches come from the feasibility study: at tt it locked 0.40 GHz with 
 | Ib1, Ib2 at x_max | 95.5 µA, 54.5 µA at ff |  |
 | M1, M2 | not sized here | tails mirror the bias and are sized with it |
 | M3, M6 | w 16 µm, ng 4, l 0.13 µm | k unit fingers |
-| M4, M5 | w 4 µm, ng 1, l 0.13 µm | the study's unit, whose clock pairs held saturation at ss |
+| M4, M5 | w 4 µm, ng 1, l 0.13 µm | twice the study's unit, for the clock pairs' offset under mismatch |
 | M7 to M10 | w 6 µm, ng 4, l 0.13 µm | most margin on the least of three guides (Pair width below) |
 | RL1, RL2 | rppd w 1 µm, l 10.9 µm | least l in 0.1 µm steps that carries I·R_L at ff |
 
@@ -143,52 +143,52 @@ Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run
 
 | netlist | corner | x | f_pred (GHz) | f_sim (GHz) | f_sim/f_pred | within | run |
 |---|---|---|---|---|---|---|---|
-| schematic | tt | 0.10 | 0.389 | 0.438 | 1.125 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x00) |
-| schematic | tt | 0.30 | 0.583 | 0.729 | 1.252 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/band01) |
-| schematic | tt | 0.70 | 0.921 | 1.132 | 1.230 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/band02) |
-| schematic | tt | 0.13 | 0.416 | 0.484 | 1.163 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x01) |
-| schematic | tt | 0.16 | 0.450 | 0.539 | 1.197 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x02) |
-| schematic | tt | 0.20 | 0.492 | 0.603 | 1.224 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x03) |
-| schematic | tt | 0.26 | 0.545 | 0.678 | 1.244 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x04) |
-| schematic | tt | 0.33 | 0.610 | 0.765 | 1.255 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x05) |
-| schematic | tt | 0.42 | 0.689 | 0.866 | 1.257 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x06) |
-| schematic | tt | 0.53 | 0.785 | 0.981 | 1.250 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x07) |
-| schematic | tt | 0.67 | 0.900 | 1.111 | 1.233 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x08) |
-| schematic | tt | 0.86 | 1.037 | 1.252 | 1.207 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x09) |
-| schematic | tt | 1.09 | 1.197 | 1.399 | 1.169 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x10) |
-| schematic | tt | 1.38 | 1.381 | 1.546 | 1.120 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x11) |
-| schematic | tt | 1.75 | 1.587 | 1.687 | 1.063 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/tt/x12) |
-| schematic | ss | 0.10 | 0.358 | 0.445 | 1.244 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x00) |
-| schematic | ss | 0.13 | 0.383 | 0.486 | 1.269 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x01) |
-| schematic | ss | 0.16 | 0.414 | 0.534 | 1.290 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x02) |
-| schematic | ss | 0.20 | 0.453 | 0.591 | 1.305 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x03) |
-| schematic | ss | 0.26 | 0.501 | 0.658 | 1.313 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x04) |
-| schematic | ss | 0.33 | 0.560 | 0.735 | 1.312 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x05) |
-| schematic | ss | 0.42 | 0.633 | 0.826 | 1.304 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x06) |
-| schematic | ss | 0.53 | 0.722 | 0.928 | 1.286 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x07) |
-| schematic | ss | 0.67 | 0.828 | 1.043 | 1.260 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x08) |
-| schematic | ss | 0.86 | 0.954 | 1.168 | 1.225 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x09) |
-| schematic | ss | 1.09 | 1.101 | 1.299 | 1.180 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x10) |
-| schematic | ss | 1.38 | 1.270 | 1.429 | 1.126 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x11) |
-| schematic | ss | 1.75 | 1.459 | 1.553 | 1.065 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ss/x12) |
-| schematic | ff | 0.10 | 0.421 | 0.442 | 1.050 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x00) |
-| schematic | ff | 0.13 | 0.450 | 0.495 | 1.100 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x01) |
-| schematic | ff | 0.16 | 0.486 | 0.557 | 1.145 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x02) |
-| schematic | ff | 0.20 | 0.532 | 0.629 | 1.181 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x03) |
-| schematic | ff | 0.26 | 0.589 | 0.712 | 1.209 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x04) |
-| schematic | ff | 0.33 | 0.658 | 0.808 | 1.227 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x05) |
-| schematic | ff | 0.42 | 0.744 | 0.918 | 1.234 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x06) |
-| schematic | ff | 0.53 | 0.848 | 1.043 | 1.231 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x07) |
-| schematic | ff | 0.67 | 0.972 | 1.184 | 1.217 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x08) |
-| schematic | ff | 0.86 | 1.120 | 1.336 | 1.193 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x09) |
-| schematic | ff | 1.09 | 1.293 | 1.495 | 1.156 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x10) |
-| schematic | ff | 1.38 | 1.491 | 1.653 | 1.109 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x11) |
-| schematic | ff | 1.75 | 1.714 | 1.806 | 1.053 | yes | python -m thalcml.bench freerun --record at commit dc15109 (build/freerun/ff/x12) |
+| schematic | tt | 0.10 | 0.389 | 0.481 | 1.235 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x00) |
+| schematic | tt | 0.30 | 0.583 | 0.773 | 1.327 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/band01) |
+| schematic | tt | 0.70 | 0.921 | 1.165 | 1.266 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/band02) |
+| schematic | tt | 0.13 | 0.416 | 0.528 | 1.268 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x01) |
+| schematic | tt | 0.16 | 0.450 | 0.583 | 1.295 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x02) |
+| schematic | tt | 0.20 | 0.492 | 0.647 | 1.314 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x03) |
+| schematic | tt | 0.26 | 0.545 | 0.722 | 1.325 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x04) |
+| schematic | tt | 0.33 | 0.610 | 0.809 | 1.326 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x05) |
+| schematic | tt | 0.42 | 0.689 | 0.908 | 1.318 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x06) |
+| schematic | tt | 0.53 | 0.785 | 1.020 | 1.299 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x07) |
+| schematic | tt | 0.67 | 0.900 | 1.145 | 1.271 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x08) |
+| schematic | tt | 0.86 | 1.037 | 1.280 | 1.234 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x09) |
+| schematic | tt | 1.09 | 1.197 | 1.422 | 1.188 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x10) |
+| schematic | tt | 1.38 | 1.381 | 1.564 | 1.133 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x11) |
+| schematic | tt | 1.75 | 1.587 | 1.701 | 1.072 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/tt/x12) |
+| schematic | ss | 0.10 | 0.358 | 0.490 | 1.370 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x00) |
+| schematic | ss | 0.13 | 0.383 | 0.530 | 1.385 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x01) |
+| schematic | ss | 0.16 | 0.414 | 0.577 | 1.395 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x02) |
+| schematic | ss | 0.20 | 0.453 | 0.633 | 1.398 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x03) |
+| schematic | ss | 0.26 | 0.501 | 0.698 | 1.394 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x04) |
+| schematic | ss | 0.33 | 0.560 | 0.774 | 1.381 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x05) |
+| schematic | ss | 0.42 | 0.633 | 0.861 | 1.360 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x06) |
+| schematic | ss | 0.53 | 0.722 | 0.961 | 1.331 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x07) |
+| schematic | ss | 0.67 | 0.828 | 1.071 | 1.293 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x08) |
+| schematic | ss | 0.86 | 0.954 | 1.191 | 1.248 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x09) |
+| schematic | ss | 1.09 | 1.101 | 1.316 | 1.195 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x10) |
+| schematic | ss | 1.38 | 1.270 | 1.441 | 1.135 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x11) |
+| schematic | ss | 1.75 | 1.459 | 1.562 | 1.071 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ss/x12) |
+| schematic | ff | 0.10 | 0.421 | 0.490 | 1.166 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x00) |
+| schematic | ff | 0.13 | 0.450 | 0.544 | 1.210 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x01) |
+| schematic | ff | 0.16 | 0.486 | 0.607 | 1.247 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x02) |
+| schematic | ff | 0.20 | 0.532 | 0.679 | 1.276 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x03) |
+| schematic | ff | 0.26 | 0.589 | 0.762 | 1.294 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x04) |
+| schematic | ff | 0.33 | 0.658 | 0.858 | 1.302 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x05) |
+| schematic | ff | 0.42 | 0.744 | 0.966 | 1.299 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x06) |
+| schematic | ff | 0.53 | 0.848 | 1.089 | 1.284 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x07) |
+| schematic | ff | 0.67 | 0.972 | 1.224 | 1.259 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x08) |
+| schematic | ff | 0.86 | 1.120 | 1.371 | 1.224 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x09) |
+| schematic | ff | 1.09 | 1.293 | 1.524 | 1.179 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x10) |
+| schematic | ff | 1.38 | 1.491 | 1.677 | 1.124 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x11) |
+| schematic | ff | 1.75 | 1.714 | 1.825 | 1.065 | yes | python -m thalcml.bench freerun --record at commit 8d055e1 (build/freerun/ff/x12) |
 
 
 ## Closure
 
-The current, the swing at 3 GHz input and the steering range are judged together at each corner on the schematic, with the tails and the clock bias held by the bench at the current the reference gives there (`python -m thalcml.bench closure --reference NAME --record`). Each reference below was one attempt; its rows come from doc/closure_NAME.toml. The kept reference is constant_gm.
+The current, the swing at 3 GHz input and the steering range are judged together at each corner on the schematic, with the tails and the clock bias held by the bench at the current the reference gives there (`python -m thalcml.bench closure --reference NAME --record`). Each reference below was one attempt; its rows come from doc/closure_NAME.toml, and each run named in its rows holds the design it judged. The kept reference is constant_gm. Its current adds the sizing's allowance of 100 µA for the bias to the latches' own.
 
 ### replica
 
@@ -212,141 +212,177 @@ The difference of two base-emitter voltages across an rppd: the current goes as 
 
 ### constant_gm
 
-A beta-multiplier on an rppd: gm·R_L constant, the current the most at ff among the locked corners. Verdict: kept.
+A beta-multiplier on an rppd: gm·R_L constant, the current the most at ff among the locked corners. Verdict: kept, with misses: ff: current 408.3 uA over 400 uA.
 
 | corner | current (µA) | swing at 3 GHz (mVpp) | locks 3 GHz at x_max | x_min osc. | x_max osc. | highest lock at x_max (GHz) | least V_DS − V_DSAT (mV) | misses | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 369.1 | 394.5 | yes | yes | yes | 3.8 | -37 (m2_master) | none | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/tt/closure_*) |
-| ss | 359.4 | 359.9 | yes | yes | yes | 3.4 | -135 (m4_slave) | none | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ss/closure_*) |
-| ff | 396.0 | 424.2 | yes | yes | yes | 4.0 | 6 (m2_master) | none | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ff/closure_*) |
-| ss_cold | 284.4 | 278.9 | yes | yes | yes | 3.4 | -50 (m3_master) | swing 278.9 mVpp under 300 mVpp | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ss_cold/closure_*) |
-| ff_hot_lv | 482.6 | 0.0 | no | yes | yes | 4.0 | -187 (m4_slave) | current 482.6 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ff_hot_lv/closure_*) |
-| ss_rbcs | 429.8 | 0.0 | no | yes | yes | 3.8 | -148 (m4_slave) | current 429.8 uA over 400 uA; swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ss_rbcs/closure_*) |
-| ff_rwcs | 326.4 | 352.7 | yes | yes | yes | 3.6 | 37 (m2_master) | none | python -m thalcml.bench closure --record at commit dc15109 (build/freerun/ff_rwcs/closure_*) |
+| tt | 381.1 | 438.6 | yes | yes | yes | 4.0 | -72 (m3_master) | none | python -m thalcml.bench closure --record at commit 8d055e1 (build/freerun/tt/closure_*) |
+| ss | 373.6 | 414.1 | yes | yes | yes | 3.6 | -163 (m4_slave) | none | python -m thalcml.bench closure --record at commit 8d055e1 (build/freerun/ss/closure_*) |
+| ff | 408.3 | 465.3 | yes | yes | yes | 4.0 | 47 (m3_master) | current 408.3 uA over 400 uA | python -m thalcml.bench closure --record at commit 8d055e1 (build/freerun/ff/closure_*) |
+| ss_cold | 294.5 | 324.3 | yes | yes | yes | 3.6 | -84 (m3_master) | none | python -m thalcml.bench closure --record at commit 8d055e1 (build/freerun/ss_cold/closure_*) |
+| ff_hot_lv | 496.2 | 511.5 | yes | yes | yes | 4.0 | -206 (m4_slave) | current 496.2 uA over 400 uA | python -m thalcml.bench closure --record at commit 8d055e1 (build/freerun/ff_hot_lv/closure_*) |
+| ss_rbcs | 453.6 | 475.9 | yes | yes | yes | 4.0 | -178 (m4_slave) | current 453.6 uA over 400 uA | python -m thalcml.bench closure --record at commit 8d055e1 (build/freerun/ss_rbcs/closure_*) |
+| ff_rwcs | 335.7 | 393.7 | yes | yes | yes | 3.6 | 65 (m3_master) | none | python -m thalcml.bench closure --record at commit 8d055e1 (build/freerun/ff_rwcs/closure_*) |
+
+### Redesign for mismatch and current
+
+Each attempt below changes the sizes named with it, from the attempt before. Its figures come from the runs named with it, on the schematic.
+
+| figure | target | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|---|
+| mismatch samples at tt above 4° | 0 of 30 | 6 | not run | 6 | 6 | not run | 6 |
+| worst I/Q error over the samples (°) | at most 4 | 7.77 | not run | 7.99 | 8.32 | not run | 6.5 |
+| σ of the I/Q error over the samples (°) |  | 1.86 | not run | 1.9 | 1.88 | not run | 1.58 |
+| worst I/Q error at tt, ss and ff (°) | at most 4 | 0 | not run | 0 | 0 | not run | 0 |
+| most supply current over the samples (µA) | at most 400 | 399.9 | not run | 372 | 347.4 | not run | 350.8 |
+| σ of the supply current over the samples (%) |  | 7.74 | not run | 9.17 | 6.14 | not run | 6.4 |
+| samples failing the time-zero check | 0 | 8 | not run | 10 | 3 | not run | 3 |
+| supply current free-running at tt, most (µA) | at most 380 | 361.1 | 335.9 | 330.7 | not run | 313.3 | 319.1 |
+| supply current free-running at ss, most (µA) | at most 380 | 353.9 | 325.7 | 325.7 | not run | 326.9 | 337.4 |
+| supply current free-running at ff, most (µA) | at most 380 | 392.1 | 360.6 | 355.7 | not run | 320.9 | 342.7 |
+| the bias's own current at tt, Vcnt = 0 (µA) | about 40 | 71.2 | 45.4 | 39.4 | 38.2 | not run | 33.6 |
+| span at tt | at least 3 | 4.09 | 4.17 | 4.17 | not run | 3.4 | 3.5 |
+| span at ss | at least 3 | 3.58 | 3.66 | 3.66 | not run | 3.12 | 3.26 |
+| span at ff | at least 3 | 4.33 | 4.46 | 4.46 | not run | 0 | 3.67 |
+| least clock gate amplitude over the input's | at least 0.90 | 0.91 | not run | not run | not run | 0.914 | 0.914 |
+| MIM area, both sides (µm²) |  | 512 | 512 | 512 | 512 | 968 | 968 |
+| area estimate of the block (µm²) | at most 5000 | not run | not run | not run | not run | not run | not run |
+
+0: As drawn before the redesign: tail replicas at 1/6 of a tail, the steering pair with the dump mirror MPC, MPE, MN1 1.35 um x 0.3 um, clock unit 2 um, MIM 16 um a side. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at fd25a94; free-run: signoff run signoff/prescaler.toml at dc15109; the bias's own current: python -m thalcml.prescaler spread at 0374964; clock gate amplitude: prescaler.clock_gains on the netlist of d3601f2.
+
+1: Tail replicas MD1 to MD3 and their cascodes MC1 to MC3 at 1/12 of a tail, MPT five units, MPF half a unit, the steering pair MA, MB, its tail MNT and the mirrors MPA to MPE at half their current; R1 from 29.6 to 30.6 um, which brings the latch current at tt from 149 to 144 uA, near the sizing's 139 uA. Runs: free-run: signoff sim signoff/prescaler.toml freerun --schematic at 0aaaf78; the bias's own current: python -m thalcml.prescaler spread at 0aaaf78.
+
+2: The dump mirror MPE dropped: MPC takes MB's current from VDD, and the supply current moves by it over Vcnt (1.4%, 2.1% and 1.5% free-running at tt, ss and ff). Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 6aba09c; free-run: the sweeps of python -m thalcml.interim_vcnt at 679d484; the bias's own current: python -m thalcml.prescaler spread at 679d484.
+
+3: MN1 and MN2 at four times their area, L from 0.3 to 0.6 um with W/L kept (MN1 2.7 um x 0.6 um). The reference then gives 138, 141 and 137 uA a latch at tt, ss and ff, flatter over the corners than the sizing's constant-gm model (139, 137 and 150 uA). Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 457a12d; the bias's own current: python -m thalcml.prescaler spread at 457a12d.
+
+4: The clock devices at twice their width (a 4 um unit: M3, M6 16 um, M4, M5 4 um), the replica cascodes MC1 to MC3 at 1/12 of the wider clock branch, and the MIM capacitors of the level shift from 16 to 22 um a side to keep the clock gate amplitude. At ff the free-run points 8 to 12 stop (x at Vcnt = vdd reaches 2.3 there, past the oscillating range of the wider clock pairs), so the span there is 0. Runs: free-run: the sweeps of python -m thalcml.interim_vcnt at ced15bc, which stopped at ff; clock gate amplitude: prescaler.clock_gains at ced15bc.
+
+5: Kept. The reference at a unit of 1/120 of a latch, half its current, with R1 55.5 um long, and the mirrors back on 1 um fingers (MPT ten units, MPF and MPD one, MNT five times MND, MA, MB and MPA to MPC at their first widths). The half-width MPF and MPD of attempts 1 to 4 had carried 8 to 12% more than half a unit, which moved the floor of VB2 and put x at Vcnt = vdd to 2.3 at ff; x now runs from 0.114 to 1.58, 1.53 and 1.69 at tt, ss and ff. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 8d055e1; free-run: the sweeps of python -m thalcml.interim_vcnt at 5c65595; the bias's own current: python -m thalcml.prescaler spread at 5c65595; clock gate amplitude: prescaler.clock_gains at 8d055e1.
 
 
 ## Headroom with the clock level shift
 
 V_DS − V_DSAT of the tails and clock pairs (mV), on the whole prescaler schematic at both ends of Vcnt, beside the closure's operating point (tails held at x_min and x_max, clock bias fixed at 0.73 V). On the prescaler the bias sets the tails and the clock level shift sets the clock gate level, with the clock inputs at vdd − 0.2 V. At rest both clock gates sit at that level, and in one phase they are held 100 mV either side of it by sources in series with the gates, as in the closure's bench. A negative figure is a device in triode. The ss table binds, the others are given for information.
 
-All figures come from one run: python -m thalcml.prescaler headroom --record at commit b531ef2.
+All figures come from one run: python -m thalcml.prescaler headroom --record at commit 8d055e1.
 
 ### ss
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.08 | 1.08 |  |
-| x (master) | 0.120 | 0.142 | 0.100 | 1.416 | 1.619 | 1.750 |
-| latch current (µA) | 137.2 | 123.4 | 136.7 | 142.2 | 148.1 | 136.7 |
+| x (master) | 0.117 | 0.124 | 0.100 | 1.531 | 1.626 | 1.750 |
+| latch current (µA) | 146.9 | 140.7 | 136.7 | 148.8 | 151.4 | 136.7 |
 | clock gate level (V) | 0.698 | 0.698 | 0.730 | 0.698 | 0.698 | 0.730 |
-| m1 master | 69 | 104 | 143 | -69 | -24 | 13 |
-| m2 master | -126 | -143 | -91 | -31 | -51 | -3 |
-| m3 master | -18 | -138 | -134 | -2 | -103 | -108 |
-| m4 master | -77 | -27 | -47 | 11 | 57 | 58 |
-| m5 master | 63 | -47 | -40 | -15 | -82 | -91 |
-| m6 master | 4 | 126 | 110 | -3 | 94 | 88 |
-| m1 slave | 69 | 44 | 87 | -69 | -89 | -56 |
-| m2 slave | -126 | -94 | -28 | -31 | 18 | 64 |
-| m3 slave | -18 | 99 | 87 | -2 | 95 | 89 |
-| m4 slave | -77 | -149 | -135 | 11 | -61 | -64 |
-| m5 slave | 63 | 157 | 140 | -15 | 17 | 0 |
-| m6 slave | 4 | -117 | -105 | -3 | -106 | -114 |
-| least | -126 (m2 master) | -149 (m4 slave) | -135 (m4 slave) | -69 (m1 master) | -106 (m6 slave) | -114 (m6 slave) |
+| m1 master | 101 | 109 | 141 | -22 | 15 | 47 |
+| m2 master | -65 | -83 | -41 | 18 | 0 | 41 |
+| m3 master | -66 | -159 | -160 | -48 | -142 | -146 |
+| m4 master | -124 | -54 | -63 | -34 | 23 | 21 |
+| m5 master | 9 | -90 | -93 | -64 | -126 | -133 |
+| m6 master | -48 | 64 | 53 | -50 | 52 | 44 |
+| m1 slave | 101 | 71 | 107 | -22 | -39 | -5 |
+| m2 slave | -65 | -31 | 14 | 18 | 51 | 87 |
+| m3 slave | -66 | 51 | 41 | -48 | 53 | 45 |
+| m4 slave | -124 | -164 | -163 | -34 | -107 | -112 |
+| m5 slave | 9 | 88 | 75 | -64 | -15 | -24 |
+| m6 slave | -48 | -144 | -143 | -50 | -146 | -151 |
+| least | -124 (m4 master) | -164 (m4 slave) | -163 (m4 slave) | -64 (m5 master) | -146 (m6 slave) | -151 (m6 slave) |
 
 ### tt
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.2 | 1.2 |  |
-| x (master) | 0.114 | 0.136 | 0.100 | 1.534 | 1.692 | 1.750 |
-| latch current (µA) | 143.5 | 132.8 | 139.1 | 144.6 | 150.9 | 139.1 |
+| x (master) | 0.114 | 0.126 | 0.100 | 1.577 | 1.674 | 1.750 |
+| latch current (µA) | 139.3 | 138.1 | 139.1 | 139.8 | 144.6 | 139.1 |
 | clock gate level (V) | 0.681 | 0.681 | 0.730 | 0.681 | 0.681 | 0.730 |
-| m1 master | 95 | 158 | 206 | -30 | 30 | 79 |
-| m2 master | -76 | -93 | -37 | 9 | -5 | 51 |
-| m3 master | 132 | -13 | -25 | 151 | 39 | 12 |
-| m4 master | 74 | 92 | 56 | 165 | 207 | 186 |
-| m5 master | 207 | 86 | 75 | 136 | 60 | 32 |
-| m6 master | 149 | 271 | 236 | 151 | 251 | 225 |
-| m1 slave | 95 | 96 | 146 | -30 | -47 | -1 |
-| m2 slave | -76 | -25 | 43 | 9 | 72 | 127 |
-| m3 slave | 132 | 240 | 211 | 151 | 252 | 226 |
-| m4 slave | 74 | -12 | -13 | 165 | 81 | 55 |
-| m5 slave | 207 | 303 | 266 | 136 | 157 | 124 |
-| m6 slave | 149 | 20 | 16 | 151 | 34 | 4 |
-| least | -76 (m2 master) | -93 (m2 master) | -37 (m2 master) | -30 (m1 master) | -47 (m1 slave) | -1 (m1 slave) |
+| m1 master | 133 | 197 | 236 | 25 | 90 | 128 |
+| m2 master | -10 | -23 | 20 | 60 | 57 | 102 |
+| m3 master | 105 | -37 | -72 | 124 | 8 | -32 |
+| m4 master | 49 | 65 | 28 | 139 | 183 | 147 |
+| m5 master | 177 | 65 | 26 | 108 | 32 | -11 |
+| m6 master | 122 | 233 | 192 | 123 | 227 | 186 |
+| m1 slave | 133 | 145 | 186 | 25 | 16 | 55 |
+| m2 slave | -10 | 53 | 96 | 60 | 125 | 168 |
+| m3 slave | 105 | 213 | 173 | 124 | 228 | 187 |
+| m4 slave | 49 | -16 | -52 | 139 | 51 | 10 |
+| m5 slave | 177 | 258 | 217 | 108 | 135 | 91 |
+| m6 slave | 122 | 11 | -26 | 123 | -1 | -42 |
+| least | -10 (m2 master) | -37 (m3 master) | -72 (m3 master) | 25 (m1 master) | -1 (m6 slave) | -42 (m6 slave) |
 
 ### ff
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.32 | 1.32 |  |
-| x (master) | 0.112 | 0.131 | 0.100 | 1.591 | 1.724 | 1.750 |
-| latch current (µA) | 155.2 | 147.3 | 150.0 | 154.3 | 160.0 | 150.0 |
+| x (master) | 0.114 | 0.126 | 0.100 | 1.686 | 1.788 | 1.750 |
+| latch current (µA) | 147.7 | 147.3 | 150.0 | 148.4 | 154.0 | 150.0 |
 | clock gate level (V) | 0.665 | 0.665 | 0.730 | 0.665 | 0.665 | 0.730 |
-| m1 master | 122 | 190 | 249 | 1 | 66 | 126 |
-| m2 master | -40 | -58 | 6 | 41 | 29 | 94 |
-| m3 master | 272 | 129 | 92 | 288 | 172 | 125 |
-| m4 master | 216 | 226 | 174 | 304 | 352 | 309 |
-| m5 master | 339 | 218 | 181 | 274 | 191 | 143 |
-| m6 master | 282 | 406 | 355 | 290 | 398 | 351 |
-| m1 slave | 122 | 128 | 188 | 1 | -16 | 43 |
-| m2 slave | -40 | 19 | 90 | 41 | 108 | 171 |
-| m3 slave | 272 | 381 | 333 | 288 | 397 | 350 |
-| m4 slave | 216 | 135 | 104 | 304 | 210 | 163 |
-| m5 slave | 339 | 439 | 387 | 274 | 297 | 246 |
-| m6 slave | 282 | 161 | 128 | 290 | 167 | 119 |
-| least | -40 (m2 master) | -58 (m2 master) | 6 (m2 master) | 1 (m1 master) | -16 (m1 slave) | 43 (m1 slave) |
+| m1 master | 157 | 227 | 281 | 54 | 122 | 174 |
+| m2 master | 23 | 11 | 64 | 92 | 92 | 145 |
+| m3 master | 252 | 105 | 47 | 266 | 148 | 84 |
+| m4 master | 197 | 212 | 152 | 283 | 334 | 273 |
+| m5 master | 318 | 198 | 137 | 250 | 168 | 104 |
+| m6 master | 263 | 380 | 320 | 267 | 377 | 315 |
+| m1 slave | 157 | 176 | 230 | 54 | 46 | 99 |
+| m2 slave | 23 | 90 | 144 | 92 | 161 | 214 |
+| m3 slave | 252 | 362 | 302 | 266 | 376 | 315 |
+| m4 slave | 197 | 127 | 67 | 283 | 186 | 122 |
+| m5 slave | 318 | 405 | 345 | 250 | 278 | 216 |
+| m6 slave | 263 | 150 | 90 | 267 | 138 | 75 |
+| least | 23 (m2 master) | 11 (m2 master) | 47 (m3 master) | 54 (m1 master) | 46 (m1 slave) | 75 (m6 slave) |
 
 ### ss_cold
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.08 | 1.08 |  |
-| x (master) | 0.114 | 0.134 | 0.100 | 1.504 | 1.645 | 1.750 |
-| latch current (µA) | 83.2 | 79.8 | 103.9 | 84.3 | 88.6 | 103.9 |
+| x (master) | 0.113 | 0.126 | 0.100 | 1.551 | 1.648 | 1.750 |
+| latch current (µA) | 83.0 | 83.5 | 103.9 | 83.4 | 87.7 | 103.9 |
 | clock gate level (V) | 0.720 | 0.720 | 0.730 | 0.720 | 0.720 | 0.730 |
-| m1 master | 83 | 151 | 156 | -8 | 57 | 54 |
-| m2 master | -40 | -53 | -50 | 19 | 16 | 23 |
-| m3 master | 102 | -35 | -50 | 112 | -1 | -22 |
-| m4 master | 58 | 67 | 51 | 123 | 168 | 156 |
-| m5 master | 155 | 41 | 25 | 102 | 18 | -5 |
-| m6 master | 111 | 227 | 211 | 113 | 216 | 196 |
-| m1 slave | 83 | 101 | 105 | -8 | -18 | -22 |
-| m2 slave | -40 | 20 | 24 | 19 | 86 | 93 |
-| m3 slave | 102 | 203 | 187 | 112 | 217 | 197 |
-| m4 slave | 58 | -25 | -41 | 123 | 31 | 12 |
-| m5 slave | 155 | 249 | 234 | 102 | 126 | 101 |
-| m6 slave | 111 | -4 | -21 | 113 | -7 | -28 |
-| least | -40 (m2 master) | -53 (m2 master) | -50 (m3 master) | -8 (m1 master) | -18 (m1 slave) | -28 (m6 slave) |
+| m1 master | 114 | 180 | 173 | 35 | 103 | 94 |
+| m2 master | 9 | 6 | -1 | 60 | 70 | 70 |
+| m3 master | 75 | -61 | -84 | 86 | -29 | -58 |
+| m4 master | 31 | 55 | 34 | 97 | 150 | 128 |
+| m5 master | 127 | 12 | -18 | 75 | -10 | -42 |
+| m6 master | 83 | 196 | 170 | 87 | 190 | 163 |
+| m1 slave | 114 | 141 | 138 | 35 | 38 | 29 |
+| m2 slave | 9 | 76 | 69 | 60 | 128 | 126 |
+| m3 slave | 75 | 179 | 153 | 86 | 191 | 164 |
+| m4 slave | 31 | -42 | -71 | 97 | 2 | -28 |
+| m5 slave | 127 | 212 | 187 | 75 | 111 | 80 |
+| m6 slave | 83 | -25 | -55 | 87 | -36 | -66 |
+| least | 9 (m2 master) | -61 (m3 master) | -84 (m3 master) | 35 (m1 master) | -36 (m6 slave) | -66 (m6 slave) |
 
 ## Bias on the whole prescaler at every corner
 
 The kept reference (constant_gm, as drawn in the bias schematic) is costed on the whole prescaler schematic at each corner and crossing. Each row is a DC operating point at rest, from the headroom bench with no clock phase and the clock inputs at vdd − 0.2 V, at Vcnt = 0, vdd/2 and vdd. The latch current is the sum of the drain currents of the tails M1 and M2 of one latch, x is Ib1/Ib2 of the master, and the supply current is the current into VDD of the whole block. The sizing current is latch_ua of the kept sizes at the corner, as in design/sizes.toml. The ratio and I·R_L take the mean of the two latches, with R_L from the load generator at the corner. gm·R_L is that of one regeneration device at balance, which carries a quarter of the latch current, with gm read from the device characterisation (w 6 µm, ng 4, log-log between the characterised currents) as the constant-gm scale of the sizing reads it.
 
-The supply current runs from 207.4 µA (ss_cold at Vcnt = 0 V) to 525.7 µA (ff_hot_lv at Vcnt = 1.08 V), and the latch current from 0.801 to 1.131 times the sizing current.
+The supply current runs from 186.0 µA (ss_cold at Vcnt = 0 V) to 479.0 µA (ff_hot_lv at Vcnt = 1.08 V), and the latch current from 0.799 to 1.224 times the sizing current.
 
-All figures come from one run: python -m thalcml.prescaler spread --record at commit 0374964.
+All figures come from one run: python -m thalcml.prescaler spread --record at commit 8d055e1.
 
 | corner | Vcnt (V) | x (master) | master (µA) | slave (µA) | sizing (µA) | ratio | supply (µA) | R_L (kΩ) | I·R_L (mV) | gm·R_L |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.114 | 143.5 | 143.5 | 139.1 | 1.032 | 358.2 | 2.870 | 412 | 1.472 |
-| tt | 0.6 | 0.316 | 143.8 | 143.8 | 139.1 | 1.034 | 358.9 | 2.870 | 413 | 1.474 |
-| tt | 1.2 | 1.534 | 144.6 | 144.6 | 139.1 | 1.040 | 360.8 | 2.870 | 415 | 1.480 |
-| ss | 0 | 0.120 | 137.2 | 137.2 | 136.7 | 1.004 | 340.9 | 3.207 | 440 | 1.452 |
-| ss | 0.54 | 0.333 | 139.4 | 139.4 | 136.7 | 1.020 | 346.1 | 3.207 | 447 | 1.469 |
-| ss | 1.08 | 1.416 | 142.2 | 142.2 | 136.7 | 1.040 | 353.2 | 3.207 | 456 | 1.489 |
-| ff | 0 | 0.112 | 155.2 | 155.2 | 150.0 | 1.035 | 390.4 | 2.571 | 399 | 1.477 |
-| ff | 0.66 | 0.236 | 154.6 | 154.6 | 150.0 | 1.031 | 389.2 | 2.571 | 397 | 1.472 |
-| ff | 1.32 | 1.591 | 154.3 | 154.3 | 150.0 | 1.029 | 388.7 | 2.571 | 397 | 1.471 |
-| ss_cold | 0 | 0.114 | 83.2 | 83.2 | 103.9 | 0.801 | 207.4 | 3.125 | 260 | 1.233 |
-| ss_cold | 0.54 | 0.411 | 83.8 | 83.8 | 103.9 | 0.807 | 208.9 | 3.125 | 262 | 1.239 |
-| ss_cold | 1.08 | 1.504 | 84.3 | 84.3 | 103.9 | 0.811 | 210.9 | 3.125 | 263 | 1.243 |
-| ff_hot_lv | 0 | 0.127 | 203.9 | 203.9 | 187.1 | 1.090 | 507.8 | 2.636 | 537 | 1.546 |
-| ff_hot_lv | 0.54 | 0.314 | 206.5 | 206.5 | 187.1 | 1.103 | 513.8 | 2.636 | 544 | 1.559 |
-| ff_hot_lv | 1.08 | 1.415 | 211.7 | 211.7 | 187.1 | 1.131 | 525.7 | 2.636 | 558 | 1.587 |
-| ss_rbcs | 0 | 0.120 | 169.8 | 169.8 | 180.3 | 0.942 | 422.1 | 2.636 | 448 | 1.382 |
-| ss_rbcs | 0.54 | 0.330 | 172.4 | 172.4 | 180.3 | 0.956 | 428.4 | 2.636 | 454 | 1.396 |
-| ss_rbcs | 1.08 | 1.340 | 175.3 | 175.3 | 180.3 | 0.972 | 436.6 | 2.636 | 462 | 1.413 |
-| ff_rwcs | 0 | 0.109 | 126.5 | 126.5 | 112.8 | 1.121 | 315.6 | 3.125 | 395 | 1.554 |
-| ff_rwcs | 0.66 | 0.217 | 125.7 | 125.7 | 112.8 | 1.114 | 314.0 | 3.125 | 393 | 1.547 |
-| ff_rwcs | 1.32 | 1.629 | 124.5 | 124.5 | 112.8 | 1.103 | 311.6 | 3.125 | 389 | 1.536 |
+| tt | 0 | 0.114 | 139.3 | 139.3 | 139.1 | 1.002 | 312.2 | 2.870 | 400 | 1.442 |
+| tt | 0.6 | 0.284 | 139.2 | 139.2 | 139.1 | 1.001 | 313.2 | 2.870 | 399 | 1.441 |
+| tt | 1.2 | 1.577 | 139.8 | 139.8 | 139.1 | 1.005 | 319.0 | 2.870 | 401 | 1.445 |
+| ss | 0 | 0.117 | 146.9 | 146.9 | 136.7 | 1.074 | 326.5 | 3.207 | 471 | 1.522 |
+| ss | 0.54 | 0.319 | 147.4 | 147.4 | 136.7 | 1.078 | 329.3 | 3.207 | 473 | 1.526 |
+| ss | 1.08 | 1.531 | 148.8 | 148.8 | 136.7 | 1.088 | 336.8 | 3.207 | 477 | 1.536 |
+| ff | 0 | 0.114 | 147.7 | 147.7 | 150.0 | 0.985 | 334.8 | 2.571 | 380 | 1.426 |
+| ff | 0.66 | 0.202 | 147.7 | 147.7 | 150.0 | 0.985 | 335.6 | 2.571 | 380 | 1.426 |
+| ff | 1.32 | 1.686 | 148.4 | 148.4 | 150.0 | 0.989 | 342.6 | 2.571 | 381 | 1.430 |
+| ss_cold | 0 | 0.113 | 83.0 | 83.0 | 103.9 | 0.799 | 186.0 | 3.125 | 259 | 1.230 |
+| ss_cold | 0.54 | 0.424 | 83.1 | 83.1 | 103.9 | 0.799 | 187.5 | 3.125 | 260 | 1.231 |
+| ss_cold | 1.08 | 1.551 | 83.4 | 83.4 | 103.9 | 0.803 | 190.5 | 3.125 | 261 | 1.234 |
+| ff_hot_lv | 0 | 0.127 | 207.6 | 207.6 | 187.1 | 1.109 | 463.3 | 2.636 | 547 | 1.565 |
+| ff_hot_lv | 0.54 | 0.289 | 207.9 | 207.9 | 187.1 | 1.111 | 465.9 | 2.636 | 548 | 1.567 |
+| ff_hot_lv | 1.08 | 1.576 | 210.9 | 210.9 | 187.1 | 1.127 | 479.0 | 2.636 | 556 | 1.583 |
+| ss_rbcs | 0 | 0.118 | 179.1 | 179.1 | 180.3 | 0.993 | 400.0 | 2.636 | 472 | 1.434 |
+| ss_rbcs | 0.54 | 0.325 | 180.1 | 180.1 | 180.3 | 0.999 | 404.2 | 2.636 | 475 | 1.439 |
+| ss_rbcs | 1.08 | 1.521 | 181.9 | 181.9 | 180.3 | 1.009 | 413.8 | 2.636 | 479 | 1.449 |
+| ff_rwcs | 0 | 0.112 | 138.1 | 138.1 | 112.8 | 1.224 | 309.5 | 3.125 | 432 | 1.653 |
+| ff_rwcs | 0.66 | 0.195 | 137.4 | 137.4 | 112.8 | 1.218 | 308.9 | 3.125 | 429 | 1.647 |
+| ff_rwcs | 1.32 | 1.710 | 136.8 | 136.8 | 112.8 | 1.212 | 313.0 | 3.125 | 428 | 1.642 |
