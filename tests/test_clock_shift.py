@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thalcml import bench, sizing, spice
+from thalcml import bench, prescaler, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "clock_shift.spice"
@@ -202,6 +202,16 @@ def test_gate_swing(netlists, corner, tmp_path):
     low = {key: gain for key, gain in found.items() if gain < LEAST_GAIN}
     assert not low, f"{corner}: " + ", ".join(
         f"{fin / 1e9:g} GHz x = {x:g}: {gain * 200:.1f} mVpp" for (fin, x), gain in low.items())
+
+
+def test_small_signal_gain_against_the_transient(netlists, tmp_path):
+    # the whole prescaler's small-signal gate amplitude at Vcnt = 0 against this transient on
+    # the MS-DFF at x_min, both at tt and 0.5 GHz, where the bias sits near x_min
+    x = sizing.closed().x_min
+    transient = gains("tt", [(0.5e9, x, 48)], tmp_path / "tran")[(0.5e9, x)]
+    small = prescaler.clock_gains(spice.CORNERS["tt"], tmp_path / "ac")[(0.0, 0.5e9)]
+    print(f"{small:.4f} small-signal, {transient:.4f} transient")
+    assert abs(small / transient - 1) < 0.03
 
 
 def test_time_constant_against_hand_number(netlists, tmp_path):
