@@ -48,7 +48,7 @@ N 300 -290 300 -230 {lab=Q}
 C {devices/lab_pin.sym} 300 -290 0 1 {name=l3 sig_type=std_logic lab=Q}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M7
 l=0.13u
-w=6u
+w=9u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -60,7 +60,7 @@ N 20 -200 90 -200 {lab=VSS}
 C {devices/lab_pin.sym} 90 -200 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 1 {name=M8
 l=0.13u
-w=6u
+w=9u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -72,7 +72,7 @@ N 300 -200 230 -200 {lab=VSS}
 C {devices/lab_pin.sym} 230 -200 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=M9
 l=0.13u
-w=6u
+w=9u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -84,7 +84,7 @@ N 580 -200 650 -200 {lab=VSS}
 C {devices/lab_pin.sym} 650 -200 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -200 0 1 {name=M10
 l=0.13u
-w=6u
+w=9u
 ng=4
 m=1
 model=sg13_lv_nmos
