@@ -17,8 +17,8 @@ T {constant-gm reference and its start-up} -40 -640 0 0 0.3 0.3 {}
 T {tail replicas (1/12 of M1, M2) under replicas of a clock branch} 730.0 -640 0 0 0.3 0.3 {}
 T {steering pair and VREF} 1830.0 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MP2
-l=1u
-w=2u
+l=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -53,8 +53,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l9 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 0 -110 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -500 0 0 {name=MP1
-l=1u
-w=2u
+l=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
