@@ -228,25 +228,25 @@ A beta-multiplier on an rppd: gm·R_L constant, the current the most at ff among
 
 Each attempt below changes the sizes named with it, from the attempt before. Its figures come from the runs named with it, on the schematic.
 
-| figure | target | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|---|
-| mismatch samples at tt above 4° | 0 of 30 | 6 | not run | 6 | 6 | not run | 6 | 3 | 4 |
-| worst I/Q error over the samples (°) | at most 4 | 7.77 | not run | 7.99 | 8.32 | not run | 6.5 | 5.32 | 5.95 |
-| σ of the I/Q error over the samples (°) |  | 1.86 | not run | 1.9 | 1.88 | not run | 1.58 | 1.27 | 1.26 |
-| worst I/Q error at tt, ss and ff (°) | at most 4 | 0 | not run | 0 | 0 | not run | 0 | 0 | not run |
-| most supply current over the samples (µA) | at most 400 | 399.9 | not run | 372 | 347.4 | not run | 350.8 | 349.7 | 354.3 |
-| σ of the supply current over the samples (%) |  | 7.74 | not run | 9.17 | 6.14 | not run | 6.4 | 6.42 | 6.38 |
-| samples failing the time-zero check | 0 | 8 | not run | 10 | 3 | not run | 3 | 3 | 4 |
-| supply current free-running at tt, most (µA) | at most 380 | 361.1 | 335.9 | 330.7 | not run | 313.3 | 319.1 | 319.2 | 319.8 |
-| supply current free-running at ss, most (µA) | at most 380 | 353.9 | 325.7 | 325.7 | not run | 326.9 | 337.4 | 336.8 | 338.9 |
-| supply current free-running at ff, most (µA) | at most 380 | 392.1 | 360.6 | 355.7 | not run | 320.9 | 342.7 | 343.3 | 343.2 |
-| the bias's own current at tt, Vcnt = 0 (µA) | about 40 | 71.2 | 45.4 | 39.4 | 38.2 | not run | 33.6 | not run | not run |
-| span at tt | at least 3 | 4.09 | 4.17 | 4.17 | not run | 3.4 | 3.5 | 2.9 | 4.37 |
-| span at ss | at least 3 | 3.58 | 3.66 | 3.66 | not run | 3.12 | 3.26 | 2.57 | 4.11 |
-| span at ff | at least 3 | 4.33 | 4.46 | 4.46 | not run | 0 | 3.67 | 3.05 | 4.71 |
-| least clock gate amplitude over the input's | at least 0.90 | 0.91 | not run | not run | not run | 0.914 | 0.914 | 0.927 | not run |
-| MIM area, both sides (µm²) |  | 512 | 512 | 512 | 512 | 968 | 968 | 2312 | 968 |
-| area estimate of the block (µm²) | at most 5000 | not run | not run | not run | not run | not run | not run | not run | not run |
+| figure | target | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mismatch samples at tt above 4° | 0 of 30 | 6 | not run | 6 | 6 | not run | 6 | 3 | 4 | 6 |
+| worst I/Q error over the samples (°) | at most 4 | 7.77 | not run | 7.99 | 8.32 | not run | 6.5 | 5.32 | 5.95 | 6.57 |
+| σ of the I/Q error over the samples (°) |  | 1.86 | not run | 1.9 | 1.88 | not run | 1.58 | 1.27 | 1.26 | 1.59 |
+| worst I/Q error at tt, ss and ff (°) | at most 4 | 0 | not run | 0 | 0 | not run | 0 | 0 | not run | 0 |
+| most supply current over the samples (µA) | at most 400 | 399.9 | not run | 372 | 347.4 | not run | 350.8 | 349.7 | 354.3 | 340.4 |
+| σ of the supply current over the samples (%) |  | 7.74 | not run | 9.17 | 6.14 | not run | 6.4 | 6.42 | 6.38 | 6.12 |
+| samples failing the time-zero check | 0 | 8 | not run | 10 | 3 | not run | 3 | 3 | 4 | 1 |
+| supply current free-running at tt, most (µA) | at most 380 | 361.1 | 335.9 | 330.7 | not run | 313.3 | 319.1 | 319.2 | 319.8 | not run |
+| supply current free-running at ss, most (µA) | at most 380 | 353.9 | 325.7 | 325.7 | not run | 326.9 | 337.4 | 336.8 | 338.9 | not run |
+| supply current free-running at ff, most (µA) | at most 380 | 392.1 | 360.6 | 355.7 | not run | 320.9 | 342.7 | 343.3 | 343.2 | not run |
+| the bias's own current at tt, Vcnt = 0 (µA) | about 40 | 71.2 | 45.4 | 39.4 | 38.2 | not run | 33.6 | not run | not run | not run |
+| span at tt | at least 3 | 4.09 | 4.17 | 4.17 | not run | 3.4 | 3.5 | 2.9 | 4.37 | not run |
+| span at ss | at least 3 | 3.58 | 3.66 | 3.66 | not run | 3.12 | 3.26 | 2.57 | 4.11 | not run |
+| span at ff | at least 3 | 4.33 | 4.46 | 4.46 | not run | 0 | 3.67 | 3.05 | 4.71 | not run |
+| least clock gate amplitude over the input's | at least 0.90 | 0.91 | not run | not run | not run | 0.914 | 0.914 | 0.927 | not run | not run |
+| MIM area, both sides (µm²) |  | 512 | 512 | 512 | 512 | 968 | 968 | 2312 | 968 | 968 |
+| area estimate of the block (µm²) | at most 5000 | not run | not run | not run | not run | not run | not run | not run | not run | not run |
 
 0: As drawn before the redesign: tail replicas at 1/6 of a tail, the steering pair with the dump mirror MPC, MPE, MN1 1.35 um x 0.3 um, clock unit 2 um, MIM 16 um a side. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at fd25a94; free-run: signoff run signoff/prescaler.toml at dc15109; the bias's own current: python -m thalcml.prescaler spread at 0374964; clock gate amplitude: prescaler.clock_gains on the netlist of d3601f2.
 
@@ -263,6 +263,8 @@ Each attempt below changes the sizes named with it, from the attempt before. Its
 6: Not kept. From attempt 5, the clock unit at 8 um (M3, M6 32 um, M4, M5 8 um), four times the first drawing, the replica cascodes at 3.33 um and the MIM at 34 um a side. The I/Q error falls, but fmin rises to 0.57 to 0.60 GHz and the span falls under 3 at tt and ss. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 813221a; free-run: the sweeps of python -m thalcml.interim_vcnt at 509bf63; clock gate amplitude: prescaler.clock_gains at 509bf63.
 
 7: Not kept. From attempt 5, the coupling pairs M7 to M10 at 9 um, 1.5 times their width. The I/Q error falls as far as in attempt 6, but fmax falls to 1.38, 1.28 and 1.50 GHz at tt, ss and ff, under the 1.5 GHz that 3 GHz input needs at ss, and the run at ss fails its time-zero check (10.2%). Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 712a263; free-run: the sweeps of python -m thalcml.interim_vcnt at 8a08d39.
+
+8: Not kept. From attempt 5, the reference's PMOS pair MP1, MP2 at four times its area (4 um x 2 um, W/L kept). The supply current's σ over the samples falls from 6.4% to 6.1%, within the uncertainty of 30 samples (about 13%), and the latch current at tt falls by 1.4%, which moves two samples under the time-zero limit. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at e21473e, at the interim Vcnt of attempt 5; the latch currents: python -m thalcml.prescaler spread at e21473e.
 
 
 ## Headroom with the clock level shift
