@@ -15,7 +15,7 @@ from . import bench, interim_vcnt, measure, spice
 from .files import FlowError, write_atomic
 
 LOCK_DECK = Path("benches/budget_lock.sp")
-IQ_DECK = Path("benches/prescaler_iq.sp")
+IQ_DECK = Path("benches/prescaler_lock.sp")
 PAIR_DECK = Path("benches/budget_pair.sp")
 NETLIST = Path("build/netlist/prescaler.spice")
 PAIR_CELL = "pair_cc_n_w1_l013_nf4"

@@ -1,4 +1,4 @@
-* I/Q error of the prescaler at 2 GHz input, from its operating point
+* lock-type run of the prescaler from its operating point: pull-in, settling and the window
 
 .param fin = 2e9
 .param vcnt_v = 0

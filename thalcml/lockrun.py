@@ -1,0 +1,109 @@
+"""One lock-type run of the prescaler (benches/prescaler_lock.sp) as a signoff command runs it:
+at the corner and mismatch sample of its environment, from the operating point, with the
+time-zero check, the step check and the supply current over the window."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice, startup
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "prescaler_lock.sp"
+SETTLED_INPUT_CYCLES = 48
+STEPS_PER_INPUT_CYCLE = 48
+# ngspice may land a step a hair past its maximum at a breakpoint
+STEP_SLACK = 1.001
+TIME_ZERO_PCT = 10.0
+LOCKED = ("tt", "ss", "ff")
+WAVES = ("time", "v(i)", "v(ib)", "v(q)", "v(qb)", "i(vdd)", "v(xdut.vgref)")
+
+
+class RunError(ValueError):
+    """A run that cannot be judged, or one that fails before its figures mean anything. The
+    second argument, when given, holds the figures found before the failure."""
+
+
+def environment(env) -> tuple:
+    """(corner, process, header, netlist, folder) of a signoff command's run."""
+    corner = startup.corner_from_env(env)
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    unset = [name for name in names if not env.get(name)]
+    if unset:
+        raise RunError(f"{', '.join(unset)} not set")
+    header, netlist = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
+    for path in (header, netlist, DECK):
+        if not path.is_file():
+            raise RunError(f"{path} is missing")
+    return corner, env["SIGNOFF_PROCESS"], header, netlist, Path(env["SIGNOFF_DIR"])
+
+
+def simulate(env, fin_hz: float, vcnt_v: float, folder: str) -> dict:
+    """The vectors of one run of the deck at FIN_HZ and VCNT_V in the run's FOLDER."""
+    corner, _, header, netlist, run_dir = environment(env)
+    deck = spice.set_params(DECK.read_text(), {"fin": fin_hz, "vcnt_v": vcnt_v})
+    title = (f"lock-type run at {corner}, sample {env.get('SIGNOFF_SEED') or 'none'}, "
+             f"{fin_hz / 1e9:g} GHz, Vcnt {vcnt_v:g} V")
+    return spice.simulate_under(title, [f".include {header}"], deck, run_dir / folder,
+                                include=[netlist]).vectors
+
+
+def time_zero(waves: dict, corner: str) -> dict:
+    """idd0_err_pct and vgref0_err_pct, the supply current and the reference's gate at time
+    zero against thalcml.startup's values for CORNER."""
+    want = startup.expected(corner)
+    found = {"idd": float(-waves["i(vdd)"][0] * 1e6), "vgref": float(waves["v(xdut.vgref)"][0])}
+    return {f"{name}0_err_pct": 100 * abs(value / want[f"{name}_{'ua' if name == 'idd' else 'v'}"]
+                                           - 1)
+            for name, value in found.items()}
+
+
+def window(fin_hz: float) -> tuple:
+    """(start, end) of the judged window: 48 output cycles after the pull-in and settling."""
+    start = SETTLED_INPUT_CYCLES / fin_hz
+    return start, start + 2 * measure.LOCK_CYCLES / fin_hz
+
+
+def checked(waves: dict, corner: str, fin_hz: float) -> tuple:
+    """(t, figures, failures) of one run: the time-zero figures and the supply current over
+    the window, with the failures of the time-zero and step checks, each a sentence."""
+    missing = [name for name in WAVES if name not in waves]
+    if missing:
+        raise RunError(f"the run lacks {', '.join(missing)}")
+    t = np.abs(np.asarray(waves["time"], dtype=float))
+    failures = []
+
+    zero = time_zero(waves, corner)
+    figures = list(zero.items())
+    late = [f"{name} = {value:.3g}" for name, value in zero.items() if value > TIME_ZERO_PCT]
+    if late:
+        failures.append(f"at time zero {', '.join(late)}, more than {TIME_ZERO_PCT:g}%: the "
+                        "operating point is not the running bias")
+
+    start, end = window(fin_hz)
+    inside = (t >= start) & (t <= end)
+    step = float(np.diff(t[inside]).max()) if np.count_nonzero(inside) > 1 else np.inf
+    if step > STEP_SLACK / (STEPS_PER_INPUT_CYCLE * fin_hz):
+        failures.append(f"a step of {step * 1e12:.2f} ps in the window, over a "
+                        f"{STEPS_PER_INPUT_CYCLE}th of the input period")
+    idd_a = measure.mean_level(t, -np.asarray(waves["i(vdd)"], dtype=float), start, end)
+    figures.append(("idd_ua", idd_a * 1e6))
+    return t, figures, failures
+
+
+def pairs(waves: dict) -> tuple:
+    """v(I) - v(IB) and v(Q) - v(QB)."""
+    v = {name: np.asarray(waves[name], dtype=float) for name in ("v(i)", "v(ib)", "v(q)", "v(qb)")}
+    return v["v(i)"] - v["v(ib)"], v["v(q)"] - v["v(qb)"]
+
+
+def report(figures: list, failure: str | None) -> int:
+    """Print the figures, then the failure as the last line (signoff quotes it); the exit
+    status of the command."""
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    if failure:
+        print(failure)
+        return 1
+    return 0
