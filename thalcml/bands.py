@@ -62,7 +62,9 @@ def calibrate(process: str, runs: Path = RUNS) -> list:
     folder = Path(runs) / process
     sweep_v, sweep_x = prescaler.steering(corner, folder / "steering")
 
-    spice.simulate(FREERUN_DECK.read_text(), folder / "freerun", corner, include=[NETLIST])
+    # the deck times each point with meas inside its loop, so its printed lines repeat
+    spice.simulate(FREERUN_DECK.read_text(), folder / "freerun", corner, include=[NETLIST],
+                   read_figures=False)
     try:
         points = freerun_points.read(folder / "freerun")
     except freerun_points.PointError as e:
@@ -428,7 +430,7 @@ def main(argv=None) -> int:
         if argv:
             show(argv[1], *calibrated(argv[1]))
             return 0
-        lockchar = read_lockchar()
+        lockchar = read_lockchar(LOCKCHAR)
         with ThreadPoolExecutor(WORKERS) as pool:
             found = dict(zip(PROCESSES, pool.map(calibrated, PROCESSES)))
         results = {}
