@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ("thalcml.sizing", "thalcml.startup", "thalcml.devchar")
 RUNNERS = ("thalcml.bench", "thalcml.prescaler", "thalcml.crossings", "thalcml.budget",
-           "thalcml.closure", "thalcml.freerun_points", "thalcml.measure")
+           "thalcml.closure", "thalcml.freerun_points", "thalcml.measure", "thalcml.bands")
 REPORTS = ("thalcml.commands", "thalcml.reports")
 
 
@@ -37,7 +37,7 @@ def test_runners_import_no_report():
 
 
 @pytest.mark.parametrize("module", ["thalcml.sizing", "thalcml.bench", "thalcml.prescaler",
-                                    "thalcml.crossings"])
+                                    "thalcml.crossings", "thalcml.bands"])
 def test_each_command_still_starts_from_its_module(module):
     run = subprocess.run([sys.executable, "-m", module, "nokit"], cwd=ROOT, capture_output=True,
                          text=True)

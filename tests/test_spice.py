@@ -158,3 +158,17 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="ngspice is not on PATH"):
         simulate(RC, tmp_path / "run", CORNERS["tt"])
+
+
+def test_repeated_figure_fails_unless_figures_are_not_read(tmp_path):
+    deck = RC + ".control\nrun\nlet x = 3.5\nprint x\nlet x = 4.5\nprint x\n.endc\n"
+    with pytest.raises(SpiceError, match="x is printed twice"):
+        simulate(deck, tmp_path / "read", CORNERS["tt"])
+    result = simulate(deck, tmp_path / "unread", CORNERS["tt"], read_figures=False)
+    assert result.measures == {}
+    assert result.vectors["v(out)"][-1] == pytest.approx(1, abs=1e-3)
+
+    # an error line still fails the run when its figures are not read
+    with pytest.raises(SpiceError, match="failed"):
+        simulate(RC + ".control\nrun\nprint nosuchvector\n.endc\n", tmp_path / "error",
+                 CORNERS["tt"], read_figures=False)

@@ -198,7 +198,7 @@ def vectors(log: str, run_dir: Path) -> dict:
     return waves
 
 
-def simulate(deck: str, run_dir, corner: Corner, include=()) -> Result:
+def simulate(deck: str, run_dir, corner: Corner, include=(), read_figures=True) -> Result:
     """Run DECK at CORNER in RUN_DIR (emptied first), with the files of INCLUDE.
 
     The runner writes the title line, so a title the deck brings must be a comment. Vectors are
@@ -206,12 +206,15 @@ def simulate(deck: str, run_dir, corner: Corner, include=()) -> Result:
     """
     return simulate_under(f"thalcml run at {corner.describe()}",
                           [corner.header().rstrip("\n"), ".option seed=1"], deck, run_dir,
-                          include)
+                          include, read_figures)
 
 
-def simulate_under(title: str, header: list, deck: str, run_dir, include=()) -> Result:
+def simulate_under(title: str, header: list, deck: str, run_dir, include=(),
+                   read_figures=True) -> Result:
     """Run DECK in RUN_DIR (emptied first) under the HEADER lines (models, temperature, supply
-    and seed), with the files of INCLUDE; a signoff command brings its own header."""
+    and seed), with the files of INCLUDE; a signoff command brings its own header. Without
+    READ_FIGURES the printed lines are not read as figures and the result holds none: for a
+    deck that measures inside a loop and leaves its results in raw files of its own."""
     run_dir = Path(run_dir).resolve()
     includes = [Path(p).resolve() for p in include]
     for path in includes:
@@ -245,4 +248,4 @@ def simulate_under(title: str, header: list, deck: str, run_dir, include=()) -> 
         raise SpiceError(f"ngspice run in {run_dir} exited {proc.returncode} (see {log_path})")
     if not (run_dir / RAW).is_file():
         raise SpiceError(f"ngspice run in {run_dir} wrote no raw file {RAW}")
-    return Result(vectors(log, run_dir), log, figures(log, run_dir))
+    return Result(vectors(log, run_dir), log, figures(log, run_dir) if read_figures else {})

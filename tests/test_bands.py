@@ -1,0 +1,404 @@
+import math
+import re
+
+import pytest
+
+from thalcml import bands, measure
+
+GHZ = 1e9
+VCNT = [0.1 * k for k in range(13)]
+
+
+def curve(low_ghz, high_ghz):
+    """Calibration points whose 2 f_free rises linearly from LOW_GHZ at 0 V to HIGH_GHZ at
+    1.2 V, with x rising from 0.1 to 0.7."""
+    return [(v, 0.1 + 0.5 * v, (low_ghz + (high_ghz - low_ghz) * v / 1.2) / 2 * GHZ)
+            for v in VCNT]
+
+
+def flat(lo_ratio, hi_ratio):
+    return [bands.LockPoint(0.1, lo_ratio, hi_ratio), bands.LockPoint(0.7, lo_ratio, hi_ratio)]
+
+
+def balanced(ratio, a_ghz, b_ghz):
+    # the best margin of a setting with lock range ratio hi/lo serving a to b, both edges equal
+    k = ratio * a_ghz / b_ghz
+    return (k - 1) / (k + 1)
+
+
+# 2 f_free = 0.4 + 2.5 Vcnt GHz, locking 0.6 to 1.5 times it
+LINEAR = curve(0.4, 3.4)
+WIDE = flat(0.6, 1.5)
+
+
+def test_linear_curve_gives_the_hand_calculated_bands():
+    # With one ratio hi/lo = 2.5 the balanced margin of a setting depends only on the ratio of
+    # its edges; of the grid handovers, 0.9 and 1.6 GHz give the least largest edge ratio
+    # (1.8, 1.78, 1.875), so setting 3 (1.6 to 3.0 GHz) sets the least margin, 1/7.
+    found = bands.rule(LINEAR, WIDE)
+    assert found.handovers_hz == (0.9 * GHZ, 1.6 * GHZ)
+    assert found.least == pytest.approx(1 / 7, abs=1e-3)
+    assert found.margins[2] == pytest.approx((1 / 7, 1 / 7), abs=1e-3)
+
+    # each setting sits where its two margins balance: 2 f_free = 2 / (lo/a + hi/b)
+    for v, (a, b) in zip(found.settings_v, ((0.5, 0.9), (0.9, 1.6), (1.6, 3.0))):
+        c = 2 / (0.6 / a + 1.5 / b)
+        assert v == pytest.approx((c - 0.4) / 2.5, abs=2e-3)
+    assert found.margins[0] == pytest.approx((balanced(2.5, 0.5, 0.9),) * 2, abs=1e-3)
+    assert found.margins[1] == pytest.approx((balanced(2.5, 0.9, 1.6),) * 2, abs=1e-3)
+    assert found.settings_v[0] < found.settings_v[1] < found.settings_v[2]
+    assert found.shortfall() == []
+
+
+def test_ranges_and_margins_follow_from_the_settings():
+    found = bands.rule(LINEAR, WIDE)
+    assert found.edges_hz == ((0.5 * GHZ, 0.9 * GHZ), (0.9 * GHZ, 1.6 * GHZ),
+                              (1.6 * GHZ, 3.0 * GHZ))
+    for v, (lo, hi), (below, above), (a, b) in zip(found.settings_v, found.ranges_hz,
+                                                    found.margins, found.edges_hz):
+        c = (0.4 + 2.5 * v) * GHZ
+        assert (lo, hi) == pytest.approx((0.6 * c, 1.5 * c))
+        assert below == pytest.approx(1 - lo / a)
+        assert above == pytest.approx(hi / b - 1)
+
+
+def test_setting_1_keeps_a_margin_below_the_lowest_grid_point():
+    # a rule that counted only the handovers would push setting 1 until it just reached 0.5 GHz
+    found = bands.rule(LINEAR, WIDE)
+    assert found.ranges_hz[0][0] < 0.5 * GHZ * (1 - 0.1)
+    assert found.ranges_hz[2][1] > 3.0 * GHZ * (1 + 0.1)
+
+
+def test_range_that_misses_the_lowest_grid_points_fails_with_the_interval():
+    # 2 f_free from 0.8 GHz, locking from 0.75 of it: nothing below 0.6 GHz
+    with pytest.raises(bands.BandError, match=r"ss: no Vcnt .* locks 0\.5 to 0\.600 GHz$"):
+        bands.rule(curve(0.8, 3.4), flat(0.75, 1.5), process="ss")
+
+
+def test_range_that_misses_the_highest_grid_points_fails_with_the_interval():
+    with pytest.raises(bands.BandError, match=r"ff: no Vcnt .* locks 2\.500 to 3 GHz$"):
+        bands.rule(curve(0.4, 2.0), flat(0.6, 1.25), process="ff")
+
+
+def test_range_just_reaching_both_ends_is_not_refused_for_its_ends():
+    # the union reaches 0.5 and 3.0 GHz exactly, but three narrow settings cannot span it
+    with pytest.raises(bands.BandError, match=r"tt: three settings cannot cover 0\.5 to 3 GHz"
+                                              r".*setting \d locks only"):
+        bands.rule(curve(0.625, 2.4), flat(0.8, 1.25), process="tt")
+
+
+def test_three_settings_too_narrow_name_the_uncovered_interval():
+    # 2 f_free spans the grid, but a ratio hi/lo of 1.5 three times reaches only 3.4x of 6x
+    with pytest.raises(bands.BandError, match=r"tt: three settings cannot cover .* "
+                                              r"\(\d\.\d+ to \d\.\d+ GHz\)"):
+        bands.rule(LINEAR, flat(0.8, 1.2), process="tt")
+
+
+def test_narrow_lock_range_at_low_x_moves_the_handovers_down_and_back():
+    # 2 f_free rises with x, so a lock range narrow at low x asks setting 1 to serve less,
+    # and one narrow at high x asks setting 3 to serve less
+    narrow_low = [bands.LockPoint(0.2, 0.75, 1.35), bands.LockPoint(0.6, 0.6, 1.6)]
+    narrow_high = [bands.LockPoint(0.2, 0.6, 1.6), bands.LockPoint(0.6, 0.75, 1.35)]
+    low = bands.rule(LINEAR, narrow_low)
+    high = bands.rule(LINEAR, narrow_high)
+    assert low.handovers_hz[0] < high.handovers_hz[0]
+    assert low.handovers_hz[1] < high.handovers_hz[1]
+    assert low.least > 0 and high.least > 0
+
+
+def test_the_least_margin_is_the_smallest_of_six_in_both_orders():
+    edges = ((0.5 * GHZ, 0.9 * GHZ), (0.9 * GHZ, 1.6 * GHZ), (1.6 * GHZ, 3.0 * GHZ))
+    common = dict(settings_v=(0.1, 0.3, 0.7), handovers_hz=(0.9 * GHZ, 1.6 * GHZ),
+                  edges_hz=edges, ranges_hz=((0, 1), (0, 1), (0, 1)), target=0.05)
+    first = bands.Bands(margins=((0.049, 0.2), (0.3, 0.3), (0.3, 0.051)), **common)
+    last = bands.Bands(margins=((0.051, 0.2), (0.3, 0.3), (0.3, 0.049)), **common)
+    assert first.least == 0.049 and last.least == 0.049
+    assert first.shortfall() == [(1, 0.5 * GHZ, 0.049)]
+    assert last.shortfall() == [(3, 3.0 * GHZ, 0.049)]
+
+
+def test_target_is_kept_for_the_shortfall_and_changes_no_choice():
+    loose = bands.rule(LINEAR, WIDE, margin=0.05)
+    tight = bands.rule(LINEAR, WIDE, margin=0.15)
+    assert loose.settings_v == tight.settings_v
+    assert loose.handovers_hz == tight.handovers_hz
+    assert loose.shortfall() == []
+    short = tight.shortfall()
+    assert [(n, edge) for n, edge, _ in short] == [(3, 1.6 * GHZ), (3, 3.0 * GHZ)]
+    assert all(m < 0.15 for _, _, m in short)
+
+
+def test_settings_follow_the_calibration_between_its_points():
+    # f_free is linear in Vcnt between the calibration points: moving one point moves the
+    # setting that lies next to it
+    points = list(LINEAR)
+    bent = list(points)
+    v, x, f = bent[1]
+    bent[1] = (v, x, f * 1.2)
+    assert bands.rule(bent, WIDE).settings_v[0] < bands.rule(points, WIDE).settings_v[0]
+
+
+def test_ratios_are_linear_in_x_and_held_beyond_the_ends():
+    lockchar = [bands.LockPoint(0.2, 0.8, 1.2), bands.LockPoint(0.6, 0.6, 1.6)]
+    lo, hi = bands.ratios(lockchar, [0.1, 0.2, 0.3, 0.6, 0.9])
+    assert list(lo) == pytest.approx([0.8, 0.8, 0.75, 0.6, 0.6])
+    assert list(hi) == pytest.approx([1.2, 1.2, 1.3, 1.6, 1.6])
+
+
+@pytest.mark.parametrize("freerun, match", [
+    (LINEAR[:1], "at least 2 points"),
+    ([(0.0, 0.1), (0.1, 0.2)], "at least 2 points"),
+    ([(0.0, 0.1, 1e9), (0.0, 0.2, 1.1e9)], "does not rise"),
+    ([(0.1, 0.1, 1e9), (0.0, 0.2, 1.1e9)], "does not rise"),
+    ([(0.0, 0.1, 1e9), (0.1, 0.2, math.nan)], "not finite"),
+    ([(0.0, 0.1, 1e9), (0.1, 0.2, 0.0)], "not positive"),
+    ([(0.0, 0.1, 1e9), (0.1, "fast", 1e9)], "not three numbers"),
+])
+def test_garbled_calibration_fails_naming_the_process(freerun, match):
+    with pytest.raises(bands.BandError, match=f"ss: .*{match}"):
+        bands.rule(freerun, WIDE, process="ss")
+
+
+def test_calibration_corners_carry_the_locked_corners_skews_at_1v2_and_27c():
+    for process, skew in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs")):
+        corner = bands.CAL_CORNERS[process]
+        assert (corner.name, corner.process, corner.vdd, corner.temp, corner.res, corner.cap) \
+            == (f"{process}_cal", process, 1.2, 27, skew, skew)
+    with pytest.raises(bands.BandError, match="'nokit' is not one of tt, ss, ff"):
+        bands.calibration_corner("nokit")
+
+
+def test_calibration_point_that_does_not_oscillate_fails_naming_it(tmp_path, monkeypatch):
+    netlist = tmp_path / "prescaler.spice"
+    netlist.write_text("* made-up netlist\n")
+    monkeypatch.setattr(bands, "NETLIST", netlist)
+    monkeypatch.setattr(bands.prescaler, "steering", lambda corner, run_dir: ([0.0, 1.2],
+                                                                              [0.1, 0.7]))
+    monkeypatch.setattr(bands.spice, "simulate", lambda *args, **kwargs: None)
+
+    def points(folder):
+        found = []
+        for k in range(13):
+            oscillates = k != 7
+            result = measure.FreeRun(oscillates, (0.5 + 0.1 * k) * GHZ if oscillates else 0.0,
+                                     0.3, "oscillates" if oscillates else "swing decays")
+            found.append(bands.freerun_points.Point(result, 200.0, 0.9, 0.9, 1e-12))
+        return found
+
+    monkeypatch.setattr(bands.freerun_points, "read", points)
+    with pytest.raises(bands.BandError,
+                       match=r"ff: the free-run point at Vcnt = 0\.7 V does not oscillate "
+                             r"\(swing decays\)"):
+        bands.calibrate("ff", tmp_path / "runs")
+
+
+def test_calibration_reads_x_off_the_steering_sweep(tmp_path, monkeypatch):
+    netlist = tmp_path / "prescaler.spice"
+    netlist.write_text("* made-up netlist\n")
+    monkeypatch.setattr(bands, "NETLIST", netlist)
+    monkeypatch.setattr(bands.prescaler, "steering", lambda corner, run_dir: ([0.0, 1.2],
+                                                                              [0.1, 0.7]))
+    monkeypatch.setattr(bands.spice, "simulate", lambda *args, **kwargs: None)
+    result = measure.FreeRun(True, 1.0 * GHZ, 0.3, "oscillates")
+    monkeypatch.setattr(bands.freerun_points, "read", lambda folder: [
+        bands.freerun_points.Point(result, 200.0, 0.9, 0.9, 1e-12)] * 13)
+    found = bands.calibrate("tt", tmp_path / "runs")
+    assert [v for v, _, _ in found] == pytest.approx(VCNT)
+    assert [x for _, x, _ in found] == pytest.approx([0.1 + 0.5 * v for v in VCNT])
+
+
+def lockchar_text(*points):
+    return "\n".join(f"[[point]]\nx = {x}\nlo_ratio = {lo}\nhi_ratio = {hi}\n"
+                     for x, lo, hi in points)
+
+
+def test_lockchar_is_read(tmp_path):
+    path = tmp_path / "lockchar.toml"
+    path.write_text("# made-up characterisation\n" + lockchar_text((0.1, 0.7, 1.3),
+                                                                    (0.7, 0.8, 1.25)))
+    assert bands.read_lockchar(path) == [bands.LockPoint(0.1, 0.7, 1.3),
+                                         bands.LockPoint(0.7, 0.8, 1.25)]
+
+
+@pytest.mark.parametrize("text, match", [
+    (lockchar_text((0.1, 0.7, 1.3)), "fewer than 2"),
+    ("", "fewer than 2"),
+    (lockchar_text((0.3, 0.7, 1.3), (0.1, 0.8, 1.2)), "point 2: x = 0.1 does not rise"),
+    (lockchar_text((0.3, 0.7, 1.3), (0.3, 0.8, 1.2)), "does not rise"),
+    (lockchar_text((0.1, 0.7, 1.3), (0.3, "nan", 1.2)), "lo_ratio = nan is not a finite"),
+    (lockchar_text((0.1, 0.7, 1.3), (0.3, 0.8, "inf")), "hi_ratio = inf is not a finite"),
+    (lockchar_text((0.1, 0.7, 1.3), (0.3, '"0.8"', 1.2)), "lo_ratio = '0.8' is not a finite"),
+    (lockchar_text((0.1, 0.7, 1.3), (0.3, "true", 1.2)), "is not a finite"),
+    (lockchar_text((0.1, 1.0, 1.3), (0.3, 0.8, 1.2)), "do not bracket 1"),
+    (lockchar_text((0.1, 0.7, 1.0), (0.3, 0.8, 1.2)), "do not bracket 1"),
+    (lockchar_text((0.1, 0.0, 1.3), (0.3, 0.8, 1.2)), "do not bracket 1"),
+    (lockchar_text((0.1, 1.1, 0.9), (0.3, 0.8, 1.2)), "do not bracket 1"),
+    (lockchar_text((0.0, 0.7, 1.3), (0.3, 0.8, 1.2)), "x = 0 is not positive"),
+    ("vdd = 1.2\n" + lockchar_text((0.1, 0.7, 1.3), (0.3, 0.8, 1.2)), "vdd besides"),
+    ("[[point]]\nx = 0.1\nlo_ratio = 0.7\n" + lockchar_text((0.3, 0.8, 1.2)),
+     "point 1: holds lo_ratio, x, not"),
+    (lockchar_text((0.1, 0.7, 1.3), (0.3, 0.8, 1.2)) + "fin = 1\n", "point 2: holds fin"),
+    ("[[point]\nx = 0.1\n", "not readable TOML"),
+    ("point = [1, 2]\n", "point 1: holds 1"),
+])
+def test_garbled_lockchar_fails(tmp_path, text, match):
+    path = tmp_path / "lockchar.toml"
+    path.write_text(text)
+    with pytest.raises(bands.BandError, match=match):
+        bands.read_lockchar(path)
+
+
+def test_missing_lockchar_fails_naming_it(tmp_path):
+    with pytest.raises(bands.BandError, match=r"lock characterisation .*nothing\.toml is "
+                                              "missing"):
+        bands.read_lockchar(tmp_path / "nothing.toml")
+
+
+@pytest.fixture
+def table_path(tmp_path):
+    found = bands.rule(LINEAR, WIDE)
+    path = tmp_path / "bands.toml"
+    path.write_text(bands.table({"tt": (LINEAR, found), "ss": (LINEAR, found)},
+                                "commit 0000000"))
+    return path, found
+
+
+def test_table_opens_with_the_run_and_holds_each_process(table_path):
+    path, found = table_path
+    text = path.read_text()
+    assert text.splitlines()[0] == "# generated by python -m thalcml.bands at commit 0000000"
+    assert "[tt]" in text and "[ss]" in text and "[ff]" not in text
+    assert "handovers_ghz = [0.9, 1.6]" in text
+    assert 'calibration = "tt_cal: tt, 1.2 V, 27 C, res typ, cap typ"' in text
+
+
+def test_table_marks_a_shortfall(tmp_path):
+    found = bands.rule(LINEAR, WIDE, margin=0.15)
+    text = bands.table({"tt": (LINEAR, found)}, "commit 0000000")
+    assert re.search(r"^# the least margin 14\.[23]\d% is short of the target 15%$", text, re.M)
+
+
+@pytest.mark.parametrize("fin_ghz, index", [(0.5, [0]), (0.8, [0]), (1.0, [1]), (1.5, [1]),
+                                            (1.7, [2]), (3.0, [2])])
+def test_plain_grid_point_gets_one_setting(table_path, fin_ghz, index):
+    path, found = table_path
+    assert bands.settings("tt", fin_ghz * GHZ, path) == pytest.approx(
+        [found.settings_v[n] for n in index], abs=1e-6)
+
+
+@pytest.mark.parametrize("fin_ghz, index", [(0.9, [0, 1]), (1.6, [1, 2])])
+def test_handover_gets_both_adjacent_settings(table_path, fin_ghz, index):
+    path, found = table_path
+    assert bands.settings("ss", fin_ghz * GHZ, path) == pytest.approx(
+        [found.settings_v[n] for n in index], abs=1e-6)
+
+
+@pytest.mark.parametrize("fin_hz, match", [
+    (1.05e9, "1.05 GHz is not a point of the 0.1 GHz grid"),
+    (1.6e9 + 1e5, "is not a point of the 0.1 GHz grid"),
+    (0.4e9, "0.4 GHz lies outside 0.5 to 3 GHz"),
+    (3.1e9, "3.1 GHz lies outside 0.5 to 3 GHz"),
+    (math.nan, "not a finite number"),
+    ("1e9", "not a finite number"),
+])
+def test_fin_off_the_grid_fails(table_path, fin_hz, match):
+    path, _ = table_path
+    with pytest.raises(bands.BandError, match=match):
+        bands.settings("tt", fin_hz, path)
+
+
+def test_missing_process_fails_naming_it(table_path):
+    path, _ = table_path
+    with pytest.raises(bands.BandError, match="has no process ff: it holds tt, ss"):
+        bands.settings("ff", 1.0 * GHZ, path)
+
+
+def test_missing_table_fails_naming_it(tmp_path):
+    with pytest.raises(bands.BandError, match=r"band table .*bands\.toml is missing"):
+        bands.settings("tt", 1.0 * GHZ, tmp_path / "bands.toml")
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("# generated by", "# written by", "does not open with the run"),
+    ("handovers_ghz = [0.9, 1.6]", "handovers_ghz = [0.95, 1.6]", "not two rising grid points"),
+    ("handovers_ghz = [0.9, 1.6]", "handovers_ghz = [1.6, 0.9]", "not two rising grid points"),
+    ("handovers_ghz = [0.9, 1.6]", "handovers_ghz = [0.5, 1.6]", "not two rising grid points"),
+    ("handovers_ghz = [0.9, 1.6]", "handovers_ghz = [0.9]", "not two numbers"),
+    ("handovers_ghz = [0.9, 1.6]", "handovers_ghz = [0.9, 2.5]", "setting 2 locks"),
+    ("settings_v = [", "settings_v = [1.3, ", "not three numbers"),
+    ("target = 0.05", "", "holds calibration, handovers_ghz"),
+    ("target = 0.05", 'target = 0.05\nvdd = 1.2', "not calibration"),
+    ("margins = [[", "margins = [[0.5, ", "not three pairs"),
+    ("ranges_ghz = [[", "ranges_ghz = [[0.3, 0.95], [", "not three pairs"),
+    ("[tt]", "[tt", "not readable TOML"),
+])
+def test_garbled_table_fails(table_path, old, new, match):
+    path, _ = table_path
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(bands.BandError, match=match):
+        bands.settings("tt", 1.0 * GHZ, path)
+
+
+def test_settings_not_rising_fail(table_path):
+    path, found = table_path
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("settings_v"))
+    v1, v2, v3 = found.settings_v
+    path.write_text(text.replace(line, f"settings_v = [{v2}, {v1}, {v3}]", 1))
+    with pytest.raises(bands.BandError, match="do not rise"):
+        bands.settings("tt", 1.0 * GHZ, path)
+
+
+def test_margins_that_do_not_follow_from_the_ranges_fail(table_path):
+    path, found = table_path
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("margins"))
+    path.write_text(text.replace(line, "margins = [[0.5, 0.5], [0.5, 0.5], [0.5, 0.5]]", 1))
+    with pytest.raises(bands.BandError, match="margins of setting 1 do not follow"):
+        bands.settings("tt", 1.0 * GHZ, path)
+
+
+def test_command_without_lockchar_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(bands, "LOCKCHAR", tmp_path / "lockchar.toml")
+    monkeypatch.setattr(bands, "TABLE", tmp_path / "bands.toml")
+
+    def no_run(process):
+        raise AssertionError("a calibration ran without the characterisation")
+
+    monkeypatch.setattr(bands, "calibrate", no_run)
+    assert bands.main([]) == 1
+    assert f"{tmp_path / 'lockchar.toml'} is missing" in capsys.readouterr().err
+    assert not (tmp_path / "bands.toml").exists()
+
+
+def test_command_keeps_the_old_table_when_a_rule_fails(tmp_path, monkeypatch, capsys):
+    lockchar = tmp_path / "lockchar.toml"
+    lockchar.write_text(lockchar_text((0.1, 0.8, 1.2), (0.7, 0.8, 1.2)))
+    table = tmp_path / "bands.toml"
+    table.write_text("# the old table\n")
+    monkeypatch.setattr(bands, "LOCKCHAR", lockchar)
+    monkeypatch.setattr(bands, "TABLE", table)
+    monkeypatch.setattr(bands, "calibrate", lambda process: LINEAR)
+    assert bands.main([]) == 1
+    assert "three settings cannot cover" in capsys.readouterr().err
+    assert table.read_text() == "# the old table\n"
+
+
+def test_command_writes_the_table(tmp_path, monkeypatch):
+    lockchar = tmp_path / "lockchar.toml"
+    lockchar.write_text(lockchar_text((0.1, 0.6, 1.5), (0.7, 0.6, 1.5)))
+    monkeypatch.setattr(bands, "LOCKCHAR", lockchar)
+    monkeypatch.setattr(bands, "TABLE", tmp_path / "bands.toml")
+    monkeypatch.setattr(bands, "calibrate", lambda process: LINEAR)
+    assert bands.main([]) == 0
+    for process in ("tt", "ss", "ff"):
+        assert bands.settings(process, 0.9 * GHZ, tmp_path / "bands.toml") == pytest.approx(
+            list(bands.rule(LINEAR, WIDE).settings_v[:2]), abs=1e-6)
+
+
+@pytest.mark.parametrize("argv", [["nokit"], ["calibrate"], ["calibrate", "nokit"]])
+def test_command_usage(argv, capsys):
+    assert bands.main(argv) == 2
+    assert capsys.readouterr().err.startswith("usage: python -m thalcml.bands")

@@ -1,0 +1,454 @@
+"""The band rule: three Vcnt settings a die and the two handover frequencies between them,
+from the die's free-run frequencies at 1.2 V and 27 C and the lock range of the tt
+characterisation, kept in design/bands.toml."""
+from __future__ import annotations
+
+import math
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, freerun_points, prescaler, spice
+from .files import FlowError, write_atomic
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "design" / "bands.toml"
+LOCKCHAR = ROOT / "design" / "lockchar.toml"
+FREERUN_DECK = ROOT / "benches" / "prescaler_freerun.sp"
+NETLIST = ROOT / "build" / "netlist" / "prescaler.spice"
+RUNS = ROOT / "build" / "bands"
+COMMAND = "python -m thalcml.bands"
+USAGE = f"usage: {COMMAND} [calibrate PROCESS]"
+
+PROCESSES = ("tt", "ss", "ff")
+CAL_VDD = 1.2
+CAL_TEMP = 27
+GRID_HZ = tuple(k * 1e8 for k in range(5, 31))
+STEP_V = 1e-3
+TARGET = 0.05
+# two calibrations at once, each one ngspice process at a time
+WORKERS = 2
+# the table holds 6 significant digits, so a margin read back is checked to this
+TOLERANCE = 1e-4
+
+
+class BandError(FlowError):
+    """A calibration, characterisation or band table from which no setting can be given."""
+
+
+def calibration_corner(process: str) -> spice.Corner:
+    """The locked corner of PROCESS with its resistor and capacitor skews, at 1.2 V and 27 C."""
+    if process not in PROCESSES:
+        raise BandError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    return replace(spice.CORNERS[process], name=f"{process}_cal", vdd=CAL_VDD, temp=CAL_TEMP)
+
+
+CAL_CORNERS = {p: calibration_corner(p) for p in PROCESSES}
+
+
+def calibrate(process: str, runs: Path = RUNS) -> list:
+    """[(Vcnt, x, f_free)] of the whole prescaler at the calibration corner of PROCESS: the 13
+    points of the free-run deck at Vcnt = vdd k/12, with x from the DC steering sweep at rest."""
+    corner = calibration_corner(process)
+    if not NETLIST.is_file():
+        raise BandError(f"{NETLIST} is missing: run python -m thalcml schematics first")
+    if not FREERUN_DECK.is_file():
+        raise BandError(f"the free-run deck {FREERUN_DECK} is missing")
+    folder = Path(runs) / process
+    sweep_v, sweep_x = prescaler.steering(corner, folder / "steering")
+
+    # the deck times each point with meas inside its loop, so its printed lines repeat
+    spice.simulate(FREERUN_DECK.read_text(), folder / "freerun", corner, include=[NETLIST],
+                   read_figures=False)
+    try:
+        points = freerun_points.read(folder / "freerun")
+    except freerun_points.PointError as e:
+        raise BandError(f"{process}: {e}") from None
+
+    found = []
+    for k, p in enumerate(points):
+        vcnt = corner.vdd * k / (freerun_points.POINTS - 1)
+        if not p.result.oscillates:
+            raise BandError(f"{process}: the free-run point at Vcnt = {vcnt:.4g} V does not "
+                            f"oscillate ({p.result.reason})")
+        found.append((vcnt, float(np.interp(vcnt, sweep_v, sweep_x)), p.result.f_hz))
+    return found
+
+
+@dataclass(frozen=True)
+class LockPoint:
+    x: float
+    lo_ratio: float
+    hi_ratio: float
+
+
+def lockchar_points(items, where: str) -> list:
+    if not isinstance(items, list) or len(items) < 2:
+        raise BandError(f"{where} holds fewer than 2 [[point]] tables")
+    points = []
+    for n, item in enumerate(items, 1):
+        keys = {"x", "lo_ratio", "hi_ratio"}
+        if not isinstance(item, dict) or set(item) != keys:
+            held = ", ".join(sorted(item)) if isinstance(item, dict) else repr(item)
+            raise BandError(f"{where}, point {n}: holds {held}, not hi_ratio, lo_ratio, x")
+        for name in sorted(keys):
+            value = item[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise BandError(f"{where}, point {n}: {name} = {value!r} is not a finite "
+                                "number")
+        point = LockPoint(float(item["x"]), float(item["lo_ratio"]), float(item["hi_ratio"]))
+        if not point.x > 0:
+            raise BandError(f"{where}, point {n}: x = {point.x:g} is not positive")
+        if not 0 < point.lo_ratio < 1 < point.hi_ratio:
+            raise BandError(f"{where}, point {n}: lo_ratio {point.lo_ratio:g} and hi_ratio "
+                            f"{point.hi_ratio:g} do not bracket 1 (0 < lo < 1 < hi)")
+        if points and point.x <= points[-1].x:
+            raise BandError(f"{where}, point {n}: x = {point.x:g} does not rise from "
+                            f"{points[-1].x:g}")
+        points.append(point)
+    return points
+
+
+def read_lockchar(path=LOCKCHAR) -> list:
+    """The [[point]] tables of the tt lock characterisation: at steering x the setting locks
+    from lo_ratio 2 f_free to hi_ratio 2 f_free."""
+    path = Path(path)
+    if not path.is_file():
+        raise BandError(f"the tt lock characterisation {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise BandError(f"{path} is not readable TOML ({e})") from None
+    extra = sorted(set(data) - {"point"})
+    if extra:
+        raise BandError(f"{path} holds {', '.join(extra)} besides its [[point]] tables")
+    return lockchar_points(data.get("point"), str(path))
+
+
+def ratios(lockchar: list, x) -> tuple:
+    """(lo_ratio, hi_ratio) at X, linear in x between the characterised points and held at the
+    end values beyond them."""
+    xs = [p.x for p in lockchar]
+    return (np.interp(x, xs, [p.lo_ratio for p in lockchar]),
+            np.interp(x, xs, [p.hi_ratio for p in lockchar]))
+
+
+@dataclass(frozen=True)
+class Bands:
+    settings_v: tuple      # three, rising
+    handovers_hz: tuple    # two grid points
+    edges_hz: tuple        # (lower, upper) of the frequencies each setting serves
+    ranges_hz: tuple       # (lo, hi) of the predicted lock range of each setting
+    margins: tuple         # (below, above) beyond each edge, as a fraction of its frequency
+    target: float
+
+    @property
+    def least(self) -> float:
+        return min(min(pair) for pair in self.margins)
+
+    def shortfall(self) -> list:
+        """(setting, edge in Hz, margin) of each edge whose margin is below the target."""
+        return [(n, edge, m) for n, (edges, pair) in enumerate(zip(self.edges_hz, self.margins), 1)
+                for edge, m in zip(edges, pair) if m < self.target]
+
+
+def checked_freerun(freerun, process: str) -> tuple:
+    try:
+        rows = [tuple(float(value) for value in row) for row in freerun]
+    except (TypeError, ValueError) as e:
+        raise BandError(f"{process}: a calibration point is not three numbers ({e})") from None
+    if len(rows) < 2 or any(len(row) != 3 for row in rows):
+        raise BandError(f"{process}: the calibration needs at least 2 points of (Vcnt, x, "
+                        "f_free)")
+    vcnt, x, f = (np.array(column) for column in zip(*rows))
+    if not (np.all(np.isfinite(vcnt)) and np.all(np.isfinite(x)) and np.all(np.isfinite(f))):
+        raise BandError(f"{process}: a calibration point is not finite")
+    if np.any(np.diff(vcnt) <= 0):
+        raise BandError(f"{process}: the calibration's Vcnt does not rise from point to point")
+    if np.any(x <= 0) or np.any(f <= 0):
+        raise BandError(f"{process}: a calibration point has an x or f_free that is not "
+                        "positive")
+    return vcnt, x, f
+
+
+def checked_grid(grid_hz) -> np.ndarray:
+    grid = np.asarray(grid_hz, dtype=float)
+    if grid.ndim != 1 or grid.size < 4 or not np.all(np.isfinite(grid)) \
+            or np.any(grid <= 0) or np.any(np.diff(grid) <= 0):
+        raise BandError("the grid must hold at least 4 rising, positive frequencies")
+    return grid
+
+
+def own_margins(lo, hi, lower: float, upper: float) -> np.ndarray:
+    """The lesser of a setting's margins below LOWER and above UPPER."""
+    return np.minimum(1 - lo / lower, hi / upper - 1)
+
+
+def best_order(s1, s2, s3) -> tuple:
+    """(v1, v2, v3) indices, v1 < v2 < v3, whose own margins, sorted, are greatest in order."""
+    n = s2.size
+    # best of setting 1 below each index and of setting 3 above it
+    p1 = np.full(n, -np.inf)
+    p1[1:] = np.maximum.accumulate(s1)[:-1]
+    q3 = np.full(n, -np.inf)
+    q3[:-1] = np.maximum.accumulate(s3[::-1])[::-1][1:]
+    ordered = np.sort(np.stack([p1, s2, q3]), axis=0)
+    v2 = int(np.lexsort((ordered[2], ordered[1], ordered[0]))[-1])
+    v1 = int(np.argmax(s1[:v2]))
+    v3 = v2 + 1 + int(np.argmax(s3[v2 + 1:]))
+    return v1, v2, v3
+
+
+def shortfalls(choice: Bands) -> str:
+    gaps = []
+    for n, ((lower, upper), (lo, hi)) in enumerate(zip(choice.edges_hz, choice.ranges_hz), 1):
+        if lo > lower:
+            gaps.append(f"setting {n} locks only from {lo / 1e9:.3f} GHz, above its edge "
+                        f"{lower / 1e9:g} GHz ({lower / 1e9:g} to {lo / 1e9:.3f} GHz)")
+        if hi < upper:
+            gaps.append(f"setting {n} locks only up to {hi / 1e9:.3f} GHz, below its edge "
+                        f"{upper / 1e9:g} GHz ({hi / 1e9:.3f} to {upper / 1e9:g} GHz)")
+    return "; ".join(gaps)
+
+
+def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die") -> Bands:
+    """The three settings and two handovers of a die from its calibration points FREERUN
+    [(Vcnt, x, f_free)] and the tt lock characterisation LOCKCHAR.
+
+    Each candidate Vcnt, in 1 mV steps over the calibration, locks from lo_ratio 2 f_free to
+    hi_ratio 2 f_free, with f_free and x linear in Vcnt between the calibration points and the
+    ratios linear in x, held at the end values beyond the characterised x. Every pair of
+    handovers inside the grid is tried, and for each the three rising settings whose own
+    margins, sorted, are greatest in order; the pair with the greatest least margin wins. The
+    margins counted are those beyond both handovers and beyond the grid's two ends, because a
+    setting 1 that just reaches 0.5 GHz has none left at its lower edge. The target MARGIN
+    changes no choice, since the best least margin reaches it whenever any choice does: it is
+    kept for the shortfall."""
+    vcnt, x, f = checked_freerun(freerun, process)
+    grid = checked_grid(grid_hz)
+    lowest, highest = float(grid[0]), float(grid[-1])
+
+    count = int(round((vcnt[-1] - vcnt[0]) / STEP_V)) + 1
+    candidates = np.round(np.linspace(vcnt[0], vcnt[-1], count), 6)
+    f_free = np.interp(candidates, vcnt, f)
+    lo_ratio, hi_ratio = ratios(lockchar, np.interp(candidates, vcnt, x))
+    lo, hi = lo_ratio * 2 * f_free, hi_ratio * 2 * f_free
+
+    # the ranges move continuously with Vcnt, so together they span one interval
+    uncovered = []
+    if lo.min() > lowest:
+        uncovered.append(f"{lowest / 1e9:g} to {lo.min() / 1e9:.3f} GHz")
+    if hi.max() < highest:
+        uncovered.append(f"{hi.max() / 1e9:.3f} to {highest / 1e9:g} GHz")
+    if uncovered:
+        raise BandError(f"{process}: no Vcnt from {vcnt[0]:g} to {vcnt[-1]:g} V locks "
+                        f"{' or '.join(uncovered)}")
+
+    best, best_key = None, None
+    for i in range(1, grid.size - 2):
+        for j in range(i + 1, grid.size - 1):
+            h1, h2 = float(grid[i]), float(grid[j])
+            edges = ((lowest, h1), (h1, h2), (h2, highest))
+            own = [own_margins(lo, hi, *pair) for pair in edges]
+            picks = best_order(*own)
+            key = sorted(float(m[k]) for m, k in zip(own, picks))
+            if best_key is None or key > best_key:
+                best_key, best = key, (picks, edges)
+
+    picks, edges = best
+    ranges = tuple((float(lo[k]), float(hi[k])) for k in picks)
+    choice = Bands(
+        settings_v=tuple(float(candidates[k]) for k in picks),
+        handovers_hz=(edges[1][0], edges[1][1]),
+        edges_hz=edges,
+        ranges_hz=ranges,
+        margins=tuple((1 - r_lo / lower, r_hi / upper - 1)
+                      for (lower, upper), (r_lo, r_hi) in zip(edges, ranges)),
+        target=margin)
+    if choice.least < 0:
+        raise BandError(f"{process}: three settings cannot cover {lowest / 1e9:g} to "
+                        f"{highest / 1e9:g} GHz with both settings locking at each handover; "
+                        f"the best choice leaves {shortfalls(choice)}")
+    return choice
+
+
+def number(value: float) -> str:
+    return repr(float(f"{value:.6g}"))
+
+
+def pairs(values, scale: float = 1.0) -> str:
+    return "[" + ", ".join(f"[{number(a / scale)}, {number(b / scale)}]" for a, b in values) + "]"
+
+
+def table(results: dict, run: str) -> str:
+    """The TOML text of design/bands.toml from {process: (calibration points, Bands)}."""
+    lines = [f"# generated by {COMMAND} at {run}",
+             "# Vcnt settings of each process from its free-run calibration at 1.2 V and 27 C and",
+             "# the tt lock characterisation; margins are the fraction of frequency by which each",
+             "# setting's predicted lock range reaches beyond the lower and upper edge it serves",
+             ""]
+    for process, (freerun, bands) in results.items():
+        corner = calibration_corner(process)
+        lines.append(f"[{process}]")
+        short = bands.shortfall()
+        if short:
+            lines.append(f"# the least margin {bands.least:.2%} is short of the target "
+                         f"{bands.target:.0%}")
+        lines += [
+            f'calibration = "{corner.describe()}"',
+            f"settings_v = [{', '.join(number(v) for v in bands.settings_v)}]",
+            f"handovers_ghz = [{', '.join(number(h / 1e9) for h in bands.handovers_hz)}]",
+            f"ranges_ghz = {pairs(bands.ranges_hz, 1e9)}",
+            f"margins = {pairs(bands.margins)}",
+            f"target = {number(bands.target)}",
+            "points = ["]
+        lines += [f"  {{vcnt_v = {number(v)}, x = {number(x)}, f_ghz = {number(f / 1e9)}}},"
+                  for v, x, f in freerun]
+        lines += ["]", ""]
+    return "\n".join(lines)
+
+
+def is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) \
+        and math.isfinite(value)
+
+
+def grid_index(f_ghz: float) -> int | None:
+    """The index of F_GHZ on the 0.1 GHz grid, or None off it."""
+    k = round(f_ghz * 10)
+    return k if abs(f_ghz * 10 - k) < 1e-6 else None
+
+
+def read_entry(process: str, path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise BandError(f"the band table {path} is missing: run {COMMAND}")
+    text = path.read_text(errors="replace")
+    if not text.startswith(f"# generated by {COMMAND} at "):
+        raise BandError(f"{path} does not open with the run that made it")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise BandError(f"{path} is not readable TOML ({e})") from None
+    entry = data.get(process)
+    if not isinstance(entry, dict):
+        raise BandError(f"{path} has no process {process}: it holds "
+                        f"{', '.join(data) or 'no process'}")
+    where = f"{path}, process {process}"
+
+    keys = {"calibration", "settings_v", "handovers_ghz", "ranges_ghz", "margins", "target",
+            "points"}
+    if set(entry) != keys:
+        raise BandError(f"{where}: holds {', '.join(sorted(entry))}, not "
+                        f"{', '.join(sorted(keys))}")
+    settings_v, handovers = entry["settings_v"], entry["handovers_ghz"]
+    if not (isinstance(settings_v, list) and len(settings_v) == 3
+            and all(is_number(v) for v in settings_v)):
+        raise BandError(f"{where}: settings_v is not three numbers")
+    if not (all(0 <= v <= CAL_VDD for v in settings_v)
+            and settings_v[0] < settings_v[1] < settings_v[2]):
+        raise BandError(f"{where}: settings_v {settings_v} do not rise within 0 to "
+                        f"{CAL_VDD:g} V")
+    if not (isinstance(handovers, list) and len(handovers) == 2
+            and all(is_number(h) for h in handovers)):
+        raise BandError(f"{where}: handovers_ghz is not two numbers")
+    steps = [grid_index(h) for h in handovers]
+    lowest, highest = round(GRID_HZ[0] / 1e8), round(GRID_HZ[-1] / 1e8)
+    if None in steps or not lowest < steps[0] < steps[1] < highest:
+        raise BandError(f"{where}: handovers_ghz {handovers} are not two rising grid points "
+                        f"inside {lowest / 10:g} to {highest / 10:g} GHz")
+
+    edges = ((lowest / 10, steps[0] / 10), (steps[0] / 10, steps[1] / 10),
+             (steps[1] / 10, highest / 10))
+    for name in ("ranges_ghz", "margins"):
+        value = entry[name]
+        if not (isinstance(value, list) and len(value) == 3
+                and all(isinstance(p, list) and len(p) == 2 and all(is_number(v) for v in p)
+                        for p in value)):
+            raise BandError(f"{where}: {name} is not three pairs of numbers")
+    for n, ((lower, upper), (lo, hi), (below, above)) in enumerate(
+            zip(edges, entry["ranges_ghz"], entry["margins"]), 1):
+        if not lo <= lower < upper <= hi:
+            raise BandError(f"{where}: setting {n} locks {lo:g} to {hi:g} GHz, which does not "
+                            f"hold the {lower:g} to {upper:g} GHz it serves")
+        if abs(below - (1 - lo / lower)) > TOLERANCE or abs(above - (hi / upper - 1)) > TOLERANCE:
+            raise BandError(f"{where}: the margins of setting {n} do not follow from its range")
+    return {"settings_v": [float(v) for v in settings_v],
+            "handovers": [steps[0], steps[1]]}
+
+
+def settings(process: str, fin_hz: float, path=TABLE) -> list:
+    """The Vcnt of the setting that serves FIN_HZ at PROCESS; at a handover both adjacent
+    settings, lower first."""
+    if not is_number(fin_hz):
+        raise BandError(f"the input frequency {fin_hz!r} is not a finite number")
+    step = grid_index(fin_hz / 1e9)
+    lowest, highest = round(GRID_HZ[0] / 1e8), round(GRID_HZ[-1] / 1e8)
+    if step is None:
+        raise BandError(f"{fin_hz / 1e9:g} GHz is not a point of the 0.1 GHz grid")
+    if not lowest <= step <= highest:
+        raise BandError(f"{fin_hz / 1e9:g} GHz lies outside {lowest / 10:g} to "
+                        f"{highest / 10:g} GHz")
+    entry = read_entry(process, path)
+    v, (h1, h2) = entry["settings_v"], entry["handovers"]
+    if step < h1:
+        return [v[0]]
+    if step == h1:
+        return [v[0], v[1]]
+    if step < h2:
+        return [v[1]]
+    if step == h2:
+        return [v[1], v[2]]
+    return [v[2]]
+
+
+def calibrated(process: str) -> tuple:
+    start = time.monotonic()
+    points = calibrate(process)
+    return points, time.monotonic() - start
+
+
+def show(process: str, points: list, elapsed_s: float) -> None:
+    print(f"{process}: calibrated at {calibration_corner(process).describe()} in "
+          f"{elapsed_s:.0f} s", flush=True)
+    for v, x, f in points:
+        print(f"  Vcnt {v:.3f} V: x {x:.4f}, f_free {f / 1e9:.4f} GHz", flush=True)
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and not (len(argv) == 2 and argv[0] == "calibrate" and argv[1] in PROCESSES):
+        print(USAGE, file=sys.stderr)
+        return 2
+    try:
+        if argv:
+            show(argv[1], *calibrated(argv[1]))
+            return 0
+        lockchar = read_lockchar(LOCKCHAR)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            found = dict(zip(PROCESSES, pool.map(calibrated, PROCESSES)))
+        results = {}
+        for process, (points, elapsed_s) in found.items():
+            show(process, points, elapsed_s)
+            results[process] = (points, rule(points, lockchar, process=process))
+        text = table(results, bench.commit())
+    except FlowError as e:
+        print(f"bands: {e}", file=sys.stderr)
+        return 1
+    write_atomic(TABLE, text)
+    print(text)
+    for process, (_, bands) in results.items():
+        for n, edge, m in bands.shortfall():
+            print(f"bands: {process} setting {n} reaches {m:.2%} beyond {edge / 1e9:g} GHz, "
+                  f"short of the target {bands.target:.0%}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
