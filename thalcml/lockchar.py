@@ -20,10 +20,10 @@ RUNS = ROOT / "build" / "lockchar"
 NETLIST = ROOT / "build" / "netlist" / "prescaler.spice"
 COMMAND = "python -m thalcml.lockchar"
 CORNER = "tt"
-# the search runs from 2·f_free out to these ratios, in this many halvings (about 1% of
+# the search runs from 2·f_free out to these ratios, in this many halvings (under 1% of
 # 2·f_free at the end)
-LO_RATIO, HI_RATIO = 0.5, 1.6
-STEPS = 6
+LO_RATIO, HI_RATIO = 0.35, 1.6
+STEPS = 7
 WORKERS = 4
 
 
