@@ -94,7 +94,7 @@ At the crossings the reference moves further, from 0.80 of the sizing's current 
 
 ## I/Q error
 
-The iq bench (`benches/prescaler_iq.sp`, run by `benches/prescaler_iq.py`) drives CLK and CLKB
+The iq bench (`benches/prescaler_lock.sp`, run by `benches/prescaler_iq.py`) drives CLK and CLKB
 at 2 GHz, 400 mVpp for 16 input cycles and then 200 mVpp for 32 cycles of settling and a window
 of 96 input cycles, with a step of at most a 48th of the input period. Vcnt is the corner's
 value in `design/interim_vcnt.toml`, where the corner's free-run sweep gives 1 GHz. The run
