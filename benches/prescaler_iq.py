@@ -1,5 +1,6 @@
-"""vcnt_v, idd_ua and error_deg of the prescaler at 2 GHz input, one run of
-benches/prescaler_lock.sp at the corner and mismatch sample that signoff gives.
+"""vcnt_v, idd_ua and error_deg of the prescaler at 2 GHz input with the band's setting of
+design/bands.toml, one run of benches/prescaler_lock.sp at the corner and mismatch sample
+that signoff gives.
 
 signoff runs this as the command of the iq bench, once for each corner and sample. The run
 starts from the operating point, so the supply current and the reference's gate at time zero
@@ -16,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from thalcml import interim_vcnt, iq, lockrun  # noqa: E402
+from thalcml import bands, iq, lockrun  # noqa: E402
 from thalcml.files import FlowError  # noqa: E402
 
 FIN_HZ = 2e9
@@ -46,8 +47,9 @@ def judge(waves: dict, corner: str, vcnt_v: float) -> list:
 
 def run(env) -> list:
     corner, process, *_ = lockrun.environment(env)
-    # at a crossing the die keeps the setting of its own process, as it will keep its band
-    vcnt_v = interim_vcnt.vcnt(corner if corner in lockrun.LOCKED else process)
+    # at a crossing the die keeps the bands of its own process; at a handover the lower
+    # setting, whose range ends there
+    vcnt_v = bands.settings(process, FIN_HZ)[0]
     return judge(lockrun.simulate(env, FIN_HZ, vcnt_v, "iq"), corner, vcnt_v)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thalcml import interim_vcnt, iq, measure, spice, startup
+from thalcml import bands, iq, measure, spice, startup
 from thalcml.sizing import corner_of
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,7 +153,7 @@ def test_command_with_missing_files_fails(tmp_path, capsys):
 def run_deck(text: str, folder: Path) -> dict:
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing: run make netlists")
-    deck = spice.set_params(text, {"fin": FIN, "vcnt_v": interim_vcnt.vcnt("tt")})
+    deck = spice.set_params(text, {"fin": FIN, "vcnt_v": bands.settings("tt", FIN)[0]})
     return spice.simulate(deck, folder, corner_of("tt"), include=[NETLIST]).vectors
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, interim_vcnt, measure, spice
+from . import bands, bench, measure, spice
 from .files import FlowError, write_atomic
 
 LOCK_DECK = Path("benches/budget_lock.sp")
@@ -207,13 +207,13 @@ def lock_run(netlist: Path, run_dir: Path, klu: bool = False, fin_hz: float = FI
 
 def iq_run(netlist: Path, run_dir: Path) -> Timing:
     """One run of the iq bench's deck at tt, from the operating point at the Vcnt of
-    design/interim_vcnt.toml, with the step counts printed."""
+    design/bands.toml at 2 GHz, with the step counts printed."""
     if not netlist.is_file():
         raise BudgetError(f"{netlist} is missing: run make schematics first")
     if not IQ_DECK.is_file():
         raise BudgetError(f"the deck {IQ_DECK} is missing")
     deck = spice.set_params(IQ_DECK.read_text(), {"fin": FIN_HZ,
-                                                  "vcnt_v": interim_vcnt.vcnt("tt")})
+                                                  "vcnt_v": bands.settings("tt", FIN_HZ)[0]})
     lines = deck.splitlines()
     ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if len(ends) != 1:

@@ -54,7 +54,7 @@ def whole(path: Path = WHOLE) -> list:
     out += [f"| {corner} | {missed_rows(rows, 'startup', corner)} |" for corner in CROSSINGS]
 
     out += ["", "The iq bench runs at 2 GHz input from the operating point, with the Vcnt of the "
-            "locked corner of the same process (`design/interim_vcnt.toml`). A run whose supply "
+            "band setting of the same process at 2 GHz (`design/bands.toml`). A run whose supply "
             "current or reference gate at time zero lies more than 10% off the value of "
             "`thalcml.startup`, or that does not lock, fails, and its figures come from its "
             "own log.", "",

@@ -96,8 +96,9 @@ At the crossings the reference moves further, from 0.80 of the sizing's current 
 
 The iq bench (`benches/prescaler_lock.sp`, run by `benches/prescaler_iq.py`) drives CLK and CLKB
 at 2 GHz, 400 mVpp for 16 input cycles and then 200 mVpp for 32 cycles of settling and a window
-of 96 input cycles, with a step of at most a 48th of the input period. Vcnt is the corner's
-value in `design/interim_vcnt.toml`, where the corner's free-run sweep gives 1 GHz. The run
+of 96 input cycles, with a step of at most a 48th of the input period. Vcnt was the corner's
+value in the interim table of that run, where the corner's free-run sweep gave 1 GHz; the
+bench now takes the band's setting of `design/bands.toml`. The run
 starts from the operating point. At time zero the supply current and the reference's gate must
 lie within 10% of the values of `thalcml.startup`, and the divider must hold lock in the window,
 or the run fails. The error pairs each crossing of I with the next crossing of Q in the same
