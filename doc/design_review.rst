@@ -73,8 +73,12 @@ open until the part is built and passes.
      - lock_range passes a design that does not lock over the whole of 0.5 to 3 GHz.
      - The two handover frequencies are grid points in ``design/bands.toml``, and both adjacent
        settings must lock there. Each lock range is one interval.
-     - Not built yet. Waits for the lock bench and ``design/bands.toml``. At a handover point the
-       bench prints locked only when both settings lock. Pending: ``prescaler:spec:lock_range``.
+     - Part built. ``design/bands.toml`` holds the handovers of each process, and the lock bench
+       prints locked = 0 at a handover unless both settings lock (``tests/test_lock_bench.py``,
+       both orders). At ss the handover 1.4 GHz and 1.5 GHz miss (``signoff sim
+       signoff/prescaler.toml lock --schematic`` at ec98919). The margins on a finer grid are
+       not measured. Pending: ``prescaler:spec:lock_range/schematic``,
+       ``thalcml:bench:handover_margin``.
    * - R5
      - The I/Q error was judged at tt only, and the iq and swing benches did not confirm lock.
      - signoff runs a row that has mismatch samples at the typical corner only. A free-running
