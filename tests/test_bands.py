@@ -168,13 +168,18 @@ def test_calibration_corners_carry_the_locked_corners_skews_at_1v2_and_27c():
         bands.calibration_corner("nokit")
 
 
-def test_calibration_point_that_does_not_oscillate_fails_naming_it(tmp_path, monkeypatch):
+def made_up_runs(tmp_path, monkeypatch):
+    """A netlist file, a steering sweep from x = 0.1 to 0.7 and no ngspice."""
     netlist = tmp_path / "prescaler.spice"
     netlist.write_text("* made-up netlist\n")
     monkeypatch.setattr(bands, "NETLIST", netlist)
     monkeypatch.setattr(bands.prescaler, "steering", lambda corner, run_dir: ([0.0, 1.2],
                                                                               [0.1, 0.7]))
     monkeypatch.setattr(bands.spice, "simulate", lambda *args, **kwargs: None)
+
+
+def test_calibration_point_that_does_not_oscillate_fails_naming_it(tmp_path, monkeypatch):
+    made_up_runs(tmp_path, monkeypatch)
 
     def points(folder):
         found = []
@@ -193,12 +198,7 @@ def test_calibration_point_that_does_not_oscillate_fails_naming_it(tmp_path, mon
 
 
 def test_calibration_reads_x_off_the_steering_sweep(tmp_path, monkeypatch):
-    netlist = tmp_path / "prescaler.spice"
-    netlist.write_text("* made-up netlist\n")
-    monkeypatch.setattr(bands, "NETLIST", netlist)
-    monkeypatch.setattr(bands.prescaler, "steering", lambda corner, run_dir: ([0.0, 1.2],
-                                                                              [0.1, 0.7]))
-    monkeypatch.setattr(bands.spice, "simulate", lambda *args, **kwargs: None)
+    made_up_runs(tmp_path, monkeypatch)
     result = measure.FreeRun(True, 1.0 * GHZ, 0.3, "oscillates")
     monkeypatch.setattr(bands.freerun_points, "read", lambda folder: [
         bands.freerun_points.Point(result, 200.0, 0.9, 0.9, 1e-12)] * 13)
