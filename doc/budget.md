@@ -182,6 +182,8 @@ at three corners, and the pytest suite with its short transients.
 | run | cores | time |
 |---|---|---|
 | `taskset -c 0,1 bash .ci/run` at 7d5ccb3 | 2 | 616 s |
+| `taskset -c 0,1 bash .ci/run` at 0d84974, with the iq bench | 2 | 764 s |
+| `taskset -c 0,1 bash .ci/run` at f0ad39d, with the iq and lock benches | 2 | 1052 s |
 
 Of that time signoff spent 290 s on the rows of the prescaler, most of it in the free-run
 bench. The iq bench was built after it, with 33 runs of 6920 steps (section Runs from the
