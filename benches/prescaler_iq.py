@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from thalcml import bands, iq, lockrun  # noqa: E402
-from thalcml.files import FlowError  # noqa: E402
 
 FIN_HZ = 2e9
 DECK = lockrun.DECK
@@ -54,14 +53,7 @@ def run(env) -> list:
 
 
 def main(env=None) -> int:
-    env = os.environ if env is None else env
-    try:
-        return lockrun.report(run(env), None)
-    except BenchError as error:
-        message, *rest = error.args
-        return lockrun.report(rest[0] if rest else [], f"prescaler_iq: {message}")
-    except (ValueError, FlowError) as error:
-        return lockrun.report([], f"prescaler_iq: {error}")
+    return lockrun.command(run, os.environ if env is None else env, "prescaler_iq")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from thalcml import bands, lockrun, measure  # noqa: E402
-from thalcml.files import FlowError  # noqa: E402
 
 RunError = lockrun.RunError
 
@@ -81,14 +80,7 @@ def run(env) -> list:
 
 
 def main(env=None) -> int:
-    env = os.environ if env is None else env
-    try:
-        return lockrun.report(run(env), None)
-    except RunError as error:
-        message, *rest = error.args
-        return lockrun.report(rest[0] if rest else [], f"prescaler_lock: {message}")
-    except (ValueError, FlowError) as error:
-        return lockrun.report([], f"prescaler_lock: {error}")
+    return lockrun.command(run, os.environ if env is None else env, "prescaler_lock")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, spice, startup
+from .files import FlowError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "prescaler_lock.sp"
@@ -107,3 +108,15 @@ def report(figures: list, failure: str | None) -> int:
         print(failure)
         return 1
     return 0
+
+
+def command(run, env, name: str) -> int:
+    """Run RUN(env) as the command NAME and report it; a failure names NAME on its last
+    line, after the figures found before it."""
+    try:
+        return report(run(env), None)
+    except RunError as error:
+        message, *rest = error.args
+        return report(rest[0] if rest else [], f"{name}: {message}")
+    except (ValueError, FlowError) as error:
+        return report([], f"{name}: {error}")
