@@ -40,6 +40,13 @@ def test_the_statistics_match_a_hand_calculation():
             assert found[name]["nominal_ohm"] == 1000.0
 
 
+def test_a_copy_without_mismatch_that_varies_fails():
+    nominal = {name: 1000.0 for name in NAMES}
+    varied = dict(draw(1.0), rl_off=1006.0)
+    with pytest.raises(rm.MismatchError, match="rl with mm_ok=0 varies .* from 1005 to 1006"):
+        rm.summary([draw(1.0)] * 199 + [varied], nominal)
+
+
 def test_a_draw_is_read_from_its_printed_lines(tmp_path):
     values = draw(0.99)
     assert rm.resistances(printed(values), tmp_path) == pytest.approx(values)

@@ -89,11 +89,15 @@ def resistances(log: str, run_dir) -> dict:
 
 def summary(draws: list, nominal: dict) -> dict:
     """Per device, the mean, sigma and standard error of R/R_nominal over DRAWS, in %, and the
-    mm_ok=0 copy's offset (the same in every draw, so the first is taken)."""
+    offset of the mm_ok=0 copy, which must be the same in every draw."""
     if len(draws) != DRAWS:
         raise MismatchError(f"{len(draws)} draws, not {DRAWS}")
     out = {}
     for name, *_ in DEVICES:
+        fixed = [d[f"{name}_off"] for d in draws]
+        if max(fixed) - min(fixed) > 1e-6 * max(fixed):
+            raise MismatchError(f"{name} with mm_ok=0 varies between draws, from {min(fixed):.7g} "
+                                f"to {max(fixed):.7g} ohm")
         ratios = [d[name] / nominal[name] for d in draws]
         sigma = statistics.stdev(ratios)
         out[name] = {
