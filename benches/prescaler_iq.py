@@ -3,10 +3,10 @@ design/bands.toml, one run of benches/prescaler_lock.sp at the corner and mismat
 that signoff gives.
 
 signoff runs this as the command of the iq bench, once for each corner and sample. The run
-starts from the operating point, so the supply current and the reference's gate at time zero
-must lie within 10% of what thalcml.startup expects, or the run fails (an operating point can
-sit in the reference's zero-current state). A run that is not locked fails too, because a
-free-running MS-DFF is in quadrature by itself.
+starts from the operating point, which can sit in the reference's zero-current state, so the
+supply current and the reference's gate at time zero must lie within thalcml.lockrun's bound
+of what thalcml.startup expects, or the run fails. A run that is not locked fails too, because
+a free-running MS-DFF is in quadrature by itself.
 """
 from __future__ import annotations
 

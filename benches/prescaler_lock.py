@@ -43,6 +43,9 @@ def judge(runs: list, corner: str, fin_hz: float) -> list:
     figures = [("locked", locked)]
     figures += [(f"vcnt{'' if k == 0 else k + 1}_v", v) for k, (v, _, _) in enumerate(found)]
     figures.append(("idd_ua", max(f["idd_ua"] for _, f, _ in found)))
+    # the state nearer the dead one: the least level, the greatest error
+    for name in ("idd0_ua", "vgref0_v"):
+        figures.append((name, min(f[name] for _, f, _ in found)))
     for name in ("idd0_err_pct", "vgref0_err_pct"):
         figures.append((name, max(f[name] for _, f, _ in found)))
     period = max(r.period_err_pct for _, _, r in found)

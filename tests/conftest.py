@@ -8,11 +8,13 @@ from pathlib import Path
 
 import pytest
 
+import thalcml.__main__ as flow
 from thalcml import magic, xschem
 from thalcml.files import kit_path
 from thalcml.primitives import pair
 
-PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
 
 
 def listed_misses(path: Path = PENDING) -> dict:
@@ -70,3 +72,16 @@ def kit_with_activ_only(tmp_path, monkeypatch):
     gds.layer_sources.cache_clear()
     yield
     gds.layer_sources.cache_clear()
+
+
+def netlisted(folder: Path, patch: Path | None = None) -> Path:
+    """build/netlist of a copy of xschem/ in FOLDER, with PATCH applied, netlisted by
+    `python -m thalcml schematics`."""
+    shutil.copytree(ROOT / "xschem", folder / "xschem")
+    if patch is not None:
+        subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(folder)
+        mp.setenv("HOME", str(folder / "home"))
+        assert flow.main(["schematics"]) == 0
+    return folder / "build" / "netlist"

@@ -1,15 +1,15 @@
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-import thalcml.__main__ as flow
 from thalcml.sizing import Targets
 from thalcml.spice import CORNERS, simulate
+
+from conftest import netlisted
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())
@@ -25,18 +25,6 @@ LOCKED = ("tt", "ss", "ff")
 STARTUP_CORNERS = LOCKED + ("ss_cold",)
 TAILS = {f"{latch}_{tail}": f"@n.xdut.x{latch}.x{tail}.nsg13_lv_nmos[ids]"
          for latch in ("master", "slave") for tail in ("m1", "m2")}
-
-
-def netlisted(folder: Path, patch: Path | None = None) -> Path:
-    """build/netlist of a copy of xschem/ in FOLDER, netlisted by `python -m thalcml schematics`."""
-    shutil.copytree(ROOT / "xschem", folder / "xschem")
-    if patch is not None:
-        subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True)
-    with pytest.MonkeyPatch.context() as mp:
-        mp.chdir(folder)
-        mp.setenv("HOME", str(folder / "home"))
-        assert flow.main(["schematics"]) == 0
-    return folder / "build" / "netlist"
 
 
 @pytest.fixture(scope="module")

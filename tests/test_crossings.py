@@ -109,11 +109,11 @@ IQ_LOG = ("SIGNOFF_CORNER={corner}\nvcnt_v = 0.63778\nidd0_err_pct = 3.7624\n"
           "falling_deg = 9.7788e-07\ndft_phase_deg = 90\nerror_deg = 1.011e-06\n")
 # at ss_cold the made-up run fails its time-zero check, as the schematic's run did
 IQ_FAILED = ("iq {corner}: the command of bench iq exited with 1: prescaler_iq: at time zero "
-             "idd0_err_pct = 18.8, more than 10%: the operating point is not the running bias\n"
+             "idd0_err_pct = 58.8, more than 50%: the operating point is not the running bias\n"
              "row iq_error_corners, not measured: 1 of 1 runs gave no value: at {corner}\n")
-IQ_FAILED_LOG = ("vcnt_v = 0.637783\nidd0_err_pct = 18.7991\nvgref0_err_pct = 2.05477\n"
+IQ_FAILED_LOG = ("vcnt_v = 0.637783\nidd0_err_pct = 58.7991\nvgref0_err_pct = 2.05477\n"
                  "idd_ua = 210.897\nerror_deg = 4.22419e-07\nprescaler_iq: at time zero "
-                 "idd0_err_pct = 18.8, more than 10%: the operating point is not the running "
+                 "idd0_err_pct = 58.8, more than 50%: the operating point is not the running "
                  "bias\n")
 
 
@@ -156,8 +156,8 @@ def test_record_round_trip(tmp_path, monkeypatch):
     assert figures["freerun", "ff_hot_lv"]["idd_spread_pct"] == 1.3408
     assert figures["startup", "ss_rbcs"]["vgref_err_pct"] == 2.0548
     assert figures["iq", "ff_rwcs"]["verdict"] == "ran"
-    assert figures["iq", "ss_cold"]["idd0_err_pct"] == 18.7991
-    assert figures["iq", "ss_cold"]["verdict"].startswith("at time zero idd0_err_pct = 18.8")
+    assert figures["iq", "ss_cold"]["idd0_err_pct"] == 58.7991
+    assert figures["iq", "ss_cold"]["verdict"].startswith("at time zero idd0_err_pct = 58.8")
     assert len(rows) == 4 * 5 + 3
     assert {"bench": "freerun", "corner": "ss_cold", "row": "tuning_span", "met": False,
             "value": 0.0, "unit": "", "bound": "at least", "limit": 3.0} in rows
@@ -219,7 +219,7 @@ def test_report_section_of_the_whole_prescaler(tmp_path, monkeypatch):
     startup = lines.index("| crossing | startup rows missed |")
     assert lines[startup + 2:startup + 6] == [f"| {corner} | startup_idd 19.7476 % (≤ 10) |"
                                               for corner in crossings.CROSSINGS]
-    assert lines[-4].startswith("| ss_cold | 0.638 | 0.000 | 210.9 | 18.8 | 2.1 | at time zero")
+    assert lines[-4].startswith("| ss_cold | 0.638 | 0.000 | 210.9 | 58.8 | 2.1 | at time zero")
     assert lines[-1] == "| ff_rwcs | 0.638 | 0.000 | 436.2 | 3.8 | 0.4 | ran, none missed |"
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thalcml import bands, iq, measure, spice, startup
+from thalcml import bands, iq, lockrun, measure, spice, startup
 from thalcml.sizing import corner_of
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,10 +77,13 @@ def test_supply_current_is_the_mean_over_the_window():
     assert found["idd_ua"] == pytest.approx(want + 36.0 * middle / STOP, rel=1e-6)
 
 
+BOUND = lockrun.TIME_ZERO_PCT / 100
+
+
 @pytest.mark.parametrize("name", ["idd", "vgref"])
-@pytest.mark.parametrize("scale, passes", [(1.099, True), (1.101, False),
-                                            (0.901, True), (0.899, False)])
-def test_time_zero_just_inside_and_past_ten_percent(name, scale, passes):
+@pytest.mark.parametrize("scale, passes", [(1 + BOUND - 0.001, True), (1 + BOUND + 0.001, False),
+                                            (1 - BOUND + 0.001, True), (1 - BOUND - 0.001, False)])
+def test_time_zero_just_inside_and_past_the_bound(name, scale, passes):
     made = waves(**{f"{name}_scale": scale})
     if passes:
         found = figures(bench.judge(made, "tt", 0.66))
@@ -90,11 +93,21 @@ def test_time_zero_just_inside_and_past_ten_percent(name, scale, passes):
             bench.judge(made, "tt", 0.66)
 
 
+@pytest.mark.parametrize("idd_scale, vgref_scale", [(1.15, 0.85), (0.85, 1.15)])
+def test_running_bias_fifteen_percent_off_passes(idd_scale, vgref_scale):
+    want = startup.expected("tt")
+    found = figures(bench.judge(waves(idd_scale, vgref_scale), "tt", 0.66))
+    assert found["idd0_ua"] == pytest.approx(want["idd_ua"] * idd_scale, rel=1e-9)
+    assert found["vgref0_v"] == pytest.approx(want["vgref_v"] * vgref_scale, rel=1e-9)
+    assert found["idd0_err_pct"] == pytest.approx(15, rel=1e-6)
+    assert found["vgref0_err_pct"] == pytest.approx(15, rel=1e-6)
+
+
 def test_failed_time_zero_still_logs_the_error():
     with pytest.raises(bench.BenchError) as caught:
-        bench.judge(waves(idd_scale=1.2), "tt", 0.66)
+        bench.judge(waves(idd_scale=1.6), "tt", 0.66)
     message, found = caught.value.args
-    assert "idd0_err_pct = 20" in message
+    assert "idd0_err_pct = 60" in message
     assert dict(found)["error_deg"] < 0.05
 
 

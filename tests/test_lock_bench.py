@@ -63,7 +63,7 @@ def test_handover_locked_by_both():
 def test_time_zero_miss_fails_the_run():
     fin = 1e9
     made = waves(fin)
-    made["i(vdd)"] = made["i(vdd)"] * 1.2
+    made["i(vdd)"] = made["i(vdd)"] * 1.6
     with pytest.raises(bench.RunError, match="Vcnt 0.5 V: at time zero idd0_err_pct"):
         bench.judge([(0.5, made)], "tt", fin)
 

@@ -138,14 +138,14 @@ error_deg = 5.9863
 """
 
 TIME_ZERO_FAIL = """vcnt_v = 0.659727
-idd0_err_pct = 12.5
+idd0_err_pct = 62.5
 vgref0_err_pct = 4.1
 idd_ua = 296.2
 rising_deg = 1.5
 falling_deg = 2.25
 dft_phase_deg = 91.2
 error_deg = 2.25
-prescaler_iq: at time zero idd0_err_pct = 12.5, more than 10%: the operating point is not the running bias
+prescaler_iq: at time zero idd0_err_pct = 62.5, more than 50%: the operating point is not the running bias
 """
 
 UNLOCKED = """vcnt_v = 0.659727
@@ -172,7 +172,7 @@ def test_a_good_log(tmp_path):
 def test_a_failed_run_still_gives_its_figures(tmp_path):
     found = share.read_log(log(tmp_path, TIME_ZERO_FAIL))
     assert found["time_zero"] is True
-    assert found["failed"].startswith("at time zero idd0_err_pct = 12.5")
+    assert found["failed"].startswith("at time zero idd0_err_pct = 62.5")
     assert found["error_deg"] == 2.25 and found["idd_ua"] == 296.2
     found = share.read_log(log(tmp_path, UNLOCKED))
     assert found["time_zero"] is False and found["failed"].startswith("not locked")

@@ -16,7 +16,9 @@ SETTLED_INPUT_CYCLES = 48
 STEPS_PER_INPUT_CYCLE = 48
 # ngspice may land a step a hair past its maximum at a breakpoint
 STEP_SLACK = 1.001
-TIME_ZERO_PCT = 10.0
+# Running states read up to about 21% off thalcml.startup at the crossings and the dead
+# reference at least 95% (doc/prescaler.md, Time-zero check), so 50% lies well between.
+TIME_ZERO_PCT = 50.0
 LOCKED = ("tt", "ss", "ff")
 WAVES = ("time", "v(i)", "v(ib)", "v(q)", "v(qb)", "i(vdd)", "v(xdut.vgref)")
 
@@ -51,13 +53,25 @@ def simulate(env, fin_hz: float, vcnt_v: float, folder: str) -> dict:
 
 
 def time_zero(waves: dict, corner: str) -> dict:
-    """idd0_err_pct and vgref0_err_pct, the supply current and the reference's gate at time
-    zero against thalcml.startup's values for CORNER."""
+    """idd0_ua and vgref0_v, the supply current and the reference's gate at time zero, and
+    idd0_err_pct and vgref0_err_pct, each against thalcml.startup's value for CORNER."""
     want = startup.expected(corner)
-    found = {"idd": float(-waves["i(vdd)"][0] * 1e6), "vgref": float(waves["v(xdut.vgref)"][0])}
-    return {f"{name}0_err_pct": 100 * abs(value / want[f"{name}_{'ua' if name == 'idd' else 'v'}"]
-                                           - 1)
-            for name, value in found.items()}
+    found = {"idd0_ua": float(-waves["i(vdd)"][0] * 1e6),
+             "vgref0_v": float(waves["v(xdut.vgref)"][0])}
+    errors = {"idd0_err_pct": 100 * abs(found["idd0_ua"] / want["idd_ua"] - 1),
+              "vgref0_err_pct": 100 * abs(found["vgref0_v"] / want["vgref_v"] - 1)}
+    return found | errors
+
+
+def dead_at_time_zero(zero: dict) -> str | None:
+    """The failure of the time-zero check as a sentence, or None: either figure of ZERO more
+    than TIME_ZERO_PCT off tells an operating point in the reference's zero-current state."""
+    late = [f"{name} = {zero[name]:.3g}" for name in ("idd0_err_pct", "vgref0_err_pct")
+            if not zero[name] <= TIME_ZERO_PCT]
+    if not late:
+        return None
+    return (f"at time zero {', '.join(late)}, more than {TIME_ZERO_PCT:g}%: the operating point "
+            "is not the running bias")
 
 
 def window(fin_hz: float) -> tuple:
@@ -77,10 +91,9 @@ def checked(waves: dict, corner: str, fin_hz: float) -> tuple:
 
     zero = time_zero(waves, corner)
     figures = list(zero.items())
-    late = [f"{name} = {value:.3g}" for name, value in zero.items() if value > TIME_ZERO_PCT]
-    if late:
-        failures.append(f"at time zero {', '.join(late)}, more than {TIME_ZERO_PCT:g}%: the "
-                        "operating point is not the running bias")
+    dead = dead_at_time_zero(zero)
+    if dead:
+        failures.append(dead)
 
     start, end = window(fin_hz)
     inside = (t >= start) & (t <= end)

@@ -1,0 +1,95 @@
+"""The time-zero check of the lock-type runs: the dead reference, forced on a copy of the
+schematic without its start-up device, fails it at tt and ss, and the figures either side of
+its bound."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from thalcml import lockrun, spice, startup
+
+from conftest import netlisted
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULT = ROOT / "tests" / "faults" / "bias_startup_open.patch"
+BOUND = lockrun.TIME_ZERO_PCT
+# A .nodeset of VGREF at 0 V converges back to the running bias even without the start-up
+# device (ngspice's gmin stepping finds the running state), so the dead state is forced by
+# an .ic, which holds the node during the operating point and releases it at time zero.
+DEAD = ".ic v(xdut.vgref)=0"
+
+
+def time_zero_run(netlist: Path, corner: str, run_dir: Path, extra=()) -> dict:
+    """The time-zero figures of the lock deck at 2 GHz, cut to four steps."""
+    deck = spice.set_params(lockrun.DECK.read_text(), {"fin": 2e9, "vcnt_v": 0.65})
+    deck = deck.replace(".csparam tstop = {144 / fin}", ".csparam tstop = {4 / (48 * fin)}")
+    assert "4 / (48 * fin)" in deck
+    c = spice.CORNERS[corner]
+    waves = spice.simulate_under(f"time zero at {corner}",
+                                 [c.header().rstrip("\n"), ".option seed=1", *extra], deck,
+                                 run_dir, include=[netlist]).vectors
+    return lockrun.time_zero(waves, corner)
+
+
+@pytest.fixture(scope="module")
+def dead_netlist(tmp_path_factory):
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH: the time-zero tests need it")
+    return netlisted(tmp_path_factory.mktemp("dead"), FAULT) / "prescaler.spice"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_dead_reference_fails_the_check(dead_netlist, corner, tmp_path):
+    zero = time_zero_run(dead_netlist, corner, tmp_path, [DEAD])
+    print(corner, zero)
+    # dead: the level shift, the VREF divider and the start-up source draw some 10 uA
+    assert zero["idd0_ua"] < 20 and zero["vgref0_v"] < 0.01
+    failure = lockrun.dead_at_time_zero(zero)
+    assert failure and "idd0_err_pct" in failure and "vgref0_err_pct" in failure
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_running_bias_passes_the_check(corner, tmp_path):
+    netlist = ROOT / "build" / "netlist" / "prescaler.spice"
+    zero = time_zero_run(netlist, corner, tmp_path)
+    print(corner, zero)
+    assert lockrun.dead_at_time_zero(zero) is None
+    assert zero["idd0_err_pct"] < 15 and zero["vgref0_err_pct"] < 15
+
+
+def figures(idd_scale: float, vgref_scale: float) -> dict:
+    want = startup.expected("tt")
+    return {"idd0_ua": want["idd_ua"] * idd_scale, "vgref0_v": want["vgref_v"] * vgref_scale,
+            "idd0_err_pct": 100 * abs(idd_scale - 1), "vgref0_err_pct": 100 * abs(vgref_scale - 1)}
+
+
+@pytest.mark.parametrize("idd_scale, vgref_scale", [(1.15, 0.85), (0.85, 1.15), (1, 1)])
+def test_fifteen_percent_off_passes(idd_scale, vgref_scale):
+    assert lockrun.dead_at_time_zero(figures(idd_scale, vgref_scale)) is None
+
+
+@pytest.mark.parametrize("pct, passes", [(BOUND - 0.01, True), (BOUND + 0.01, False)])
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("name", ["idd0_err_pct", "vgref0_err_pct"])
+def test_just_inside_and_past_the_bound(pct, passes, sense, name):
+    scale = 1 + sense * pct / 100
+    made = figures(scale if name == "idd0_err_pct" else 1, scale if name == "vgref0_err_pct" else 1)
+    failure = lockrun.dead_at_time_zero(made)
+    assert (failure is None) == passes
+    if not passes:
+        assert name in failure and "running bias" in failure
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_undecided_figure_fails(value):
+    made = figures(1, 1)
+    made["idd0_err_pct"] = value
+    assert lockrun.dead_at_time_zero(made)
+
+
+@pytest.mark.parametrize("name", ["i(vdd)", "v(xdut.vgref)"])
+def test_missing_wave_fails(name):
+    waves = {n: [0.0, 1e-12] for n in lockrun.WAVES}
+    del waves[name]
+    with pytest.raises(lockrun.RunError, match=name.replace("(", r"\(").replace(")", r"\)")):
+        lockrun.checked(waves, "tt", 2e9)
