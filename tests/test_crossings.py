@@ -150,7 +150,7 @@ def test_record_round_trip(tmp_path, monkeypatch):
     path = tmp_path / "crossings_prescaler.toml"
     path.write_text(crossings.prescaler("commit abc1234"))
     made, figures, rows = crossings.read_prescaler(path)
-    assert made == "python -m thalcml.crossings prescaler at commit abc1234"
+    assert made == "python -m thalcml crossings prescaler at commit abc1234"
     assert set(figures) == {(b, c) for b in ("freerun", "startup", "iq")
                             for c in crossings.CROSSINGS}
     assert figures["freerun", "ff_hot_lv"]["idd_spread_pct"] == 1.3408
@@ -211,7 +211,7 @@ def test_report_section_of_the_whole_prescaler(tmp_path, monkeypatch):
     path.write_text(crossings.prescaler("commit abc1234"))
     lines = crossings_report.whole(path)
     assert lines[0] == "## Whole prescaler with its own bias"
-    assert "python -m thalcml.crossings prescaler at commit abc1234" in lines[2]
+    assert "python -m thalcml crossings prescaler at commit abc1234" in lines[2]
     assert ("| ss_cold | 9 of 13 | 0.426 | 1.336 | 0.00 | 210.9 | 1.34 | 0.68 | "
             "tuning_span 0 (≥ 3) |") in lines
     assert "| ff_rwcs | supply current (µA) | 207.4 | 258.5 | 19.75 |" in lines

@@ -1,19 +1,21 @@
-"""The flow's steps for the primitive test cells and the prescaler's schematics, as
-`python -m thalcml VERB`."""
+"""The commands of the package, as `python -m thalcml VERB`: the flow's steps for the primitive
+test cells and the prescaler's schematics, and the commands that end in a report."""
 from __future__ import annotations
 
 import sys
 from pathlib import Path
 
 from . import klvs as kit_lvs
-from . import extblock, magic, testcells, xschem
+from . import commands, extblock, magic, sizing, testcells, xschem
 from .cell import LayoutError
 from .files import FlowError, write_atomic
 from .primitives.load import holds_rppd
 
 BUILD = Path("build")
 SCHEMATICS = Path("xschem")
-USAGE = "usage: python -m thalcml primitives|layout|netlists|klvs|schematics"
+USAGE = "\n       ".join(["usage: python -m thalcml primitives|layout|netlists|klvs|schematics",
+                          sizing.COMMAND, commands.BENCH_LINE, commands.PRESCALER_LINE,
+                          commands.CROSSINGS_LINE])
 
 
 def primitives() -> None:
@@ -71,10 +73,15 @@ def schematics() -> None:
 
 VERBS = {"primitives": primitives, "layout": layout, "netlists": netlists, "klvs": klvs,
          "schematics": schematics}
+# each prints its own usage and returns 2 on words it does not take
+COMMANDS = {"sizing": commands.sizing_main, "bench": commands.bench_main,
+            "prescaler": commands.prescaler_main, "crossings": commands.crossings_main}
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in COMMANDS:
+        return COMMANDS[argv[0]](argv[1:])
     if len(argv) != 1 or argv[0] not in VERBS:
         print(USAGE, file=sys.stderr)
         return 2

@@ -325,10 +325,3 @@ def closure_rows(sizes, tail: Tail, corners, run: str) -> list:
             run=f"{run} ({RUNS / name}/closure_*)"))
         print(closure.table([rows[-1]])[-1], flush=True)
     return rows
-
-
-if __name__ == "__main__":
-    # with --record the command rewrites doc/eq4.md, whose writer sits above the runs
-    import sys
-    from .commands import bench_main
-    sys.exit(bench_main())

@@ -83,7 +83,7 @@ def to_toml(rows: list, header: str) -> str:
 def read(path) -> list:
     path = Path(path)
     data = read_toml(path, ClosureError,
-                     f"{path} is missing: run python -m thalcml.bench closure --record")
+                     f"{path} is missing: run python -m thalcml bench closure --record")
     rows = data.get("row")
     if not isinstance(rows, list) or not rows:
         raise ClosureError(f"{path} holds no [[row]]")

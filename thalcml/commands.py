@@ -1,6 +1,5 @@
-"""The commands that end in a report: python -m thalcml.sizing, thalcml.bench, thalcml.prescaler
-and thalcml.crossings, each started from its own module and run here, above the design, the
-runners and the report writers."""
+"""The commands that end in a report, python -m thalcml sizing|bench|prescaler|crossings, started
+by the package's __main__ and run here, above the design, the runners and the report writers."""
 from __future__ import annotations
 
 import sys
@@ -14,11 +13,11 @@ from .reports import sizing as sizing_report
 
 # freerun --record also runs the tt band settings and writes doc/freerun_results.toml and
 # doc/eq4.md from that one run
-BENCH_USAGE = ("usage: python -m thalcml.bench freerun|eq4|closure [--corners tt,ss,ff] "
-               "[--reference replica|ptat|constant_gm|ideal] [--record]")
-PRESCALER_USAGE = ("usage: python -m thalcml.prescaler eq4|headroom|spread "
-                   "[--corners tt,ss,...] [--record]")
-CROSSINGS_USAGE = "usage: python -m thalcml.crossings run|prescaler|report"
+BENCH_LINE = ("python -m thalcml bench freerun|eq4|closure [--corners tt,ss,ff] "
+              "[--reference replica|ptat|constant_gm|ideal] [--record]")
+PRESCALER_LINE = ("python -m thalcml prescaler eq4|headroom|spread [--corners tt,ss,...] "
+                  "[--record]")
+CROSSINGS_LINE = "python -m thalcml crossings run|prescaler|report"
 
 
 def option(argv: list, name: str):
@@ -34,8 +33,7 @@ def option(argv: list, name: str):
     return value
 
 
-def sizing_main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
+def sizing_main(argv: list) -> int:
     if argv:
         print(f"usage: {sizing.COMMAND}", file=sys.stderr)
         return 2
@@ -54,8 +52,7 @@ def sizing_main(argv=None) -> int:
     return 0
 
 
-def bench_main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else list(argv)
+def bench_main(argv: list) -> int:
     words = " ".join(argv)
     record = "--record" in argv
     argv = [a for a in argv if a != "--record"]
@@ -65,14 +62,14 @@ def bench_main(argv=None) -> int:
         reference = option(argv, "--reference") or reference
         given = option(argv, "--corners")
     except ValueError:
-        print(BENCH_USAGE, file=sys.stderr)
+        print(f"usage: {BENCH_LINE}", file=sys.stderr)
         return 2
     if reference not in sizing.REFERENCES:
-        print(BENCH_USAGE, file=sys.stderr)
+        print(f"usage: {BENCH_LINE}", file=sys.stderr)
         return 2
     corners = given.split(",") if given is not None else corners
     if len(argv) != 1 or argv[0] not in ("freerun", "eq4", "closure"):
-        print(BENCH_USAGE, file=sys.stderr)
+        print(f"usage: {BENCH_LINE}", file=sys.stderr)
         return 2
     unknown = [c for c in corners if c not in spice.CORNERS]
     if unknown:
@@ -81,7 +78,7 @@ def bench_main(argv=None) -> int:
     try:
         sizes, tail = sizing.closed(), bench.tail_of()
         xs = bench.sweep(sizes.x_min, sizes.x_max)
-        run = f"python -m thalcml.bench {words} at {bench.commit()}"
+        run = f"python -m thalcml bench {words} at {bench.commit()}"
         points = []
         if argv[0] == "closure":
             names = corners if "--corners" in words else list(spice.CORNERS)
@@ -128,27 +125,26 @@ def bench_main(argv=None) -> int:
     return 1 if bad else 0
 
 
-def prescaler_main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else list(argv)
+def prescaler_main(argv: list) -> int:
     words = " ".join(argv)
     record = "--record" in argv
     argv = [a for a in argv if a != "--record"]
     try:
         given = option(argv, "--corners")
     except ValueError:
-        print(PRESCALER_USAGE, file=sys.stderr)
+        print(f"usage: {PRESCALER_LINE}", file=sys.stderr)
         return 2
     corners = given.split(",") if given is not None else None
     if len(argv) != 1 or argv[0] not in ("eq4", "headroom", "spread") \
             or any(c not in spice.CORNERS for c in corners or ()):
-        print(PRESCALER_USAGE, file=sys.stderr)
+        print(f"usage: {PRESCALER_LINE}", file=sys.stderr)
         return 2
     if argv[0] == "spread" and record and corners is not None \
             and sorted(corners) != sorted(spice.CORNERS):
         print("prescaler spread: the record holds every corner, so --record takes no "
               "--corners", file=sys.stderr)
         return 2
-    run = f"python -m thalcml.prescaler {words} at {bench.commit()}"
+    run = f"python -m thalcml prescaler {words} at {bench.commit()}"
     try:
         if argv[0] == "eq4":
             rows = prescaler.eq4_rows(run)
@@ -180,10 +176,9 @@ def prescaler_main(argv=None) -> int:
         return 1
 
 
-def crossings_main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
+def crossings_main(argv: list) -> int:
     if argv not in (["run"], ["prescaler"], ["report"]):
-        print(CROSSINGS_USAGE, file=sys.stderr)
+        print(f"usage: {CROSSINGS_LINE}", file=sys.stderr)
         return 2
     try:
         if argv == ["run"]:

@@ -414,11 +414,12 @@ def to_toml(kind: str, items: list, header: str) -> str:
     return "\n".join(out)
 
 
-def read(path, kind: str, cls) -> list:
-    """The [[KIND]] tables of a record, each holding the fields of CLS and no more."""
+def read(path, kind: str, cls, verb: str) -> list:
+    """The [[KIND]] tables of a record that `python -m thalcml prescaler VERB --record` writes,
+    each holding the fields of CLS and no more."""
     path = Path(path)
     data = read_toml(path, PrescalerError,
-                     f"{path} is missing: run python -m thalcml.prescaler --record")
+                     f"{path} is missing: run python -m thalcml prescaler {verb} --record")
     items = data.get(kind)
     if not isinstance(items, list) or not items:
         raise PrescalerError(f"{path} holds no [[{kind}]]")
@@ -441,7 +442,7 @@ def read(path, kind: str, cls) -> list:
 
 
 def read_eq4(path=EQ4_RECORD) -> list:
-    rows = read(path, "row", Eq4Row)
+    rows = read(path, "row", Eq4Row, "eq4")
     targets = [row.x_target for row in rows]
     if sorted(targets) != sorted(sizing.BAND_X):
         raise PrescalerError(f"{path} holds x = {targets}, not the band settings "
@@ -450,7 +451,7 @@ def read_eq4(path=EQ4_RECORD) -> list:
 
 
 def read_headroom(path=HEADROOM_RECORD) -> list:
-    ops = read(path, "op", Op)
+    ops = read(path, "op", Op, "headroom")
     keys = [(op.corner, op.end, op.circuit, op.clock) for op in ops]
     for op, key in zip(ops, keys):
         if op.corner not in spice.CORNERS or op.end not in ("x_min", "x_max") \
@@ -467,7 +468,7 @@ def read_headroom(path=HEADROOM_RECORD) -> list:
 
 def read_spread(path=SPREAD_RECORD) -> list:
     """The bias operating points: each corner of thalcml.spice at each Vcnt setting, once."""
-    items = read(path, "op", Spread)
+    items = read(path, "op", Spread, "spread")
     keys = []
     for n, item in enumerate(items, 1):
         if item.corner not in spice.CORNERS:
@@ -492,10 +493,3 @@ def read_spread(path=SPREAD_RECORD) -> list:
     if missing:
         raise PrescalerError(f"{path} lacks {', '.join(missing)}")
     return items
-
-
-if __name__ == "__main__":
-    # with --record the command rewrites doc/eq4.md, whose writer sits above the runs
-    import sys
-    from .commands import prescaler_main
-    sys.exit(prescaler_main())

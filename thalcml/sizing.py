@@ -1,10 +1,9 @@
 """Sizing of the SCL latch from equation (4), w_osc = (g_m / C_load)(Ic / Icc) with g_m = 1/R_L,
 on the device characterisation that `python -m thalcml.devchar` writes
-(`python -m thalcml.sizing` writes design/sizes.toml, and doc/sizing.md by thalcml.reports)."""
+(`python -m thalcml sizing` writes design/sizes.toml, and doc/sizing.md by thalcml.reports)."""
 from __future__ import annotations
 
 import math
-import sys
 from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
@@ -17,7 +16,7 @@ from .spice import CORNERS, Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 CHARACTERISATION = ROOT / "design" / "devchar" / "devchar.toml"
-COMMAND = "python -m thalcml.sizing"
+COMMAND = "python -m thalcml sizing"
 LOCKED = ("tt", "ss", "ff")
 # steering points of the tt band settings, where equation (4) is checked, until the band rule
 # gives them: the study's
@@ -563,9 +562,3 @@ def design_sizes(sizes: Sizes) -> str:
              "[latch_ua]"]
     lines += [f"{name} = {latch_ua(sizes, name):.1f}" for name in CORNERS]
     return "\n".join(lines) + "\n"
-
-
-if __name__ == "__main__":
-    # the command writes doc/sizing.md, whose writer sits above the sizing
-    from .commands import sizing_main
-    sys.exit(sizing_main())

@@ -313,7 +313,7 @@ def closure_section() -> list:
     out = ["", "## Closure", "",
            "The current, the swing at 3 GHz input and the steering range are judged together "
            "at each corner on the schematic, with the tails and the clock bias held by the "
-           "bench at the current the reference gives there (`python -m thalcml.bench closure "
+           "bench at the current the reference gives there (`python -m thalcml bench closure "
            "--reference NAME --record`). Each reference below was one attempt; its rows come "
            f"from doc/closure_NAME.toml, and each run named in its rows holds the design it "
            f"judged. The kept reference is {REFERENCE}. Its current adds the sizing's "
@@ -339,7 +339,7 @@ def headroom_section() -> list:
     path = ROOT / prescaler.HEADROOM_RECORD
     if not path.exists():
         return ["", "## Headroom with the clock level shift", "",
-                "Not run (`python -m thalcml.prescaler headroom --record`).", ""]
+                "Not run (`python -m thalcml prescaler headroom --record`).", ""]
     return headroom_tables(prescaler.read_headroom(path))
 
 
@@ -348,7 +348,7 @@ def spread_section(sizes: Sizes) -> list:
     path = ROOT / prescaler.SPREAD_RECORD
     if not path.exists():
         return [SPREAD_HEADING, "",
-                "Not run (`python -m thalcml.prescaler spread --record`).", ""]
+                "Not run (`python -m thalcml prescaler spread --record`).", ""]
     return spread_table(prescaler.read_spread(path), sizes)
 
 
