@@ -54,27 +54,27 @@ areas: venv
 
 # the free-run bench on the MS-DFF schematic at tt, ss and ff, 13 steering points each
 freerun: schematics
-	$(PYTHON) -m thalcml.bench freerun
+	$(PYTHON) -m thalcml bench freerun
 
 # doc/freerun_results.toml, doc/eq4.md, the closure attempts, the whole prescaler's records
 # and doc/sizing.md from one run, and doc/crossings.md from them; commit first, because each
 # names its commit
 reports: schematics
-	$(PYTHON) -m thalcml.bench freerun --record
-	$(PYTHON) -m thalcml.bench closure --reference replica --corners tt,ss,ff --record
-	$(PYTHON) -m thalcml.bench closure --reference ptat --corners tt,ss,ff --record
-	$(PYTHON) -m thalcml.bench closure --record
-	$(PYTHON) -m thalcml.prescaler eq4 --record
-	$(PYTHON) -m thalcml.prescaler headroom --record
-	$(PYTHON) -m thalcml.prescaler spread --record
-	$(PYTHON) -m thalcml.sizing
-	$(PYTHON) -m thalcml.crossings report
+	$(PYTHON) -m thalcml bench freerun --record
+	$(PYTHON) -m thalcml bench closure --reference replica --corners tt,ss,ff --record
+	$(PYTHON) -m thalcml bench closure --reference ptat --corners tt,ss,ff --record
+	$(PYTHON) -m thalcml bench closure --record
+	$(PYTHON) -m thalcml prescaler eq4 --record
+	$(PYTHON) -m thalcml prescaler headroom --record
+	$(PYTHON) -m thalcml prescaler spread --record
+	$(PYTHON) -m thalcml sizing
+	$(PYTHON) -m thalcml crossings report
 
 # the primitive benches and the whole prescaler's freerun and startup benches at the four
 # crossings, once, outside CI: doc/crossings.md; commit first, because each record names its commit
 crossings: layout netlists schematics
-	$(PYTHON) -m thalcml.crossings run
-	$(PYTHON) -m thalcml.crossings prescaler
+	$(PYTHON) -m thalcml crossings run
+	$(PYTHON) -m thalcml crossings prescaler
 
 # seconds a step of a lock-type transient on the whole prescaler, plain and with fingers split,
 # and the RC factor of a pair cell's extraction: one run at a time on one core, outside CI
