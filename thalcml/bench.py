@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import closure, measure, sizing, spice
+from .files import commit
 from .sizing import CLOCK_DC_V
 
 DECK = Path("benches/freerun.sp")
@@ -252,20 +253,6 @@ def print_points(points: list) -> None:
         print(f"{p.corner:8} {p.x:6.3f} {p.f_pred_hz / 1e9:8.3f} {r.f_hz / 1e9:8.3f} {ratio} "
               f"{r.swing_v * 1e3:7.1f} {p.idd_ua:6.1f} {p.vck_kick_v:8.3f} "
               f"{p.vck_window_v:8.3f}  {r.reason}")
-
-
-def commit() -> str:
-    import subprocess
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        # the reports this run rewrites in doc/ do not make the sources dirty
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
-                                ".", ":!doc"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
 def toml_points(points: list, run: str) -> str:
