@@ -3,17 +3,20 @@ the current budget, and refused targets and characterisations."""
 import math
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from thalcml import sizing
-
-from thalcml import devchar
+from thalcml import devchar, prescaler, sizing
 from thalcml.reports.sizing import report
 from thalcml.sizing import (CHARACTERISATION, CharacterisationError, SizingError, Sizes, Targets,
                             current_ratio, latch_ua, load_ohm, predict_f_osc, ratio_check, size,
                             x_for_ratio)
-from thalcml.spice import CORNERS
+from thalcml.spice import CORNERS, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+BIAS = ROOT / "build" / "netlist" / "bias.spice"
+PRESCALER = ROOT / "build" / "netlist" / "prescaler.spice"
 
 
 @pytest.mark.parametrize("k", [4, 6])
@@ -94,6 +97,14 @@ def test_a_missing_characterisation_fails(tmp_path):
     (lambda t: t.replace("[corner.ss]", "[corner.sx]"), "no corner ss"),
     (lambda t: t.replace("cdd_ff = [", "cdd_ff = [5.0, ", 1), "unequal length"),
     (lambda t: t.replace("temp = 125", "temp = 25", 1), "characterised at"),
+    (lambda t: t.replace("iref_ua = ", "iref_ua = -", 1), "corner tt has no reference current"),
+    (lambda t: t.replace("[corner.ss.reference]", "[corner.ss.other]"),
+     "corner ss has no reference current"),
+    (lambda t: re.sub(r"(\[corner\.ff\.reference\]\n)iref_ua = \S+\n", r"\1", t),
+     "corner ff has no reference current"),
+    (lambda t: re.sub(r"(\[corner\.ss_cold\.reference\]\niref_ua = )(\S+)", r'\1"\2"', t),
+     "corner ss_cold has no reference current"),
+    (lambda t: re.sub(r"^reference = .*$", "", t, flags=re.M), "does not list the reference"),
 ])
 def test_a_garbled_characterisation_fails(tmp_path, garble, message):
     path = tmp_path / "devchar.toml"
@@ -168,3 +179,123 @@ def test_gm_rl_of_a_latch_against_a_hand_calculation():
     assert sizing.gm_rl_of_latch(sizes, "tt", 180.0) == pytest.approx(1.72403, rel=1e-4)
     with pytest.raises(SizingError, match="outside"):
         sizing.gm_rl_of_latch(sizes, "tt", 10.0)
+
+
+def test_the_committed_reference_deck_is_the_generators():
+    assert (CHARACTERISATION.parent / "reference.sp").read_text() == devchar.reference_deck()
+
+
+# nets of the beta-multiplier and its start-up leg; a device that carries current out of one
+# of them belongs to the reference, one whose gate alone sits there (a mirror) does not
+REFERENCE_NETS = {"pref", "VGREF", "sref", "su"}
+
+
+def reference_mismatches(netlist: str, characterised) -> list:
+    """What differs between the reference in the bias subcircuit of NETLIST and the
+    CHARACTERISED instance lines."""
+    text = re.sub(r"\n\+", " ", netlist)
+    m = re.search(r"^\.subckt bias .*?\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        return ["no .subckt bias"]
+    drawn = {}
+    for line in m.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        carrying = words[1:4:2] if words[5].startswith("sg13_") else words[1:3]
+        if REFERENCE_NETS & set(carrying):
+            drawn[words[0]] = words
+    found = {line.split()[0]: line.split() for line in characterised}
+    out = [f"{name} is drawn but not characterised" for name in drawn if name not in found]
+    out += [f"{name} is characterised but not drawn" for name in found if name not in drawn]
+    out += [f"{name}: drawn {' '.join(drawn[name])}, characterised {' '.join(found[name])}"
+            for name in found if name in drawn and drawn[name] != found[name]]
+    return out
+
+
+def test_the_characterised_reference_is_the_drawn_one():
+    if not BIAS.is_file():
+        pytest.fail(f"{BIAS} is missing: make schematics")
+    lines = sizing.characterisation()["reference"]
+    assert lines == devchar.REFERENCE
+    assert reference_mismatches(BIAS.read_text(), lines) == []
+
+
+def test_a_redrawn_reference_is_caught():
+    netlist = BIAS.read_text()
+    longer = netlist.replace("XMN1 VGREF VGREF VSS VSS sg13_lv_nmos w=2.7u l=0.6u",
+                             "XMN1 VGREF VGREF VSS VSS sg13_lv_nmos w=2.7u l=0.5u")
+    assert longer != netlist
+    assert [m.split(":")[0] for m in reference_mismatches(longer, devchar.REFERENCE)] == ["XMN1"]
+    added = netlist.replace(".ends", "XMS4 su VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 m=1\n"
+                            ".ends", 1)
+    assert reference_mismatches(added, devchar.REFERENCE) == [
+        "XMS4 is drawn but not characterised"]
+    assert reference_mismatches(netlist, devchar.REFERENCE[1:]) == [
+        "XMP2 is drawn but not characterised"]
+
+
+def test_latch_current_follows_the_reference_by_hand():
+    # design/devchar/devchar.toml: MP1 carries 2.2853 uA at tt, 2.46429 at ss and 2.41187 at
+    # ff, so ss is the worst corner and holds 150 uA; ff 150 * 2.41187 / 2.46429 = 146.809,
+    # tt 150 * 2.2853 / 2.46429 = 139.105, ss_cold 150 * 1.37962 / 2.46429 = 83.977
+    sizes = sizing.closed()
+    assert sizes.worst_corner == "ss"
+    assert latch_ua(sizes, "ss") == pytest.approx(150.0)
+    assert latch_ua(sizes, "ff") == pytest.approx(146.809, abs=0.001)
+    assert latch_ua(sizes, "tt") == pytest.approx(139.105, abs=0.001)
+    assert latch_ua(sizes, "ss_cold") == pytest.approx(83.977, abs=0.001)
+
+
+@pytest.mark.parametrize("ss_ua,ff_ua,worst", [(2.5, 2.4, "ss"), (2.4, 2.5, "ff")])
+def test_worst_corner_of_the_reference_in_either_order(tmp_path, ss_ua, ff_ua, worst):
+    text = CHARACTERISATION.read_text()
+    for name, value in (("ss", ss_ua), ("ff", ff_ua)):
+        text = re.sub(rf"(\[corner\.{name}\.reference\]\niref_ua = )\S+", rf"\g<1>{value}", text)
+    path = tmp_path / "devchar.toml"
+    path.write_text(text)
+    sizes = replace(sizing.closed(), devchar=str(path))
+    assert sizing.worst_corner(sizes) == worst
+    sizes = replace(sizes, worst_corner=worst)
+    other = "ff" if worst == "ss" else "ss"
+    assert latch_ua(sizes, other) == pytest.approx(150.0 * 2.4 / 2.5)
+
+
+PRESCALER_OP = """* the whole prescaler at rest, Vcnt at 0 V
+vdd vdd 0 {vdd}
+vcnt vcnt 0 0
+vclk clk 0 {vdd - 0.2}
+vclkb clkb 0 {vdd - 0.2}
+xdut clk clkb vcnt i ib q qb vdd 0 prescaler
+.control
+op
+let iref_ua = @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids] * 1e6
+let latch_ua = 1e6 * (@n.xdut.xdff.xmaster.xm1.nsg13_lv_nmos[ids] + @n.xdut.xdff.xmaster.xm2.nsg13_lv_nmos[ids])
+print iref_ua latch_ua
+.endc
+"""
+
+
+def test_reference_against_the_whole_prescaler_at_ss(tmp_path):
+    # the same devices inside the whole prescaler draw what the characterisation gives, and
+    # the latch current they set lies within 3% of the sizing's (146.9 uA against 150 in
+    # doc/spread_prescaler.toml, python -m thalcml.prescaler spread --record at 8d055e1)
+    if not PRESCALER.is_file():
+        pytest.fail(f"{PRESCALER} is missing: make schematics")
+    found = simulate(PRESCALER_OP, tmp_path, CORNERS["ss"], include=[PRESCALER]).measures
+    iref = sizing.characterisation()["corners"]["ss"]["iref_ua"]
+    assert found["iref_ua"] == pytest.approx(iref, rel=0.005)
+    assert found["latch_ua"] == pytest.approx(latch_ua(sizing.closed(), "ss"), rel=0.03)
+
+
+def test_latch_current_against_the_spread_record():
+    # the whole prescaler at rest at every corner and Vcnt setting (doc/spread_prescaler.toml,
+    # python -m thalcml.prescaler spread --record at 8d055e1) draws within 5% of the sizing's
+    # latch current; the least is ss_rbcs at Vcnt = 0, 179.1 uA against 185.7 (3.6% under)
+    sizes = sizing.closed()
+    items = prescaler.read_spread(ROOT / prescaler.SPREAD_RECORD)
+    assert {item.corner for item in items} == set(CORNERS)
+    for item in items:
+        want = latch_ua(sizes, item.corner)
+        for got in (item.latch_ua_master, item.latch_ua_slave):
+            assert got == pytest.approx(want, rel=0.05), (item.corner, item.vcnt_v, got, want)

@@ -229,8 +229,18 @@ def characterisation(path: str = str(CHARACTERISATION)) -> dict:
         if len(c_end) != len(lengths) or min(c_end) <= 0:
             raise CharacterisationError(f"{path}: corner {name}, rppd c_end_ff is not one "
                                         "positive value a length")
-        corners[name] = {"mos": widths, "rppd": (lengths, c_end)}
-    return {"drop_v": float(drop), "corners": corners}
+        reference = table.get("reference")
+        iref = reference.get("iref_ua") if isinstance(reference, dict) else None
+        if isinstance(iref, bool) or not isinstance(iref, (int, float)) \
+                or not math.isfinite(iref) or iref <= 0:
+            raise CharacterisationError(f"{path}: corner {name} has no reference current "
+                                        f"(iref_ua = {iref!r}): remake it with python -m "
+                                        "thalcml.devchar")
+        corners[name] = {"mos": widths, "rppd": (lengths, c_end), "iref_ua": float(iref)}
+    lines = data.get("reference")
+    if not isinstance(lines, list) or not lines or not all(isinstance(v, str) for v in lines):
+        raise CharacterisationError(f"{path} does not list the reference's devices")
+    return {"drop_v": float(drop), "corners": corners, "reference": tuple(lines)}
 
 
 def device(sizes: Sizes, corner: Corner, key: str, id_ua: float) -> float:
@@ -277,22 +287,15 @@ def reference_scale(sizes: Sizes, corner: Corner) -> float:
     """How a reference's current moves with the corner, up to a constant factor.
 
     replica: a supply-independent voltage across an rppd, I = V/R. ptat: the difference of
-    two base-emitter voltages across an rppd, I = (kT/q) ln(N) / R. constant_gm: a
-    beta-multiplier on an rppd, whose current gives the pair devices a gm of 1/R times a
-    constant, read from the characterisation."""
-    r = load_ohm(sizes, corner)
+    two base-emitter voltages across an rppd, I = (kT/q) ln(N) / R. constant_gm: the bias's
+    beta-multiplier as drawn, its current read from the characterisation of its own devices
+    with their start-up leg."""
     if sizes.reference == "replica":
-        return 1 / r
+        return 1 / load_ohm(sizes, corner)
     if sizes.reference == "ptat":
-        return (corner.temp + 273.15) / r
+        return (corner.temp + 273.15) / load_ohm(sizes, corner)
     if sizes.reference == "constant_gm":
-        lo, hi = 11.0, 600.0
-        # the latch current whose devices at balance (a quarter each) have gm = 1/R
-        for _ in range(60):
-            mid = math.sqrt(lo * hi)
-            gm = device(sizes, corner, "gm_us", mid / 4) * 1e-6
-            lo, hi = (mid, hi) if gm * r < 1 else (lo, mid)
-        return math.sqrt(lo * hi)
+        return characterisation(sizes.devchar)["corners"][corner.name]["iref_ua"]
     raise SizingError(f"unknown reference {sizes.reference!r}: {', '.join(REFERENCES)}")
 
 
