@@ -1,10 +1,13 @@
 """The free-run bench's set-up and read-out, without simulation: kick time, sweep, deck,
-tail size, summary and the settled-bias check."""
+tail size, summary, the settled-bias check and the closure's bias allowance."""
 import math
+from pathlib import Path
 
 import pytest
 
-from thalcml import bench, measure
+from thalcml import bench, closure, measure, prescaler
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_kick_comes_after_eight_time_constants_of_the_clock_network():
@@ -87,3 +90,47 @@ def test_kick_before_the_bias_settled_is_caught():
     assert bench.unsettled([point(0.1, 1e9, vck=0.73 - 0.0072)]) == []
     assert len(bench.unsettled([point(0.1, 1e9, vck=0.73 - 0.0074)])) == 1
     assert len(bench.unsettled([point(0.1, 1e9, vck=0.73 + 0.0074)])) == 1
+
+
+def spread_op(corner, vcnt, supply, latch=100.0):
+    return prescaler.Spread(corner, vcnt, 0.3, latch, latch, supply, run="r")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bias_allowance_is_the_greatest_over_vcnt_in_either_order(order):
+    spread = [spread_op("tt", 0.0, 233.0), spread_op("tt", 1.2, 241.5),
+              spread_op("ss", 0.0, 260.0)][::order]
+    assert bench.bias_allowance_ua(spread, "tt") == pytest.approx(41.5)
+    assert bench.bias_allowance_ua(spread, "ss") == pytest.approx(60.0)
+
+
+def test_bias_allowance_of_a_missing_corner_fails():
+    with pytest.raises(closure.ClosureError, match="no operating point at ff"):
+        bench.bias_allowance_ua([spread_op("tt", 0.0, 233.0)], "ff")
+
+
+def test_bias_allowance_of_a_garbled_record_fails(tmp_path):
+    # the supply current under both latches, and a supply current that is not a number
+    with pytest.raises(closure.ClosureError, match="at tt the spread record gives the bias"):
+        bench.bias_allowance_ua([spread_op("tt", 0.0, 233.0), spread_op("tt", 0.6, 190.0)],
+                                "tt")
+    with pytest.raises(closure.ClosureError, match="at tt"):
+        bench.bias_allowance_ua([spread_op("tt", 0.0, math.nan)], "tt")
+    path = tmp_path / "spread_prescaler.toml"
+    text = (ROOT / prescaler.SPREAD_RECORD).read_text()
+    path.write_text(text.replace("supply_ua = 312.197", 'supply_ua = "312.197"'))
+    with pytest.raises(prescaler.PrescalerError, match="supply_ua = '312.197' is not a float"):
+        prescaler.read_spread(path)
+
+
+def test_bias_allowance_at_tt_by_hand():
+    # doc/spread_prescaler.toml at tt: 312.197 - 2 * 139.337 = 33.523 uA at Vcnt = 0,
+    # 313.215 - 2 * 139.163 = 34.889 at vdd/2 and 318.986 - 2 * 139.759 = 39.468 at vdd
+    spread = prescaler.read_spread(ROOT / prescaler.SPREAD_RECORD)
+    assert bench.bias_allowance_ua(spread, "tt") == pytest.approx(39.468, abs=1e-3)
+
+
+def test_closure_refuses_a_corner_missing_from_the_spread_before_running():
+    spread = [spread_op("tt", 0.0, 233.0)]
+    with pytest.raises(closure.ClosureError, match="no operating point at ss"):
+        bench.closure_rows(None, None, ["tt", "ss"], "r", spread)

@@ -283,7 +283,26 @@ def headroom(corner: spice.Corner, x: float, itail_a: float, vclk_v: float, tail
     return run.measures[name], name
 
 
-def closure_rows(sizes, tail: Tail, corners, run: str) -> list:
+def bias_allowance_ua(spread, corner: str) -> float:
+    """The current of the prescaler beside its two latches at a corner, that of the bias and
+    the clock level shift: the supply current of the whole prescaler at rest less both
+    latches, the most over the Vcnt settings of SPREAD (prescaler.read_spread)."""
+    found = [op.supply_ua - op.latch_ua_master - op.latch_ua_slave
+             for op in spread if op.corner == corner]
+    if not found:
+        raise closure.ClosureError(f"the spread record holds no operating point at {corner}, "
+                                   "so the bias's own current there is not known: run python "
+                                   "-m thalcml.prescaler spread --record")
+    if not all(math.isfinite(v) and v > 0 for v in found):
+        raise closure.ClosureError(f"at {corner} the spread record gives the bias "
+                                   f"{', '.join(f'{v:g}' for v in found)} uA: the supply "
+                                   "current must exceed both latches")
+    return max(found)
+
+
+def closure_rows(sizes, tail: Tail, corners, run: str, spread) -> list:
+    # every corner's allowance is known before anything runs
+    allowance = {name: bias_allowance_ua(spread, name) for name in corners}
     rows = []
     for name in corners:
         corner = spice.CORNERS[name]
@@ -301,7 +320,7 @@ def closure_rows(sizes, tail: Tail, corners, run: str) -> list:
         rows.append(closure.Row(
             corner=name,
             current_ua=max([p.idd_ua for p in free] + [p.idd_ua for p in locks])
-            + sizing.Targets().bias_ua,
+            + allowance[name],
             swing_mvpp=at_3.swing_v * 1e3 if at_3.result.locked else 0.0,
             locks_3ghz=at_3.result.locked,
             x_min_oscillates=free[0].result.oscillates,

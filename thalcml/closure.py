@@ -21,7 +21,7 @@ class ClosureError(ValueError):
 @dataclass
 class Row:
     corner: str
-    current_ua: float          # both latches as simulated, plus the bias's share
+    current_ua: float          # both latches as simulated, plus the bias's own current
     swing_mvpp: float          # lesser of the I and Q pairs at 3 GHz input, 200 mVpp, x_max
     locks_3ghz: bool           # at x_max
     x_min_oscillates: bool

@@ -6,7 +6,7 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from .. import closure, prescaler, redesign, sizing, spice
+from .. import bench, closure, prescaler, redesign, sizing, spice
 from ..files import read_toml
 from ..prescaler import DEVICES, HEADROOM_CORNERS, PHASE_V
 from ..sizing import (BAND_X, CLOCK_DC_V, COMMAND, CORNERS, L_UM, LOCKED, PAIR_FINGERS,
@@ -310,6 +310,27 @@ ATTEMPTS = {
 }
 
 
+def allowance_lines() -> list:
+    """The current that each closure row adds to its latches, from doc/spread_prescaler.toml."""
+    path = ROOT / prescaler.SPREAD_RECORD
+    if not path.exists():
+        return ["The current of the bias and the clock level shift is not known, so no row "
+                "can be made until the bias spread is run (`python -m thalcml.prescaler spread "
+                "--record`).", ""]
+    spread = prescaler.read_spread(path)
+    runs = ", ".join(sorted({op.run.split(" (")[0] for op in spread}))
+    rows = [[name, f"{bench.bias_allowance_ua(spread, name):.1f}"] for name in CORNERS]
+    return [f"The current of a row of {REFERENCE} is that of both latches on the bench plus "
+            "the current that the rest of the prescaler (the bias and the clock level shift) "
+            "draws at the same corner. That current is the supply current of the whole "
+            "prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and "
+            f"vdd, as given under Bias on the whole prescaler at every corner ({runs}). The "
+            "rows of the other attempts add the sizing's allowance of "
+            f"{Targets().bias_ua:g} µA for the bias instead, as the closure did when they were "
+            "recorded.", "",
+            *table(["corner", "bias and clock level shift (µA)"], rows)]
+
+
 def closure_section() -> list:
     """The attempts of the closure, one a reference, from doc/closure_REF.toml."""
     out = ["", "## Closure", "",
@@ -318,8 +339,7 @@ def closure_section() -> list:
            "bench at the current the reference gives there (`python -m thalcml.bench closure "
            "--reference NAME --record`). Each reference below was one attempt; its rows come "
            f"from doc/closure_NAME.toml, and each run named in its rows holds the design it "
-           f"judged. The kept reference is {REFERENCE}. Its current adds the sizing's "
-           f"allowance of {Targets().bias_ua:g} µA for the bias to the latches' own.", ""]
+           f"judged. The kept reference is {REFERENCE}.", ""] + allowance_lines()
     worst = closed().worst_corner
     for name, what in ATTEMPTS.items():
         what = what.format(worst=worst)

@@ -188,7 +188,19 @@ Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run
 
 ## Closure
 
-The current, the swing at 3 GHz input and the steering range are judged together at each corner on the schematic, with the tails and the clock bias held by the bench at the current the reference gives there (`python -m thalcml.bench closure --reference NAME --record`). Each reference below was one attempt; its rows come from doc/closure_NAME.toml, and each run named in its rows holds the design it judged. The kept reference is constant_gm. Its current adds the sizing's allowance of 100 µA for the bias to the latches' own.
+The current, the swing at 3 GHz input and the steering range are judged together at each corner on the schematic, with the tails and the clock bias held by the bench at the current the reference gives there (`python -m thalcml.bench closure --reference NAME --record`). Each reference below was one attempt; its rows come from doc/closure_NAME.toml, and each run named in its rows holds the design it judged. The kept reference is constant_gm.
+
+The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml.prescaler spread --record at commit 8d055e1). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
+
+| corner | bias and clock level shift (µA) |
+|---|---|
+| tt | 39.5 |
+| ss | 39.2 |
+| ff | 45.9 |
+| ss_cold | 23.7 |
+| ff_hot_lv | 57.1 |
+| ss_rbcs | 49.9 |
+| ff_rwcs | 39.3 |
 
 ### replica
 
