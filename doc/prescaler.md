@@ -86,11 +86,13 @@ The supply current is at least 14% under its limit of 400 µA at every corner, a
 at least 3 at every corner, with 9% to spare at ss.
 
 The latch current, I·R_L and gm·R_L that the bias gives at every corner and crossing are in
-`doc/sizing.md` (Bias on the whole prescaler at every corner). At tt and ff the latch current
-lies within 1.5% of the sizing's, and at ss 7.4% to 8.8% over it, because the 0.6 µm reference
-moves with temperature more than the sizing's model of it. gm·R_L lies between 1.43 and 1.54.
-At the crossings the reference moves further, from 0.80 of the sizing's current at ss and
-−40 °C to 1.22 at ff, 1.32 V and −40 °C with high-value resistors.
+`doc/sizing.md` (Bias on the whole prescaler at every corner). The sizing takes the current
+of the reference at each corner from a characterisation of the reference as drawn, with its
+start-up branch (`python -m thalcml.devchar`), so the latch current lies within 2.1% of the
+sizing's at tt, ss and ff and within 3.6% at the crossings. gm·R_L lies between 1.43 and 1.54
+at the locked corners. The reference gives the most current of the locked corners at ss, and
+at the crossings the latch current runs from 83.0 µA at ss and −40 °C to 210.9 µA at ff,
+1.08 V and 125 °C (`python -m thalcml.prescaler spread --record` at 8d055e1).
 
 ## Bands and lock
 
@@ -126,7 +128,11 @@ The locked points hold their last 16 output periods within 5e-5 % of 2/fin and t
 within 0.07° over the window. At ss the die runs at 1.08 V and 125 °C against its calibration
 at 1.2 V and 27 °C, and setting 2 locks from 1.6 GHz up only, where the rule predicted 1.09 GHz.
 The time-zero check at ss compares the supply current with the value of `thalcml.startup` at
-Vcnt = 0, which lies 7% under the 0.6 µm reference at ss, and the setting's Vcnt adds about 3%.
+Vcnt = 0, and the setting's Vcnt adds about 3%. At ec98919 that value took the sizing's earlier
+model of the reference, which lay 7% under the 0.6 µm reference at ss. The value now follows
+the reference as drawn, and the startup bench at ss reads 2.0% off it (`signoff sim
+signoff/prescaler.toml startup --schematic` at 61012af). The lock runs at ss have not been run
+again since.
 
 ## I/Q error
 
@@ -149,9 +155,10 @@ reported. The supply current is the mean over the window. The figures below come
 | ff | 0.709 | 0.000 | 339.0 | 0.7% |
 
 Without mismatch the outputs lie in quadrature to better than 0.001° at every corner. Note
-that at ss the supply current at time zero lies 9.0% off the value of `thalcml.startup`, close
-to the check's 10%, because the 0.6 µm reference gives 7% more latch current at ss than the
-sizing's constant-gm model of it. Over the 30 mismatch samples at tt the design does not meet
+that at ss the supply current at time zero lay 9.0% off the value of `thalcml.startup`, close
+to the check's 10%, because the sizing's model of the reference at 8d055e1 gave 7% less latch
+current at ss than the 0.6 µm reference. The model now follows the reference as drawn, and the
+iq runs have not been run again since. Over the 30 mismatch samples at tt the design does not meet
 the rows yet.
 
 | figure over 30 samples at tt | value | row |
