@@ -1,5 +1,6 @@
 """Latch sizing from equation (4): the current ratio, one prediction by hand, the ratio window,
-the current budget, and refused targets and characterisations."""
+the current budget, refused targets and characterisations, and the characterised reference
+against the drawn bias and the whole prescaler."""
 import math
 import re
 from dataclasses import replace
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from thalcml import devchar, prescaler, sizing
+from thalcml import devchar, prescaler, sizing, spice
 from thalcml.reports.sizing import report
 from thalcml.sizing import (CHARACTERISATION, CharacterisationError, SizingError, Sizes, Targets,
                             current_ratio, latch_ua, load_ohm, predict_f_osc, ratio_check, size,
@@ -299,3 +300,20 @@ def test_latch_current_against_the_spread_record():
         want = latch_ua(sizes, item.corner)
         for got in (item.latch_ua_master, item.latch_ua_slave):
             assert got == pytest.approx(want, rel=0.05), (item.corner, item.vcnt_v, got, want)
+
+
+@pytest.mark.parametrize("iref", [None, 0.0, 0.05])
+def test_a_reference_that_did_not_start_fails(tmp_path, monkeypatch, iref):
+    # the device deck reads back as characterised, the reference's deck prints IREF
+    corner = CORNERS["ss"]
+    devices = devchar.characterise(corner, tmp_path / "good")
+    measures = {} if iref is None else {"iref_ua": iref}
+
+    def fake(deck, run_dir, corner, **kwargs):
+        if "xref" in deck:
+            return spice.Result({}, "", measures)
+        return simulate(deck, run_dir, corner, **kwargs)
+    monkeypatch.setattr(devchar, "simulate", fake)
+    with pytest.raises(spice.SpiceError, match="did not start"):
+        devchar.characterise(corner, tmp_path / "bad")
+    assert devices[-2] == "iref_ua = 2.46429"
