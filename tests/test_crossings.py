@@ -100,18 +100,18 @@ def test_crossing_without_its_verdicts_fails(text):
         crossings.strict_verdicts(text, "freerun", "ss_cold")
 
 
-IQ = ("iq {corner}: vcnt_v=0.63778, idd0_err_pct=3.7624, vgref0_err_pct=0.44385, "
+IQ = ("iq {corner}: vcnt_v=0.63778, idd0_ua=300.1, vgref0_v=0.2890, idd0_err_pct=3.7624, vgref0_err_pct=0.44385, "
       "idd_ua=436.25, rising_deg=1.011e-06, falling_deg=9.7788e-07, dft_phase_deg=90, "
       "error_deg=1.011e-06\n"
       "row iq_error_corners, met on the schematic: 1.01104e-06 deg (at most 4) at {corner}\n")
-IQ_LOG = ("SIGNOFF_CORNER={corner}\nvcnt_v = 0.63778\nidd0_err_pct = 3.7624\n"
+IQ_LOG = ("SIGNOFF_CORNER={corner}\nvcnt_v = 0.63778\nidd0_ua = 300.1\nvgref0_v = 0.289\nidd0_err_pct = 3.7624\n"
           "vgref0_err_pct = 0.44385\nidd_ua = 436.25\nrising_deg = 1.011e-06\n"
           "falling_deg = 9.7788e-07\ndft_phase_deg = 90\nerror_deg = 1.011e-06\n")
 # at ss_cold the made-up run fails its time-zero check, as the schematic's run did
 IQ_FAILED = ("iq {corner}: the command of bench iq exited with 1: prescaler_iq: at time zero "
              "idd0_err_pct = 58.8, more than 50%: the operating point is not the running bias\n"
              "row iq_error_corners, not measured: 1 of 1 runs gave no value: at {corner}\n")
-IQ_FAILED_LOG = ("vcnt_v = 0.637783\nidd0_err_pct = 58.7991\nvgref0_err_pct = 2.05477\n"
+IQ_FAILED_LOG = ("vcnt_v = 0.637783\nidd0_ua = 100.2\nvgref0_v = 0.3601\nidd0_err_pct = 58.7991\nvgref0_err_pct = 2.05477\n"
                  "idd_ua = 210.897\nerror_deg = 4.22419e-07\nprescaler_iq: at time zero "
                  "idd0_err_pct = 58.8, more than 50%: the operating point is not the running "
                  "bias\n")
@@ -219,8 +219,10 @@ def test_report_section_of_the_whole_prescaler(tmp_path, monkeypatch):
     startup = lines.index("| crossing | startup rows missed |")
     assert lines[startup + 2:startup + 6] == [f"| {corner} | startup_idd 19.7476 % (≤ 10) |"
                                               for corner in crossings.CROSSINGS]
-    assert lines[-4].startswith("| ss_cold | 0.638 | 0.000 | 210.9 | 58.8 | 2.1 | at time zero")
-    assert lines[-1] == "| ff_rwcs | 0.638 | 0.000 | 436.2 | 3.8 | 0.4 | ran, none missed |"
+    assert lines[-4].startswith("| ss_cold | 0.638 | 0.000 | 210.9 | 100.2 | 58.8 | 0.3601 | 2.1 | "
+                                "at time zero")
+    assert lines[-1] == ("| ff_rwcs | 0.638 | 0.000 | 436.2 | 300.1 | 3.8 | 0.2890 | 0.4 | "
+                         "ran, none missed |")
 
 
 def test_iq_log_missing_or_garbled_fails(tmp_path):

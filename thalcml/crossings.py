@@ -25,7 +25,8 @@ WHOLE_FIGURES = {
     "startup": ("idd_ua", "vb1_v", "vb2_v", "vgref_v",
                 "expected_idd_ua", "expected_vb1_v", "expected_vb2_v", "expected_vgref_v",
                 "idd_err_pct", "vb1_err_pct", "vb2_err_pct", "vgref_err_pct"),
-    "iq": ("vcnt_v", "idd0_err_pct", "vgref0_err_pct", "idd_ua", "error_deg"),
+    "iq": ("vcnt_v", "idd0_ua", "vgref0_v", "idd0_err_pct", "vgref0_err_pct", "idd_ua",
+           "error_deg"),
 }
 # The iq bench's command fails a run that misses its time-zero check or its lock, and signoff
 # then gives its rows no value. The figures found before the failure and the reason stand in

@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .. import closure, spice
+from .. import closure, lockrun, spice
 from ..crossings import CROSSINGS, WHOLE, WHOLE_CONFIG, read_prescaler, read_primitives
 
 PRESCALER = Path("doc/closure_constant_gm.toml")
@@ -55,19 +55,21 @@ def whole(path: Path = WHOLE) -> list:
 
     out += ["", "The iq bench runs at 2 GHz input from the operating point, with the Vcnt of the "
             "band setting of the same process at 2 GHz (`design/bands.toml`). A run whose supply "
-            "current or reference gate at time zero lies more than 10% off the value of "
-            "`thalcml.startup`, or that does not lock, fails, and its figures come from its "
-            "own log.", "",
+            "current or reference gate at time zero lies more than "
+            f"{lockrun.TIME_ZERO_PCT:g}% off the value of `thalcml.startup` (the time-zero "
+            "check's bound between the running bias and the dead reference), or that does not "
+            "lock, fails, and its figures come from its own log.", "",
             "| crossing | Vcnt (V) | I/Q error (°) | supply current (µA) | at time zero, "
-            "supply current off (%) | at time zero, reference gate off (%) | run |",
-            "|---|---|---|---|---|---|---|"]
+            "supply current (µA) | off (%) | at time zero, reference gate (V) | off (%) | run |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for corner in CROSSINGS:
         f = figures["iq", corner]
         error = "—" if math.isnan(f["error_deg"]) else f"{f['error_deg']:.3f}"
         run = f["verdict"] if f["verdict"] != "ran" else \
             f"ran, {missed_rows(rows, 'iq', corner)} missed"
         out.append(f"| {corner} | {f['vcnt_v']:.3f} | {error} | {f['idd_ua']:.1f} | "
-                   f"{f['idd0_err_pct']:.1f} | {f['vgref0_err_pct']:.1f} | {run} |")
+                   f"{f['idd0_ua']:.1f} | {f['idd0_err_pct']:.1f} | {f['vgref0_v']:.4f} | "
+                   f"{f['vgref0_err_pct']:.1f} | {run} |")
     return out
 
 
