@@ -19,16 +19,25 @@ BOUND = lockrun.TIME_ZERO_PCT
 DEAD = ".ic v(xdut.vgref)=0"
 
 
-def time_zero_run(netlist: Path, corner: str, run_dir: Path, extra=()) -> dict:
-    """The time-zero figures of the lock deck at 2 GHz, cut to four steps."""
+REFERENCE = "@n.xdut.xbias.xmp1.nsg13_lv_pmos[ids]"
+STARTUP = "@n.xdut.xbias.xms3.nsg13_lv_nmos[ids]"
+
+
+def time_zero_run(netlist: Path, corner: str, run_dir: Path, extra=(), stop="4 / (48 * fin)"):
+    """The time-zero figures of the lock deck at 2 GHz, cut to STOP, with the currents of the
+    reference (MP1) and of the start-up device (MS3) at time zero in uA, and the waves."""
     deck = spice.set_params(lockrun.DECK.read_text(), {"fin": 2e9, "vcnt_v": 0.65})
-    deck = deck.replace(".csparam tstop = {144 / fin}", ".csparam tstop = {4 / (48 * fin)}")
-    assert "4 / (48 * fin)" in deck
+    deck = deck.replace(".csparam tstop = {144 / fin}", f".csparam tstop = {{{stop}}}")
+    deck = deck.replace("save v(i)", f"save {REFERENCE} {STARTUP} v(i)")
+    assert stop in deck and REFERENCE in deck
     c = spice.CORNERS[corner]
     waves = spice.simulate_under(f"time zero at {corner}",
                                  [c.header().rstrip("\n"), ".option seed=1", *extra], deck,
                                  run_dir, include=[netlist]).vectors
-    return lockrun.time_zero(waves, corner)
+    zero = lockrun.time_zero(waves, corner)
+    zero["reference_ua"] = float(waves[f"i({REFERENCE})"][0]) * 1e6
+    zero["startup_ua"] = float(waves[f"i({STARTUP})"][0]) * 1e6
+    return zero, waves
 
 
 @pytest.fixture(scope="module")
@@ -38,23 +47,48 @@ def dead_netlist(tmp_path_factory):
     return netlisted(tmp_path_factory.mktemp("dead"), FAULT) / "prescaler.spice"
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_dead_reference_fails_the_check(dead_netlist, corner, tmp_path):
-    zero = time_zero_run(dead_netlist, corner, tmp_path, [DEAD])
+    zero, _ = time_zero_run(dead_netlist, corner, tmp_path, [DEAD])
     print(corner, zero)
     # dead: the level shift, the VREF divider and the start-up source draw some 10 uA
-    assert zero["idd0_ua"] < 20 and zero["vgref0_v"] < 0.01
+    assert zero["idd0_ua"] < 20 and zero["vgref0_v"] < 0.01 and zero["reference_ua"] < 0.1
     failure = lockrun.dead_at_time_zero(zero)
     assert failure and "idd0_err_pct" in failure and "vgref0_err_pct" in failure
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_dead_reference_stays_dead_once_released(dead_netlist, tmp_path):
+    zero, waves = time_zero_run(dead_netlist, "ss", tmp_path, [DEAD], stop="40 / fin")
+    assert waves["time"][-1] == pytest.approx(20e-9, rel=1e-3)
+    print(zero, float(max(waves["v(xdut.vgref)"])), float(-waves["i(vdd)"][-1] * 1e6))
+    assert max(waves["v(xdut.vgref)"]) < 0.05
+    assert -waves["i(vdd)"][-1] * 1e6 < 20
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_nodeset_alone_converges_to_the_running_bias(dead_netlist, corner, tmp_path):
+    # the reason DEAD is an .ic: on the same copy a .nodeset does not hold the dead state
+    zero, _ = time_zero_run(dead_netlist, corner, tmp_path, [DEAD.replace(".ic", ".nodeset")])
+    print(corner, zero)
+    assert lockrun.dead_at_time_zero(zero) is None
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_running_bias_passes_the_check(corner, tmp_path):
     netlist = ROOT / "build" / "netlist" / "prescaler.spice"
-    zero = time_zero_run(netlist, corner, tmp_path)
+    zero, _ = time_zero_run(netlist, corner, tmp_path)
     print(corner, zero)
     assert lockrun.dead_at_time_zero(zero) is None
     assert zero["idd0_err_pct"] < 15 and zero["vgref0_err_pct"] < 15
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_startup_leg_off_while_running(corner, tmp_path):
+    # MS3 must not feed the running reference: under 1% of MP1's current
+    netlist = ROOT / "build" / "netlist" / "prescaler.spice"
+    zero, _ = time_zero_run(netlist, corner, tmp_path)
+    print(corner, zero)
+    assert abs(zero["startup_ua"]) < 0.01 * zero["reference_ua"]
 
 
 def figures(idd_scale: float, vgref_scale: float) -> dict:

@@ -116,62 +116,91 @@ The lock bench (`benches/prescaler_lock.py` on `benches/prescaler_lock.sp`) runs
 grid points of the lock row at the corner's own supply and temperature with the band's setting,
 and both settings at a handover, from the operating point with the time-zero check of the iq
 bench. The figures below come from `signoff sim signoff/prescaler.toml lock --schematic` at
-ec98919.
+9558a3d. Each of the 78 runs gives a value.
 
 | corner | grid points locked | points that fail | most supply current while dividing (µA) |
 |---|---|---|---|
 | tt | 26 of 26 | none | 319.7 |
-| ss | 18 of 26 | 1.4 and 1.5 GHz: setting 2 (0.679 V) does not lock, an output period 43% and 40% off 2/fin; 2.5 to 3.0 GHz: setting 3 (0.886 V) locks, but the run fails its time-zero check, the supply current 10.7% off | 338.9 |
+| ss | 24 of 26 | 1.4 and 1.5 GHz: setting 2 (0.679 V) does not lock, an output period 43% and 40% off 2/fin | 338.9 |
 | ff | 26 of 26 | none | 340.0 |
 
 The locked points hold their last 16 output periods within 5e-5 % of 2/fin and their phase
 within 0.07° over the window. At ss the die runs at 1.08 V and 125 °C against its calibration
 at 1.2 V and 27 °C, and setting 2 locks from 1.6 GHz up only, where the rule predicted 1.09 GHz.
-The time-zero check at ss compares the supply current with the value of `thalcml.startup` at
-Vcnt = 0, and the setting's Vcnt adds about 3%. At ec98919 that value took the sizing's earlier
-model of the reference, which lay 7% under the 0.6 µm reference at ss. The value now follows
-the reference as drawn, and the startup bench at ss reads 2.0% off it (`signoff sim
-signoff/prescaler.toml startup --schematic` at 61012af). The lock runs at ss have not been run
-again since.
 
 ## I/Q error
 
 The iq bench (`benches/prescaler_lock.sp`, run by `benches/prescaler_iq.py`) drives CLK and CLKB
 at 2 GHz, 400 mVpp for 16 input cycles and then 200 mVpp for 32 cycles of settling and a window
-of 96 input cycles, with a step of at most a 48th of the input period. Vcnt was the corner's
-value in the interim table of that run, where the corner's free-run sweep gave 1 GHz; the
-bench now takes the band's setting of `design/bands.toml`. The run
-starts from the operating point. At time zero the supply current and the reference's gate must
-lie within 10% of the values of `thalcml.startup`, and the divider must hold lock in the window,
-or the run fails. The error pairs each crossing of I with the next crossing of Q in the same
-direction over the last 16 output cycles, and the worse of the rising and falling edges is
-reported. The supply current is the mean over the window. The figures below come from
-`signoff sim signoff/prescaler.toml iq --schematic` at 8d055e1.
+of 96 input cycles, with a step of at most a 48th of the input period, at the band's setting of
+`design/bands.toml`. The run starts from the operating point with the time-zero check below,
+and the divider must hold lock in the window, or the run fails. The error pairs each crossing
+of I with the next crossing of Q in the same direction over the last 16 output cycles, and the
+worse of the rising and falling edges is reported. The supply current is the mean over the
+window. The figures below come from `signoff sim signoff/prescaler.toml iq --schematic` at
+9558a3d, the 30 samples with `--corner tt --samples 30`.
 
-| corner | Vcnt (V) | error (°) | supply current (µA) | supply current at time zero, off `thalcml.startup` |
-|---|---|---|---|---|
-| tt | 0.648 | 0.000 | 316.3 | 0.9% |
-| ss | 0.612 | 0.000 | 334.5 | 9.0% |
-| ff | 0.709 | 0.000 | 339.0 | 0.7% |
+| corner | Vcnt (V) | error (°) | supply current (µA) |
+|---|---|---|---|
+| tt | 0.659 | 0.000 | 316.7 |
+| ss | 0.679 | 0.000 | 336.5 |
+| ff | 0.641 | 0.000 | 336.8 |
 
-Without mismatch the outputs lie in quadrature to better than 0.001° at every corner. Note
-that at ss the supply current at time zero lay 9.0% off the value of `thalcml.startup`, close
-to the check's 10%, because the sizing's model of the reference at 8d055e1 gave 7% less latch
-current at ss than the 0.6 µm reference. The model now follows the reference as drawn, and the
-iq runs have not been run again since. Over the 30 mismatch samples at tt the design does not meet
-the rows yet.
+Without mismatch the outputs lie in quadrature to better than 0.001° at every corner. Over the
+30 mismatch samples at tt every sample gives a value, and the design does not meet the I/Q row
+yet. The mean of each figure over the samples is given beside its spread. The kit draws each
+resistor's mismatch with a mean of one standard deviation (`thalcml:find:resistor_mismatch_mean`),
+which moves the mean latch current by about 0.1%.
 
 | figure over 30 samples at tt | value | row |
 |---|---|---|
 | samples above 4° | 6 (samples 1, 4, 18, 22, 25, 27) | iq_error, at most 4° |
-| worst error | 6.50° (sample 4) | |
-| mean and σ of the error | 2.74°, 1.58° | |
-| supply current in the window | mean 320.0 µA, σ 6.4%, least 268.9 µA, most 350.8 µA | supply_current_mismatch, at most 400 µA |
-| samples failing the time-zero check | 3 (samples 2, 3 and 9, the supply current 11.3% to 14.2% off at time zero) | |
+| error | worst 6.31° (sample 4), mean 2.69°, σ 1.49° | |
+| supply current in the window | mean 320.3 µA, σ 6.4%, least 269.3 µA, most 351.1 µA (sample 9) | supply_current_mismatch, at most 400 µA |
+| supply current at time zero | mean 318.5 µA (2.2% over `thalcml.startup`), least 267.9 µA, most 348.8 µA | |
+| reference gate at time zero | mean 0.2905 V, σ 4.7 mV, least 0.2820 V, most 0.2991 V | |
+| samples failing the time-zero check | none | |
 
-Every sample draws less than 400 µA, but the rows give no value for the three samples that
-fail the time-zero check, so both rows fail on them. Those samples still divide, and their
-reference gate lies within 3.1% of its value.
+## Time-zero check
+
+A lock-type run starts from the ngspice operating point, which can sit in the β-multiplier's
+zero-current state, because the operating point needs no start-up path to reach the running
+one. The iq and lock benches therefore compare the supply current and VGREF at time zero with
+the values of `thalcml.startup` at the corner (`thalcml.lockrun`). A run in which either lies
+more than 50% off fails as not running. The bound was set between the two states below.
+
+The running state was read from every run of the iq and lock benches above and from the iq
+bench at the four crossings (`python -m thalcml crossings prescaler` at 9558a3d).
+
+| running state | runs | supply current at time zero (µA) | off (%) | VGREF at time zero (V) | off (%) |
+|---|---|---|---|---|---|
+| tt, 30 mismatch samples | iq | 267.9 to 348.8, mean 318.5 | 0.1 to 14.0, mean 5.6 | 0.2820 to 0.2991, mean 0.2905 | 0.0 to 3.1, mean 1.4 |
+| tt, ss, ff | iq | 314.9, 334.0, 335.2 | 1.0, 0.3, 0.8 | 0.2902, 0.2741, 0.2897 | 0.3, 0.4, 0.1 |
+| tt, ss, ff, 78 grid points | lock | 312.3 to 338.3 | at most 2.1 | 0.2741 to 0.2901 | at most 0.4 |
+| ss_cold, ff_hot_lv, ss_rbcs, ff_rwcs | iq | 190.3, 469.9, 410.5, 309.2 | 1.0, 1.2, 1.1, 2.3 | 0.3619, 0.2013, 0.2872, 0.2884 | 0.1, 0.6, 0.4, 0.8 |
+
+With a working start-up leg the zero-current state is no DC solution, so it was forced on a copy
+of the schematic with the start-up leg's fault patch (`tests/faults/bias_startup_open.patch`,
+MS3 cut from pref), at Vcnt = 0.65 V. A `.nodeset` of VGREF at 0 V on that copy still converged
+to the running bias at tt, ss and ff (314.6, 333.1 and 314.8 µA), because ngspice's gmin stepping
+finds the running state. The state was therefore forced by an `.ic` of VGREF at 0 V, which
+holds the node during the operating point and releases it at time zero. The reference then
+carries 3 nA at tt (MP1) against 2.29 µA running, VGREF stays under 25 mV over 20 ns, and the
+supply current is that of the clock level shift, the VREF divider and the start-up source.
+
+| dead state | supply current at time zero (µA) | off (%) | VGREF at time zero (V) | off (%) |
+|---|---|---|---|---|
+| tt | 9.2 | 97.0 | 0 | 100 |
+| ss | 14.2 | 95.3 | 0 | 100 |
+| ff | 12.2 | 96.4 | 0 | 100 |
+
+The running states lie at most 14.0% off (a mismatch sample at tt), and the dead state at least
+95.3% off, so the bound of 50% leaves some 36 points to the running spread and 45 to the dead
+state. The startup rows keep their own 10% against `thalcml.startup`. The dead state at tt and ss
+is run by `tests/test_time_zero.py` on its own patched copy, and must fail the check. Note that
+on the patched copy at ff the running state draws 314.8 µA against the 335.4 µA of the design,
+because MS3 still passes 69 nA into VGREF in the running state at ff (its gate su at 0.55 V)
+and lifts the reference current by about 7% (`thalcml:miss:test_startup_leg_off_while_running[ff]`).
 
 The share of each group of devices in the spread was found by rerunning the 30 samples with the
 mismatch of one group only (`python -m thalcml.mismatch_share`, the other devices at
