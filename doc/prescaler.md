@@ -181,22 +181,22 @@ bench at the four crossings (`python -m thalcml crossings prescaler` at 9558a3d)
 
 With a working start-up leg the zero-current state is no DC solution, so it was forced on a copy
 of the schematic with the start-up leg's fault patch (`tests/faults/bias_startup_open.patch`,
-MS3 cut from pref), at Vcnt = 0.65 V. A `.nodeset` of VGREF at 0 V on that copy still converged
-to the running bias at tt, ss and ff (314.6, 333.1 and 314.8 µA), because ngspice's gmin stepping
-finds the running state. The state was therefore forced by an `.ic` of VGREF at 0 V, which
-holds the node during the operating point and releases it at time zero. The reference then
-carries 3 nA at tt (MP1) against 2.29 µA running, VGREF stays under 25 mV over 20 ns, and the
-supply current is that of the clock level shift, the VREF divider and the start-up source.
+MS3 cut from pref), at Vcnt = 0.65 V (`pytest tests/test_time_zero.py -s` at 142e54e). A
+`.nodeset` of VGREF at 0 V on that copy still converged to the running bias at tt, ss and ff
+(314.6, 333.1 and 314.8 µA), because ngspice's gmin stepping finds the running state. The state
+was therefore forced by an `.ic` of VGREF at 0 V, which holds the node during the operating
+point and releases it at time zero. The reference (MP1) then carries 3 nA at tt against 2.29 µA
+running, and once released at ss VGREF stays under 25 mV and the supply current at 14.2 µA over
+20 ns. That current is drawn by the clock level shift, the VREF divider and the start-up source.
 
 | dead state | supply current at time zero (µA) | off (%) | VGREF at time zero (V) | off (%) |
 |---|---|---|---|---|
 | tt | 9.2 | 97.0 | 0 | 100 |
-| ss | 14.2 | 95.3 | 0 | 100 |
-| ff | 12.2 | 96.4 | 0 | 100 |
+| ss | 14.2 | 95.7 | 0 | 100 |
+| ff | 12.2 | 96.3 | 0 | 100 |
 
 The running states lie at most 14.0% off (a mismatch sample at tt), and the dead state at least
-95.3% off, so the bound of 50% leaves some 36 points to the running spread and 45 to the dead
-state. The startup rows keep their own 10% against `thalcml.startup`. The dead state at tt and ss
+95.7% off, so the bound of 50% leaves 36 points to the running spread and 46 to the dead state. The startup rows keep their own 10% against `thalcml.startup`. The dead state at tt and ss
 is run by `tests/test_time_zero.py` on its own patched copy, and must fail the check. Note that
 on the patched copy at ff the running state draws 314.8 µA against the 335.4 µA of the design,
 because MS3 still passes 69 nA into VGREF in the running state at ff (its gate su at 0.55 V)
