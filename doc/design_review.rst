@@ -713,17 +713,164 @@ open until the part is built and passes.
        Covered by the startup rows, whose expected supply current counts the units.
    * - I1
      - The time-zero check of the iq bench fails mismatch samples whose bias runs.
-     - At tt 8 of 30 samples draw 10.7% to 17.9% more or less than thalcml.startup expects at
-       time zero, with VGREF within 5.3%. Each of them divides, and draws 286 to 400 µA in the
-       window (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94).
-     - Rows iq_error and supply_current_mismatch have no value for those samples, so both fail
-       for the check rather than for their own figures.
-     - None in the bench, because the 10% window is what tells the reference's zero-current
-       state from a running bias. The larger reference devices of the redesign took the
-       failing samples from 8 to 3 (``signoff sim signoff/prescaler.toml iq --schematic`` at
-       8d055e1), whose supply current lies 11.3% to 14.2% off at time zero.
-     - The /schematic rows of both. Pending: ``prescaler:spec:iq_error/schematic``,
-       ``prescaler:spec:supply_current_mismatch/schematic``.
+     - At tt 8 of 30 samples drew 10.7% to 17.9% more or less than thalcml.startup expects at
+       time zero, with VGREF within 5.3%. Each of them divided, and drew 286 to 400 µA in the
+       window (``signoff sim signoff/prescaler.toml iq --schematic`` at fd25a94). After the
+       redesign 3 samples still failed (11.3% to 14.2%), as did the ss lock runs at 2.5 to
+       3.0 GHz (10.7%) and the crossings ss_cold, ff_hot_lv and ff_rwcs (13.5% to 21%).
+     - Rows iq_error, supply_current_mismatch, lock_range and supply_current_locked had no
+       value for those runs, so they failed for the check rather than for their own figures.
+     - The check's job is to tell the running bias from the reference's zero-current state,
+       so its bound is set between the two states as measured. Running states lie at most
+       14.0% off (a sample at tt), the dead state, forced on a patched copy, at least 95.7%
+       off, and the bound is 50% (``doc/prescaler.md``, Time-zero check). The startup rows
+       keep their 10%. The sizing's model of the reference, 7% off at ss, was corrected from
+       a characterisation of the reference as drawn (row X9). Every sample and every lock
+       run now gives a value (``signoff sim signoff/prescaler.toml iq --schematic`` and
+       ``lock --schematic`` at 9558a3d).
+     - ``tests/test_time_zero.py`` (the dead state at tt, ss and ff fails, the running bias
+       passes, a case 15% off passes, figures just past the bound on each side, an undecided
+       figure fails, a missing ``i(vdd)`` or ``v(xdut.vgref)`` fails),
+       ``tests/test_iq_bench.py``, ``tests/test_lock_bench.py``.
+   * - I2
+     - The package's commands form an import circle.
+     - ``thalcml.commands`` imports ``sizing``, ``bench``, ``prescaler`` and ``crossings``, and
+       each of those ended in a ``__main__`` block that imported ``thalcml.commands``. The
+       circle held only because the block runs after the module has loaded, and a move of
+       that import to module level breaks every command.
+     - A command that does not start, and a layering that no test held.
+     - The four commands run as ``python -m thalcml sizing|bench|prescaler|crossings`` from
+       the package's one entry, and the library modules lost their ``__main__`` blocks. Only
+       ``thalcml.__main__`` imports ``thalcml.commands``.
+     - ``tests/test_layers.py``, which builds the import graph of every module from its source
+       (imports inside functions and ``__main__`` blocks included) and fails on a circle or an
+       import of a higher layer, with checker tests on made-up packages (a two- and a
+       three-module circle, an acyclic set, a garbled module).
+   * - I3
+     - The sizing closure counts the bias at the sizing's allowance of 100 µA, not at what the
+       drawn bias draws.
+     - The closure's ff row read 408.3 µA over its 400 µA, while the redesigned bias and the
+       clock level shift draw 45.9 µA at ff on the whole prescaler at rest
+       (``python -m thalcml.bench closure --record`` at 8d055e1).
+     - A closure that fails a row the drawn design meets, so that a lever is spent on it.
+     - Each row of the constant-gm closure adds the measured current of the bias and the
+       level shift at its corner, the supply current of the whole prescaler at rest less both
+       latches, the most over Vcnt (39.5 µA at tt, 39.2 µA at ss, 45.9 µA at ff). A corner
+       missing from that record fails by name. The ff row now reads 348.0 µA.
+     - ``tests/test_bench.py`` (the greatest over Vcnt in either order, a missing corner, a
+       garbled record, tt by hand), ``doc/sizing.md``, Closure.
+   * - X1
+     - Three times the gate area does not bring the I/Q error within the row, because the 30
+       fixed samples are one draw and the extracted netlist meets them as a fresh one.
+     - With the error scaling as 1/√area, the worst samples seen (6.50°, 7.34° and 7.87° over
+       three seed sets) become 3.75°, 4.24° and 4.54° at three times the area. Extraction
+       renumbers the devices, so the same seeds land on other devices.
+     - The binding row iq_error fails on the extracted prescaler even where the schematic
+       passes on its fixed samples.
+     - The second redesign: the worst of the 30 fixed samples within 3.5° and of two further
+       sets of 30 (seeds 1001 to 1030 and 2001 to 2030) within 4°, with about five times the
+       gate area, W and L scaled together, and the MIM over the circuit.
+     - Not built yet (the second redesign). The iq bench at tt reads 6 of 30 samples above 4°
+       (worst 6.31°, sample 4) at 9558a3d (``signoff sim signoff/prescaler.toml iq --schematic --corner tt --samples 30``). Pending: ``prescaler:spec:iq_error/schematic``.
+   * - X2
+     - The supply current misses at the crossings with low-value resistors.
+     - The constant-gm reference draws as 1/R², and rppd falls from 286 to 234 Ω/sq, so ss
+       with low-value resistors reaches 404 to 503 µA by scaling. The freerun bench read
+       414.8 µA at ss, 1.08 V, 125 °C and 479.8 µA at ff, 1.08 V, 125 °C.
+     - The supply current row at those crossings, and the second redesign's target of at most
+       400 µA there.
+     - A target of the second redesign, with three recorded attempts before a listing.
+     - Not built yet (the second redesign). Pending: ``thalcml:crossing:prescaler:ss_rbcs``,
+       ``thalcml:crossing:prescaler:ff_hot_lv``.
+   * - X3
+     - The CI budget does not close at the drawn device count.
+     - 61 devices against the 37 of the plan's timing scale 101 CPU-minutes to about 167 (83
+       minutes on 2 cores). The project's estimate for the extracted netlist is 131
+       CPU-minutes (71 minutes on 2 cores).
+     - CI on two cores runs past its hour once the extracted prescaler is signed off.
+     - The free-run bench from the operating point, a step of T/32 only where a bench kind
+       agrees with T/256, fewer and wider fingers where the layout allows, and the stretch
+       rows in their short forms. No row, corner or grid point is dropped.
+     - Not built yet. ``doc/budget.md``. Pending: ``thalcml:budget:extracted_prescaler``.
+   * - X4
+     - The band table was made before the changes that move it, with a margin of about 9 mV
+       of Vcnt.
+     - At ss the lower lock edge moved 10.7% between 0.66 and 0.679 V. The second redesign
+       and the 10 fF closure both move the free-run curve after the table exists.
+     - The lock row fails at a handover on a table made from other sizes.
+     - The redesign first, then the table. The table and its characterisation are generated
+       after every change of sizes in the same landing, and a stale table fails a test.
+     - Not built yet. Pending: ``thalcml:bands:stale_table``, ``prescaler:spec:lock_range/schematic``.
+   * - X5
+     - A dead state forced with a ``.nodeset`` cannot fail the time-zero check.
+     - With a working start-up leg the zero-current state is no DC solution, so ngspice
+       releases the nodeset and converges to the running bias, about 320 µA at tt.
+     - The check's test would pass a check that cannot tell the two states apart.
+     - The start-up leg's fault patch on a copy, with the reference's gate held at 0 V. A
+       ``.nodeset`` of VGREF at 0 V still converged to the running bias with the patch at tt,
+       ss and ff (314.6, 333.1 and 314.8 µA at time zero), because ngspice's gmin stepping finds the running state, so the
+       state is forced with an ``.ic`` of VGREF at 0 V. The forced run is shown dead first
+       (9.2, 14.2 and 12.2 µA at tt, ss and ff, the reference at 3 nA at tt, ``pytest tests/test_time_zero.py -s`` at 142e54e), and stays dead over 20 ns.
+     - ``tests/test_time_zero.py`` (the dead state at tt and ss fails, the running bias at tt
+       and ss passes, figures just past the bound on each side). ``doc/prescaler.md``,
+       Time-zero check.
+   * - X6
+     - A Metal4 VSS sheet under the MIM adds about 90 fF to a bottom plate, which the kit's
+       MIM model lacks (minor).
+     - With the bottom plate on the gate side the gates get 0.873 of the input, not 0.914.
+     - The clock gain of the extracted prescaler falls under the 0.9 of the second redesign.
+     - The bottom plate on the input pin and the top plate on the gates. The input's 0.24 pF a
+       pin is counted in the VCO's joint bench.
+     - Not built yet (the prescaler's layout). Pending: ``thalcml:layout:prescaler``,
+       ``thalcml:vco:joint_bench``.
+   * - X7
+     - An active clock buffer costs more current than the row allows (minor).
+     - Its tail needs at least 93 µA for 69 fF of gate load at 3 GHz, and 223 µA at four
+       times the gate area, so 412 to 542 µA at tt.
+     - The supply current row.
+     - Dropped as a lever.
+     - None needed.
+   * - X8
+     - The kit's resistor mismatch draws have a mean of one standard deviation (minor).
+     - Over 40 draws rhigh read +1.0% mean against a σ of 0.94%, so the sample spread is not
+       centred on tt.
+     - The mismatch figures carry an offset that is not mismatch.
+     - The kit's model files were read, and 200 fixed-seed draws at tt were run
+       (``python -m thalcml.resistor_mismatch`` at 439ec66). The kit draws each resistor's
+       number of standard deviations with a mean of one while it centres the MOS draws, so
+       R3 reads +0.65% (σ 1.04%), R1 +0.06% (σ 0.40%) and R_L +0.27% (σ 0.56%). With the
+       reference in strong inversion that moves the mean latch current by 0.11%, well under
+       the 6.4% σ of the supply current. The sample mean is given beside each mismatch
+       figure in ``doc/prescaler.md``.
+     - ``tests/test_resistor_mismatch.py``, ``doc/resistor_mismatch.toml``. Pending:
+       ``thalcml:find:resistor_mismatch_mean``.
+   * - X9
+     - The startup rows' 10% stands against a model of the reference that is 7 to 11% off at
+       ss (minor).
+     - The 0.6 µm reference gives 147 µA a latch at ss against the 137 µA of the sizing's
+       model.
+     - The startup rows at ss and the time-zero figures at ss read the model's error, not
+       the design's.
+     - The reference is characterised as drawn, with its start-up leg, at every corner and crossing
+       (``python -m thalcml.devchar``), and the sizing takes its current from that
+       characterisation. The predicted latch current at ss is now 150.0 µA against 146.9 to 148.8
+       µA on the whole prescaler, and the startup bench reads 2.0% off at ss and 1.2% at ss_cold
+       (``signoff sim signoff/prescaler.toml startup --schematic`` at 61012af). The bound of the
+       startup rows stays at 10%.
+     - ``tests/test_sizing.py`` (the characterised reference is the drawn one, the latch current against
+       the spread record within 5%, the reference against the whole prescaler at ss), the startup
+       rows.
+   * - X10
+     - A band rule that reads lock ranges at the corner makes the lock row pass by
+       construction (minor).
+     - The corner's own lock sweep chooses the settings that the lock bench of that corner
+       then judges.
+     - The lock row passes without showing that the bands hold.
+     - The rule calibrates at 1.2 V and 27 °C from free-run data and never sees a lock sweep
+       (``thalcml.bands``). A guard band from a characterisation of how far the edges move is
+       not built yet.
+     - ``tests/test_bands.py`` for the rule. Pending: ``thalcml:bands:guard_band``,
+       ``thalcml:crossing:prescaler:lock``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave
