@@ -722,8 +722,8 @@ open until the part is built and passes.
        value for those runs, so they failed for the check rather than for their own figures.
      - The check's job is to tell the running bias from the reference's zero-current state,
        so its bound is set between the two states as measured. Running states lie at most
-       14.0% off (a sample at tt), the dead state, forced on a patched copy, at least 95.7%
-       off, and the bound is 50% (``doc/prescaler.md``, Time-zero check). The startup rows
+       17.2% off (a sample of a fresh set at tt), the dead state, forced on a patched copy, at
+       least 95.7% off, and the bound is 50% (``doc/prescaler.md``, Time-zero check). The startup rows
        keep their 10%. The sizing's model of the reference, 7% off at ss, was corrected from
        a characterisation of the reference as drawn (row X9). Every sample and every lock
        run now gives a value (``signoff sim signoff/prescaler.toml iq --schematic`` and

@@ -16,7 +16,7 @@ SETTLED_INPUT_CYCLES = 48
 STEPS_PER_INPUT_CYCLE = 48
 # ngspice may land a step a hair past its maximum at a breakpoint
 STEP_SLACK = 1.001
-# Running states read up to 14% off thalcml.startup (a mismatch sample at tt) and the dead
+# Running states read up to 17% off thalcml.startup (a mismatch sample at tt) and the dead
 # reference at least 95% (doc/prescaler.md, Time-zero check), so 50% lies well between.
 TIME_ZERO_PCT = 50.0
 LOCKED = ("tt", "ss", "ff")

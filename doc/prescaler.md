@@ -161,6 +161,17 @@ which moves the mean latch current by about 0.1%.
 | reference gate at time zero | mean 0.2905 V, σ 4.7 mV, least 0.2820 V, most 0.2991 V | |
 | samples failing the time-zero check | none | |
 
+Two fresh sets of 30 samples (`--seed 1001` and `--seed 2001` on the same command, seeds
+10010001 to 10010030 and 20010001 to 20010030) read the same way. Every sample of the three
+sets draws less than 380 µA, 5% under the row's limit, so the row supply_current_mismatch is
+met on the schematic with the margins of the plan. The I/Q row misses on each set.
+
+| set of 30 at tt | samples above 4° | worst error (°) | mean and σ of the error (°) | supply current, mean and most (µA) |
+|---|---|---|---|---|
+| fixed seeds | 6 | 6.31 | 2.69, 1.49 | 320.3, 351.1 |
+| `--seed 1001` | 9 | 6.60 | 3.14, 1.78 | 317.6, 368.2 |
+| `--seed 2001` | 7 | 6.89 | 2.88, 1.61 | 318.7, 346.8 |
+
 ## Time-zero check
 
 A lock-type run starts from the ngspice operating point, which can sit in the β-multiplier's
@@ -169,12 +180,15 @@ one. The iq and lock benches therefore compare the supply current and VGREF at t
 the values of `thalcml.startup` at the corner (`thalcml.lockrun`). A run in which either lies
 more than 50% off fails as not running. The bound was set between the two states below.
 
-The running state was read from every run of the iq and lock benches above and from the iq
-bench at the four crossings (`python -m thalcml crossings prescaler` at 9558a3d).
+The running state was read from every run of the iq and lock benches above, from two fresh
+sets of 30 samples at tt (`signoff sim signoff/prescaler.toml iq --schematic --corner tt
+--samples 30 --seed 1001`, and `--seed 2001`, at 9558a3d) and from the iq bench at the four
+crossings (`python -m thalcml crossings prescaler` at 9558a3d).
 
 | running state | runs | supply current at time zero (µA) | off (%) | VGREF at time zero (V) | off (%) |
 |---|---|---|---|---|---|
 | tt, 30 mismatch samples | iq | 267.9 to 348.8, mean 318.5 | 0.1 to 14.0, mean 5.6 | 0.2820 to 0.2991, mean 0.2905 | 0.0 to 3.1, mean 1.4 |
+| tt, two fresh sets of 30 (`--seed 1001`, `--seed 2001`) | iq | 260.6 to 365.3, means 315.7 and 316.8 | 0.0 to 17.2, means 5.2 and 3.7 | 0.2764 to 0.3024, means 0.2903 and 0.2914 | 0.0 to 5.0, means 1.3 and 1.2 |
 | tt, ss, ff | iq | 314.9, 334.0, 335.2 | 1.0, 0.3, 0.8 | 0.2902, 0.2741, 0.2897 | 0.3, 0.4, 0.1 |
 | tt, ss, ff, 78 grid points | lock | 312.3 to 338.3 | at most 2.1 | 0.2741 to 0.2901 | at most 0.4 |
 | ss_cold, ff_hot_lv, ss_rbcs, ff_rwcs | iq | 190.3, 469.9, 410.5, 309.2 | 1.0, 1.2, 1.1, 2.3 | 0.3619, 0.2013, 0.2872, 0.2884 | 0.1, 0.6, 0.4, 0.8 |
@@ -195,8 +209,9 @@ running, and once released at ss VGREF stays under 25 mV and the supply current 
 | ss | 14.2 | 95.7 | 0 | 100 |
 | ff | 12.2 | 96.3 | 0 | 100 |
 
-The running states lie at most 14.0% off (a mismatch sample at tt), and the dead state at least
-95.7% off, so the bound of 50% leaves 36 points to the running spread and 46 to the dead state. The startup rows keep their own 10% against `thalcml.startup`. The dead state at tt and ss
+The running states lie at most 17.2% off (a sample of a fresh set at tt), and the dead state at
+least 95.7% off, so the bound of 50% leaves 33 points to the running spread and 46 to the dead
+state. The startup rows keep their own 10% against `thalcml.startup`. The dead state at tt and ss
 is run by `tests/test_time_zero.py` on its own patched copy, and must fail the check. Note that
 on the patched copy at ff the running state draws 314.8 µA against the 335.4 µA of the design,
 because MS3 still passes 69 nA into VGREF in the running state at ff (its gate su at 0.55 V)
