@@ -131,6 +131,16 @@ commit 9cae063 on an otherwise idle machine. A step costs more than in the lock 
 same command gave 0.81 to 1.19 ms a step in six earlier runs of the same deck, so the spread
 between runs on this machine is about 20% either way.
 
+The lock bench runs the same deck at each grid point, 144 input cycles at a step of T_in/48, so
+each of its runs also takes about 6920 steps at every input frequency. Run again at a0366d5
+with the band's setting (`taskset -c 0 build/venv/bin/python -m thalcml.budget iq`, three
+times, with other runs on the machine's other cores), the deck accepted 6920 steps with none
+rejected in 20754 iterations over 239 equations, in 4.11 to 4.28 s CPU of the process (0.595 to
+0.619 ms a step). The machine was faster than at 9cae063, which shows that the ms a step of the
+table below holds for one machine only. The lock bench at tt, ss and ff makes 78 such runs (26
+grid points and a second setting at the two handovers of each corner), about 5.5 CPU-minutes
+on the schematic.
+
 With the lock-type runs from the operating point and the free-run bench as it stands, the table
 becomes the one below (`build/venv/bin/python -m thalcml.budget table 1.106 3.52` at 9cae063,
 the schematic column at the iq run's median).

@@ -118,11 +118,15 @@ and both settings at a handover, from the operating point with the time-zero che
 bench. The figures below come from `signoff sim signoff/prescaler.toml lock --schematic` at
 9558a3d. Each of the 78 runs gives a value.
 
-| corner | grid points locked | points that fail | most supply current while dividing (µA) |
-|---|---|---|---|
-| tt | 26 of 26 | none | 319.7 |
-| ss | 24 of 26 | 1.4 and 1.5 GHz: setting 2 (0.679 V) does not lock, an output period 43% and 40% off 2/fin | 338.9 |
-| ff | 26 of 26 | none | 340.0 |
+| corner | setting 1 | setting 2 | setting 3 | grid points locked | most supply current while dividing (µA) |
+|---|---|---|---|---|---|
+| tt | 0.510 V: 0.5 to 1.3 GHz, all 9 locked | 0.659 V: 1.3 to 2.4 GHz, all 12 locked | 0.765 V: 2.4 to 3.0 GHz, all 7 locked | 26 of 26 | 319.7 (2.4 GHz) |
+| ss | 0.537 V: 0.5 to 1.4 GHz, all 10 locked | 0.679 V: 1.4 to 2.5 GHz, 10 of 12 locked (not 1.4 and 1.5 GHz, an output period 43% and 40% off 2/fin) | 0.886 V: 2.5 to 3.0 GHz, all 6 locked | 24 of 26 | 338.9 (2.5 GHz) |
+| ff | 0.000 V: 0.5 to 1.2 GHz, all 8 locked | 0.641 V: 1.2 to 2.3 GHz, all 12 locked | 0.731 V: 2.3 to 3.0 GHz, all 8 locked | 26 of 26 | 340.0 (2.3 GHz) |
+
+A handover point is run by both settings and counts once in the grid points locked. Every run
+gives a value, and the supply current stays under the row's 400 µA at every point, with 15% to
+spare at ff.
 
 The locked points hold their last 16 output periods within 5e-5 % of 2/fin and their phase
 within 0.07° over the window. At ss the die runs at 1.08 V and 125 °C against its calibration
