@@ -12,18 +12,49 @@ PRESCALER = Path("doc/closure_constant_gm.toml")
 REPORT = Path("doc/crossings.md")
 
 
-def missed_rows(rows: list, bench: str, corner: str) -> str:
+def missed_rows(rows: list, bench: str, corner: str, fin_ghz: float | None = None) -> str:
     missed = [f"{r['row']} {r['value']:g}{' ' + r['unit'] if r['unit'] else ''} "
               f"({'≤' if r['bound'] == 'at most' else '≥'} {r['limit']:g})"
-              for r in rows if r["bench"] == bench and r["corner"] == corner and not r["met"]]
+              for r in rows if r["bench"] == bench and r["corner"] == corner and not r["met"]
+              and r.get("fin_ghz") == fin_ghz]
     return "; ".join(missed) or "none"
+
+
+def figure(value: float, digits: str) -> str:
+    return "—" if math.isnan(value) else f"{value:{digits}}"
+
+
+def lock_table(figures: dict, rows: list) -> list:
+    out = ["", "The lock bench runs at each crossing at 0.5 GHz, at the two handovers that "
+           "`design/bands.toml` gives the crossing's process and at 3 GHz, with the band "
+           "settings of that process, one run for each point (`signoff sim "
+           f"{WHOLE_CONFIG} lock --schematic --corner NAME --at fin=F`). At a handover both "
+           "adjacent settings run, and the point is locked only when both lock. The supply "
+           "current, period error and phase spread are then the greater of the two. Each run "
+           "starts from the operating point with the time-zero check of the iq bench, and the "
+           "figures of a run that fails come from its own log.", "",
+           "| crossing | fin (GHz) | Vcnt (V) | locked | supply current (µA) | "
+           "period error (%) | phase spread (°) | rows missed | not locked or failed |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CROSSINGS:
+        for p in figures["lock", corner]:
+            locked = "—" if math.isnan(p["locked"]) else "yes" if p["locked"] == 1 else "no"
+            settings = ", ".join(f"{v:.3f}" for v in p["settings_v"]) or "—"
+            if p["verdict"] == "ran":
+                missed, note = missed_rows(rows, "lock", corner, p["fin_ghz"]), p["unlocked"]
+            else:
+                missed, note = "not judged", f"failed: {p['verdict']}"
+            out.append(f"| {corner} | {p['fin_ghz']:g} | {settings} | {locked} | "
+                       f"{figure(p['idd_ua'], '.1f')} | {figure(p['period_err_pct'], '.3g')} | "
+                       f"{figure(p['phase_pp_deg'], '.3g')} | {missed} | {note or '—'} |")
+    return out
 
 
 def whole(path: Path = WHOLE) -> list:
     made, figures, rows = read_prescaler(path)
     out = ["## Whole prescaler with its own bias", "",
            "The whole prescaler's schematic, with its own bias, clock level shift and "
-           "start-up, runs its freerun, startup and iq benches at each crossing "
+           "start-up, runs its freerun, startup, iq and lock benches at each crossing "
            f"(`signoff sim {WHOLE_CONFIG} BENCH --schematic --corner NAME`). The freerun "
            "bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench "
            "ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets "
@@ -70,7 +101,7 @@ def whole(path: Path = WHOLE) -> list:
         out.append(f"| {corner} | {f['vcnt_v']:.3f} | {error} | {f['idd_ua']:.1f} | "
                    f"{f['idd0_ua']:.1f} | {f['idd0_err_pct']:.1f} | {f['vgref0_v']:.4f} | "
                    f"{f['vgref0_err_pct']:.1f} | {run} |")
-    return out
+    return out + lock_table(figures, rows)
 
 
 def report(whole_path: Path = WHOLE) -> str:
