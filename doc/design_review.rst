@@ -869,8 +869,9 @@ open until the part is built and passes.
      - The rule calibrates at 1.2 V and 27 °C from free-run data and never sees a lock sweep
        (``thalcml.bands``). A guard band from a characterisation of how far the edges move is
        not built yet.
-     - ``tests/test_bands.py`` for the rule. Pending: ``thalcml:bands:guard_band``,
-       ``thalcml:crossing:prescaler:lock``.
+     - ``tests/test_bands.py`` for the rule. Pending: ``thalcml:bands:guard_band``, and the
+       lock points missed at the four crossings in ``thalcml:crossing:prescaler:ss_cold``,
+       ``ff_hot_lv``, ``ss_rbcs`` and ``ff_rwcs``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave
