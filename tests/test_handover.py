@@ -119,10 +119,16 @@ def test_step_limit_short_of_the_target_is_open_and_not_met():
 
 def test_setting_that_never_locks_gives_at_most_its_last_run():
     found = handover.scan(ranged(3.0, 3.5), 1.4, "upper")
+    last = 1.4 + handover.STEPS * 0.05
     assert found.limit_reached
-    assert found.edge_ghz == pytest.approx(1.8)
-    assert found.margin == pytest.approx(1 - 1.8 / 1.4)
+    assert found.edge_ghz == pytest.approx(last)
+    assert found.margin == pytest.approx(1 - last / 1.4)
     assert (found.bound, found.verdict()) == ("at most", "missed")
+
+
+def test_scan_reaching_zero_frequency_fails():
+    with pytest.raises(handover.HandoverError, match="no positive frequency"):
+        handover.scan(ranged(0.01, 0.6), 0.6, "upper", steps=12)
 
 
 # the second method
@@ -195,7 +201,8 @@ def made_up():
         found.append((job, result, {f: "locked" if ok else "not" for f, ok in result.points}))
     fine_job = handover.fine_choice(found)
     edge, points = handover.bisect(ranged(0.1, 1.2 * fine_job.handover_ghz),
-                                   fine_job.handover_ghz, fine_job.side, 0.4)
+                                   fine_job.handover_ghz, fine_job.side,
+                                   handover.FINE_SPAN_GHZ)
     return found, (fine_job, edge, points, {})
 
 
@@ -224,7 +231,7 @@ def test_record_reads_back(record):
     ('verdict = "missed"', 'verdict = "met"'),
     ('bound = "grid"', 'bound = "at least"'),
     ("setting = 3", "setting = 1"),
-    ("steps = 8", "steps = 9"),
+    (f"steps = {handover.STEPS}", f"steps = {handover.STEPS + 1}"),
     ("inside = true", "inside = false"),
     ("edge_ghz = 1.56\ncoarse", "edge_ghz = 1.57\ncoarse"),
 ])

@@ -24,10 +24,12 @@ CORNERS = lockrun.LOCKED
 SIDES = ("lower", "upper")
 TARGET = bands.TARGET
 STEP_GHZ = 0.05
-STEPS = 8
+# 0.8 GHz, past the widest margin the band rule predicts (36% of 1.2 GHz at ff)
+STEPS = 16
 # the second method: a bisection at 0.01 GHz over the span of the scan, for the first setting
 # of tt whose scan gives an edge
 FINE_STEP_GHZ = 0.01
+FINE_SPAN_GHZ = STEPS * STEP_GHZ
 FINE_CORNER = "tt"
 WORKERS = 3
 DIGITS = 6
@@ -106,6 +108,9 @@ def scan(locks, h_ghz: float, side: str, step_ghz: float = STEP_GHZ, steps: int 
     limit_reached = True
     for n in range(1, steps + 1):
         f = round(h_ghz + direction * n * step_ghz, DIGITS)
+        if f <= 0:
+            raise HandoverError(f"the scan of the {side} setting from {h_ghz:g} GHz reaches "
+                                "no positive frequency")
         locked = bool(locks(f))
         points.append((f, locked))
         if locked != at_handover:
@@ -259,7 +264,7 @@ def run_scan(job: Job, runs: Path, header_path: Path) -> tuple:
 
 def run_fine(job: Job, runs: Path, header_path: Path) -> tuple:
     runner = Runner(job, Path(runs) / f"fine_{job.name}", header_path)
-    edge, points = bisect(runner, job.handover_ghz, job.side, STEPS * STEP_GHZ)
+    edge, points = bisect(runner, job.handover_ghz, job.side, FINE_SPAN_GHZ)
     return edge, points, runner.reasons
 
 
@@ -319,7 +324,7 @@ def record(found: list, fine: tuple, run: str) -> str:
            "# margin is the fraction of the handover frequency locked beyond it (negative: the",
            "# setting first locks that far inside its own band), bound 'grid' means the edge",
            "# lies less than one step further; [fine] bisects at 0.01 GHz from the handover to",
-           f"# {STEPS * STEP_GHZ:g} GHz beyond it for the first setting of {FINE_CORNER} whose "
+           f"# {FINE_SPAN_GHZ:g} GHz beyond it for the first setting of {FINE_CORNER} whose "
            "scan gives an edge",
            f"target = {TARGET:g}", f"step_ghz = {STEP_GHZ:g}", f"steps = {STEPS}", ""]
     for job, result, reasons in found:
@@ -441,7 +446,7 @@ def read_fine(item, where: str, known: dict, scans: dict) -> dict:
     if item["step_ghz"] != FINE_STEP_GHZ:
         raise garbled(where, f"step_ghz = {item['step_ghz']!r}, not {FINE_STEP_GHZ:g}")
     points = read_points(item, where)
-    edge, run = bisect(replay(points, where), job.handover_ghz, job.side, STEPS * STEP_GHZ)
+    edge, run = bisect(replay(points, where), job.handover_ghz, job.side, FINE_SPAN_GHZ)
     if [f for f, _ in run] != list(points):
         raise garbled(where, "the runs are not those of the bisection")
     if not is_number(item["edge_ghz"]) or not same(item["edge_ghz"], edge):
