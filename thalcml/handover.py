@@ -76,9 +76,10 @@ class Scan:
 
     @property
     def bound(self) -> str:
-        """How the true margin stands to the one given: from the last locked grid point it
-        reaches less than one step further; at the step limit it is at least the margin given,
-        or at most when the setting never locked."""
+        """How the true margin stands to the one given: on the grid it lies less than one step
+        above it, since the lock edge falls between the grid point given and the next one run;
+        at the step limit it is at least the margin given, or at most when the setting never
+        locked."""
         if not self.limit_reached:
             return "grid"
         return "at least" if self.locks_at_handover else "at most"
@@ -322,15 +323,17 @@ def record(found: list, fine: tuple, run: str) -> str:
            "# each band setting of design/bands.toml from its handover outward at the corner's",
            "# own supply and temperature without mismatch, on the lock bench's deck and judge;",
            "# margin is the fraction of the handover frequency locked beyond it (negative: the",
-           "# setting first locks that far inside its own band), bound 'grid' means the edge",
-           "# lies less than one step further; [fine] bisects at 0.01 GHz from the handover to",
+           "# setting first locks that far inside its own band); with bound 'grid' the true",
+           "# margin lies less than one step above it, as the edge falls before the next point",
+           "# run; [fine] bisects at 0.01 GHz from the handover to",
            f"# {FINE_SPAN_GHZ:g} GHz beyond it for the first setting of {FINE_CORNER} whose "
            "scan gives an edge",
            f"target = {TARGET:g}", f"step_ghz = {STEP_GHZ:g}", f"steps = {STEPS}", ""]
     for job, result, reasons in found:
         out += ["[[scan]]", *job_lines(job), *point_lines(result.points, reasons),
                 f"edge_ghz = {result.edge_ghz:g}", f"margin = {result.margin:.6g}",
-                f'bound = "{result.bound}"', f"limit_reached = {str(result.limit_reached).lower()}"]
+                f'bound = "{result.bound}"',
+                f"limit_reached = {str(result.limit_reached).lower()}"]
         if result.target_point is not None:
             f, locked = result.target_point
             out += [f"target_fin_ghz = {f:g}", f"target_locked = {str(locked).lower()}",
