@@ -76,9 +76,10 @@ open until the part is built and passes.
      - Part built. ``design/bands.toml`` holds the handovers of each process, and the lock bench
        prints locked = 0 at a handover unless both settings lock (``tests/test_lock_bench.py``,
        both orders). At ss the handover 1.4 GHz and 1.5 GHz miss (``signoff sim
-       signoff/prescaler.toml lock --schematic`` at ec98919). The margins on a finer grid are
-       not measured. Pending: ``prescaler:spec:lock_range/schematic``,
-       ``thalcml:bench:handover_margin``.
+       signoff/prescaler.toml lock --schematic`` at ec98919). On a 0.05 GHz grid from each
+       handover outward (``python -m thalcml.handover`` at aa3c20a) the handovers at 1.4 GHz at
+       ss and 2.3 GHz at ff keep less than 5% on one side. Pending: ``prescaler:spec:lock_range/schematic``, ``thalcml:handover:ss_1.4``,
+       ``thalcml:handover:ff_2.3``.
    * - R5
      - The I/Q error was judged at tt only, and the iq and swing benches did not confirm lock.
      - signoff runs a row that has mismatch samples at the typical corner only. A free-running
@@ -695,8 +696,12 @@ open until the part is built and passes.
      - The row lock_range fails at a handover once the design or the die moves a little.
      - Each handover must be locked by both settings with at least 5% of frequency to spare on
        each side, at tt, ss and ff.
-     - Not built yet. The band rule and the handover margins (steps 8b and 8c). Pending:
-       ``thalcml:design:bands``, ``thalcml:bench:handover_margin``,
+     - Part built. The band rule sets the handovers, and ``python -m thalcml.handover``
+       measures the margin of both settings at each handover at tt, ss and ff (at aa3c20a, in
+       ``doc/prescaler.md``). Ten of the twelve settings reach at least 14% beyond their
+       handover. The upper setting at 1.4 GHz at ss first locks at 1.55 GHz (-10.7%), and the
+       lower setting at 2.3 GHz at ff loses lock at 2.4 GHz (+2.2%). Pending:
+       ``thalcml:handover:ss_1.4``, ``thalcml:handover:ff_2.3``, ``thalcml:bands:guard_band``,
        ``prescaler:spec:lock_range``.
    * - D6
      - The bias takes too large a share of the supply current.

@@ -269,3 +269,9 @@ def test_missing_record_fails(tmp_path):
 def test_wrong_word_gives_exit_2(capsys):
     assert handover.main(["nokit"]) == 2
     assert capsys.readouterr().err.startswith(handover.USAGE)
+
+
+def test_committed_record_reads_back_against_the_band_table():
+    read = handover.read()
+    assert len(read["scans"]) == 12
+    assert read["fine"]["inside"] is True

@@ -128,6 +128,44 @@ The locked points hold their last 16 output periods within 5e-5 % of 2/fin and t
 within 0.07° over the window. At ss the die runs at 1.08 V and 125 °C against its calibration
 at 1.2 V and 27 °C, and setting 2 locks from 1.6 GHz up only, where the rule predicted 1.09 GHz.
 
+### Margin at the handovers
+
+Each handover must be locked by both adjacent settings with at least 5% of frequency to spare on
+each side, at tt, ss and ff. `python -m thalcml.handover` runs each setting next to each
+handover at the corner's own supply and temperature without mismatch, with the deck, the
+time-zero check and the lock judge of the lock bench. From the handover, the setting below it is
+run upward and the setting above it downward in steps of 0.05 GHz until it loses lock, for at
+most 16 steps (0.8 GHz). The margin is the distance of the last locked frequency beyond the
+handover, as a fraction of the handover frequency. The edge itself lies before the next point
+run, so the true margin is up to one step (2% to 4%) above the figure given, and a margin marked
+≥ was still locked at the 16th step. A setting that does not lock at its handover is run into its
+own band until it first locks, and its margin is negative. Where the grid leaves 5% undecided,
+one run at 5% beyond the handover decides. The figures below come from
+`python -m thalcml.handover` at aa3c20a (164 runs, recorded in `doc/handover_margin.toml`).
+
+| corner | handover (GHz) | lower setting (V) | its far edge (GHz) | margin | upper setting (V) | its far edge (GHz) | margin | 5% on both sides |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.3 | 1: 0.510 | 2.05 | +57.7% | 2: 0.659 | 0.85 | +34.6% | met |
+| tt | 2.4 | 2: 0.659 | 3.05 | +27.1% | 3: 0.765 | 1.95 | +18.8% | met |
+| ss | 1.4 | 1: 0.537 | 2.20 | ≥ +57.1% | 2: 0.679 | first locks at 1.55 | −10.7% | upper missed |
+| ss | 2.5 | 2: 0.679 | 3.25 | +30.0% | 3: 0.886 | 2.15 | +14.0% | met |
+| ff | 1.2 | 1: 0.000 | 2.00 | ≥ +66.7% | 2: 0.641 | 0.40 | ≥ +66.7% | met |
+| ff | 2.3 | 2: 0.641 | 2.35 | +2.2% | 3: 0.731 | 1.50 | ≥ +34.8% | lower missed |
+
+Two handovers miss the 5%. At ss the upper setting at 1.4 GHz (setting 2, 0.679 V) does not
+lock at 1.4, 1.45 and 1.5 GHz, where an output period lies 40% to 43% off 2/fin, and first locks
+at 1.55 GHz. Its margin therefore lies between −10.7% and −7.1%, where the band rule predicted
+22%. At ff the lower setting at 2.3 GHz (setting 2, 0.641 V) locks at 2.35 GHz but not at 2.4
+GHz (an output period 45% off 2/fin), so it reaches between 2.2% and 4.3% beyond the handover,
+where the rule predicted 32%. The lock bench runs setting 2 at ff only up to the 2.3 GHz
+handover and does not see this. The rule predicts each range from the calibration at 1.2 V and
+27 °C, while these runs are at 1.08 V and 125 °C (ss) and at 1.32 V and −40 °C (ff). Every other
+setting reaches at least 14% beyond its handover.
+
+A bisection at 0.01 GHz over the same span, for setting 1 at tt from 1.3 to 2.1 GHz, puts the
+last locked frequency at 2.09 GHz, inside the scan's interval from 2.05 GHz (locked) to 2.10 GHz
+(not locked).
+
 ## I/Q error
 
 The iq bench (`benches/prescaler_lock.sp`, run by `benches/prescaler_iq.py`) drives CLK and CLKB
