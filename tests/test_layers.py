@@ -25,7 +25,7 @@ LAYERS = (
     ("runners", ("thalcml.bench", "thalcml.prescaler", "thalcml.lockrun", "thalcml.bands",
                  "thalcml.lockchar", "thalcml.crossings", "thalcml.budget",
                  "thalcml.mismatch_share", "thalcml.resistor_mismatch", "thalcml.ringcheck",
-                 "thalcml.rulecheck",
+                 "thalcml.rulecheck", "thalcml.slipping",
                  "thalcml.areas")),
     ("reports", ("thalcml.reports", "thalcml.reports.sizing", "thalcml.reports.eq4",
                  "thalcml.reports.crossings")),
