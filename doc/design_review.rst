@@ -217,10 +217,15 @@ open until the part is built and passes.
        a 16-cycle ripple does not read as drift.
      - Part built. ``thalcml.measure.lock`` fails the synthetic 147-cycle slip with its window
        between slips, and a drift just past the limit. A slip every 700 input cycles reads
-       0.0053° a cycle and passes (row Q6, listed miss). The case on the whole prescaler, a run
-       just outside a lock edge, waits for the lock bench. Pending:
-       ``thalcml:measure:lock_drift``,
-       ``thalcml:miss:test_slipping_every_700_input_cycles_between_slips``.
+       0.0053° a cycle and passes (row Q5, listed miss). The case on the whole prescaler is
+       the lock bench's deck at ss, Vcnt 0.679 V and 1.51152 GHz, just above the lower lock
+       edge of setting 2, kept as the zero crossings of its outputs
+       (``tests/cases/slipping_ss.toml``, ``python -m thalcml.slipping`` at e88aa03). The
+       divider slips six times between 48 and 400 input cycles, and the windows that start 202
+       to 211 input cycles into the run, between the slips at 200 and 319, read −0.0069 to
+       −0.0087° a cycle and pass (listed miss). Pending: ``thalcml:measure:lock_drift``,
+       ``thalcml:miss:test_slipping_every_700_input_cycles_between_slips``,
+       ``thalcml:miss:test_window_between_slips_of_the_whole_prescaler``.
    * - T1
      - The README's test command failed on a fresh machine.
      - On a fresh clone with Python 3.11 and nothing installed, ``make test`` stopped at "No
@@ -569,7 +574,7 @@ open until the part is built and passes.
      - The S2 divider slipping once every 700 input cycles reads 0.0053° a cycle between slips, under the 0.01 limit, while runs of the lock bench still settling near the edge of a range read up to 0.029.
      - A measurement that passes a failing design: lock_range near the edge of a range.
      - None yet. No limit on a 48-cycle window tells the two apart.
-     - Listed: ``thalcml:miss:test_slipping_every_700_input_cycles_between_slips``, ``thalcml:measure:lock_drift``.
+     - Listed: ``thalcml:miss:test_slipping_every_700_input_cycles_between_slips``, ``thalcml:miss:test_window_between_slips_of_the_whole_prescaler``, ``thalcml:measure:lock_drift``.
    * - Q6
      - The free-run judge refused a numpy integer as its cycle count.
      - ``freerun(..., cycles=numpy.int64(10))`` raised an error.
@@ -897,3 +902,17 @@ settings need, the saddle-node passage time gives a phase excursion of about ±4
 periods of that window sum to within about 0.03% of 32/fin, inside 0.1%. These figures are a
 hand calculation. The drift test of S2 closes the gap, and the 1.6235 GHz run with its window
 between slips stays as a case that must fail.
+
+The whole prescaler behaves differently near its lock edges. At ss with setting 2 (0.679 V)
+the lock bench's deck, run for 2000 to 3000 input cycles without mismatch, locks from
+1.51153 GHz up after a few slips during pull-in. At 1.5115 and 1.511505 GHz it slips until the
+end of the run, irregularly and about 45 to 89 input cycles apart, so each 96-input-cycle
+window holds a slip and reads not locked. From 1.511506 to 1.51152 GHz the divider slips for
+300 to 1400 input cycles and then locks. At 1.51152 GHz two of its slips lie 119 input cycles
+apart, and a window that starts just after the first of them reads locked with a drift of
+−0.0069° a cycle. That run is the case on the whole prescaler. With the step halved to
+T_in/96, 1.5115 GHz locks, so the edge is placed only to within the numerical error of the run.
+The other edges tried show no longer gaps: just below the lower edge of setting 2 at tt
+(0.801 GHz) the divider slips 7 to 69 input cycles apart, and just above the upper edges of
+settings 1 and 3 at tt (2.10 and 3.8848 GHz) every 9 to 79 and 9 to 11 input cycles. These
+runs were made through ``thalcml.spice`` at a0366d5 and are not kept as a table.

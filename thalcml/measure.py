@@ -179,7 +179,10 @@ PHASE_SPREAD_DEG = 10.0
 # slipping every 700 input cycles reads 0.0053 between slips, inside that spread, so no limit
 # tells the two apart. The limit stays at 0.01 and is not raised to pass 3.96 to 3.985 GHz,
 # because nearer the edge (3.988 GHz) a run still settling misses the 10 degree spread and
-# the 100 mVpp swing as well. The 147-cycle slip reads 0.152.
+# the 100 mVpp swing as well. The 147-cycle slip reads 0.152. On the whole prescaler at ss,
+# Vcnt 0.679 V and 1.51152 GHz (thalcml.slipping at e88aa03), windows between two slips 119
+# input cycles apart read -0.0069 to -0.0087, and windows settling into lock after the last
+# slip +0.010 to +0.034.
 DRIFT_LIMIT_DEG_PER_CYCLE = 0.01
 # the bench writes its stop time to 6 digits, so its waveform can end a hair before the window
 END_SLACK = 1e-3
