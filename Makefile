@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: all venv primitives layout netlists klvs schematics ringcheck rulecheck signoff areas freerun reports crossings budget pytest test clean
+.PHONY: all venv primitives layout netlists klvs schematics ringcheck rulecheck signoff areas areaplan freerun reports crossings budget pytest test clean
 
 all: signoff
 
@@ -51,6 +51,10 @@ signoff: layout netlists schematics
 # each generator's own area against the area signoff measured on the GDS
 areas: venv
 	$(PYTHON) -m thalcml.areas build/area.tsv build/signoff/primitives/report.json
+
+# the area plan of the drawn prescaler: each device group from its generator, and the block
+areaplan: schematics
+	$(PYTHON) -m thalcml.areaplan
 
 # the free-run bench on the MS-DFF schematic at tt, ss and ff, 13 steering points each
 freerun: schematics

@@ -98,5 +98,17 @@ RPPD_C = 200           # Rppd.c min. and max. SalBlock space to Cont
 RPPD_D = 180           # Rppd.d min. EXTBlock enclosure of GatPoly
 RPPD_E = 500           # Rppd.e min. SalBlock length
 
+# Section 6.4, Rhigh
+RHI_A = 500            # Rhi.a  min. GatPoly width
+RHI_C = 180            # Rhi.c  min. pSD and nSD enclosure of GatPoly
+RHI_D = 200            # Rhi.d  min. and max. SalBlock space to Cont
+RHI_E = 180            # Rhi.e  min. EXTBlock enclosure of GatPoly
+RHI_F = 500            # Rhi.f  min. SalBlock length
+
+# Section 6.11, MIM
+MIM_A = 1140           # MIM.a  min. MIM width
+MIM_C = 600            # MIM.c  min. Metal5 enclosure of MIM
+MIM_G_NM2 = 5_625_000_000   # MIM.g  max. MIM area per MIM device, 5625 um^2
+
 # Section 7.2.2, Additional Rules for Substrate and NWell Ties
 LU_B = 20_000          # LU.b   max. space from any portion of N+Activ in PWell to a substrate tie
