@@ -197,8 +197,8 @@ at three corners, and the pytest suite with its short transients.
 | `taskset -c 0,1 bash .ci/run` at d5d3ac1, with the iq and lock benches from the operating point and the time-zero bound | 2 | 684 s |
 
 The run at d5d3ac1 shared the machine with free-run and iq runs on five of its other cores,
-and the whole suite's own transients took 4.1 to 4.3 s a lock-type run on this machine, against
-7 to 8 s at 9cae063, so the drop from 1052 s comes mostly from the machine. Of the first run's
+and a lock-type run took 4.1 to 4.3 s of CPU on this machine (`thalcml.budget iq` at a0366d5)
+against 6.9 to 8.2 s at 9cae063, so the drop from 1052 s comes mostly from the machine. Of the first run's
 time signoff spent 290 s on the rows of the prescaler, most of it in the free-run
 bench. The iq bench was built after it, with 33 runs of 6920 steps (section Runs from the
 operating point). The lock, swing, lockwide, sens and jitter benches
