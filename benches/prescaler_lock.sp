@@ -2,6 +2,8 @@
 
 .param fin = 2e9
 .param vcnt_v = 0
+* capacitance added on each output beyond the 20 fF load, the layout allowance; 0 in the rows
+.param cload_extra = 0
 .param pull_in_s = {16 / fin}
 .param omega = {6.283185307179586 * fin}
 .csparam tmax = {1 / (48 * fin)}
@@ -16,10 +18,10 @@ bclk clk 0 v = {vdd - 0.2} + (time < {pull_in_s} ? 0.1 : 0.05) * sin({omega} * t
 bclkb clkb 0 v = {vdd - 0.2} - (time < {pull_in_s} ? 0.1 : 0.05) * sin({omega} * time)
 
 xdut clk clkb vcnt i ib q qb vdd 0 prescaler
-cli i 0 20f
-clib ib 0 20f
-clq q 0 20f
-clqb qb 0 20f
+cli i 0 {20e-15 + cload_extra}
+clib ib 0 {20e-15 + cload_extra}
+clq q 0 {20e-15 + cload_extra}
+clqb qb 0 {20e-15 + cload_extra}
 
 .control
 set num_threads=1

@@ -27,6 +27,7 @@ LAYERS = (
                  "thalcml.lockchar", "thalcml.crossings", "thalcml.budget",
                  "thalcml.mismatch_share", "thalcml.resistor_mismatch", "thalcml.ringcheck",
                  "thalcml.rulecheck", "thalcml.handover", "thalcml.slipping",
+                 "thalcml.allowance",
                  "thalcml.areas")),
     ("reports", ("thalcml.reports", "thalcml.reports.sizing", "thalcml.reports.eq4",
                  "thalcml.reports.crossings")),

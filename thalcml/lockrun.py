@@ -42,12 +42,17 @@ def environment(env) -> tuple:
     return corner, env["SIGNOFF_PROCESS"], header, netlist, Path(env["SIGNOFF_DIR"])
 
 
-def simulate(env, fin_hz: float, vcnt_v: float, folder: str) -> dict:
-    """The vectors of one run of the deck at FIN_HZ and VCNT_V in the run's FOLDER."""
+def simulate(env, fin_hz: float, vcnt_v: float, folder: str, extra_f: float = 0.0) -> dict:
+    """The vectors of one run of the deck at FIN_HZ and VCNT_V in the run's FOLDER, with
+    EXTRA_F added on each output."""
     corner, _, header, netlist, run_dir = environment(env)
-    deck = spice.set_params(DECK.read_text(), {"fin": fin_hz, "vcnt_v": vcnt_v})
+    if not extra_f >= 0:
+        raise RunError(f"the capacitance added on each output is {extra_f!r}, not 0 F or more")
+    deck = spice.set_params(DECK.read_text(), {"fin": fin_hz, "vcnt_v": vcnt_v,
+                                               "cload_extra": extra_f})
     title = (f"lock-type run at {corner}, sample {env.get('SIGNOFF_SEED') or 'none'}, "
-             f"{fin_hz / 1e9:g} GHz, Vcnt {vcnt_v:g} V")
+             f"{fin_hz / 1e9:g} GHz, Vcnt {vcnt_v:g} V"
+             + (f", {extra_f * 1e15:g} fF added on each output" if extra_f else ""))
     return spice.simulate_under(title, [f".include {header}"], deck, run_dir / folder,
                                 include=[netlist]).vectors
 
