@@ -27,7 +27,7 @@ LAYERS = (
                  "thalcml.lockchar", "thalcml.crossings", "thalcml.budget",
                  "thalcml.mismatch_share", "thalcml.resistor_mismatch", "thalcml.ringcheck",
                  "thalcml.rulecheck", "thalcml.handover", "thalcml.slipping",
-                 "thalcml.areas")),
+                 "thalcml.areas", "thalcml.draws")),
     ("reports", ("thalcml.reports", "thalcml.reports.sizing", "thalcml.reports.eq4",
                  "thalcml.reports.crossings")),
     ("commands", ("thalcml.commands",)),
@@ -263,7 +263,7 @@ def test_each_command_starts_from_the_package_entry(verb):
 
 
 @pytest.mark.parametrize("module", ["thalcml.bands", "thalcml.budget", "thalcml.devchar",
-                                    "thalcml.lockchar", "thalcml.startup"])
+                                    "thalcml.draws", "thalcml.lockchar", "thalcml.startup"])
 def test_a_module_outside_the_circle_keeps_its_own_command(module):
     run = subprocess.run([sys.executable, "-m", module, "nokit"], cwd=ROOT, capture_output=True,
                          text=True)
