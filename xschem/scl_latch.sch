@@ -18,7 +18,7 @@ C {devices/iopin.sym} -440 -100 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -440 -60 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 -380 0 0 {name=RL1
 w=1u
-l=9.3u
+l=9.9u
 b=0
 m=1
 body=VSS
@@ -28,7 +28,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 20 -380 0 0 {name=RL2
 w=1u
-l=9.3u
+l=9.9u
 b=0
 m=1
 body=VSS
