@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -140 0 0 {name=R1
 w=0.5u
-l=52.9u
+l=55.5u
 b=0
 m=1
 body=VSS

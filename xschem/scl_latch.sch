@@ -18,7 +18,7 @@ C {devices/iopin.sym} -440 -100 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -440 -60 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 -380 0 0 {name=RL1
 w=1u
-l=9.9u
+l=10.9u
 b=0
 m=1
 body=VSS
@@ -28,7 +28,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 20 -380 0 0 {name=RL2
 w=1u
-l=9.9u
+l=10.9u
 b=0
 m=1
 body=VSS
@@ -47,8 +47,8 @@ N 300 -350 300 -290 {lab=Q}
 N 300 -290 300 -230 {lab=Q}
 C {devices/lab_pin.sym} 300 -290 0 1 {name=l3 sig_type=std_logic lab=Q}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M7
-l=0.18u
-w=8.5u
+l=0.13u
+w=6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} -50 -200 0 0 {name=l4 sig_type=std_logic lab=D}
 N 20 -200 90 -200 {lab=VSS}
 C {devices/lab_pin.sym} 90 -200 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 1 {name=M8
-l=0.18u
-w=8.5u
+l=0.13u
+w=6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 370 -200 0 1 {name=l6 sig_type=std_logic lab=DB}
 N 300 -200 230 -200 {lab=VSS}
 C {devices/lab_pin.sym} 230 -200 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -200 0 0 {name=M9
-l=0.18u
-w=8.5u
+l=0.13u
+w=6u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -83,8 +83,8 @@ C {devices/lab_pin.sym} 510 -200 0 0 {name=l8 sig_type=std_logic lab=Q}
 N 580 -200 650 -200 {lab=VSS}
 C {devices/lab_pin.sym} 650 -200 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -200 0 1 {name=M10
-l=0.18u
-w=8.5u
+l=0.13u
+w=6u
 ng=4
 m=1
 model=sg13_lv_nmos
