@@ -125,8 +125,8 @@ C {devices/lab_pin.sym} 750 -500 0 0 {name=l32 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 790 -530 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 790 -500 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 770.0 -300 0 0 {name=MC2
-l=0.26u
-w=3.33u
+l=0.13u
+w=1.67u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -161,8 +161,8 @@ C {devices/lab_pin.sym} 970 -500 0 0 {name=l44 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1010 -530 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1010 -500 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 990.0 -300 0 0 {name=MC1
-l=0.26u
-w=3.33u
+l=0.13u
+w=1.67u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -185,8 +185,8 @@ C {devices/lab_pin.sym} 970 -140 0 0 {name=l52 sig_type=std_logic lab=VB1}
 C {devices/lab_pin.sym} 1010 -110 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1010 -140 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1210.0 -300 0 0 {name=MC3
-l=0.26u
-w=3.33u
+l=0.13u
+w=1.67u
 ng=1
 m=1
 model=sg13_lv_nmos

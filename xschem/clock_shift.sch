@@ -15,8 +15,8 @@ C {devices/iopin.sym} -440 -300 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -440 -260 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1
 model=cap_cmim
-w=34e-6
-l=34e-6
+w=22e-6
+l=22e-6
 m=1
 spiceprefix=X
 }
@@ -26,8 +26,8 @@ N 0 -370 0 -330 {lab=CLK}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C2
 model=cap_cmim
-w=34e-6
-l=34e-6
+w=22e-6
+l=22e-6
 m=1
 spiceprefix=X
 }
@@ -108,8 +108,8 @@ C {devices/lab_pin.sym} 490 -120 0 1 {name=l15 sig_type=std_logic lab=CB}
 N 420 -90 420 -50 {lab=VSS}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M1
-l=0.26u
-w=0.6u
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} 580 -290 0 0 {name=l14 sig_type=std_logic lab=QB}
 N 860 -230 860 -290 {lab=Q}
 C {devices/lab_pin.sym} 860 -290 0 1 {name=l15 sig_type=std_logic lab=Q}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3
-l=0.26u
-w=32u
+l=0.13u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -119,9 +119,9 @@ C {devices/lab_pin.sym} -50 60 0 0 {name=l16 sig_type=std_logic lab=CK}
 N 20 60 90 60 {lab=VSS}
 C {devices/lab_pin.sym} 90 60 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 60 0 1 {name=M4
-l=0.26u
-w=8u
-ng=2
+l=0.13u
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -131,9 +131,9 @@ C {devices/lab_pin.sym} 370 60 0 1 {name=l18 sig_type=std_logic lab=CKB}
 N 300 60 230 60 {lab=VSS}
 C {devices/lab_pin.sym} 230 60 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=M5
-l=0.26u
-w=8u
-ng=2
+l=0.13u
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -143,8 +143,8 @@ C {devices/lab_pin.sym} 510 60 0 0 {name=l20 sig_type=std_logic lab=CK}
 N 580 60 650 60 {lab=VSS}
 C {devices/lab_pin.sym} 650 60 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 60 0 1 {name=M6
-l=0.26u
-w=32u
+l=0.13u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
