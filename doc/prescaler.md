@@ -283,5 +283,48 @@ included. The coupling pairs load Q and QB, whose capacitance sets the free-run 
 that lever needs more latch current at a lower R_L and is not taken here. The supply-current
 spread comes from the bias alone, shared between the reference and the replicas.
 
+## Second redesign for the I/Q error
+
+The second redesign set the worst of the 30 fixed samples at most 3.5° at tt and the worst of
+two further sets of 30 (seeds 1001 to 1030 and 2001 to 2030, `python -m thalcml.draws`) at most
+4°, with the free-running supply current at most 380 µA at tt, ss and ff, a span of at least
+3.3, lock and 300 mVpp at 3 GHz at ss with 10 fF added on each output
+(`python -m thalcml.allowance`), and the block within 4500 µm² at 1.6 times the device area
+(`python -m thalcml.areaplan`). Attempts 9 to 11 of `doc/redesign.toml`, also in `doc/sizing.md`,
+were not kept, so the sizes stay those of attempt 5.
+
+| figure | attempt 5 (kept) | 9 | 10 | 11 | target |
+|---|---|---|---|---|---|
+| worst of the 30 fixed samples (°) | 6.50 | 3.84 | 3.48 | 3.41 | at most 3.5 |
+| worst of seeds 1001 to 1030, 2001 to 2030 (°) | 6.33, 5.79 | 5.56, 4.43 | 5.18, 4.27 | 5.17, 4.15 | at most 4 |
+| σ of the error over the fixed samples (°) | 1.58 | 0.95 | 0.88 | 0.87 | |
+| free-running supply current at ss (µA) | 337.4 | 337.0 | 356.9 | 367.7 | at most 380 |
+| span at ss | 3.26 | 3.19 | 3.94 | 3.76 | at least 3.3 |
+| swing at 3 GHz at ss, 10 fF added (mVpp) | 308.8 | 284.1 | not locked | not locked | at least 300 |
+| supply current at ff_hot_lv (µA) | 479.7 | 481.3 | not run | 523.2 | at most 400 |
+| block at 1.6 times the devices, MIM over the circuit (µm²) | 4464 | 4716 | 4757 | 4749 | at most 4500 |
+
+The run of each figure is named with its attempt in `doc/redesign.toml`. On the sizes of attempt
+5 the clock devices and the coupling and regeneration pairs carry the I/Q error about equally
+(σ 1.10° and 1.07° with the mismatch of one group only, `python -m thalcml.mismatch_share` run at
+b6708dd). Four times the clock devices' area, with W and L doubled and the clock replicas and
+the level shift's replica at the same length, halves the clock devices' share (0.55°, at
+f97ba0b), so the pairs then carry most of the error (0.97°). The pairs load Q and QB, whose
+capacitance with R_L sets the free-run frequency. Twice their area in attempt 10 took fmax at ss
+from 1.56 to 1.31 GHz, and 6% more latch current in attempt 11, up to the free-running limit of
+380 µA, brought it back to 1.37 GHz only. At that frequency 3 GHz at ss locks with the bench's 20
+fF but not with 10 fF more, and the current at the crossings with low-value resistors rises with
+the latch current. Either pair alone at four times its area (runs outside the record) did not
+help, because the coupling pair then read 4.36° worst and the regeneration pair stopped the
+oscillation at high x.
+
+Each attempt that brings the fixed samples within 3.5° leaves a further set above 4° (seed 1006
+reads 5.2° to 5.6° on every attempt), and the pair area that the error needs costs output
+capacitance that the current allowed cannot drive at 3 GHz at ss. The I/Q rows therefore stay
+open with their best figures on `signoff/pending`, and the levers left are outside the latch's
+sizes: a reference that does not draw as 1/R², which would free current at the crossings for the
+latches, and a lower load capacitance than the bench's 20 fF where the prescaler drives its
+next stage.
+
 The startup bench and the crossings are given in `doc/crossings.md`, equation (4) on the whole
 prescaler in `doc/eq4.md`, and the compute cost in `doc/budget.md`.

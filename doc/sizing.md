@@ -240,25 +240,29 @@ A beta-multiplier on an rppd: its current as the device characterisation gives i
 
 Each attempt below changes the sizes named with it, from the attempt before. Its figures come from the runs named with it, on the schematic.
 
-| figure | target | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| mismatch samples at tt above 4° | 0 of 30 | 6 | not run | 6 | 6 | not run | 6 | 3 | 4 | 6 |
-| worst I/Q error over the samples (°) | at most 4 | 7.77 | not run | 7.99 | 8.32 | not run | 6.5 | 5.32 | 5.95 | 6.57 |
-| σ of the I/Q error over the samples (°) |  | 1.86 | not run | 1.9 | 1.88 | not run | 1.58 | 1.27 | 1.26 | 1.59 |
-| worst I/Q error at tt, ss and ff (°) | at most 4 | 0 | not run | 0 | 0 | not run | 0 | 0 | not run | 0 |
-| most supply current over the samples (µA) | at most 400 | 399.9 | not run | 372 | 347.4 | not run | 350.8 | 349.7 | 354.3 | 340.4 |
-| σ of the supply current over the samples (%) |  | 7.74 | not run | 9.17 | 6.14 | not run | 6.4 | 6.42 | 6.38 | 6.12 |
-| samples failing the time-zero check | 0 | 8 | not run | 10 | 3 | not run | 3 | 3 | 4 | 1 |
-| supply current free-running at tt, most (µA) | at most 380 | 361.1 | 335.9 | 330.7 | not run | 313.3 | 319.1 | 319.2 | 319.8 | not run |
-| supply current free-running at ss, most (µA) | at most 380 | 353.9 | 325.7 | 325.7 | not run | 326.9 | 337.4 | 336.8 | 338.9 | not run |
-| supply current free-running at ff, most (µA) | at most 380 | 392.1 | 360.6 | 355.7 | not run | 320.9 | 342.7 | 343.3 | 343.2 | not run |
-| the bias's own current at tt, Vcnt = 0 (µA) | about 40 | 71.2 | 45.4 | 39.4 | 38.2 | not run | 33.6 | not run | not run | not run |
-| span at tt | at least 3 | 4.09 | 4.17 | 4.17 | not run | 3.4 | 3.5 | 2.9 | 4.37 | not run |
-| span at ss | at least 3 | 3.58 | 3.66 | 3.66 | not run | 3.12 | 3.26 | 2.57 | 4.11 | not run |
-| span at ff | at least 3 | 4.33 | 4.46 | 4.46 | not run | 0 | 3.67 | 3.05 | 4.71 | not run |
-| least clock gate amplitude over the input's | at least 0.90 | 0.91 | not run | not run | not run | 0.914 | 0.914 | 0.927 | not run | not run |
-| MIM area, both sides (µm²) |  | 512 | 512 | 512 | 512 | 968 | 968 | 2312 | 968 | 968 |
-| area estimate of the block (µm²) | at most 5000 | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| figure | target | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mismatch samples at tt above 4° | 0 of 30 | 6 | not run | 6 | 6 | not run | 6 | 3 | 4 | 6 | 0 | 0 | 0 |
+| worst I/Q error over the samples (°) | at most 3.5 | 7.77 | not run | 7.99 | 8.32 | not run | 6.5 | 5.32 | 5.95 | 6.57 | 3.84 | 3.48 | 3.41 |
+| worst I/Q error, seeds 1001 to 1030 (°) | at most 4 | not run | not run | not run | not run | not run | 6.33 | not run | not run | not run | 5.56 | 5.18 | 5.17 |
+| worst I/Q error, seeds 2001 to 2030 (°) | at most 4 | not run | not run | not run | not run | not run | 5.79 | not run | not run | not run | 4.43 | 4.27 | 4.15 |
+| σ of the I/Q error over the samples (°) |  | 1.86 | not run | 1.9 | 1.88 | not run | 1.58 | 1.27 | 1.26 | 1.59 | 0.953 | 0.884 | 0.873 |
+| worst I/Q error at tt, ss and ff (°) | under 1 | 0 | not run | 0 | 0 | not run | 0 | 0 | not run | 0 | 0.002 | not run | not run |
+| most supply current over the samples (µA) | at most 400 | 399.9 | not run | 372 | 347.4 | not run | 350.8 | 349.7 | 354.3 | 340.4 | 352 | 370.3 | 381.4 |
+| σ of the supply current over the samples (%) |  | 7.74 | not run | 9.17 | 6.14 | not run | 6.4 | 6.42 | 6.38 | 6.12 | 6.43 | 6.39 | 6.37 |
+| samples failing the time-zero check | 0 | 8 | not run | 10 | 3 | not run | 3 | 3 | 4 | 1 | 0 | 0 | 0 |
+| supply current free-running at tt, most (µA) | at most 380 | 361.1 | 335.9 | 330.7 | not run | 313.3 | 319.1 | 319.2 | 319.8 | not run | 319.4 | 336.7 | 346.9 |
+| supply current free-running at ss, most (µA) | at most 380 | 353.9 | 325.7 | 325.7 | not run | 326.9 | 337.4 | 336.8 | 338.9 | not run | 337 | 356.9 | 367.7 |
+| supply current free-running at ff, most (µA) | at most 380 | 392.1 | 360.6 | 355.7 | not run | 320.9 | 342.7 | 343.3 | 343.2 | not run | 342.9 | 352.2 | 358.2 |
+| supply current free-running at ss_rbcs and ff_hot_lv, most (µA) | at most 400 | not run | not run | not run | not run | not run | 479.7 | not run | not run | not run | 481.3 | not run | 523.2 |
+| the bias's own current at tt, Vcnt = 0 (µA) | about 40 | 71.2 | 45.4 | 39.4 | 38.2 | not run | 33.6 | not run | not run | not run | not run | not run | not run |
+| span at tt | at least 3.3 | 4.09 | 4.17 | 4.17 | not run | 3.4 | 3.5 | 2.9 | 4.37 | not run | 4.14 | 5.03 | 4.59 |
+| span at ss | at least 3.3 | 3.58 | 3.66 | 3.66 | not run | 3.12 | 3.26 | 2.57 | 4.11 | not run | 3.19 | 3.94 | 3.76 |
+| span at ff | at least 3.3 | 4.33 | 4.46 | 4.46 | not run | 0 | 3.67 | 3.05 | 4.71 | not run | 4.49 | 0 | 5.37 |
+| swing at 3 GHz at ss, 10 fF added on each output, locked (mVpp) | at least 300 | not run | not run | not run | not run | not run | 308.8 | not run | not run | not run | 284.1 | 4.3 | 1.7 |
+| least clock gate amplitude over the input's | at least 0.90 | 0.91 | not run | not run | not run | 0.914 | 0.914 | 0.927 | not run | not run | 0.916 | not run | not run |
+| MIM area, both sides (µm²) |  | 512 | 512 | 512 | 512 | 968 | 968 | 2312 | 968 | 968 | 2312 | 2312 | 2312 |
+| block at 1.6 times the devices, MIM over the circuit (µm²) | at most 4500 | not run | not run | not run | not run | not run | 4464 | not run | not run | not run | 4716 | 4757 | 4749 |
 
 0: As drawn before the redesign: tail replicas at 1/6 of a tail, the steering pair with the dump mirror MPC, MPE, MN1 1.35 um x 0.3 um, clock unit 2 um, MIM 16 um a side. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at fd25a94; free-run: signoff run signoff/prescaler.toml at dc15109; the bias's own current: python -m thalcml.prescaler spread at 0374964; clock gate amplitude: prescaler.clock_gains on the netlist of d3601f2.
 
@@ -270,13 +274,19 @@ Each attempt below changes the sizes named with it, from the attempt before. Its
 
 4: The clock devices at twice their width (a 4 um unit: M3, M6 16 um, M4, M5 4 um), the replica cascodes MC1 to MC3 at 1/12 of the wider clock branch, and the MIM capacitors of the level shift from 16 to 22 um a side to keep the clock gate amplitude. At ff the free-run points 8 to 12 stop (x at Vcnt = vdd reaches 2.3 there, past the oscillating range of the wider clock pairs), so the span there is 0. Runs: free-run: the sweeps of python -m thalcml.interim_vcnt at ced15bc, which stopped at ff; clock gate amplitude: prescaler.clock_gains at ced15bc.
 
-5: Kept. The reference at a unit of 1/120 of a latch, half its current, with R1 55.5 um long, and the mirrors back on 1 um fingers (MPT ten units, MPF and MPD one, MNT five times MND, MA, MB and MPA to MPC at their first widths). The half-width MPF and MPD of attempts 1 to 4 had carried 8 to 12% more than half a unit, which moved the floor of VB2 and put x at Vcnt = vdd to 2.3 at ff; x now runs from 0.114 to 1.58, 1.53 and 1.69 at tt, ss and ff. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 8d055e1; free-run: the sweeps of python -m thalcml.interim_vcnt at 5c65595; the bias's own current: python -m thalcml.prescaler spread at 5c65595; clock gate amplitude: prescaler.clock_gains at 8d055e1.
+5: Kept. The reference at a unit of 1/120 of a latch, half its current, with R1 55.5 um long, and the mirrors back on 1 um fingers (MPT ten units, MPF and MPD one, MNT five times MND, MA, MB and MPA to MPC at their first widths). The half-width MPF and MPD of attempts 1 to 4 had carried 8 to 12% more than half a unit, which moved the floor of VB2 and put x at Vcnt = vdd to 2.3 at ff; x now runs from 0.114 to 1.58, 1.53 and 1.69 at tt, ss and ff. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 8d055e1; free-run: the sweeps of python -m thalcml.interim_vcnt at 5c65595; the bias's own current: python -m thalcml.prescaler spread at 5c65595; clock gate amplitude: prescaler.clock_gains at 8d055e1; seeds 1001 to 1030 and 2001 to 2030: python -m thalcml.draws at 74a1a4f; the crossings: python -m thalcml crossings prescaler at 7bb5c0b; 10 fF added: python -m thalcml.allowance ss 3 10 at b6708dd; area: python -m thalcml.areaplan at 31cb8ee.
 
 6: Not kept. From attempt 5, the clock unit at 8 um (M3, M6 32 um, M4, M5 8 um), four times the first drawing, the replica cascodes at 3.33 um and the MIM at 34 um a side. The I/Q error falls, but fmin rises to 0.57 to 0.60 GHz and the span falls under 3 at tt and ss. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 813221a; free-run: the sweeps of python -m thalcml.interim_vcnt at 509bf63; clock gate amplitude: prescaler.clock_gains at 509bf63.
 
 7: Not kept. From attempt 5, the coupling pairs M7 to M10 at 9 um, 1.5 times their width. The I/Q error falls as far as in attempt 6, but fmax falls to 1.38, 1.28 and 1.50 GHz at tt, ss and ff, under the 1.5 GHz that 3 GHz input needs at ss, and the run at ss fails its time-zero check (10.2%). Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at 712a263; free-run: the sweeps of python -m thalcml.interim_vcnt at 8a08d39.
 
 8: Not kept. From attempt 5, the reference's PMOS pair MP1, MP2 at four times its area (4 um x 2 um, W/L kept). The supply current's σ over the samples falls from 6.4% to 6.1%, within the uncertainty of 30 samples (about 13%), and the latch current at tt falls by 1.4%, which moves two samples under the time-zero limit. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at e21473e, at the interim Vcnt of attempt 5; the latch currents: python -m thalcml.prescaler spread at e21473e.
+
+9: Not kept. From attempt 5, the clock devices M3 to M6 at twice their width and length (M3, M6 32 um x 0.26 um, M4, M5 8 um x 0.26 um), four times their area, the clock replicas MC1 to MC3 at 3.33 um x 0.26 um, the level shift's replica M1 at 0.6 um x 0.26 um, and the MIM at 34 um a side. With the level shift's replica left at 0.13 um (a run outside the record), fmin at ss rose to 0.68 GHz and the span fell to 2.14, so the replica follows the clock devices' length. The clock devices' share of the I/Q error halves (sigma 0.55 against 1.10 degrees), and the coupling and regeneration pairs now carry most of it (0.97 degrees); the swing at 3 GHz at ss with 10 fF added falls to 284 mVpp. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at eba2bc7 (--corner tt --samples 30, and --samples 0); free-run: signoff sim signoff/prescaler.toml freerun --schematic at eba2bc7; the crossings: signoff sim signoff/prescaler_crossings.toml freerun --schematic at eba2bc7; seeds 1001 to 1030 and 2001 to 2030: python -m thalcml.draws at f97ba0b; 10 fF added: python -m thalcml.allowance ss 3 10 at f97ba0b; clock gate amplitude: prescaler.clock_gains at f97ba0b; share: python -m thalcml.mismatch_share clock pair at f97ba0b; area: python -m thalcml.areaplan at f97ba0b.
+
+10: Not kept. From attempt 9, the coupling and regeneration pairs M7 to M10 at 8.5 um x 0.18 um, twice their area with W/L kept, R1 at 52.9 um for about 10% more latch current and R_L at 9.9 um to hold the swing. The I/Q error falls to 3.48 degrees worst, but the outputs carry more gate and drain capacitance: fmax falls to 1.31 GHz at ss, 3 GHz at ss with 10 fF added does not lock, and at ff the six lowest points of the sweep give 18 or 19 rising crossings where the free-run bench needs 21, so the span there reads 0. With either pair alone at four times its area (outside the record, on the schematics of attempt 9) the coupling pair M7, M8 read 4.36 degrees worst with fmax 1.32 GHz at ss, and the regeneration pair M9, M10 stopped oscillating from the middle of the sweep at tt, ss and ff. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic --corner tt --samples 30 at c6f0911; free-run: signoff sim signoff/prescaler.toml freerun --schematic at c6f0911; seeds 1001 to 1030 and 2001 to 2030: python -m thalcml.draws at c6f0911; 10 fF added: python -m thalcml.allowance ss 3 10 at c6f0911; area: python -m thalcml.areaplan at c6f0911.
+
+11: Not kept. From attempt 10, R1 at 51.4 um for about 6% more latch current, which takes the free-running supply current at ss to 367.7 uA against its 380 uA, and R_L at 9.3 um. Every point of the sweep oscillates again and the span is at least 3.76, and the 30 fixed samples meet 3.5 degrees, but fmax at ss is 1.37 GHz: 3 GHz at ss locks (341.6 mVpp) only without the 10 fF, the further seed sets read 5.17 and 4.15 degrees worst, and the supply current at the crossings with low-value resistors rises to 523.2 uA. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic --corner tt --samples 30 at 9ec171c; free-run: signoff sim signoff/prescaler.toml freerun --schematic at 9ec171c; the crossings: signoff sim signoff/prescaler_crossings.toml freerun --schematic --corner ss_rbcs,ff_hot_lv at 9ec171c; seeds 1001 to 1030 and 2001 to 2030: python -m thalcml.draws at 9ec171c; 10 fF added: python -m thalcml.allowance ss 3 10 at 9ec171c; area: python -m thalcml.areaplan at 9ec171c.
 
 
 ## Headroom with the clock level shift
