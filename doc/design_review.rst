@@ -780,8 +780,12 @@ open until the part is built and passes.
      - The second redesign: the worst of the 30 fixed samples within 3.5° and of two further
        sets of 30 (seeds 1001 to 1030 and 2001 to 2030) within 4°, with about five times the
        gate area, W and L scaled together, and the MIM over the circuit.
-     - Not built yet (the second redesign). The iq bench at tt reads 6 of 30 samples above 4°
-       (worst 6.31°, sample 4) at 9558a3d (``signoff sim signoff/prescaler.toml iq --schematic --corner tt --samples 30``). Pending: ``prescaler:spec:iq_error/schematic``.
+     - Open after three recorded attempts of the second redesign (9 to 11 in
+       ``doc/redesign.toml``, none kept). The best reads 3.41° worst of the 30 fixed samples
+       and 5.17° and 4.15° on seeds 1001 to 1030 and 2001 to 2030, and loses lock at 3 GHz at
+       ss with 10 fF added (``doc/prescaler.md``, Second redesign for the I/Q error). The
+       further sets are run by ``python -m thalcml.draws``. Pending:
+       ``prescaler:spec:iq_error/schematic``, ``thalcml:redesign:iq_fresh_draws``.
    * - X2
      - The supply current misses at the crossings with low-value resistors.
      - The constant-gm reference draws as 1/R², and rppd falls from 286 to 234 Ω/sq, so ss
