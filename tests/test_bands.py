@@ -402,3 +402,67 @@ def test_command_writes_the_table(tmp_path, monkeypatch):
 def test_command_usage(argv, capsys):
     assert bands.main(argv) == 2
     assert capsys.readouterr().err.startswith("usage: python -m thalcml.bands")
+
+
+# the guard band from the characterisation of the edges at the corners
+
+def unit_guard(lo_factor=1.0, hi_factor=1.0):
+    return [(0.0, lo_factor, hi_factor), (1.2, lo_factor, hi_factor)]
+
+
+def test_unit_guard_changes_nothing():
+    assert bands.rule(LINEAR, WIDE, guard=unit_guard()) == bands.rule(LINEAR, WIDE)
+
+
+def test_guard_scales_each_predicted_edge():
+    found = bands.rule(LINEAR, WIDE, guard=unit_guard(1.05, 0.95))
+    for v, (lo, hi) in zip(found.settings_v, found.ranges_hz):
+        c = (0.4 + 2.5 * v) * GHZ
+        assert (lo, hi) == pytest.approx((0.6 * 1.05 * c, 1.5 * 0.95 * c))
+
+
+@pytest.mark.parametrize("lo_factor, hi_factor", [(1.10, 1.0), (1.0, 0.90)])
+def test_guard_on_one_edge_moves_the_settings(lo_factor, hi_factor):
+    # a lower edge that moves up needs a lower Vcnt to keep its margin, an upper edge that
+    # comes down a higher one; both shrink the least margin
+    plain = bands.rule(LINEAR, WIDE)
+    found = bands.rule(LINEAR, WIDE, guard=unit_guard(lo_factor, hi_factor))
+    moved = [a - b for a, b in zip(found.settings_v, plain.settings_v)]
+    if lo_factor > 1:
+        assert all(d < -1e-3 for d in moved), moved
+    else:
+        assert all(d > 1e-3 for d in moved), moved
+    assert found.least < plain.least - 0.02
+
+
+def test_guard_is_linear_in_vcnt_and_held_beyond_its_points():
+    # only the upper points of Vcnt carry a guard: setting 3 moves, setting 1 does not
+    guard = [(0.2, 1.0, 1.0), (0.6, 1.0, 1.0), (0.9, 1.0, 0.85)]
+    plain = bands.rule(LINEAR, WIDE)
+    found = bands.rule(LINEAR, WIDE, guard=guard)
+    assert found.settings_v[0] == pytest.approx(plain.settings_v[0], abs=1e-6)
+    assert found.settings_v[2] > plain.settings_v[2] + 1e-3
+
+
+def test_guard_given_in_either_order_reads_the_same():
+    guard = [(0.2, 1.02, 0.97), (0.6, 1.08, 0.99), (0.9, 1.03, 0.9)]
+    assert bands.rule(LINEAR, WIDE, guard=guard) \
+        == bands.rule(LINEAR, WIDE, guard=list(reversed(guard)))
+
+
+def test_guard_too_wide_for_three_settings_fails_naming_the_process():
+    with pytest.raises(bands.BandError, match="ss: three settings cannot cover"):
+        bands.rule(LINEAR, WIDE, guard=unit_guard(1.35, 0.75), process="ss")
+
+
+@pytest.mark.parametrize("guard, match", [
+    ([], "at least one point"),
+    ([(0.2, 1.0)], "at least one point"),
+    ([(0.2, "wide", 1.0)], "not three numbers"),
+    ([(0.2, math.nan, 1.0)], "not finite"),
+    ([(0.2, 1.0, 1.0), (0.2, 1.1, 1.0)], "one Vcnt twice"),
+    ([(0.2, 0.0, 1.0)], "not positive"),
+])
+def test_garbled_guard_fails_naming_the_process(guard, match):
+    with pytest.raises(bands.BandError, match=f"ff: .*{match}"):
+        bands.rule(LINEAR, WIDE, guard=guard, process="ff")

@@ -217,7 +217,29 @@ def shortfalls(choice: Bands) -> str:
     return "; ".join(gaps)
 
 
-def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die") -> Bands:
+def checked_guard(guard, process: str) -> tuple:
+    """(vcnt, lo_factor, hi_factor) arrays of GUARD [(Vcnt, lo_factor, hi_factor)], rising in
+    Vcnt: how far the lower edge of a setting moves up and the upper edge comes down from the
+    calibration to the worst of the process's corner and crossings, as factors on each."""
+    try:
+        rows = sorted(tuple(float(value) for value in row) for row in guard)
+    except (TypeError, ValueError) as e:
+        raise BandError(f"{process}: a guard point is not three numbers ({e})") from None
+    if not rows or any(len(row) != 3 for row in rows):
+        raise BandError(f"{process}: the guard needs at least one point of (Vcnt, lo_factor, "
+                        "hi_factor)")
+    vcnt, lo_f, hi_f = (np.array(column) for column in zip(*rows))
+    if not (np.all(np.isfinite(vcnt)) and np.all(np.isfinite(lo_f)) and np.all(np.isfinite(hi_f))):
+        raise BandError(f"{process}: a guard point is not finite")
+    if np.any(np.diff(vcnt) <= 0):
+        raise BandError(f"{process}: the guard holds one Vcnt twice")
+    if np.any(lo_f <= 0) or np.any(hi_f <= 0):
+        raise BandError(f"{process}: a guard factor is not positive")
+    return vcnt, lo_f, hi_f
+
+
+def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die",
+         guard=None) -> Bands:
     """The three settings and two handovers of a die from its calibration points FREERUN
     [(Vcnt, x, f_free)] and the tt lock characterisation LOCKCHAR.
 
@@ -229,7 +251,12 @@ def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die") -
     margins counted are those beyond both handovers and beyond the grid's two ends, because a
     setting 1 that just reaches 0.5 GHz has none left at its lower edge. The target MARGIN
     changes no choice, since the best least margin reaches it whenever any choice does: it is
-    kept for the shortfall."""
+    kept for the shortfall.
+
+    GUARD [(Vcnt, lo_factor, hi_factor)], from the characterisation of how far the edges move
+    between the calibration and the process's corner and crossings, scales each predicted
+    edge, linear in Vcnt between its points and held beyond them, so that the margins counted
+    are those left at the worst of them. Without it the factors are 1."""
     vcnt, x, f = checked_freerun(freerun, process)
     grid = checked_grid(grid_hz)
     lowest, highest = float(grid[0]), float(grid[-1])
@@ -239,6 +266,10 @@ def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die") -
     f_free = np.interp(candidates, vcnt, f)
     lo_ratio, hi_ratio = ratios(lockchar, np.interp(candidates, vcnt, x))
     lo, hi = lo_ratio * 2 * f_free, hi_ratio * 2 * f_free
+    if guard is not None:
+        guard_v, lo_f, hi_f = checked_guard(guard, process)
+        lo = lo * np.interp(candidates, guard_v, lo_f)
+        hi = hi * np.interp(candidates, guard_v, hi_f)
 
     # the ranges move continuously with Vcnt, so together they span one interval
     uncovered = []
