@@ -1,6 +1,8 @@
-"""Files of the flow: the kit's folder, and writes that never leave a half-written file."""
+"""Files of the flow: the kit's folder, writes that never leave a half-written file, and the
+digests by which a generated record names the sizes and netlist it was made from."""
 from __future__ import annotations
 
+import hashlib
 import os
 import subprocess
 import tempfile
@@ -49,6 +51,44 @@ def read_toml(path, error, missing: str) -> dict:
         return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise error(f"{path} is not readable TOML ({e})") from None
+
+
+def file_digest(path) -> str:
+    """The first 16 hex digits of the sha256 of the file at PATH."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def netlist_digest(path) -> str:
+    """The digest of the circuit of the SPICE netlist at PATH. Comment and blank lines are
+    dropped and each line's whitespace is reduced to single spaces, because xschem writes the
+    checkout's absolute sch_path and sym_path into comments."""
+    lines = (" ".join(line.split()) for line in Path(path).read_text().splitlines())
+    circuit = "\n".join(line for line in lines if line and not line.startswith("*"))
+    return hashlib.sha256(circuit.encode()).hexdigest()[:16]
+
+
+def made_from(sizes, netlist, error) -> dict:
+    """The sizes_digest of the sizes file SIZES and the netlist_digest of NETLIST, which a
+    generated record names; ERROR when either file is missing."""
+    sizes, netlist = Path(sizes), Path(netlist)
+    if not sizes.is_file():
+        raise error(f"the sizes file {sizes} is missing")
+    if not netlist.is_file():
+        raise error(f"{netlist} is missing: run python -m thalcml schematics first")
+    return {"sizes_digest": file_digest(sizes), "netlist_digest": netlist_digest(netlist)}
+
+
+def check_made_from(path, data: dict, sizes, netlist, command: str, error) -> None:
+    """ERROR unless the record at PATH, whose tables are DATA, names the digests of SIZES and
+    NETLIST as they are now; the message names the file that differs and COMMAND."""
+    sources = {"sizes_digest": sizes, "netlist_digest": netlist}
+    for name, digest in made_from(sizes, netlist, error).items():
+        if name not in data:
+            raise error(f"{path} names no {name}, so the {sources[name]} it was made from is "
+                        f"unknown: run {command}")
+        if data[name] != digest:
+            raise error(f"{path} was made from another {sources[name]}: its {name} "
+                        f"{data[name]!r} is not {digest!r} of the built file: run {command}")
 
 
 def commit() -> str:
