@@ -341,6 +341,28 @@ def test_garbled_table_fails(table_path, old, new, match):
         bands.settings("tt", 1.0 * GHZ, path)
 
 
+def test_calibration_points_read_back(table_path):
+    path, _ = table_path
+    points = bands.free_run("ss", path)
+    assert [v for v, _, _ in points] == pytest.approx(VCNT)
+    assert points[6] == pytest.approx(LINEAR[6], rel=1e-5)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("{vcnt_v = 0.6, x = 0.4, ", "{vcnt_v = 0.6, x = true, ", "points is not a list"),
+    ("{vcnt_v = 0.6, x = 0.4, ", "{vcnt_v = 0.6, ", "points is not a list"),
+    ("{vcnt_v = 0.6, x = 0.4, ", "{vcnt_v = 0.4, x = 0.4, ", "Vcnt does not rise"),
+    ("{vcnt_v = 0.6, x = 0.4, ", "{vcnt_v = 0.6, x = -0.4, ", "not positive"),
+])
+def test_garbled_calibration_point_fails(table_path, old, new, match):
+    path, _ = table_path
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(bands.BandError, match=match):
+        bands.free_run("tt", path)
+
+
 def test_settings_not_rising_fail(table_path):
     path, found = table_path
     text = path.read_text()

@@ -24,7 +24,7 @@ LAYERS = (
     ("measures", ("thalcml.measure", "thalcml.iq", "thalcml.freerun_points",
                   "thalcml.closure")),
     ("runners", ("thalcml.bench", "thalcml.prescaler", "thalcml.lockrun", "thalcml.bands",
-                 "thalcml.lockchar", "thalcml.crossings", "thalcml.budget",
+                 "thalcml.lockchar", "thalcml.edgemove", "thalcml.crossings", "thalcml.budget",
                  "thalcml.mismatch_share", "thalcml.resistor_mismatch", "thalcml.ringcheck",
                  "thalcml.rulecheck", "thalcml.handover", "thalcml.slipping",
                  "thalcml.allowance",
@@ -264,7 +264,8 @@ def test_each_command_starts_from_the_package_entry(verb):
 
 
 @pytest.mark.parametrize("module", ["thalcml.bands", "thalcml.budget", "thalcml.devchar",
-                                    "thalcml.draws", "thalcml.lockchar", "thalcml.startup"])
+                                    "thalcml.draws", "thalcml.edgemove", "thalcml.lockchar",
+                                    "thalcml.startup"])
 def test_a_module_outside_the_circle_keeps_its_own_command(module):
     run = subprocess.run([sys.executable, "-m", module, "nokit"], cwd=ROOT, capture_output=True,
                          text=True)

@@ -380,7 +380,21 @@ def read_entry(process: str, path) -> dict:
         if abs(below - (1 - lo / lower)) > TOLERANCE or abs(above - (hi / upper - 1)) > TOLERANCE:
             raise BandError(f"{where}: the margins of setting {n} do not follow from its range")
     return {"settings_v": [float(v) for v in settings_v],
-            "handovers": [steps[0], steps[1]]}
+            "handovers": [steps[0], steps[1]],
+            "points": entry["points"]}
+
+
+def free_run(process: str, path=TABLE) -> list:
+    """[(Vcnt, x, f_free in Hz)], the calibration points of PROCESS as the table holds them."""
+    points = read_entry(process, path)["points"]
+    if not (isinstance(points, list) and all(
+            isinstance(p, dict) and set(p) == {"vcnt_v", "x", "f_ghz"}
+            and all(is_number(v) for v in p.values()) for p in points)):
+        raise BandError(f"{path}, process {process}: points is not a list of vcnt_v, x and "
+                        "f_ghz numbers")
+    vcnt, x, f = checked_freerun([(p["vcnt_v"], p["x"], p["f_ghz"] * 1e9) for p in points],
+                                 process)
+    return [(float(a), float(b), float(c)) for a, b, c in zip(vcnt, x, f)]
 
 
 def settings(process: str, fin_hz: float, path=TABLE) -> list:

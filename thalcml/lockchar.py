@@ -1,29 +1,22 @@
 """The lock range of the prescaler around 2·f_free at tt, at a few Vcnt values, for the band
-rule (design/lockchar.toml). Each edge is found by bisection on the input frequency with the
-lock bench's run (benches/prescaler_lock.sp, 200 mVpp held after the pull-in) and the lock
-judge of thalcml.measure. The rule reads the range as ratios to 2·f_free against x."""
+rule (design/lockchar.toml). Each edge is found by the search of thalcml.edgemove, a bisection
+on the input frequency with the lock bench's run (benches/prescaler_lock.sp, 200 mVpp held
+after the pull-in) and the lock judge of thalcml.measure. The rule reads the range as ratios
+to 2·f_free against x."""
 from __future__ import annotations
 
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from . import bands, bench, lockrun, measure, spice
+from . import bands, bench, edgemove, spice
 from .files import FlowError, write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "design" / "lockchar.toml"
 RUNS = ROOT / "build" / "lockchar"
-NETLIST = ROOT / "build" / "netlist" / "prescaler.spice"
 COMMAND = "python -m thalcml.lockchar"
 CORNER = "tt"
-# the search runs from 2·f_free out to these ratios, in this many halvings (under 1% of
-# 2·f_free at the end)
-LO_RATIO, HI_RATIO = 0.35, 1.6
-STEPS = 7
 WORKERS = 4
 
 
@@ -31,37 +24,13 @@ class LockcharError(FlowError):
     """A characterisation run that failed, or a range that does not hold 2·f_free."""
 
 
-def locks(vcnt_v: float, fin_hz: float, run_dir: Path) -> bool:
-    """Whether the tt run at VCNT_V holds lock at FIN_HZ."""
-    deck = spice.set_params(lockrun.DECK.read_text(), {"fin": fin_hz, "vcnt_v": vcnt_v})
-    w = spice.simulate(deck, run_dir, spice.CORNERS[CORNER], include=[NETLIST]).vectors
-    t = np.abs(w["time"])
-    return measure.lock(t, w["v(q)"] - w["v(qb)"], fin_hz, 0.0, lockrun.window(fin_hz)[0]).locked
-
-
-def edge(vcnt_v: float, center_hz: float, far_ratio: float, folder: Path) -> tuple:
-    """(edge in Hz, bounded): the last locked frequency from CENTER_HZ towards
-    FAR_RATIO·CENTER_HZ, by bisection; bounded is False when the far end still locks."""
-    far = center_hz * far_ratio
-    if locks(vcnt_v, far, folder / "far"):
-        return far, False
-    inside, outside = center_hz, far
-    for k in range(STEPS):
-        middle = math.sqrt(inside * outside)
-        if locks(vcnt_v, middle, folder / f"step{k}"):
-            inside = middle
-        else:
-            outside = middle
-    return inside, True
-
-
 def point(vcnt_v: float, x: float, f_free_hz: float, folder: Path) -> dict:
+    corner = spice.CORNERS[CORNER]
     center = 2 * f_free_hz
-    if not locks(vcnt_v, center, folder / "center"):
+    if not edgemove.locks(corner, vcnt_v, center, folder / "center"):
         raise LockcharError(f"Vcnt {vcnt_v:g} V at tt does not lock at 2·f_free = "
                             f"{center / 1e9:.4g} GHz ({folder})")
-    lo, lo_bounded = edge(vcnt_v, center, LO_RATIO, folder / "lo")
-    hi, hi_bounded = edge(vcnt_v, center, HI_RATIO, folder / "hi")
+    lo, hi, lo_bounded, hi_bounded = edgemove.edges(corner, vcnt_v, center, folder)
     return {"vcnt_v": vcnt_v, "x": x, "f_free_ghz": f_free_hz / 1e9,
             "lo_ratio": lo / center, "hi_ratio": hi / center,
             "lo_bounded": lo_bounded, "hi_bounded": hi_bounded}
@@ -84,8 +53,8 @@ def distinct(calibration: list) -> list:
 
 def characterise(calibration: list) -> list:
     """One point for each distinct calibration point of tt, WORKERS at once."""
-    if not NETLIST.is_file():
-        raise LockcharError(f"{NETLIST} is missing: run make schematics")
+    if not edgemove.NETLIST.is_file():
+        raise LockcharError(f"{edgemove.NETLIST} is missing: run make schematics")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(point, v, x, f, RUNS / f"v{k:02d}")
                 for k, (v, x, f) in enumerate(distinct(calibration))]

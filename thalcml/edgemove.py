@@ -1,0 +1,351 @@
+"""How far each lock edge of the prescaler moves from the calibration point of its process
+(1.2 V and 27 C with the process's resistor and capacitor skews) to the process's corner and
+crossings, over the Vcnt range of the band settings (design/edgemove.toml). Each edge is found
+by bisection on the input frequency with the lock bench's run (benches/prescaler_lock.sp) and
+the lock judge of thalcml.measure, without mismatch."""
+from __future__ import annotations
+
+import math
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import bands, lockrun, measure, spice
+from .files import FlowError, commit, write_atomic
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "design" / "edgemove.toml"
+RUNS = ROOT / "build" / "edgemove"
+NETLIST = ROOT / "build" / "netlist" / "prescaler.spice"
+COMMAND = "python -m thalcml.edgemove"
+
+# the search runs from the center out to these ratios of it, in this many halvings (under 1%
+# of the center at the end)
+LO_RATIO, HI_RATIO = 0.35, 1.6
+STEPS = 7
+WORKERS = 6
+# tt's corner is its calibration point, so its edges do not move and nothing is run for it
+STILL = "tt"
+MOVED = ("ss", "ff")
+VCNT_V = (0.0, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9)
+# centers tried at a condition, as multiples of the calibration's 2·f_free, after the middle
+# of the calibration's lock range
+FALLBACK = (1.0, 0.8, 1.25, 0.65, 1.5)
+KEYS = ("process", "condition", "vcnt_v", "lo_ghz", "hi_ghz", "lo_bounded", "hi_bounded")
+
+
+class EdgemoveError(FlowError):
+    """A run that cannot be judged, a condition that locks at no center tried, or a record from
+    which no guard can be read."""
+
+
+def conditions(process: str) -> tuple:
+    """The calibration corner of PROCESS, then its corner and crossings."""
+    return (bands.calibration_corner(process),
+            *(c for c in spice.CORNERS.values() if c.process == process))
+
+
+def start_up_reference(corner: spice.Corner) -> str:
+    # A calibration corner has no start-up figures of its own, so its time-zero check reads
+    # those of its process's corner: the running state there lies within the 50% bound, the
+    # dead one at least 95% off.
+    return corner.name if corner.name in spice.CORNERS else corner.process
+
+
+def locks(corner: spice.Corner, vcnt_v: float, fin_hz: float, run_dir: Path) -> bool:
+    """Whether the run at CORNER and VCNT_V holds lock at FIN_HZ; a run that fails its
+    time-zero or step check fails here."""
+    deck = spice.set_params(lockrun.DECK.read_text(), {"fin": fin_hz, "vcnt_v": vcnt_v})
+    waves = spice.simulate(deck, run_dir, corner, include=[NETLIST]).vectors
+    t, _, failures = lockrun.checked(waves, start_up_reference(corner), fin_hz)
+    if failures:
+        raise EdgemoveError(f"{corner.name}, Vcnt {vcnt_v:g} V, {fin_hz / 1e9:.5g} GHz "
+                            f"({run_dir}): {'; '.join(failures)}")
+    _, v_q = lockrun.pairs(waves)
+    return measure.lock(t, v_q, fin_hz, 0.0, lockrun.window(fin_hz)[0]).locked
+
+
+def edge(corner, vcnt_v: float, center_hz: float, far_ratio: float, folder: Path) -> tuple:
+    """(edge in Hz, bounded): the last locked frequency from CENTER_HZ towards
+    FAR_RATIO·CENTER_HZ, by bisection; bounded is False when the far end still locks."""
+    far = center_hz * far_ratio
+    if locks(corner, vcnt_v, far, folder / "far"):
+        return far, False
+    inside, outside = center_hz, far
+    for k in range(STEPS):
+        middle = math.sqrt(inside * outside)
+        if locks(corner, vcnt_v, middle, folder / f"step{k}"):
+            inside = middle
+        else:
+            outside = middle
+    return inside, True
+
+
+def edges(corner, vcnt_v: float, center_hz: float, folder: Path) -> tuple:
+    """(lo_hz, hi_hz, lo_bounded, hi_bounded) around CENTER_HZ, which must lock."""
+    lo, lo_bounded = edge(corner, vcnt_v, center_hz, LO_RATIO, folder / "lo")
+    hi, hi_bounded = edge(corner, vcnt_v, center_hz, HI_RATIO, folder / "hi")
+    return lo, hi, lo_bounded, hi_bounded
+
+
+def center(corner, vcnt_v: float, middle_hz: float, cal_center_hz: float, folder: Path) -> tuple:
+    """(center in Hz, how it was found): the first of MIDDLE_HZ and the FALLBACK multiples of
+    CAL_CENTER_HZ that locks at CORNER."""
+    tries = [(middle_hz, "the middle of the calibration's range")]
+    tries += [(k * cal_center_hz, f"{k:g} times the calibration's 2 f_free") for k in FALLBACK]
+    for n, (fin_hz, how) in enumerate(tries):
+        if locks(corner, vcnt_v, fin_hz, folder / f"center{n}"):
+            return fin_hz, how
+    tried = ", ".join(f"{f / 1e9:.4g}" for f, _ in tries)
+    raise EdgemoveError(f"{corner.name} at Vcnt {vcnt_v:g} V locks at none of {tried} GHz "
+                        f"({folder})")
+
+
+def found(corner, vcnt_v: float, center_hz: float, how: str, folder: Path) -> dict:
+    lo, hi, lo_bounded, hi_bounded = edges(corner, vcnt_v, center_hz, folder)
+    return {"process": corner.process, "condition": corner.name, "vcnt_v": vcnt_v,
+            "lo_hz": lo, "hi_hz": hi, "lo_bounded": lo_bounded, "hi_bounded": hi_bounded,
+            "center_hz": center_hz, "how": how}
+
+
+def named(corner, vcnt_v: float, error: Exception) -> EdgemoveError:
+    text = str(error)
+    if text.startswith(corner.name):
+        return EdgemoveError(text)
+    return EdgemoveError(f"{corner.name} at Vcnt {vcnt_v:g} V: {text}")
+
+
+def calibration_point(process: str, vcnt_v: float, f_free_hz: float, runs: Path) -> dict:
+    """The edges at the calibration corner of PROCESS around its 2·f_free."""
+    corner = bands.calibration_corner(process)
+    folder = runs / corner.name / f"v{vcnt_v:.2f}"
+    try:
+        center_hz = 2 * f_free_hz
+        if not locks(corner, vcnt_v, center_hz, folder / "center"):
+            raise EdgemoveError(f"{corner.name} at Vcnt {vcnt_v:g} V does not lock at 2 f_free "
+                                f"= {center_hz / 1e9:.4g} GHz ({folder})")
+        return found(corner, vcnt_v, center_hz, "2 f_free", folder)
+    except (FlowError, ValueError) as error:
+        raise named(corner, vcnt_v, error) from None
+
+
+def condition_point(corner, cal: dict, runs: Path) -> dict:
+    """The edges at CORNER around the middle of the calibration point CAL's range, or the
+    first fallback center that locks."""
+    vcnt_v = cal["vcnt_v"]
+    folder = runs / corner.name / f"v{vcnt_v:.2f}"
+    try:
+        middle = math.sqrt(cal["lo_hz"] * cal["hi_hz"])
+        center_hz, how = center(corner, vcnt_v, middle, cal["center_hz"], folder)
+        return found(corner, vcnt_v, center_hz, how, folder)
+    except (FlowError, ValueError) as error:
+        raise named(corner, vcnt_v, error) from None
+
+
+def characterise(processes=MOVED, vcnt=VCNT_V, runs: Path = RUNS) -> tuple:
+    """(points, failures) of every condition of PROCESSES at each of VCNT, WORKERS runs at
+    once; a point that fails leaves its sentence in failures and the others run on."""
+    if not NETLIST.is_file():
+        raise EdgemoveError(f"{NETLIST} is missing: run make schematics")
+    f_free = {}
+    for process in processes:
+        v, _, f = zip(*bands.free_run(process))
+        f_free[process] = (v, f)
+    points, failures = [], []
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        calibrations = {pool.submit(calibration_point, p, v,
+                                    float(np.interp(v, *f_free[p])), runs): p
+                        for p in processes for v in vcnt}
+        others = []
+        for job in as_completed(calibrations):
+            try:
+                cal = job.result()
+            except EdgemoveError as error:
+                failures.append(str(error))
+                continue
+            points.append(cal)
+            others += [pool.submit(condition_point, corner, cal, runs)
+                       for corner in conditions(calibrations[job])[1:]]
+        for job in others:
+            try:
+                points.append(job.result())
+            except EdgemoveError as error:
+                failures.append(str(error))
+    return points, failures
+
+
+def number(value: float) -> str:
+    return repr(float(f"{value:.6g}"))
+
+
+def order(point: dict) -> tuple:
+    names = [c.name for c in conditions(point["process"])]
+    return MOVED.index(point["process"]), point["vcnt_v"], names.index(point["condition"])
+
+
+def table(points: list, failures: list, run: str) -> str:
+    """design/edgemove.toml: one [[point]] a condition and Vcnt, with its center and any edge
+    the search did not reach in the comment above it."""
+    out = [f"# generated by {run}",
+           "# the lock edges of each process at its calibration point (PROCESS_cal: 1.2 V, 27 C,",
+           "# the process's resistor and capacitor skews), its corner and its crossings, each",
+           "# found by bisection to under 1% of the center; an edge that is not bounded lies",
+           "# beyond the far end of the search (0.35 or 1.6 times the center), which still locked",
+           "# tt: the corner is the calibration point, so its edges do not move and nothing ran"]
+    out += [f"# failed: {failure}" for failure in sorted(failures)]
+    out.append("")
+    for p in sorted(points, key=order):
+        open_edges = [name for name in ("lo", "hi") if not p[f"{name}_bounded"]]
+        note = f"; {' and '.join(open_edges)} at the far end, which still locked" \
+            if open_edges else ""
+        out += [f"# {p['condition']}, Vcnt {p['vcnt_v']:g} V: center "
+                f"{p['center_hz'] / 1e9:.4g} GHz, {p['how']}{note}",
+                "[[point]]",
+                f'process = "{p["process"]}"',
+                f'condition = "{p["condition"]}"',
+                f"vcnt_v = {number(p['vcnt_v'])}",
+                f"lo_ghz = {number(p['lo_hz'] / 1e9)}",
+                f"hi_ghz = {number(p['hi_hz'] / 1e9)}",
+                f"lo_bounded = {str(p['lo_bounded']).lower()}",
+                f"hi_bounded = {str(p['hi_bounded']).lower()}",
+                ""]
+    return "\n".join(out)
+
+
+def is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) \
+        and math.isfinite(value)
+
+
+def checked_point(item, where: str) -> tuple:
+    """((process, condition, Vcnt), (lo_hz, hi_hz, lo_bounded, hi_bounded)) of one table."""
+    if not isinstance(item, dict) or set(item) != set(KEYS):
+        held = ", ".join(sorted(item)) if isinstance(item, dict) else repr(item)
+        raise EdgemoveError(f"{where}: holds {held}, not {', '.join(KEYS)}")
+    process, condition = item["process"], item["condition"]
+    if process not in MOVED:
+        raise EdgemoveError(f"{where}: process {process!r} is not one of {', '.join(MOVED)}")
+    names = [c.name for c in conditions(process)]
+    if condition not in names:
+        raise EdgemoveError(f"{where}: condition {condition!r} is not one of "
+                            f"{', '.join(names)}")
+    for name in ("vcnt_v", "lo_ghz", "hi_ghz"):
+        if not is_number(item[name]):
+            raise EdgemoveError(f"{where}: {name} = {item[name]!r} is not a finite number")
+    for name in ("lo_bounded", "hi_bounded"):
+        if not isinstance(item[name], bool):
+            raise EdgemoveError(f"{where}: {name} = {item[name]!r} is not true or false")
+    if not 0 <= item["vcnt_v"] <= bands.CAL_VDD:
+        raise EdgemoveError(f"{where}: vcnt_v = {item['vcnt_v']:g} lies outside 0 to "
+                            f"{bands.CAL_VDD:g} V")
+    if not 0 < item["lo_ghz"] < item["hi_ghz"]:
+        raise EdgemoveError(f"{where}: lo_ghz {item['lo_ghz']:g} and hi_ghz "
+                            f"{item['hi_ghz']:g} are not rising positive frequencies")
+    key = (process, condition, round(float(item["vcnt_v"]), 6))
+    return key, (item["lo_ghz"] * 1e9, item["hi_ghz"] * 1e9, item["lo_bounded"],
+                 item["hi_bounded"])
+
+
+def read(path=RECORD) -> dict:
+    """{(process, condition, Vcnt): (lo_hz, hi_hz, lo_bounded, hi_bounded)} of the record."""
+    path = Path(path)
+    if not path.is_file():
+        raise EdgemoveError(f"the edge record {path} is missing: run {COMMAND}")
+    text = path.read_text(errors="replace")
+    if not text.startswith(f"# generated by {COMMAND} at "):
+        raise EdgemoveError(f"{path} does not open with the run that made it")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise EdgemoveError(f"{path} is not readable TOML ({e})") from None
+    extra = sorted(set(data) - {"point"})
+    if extra:
+        raise EdgemoveError(f"{path} holds {', '.join(extra)} besides its [[point]] tables")
+    items = data.get("point", [])
+    if not isinstance(items, list):
+        raise EdgemoveError(f"{path}: point is not a list of tables")
+    record = {}
+    for n, item in enumerate(items, 1):
+        key, value = checked_point(item, f"{path}, point {n}")
+        if key in record:
+            raise EdgemoveError(f"{path}, point {n}: {key[1]} at Vcnt {key[2]:g} V is held "
+                                "twice")
+        record[key] = value
+    return record
+
+
+def factors(cal: tuple, moved: tuple) -> tuple:
+    """(lo_factor, hi_factor) of one condition MOVED against the calibration CAL, each
+    (lo_hz, hi_hz, lo_bounded, hi_bounded).
+
+    An edge of the condition that is not bounded lies beyond its far end, so its ratio to a
+    bounded calibration edge errs on the guarded side as it stands: a lower edge moves up by
+    less, an upper edge comes down by less. An edge of the calibration that is not bounded
+    lies beyond its far end too, and then the movement cannot be read: the factor is taken
+    against that far end, which a band rule reading the tt characterisation clips at the same
+    ratio, and never on the unguarded side of 1.0."""
+    lo_cal, hi_cal, lo_cal_bounded, hi_cal_bounded = cal
+    lo, hi, _, _ = moved
+    lo_factor, hi_factor = lo / lo_cal, hi / hi_cal
+    if not lo_cal_bounded:
+        lo_factor = max(lo_factor, 1.0)
+    if not hi_cal_bounded:
+        hi_factor = min(hi_factor, 1.0)
+    return lo_factor, hi_factor
+
+
+def guard(process: str, path=RECORD) -> list:
+    """[(Vcnt, lo_factor, hi_factor)] of PROCESS, rising in Vcnt: at each Vcnt the lower edge
+    of the calibration moves up by at most lo_factor and the upper edge comes down by at most
+    hi_factor at the process's corner and crossings (the greatest and the least of the
+    conditions' factors). tt gives 1.0 at the Vcnt points."""
+    record = read(path)
+    if process == STILL:
+        return [(v, 1.0, 1.0) for v in VCNT_V]
+    if process not in MOVED:
+        raise EdgemoveError(f"{path} has no process {process!r}: it holds "
+                            f"{', '.join((STILL,) + MOVED)}")
+    vcnt = sorted({v for p, _, v in record if p == process})
+    if not vcnt:
+        raise EdgemoveError(f"{path} holds no points of process {process}")
+    out = []
+    for v in vcnt:
+        missing = [c.name for c in conditions(process) if (process, c.name, v) not in record]
+        if missing:
+            raise EdgemoveError(f"{path}: {', '.join(missing)} at Vcnt {v:g} V is missing")
+        cal, *moved = (record[(process, c.name, v)] for c in conditions(process))
+        pairs = [factors(cal, m) for m in moved]
+        out.append((v, max(lo for lo, _ in pairs), min(hi for _, hi in pairs)))
+    return out
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print(f"usage: {COMMAND}", file=sys.stderr)
+        return 2
+    start = time.monotonic()
+    try:
+        points, failures = characterise()
+    except (FlowError, ValueError) as error:
+        print(f"edgemove: {error}", file=sys.stderr)
+        return 1
+    write_atomic(RECORD, table(points, failures, f"{COMMAND} at {commit()}"))
+    print(RECORD)
+    for failure in failures:
+        print(f"edgemove: {failure}", file=sys.stderr)
+    print(f"{len(points)} points in {time.monotonic() - start:.0f} s")
+    if failures:
+        return 1
+    for process in MOVED:
+        for v, lo_factor, hi_factor in guard(process):
+            print(f"{process} Vcnt {v:g} V: lo x {lo_factor:.4f}, hi x {hi_factor:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
