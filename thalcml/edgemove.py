@@ -69,13 +69,12 @@ def locks(corner: spice.Corner, vcnt_v: float, fin_hz: float, run_dir: Path) -> 
     return measure.lock(t, v_q, fin_hz, 0.0, lockrun.window(fin_hz)[0]).locked
 
 
-def edge(corner, vcnt_v: float, center_hz: float, far_ratio: float, folder: Path) -> tuple:
-    """(edge in Hz, bounded): the last locked frequency from CENTER_HZ towards
-    FAR_RATIO·CENTER_HZ, by bisection; bounded is False when the far end still locks."""
-    far = center_hz * far_ratio
+def search(corner, vcnt_v: float, inside: float, far: float, folder: Path) -> tuple:
+    """(edge in Hz, bounded): the last locked frequency from INSIDE, which locks, towards FAR,
+    by bisection; bounded is False when FAR still locks."""
     if locks(corner, vcnt_v, far, folder / "far"):
         return far, False
-    inside, outside = center_hz, far
+    outside = far
     for k in range(STEPS):
         middle = math.sqrt(inside * outside)
         if locks(corner, vcnt_v, middle, folder / f"step{k}"):
@@ -83,6 +82,11 @@ def edge(corner, vcnt_v: float, center_hz: float, far_ratio: float, folder: Path
         else:
             outside = middle
     return inside, True
+
+
+def edge(corner, vcnt_v: float, center_hz: float, far_ratio: float, folder: Path) -> tuple:
+    """(edge in Hz, bounded) from CENTER_HZ towards FAR_RATIO·CENTER_HZ."""
+    return search(corner, vcnt_v, center_hz, center_hz * far_ratio, folder)
 
 
 def edges(corner, vcnt_v: float, center_hz: float, folder: Path) -> tuple:
@@ -109,7 +113,29 @@ def found(corner, vcnt_v: float, center_hz: float, how: str, folder: Path) -> di
     lo, hi, lo_bounded, hi_bounded = edges(corner, vcnt_v, center_hz, folder)
     return {"process": corner.process, "condition": corner.name, "vcnt_v": vcnt_v,
             "lo_hz": lo, "hi_hz": hi, "lo_bounded": lo_bounded, "hi_bounded": hi_bounded,
-            "center_hz": center_hz, "how": how}
+            "center_hz": center_hz, "how": how, "searched_on": []}
+
+
+def search_on(corner, point: dict, cal_center_hz: float, folder: Path) -> dict:
+    """POINT with each edge that is not bounded searched on from its far end to the far end of
+    the calibration, where that lies further out.
+
+    A center below the calibration's brings the upper far end in (and one above brings the
+    lower far end in), so an edge that still locks there says nothing against a calibration
+    edge found further out. Searched on, an edge that is not bounded lies at or beyond the
+    calibration's far end."""
+    point = dict(point, searched_on=list(point["searched_on"]))
+    # a far end within 1 ppm of the calibration's is the same one
+    farther = {"lo": lambda far, edge: far < edge * (1 - 1e-6),
+               "hi": lambda far, edge: far > edge * (1 + 1e-6)}
+    for name, ratio in (("lo", LO_RATIO), ("hi", HI_RATIO)):
+        far, edge_hz = cal_center_hz * ratio, point[f"{name}_hz"]
+        if point[f"{name}_bounded"] or not farther[name](far, edge_hz):
+            continue
+        edge_hz, bounded = search(corner, point["vcnt_v"], edge_hz, far, folder / f"{name}_on")
+        point.update({f"{name}_hz": edge_hz, f"{name}_bounded": bounded})
+        point["searched_on"].append(name)
+    return point
 
 
 def named(corner, vcnt_v: float, error: Exception) -> EdgemoveError:
@@ -135,13 +161,14 @@ def calibration_point(process: str, vcnt_v: float, f_free_hz: float, runs: Path)
 
 def condition_point(corner, cal: dict, runs: Path) -> dict:
     """The edges at CORNER around the middle of the calibration point CAL's range, or the
-    first fallback center that locks."""
+    first fallback center that locks, searched on to the calibration's far ends."""
     vcnt_v = cal["vcnt_v"]
     folder = runs / corner.name / f"v{vcnt_v:.2f}"
     try:
         middle = math.sqrt(cal["lo_hz"] * cal["hi_hz"])
         center_hz, how = center(corner, vcnt_v, middle, cal["center_hz"], folder)
-        return found(corner, vcnt_v, center_hz, how, folder)
+        return search_on(corner, found(corner, vcnt_v, center_hz, how, folder),
+                         cal["center_hz"], folder)
     except (FlowError, ValueError) as error:
         raise named(corner, vcnt_v, error) from None
 
@@ -194,7 +221,9 @@ def table(points: list, failures: list, run: str) -> str:
            "# the lock edges of each process at its calibration point (PROCESS_cal: 1.2 V, 27 C,",
            "# the process's resistor and capacitor skews), its corner and its crossings, each",
            "# found by bisection to under 1% of the center; an edge that is not bounded lies",
-           "# beyond the far end of the search (0.35 or 1.6 times the center), which still locked",
+           "# beyond the far end of the search (0.35 or 1.6 times the center), which still locked;",
+           "# at the corner and crossings such an edge is searched on to the calibration's far end",
+           "# when that lies further out",
            "# tt: the corner is the calibration point, so its edges do not move and nothing ran"]
     out += [f"# failed: {failure}" for failure in sorted(failures)]
     out.append("")
@@ -202,6 +231,8 @@ def table(points: list, failures: list, run: str) -> str:
         open_edges = [name for name in ("lo", "hi") if not p[f"{name}_bounded"]]
         note = f"; {' and '.join(open_edges)} at the far end, which still locked" \
             if open_edges else ""
+        if p["searched_on"]:
+            note += f"; {' and '.join(p['searched_on'])} searched on to the calibration's far end"
         out += [f"# {p['condition']}, Vcnt {p['vcnt_v']:g} V: center "
                 f"{p['center_hz'] / 1e9:.4g} GHz, {p['how']}{note}",
                 "[[point]]",
@@ -287,7 +318,8 @@ def factors(cal: tuple, moved: tuple) -> tuple:
     less, an upper edge comes down by less. An edge of the calibration that is not bounded
     lies beyond its far end too, and then the movement cannot be read: the factor is taken
     against that far end, which a band rule reading the tt characterisation clips at the same
-    ratio, and never on the unguarded side of 1.0."""
+    ratio, and never on the unguarded side of 1.0. Where neither edge is bounded this gives
+    1.0, because the condition's search reaches on to the calibration's far end."""
     lo_cal, hi_cal, lo_cal_bounded, hi_cal_bounded = cal
     lo, hi, _, _ = moved
     lo_factor, hi_factor = lo / lo_cal, hi / hi_cal
