@@ -516,6 +516,7 @@ def test_command_writes_the_table(tmp_path, monkeypatch):
     monkeypatch.setattr(bands, "TABLE", tmp_path / "bands.toml")
     sizes, netlist = made_up_sources(tmp_path, monkeypatch)
     monkeypatch.setattr(bands, "calibrate", lambda process: LINEAR)
+    monkeypatch.setattr(bands, "edge_guard", lambda process, corner_only: unit_guard())
     assert bands.main([]) == 0
     for process in ("tt", "ss", "ff"):
         assert bands.settings(process, 0.9 * GHZ, tmp_path / "bands.toml") == pytest.approx(
@@ -609,3 +610,43 @@ def test_guard_too_wide_for_three_settings_fails_naming_the_process():
 def test_garbled_guard_fails_naming_the_process(guard, match):
     with pytest.raises(bands.BandError, match=f"ff: .*{match}"):
         bands.rule(LINEAR, WIDE, guard=guard, process="ff")
+
+
+def test_command_takes_the_guard_of_the_corner_alone(tmp_path, monkeypatch):
+    lockchar = tmp_path / "lockchar.toml"
+    lockchar.write_text(lockchar_text((0.1, 0.6, 1.5), (0.7, 0.6, 1.5)))
+    monkeypatch.setattr(bands, "LOCKCHAR", lockchar)
+    monkeypatch.setattr(bands, "TABLE", tmp_path / "bands.toml")
+    made_up_sources(tmp_path, monkeypatch)
+    monkeypatch.setattr(bands, "calibrate", lambda process: LINEAR)
+    asked = []
+
+    def guard(process, corner_only):
+        asked.append((process, corner_only))
+        return unit_guard(1.1 if process == "ss" else 1.0)
+
+    monkeypatch.setattr(bands, "edge_guard", guard)
+    assert bands.main([]) == 0
+    assert sorted(asked) == [("ff", True), ("ss", True), ("tt", True)]
+    guarded = bands.rule(LINEAR, WIDE, guard=unit_guard(1.1)).settings_v
+    assert bands.settings("ss", 0.5 * GHZ, tmp_path / "bands.toml") == pytest.approx(
+        [guarded[0]], abs=1e-6)
+    assert bands.settings("tt", 0.5 * GHZ, tmp_path / "bands.toml") == pytest.approx(
+        [bands.rule(LINEAR, WIDE).settings_v[0]], abs=1e-6)
+
+
+def test_command_without_the_edge_record_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    lockchar = tmp_path / "lockchar.toml"
+    lockchar.write_text(lockchar_text((0.1, 0.6, 1.5), (0.7, 0.6, 1.5)))
+    monkeypatch.setattr(bands, "LOCKCHAR", lockchar)
+    monkeypatch.setattr(bands, "TABLE", tmp_path / "bands.toml")
+    monkeypatch.setattr(bands, "edge_guard", lambda process, corner_only: bands.edges.guard(
+        process, tmp_path / "edgemove.toml", corner_only))
+
+    def no_run(process):
+        raise AssertionError("a calibration ran without the edge record")
+
+    monkeypatch.setattr(bands, "calibrate", no_run)
+    assert bands.main([]) == 1
+    assert "edgemove.toml is missing" in capsys.readouterr().err
+    assert not (tmp_path / "bands.toml").exists()

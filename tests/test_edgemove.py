@@ -332,3 +332,14 @@ def test_table_notes_the_center_and_an_edge_at_the_far_end(tmp_path):
     text = record(tmp_path, [searched]).read_text()
     assert "made up; hi at the far end, which still locked; hi searched on to the " \
            "calibration's far end" in text
+
+
+@pytest.mark.parametrize("corner, crossing", [((1.1, 1.9), (1.3, 1.7)), ((1.3, 1.7), (1.1, 1.9))])
+def test_guard_of_the_corner_alone_leaves_the_crossings_out(tmp_path, corner, crossing):
+    points = ss_points(0.6, (1.0, 2.0), corner, crossing, (1.0, 2.0))
+    path = record(tmp_path, points)
+    alone = edgemove.guard("ss", path, corner_only=True)
+    assert alone == [(0.6, pytest.approx(corner[0]), pytest.approx(corner[1] / 2))]
+    both = edgemove.guard("ss", path)
+    assert both == [(0.6, pytest.approx(max(corner[0], crossing[0])),
+                     pytest.approx(min(corner[1], crossing[1]) / 2))]

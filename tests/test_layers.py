@@ -20,6 +20,7 @@ LAYERS = (
               "thalcml.gds", "thalcml.spice", "thalcml.magic", "thalcml.xschem",
               "thalcml.extblock", "thalcml.klvs")),
     ("design", ("thalcml.sizing", "thalcml.startup", "thalcml.devchar", "thalcml.redesign",
+               "thalcml.edges",
                 "thalcml.areaplan")),
     ("measures", ("thalcml.measure", "thalcml.iq", "thalcml.freerun_points",
                   "thalcml.closure")),

@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, freerun_points, prescaler, sizing, spice
+from . import bench, edges, freerun_points, prescaler, sizing, spice
+from .edges import CAL_TEMP, CAL_VDD, PROCESSES, BandError, calibration_corner  # noqa: F401
+from .edges import guard as edge_guard
 from .files import FlowError, check_made_from, made_from, read_toml, write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,9 +28,6 @@ RUNS = ROOT / "build" / "bands"
 COMMAND = "python -m thalcml.bands"
 USAGE = f"usage: {COMMAND} [calibrate PROCESS]"
 
-PROCESSES = ("tt", "ss", "ff")
-CAL_VDD = 1.2
-CAL_TEMP = 27
 GRID_HZ = tuple(k * 1e8 for k in range(5, 31))
 STEP_V = 1e-3
 TARGET = 0.05
@@ -36,17 +35,6 @@ TARGET = 0.05
 WORKERS = 2
 # the table holds 6 significant digits, so a margin read back is checked to this
 TOLERANCE = 1e-4
-
-
-class BandError(FlowError):
-    """A calibration, characterisation or band table from which no setting can be given."""
-
-
-def calibration_corner(process: str) -> spice.Corner:
-    """The locked corner of PROCESS with its resistor and capacitor skews, at 1.2 V and 27 C."""
-    if process not in PROCESSES:
-        raise BandError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
-    return replace(spice.CORNERS[process], name=f"{process}_cal", vdd=CAL_VDD, temp=CAL_TEMP)
 
 
 CAL_CORNERS = {p: calibration_corner(p) for p in PROCESSES}
@@ -488,6 +476,9 @@ def main(argv=None) -> int:
             show(argv[1], *calibrated(argv[1]))
             return 0
         lockchar = read_lockchar(LOCKCHAR)
+        # the guard of the locked corner: the crossings' edges are checked by their own lock
+        # runs (doc/crossings.md), because with them ss cannot be covered at all
+        guards = {process: edge_guard(process, corner_only=True) for process in PROCESSES}
         digests = made_from(SIZES, NETLIST, BandError)
         with ThreadPoolExecutor(WORKERS) as pool:
             found = dict(zip(PROCESSES, pool.map(calibrated, PROCESSES)))
@@ -497,7 +488,8 @@ def main(argv=None) -> int:
         results = {}
         for process, (points, elapsed_s) in found.items():
             show(process, points, elapsed_s)
-            results[process] = (points, rule(points, lockchar, process=process))
+            results[process] = (points, rule(points, lockchar, process=process,
+                                             guard=guards[process]))
         text = table(results, bench.commit(), digests)
     except FlowError as e:
         print(f"bands: {e}", file=sys.stderr)
