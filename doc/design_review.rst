@@ -73,13 +73,13 @@ open until the part is built and passes.
      - lock_range passes a design that does not lock over the whole of 0.5 to 3 GHz.
      - The two handover frequencies are grid points in ``design/bands.toml``, and both adjacent
        settings must lock there. Each lock range is one interval.
-     - Part built. ``design/bands.toml`` holds the handovers of each process, and the lock bench
-       prints locked = 0 at a handover unless both settings lock (``tests/test_lock_bench.py``,
-       both orders). At ss the handover 1.4 GHz and 1.5 GHz miss (``signoff sim
-       signoff/prescaler.toml lock --schematic`` at ec98919). On a 0.05 GHz grid from each
-       handover outward (``python -m thalcml.handover`` at aa3c20a) the handovers at 1.4 GHz at
-       ss and 2.3 GHz at ff keep less than 5% on one side. Pending: ``prescaler:spec:lock_range/schematic``, ``thalcml:handover:ss_1.4``,
-       ``thalcml:handover:ff_2.3``.
+     - Fixed on the schematic. ``design/bands.toml`` holds the handovers of each process, and
+       the lock bench prints locked = 0 at a handover unless both settings lock
+       (``tests/test_lock_bench.py``, both orders). With the guard of each corner in the band
+       rule every grid point locks at tt, ss and ff (``signoff sim signoff/prescaler.toml lock
+       --schematic`` at 90d5244), and every handover keeps at least 13% on both sides
+       (``python -m thalcml.handover`` at 90d5244). Pending: ``prescaler:spec:lock_range``
+       (extracted).
    * - R5
      - The I/Q error was judged at tt only, and the iq and swing benches did not confirm lock.
      - signoff runs a row that has mismatch samples at the typical corner only. A free-running
@@ -701,13 +701,12 @@ open until the part is built and passes.
      - The row lock_range fails at a handover once the design or the die moves a little.
      - Each handover must be locked by both settings with at least 5% of frequency to spare on
        each side, at tt, ss and ff.
-     - Part built. The band rule sets the handovers, and ``python -m thalcml.handover``
-       measures the margin of both settings at each handover at tt, ss and ff (at aa3c20a, in
-       ``doc/prescaler.md``). Ten of the twelve settings reach at least 14% beyond their
-       handover. The upper setting at 1.4 GHz at ss first locks at 1.55 GHz (-10.7%), and the
-       lower setting at 2.3 GHz at ff loses lock at 2.4 GHz (+2.2%). Pending:
-       ``thalcml:handover:ss_1.4``, ``thalcml:handover:ff_2.3``, ``thalcml:bands:guard_band``,
-       ``prescaler:spec:lock_range``.
+     - Fixed on the schematic. The band rule keeps 5% beyond each handover on edges scaled by
+       the guard of the process's corner, and ``python -m thalcml.handover`` at 90d5244 reads
+       at least 13% beyond every handover at tt, ss and ff (``doc/prescaler.md``). Before the
+       guard (at aa3c20a) the upper setting at 1.4 GHz at ss first locked at 1.55 GHz (-10.7%)
+       and the lower setting at 2.3 GHz at ff lost lock at 2.4 GHz (+2.2%). Pending:
+       ``prescaler:spec:lock_range`` (extracted), ``thalcml:bands:guard_band`` (the crossings).
    * - D6
      - The bias takes too large a share of the supply current.
      - The bias draws about 71 µA of its own at tt (replicas at a sixth of a tail, a dump mirror
@@ -814,7 +813,10 @@ open until the part is built and passes.
      - The lock row fails at a handover on a table made from other sizes.
      - The redesign first, then the table. The table and its characterisation are generated
        after every change of sizes in the same landing, and a stale table fails a test.
-     - Not built yet. Pending: ``thalcml:bands:stale_table``, ``prescaler:spec:lock_range/schematic``.
+     - Part built. ``design/bands.toml`` names the digests of ``design/sizes.toml`` and of the
+       prescaler netlist, and ``tests/test_bands.py`` fails when they differ from the built
+       files (a changed size and a changed device width, each on a copy). The records the rule
+       reads carry no digest yet. Pending: ``thalcml:bands:stale_characterisation``.
    * - X5
      - A dead state forced with a ``.nodeset`` cannot fail the time-zero check.
      - With a working start-up leg the zero-current state is no DC solution, so ngspice
@@ -881,9 +883,12 @@ open until the part is built and passes.
        then judges.
      - The lock row passes without showing that the bands hold.
      - The rule calibrates at 1.2 V and 27 °C from free-run data and never sees a lock sweep
-       (``thalcml.bands``). A guard band from a characterisation of how far the edges move is
-       not built yet.
-     - ``tests/test_bands.py`` for the rule. Pending: ``thalcml:bands:guard_band``, and the
+       of the table it sets (``thalcml.bands``). Each predicted edge is scaled by the guard of
+       the process's corner from ``design/edgemove.toml``, a characterisation of how far the
+       edges move, made once by ``python -m thalcml.edgemove``. The crossings' factors are
+       not in the guard, because with them no Vcnt locks 0.5 GHz at ss.
+     - ``tests/test_bands.py`` and ``tests/test_edgemove.py`` for the guard, the lock bench at
+       tt, ss and ff (26 of 26 each at 90d5244). Pending: ``thalcml:bands:guard_band``, and the
        lock points missed at the four crossings in ``thalcml:crossing:prescaler:ss_cold``,
        ``ff_hot_lv``, ``ss_rbcs`` and ``ff_rwcs``.
 
