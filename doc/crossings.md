@@ -45,7 +45,7 @@ The prescaler's schematic runs its free-run bench at x_min and x_max, its lock b
 
 ## Whole prescaler with its own bias
 
-The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup, iq and lock benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml crossings prescaler at commit 7bb5c0b.
+The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup, iq and lock benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml crossings prescaler at commit 90d5244.
 
 | crossing | oscillating points | fmin (GHz) | fmax (GHz) | span | idd max (µA) | idd spread (%) | clock gate drift (mV) | rows missed |
 |---|---|---|---|---|---|---|---|---|
@@ -84,28 +84,28 @@ The iq bench runs at 2 GHz input from the operating point, with the Vcnt of the 
 
 | crossing | Vcnt (V) | I/Q error (°) | supply current (µA) | at time zero, supply current (µA) | off (%) | at time zero, reference gate (V) | off (%) | run |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.679 | 0.000 | 191.5 | 190.3 | 1.0 | 0.3619 | 0.1 | ran, none missed |
-| ff_hot_lv | 0.641 | 0.000 | 473.3 | 469.9 | 1.2 | 0.2013 | 0.6 | ran, none missed |
-| ss_rbcs | 0.679 | — | 411.9 | 410.5 | 1.1 | 0.2872 | 0.4 | not locked at 2 GHz: an output period among the last 16 is 36.05% off 2/fin, more than 1% |
-| ff_rwcs | 0.641 | 0.000 | 310.9 | 309.2 | 2.3 | 0.2884 | 0.8 | ran, none missed |
+| ss_cold | 0.627 | 0.000 | 191.1 | 189.9 | 0.8 | 0.3619 | 0.1 | ran, none missed |
+| ff_hot_lv | 0.711 | — | 475.2 | 473.5 | 1.9 | 0.2013 | 0.6 | not locked at 2 GHz: an output period among the last 16 is 38.44% off 2/fin, more than 1% |
+| ss_rbcs | 0.627 | 0.000 | 412.3 | 408.3 | 1.6 | 0.2872 | 0.4 | ran, none missed |
+| ff_rwcs | 0.711 | 0.000 | 310.4 | 308.5 | 2.1 | 0.2884 | 0.8 | ran, none missed |
 
 The lock bench runs at each crossing at 0.5 GHz, at the two handovers that `design/bands.toml` gives the crossing's process and at 3 GHz, with the band settings of that process, one run for each point (`signoff sim signoff/prescaler_crossings.toml lock --schematic --corner NAME --at fin=F`). At a handover both adjacent settings run, and the point is locked only when both lock. The supply current, period error and phase spread are then the greater of the two. Each run starts from the operating point with the time-zero check of the iq bench, and the figures of a run that fails come from its own log.
 
 | crossing | fin (GHz) | Vcnt (V) | locked | supply current (µA) | period error (%) | phase spread (°) | rows missed | not locked or failed |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.5 | 0.537 | yes | 188.7 | 1.01e-06 | 0.000159 | none | — |
-| ss_cold | 1.4 | 0.537, 0.679 | no | 191.1 | 44.6 | 1.14e+04 | lock_range 0 (≥ 1) | Vcnt 0.679 V: an output period among the last 16 is 44.59% off 2/fin, more than 1% |
-| ss_cold | 2.5 | 0.679, 0.886 | yes | 191.6 | 1.39e-05 | 0.0173 | none | — |
-| ss_cold | 3 | 0.886 | yes | 191.5 | 1.51e-05 | 0.0141 | none | — |
+| ss_cold | 0.5 | 0.532 | yes | 188.6 | 1.2e-06 | 0.000312 | none | — |
+| ss_cold | 1.5 | 0.532, 0.627 | yes | 191.0 | 3e-06 | 0.0172 | none | — |
+| ss_cold | 2.3 | 0.627, 0.753 | yes | 191.5 | 1.26e-05 | 0.0177 | none | — |
+| ss_cold | 3 | 0.753 | yes | 191.4 | 1.5e-05 | 0.0151 | none | — |
 | ff_hot_lv | 0.5 | 0.000 | yes | 469.8 | 5.34e-06 | 0.000927 | supply_current_locked 469.814 uA (≤ 400) | — |
-| ff_hot_lv | 1.2 | 0.000, 0.641 | no | 471.7 | 46.1 | 1.03e+04 | supply_current_locked 471.747 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.641 V: an output period among the last 16 is 46.06% off 2/fin, more than 1% |
-| ff_hot_lv | 2.3 | 0.641, 0.731 | yes | 477.2 | 1.55e-05 | 0.209 | supply_current_locked 477.173 uA (≤ 400) | — |
-| ff_hot_lv | 3 | 0.731 | yes | 477.1 | 3.2e-05 | 0.0171 | supply_current_locked 477.145 uA (≤ 400) | — |
-| ss_rbcs | 0.5 | 0.537 | no | 406.7 | 73.7 | 3.65e+04 | supply_current_locked 406.713 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.537 V: an output period among the last 16 is 73.69% off 2/fin, more than 1% |
-| ss_rbcs | 1.4 | 0.537, 0.679 | no | 411.6 | 49.1 | 1.64e+04 | supply_current_locked 411.605 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.679 V: an output period among the last 16 is 49.08% off 2/fin, more than 1% |
-| ss_rbcs | 2.5 | 0.679, 0.886 | no | 414.1 | 33.2 | 4.96e+03 | supply_current_locked 414.143 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.886 V: an output period among the last 16 is 33.15% off 2/fin, more than 1% |
-| ss_rbcs | 3 | 0.886 | no | 416.5 | 0.00532 | 149 | supply_current_locked 416.473 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.886 V: slip: the output phase moves 111.2 degrees from its window mean, more than 10 |
+| ff_hot_lv | 1.2 | 0.000, 0.711 | no | 474.8 | 59.1 | 2.32e+04 | supply_current_locked 474.805 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.711 V: an output period among the last 16 is 59.07% off 2/fin, more than 1% |
+| ff_hot_lv | 2.3 | 0.711, 0.787 | no | 478.2 | 38.2 | 5.79e+03 | supply_current_locked 478.165 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.787 V: an output period among the last 16 is 38.18% off 2/fin, more than 1% |
+| ff_hot_lv | 3 | 0.787 | yes | 479.6 | 3.79e-05 | 0.0792 | supply_current_locked 479.564 uA (≤ 400) | — |
+| ss_rbcs | 0.5 | 0.532 | no | 406.7 | 69.8 | 3.43e+04 | supply_current_locked 406.67 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.532 V: an output period among the last 16 is 69.84% off 2/fin, more than 1% |
+| ss_rbcs | 1.5 | 0.532, 0.627 | no | 410.0 | 42 | 7.83e+03 | supply_current_locked 410.037 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.627 V: an output period among the last 16 is 41.98% off 2/fin, more than 1% |
+| ss_rbcs | 2.3 | 0.627, 0.753 | no | 413.5 | 34.4 | 5.38e+03 | supply_current_locked 413.501 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.753 V: an output period among the last 16 is 34.43% off 2/fin, more than 1% |
+| ss_rbcs | 3 | 0.753 | yes | 415.5 | 5.74e-05 | 0.203 | supply_current_locked 415.483 uA (≤ 400) | — |
 | ff_rwcs | 0.5 | 0.000 | yes | 312.3 | 4.65e-06 | 0.000715 | none | — |
-| ff_rwcs | 1.2 | 0.000, 0.641 | yes | 312.1 | 8.41e-07 | 0.0174 | none | — |
-| ff_rwcs | 2.3 | 0.641, 0.731 | no | 311.0 | 91.8 | 7.53e+03 | lock_range 0 (≥ 1) | Vcnt 0.641 V: an output period among the last 16 is 91.79% off 2/fin, more than 1% |
-| ff_rwcs | 3 | 0.731 | no | 310.1 | 40.7 | 2.9e+03 | lock_range 0 (≥ 1) | Vcnt 0.731 V: an output period among the last 16 is 40.67% off 2/fin, more than 1% |
+| ff_rwcs | 1.2 | 0.000, 0.711 | yes | 312.1 | 8.54e-07 | 0.0178 | none | — |
+| ff_rwcs | 2.3 | 0.711, 0.787 | yes | 312.7 | 1.23e-05 | 0.0186 | none | — |
+| ff_rwcs | 3 | 0.787 | yes | 312.4 | 1.35e-05 | 0.0166 | none | — |
