@@ -8,7 +8,6 @@ from __future__ import annotations
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
