@@ -617,9 +617,14 @@ open until the part is built and passes.
      - A measurement that passes a failing design: the binding row swing (at least 300 mVpp).
      - The swing is the least single-cycle peak-to-peak of each pair over the last 16 cycles,
        and those cycles must agree within 5%.
-     - Part built. The least single-cycle peak-to-peak is the rule of ``thalcml.measure`` for
-       the lock and free-run judges (Q2). The swing bench and its falling-swing case wait for
-       step 8c. Pending: ``prescaler:spec:swing``.
+     - Fixed on the schematic. The swing bench (``benches/prescaler_swing.py``) reads the least
+       single-cycle peak-to-peak of each pair over the last 16 output cycles and fails a run
+       whose cycles differ by more than 5%. ``tests/test_swing_bench.py`` holds the swing
+       falling from 330 to 280 mVpp, which reads under 300 mVpp and fails as not settled, and
+       compares the swing with ngspice's own measure of the peak-to-peak at tt (within 1%).
+       The schematic reads 457.1, 496.1 and 478.7 mVpp at tt, ss and ff (``signoff sim
+       signoff/prescaler.toml swing --schematic`` at 3c15684). Pending:
+       ``prescaler:spec:swing`` (extracted), ``thalcml:bench:layout_allowance``.
    * - W4
      - The budget left out the free-run ramp and wait and the kept crossing tests.
      - The 10 ns ramp and the wait before the kick add about 15k steps a corner, about 5
