@@ -72,10 +72,24 @@ def judge(waves: dict, corner: str, vcnt_v: float) -> list:
     return figures
 
 
+def added_f(env) -> float:
+    """The capacitance added on each output, SIGNOFF_CLOAD_EXTRA (signoff sim --at
+    cload_extra=...), 0 F in the rows."""
+    text = env.get("SIGNOFF_CLOAD_EXTRA") or "0"
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunError(f"SIGNOFF_CLOAD_EXTRA = {text!r} is not a number") from None
+    if not value >= 0:
+        raise RunError(f"SIGNOFF_CLOAD_EXTRA = {text!r} is not 0 F or more")
+    return value
+
+
 def run(env) -> list:
     corner, process, *_ = lockrun.environment(env)
     vcnt_v = bands.settings(process, FIN_HZ)[0]
-    return judge(lockrun.simulate(env, FIN_HZ, vcnt_v, "swing"), corner, vcnt_v)
+    waves = lockrun.simulate(env, FIN_HZ, vcnt_v, "swing", extra_f=added_f(env))
+    return judge(waves, corner, vcnt_v)
 
 
 def main(env=None) -> int:

@@ -100,3 +100,27 @@ def test_swing_against_ngspice_meas_of_the_same_run(tmp_path):
     found = dict(bench.judge(run.vectors, "tt", vcnt))
     assert found["swing_q_mvpp"] == pytest.approx(run.measures["qpp"] * 1e3, rel=0.01)
     assert found["swing_i_mvpp"] == pytest.approx(run.measures["ipp"] * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("text, says", [("wide", "is not a number"), ("-1e-15", "not 0 F or more")])
+def test_garbled_added_capacitance_fails(text, says):
+    with pytest.raises(bench.RunError, match=says):
+        bench.added_f({"SIGNOFF_CLOAD_EXTRA": text})
+
+
+def test_rows_add_no_capacitance():
+    assert bench.added_f({}) == 0.0
+
+
+def test_swing_and_lock_at_ss_with_10_ff_added(tmp_path):
+    # the layout allowance of the plan: 10 fF more on each of I, IB, Q and QB at ss
+    import shutil
+    import subprocess
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    proc = subprocess.run(["signoff", "sim", "signoff/prescaler.toml", "swing", "--schematic",
+                           "--corner", "ss", "--at", "cload_extra=1e-14", "-j", "1",
+                           "--out", str(tmp_path / "out")],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    print(proc.stdout[-2000:])
+    assert "row swing, met on the schematic" in proc.stdout
