@@ -1,6 +1,8 @@
 """The swing bench's command on made-up waveforms, and one run of its deck at tt against
 ngspice's own measure of the peak-to-peak."""
 import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -114,8 +116,6 @@ def test_rows_add_no_capacitance():
 
 def test_swing_and_lock_at_ss_with_10_ff_added(tmp_path):
     # the layout allowance of the plan: 10 fF more on each of I, IB, Q and QB at ss
-    import shutil
-    import subprocess
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     proc = subprocess.run(["signoff", "sim", "signoff/prescaler.toml", "swing", "--schematic",

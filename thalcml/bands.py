@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, edges, freerun_points, prescaler, sizing, spice
-from .edges import CAL_TEMP, CAL_VDD, PROCESSES, BandError, calibration_corner  # noqa: F401
+from .edges import (CAL_TEMP, CAL_VDD, PROCESSES, BandError, calibration_corner,  # noqa: F401
+                    is_number)
 from .edges import guard as edge_guard
 from .files import (FlowError, check_made_from, made_from, read_generated, read_toml,
                     write_atomic)
@@ -148,17 +149,24 @@ class Bands:
                 for edge, m in zip(edges, pair) if m < self.target]
 
 
-def checked_freerun(freerun, process: str) -> tuple:
+def columns(rows, process: str, what: str, least: int, needs: str) -> tuple:
+    """The three columns of ROWS, each row three finite numbers, at least LEAST rows;
+    BandError naming PROCESS and WHAT otherwise."""
     try:
-        rows = [tuple(float(value) for value in row) for row in freerun]
+        rows = [tuple(float(value) for value in row) for row in rows]
     except (TypeError, ValueError) as e:
-        raise BandError(f"{process}: a calibration point is not three numbers ({e})") from None
-    if len(rows) < 2 or any(len(row) != 3 for row in rows):
-        raise BandError(f"{process}: the calibration needs at least 2 points of (Vcnt, x, "
-                        "f_free)")
-    vcnt, x, f = (np.array(column) for column in zip(*rows))
-    if not (np.all(np.isfinite(vcnt)) and np.all(np.isfinite(x)) and np.all(np.isfinite(f))):
-        raise BandError(f"{process}: a calibration point is not finite")
+        raise BandError(f"{process}: a {what} point is not three numbers ({e})") from None
+    if len(rows) < least or any(len(row) != 3 for row in rows):
+        raise BandError(f"{process}: the {what} needs {needs}")
+    found = tuple(np.array(column) for column in zip(*rows))
+    if not all(np.all(np.isfinite(column)) for column in found):
+        raise BandError(f"{process}: a {what} point is not finite")
+    return found
+
+
+def checked_freerun(freerun, process: str) -> tuple:
+    vcnt, x, f = columns(freerun, process, "calibration", 2,
+                         "at least 2 points of (Vcnt, x, f_free)")
     if np.any(np.diff(vcnt) <= 0):
         raise BandError(f"{process}: the calibration's Vcnt does not rise from point to point")
     if np.any(x <= 0) or np.any(f <= 0):
@@ -211,16 +219,10 @@ def checked_guard(guard, process: str) -> tuple:
     """(vcnt, lo_factor, hi_factor) arrays of GUARD [(Vcnt, lo_factor, hi_factor)], rising in
     Vcnt: how far the lower edge of a setting moves up and the upper edge comes down from the
     calibration to the worst of the process's corner and crossings, as factors on each."""
-    try:
-        rows = sorted(tuple(float(value) for value in row) for row in guard)
-    except (TypeError, ValueError) as e:
-        raise BandError(f"{process}: a guard point is not three numbers ({e})") from None
-    if not rows or any(len(row) != 3 for row in rows):
-        raise BandError(f"{process}: the guard needs at least one point of (Vcnt, lo_factor, "
-                        "hi_factor)")
-    vcnt, lo_f, hi_f = (np.array(column) for column in zip(*rows))
-    if not (np.all(np.isfinite(vcnt)) and np.all(np.isfinite(lo_f)) and np.all(np.isfinite(hi_f))):
-        raise BandError(f"{process}: a guard point is not finite")
+    vcnt, lo_f, hi_f = columns(guard, process, "guard", 1,
+                               "at least one point of (Vcnt, lo_factor, hi_factor)")
+    order = np.argsort(vcnt, kind="stable")
+    vcnt, lo_f, hi_f = vcnt[order], lo_f[order], hi_f[order]
     if np.any(np.diff(vcnt) <= 0):
         raise BandError(f"{process}: the guard holds one Vcnt twice")
     if np.any(lo_f <= 0) or np.any(hi_f <= 0):
@@ -335,11 +337,6 @@ def table(results: dict, run: str, digests: dict) -> str:
                   for v, x, f in freerun]
         lines += ["]", ""]
     return "\n".join(lines)
-
-
-def is_number(value) -> bool:
-    return isinstance(value, (int, float)) and not isinstance(value, bool) \
-        and math.isfinite(value)
 
 
 def grid_index(f_ghz: float) -> int | None:

@@ -192,10 +192,6 @@ def characterise(processes=MOVED, vcnt=VCNT_V, runs: Path = RUNS) -> tuple:
     return points, failures
 
 
-def number(value: float) -> str:
-    return repr(float(f"{value:.6g}"))
-
-
 def order(point: dict) -> tuple:
     names = [c.name for c in conditions(point["process"])]
     return MOVED.index(point["process"]), point["vcnt_v"], names.index(point["condition"])
@@ -225,9 +221,9 @@ def table(points: list, failures: list, run: str) -> str:
                 "[[point]]",
                 f'process = "{p["process"]}"',
                 f'condition = "{p["condition"]}"',
-                f"vcnt_v = {number(p['vcnt_v'])}",
-                f"lo_ghz = {number(p['lo_hz'] / 1e9)}",
-                f"hi_ghz = {number(p['hi_hz'] / 1e9)}",
+                f"vcnt_v = {bands.number(p['vcnt_v'])}",
+                f"lo_ghz = {bands.number(p['lo_hz'] / 1e9)}",
+                f"hi_ghz = {bands.number(p['hi_hz'] / 1e9)}",
                 f"lo_bounded = {str(p['lo_bounded']).lower()}",
                 f"hi_bounded = {str(p['hi_bounded']).lower()}",
                 ""]

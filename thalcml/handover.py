@@ -4,7 +4,6 @@ grid from the handover outward until lock is lost (doc/handover_margin.toml)."""
 from __future__ import annotations
 
 import json
-import math
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import bands, lockrun, measure, spice
+from .edges import is_number
 from .files import FlowError, commit, read_toml, write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -351,11 +351,6 @@ def record(found: list, fine: tuple, run: str) -> str:
 
 def garbled(where: str, what: str):
     return HandoverError(f"{where}: {what}")
-
-
-def is_number(value) -> bool:
-    return isinstance(value, (int, float)) and not isinstance(value, bool) \
-        and math.isfinite(value)
 
 
 def read_job(item, where: str, known: dict) -> Job:
