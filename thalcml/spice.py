@@ -76,6 +76,14 @@ CORNERS = {c.name: c for c in (
     Corner("ff_hot_lv", "ff", 1.08, 125, "bcs", "bcs"),
     Corner("ss_rbcs", "ss", 1.08, 125, "bcs", "bcs"),
     Corner("ff_rwcs", "ff", 1.32, -40, "wcs", "wcs"),
+    Corner("tt_hot_lv", "tt", 1.08, 125),
+    Corner("tt_hot_hv", "tt", 1.32, 125),
+    Corner("tt_cold_lv", "tt", 1.08, -40),
+    Corner("tt_cold_hv", "tt", 1.32, -40),
+    Corner("ss_hot_hv", "ss", 1.32, 125, "wcs", "wcs"),
+    Corner("ss_cold_hv", "ss", 1.32, -40, "wcs", "wcs"),
+    Corner("ff_cold_lv", "ff", 1.08, -40, "bcs", "bcs"),
+    Corner("ff_hot_hv", "ff", 1.32, 125, "bcs", "bcs"),
 )}
 
 
