@@ -53,9 +53,9 @@ def test_one_finger_devices_enter_a_mirror_at_half_width(today):
     # MPF and MPD are one 1 um finger each: a unit of two 0.5 um fingers; with MP2 and MP1 at
     # one unit each, two branches would be odd, so each takes two units
     r = row_of(today, "bias", "reference mirror")
-    assert r.devices == ("MPF", "MPD", "MP2", "MP1", "MPT")
-    assert r.call.startswith('mirror("p", 0.5, 1, ratios=[1, 1, 1, 5], units=2)')
-    assert r.note == "gate width 18 um for 16 um drawn"
+    assert r.devices == ("MPF", "MPD", "MP2", "MP1", "MPZ", "MPT")
+    assert r.call.startswith('mirror("p", 0.5, 1, ratios=[1, 1, 1, 1, 5], units=2)')
+    assert r.note == "gate width 20 um for 18 um drawn"
 
 
 def test_bias_groups_share_one_ring_of_each_kind(today):
@@ -63,13 +63,17 @@ def test_bias_groups_share_one_ring_of_each_kind(today):
     rings = [r for r in bias if r.kind == "ring"]
     assert [r.group for r in rings] == ["one ptap ring", "one ntap ring"]
     ptap, ntap = rings
+    # MZ keeps its own ring, in an NWell on its source
+    own = [r for r in bias if "NWell on its source" in r.note]
+    assert [r.devices for r in own] == [("MZ",)] and own[0].call == 'row("p", 3, 1.8, 1)'
+    bias = [r for r in bias if r not in own]
     n_cores = sum(r.area_um2 for r in bias if r.kind != "ring"
                   and ('("n"' in r.call or r.call.startswith("load(")))
     p_cores = sum(r.area_um2 for r in bias if r.kind != "ring" and '("p"' in r.call)
     assert ptap.call == f"ring around a square of {n_cores:.1f} um2"
     assert ntap.call == f"ring around a square of {p_cores:.1f} um2"
     assert today.block_um2("bias") == pytest.approx(n_cores + p_cores + ptap.area_um2
-                                                    + ntap.area_um2)
+                                                    + ntap.area_um2 + own[0].area_um2)
 
 
 def test_core_is_the_cell_less_its_ring():

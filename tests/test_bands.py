@@ -516,7 +516,7 @@ def test_command_writes_the_table(tmp_path, monkeypatch):
     monkeypatch.setattr(bands, "TABLE", tmp_path / "bands.toml")
     sizes, netlist = made_up_sources(tmp_path, monkeypatch)
     monkeypatch.setattr(bands, "calibrate", lambda process: LINEAR)
-    monkeypatch.setattr(bands, "edge_guard", lambda process, corner_only: unit_guard())
+    monkeypatch.setattr(bands, "edge_guard", lambda process: unit_guard())
     assert bands.main([]) == 0
     for process in ("tt", "ss", "ff"):
         assert bands.settings(process, 0.9 * GHZ, tmp_path / "bands.toml") == pytest.approx(
@@ -612,7 +612,7 @@ def test_garbled_guard_fails_naming_the_process(guard, match):
         bands.rule(LINEAR, WIDE, guard=guard, process="ff")
 
 
-def test_command_takes_the_guard_of_the_corner_alone(tmp_path, monkeypatch):
+def test_command_takes_the_guard_of_each_process(tmp_path, monkeypatch):
     lockchar = tmp_path / "lockchar.toml"
     lockchar.write_text(lockchar_text((0.1, 0.6, 1.5), (0.7, 0.6, 1.5)))
     monkeypatch.setattr(bands, "LOCKCHAR", lockchar)
@@ -621,13 +621,13 @@ def test_command_takes_the_guard_of_the_corner_alone(tmp_path, monkeypatch):
     monkeypatch.setattr(bands, "calibrate", lambda process: LINEAR)
     asked = []
 
-    def guard(process, corner_only):
-        asked.append((process, corner_only))
+    def guard(process):
+        asked.append(process)
         return unit_guard(1.1 if process == "ss" else 1.0)
 
     monkeypatch.setattr(bands, "edge_guard", guard)
     assert bands.main([]) == 0
-    assert sorted(asked) == [("ff", True), ("ss", True), ("tt", True)]
+    assert sorted(asked) == ["ff", "ss", "tt"]
     guarded = bands.rule(LINEAR, WIDE, guard=unit_guard(1.1)).settings_v
     assert bands.settings("ss", 0.5 * GHZ, tmp_path / "bands.toml") == pytest.approx(
         [guarded[0]], abs=1e-6)
@@ -640,8 +640,8 @@ def test_command_without_the_edge_record_fails_before_any_run(tmp_path, monkeypa
     lockchar.write_text(lockchar_text((0.1, 0.6, 1.5), (0.7, 0.6, 1.5)))
     monkeypatch.setattr(bands, "LOCKCHAR", lockchar)
     monkeypatch.setattr(bands, "TABLE", tmp_path / "bands.toml")
-    monkeypatch.setattr(bands, "edge_guard", lambda process, corner_only: bands.edges.guard(
-        process, tmp_path / "edgemove.toml", corner_only))
+    monkeypatch.setattr(bands, "edge_guard", lambda process: bands.edges.guard(
+        process, tmp_path / "edgemove.toml"))
 
     def no_run(process):
         raise AssertionError("a calibration ran without the edge record")

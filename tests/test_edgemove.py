@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from thalcml import bands, edgemove, spice
+from thalcml import bands, edgemove, edges, spice
 
 GHZ = 1e9
 SS = spice.CORNERS["ss"]
@@ -137,15 +137,28 @@ def test_calibration_corner_checks_time_zero_against_its_process():
 
 
 def test_conditions_are_the_calibration_then_the_corner_and_its_crossings():
-    assert [c.name for c in edgemove.conditions("ss")] == ["ss_cal", "ss", "ss_cold", "ss_rbcs"]
+    assert [c.name for c in edgemove.conditions("ss")] == ["ss_cal", "ss", "ss_cold", "ss_rbcs",
+                                                           "ss_hot_hv", "ss_cold_hv"]
     assert [c.name for c in edgemove.conditions("ff")] == ["ff_cal", "ff", "ff_hot_lv",
-                                                           "ff_rwcs"]
+                                                           "ff_rwcs", "ff_cold_lv", "ff_hot_hv"]
+    # tt's corner is its calibration point
+    assert [c.name for c in edgemove.conditions("tt")] == ["tt_cal", "tt_hot_lv", "tt_hot_hv",
+                                                           "tt_cold_lv", "tt_cold_hv"]
+
+
+def test_passive_crossings_are_not_in_use():
+    used = {c.name: edges.in_use(c) for p in edges.PROCESSES for c in edgemove.conditions(p)[1:]}
+    assert [name for name, kept in used.items() if not kept] == ["ss_rbcs", "ff_rwcs"]
 
 
 # the whole run with a made-up judge, read back as the guard
 
 RANGES = {"ss_cal": (1.0, 2.0), "ss": (1.1, 1.9), "ss_cold": (0.95, 1.8), "ss_rbcs": (1.2, 2.1),
-          "ff_cal": (1.0, 2.0), "ff": (0.9, 2.2), "ff_hot_lv": (0.8, 2.1), "ff_rwcs": (1.0, 2.0)}
+          "ss_hot_hv": (1.0, 2.0), "ss_cold_hv": (1.0, 2.0),
+          "ff_cal": (1.0, 2.0), "ff": (0.9, 2.2), "ff_hot_lv": (0.8, 2.1), "ff_rwcs": (1.0, 2.0),
+          "ff_cold_lv": (1.0, 2.0), "ff_hot_hv": (1.0, 2.0),
+          "tt_cal": (1.0, 2.0), "tt_hot_lv": (1.05, 2.0), "tt_hot_hv": (1.0, 2.0),
+          "tt_cold_lv": (1.0, 1.9), "tt_cold_hv": (1.0, 2.0)}
 
 
 @pytest.fixture
@@ -165,14 +178,20 @@ def test_made_up_run_gives_the_guard_of_its_ranges(made_up_run):
     folder, calls = made_up_run
     points, failures = edgemove.characterise(vcnt=(0.0, 0.6), runs=folder / "runs")
     assert failures == []
-    assert len(points) == 2 * 2 * 4
+    assert len(points) == 2 * (5 + 6 + 6)
     path = folder / "edgemove.toml"
     path.write_text(edgemove.table(points, failures, "python -m thalcml.edgemove at commit "
                                                      "0000000"))
-    # lo: ss_rbcs 1.2 against 1.0, hi: ss_cold 1.8 against 2.0, each to a bisection step
+    # lo: ss 1.1 against 1.0, hi: ss_cold 1.8 against 2.0, each to a bisection step; ss_rbcs
+    # (1.2) only with the passives
     for v, lo_factor, hi_factor in edgemove.guard("ss", path):
-        assert 1.2 / LO_STEP <= lo_factor <= 1.2 * LO_STEP
+        assert 1.1 / LO_STEP <= lo_factor <= 1.1 * LO_STEP
         assert 0.9 / HI_STEP <= hi_factor <= 0.9 * HI_STEP
+    for v, lo_factor, hi_factor in edgemove.guard("ss", path, passives=True):
+        assert 1.2 / LO_STEP <= lo_factor <= 1.2 * LO_STEP
+    for v, lo_factor, hi_factor in edgemove.guard("tt", path):
+        assert 1.05 / LO_STEP <= lo_factor <= 1.05 * LO_STEP
+        assert 0.95 / HI_STEP <= hi_factor <= 0.95 * HI_STEP
     assert [v for v, _, _ in edgemove.guard("ff", path)] == [0.0, 0.6]
     for _, lo_factor, hi_factor in edgemove.guard("ff", path):
         assert lo_factor == pytest.approx(1.0, rel=0.01)
@@ -183,8 +202,8 @@ def test_made_up_run_locking_past_every_far_end_gives_1(made_up_run, monkeypatch
     # the conditions' centers lie at the middle of the calibration's far ends, 0.75 of its
     # own, and their searches reach on to its far ends
     folder, calls = made_up_run
-    for name in ("ss_cal", "ss", "ss_cold", "ss_rbcs"):
-        monkeypatch.setitem(RANGES, name, (0.1, 9.0))
+    for c in edgemove.conditions("ss"):
+        monkeypatch.setitem(RANGES, c.name, (0.1, 9.0))
     points, failures = edgemove.characterise(processes=("ss",), vcnt=(0.6,),
                                              runs=folder / "runs")
     path = folder / "edgemove.toml"
@@ -199,8 +218,8 @@ def test_failed_point_is_named_and_the_others_run_on(made_up_run, monkeypatch):
     monkeypatch.setitem(RANGES, "ss_rbcs", (5.0, 6.0))
     points, failures = edgemove.characterise(processes=("ss",), vcnt=(0.6,),
                                              runs=folder / "runs")
-    assert [p["condition"] for p in sorted(points, key=edgemove.order)] == ["ss_cal", "ss",
-                                                                            "ss_cold"]
+    assert [p["condition"] for p in sorted(points, key=edgemove.order)] == [
+        "ss_cal", "ss", "ss_cold", "ss_hot_hv", "ss_cold_hv"]
     assert len(failures) == 1 and failures[0].startswith("ss_rbcs at Vcnt 0.6 V locks at none")
     path = folder / "edgemove.toml"
     path.write_text(edgemove.table(points, failures, "python -m thalcml.edgemove at commit "
@@ -226,9 +245,13 @@ def record(tmp_path, points):
     return path
 
 
-def ss_points(vcnt_v, cal, corner, cold, rbcs):
+def ss_points(vcnt_v, cal, corner, cold, rbcs, hot_hv=None, cold_hv=None):
+    """The points of every condition of ss; the crossings at 1.32 V move as the corner unless
+    given."""
     return [point("ss_cal", vcnt_v, *cal), point("ss", vcnt_v, *corner),
-            point("ss_cold", vcnt_v, *cold), point("ss_rbcs", vcnt_v, *rbcs)]
+            point("ss_cold", vcnt_v, *cold), point("ss_rbcs", vcnt_v, *rbcs),
+            point("ss_hot_hv", vcnt_v, *(hot_hv or corner)),
+            point("ss_cold_hv", vcnt_v, *(cold_hv or corner))]
 
 
 def guarded(tmp_path, points, want):
@@ -239,14 +262,14 @@ def guarded(tmp_path, points, want):
 
 def test_guard_takes_the_greatest_lo_and_the_least_hi_in_both_orders(tmp_path):
     cal = (1.0, 2.0)
-    first = ss_points(0.6, cal, (1.1, 1.9), (1.2, 1.95), (0.9, 1.8))
-    second = ss_points(0.6, cal, (0.9, 1.8), (1.1, 1.9), (1.2, 1.95))
+    first = ss_points(0.6, cal, (1.1, 1.9), (1.2, 1.95), (1.0, 2.0), cold_hv=(0.9, 1.8))
+    second = ss_points(0.6, cal, (0.9, 1.8), (1.1, 1.9), (1.0, 2.0), hot_hv=(1.2, 1.95))
     for points in (first, first[::-1], second, second[::-1]):
         guarded(tmp_path, points, [(0.6, 1.2, 0.9)])
 
 
 def test_guard_keeps_a_factor_under_1_and_rises_in_vcnt(tmp_path):
-    points = ss_points(0.7, (1.0, 2.0), (0.8, 2.2), (0.9, 2.4), (0.85, 2.1))
+    points = ss_points(0.7, (1.0, 2.0), (0.8, 2.2), (0.9, 2.4), (1.0, 2.0), cold_hv=(0.85, 2.1))
     points += ss_points(0.5, (0.5, 1.0), (0.6, 1.1), (0.55, 1.2), (0.6, 1.3))
     guarded(tmp_path, points, [(0.5, 1.2, 1.1), (0.7, 0.9, 1.05)])
 
@@ -256,7 +279,8 @@ def test_unbounded_calibration_edge_never_gives_an_unguarded_factor(tmp_path):
     # above as it stands, and the mirror for the upper edge
     points = [point("ss_cal", 0.0, 0.6, 2.7, False, False),
               point("ss", 0.0, 0.5, 2.9), point("ss_cold", 0.0, 0.55, 3.0),
-              point("ss_rbcs", 0.0, 0.58, 2.8)]
+              point("ss_rbcs", 0.0, 0.58, 2.8), point("ss_hot_hv", 0.0, 0.58, 2.8),
+              point("ss_cold_hv", 0.0, 0.58, 2.8)]
     guarded(tmp_path, points, [(0.0, 1.0, 1.0)])
     points[1] = point("ss", 0.0, 0.66, 2.43)
     guarded(tmp_path, points, [(0.0, 1.1, 0.9)])
@@ -269,15 +293,10 @@ def test_unbounded_condition_edge_counts_as_it_stands(tmp_path):
     guarded(tmp_path, points, [(0.6, 1.1, 0.85)])
 
 
-def test_tt_gives_1_at_the_vcnt_points(tmp_path):
-    path = record(tmp_path, ss_points(0.6, (1.0, 2.0), (1.1, 1.9), (1.2, 1.95), (0.9, 1.8)))
-    assert edgemove.guard("tt", path) == [(v, 1.0, 1.0) for v in edgemove.VCNT_V]
-
-
 def test_missing_condition_fails_naming_it(tmp_path):
     points = ss_points(0.6, (1.0, 2.0), (1.1, 1.9), (1.2, 1.95), (0.9, 1.8))
-    points += ss_points(0.7, (1.0, 2.0), (1.1, 1.9), (1.2, 1.95), (0.9, 1.8))[:3]
-    with pytest.raises(edgemove.EdgemoveError, match=r"ss_rbcs at Vcnt 0\.7 V is missing"):
+    points += ss_points(0.7, (1.0, 2.0), (1.1, 1.9), (1.2, 1.95), (0.9, 1.8))[:5]
+    with pytest.raises(edgemove.EdgemoveError, match=r"ss_cold_hv at Vcnt 0\.7 V is missing"):
         edgemove.guard("ss", record(tmp_path, points))
     points = [p for p in points if p["condition"] != "ss_cal"]
     with pytest.raises(edgemove.EdgemoveError, match=r"ss_cal at Vcnt 0\.6 V is missing"):
@@ -309,7 +328,7 @@ def test_missing_record_fails_naming_it(tmp_path):
     ("lo_bounded = true", "lo_bounded = 1", "is not true or false"),
     ('condition = "ss_cold"', 'condition = "ff_rwcs"', "'ff_rwcs' is not one of ss_cal"),
     ('condition = "ss_cold"', 'condition = "ss"', "ss at Vcnt 0.6 V is held twice"),
-    ('process = "ss"', 'process = "tt"', "process 'tt' is not one of ss, ff"),
+    ('process = "ss"', 'process = "nokit"', "process 'nokit' is not one of tt, ss, ff"),
     ("hi_bounded = true", "hi_bounded = true\nseed = 1", "holds condition"),
     ("hi_bounded = true", "", "not process, condition"),
     ("[[point]]", "vdd = 1.2\n[[point]]", "holds vdd besides"),
@@ -335,11 +354,11 @@ def test_table_notes_the_center_and_an_edge_at_the_far_end(tmp_path):
 
 
 @pytest.mark.parametrize("corner, crossing", [((1.1, 1.9), (1.3, 1.7)), ((1.3, 1.7), (1.1, 1.9))])
-def test_guard_of_the_corner_alone_leaves_the_crossings_out(tmp_path, corner, crossing):
-    points = ss_points(0.6, (1.0, 2.0), corner, crossing, (1.0, 2.0))
+def test_guard_leaves_the_passive_crossings_out(tmp_path, corner, crossing):
+    points = ss_points(0.6, (1.0, 2.0), corner, corner, crossing)
     path = record(tmp_path, points)
-    alone = edgemove.guard("ss", path, corner_only=True)
-    assert alone == [(0.6, pytest.approx(corner[0]), pytest.approx(corner[1] / 2))]
-    both = edgemove.guard("ss", path)
+    in_use = edgemove.guard("ss", path)
+    assert in_use == [(0.6, pytest.approx(corner[0]), pytest.approx(corner[1] / 2))]
+    both = edgemove.guard("ss", path, passives=True)
     assert both == [(0.6, pytest.approx(max(corner[0], crossing[0])),
                      pytest.approx(min(corner[1], crossing[1]) / 2))]

@@ -44,7 +44,7 @@ def test_unit_counts_follow_the_netlist():
     bias = widths(NETLIST, "bias")
     latch = widths(NETLIST, "scl_latch")
     unit_w, unit_l = bias["MPF"]
-    for name in ("MP1", "MP2", "MPT", "MPF", "MPD"):
+    for name in ("MP1", "MP2", "MPZ", "MPT", "MPF", "MPD"):
         assert bias[name] == (startup.BIAS_UNITS[name] * unit_w, unit_l), name
     assert bias["MNT"][0] / bias["MND"][0] == startup.PAIR_UNITS
     # MPC is as wide as MPA, carrying the pair tail at Vcnt = 0
@@ -61,10 +61,10 @@ def test_unit_counts_follow_the_netlist():
 #   MD1 at 1 unit, 1.159 uA, between 1.0 and 1.4 uA: 0.278328 + 0.4387 * 0.014384 = 0.28464 V
 #   MD2 at 9 units, 10.43 uA, between 8 and 11 uA: 0.390581 + 0.8338 * 0.024558 = 0.41106 V
 #   MN1 at 2 units, 2.318 uA, between 2.0 and 2.8 uA: 0.284216 + 0.4385 * 0.015353 = 0.29095 V
-#   supply: latches 2 * 139.1 = 278.2, bias 21 units = 24.34, MS1 1.152, divider 0.687,
-#   R3 0.47 V / 194606 = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.877 (M3 at 2.415 uA:
-#   0.391536 + 0.5606 * 0.015163 = 0.40004 V), 311.67 uA in all
-HAND_TT = {"idd_ua": 311.67, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.29095}
+#   supply: latches 2 * 139.1 = 278.2, bias 23 units = 26.66, MS1 1.152, R3 0.47 V / 194606
+#   = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.877 (M3 at 2.415 uA: 0.391536 + 0.5606
+#   * 0.015163 = 0.40004 V), 313.30 uA in all
+HAND_TT = {"idd_ua": 313.30, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.29095}
 
 
 def test_expected_against_a_hand_calculation_at_tt():

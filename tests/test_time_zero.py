@@ -51,7 +51,7 @@ def dead_netlist(tmp_path_factory):
 def test_dead_reference_fails_the_check(dead_netlist, corner, tmp_path):
     zero, _ = time_zero_run(dead_netlist, corner, tmp_path, [DEAD])
     print(corner, zero)
-    # dead: the level shift, the VREF divider and the start-up source draw some 10 uA
+    # dead: the level shift and the start-up source draw some 10 uA
     assert zero["idd0_ua"] < 20 and zero["vgref0_v"] < 0.01 and zero["reference_ua"] < 0.1
     failure = lockrun.dead_at_time_zero(zero)
     assert failure and "idd0_err_pct" in failure and "vgref0_err_pct" in failure

@@ -81,6 +81,7 @@ class Group:
     kind: str             # pair, mirror, row, load, mim or rhigh
     devices: tuple
     style: str = "id"     # pair style
+    own_well: bool = False    # in an NWell of its own with its own ntap ring, in a shared block
 
 
 @dataclass(frozen=True)
@@ -108,15 +109,14 @@ PLAN = {
     "bias": (
         Group("reference", "mirror", ("MN1", "MN2")),
         Group("reference resistor", "load", ("R1",)),
-        Group("reference mirror", "mirror", ("MP2", "MP1", "MPT", "MPF", "MPD")),
+        Group("reference mirror", "mirror", ("MP2", "MP1", "MPZ", "MPT", "MPF", "MPD")),
         Group("steering pair", "pair", ("MA", "MB"), "cc"),
         Group("steering loads", "mirror", ("MPA", "MPB", "MPC")),
         Group("pair tail", "mirror", ("MND", "MNT")),
         Group("pair tail cascodes", "mirror", ("MNDC", "MNTC")),
         Group("clock replicas", "mirror", ("MC1", "MC2", "MC3")),
         Group("tail replicas", "mirror", ("MD1", "MD2", "MD3")),
-        Group("VREF divider, PMOS", "row", ("MR1",)),
-        Group("VREF divider, NMOS", "row", ("MR2",)),
+        Group("VREF diode", "row", ("MZ",), own_well=True),
         Group("start-up, PMOS", "row", ("MS1",)),
         Group("start-up, NMOS", "row", ("MS2",)),
         Group("start-up, cascode", "row", ("MS3",)),
@@ -551,7 +551,9 @@ def group_rows(block: str, groups, parts: dict, shared: bool) -> list:
             raise AreaPlanError(f"{block}/{group.name} "
                                 f"({', '.join(group.devices)}): {error}") from None
         area = drawn if isinstance(drawn, float) else drawn.area_um2
-        if shared and kind:
+        if group.own_well:
+            note = "; ".join(n for n in (note, "NWell on its source") if n)
+        elif shared and kind:
             area = core_um2(drawn, kind)
             pools[kind] = pools.get(kind, 0.0) + area
             call += ", without its ring"

@@ -467,9 +467,9 @@ def main(argv=None) -> int:
             show(argv[1], *calibrated(argv[1]))
             return 0
         lockchar = read_lockchar(LOCKCHAR)
-        # the guard of the locked corner: the crossings' edges are checked by their own lock
-        # runs (doc/crossings.md), because with them ss cannot be covered at all
-        guards = {process: edge_guard(process, corner_only=True) for process in PROCESSES}
+        # the guard of the conditions a die meets once calibrated; a crossing of passives
+        # against transistors is another die, judged by its own lock runs (doc/crossings.md)
+        guards = {process: edge_guard(process) for process in PROCESSES}
         digests = made_from(SIZES, NETLIST, BandError)
         with ThreadPoolExecutor(WORKERS) as pool:
             found = dict(zip(PROCESSES, pool.map(calibrated, PROCESSES)))

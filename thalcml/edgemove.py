@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bands, lockrun, measure, spice
-from .edges import (KEYS, MOVED, RECORD, STILL, VCNT_V, BandError, conditions, factors,  # noqa: F401
+from .edges import (KEYS, PROCESSES, RECORD, VCNT_V, BandError, conditions, factors,  # noqa: F401
                     guard, read)
 from .files import FlowError, commit, write_atomic
 
@@ -160,7 +160,7 @@ def condition_point(corner, cal: dict, runs: Path) -> dict:
         raise named(corner, vcnt_v, error) from None
 
 
-def characterise(processes=MOVED, vcnt=VCNT_V, runs: Path = RUNS) -> tuple:
+def characterise(processes=PROCESSES, vcnt=VCNT_V, runs: Path = RUNS) -> tuple:
     """(points, failures) of every condition of PROCESSES at each of VCNT, WORKERS runs at
     once; a point that fails leaves its sentence in failures and the others run on."""
     if not NETLIST.is_file():
@@ -194,7 +194,7 @@ def characterise(processes=MOVED, vcnt=VCNT_V, runs: Path = RUNS) -> tuple:
 
 def order(point: dict) -> tuple:
     names = [c.name for c in conditions(point["process"])]
-    return MOVED.index(point["process"]), point["vcnt_v"], names.index(point["condition"])
+    return PROCESSES.index(point["process"]), point["vcnt_v"], names.index(point["condition"])
 
 
 def table(points: list, failures: list, run: str) -> str:
@@ -206,8 +206,7 @@ def table(points: list, failures: list, run: str) -> str:
            "# found by bisection to under 1% of the center; an edge that is not bounded lies",
            "# beyond the far end of the search (0.35 or 1.6 times the center), which still locked;",
            "# at the corner and crossings such an edge is searched on to the calibration's far end",
-           "# when that lies further out",
-           "# tt: the corner is the calibration point, so its edges do not move and nothing ran"]
+           "# when that lies further out; tt's corner is its calibration point and is not run"]
     out += [f"# failed: {failure}" for failure in sorted(failures)]
     out.append("")
     for p in sorted(points, key=order):
@@ -248,7 +247,7 @@ def main(argv=None) -> int:
     print(f"{len(points)} points in {time.monotonic() - start:.0f} s")
     if failures:
         return 1
-    for process in MOVED:
+    for process in PROCESSES:
         for v, lo_factor, hi_factor in guard(process):
             print(f"{process} Vcnt {v:g} V: lo x {lo_factor:.4f}, hi x {hi_factor:.4f}")
     return 0

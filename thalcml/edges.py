@@ -16,10 +16,8 @@ COMMAND = "python -m thalcml.edgemove"
 PROCESSES = ("tt", "ss", "ff")
 CAL_VDD = 1.2
 CAL_TEMP = 27
-# tt's corner is its calibration point, so its edges do not move and nothing is run for it
-STILL = "tt"
-MOVED = ("ss", "ff")
-VCNT_V = (0.0, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9)
+# the steering pair turns over about VREF, 0.48 to 0.55 V at the calibration points
+VCNT_V = (0.0, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8)
 KEYS = ("process", "condition", "vcnt_v", "lo_ghz", "hi_ghz", "lo_bounded", "hi_bounded")
 
 
@@ -35,9 +33,19 @@ def calibration_corner(process: str) -> spice.Corner:
 
 
 def conditions(process: str) -> tuple:
-    """The calibration corner of PROCESS, then its corner and crossings."""
-    return (calibration_corner(process),
-            *(c for c in spice.CORNERS.values() if c.process == process))
+    """The calibration corner of PROCESS, then its corner and crossings; tt's corner is its
+    calibration point and is left out."""
+    cal = calibration_corner(process)
+    return (cal, *(c for c in spice.CORNERS.values() if c.process == process
+                   and replace(c, name=cal.name) != cal))
+
+
+def in_use(corner: spice.Corner) -> bool:
+    """Whether a die of the corner's process meets CORNER once calibrated: the process's corner
+    and its crossings of supply and temperature keep the process's resistor and capacitor
+    skews, while a crossing of passives against transistors is another die."""
+    own = spice.CORNERS[corner.process]
+    return (corner.res, corner.cap) == (own.res, own.cap)
 
 
 def is_number(value) -> bool:
@@ -51,8 +59,8 @@ def checked_point(item, where: str) -> tuple:
         held = ", ".join(sorted(item)) if isinstance(item, dict) else repr(item)
         raise BandError(f"{where}: holds {held}, not {', '.join(KEYS)}")
     process, condition = item["process"], item["condition"]
-    if process not in MOVED:
-        raise BandError(f"{where}: process {process!r} is not one of {', '.join(MOVED)}")
+    if process not in PROCESSES:
+        raise BandError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
     names = [c.name for c in conditions(process)]
     if condition not in names:
         raise BandError(f"{where}: condition {condition!r} is not one of "
@@ -116,18 +124,16 @@ def factors(cal: tuple, moved: tuple) -> tuple:
     return lo_factor, hi_factor
 
 
-def guard(process: str, path=RECORD, corner_only: bool = False) -> list:
+def guard(process: str, path=RECORD, passives: bool = False) -> list:
     """[(Vcnt, lo_factor, hi_factor)] of PROCESS, rising in Vcnt: at each Vcnt the lower edge
     of the calibration moves up by at most lo_factor and the upper edge comes down by at most
-    hi_factor at the process's corner and crossings (the greatest and the least of the
-    conditions' factors), or at its corner alone with CORNER_ONLY. tt gives 1.0 at the Vcnt
-    points."""
+    hi_factor at the process's corner and crossings of supply and temperature (the greatest
+    and the least of the conditions' factors), and with PASSIVES at its crossings of passives
+    against transistors too."""
     record = read(path)
-    if process == STILL:
-        return [(v, 1.0, 1.0) for v in VCNT_V]
-    if process not in MOVED:
+    if process not in PROCESSES:
         raise BandError(f"{path} has no process {process!r}: it holds "
-                            f"{', '.join((STILL,) + MOVED)}")
+                        f"{', '.join(PROCESSES)}")
     vcnt = sorted({v for p, _, v in record if p == process})
     if not vcnt:
         raise BandError(f"{path} holds no points of process {process}")
@@ -137,8 +143,7 @@ def guard(process: str, path=RECORD, corner_only: bool = False) -> list:
         if missing:
             raise BandError(f"{path}: {', '.join(missing)} at Vcnt {v:g} V is missing")
         cal, *moved = (record[(process, c.name, v)] for c in conditions(process))
-        names = [c.name for c in conditions(process)[1:]]
-        pairs = [factors(cal, m) for name, m in zip(names, moved)
-                 if not corner_only or name == process]
+        pairs = [factors(cal, m) for c, m in zip(conditions(process)[1:], moved)
+                 if passives or in_use(c)]
         out.append((v, max(lo for lo, _ in pairs), min(hi for _, hi in pairs)))
     return out

@@ -23,11 +23,11 @@ COMMAND = "python -m thalcml.startup"
 
 # One unit is a 120th of a latch: the two tails of a latch share twelve times the ten units of
 # MPT. Units drawn from VDD at Vcnt = 0, where the steering pair MA is off and MPA, MPB carry
-# nothing: MP1, MP2 (the reference), MPT, MPF, MPD, and the pair tail MNT (five units of MND)
-# through MB from MPC.
+# nothing: MP1, MP2 (the reference), MPZ (the VREF diode MZ), MPT, MPF, MPD, and the pair tail
+# MNT (five units of MND) through MB from MPC.
 LATCH_UNITS = 120
 REFERENCE_UNITS = 2
-BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPT": 10, "MPF": 1, "MPD": 1, "MPC": 5}
+BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPZ": 2, "MPT": 10, "MPF": 1, "MPD": 1, "MPC": 5}
 # MNT over MND
 PAIR_UNITS = 5
 # replica currents at Vcnt = 0: MD1 takes MPF's unit, MD2 what MD3 leaves of MPT's ten
@@ -45,7 +45,7 @@ SWEEP_FROM_V = 0.02
 SWEEP_V = 1.0
 SWEEP_STEP_V = 0.002
 TABLES = ("replica_vgs_v", "mn1_vgs_v", "m3_vsg_v")
-SINGLES = ("r3_ohm", "r4_ohm", "ms1_ua", "divider_ua")
+SINGLES = ("r3_ohm", "r4_ohm", "ms1_ua")
 FIGURES = ("idd_ua", "vb1_v", "vb2_v", "vgref_v")
 
 
@@ -72,18 +72,15 @@ def deck() -> str:
               "em3 m3g 0 cb g 1", "vsm3 cb m3s 0",
               "xm3 0 m3g m3s m3s sg13_lv_pmos w=3u l=0.13u ng=1 m=1", ""]
 
-    # level shift resistors from VDD to the clock level, the start-up source MS1 and the VREF
-    # divider
+    # level shift resistors from VDD to the clock level and the start-up source MS1
     lines += ["vr3 top r3 0", "xr3 r3 cb 0 rhigh w=0.5u l=60u m=1 b=0",
               "vr4 top r4 0", "xr4 r4 cb 0 rhigh w=0.5u l=55u m=1 b=0",
-              "vms1 top ms1 0", "xms1 0 0 ms1 ms1 sg13_lv_pmos w=0.15u l=5u ng=1 m=1",
-              "vdiv top dv 0", "xmr1 r r dv dv sg13_lv_pmos w=3u l=8u ng=1 m=1",
-              "xmr2 r r 0 0 sg13_lv_nmos w=0.15u l=8u ng=1 m=1", ""]
+              "vms1 top ms1 0", "xms1 0 0 ms1 ms1 sg13_lv_pmos w=0.15u l=5u ng=1 m=1", ""]
 
     control = [".control", "set num_threads=1", "op",
                "let r3_ohm = (v(top) - v(cb)) / i(vr3)",
                "let r4_ohm = (v(top) - v(cb)) / i(vr4)",
-               "let ms1_ua = i(vms1) * 1e6", "let divider_ua = i(vdiv) * 1e6",
+               "let ms1_ua = i(vms1) * 1e6",
                f"print {' '.join(SINGLES)}",
                f"dc vg {SWEEP_FROM_V:g} {SWEEP_V:g} {SWEEP_STEP_V:g}", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -198,8 +195,8 @@ def expected(corner, sizes=None, path: str = str(CHARACTERISATION / "startup.tom
     i_r4 = (c.vdd - y_v) / figures["r4_ohm"] * 1e6
     shift = i_r3 + i_r4
 
-    # bias: the mirrored units, the start-up source and the VREF divider
-    bias = sum(BIAS_UNITS.values()) * unit + figures["ms1_ua"] + figures["divider_ua"]
+    # bias: the mirrored units and the start-up source
+    bias = sum(BIAS_UNITS.values()) * unit + figures["ms1_ua"]
     return {
         "idd_ua": 2 * latch + bias + shift,
         "vb1_v": voltage_at(figures, "replica_vgs_v", VB1_UNITS * unit, f"{c.name}, MD1"),

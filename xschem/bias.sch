@@ -316,30 +316,30 @@ C {devices/lab_pin.sym} 2330 -330 0 1 {name=l107 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2290 -300 0 0 {name=l108 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2330 -270 0 1 {name=l109 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} 2330 -300 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -500 0 0 {name=MR1
-l=8u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -500 0 0 {name=MPZ
+l=1u
+w=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2660 -470 0 1 {name=l111 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 2620 -500 0 0 {name=l112 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 2660 -530 0 1 {name=l113 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2660 -500 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -300 0 0 {name=MZ
+l=1.8u
 w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2660 -470 0 1 {name=l111 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 2620 -500 0 0 {name=l112 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 2660 -530 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2660 -500 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -300 0 0 {name=MR2
-l=8u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 2660 -330 0 1 {name=l115 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 2620 -300 0 0 {name=l116 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 2620 -300 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2660 -270 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2660 -300 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2660 -300 0 1 {name=l118 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -500 0 0 {name=MPC
 l=1u
 w=5u
@@ -370,7 +370,11 @@ so the supply current moves by MB's current over Vcnt, under 3% of it. MD3 and M
 from VB2 what MD1 carries, and the two tails of a latch share twelve times ten units at
 every Vcnt. x = Ib1/Ib2 runs
 from 1/9 at Vcnt = 0 to 6/4 at Vcnt = vdd.
-MNT and MND are cascoded from VREF, which holds both drains near 0.15 V: at a drain
+MZ, a PMOS diode with its well on its source, carries two units from MPZ and sets VREF.
+VREF has no path to VDD, and MZ runs near the density where its V_SG holds still over
+temperature at the reference's current, so VREF moves by about 6 mV over the supply range
+and 7 mV over the temperature range, and a Vcnt setting keeps its x at every corner.
+MNT and MND are cascoded from VREF, which holds both drains at 0.08 to 0.19 V: at a drain
 voltage of 0.87 V, as MA's source reaches at Vcnt = vdd and ff, MNT would carry 12% more
 than its ratio and push x past x_max. MA and MB are wide, so that their common source stays
 above the cascode's knee at Vcnt = 0.} -340 120 0 0 0.3 0.3 {}
