@@ -166,8 +166,8 @@ def made_up_run(monkeypatch, tmp_path):
     netlist = tmp_path / "prescaler.spice"
     netlist.write_text("* stand-in\n")
     monkeypatch.setattr(edgemove, "NETLIST", netlist)
-    monkeypatch.setattr(bands, "free_run", lambda process: [(0.0, 0.1, 0.7 * GHZ),
-                                                            (1.2, 1.5, 0.8 * GHZ)])
+    monkeypatch.setattr(bands, "calibrate", lambda process, runs: [(0.0, 0.1, 0.7 * GHZ),
+                                                                   (1.2, 1.5, 0.8 * GHZ)])
     monkeypatch.setattr(edgemove, "WORKERS", 3)
     calls = []
     monkeypatch.setattr(edgemove, "locks", judge(RANGES, calls))

@@ -165,12 +165,15 @@ def characterise(processes=PROCESSES, vcnt=VCNT_V, runs: Path = RUNS) -> tuple:
     once; a point that fails leaves its sentence in failures and the others run on."""
     if not NETLIST.is_file():
         raise EdgemoveError(f"{NETLIST} is missing: run make schematics")
-    f_free = {}
-    for process in processes:
-        v, _, f = zip(*bands.free_run(process))
-        f_free[process] = (v, f)
     points, failures = [], []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # the calibration of the netlist characterised, not that of the band table, which the
+        # band rule makes from this record afterwards
+        f_free = {}
+        for process, found in zip(processes, pool.map(
+                lambda p: bands.calibrate(p, runs / "calibration"), processes)):
+            v, _, f = zip(*found)
+            f_free[process] = (v, f)
         calibrations = {pool.submit(calibration_point, p, v,
                                     float(np.interp(v, *f_free[p])), runs): p
                         for p in processes for v in vcnt}
