@@ -5,8 +5,26 @@ from pathlib import Path
 
 import pytest
 
-from thalcml import bench, commands, crossings
+from thalcml import bench, commands, crossings, spice
 from thalcml.reports import crossings as crossings_report
+
+WHOLE = crossings.WHOLE_CROSSINGS
+
+
+@pytest.fixture(autouse=True)
+def four_crossings(monkeypatch):
+    # the made-up records of the whole prescaler below hold the four crossings of the primitives
+    monkeypatch.setattr(crossings, "WHOLE_CROSSINGS", crossings.CROSSINGS)
+
+
+def test_whole_prescaler_runs_at_every_crossing():
+    assert WHOLE[:4] == crossings.CROSSINGS and len(WHOLE) == 12
+    assert set(WHOLE) == set(spice.CORNERS) - {"tt", "ss", "ff"}
+    # the crossings of supply and temperature keep their process's skews
+    for name in WHOLE[4:]:
+        c, own = spice.CORNERS[name], spice.CORNERS[spice.CORNERS[name].process]
+        assert (c.res, c.cap) == (own.res, own.cap) and (c.vdd, c.temp) != (own.vdd, own.temp)
+
 
 OUTPUT = """pairs ss_cold: ca_ff=2.3772..5.2645, cd_mismatch_pct=0.036428..0.64333
 row pair_cap_mismatch, met: 0.6433308 % (at most 2) at ss_cold; 8 values from 0.036 to 0.64
