@@ -34,7 +34,8 @@ let latch_ua_master = 1e6 * (@n.xdut.xdff.xmaster.xm1.nsg13_lv_nmos[ids] + @n.xd
 let x_slave = @n.xdut.xdff.xslave.xm1.nsg13_lv_nmos[ids] / @n.xdut.xdff.xslave.xm2.nsg13_lv_nmos[ids]
 let latch_ua_slave = 1e6 * (@n.xdut.xdff.xslave.xm1.nsg13_lv_nmos[ids] + @n.xdut.xdff.xslave.xm2.nsg13_lv_nmos[ids])
 let gate_v = v(xdut.cks)
+let vref_v = v(xdut.xbias.vref)
 print m1_master m2_master m3_master m4_master m5_master m6_master
 print m1_slave m2_slave m3_slave m4_slave m5_slave m6_slave
-print x_master x_slave latch_ua_master latch_ua_slave gate_v
+print x_master x_slave latch_ua_master latch_ua_slave gate_v vref_v
 .endc

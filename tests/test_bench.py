@@ -93,7 +93,7 @@ def test_kick_before_the_bias_settled_is_caught():
 
 
 def spread_op(corner, vcnt, supply, latch=100.0):
-    return prescaler.Spread(corner, vcnt, 0.3, latch, latch, supply, run="r")
+    return prescaler.Spread(corner, vcnt, 0.3, latch, latch, supply, 0.5, run="r")
 
 
 @pytest.mark.parametrize("order", [1, -1])

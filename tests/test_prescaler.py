@@ -206,7 +206,7 @@ def spreads(supply=None):
     SUPPLY maps (corner, fraction of vdd) to another."""
     supply = supply or {}
     return [prescaler.Spread(corner, vdd * fraction, 0.1 + fraction, 120.0, 120.0,
-                             supply.get((corner, fraction), 360.0),
+                             supply.get((corner, fraction), 360.0), 0.5,
                              run="cmd at commit abc (build/s)")
             for corner, vdd in ((c.name, c.vdd) for c in prescaler.spice.CORNERS.values())
             for fraction, _ in prescaler.SPREAD_SETTINGS]
@@ -239,13 +239,14 @@ def test_spread_section_names_the_least_and_most_supply_both_ways(low, high):
 
 
 @pytest.mark.parametrize("edit,message", [
-    (lambda items: items[:-1], "lacks ff_rwcs at Vcnt = 1·vdd"),
+    (lambda items: items[:-1], "lacks ff_hot_hv at Vcnt = 1·vdd"),
     (lambda items: items[:-1] + [items[0]], "twice"),
     (lambda items: [replace(items[0], corner="hot")] + items[1:], "not a corner"),
     (lambda items: [replace(items[1], vcnt_v=0.61)] + items[1:], "not a setting"),
     (lambda items: [replace(items[0], supply_ua=-360.0)] + items[1:], "supply_ua"),
     (lambda items: [replace(items[0], latch_ua_slave=0.0)] + items[1:], "latch_ua_slave"),
     (lambda items: [replace(items[0], x=math.nan)] + items[1:], "x = nan"),
+    (lambda items: [replace(items[0], vref_v=0.0)] + items[1:], "vref_v = 0 is not positive"),
 ])
 def test_garbled_spread_record_refused(tmp_path, edit, message):
     path = tmp_path / "spread.toml"

@@ -342,6 +342,7 @@ class Spread:
     latch_ua_master: float   # tails M1 + M2
     latch_ua_slave: float
     supply_ua: float         # into VDD
+    vref_v: float            # the steering pair's reference
     run: str
 
     @property
@@ -354,14 +355,15 @@ def spread_op(corner: spice.Corner, fraction: float, run_dir: Path, run: str) ->
     phase."""
     vcnt = corner.vdd * fraction
     result = simulate(with_values(HEADROOM_DECK, vcnt=vcnt, dv=0.0), run_dir, corner)
-    found = figures_of(result.measures, ("x_master", "latch_ua_master", "latch_ua_slave"),
-                       run_dir)
+    found = figures_of(result.measures, ("x_master", "latch_ua_master", "latch_ua_slave",
+                                         "vref_v"), run_dir)
     supply = waves_of(result, ["i(vdd)"], run_dir)["i(vdd)"]
     if supply.size != 1:
         raise PrescalerError(f"the run in {run_dir} holds {supply.size} values of i(vdd), "
                              "not one operating point")
     return Spread(corner.name, vcnt, found["x_master"], found["latch_ua_master"],
-                  found["latch_ua_slave"], -float(supply[0]) * 1e6, run=f"{run} ({run_dir})")
+                  found["latch_ua_slave"], -float(supply[0]) * 1e6, found["vref_v"],
+                  run=f"{run} ({run_dir})")
 
 
 def spread_ops(corners, run: str) -> list:
@@ -373,7 +375,7 @@ def spread_ops(corners, run: str) -> list:
             items.append(item)
             print(f"{name} Vcnt {item.vcnt_v:g} V: x {item.x:.3f}, latches "
                   f"{item.latch_ua_master:.1f} and {item.latch_ua_slave:.1f} uA, supply "
-                  f"{item.supply_ua:.1f} uA", flush=True)
+                  f"{item.supply_ua:.1f} uA, VREF {item.vref_v:.4f} V", flush=True)
     return items
 
 
@@ -479,7 +481,7 @@ def read_spread(path=SPREAD_RECORD) -> list:
             allowed = ", ".join(f"{f * vdd:g}" for f, _ in SPREAD_SETTINGS)
             raise PrescalerError(f"{path}, op {n}: Vcnt = {item.vcnt_v:g} V is not a setting "
                                  f"of {item.corner} ({allowed} V)")
-        for name in ("x", "latch_ua_master", "latch_ua_slave", "supply_ua"):
+        for name in ("x", "latch_ua_master", "latch_ua_slave", "supply_ua", "vref_v"):
             if not getattr(item, name) > 0:
                 raise PrescalerError(f"{path}, op {n}: {name} = {getattr(item, name):g} is not "
                                      "positive")
