@@ -47,6 +47,14 @@ Supply current counts both latches and the bias share. gm·R_L is that of one re
 | ff_hot_lv | 2.636 | 146.3 | 393 | 386 | 1.62 | 1.08 | 0.418 |
 | ss_rbcs | 2.636 | 146.3 | 393 | 386 | 1.64 | 1.10 | 0.317 |
 | ff_rwcs | 3.125 | 123.4 | 347 | 386 | 2.02 | 1.35 | 0.566 |
+| tt_hot_lv | 2.921 | 132.0 | 364 | 386 | 1.66 | 1.11 | 0.376 |
+| tt_hot_hv | 2.921 | 132.0 | 364 | 386 | 1.65 | 1.11 | 0.597 |
+| tt_cold_lv | 2.848 | 135.4 | 371 | 386 | 1.99 | 1.33 | 0.290 |
+| tt_cold_hv | 2.848 | 135.4 | 371 | 386 | 1.96 | 1.31 | 0.510 |
+| ss_hot_hv | 3.207 | 120.2 | 340 | 386 | 1.73 | 1.17 | 0.551 |
+| ss_cold_hv | 3.125 | 123.4 | 347 | 386 | 2.10 | 1.41 | 0.470 |
+| ff_cold_lv | 2.571 | 150.0 | 400 | 386 | 1.94 | 1.29 | 0.334 |
+| ff_hot_hv | 2.636 | 146.3 | 393 | 386 | 1.60 | 1.07 | 0.639 |
 
 ## Pair width
 
@@ -190,17 +198,25 @@ Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run
 
 The current, the swing at 3 GHz input and the steering range are judged together at each corner on the schematic, with the tails and the clock bias held by the bench at the current the reference gives there (`python -m thalcml bench closure --reference NAME --record`). Each reference below was one attempt; its rows come from doc/closure_NAME.toml, and each run named in its rows holds the design it judged. The kept reference is constant_gm.
 
-The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml.prescaler spread --record at commit 8d055e1). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
+The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml prescaler spread --record at commit 69ab65f). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
 
 | corner | bias and clock level shift (µA) |
 |---|---|
-| tt | 39.5 |
-| ss | 39.2 |
-| ff | 45.9 |
-| ss_cold | 23.7 |
-| ff_hot_lv | 57.1 |
-| ss_rbcs | 49.9 |
-| ff_rwcs | 39.3 |
+| tt | 41.2 |
+| ss | 41.4 |
+| ff | 46.7 |
+| ss_cold | 24.8 |
+| ff_hot_lv | 60.0 |
+| ss_rbcs | 52.7 |
+| ff_rwcs | 39.9 |
+| tt_hot_lv | 49.6 |
+| tt_hot_hv | 57.9 |
+| tt_cold_lv | 30.4 |
+| tt_cold_hv | 39.4 |
+| ss_hot_hv | 49.0 |
+| ss_cold_hv | 33.2 |
+| ff_cold_lv | 37.4 |
+| ff_hot_hv | 69.5 |
 
 ### replica
 
@@ -387,30 +403,54 @@ All figures come from one run: python -m thalcml.prescaler headroom --record at 
 
 The kept reference (constant_gm, as drawn in the bias schematic) is costed on the whole prescaler schematic at each corner and crossing. Each row is a DC operating point at rest, from the headroom bench with no clock phase and the clock inputs at vdd − 0.2 V, at Vcnt = 0, vdd/2 and vdd. The latch current is the sum of the drain currents of the tails M1 and M2 of one latch, x is Ib1/Ib2 of the master, and the supply current is the current into VDD of the whole block. The sizing current is latch_ua of the kept sizes at the corner, as in design/sizes.toml, which follows the current of the drawn reference in the device characterisation. The ratio and I·R_L take the mean of the two latches, with R_L from the load generator at the corner. gm·R_L is that of one regeneration device at balance, which carries a quarter of the latch current, with gm read from the device characterisation (w 6 µm, ng 4, log-log between the characterised currents).
 
-The supply current runs from 186.0 µA (ss_cold at Vcnt = 0 V) to 479.0 µA (ff_hot_lv at Vcnt = 1.08 V), and the latch current from 0.964 to 1.026 times the sizing current.
+The supply current runs from 187.0 µA (ss_cold at Vcnt = 0 V) to 542.9 µA (ff_hot_hv at Vcnt = 1.32 V), and the latch current from 0.964 to 1.027 times the sizing current.
 
-All figures come from one run: python -m thalcml.prescaler spread --record at commit 8d055e1.
+All figures come from one run: python -m thalcml prescaler spread --record at commit 69ab65f.
 
 | corner | Vcnt (V) | x (master) | master (µA) | slave (µA) | sizing (µA) | ratio | supply (µA) | R_L (kΩ) | I·R_L (mV) | gm·R_L |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.114 | 139.3 | 139.3 | 139.1 | 1.002 | 312.2 | 2.870 | 400 | 1.442 |
-| tt | 0.6 | 0.284 | 139.2 | 139.2 | 139.1 | 1.000 | 313.2 | 2.870 | 399 | 1.441 |
-| tt | 1.2 | 1.577 | 139.8 | 139.8 | 139.1 | 1.005 | 319.0 | 2.870 | 401 | 1.445 |
-| ss | 0 | 0.117 | 146.9 | 146.9 | 150.0 | 0.979 | 326.5 | 3.207 | 471 | 1.522 |
-| ss | 0.54 | 0.319 | 147.4 | 147.4 | 150.0 | 0.983 | 329.3 | 3.207 | 473 | 1.526 |
-| ss | 1.08 | 1.531 | 148.8 | 148.8 | 150.0 | 0.992 | 336.8 | 3.207 | 477 | 1.536 |
-| ff | 0 | 0.114 | 147.7 | 147.7 | 146.8 | 1.006 | 334.8 | 2.571 | 380 | 1.426 |
-| ff | 0.66 | 0.202 | 147.7 | 147.7 | 146.8 | 1.006 | 335.6 | 2.571 | 380 | 1.426 |
-| ff | 1.32 | 1.686 | 148.4 | 148.4 | 146.8 | 1.011 | 342.6 | 2.571 | 381 | 1.430 |
-| ss_cold | 0 | 0.113 | 83.0 | 83.0 | 84.0 | 0.988 | 186.0 | 3.125 | 259 | 1.230 |
-| ss_cold | 0.54 | 0.424 | 83.1 | 83.1 | 84.0 | 0.989 | 187.5 | 3.125 | 260 | 1.231 |
-| ss_cold | 1.08 | 1.551 | 83.4 | 83.4 | 84.0 | 0.993 | 190.5 | 3.125 | 261 | 1.234 |
-| ff_hot_lv | 0 | 0.127 | 207.6 | 207.6 | 208.9 | 0.994 | 463.3 | 2.636 | 547 | 1.565 |
-| ff_hot_lv | 0.54 | 0.289 | 207.9 | 207.9 | 208.9 | 0.995 | 465.9 | 2.636 | 548 | 1.567 |
-| ff_hot_lv | 1.08 | 1.576 | 210.9 | 210.9 | 208.9 | 1.010 | 479.0 | 2.636 | 556 | 1.583 |
-| ss_rbcs | 0 | 0.118 | 179.1 | 179.1 | 185.7 | 0.964 | 400.0 | 2.636 | 472 | 1.434 |
-| ss_rbcs | 0.54 | 0.325 | 180.1 | 180.1 | 185.7 | 0.970 | 404.2 | 2.636 | 475 | 1.439 |
-| ss_rbcs | 1.08 | 1.521 | 181.9 | 181.9 | 185.7 | 0.980 | 413.8 | 2.636 | 479 | 1.449 |
-| ff_rwcs | 0 | 0.112 | 138.1 | 138.1 | 134.6 | 1.026 | 309.5 | 3.125 | 432 | 1.653 |
-| ff_rwcs | 0.66 | 0.195 | 137.4 | 137.4 | 134.6 | 1.021 | 308.9 | 3.125 | 429 | 1.647 |
-| ff_rwcs | 1.32 | 1.710 | 136.8 | 136.8 | 134.6 | 1.017 | 313.0 | 3.125 | 428 | 1.642 |
+| tt | 0 | 0.114 | 139.3 | 139.3 | 139.1 | 1.002 | 313.6 | 2.870 | 400 | 1.442 |
+| tt | 0.6 | 1.176 | 139.5 | 139.5 | 139.1 | 1.003 | 319.1 | 2.870 | 400 | 1.443 |
+| tt | 1.2 | 1.614 | 139.8 | 139.8 | 139.1 | 1.005 | 320.7 | 2.870 | 401 | 1.445 |
+| ss | 0 | 0.117 | 146.9 | 146.9 | 150.0 | 0.979 | 328.3 | 3.207 | 471 | 1.522 |
+| ss | 0.54 | 0.553 | 147.7 | 147.7 | 150.0 | 0.985 | 333.4 | 3.207 | 474 | 1.528 |
+| ss | 1.08 | 1.564 | 148.8 | 148.8 | 150.0 | 0.992 | 339.1 | 3.207 | 477 | 1.536 |
+| ff | 0 | 0.114 | 147.7 | 147.7 | 146.8 | 1.006 | 335.5 | 2.571 | 380 | 1.426 |
+| ff | 0.66 | 1.592 | 148.3 | 148.3 | 146.8 | 1.010 | 343.1 | 2.571 | 381 | 1.430 |
+| ff | 1.32 | 1.655 | 148.4 | 148.4 | 146.8 | 1.011 | 343.4 | 2.571 | 381 | 1.430 |
+| ss_cold | 0 | 0.113 | 83.0 | 83.0 | 84.0 | 0.988 | 187.0 | 3.125 | 259 | 1.230 |
+| ss_cold | 0.54 | 0.559 | 83.1 | 83.1 | 84.0 | 0.990 | 189.1 | 3.125 | 260 | 1.231 |
+| ss_cold | 1.08 | 1.567 | 83.4 | 83.4 | 84.0 | 0.993 | 191.6 | 3.125 | 261 | 1.234 |
+| ff_hot_lv | 0 | 0.127 | 207.6 | 207.6 | 208.9 | 0.994 | 465.5 | 2.636 | 547 | 1.565 |
+| ff_hot_lv | 0.54 | 0.878 | 208.8 | 208.8 | 208.9 | 1.000 | 474.7 | 2.636 | 550 | 1.572 |
+| ff_hot_lv | 1.08 | 1.605 | 211.0 | 211.0 | 208.9 | 1.010 | 482.1 | 2.636 | 556 | 1.584 |
+| ss_rbcs | 0 | 0.118 | 179.1 | 179.1 | 185.7 | 0.964 | 402.5 | 2.636 | 472 | 1.434 |
+| ss_rbcs | 0.54 | 0.441 | 180.5 | 180.5 | 185.7 | 0.972 | 408.5 | 2.636 | 476 | 1.441 |
+| ss_rbcs | 1.08 | 1.534 | 181.9 | 181.9 | 185.7 | 0.980 | 416.5 | 2.636 | 479 | 1.449 |
+| ff_rwcs | 0 | 0.112 | 138.1 | 138.1 | 134.6 | 1.026 | 310.0 | 3.125 | 432 | 1.653 |
+| ff_rwcs | 0.66 | 1.608 | 136.7 | 136.7 | 134.6 | 1.016 | 313.2 | 3.125 | 427 | 1.641 |
+| ff_rwcs | 1.32 | 1.669 | 136.8 | 136.8 | 134.6 | 1.016 | 313.5 | 3.125 | 427 | 1.642 |
+| tt_hot_lv | 0 | 0.121 | 174.6 | 174.6 | 177.0 | 0.987 | 390.7 | 2.921 | 510 | 1.529 |
+| tt_hot_lv | 0.54 | 0.706 | 175.6 | 175.6 | 177.0 | 0.992 | 397.4 | 2.921 | 513 | 1.535 |
+| tt_hot_lv | 1.08 | 1.585 | 177.0 | 177.0 | 177.0 | 1.000 | 403.7 | 2.921 | 517 | 1.543 |
+| tt_hot_hv | 0 | 0.123 | 199.3 | 199.3 | 197.4 | 1.010 | 447.2 | 2.921 | 582 | 1.660 |
+| tt_hot_hv | 0.66 | 1.269 | 199.7 | 199.7 | 197.4 | 1.012 | 456.0 | 2.921 | 584 | 1.662 |
+| tt_hot_hv | 1.32 | 1.662 | 200.6 | 200.6 | 197.4 | 1.016 | 459.1 | 2.921 | 586 | 1.667 |
+| tt_cold_lv | 0 | 0.113 | 100.8 | 100.8 | 101.6 | 0.992 | 227.4 | 2.848 | 287 | 1.224 |
+| tt_cold_lv | 0.54 | 0.900 | 101.0 | 101.0 | 101.6 | 0.994 | 231.0 | 2.848 | 288 | 1.226 |
+| tt_cold_lv | 1.08 | 1.584 | 101.2 | 101.2 | 101.6 | 0.997 | 232.8 | 2.848 | 288 | 1.228 |
+| tt_cold_hv | 0 | 0.114 | 128.7 | 128.7 | 128.1 | 1.004 | 290.9 | 2.848 | 366 | 1.429 |
+| tt_cold_hv | 0.66 | 1.530 | 129.1 | 129.1 | 128.1 | 1.007 | 297.2 | 2.848 | 368 | 1.432 |
+| tt_cold_hv | 1.32 | 1.647 | 129.1 | 129.1 | 128.1 | 1.008 | 297.6 | 2.848 | 368 | 1.433 |
+| ss_hot_hv | 0 | 0.118 | 170.0 | 170.0 | 169.3 | 1.004 | 380.9 | 3.207 | 545 | 1.668 |
+| ss_hot_hv | 0.66 | 1.116 | 170.1 | 170.1 | 169.3 | 1.005 | 387.5 | 3.207 | 546 | 1.669 |
+| ss_hot_hv | 1.32 | 1.658 | 170.8 | 170.8 | 169.3 | 1.009 | 390.6 | 3.207 | 548 | 1.674 |
+| ss_cold_hv | 0 | 0.114 | 109.5 | 109.5 | 109.6 | 1.000 | 247.2 | 3.125 | 342 | 1.468 |
+| ss_cold_hv | 0.66 | 1.406 | 109.9 | 109.9 | 109.6 | 1.003 | 252.5 | 3.125 | 344 | 1.471 |
+| ss_cold_hv | 1.32 | 1.652 | 110.0 | 110.0 | 109.6 | 1.004 | 253.2 | 3.125 | 344 | 1.472 |
+| ff_cold_lv | 0 | 0.114 | 121.4 | 121.4 | 121.9 | 0.996 | 274.9 | 2.571 | 312 | 1.260 |
+| ff_cold_lv | 0.54 | 1.250 | 121.8 | 121.8 | 121.9 | 0.999 | 280.2 | 2.571 | 313 | 1.262 |
+| ff_cold_lv | 1.08 | 1.603 | 121.9 | 121.9 | 121.9 | 1.000 | 281.2 | 2.571 | 313 | 1.263 |
+| ff_hot_hv | 0 | 0.130 | 233.4 | 233.4 | 230.6 | 1.012 | 525.3 | 2.636 | 615 | 1.681 |
+| ff_hot_hv | 0.66 | 1.392 | 235.6 | 235.6 | 230.6 | 1.022 | 539.5 | 2.636 | 621 | 1.692 |
+| ff_hot_hv | 1.32 | 1.660 | 236.7 | 236.7 | 230.6 | 1.027 | 542.9 | 2.636 | 624 | 1.697 |
