@@ -372,8 +372,9 @@ every Vcnt. x = Ib1/Ib2 runs
 from 1/9 at Vcnt = 0 to 6/4 at Vcnt = vdd.
 MZ, a PMOS diode with its well on its source, carries two units from MPZ and sets VREF.
 VREF has no path to VDD, and MZ runs near the density where its V_SG holds still over
-temperature at the reference's current, so VREF moves by about 6 mV over the supply range
-and 7 mV over the temperature range, and a Vcnt setting keeps its x at every corner.
+temperature at the reference's current, so VREF moves by at most 21 mV over the supply and
+temperature ranges of a process, against 160 mV for a divider across VDD, and a Vcnt
+setting keeps about its x at every supply and temperature.
 MNT and MND are cascoded from VREF, which holds both drains at 0.08 to 0.19 V: at a drain
 voltage of 0.87 V, as MA's source reaches at Vcnt = vdd and ff, MNT would carry 12% more
 than its ratio and push x past x_max. MA and MB are wide, so that their common source stays

@@ -43,7 +43,7 @@ configuration are planned at about 100 CPU-minutes and the rest of CI at under 5
 | `xschem/` | hand schematics and symbols of the SCL latch (`scl_latch`), the MS-DFF (`msdff`), the bias (`bias`), the clock level shift (`clock_shift`) and the prescaler top (`prescaler`), drawn with the kit's symbols; `make schematics` netlists them into `build/netlist/` |
 | `benches/` | ngspice decks that signoff runs: `pairs.sp` (drain capacitance of each pair), `mirrors.sp` (ratio error of each mirror output), `loads.sp` with `loads_post.py` (each rppd strip against the generator's prediction); `freerun.sp`, run point by point by `python -m thalcml bench freerun`; `prescaler_freerun.sp` with `prescaler_freerun_post.py` (the whole prescaler free-running at 13 Vcnt points from power-up); `prescaler_startup.sp` with `prescaler_startup_post.py` (supply current and bias nets after a 1 µs supply ramp, against `thalcml.startup`); `prescaler_lock.sp`, the lock-type deck from the operating point that the commands `prescaler_iq.py` (the I/Q error and the supply current at 2 GHz, once for each corner and mismatch sample) and `prescaler_lock.py` (lock at each grid point with the band's setting) run |
 | `design/` | `sizes.toml`, the kept sizes that the schematics follow (`python -m thalcml sizing`); `devchar/` and `startup/`, the device characterisations that `sizing` and `startup` read (`python -m thalcml.devchar`, `python -m thalcml.startup`); `bands.toml`, the three Vcnt settings and two handovers of each process from its calibration at 1.2 V and 27 °C, and `lockchar.toml`, the tt lock characterisation that the band rule reads (`python -m thalcml.bands`, `python -m thalcml.lockchar`) |
-| `signoff/` | `primitives.toml`, `prescaler.toml` (the prescaler, on its schematic until the layout exists), `crossings.toml` (the primitive benches at the four crossings), `prescaler_crossings.toml` (the prescaler's benches at the four crossings), the locked `*.limits.toml`, `pending` |
+| `signoff/` | `primitives.toml`, `prescaler.toml` (the prescaler, on its schematic until the layout exists), `crossings.toml` (the primitive benches at the four crossings of the plan), `prescaler_crossings.toml` (the prescaler's benches at those four and at the crossings of supply and temperature of each process), the locked `*.limits.toml`, `pending` |
 | `tests/` | pytest; `faults/` holds the planted faults (deliberate test bugs) |
 | `doc/` | `primitives.md` (the test cells and their figures), `rulecheck.md` (LU.b and the wide-line spaces, against the kit's deck), `crossings.md` (from `make crossings` and `make reports`) with its records `crossings_primitives.toml` and `crossings_prescaler.toml` (from `make crossings`), `design_review.rst` (the review table), `prescaler.md` (the top, bias and clock level shift with their figures), `budget.md` (the compute budget of CI), and from `make reports`: `sizing.md` (with the closure table), `eq4.md`, `crossings.md`, `freerun_results.toml`, `closure_*.toml` |
 | `build/` | everything generated, never committed |

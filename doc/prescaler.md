@@ -31,18 +31,37 @@ each a twelfth of a tail device, under replicas MC1 and MC2 of the clock branch.
 MC1 to MC3 are on VCK, so the replicas run at the tail node's own voltage, also at ss where the
 tails are in triode.
 
-An NMOS steering pair (MA on VCNT, MB on VREF from the MR1, MR2 divider) moves up to five
-units into VB1, against a floor of one unit on VB1 and nine on VB2, so x = Ib1/Ib2 runs from
-1/9 to 6/4 and Ib1 + Ib2 stays at ten units. MPF, MPD and each finger of MPT are 1 µm wide,
-because the floor of VB2 at Vcnt = vdd is the difference of two currents and half-width
-devices moved it (`doc/sizing.md`, Redesign for mismatch and current). The current of MA is
-mirrored into VB1 by MPA and MPB, and MPC takes that of MB from VDD, so the supply current
-moves by MB's current over Vcnt, under 3% of it. The pair tail MNT and its diode MND are
-cascoded from VREF, which holds both drains near 0.15 V, so that MNT keeps its ratio at ff,
-where its drain would otherwise reach 0.87 V at Vcnt = vdd.
+An NMOS steering pair (MA on VCNT, MB on VREF) moves up to five units into VB1, against a
+floor of one unit on VB1 and nine on VB2, so x = Ib1/Ib2 runs from 1/9 to 6/4 and Ib1 + Ib2
+stays at ten units. MPF, MPD and each finger of MPT are 1 µm wide, because the floor of VB2 at
+Vcnt = vdd is the difference of two currents and half-width devices moved it (`doc/sizing.md`,
+Redesign for mismatch and current). The current of MA is mirrored into VB1 by MPA and MPB, and
+MPC takes that of MB from VDD, so the supply current moves by MB's current over Vcnt, under 3%
+of it. The pair tail MNT and its diode MND are cascoded from VREF, which holds both drains at
+0.08 to 0.19 V, so that MNT keeps its ratio at ff, where its drain would otherwise follow the
+pair's common source up to about 0.84 V at Vcnt = vdd.
 
-The bias draws 33.6 µA of its own at tt and Vcnt = 0, with the level shift
-(`python -m thalcml.prescaler spread` at 5c65595).
+VREF is the source of MZ (3 µm × 1.8 µm), a PMOS diode to VSS with its NWell on its source,
+fed with two units of the reference by MPZ. It has no path to VDD, and MZ runs near the
+current density at which its V_SG holds still over temperature at the reference's current,
+which rises with temperature. A Vcnt setting therefore steers the latches to about the same x
+at every supply and temperature of its process, so that the settings of a die calibrated at
+1.2 V and 27 °C serve it over the supply and temperature ranges. The table gives VREF at each
+corner and crossing of supply and temperature, at Vcnt = 0 V (`python -m thalcml prescaler
+spread --record` at 69ab65f).
+
+| process | corner (V) | crossings of supply and temperature (V) | least to greatest (V) | spread (mV) |
+|---|---|---|---|---|
+| tt | 0.5156 | tt_hot_lv 0.5058, tt_hot_hv 0.5208, tt_cold_lv 0.5035, tt_cold_hv 0.5219 | 0.5035 to 0.5219 | 18.4 |
+| ss | 0.5358 | ss_cold 0.5369, ss_hot_hv 0.5515, ss_cold_hv 0.5566 | 0.5358 to 0.5566 | 20.8 |
+| ff | 0.4835 | ff_hot_lv 0.4747, ff_cold_lv 0.4678, ff_hot_hv 0.4890 | 0.4678 to 0.4890 | 21.1 |
+
+Most of the spread comes with the supply, through the reference's own current: at 125 °C and tt
+a latch carries 174.6 µA at 1.08 V and 199.3 µA at 1.32 V, and VREF follows by 15 mV. The
+crossings of passives against transistors put VREF at 0.5630 V (ss_rbcs) and 0.4762 V (ff_rwcs).
+
+The bias and the clock level shift draw 41.2 µA at tt at most over Vcnt (`python -m thalcml
+prescaler spread --record` at 69ab65f).
 
 ## Clock level shift
 
