@@ -889,13 +889,21 @@ open until the part is built and passes.
      - The lock row passes without showing that the bands hold.
      - The rule calibrates at 1.2 V and 27 °C from free-run data and never sees a lock sweep
        of the table it sets (``thalcml.bands``). Each predicted edge is scaled by the guard of
-       the process's corner from ``design/edgemove.toml``, a characterisation of how far the
-       edges move, made once by ``python -m thalcml.edgemove``. The crossings' factors are
-       not in the guard, because with them no Vcnt locks 0.5 GHz at ss.
+       the process's corner and its crossings of supply and temperature from
+       ``design/edgemove.toml``, a characterisation of how far the edges move, made once by
+       ``python -m thalcml.edgemove``. The crossings of passives against transistors are other
+       dice and are not in the guard.
      - ``tests/test_bands.py`` and ``tests/test_edgemove.py`` for the guard, the lock bench at
        tt, ss and ff (26 of 26 each at 90d5244). Pending: ``thalcml:bands:guard_band``, and the
        lock points missed at the four crossings in ``thalcml:crossing:prescaler:ss_cold``,
        ``ff_hot_lv``, ``ss_rbcs`` and ``ff_rwcs``.
+
+   * - C1
+     - VREF followed the supply and temperature.
+     - Fixed band settings lost lock at crossings of supply and temperature.
+     - Binding row 3 fails.
+     - VREF from a PMOS diode at the reference's current; guard over those crossings.
+     - ``tests/test_crossing_lock.py``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave
