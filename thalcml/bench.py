@@ -266,6 +266,9 @@ def toml_points(points: list, run: str) -> str:
 
 HEADROOM_DECK = Path("benches/headroom.sp")
 CLOSURE = Path("doc/closure_constant_gm.toml")
+# the sizing's corners: the locked ones and the four crossings of the plan; the whole
+# prescaler runs at the crossings of supply and temperature besides (thalcml.crossings)
+CLOSURE_CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot_lv", "ss_rbcs", "ff_rwcs")
 LOCK_GRID_HZ = (2.6e9, 2.8e9, 3.0e9, 3.2e9, 3.4e9, 3.6e9, 3.8e9, 4.0e9)
 TAILS_AND_CLOCK_PAIRS = ("m1", "m2", "m3", "m4", "m5", "m6")
 

@@ -81,7 +81,7 @@ def bench_main(argv: list) -> int:
         run = f"python -m thalcml bench {words} at {bench.commit()}"
         points = []
         if argv[0] == "closure":
-            names = corners if "--corners" in words else list(spice.CORNERS)
+            names = corners if "--corners" in words else list(bench.CLOSURE_CORNERS)
             if reference != sizes.reference:
                 sizes = replace(sizes, reference=reference)
                 sizes = replace(sizes, worst_corner=sizing.worst_corner(sizes))
