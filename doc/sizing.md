@@ -244,13 +244,13 @@ A beta-multiplier on an rppd: its current as the device characterisation gives i
 
 | corner | current (µA) | swing at 3 GHz (mVpp) | locks 3 GHz at x_max | x_min osc. | x_max osc. | highest lock at x_max (GHz) | least V_DS − V_DSAT (mV) | misses | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 320.6 | 438.7 | yes | yes | yes | 4.0 | -72 (m3_master) | none | python -m thalcml.bench closure --record at commit a640874 (build/freerun/tt/closure_*) |
-| ss | 337.2 | 478.0 | yes | yes | yes | 3.6 | -175 (m4_slave) | none | python -m thalcml.bench closure --record at commit a640874 (build/freerun/ss/closure_*) |
-| ff | 348.0 | 453.1 | yes | yes | yes | 4.0 | 51 (m3_master) | none | python -m thalcml.bench closure --record at commit a640874 (build/freerun/ff/closure_*) |
-| ss_cold | 182.2 | 0.0 | no | yes | no | 2.8 | -62 (m3_master) | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max; x_max does not oscillate | python -m thalcml.bench closure --record at commit a640874 (build/freerun/ss_cold/closure_*) |
-| ff_hot_lv | 495.2 | 587.7 | yes | yes | yes | 4.0 | -224 (m4_slave) | current 495.2 uA over 400 uA | python -m thalcml.bench closure --record at commit a640874 (build/freerun/ff_hot_lv/closure_*) |
-| ss_rbcs | 413.0 | 496.3 | yes | yes | yes | 4.0 | -182 (m4_slave) | current 413.0 uA over 400 uA | python -m thalcml.bench closure --record at commit a640874 (build/freerun/ss_rbcs/closure_*) |
-| ff_rwcs | 317.4 | 493.8 | yes | yes | yes | 3.8 | 33 (m3_master) | none | python -m thalcml.bench closure --record at commit a640874 (build/freerun/ff_rwcs/closure_*) |
+| tt | 322.3 | 438.7 | yes | yes | yes | 4.0 | -72 (m3_master) | none | python -m thalcml bench closure --record at commit 711c70f (build/freerun/tt/closure_*) |
+| ss | 339.4 | 478.0 | yes | yes | yes | 3.6 | -175 (m4_slave) | none | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ss/closure_*) |
+| ff | 348.8 | 453.1 | yes | yes | yes | 4.0 | 51 (m3_master) | none | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ff/closure_*) |
+| ss_cold | 183.4 | 0.0 | no | yes | no | 2.8 | -62 (m3_master) | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max; x_max does not oscillate | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ss_cold/closure_*) |
+| ff_hot_lv | 498.1 | 587.7 | yes | yes | yes | 4.0 | -224 (m4_slave) | current 498.1 uA over 400 uA | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ff_hot_lv/closure_*) |
+| ss_rbcs | 415.8 | 496.3 | yes | yes | yes | 4.0 | -182 (m4_slave) | current 415.8 uA over 400 uA | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ss_rbcs/closure_*) |
+| ff_rwcs | 318.0 | 493.8 | yes | yes | yes | 3.8 | 33 (m3_master) | none | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ff_rwcs/closure_*) |
 
 ### Redesign for mismatch and current
 
