@@ -186,6 +186,11 @@ def test_missing_process_in_the_band_table_fails_by_name(tmp_path):
 
 # the record
 
+# tt's second handover in the committed band table
+TT_HIGH_GHZ = bands.read_entry("tt", bands.TABLE)["handovers"][1] / 10
+TT_HIGH_UPPER = f"tt_{TT_HIGH_GHZ:g}_upper"
+
+
 def made_up():
     """Results of characterise with ranges reaching 12% below each lower edge of a setting and
     20% above each upper one, and the upper setting at tt's second handover locking only 0.1
@@ -193,7 +198,7 @@ def made_up():
     found = []
     for job in handover.jobs():
         low, high = 0.88 * job.handover_ghz, 1.2 * job.handover_ghz
-        if job.name == "tt_2.4_upper":
+        if job.name == TT_HIGH_UPPER:
             low = job.handover_ghz + 0.1
         locks = ranged(low if job.side == "upper" else 0.1,
                        high if job.side == "lower" else 9.0)
@@ -217,10 +222,10 @@ def test_record_reads_back(record):
     read = handover.read(record)
     assert read["run"] == f"{handover.COMMAND} at a test"
     assert len(read["scans"]) == 12
-    assert read["scans"]["tt_2.4_upper"].margin == pytest.approx(-0.1 / 2.4)
+    assert read["scans"][TT_HIGH_UPPER].margin == pytest.approx(-0.1 / TT_HIGH_GHZ)
     assert read["fine"]["inside"] is True
     table = handover.markdown(read)
-    assert "| tt | 2.4 |" in table
+    assert f"| tt | {TT_HIGH_GHZ:g} |" in table
     assert "upper missed" in table
     assert table.count("| met |") == 5
 
