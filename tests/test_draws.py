@@ -10,11 +10,10 @@ from thalcml.files import kit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Sample 1 at tt as signoff gives it, from `signoff sim signoff/prescaler.toml iq --schematic
-# --corner tt --samples 2 -j 1 --out build/iq_one` at 320ba13 (signoff refuses --samples 1, so
-# sample 1 of two is taken), with the netlist whose device lines have the digest below.
-SIGNOFF_SAMPLE_1 = {"error_deg": 4.98249, "idd_ua": 289.414}
-SIGNOFF_NETLIST_DIGEST = "676fca38333ffca6"
+# Sample 1 at tt as signoff gives it, the first of the 30 samples of `signoff run
+# signoff/prescaler.toml` at 643c7be, with the netlist whose device lines have the digest below.
+SIGNOFF_SAMPLE_1 = {"error_deg": 5.77835, "idd_ua": 290.731}
+SIGNOFF_NETLIST_DIGEST = "59e9c735fee0413e"
 
 
 def output(error_deg=2.0, idd_ua=280.0, idd0_err_pct=7.0, failure=None, drop=()):
