@@ -77,12 +77,16 @@ def test_range_that_misses_the_lowest_grid_points_fails_with_the_interval():
 
 
 def test_range_that_misses_the_highest_grid_points_fails_with_the_interval():
-    with pytest.raises(bands.BandError, match=r"ff: no Vcnt .* locks 2\.500 to 3 GHz$"):
+    # up to 1.08 V 2 f_free reaches 1.84 GHz, locking to 1.25 of it
+    with pytest.raises(bands.BandError,
+                       match=r"ff: no Vcnt from 0 to 1\.08 V locks 2\.300 to 3 GHz$"):
         bands.rule(curve(0.4, 2.0), flat(0.6, 1.25), process="ff")
 
 
-def test_range_just_reaching_both_ends_is_not_refused_for_its_ends():
-    # the union reaches 0.5 and 3.0 GHz exactly, but three narrow settings cannot span it
+def test_range_just_reaching_both_ends_is_not_refused_for_its_ends(monkeypatch):
+    # the union reaches 0.5 and 3.0 GHz exactly, at 0 and 1.2 V, but three narrow settings
+    # cannot span it
+    monkeypatch.setattr(bands, "VCNT_MAX_V", 1.2)
     with pytest.raises(bands.BandError, match=r"tt: three settings cannot cover 0\.5 to 3 GHz"
                                               r".*setting \d locks only"):
         bands.rule(curve(0.625, 2.4), flat(0.8, 1.25), process="tt")
@@ -139,6 +143,18 @@ def test_settings_follow_the_calibration_between_its_points():
     assert bands.rule(bent, WIDE).settings_v[0] < bands.rule(points, WIDE).settings_v[0]
 
 
+def test_settings_stay_under_the_least_supply(monkeypatch):
+    # 2 f_free reaches only 2.2 GHz at 1.2 V, so setting 3 wants the top of the calibration
+    slow = curve(0.4, 2.2)
+    assert bands.VCNT_MAX_V == 1.08
+    assert max(bands.rule(slow, WIDE).settings_v) == pytest.approx(1.08)
+    monkeypatch.setattr(bands, "VCNT_MAX_V", 1.2)
+    assert max(bands.rule(slow, WIDE).settings_v) > 1.08
+    monkeypatch.setattr(bands, "VCNT_MAX_V", 0.0)
+    with pytest.raises(bands.BandError, match="no calibration point lies under 0 V"):
+        bands.rule(slow, WIDE)
+
+
 def test_ratios_are_linear_in_x_and_held_beyond_the_ends():
     lockchar = [bands.LockPoint(0.2, 0.8, 1.2), bands.LockPoint(0.6, 0.6, 1.6)]
     lo, hi = bands.ratios(lockchar, [0.1, 0.2, 0.3, 0.6, 0.9])
@@ -174,28 +190,49 @@ def made_up_runs(tmp_path, monkeypatch):
     netlist = tmp_path / "prescaler.spice"
     netlist.write_text("* made-up netlist\n")
     monkeypatch.setattr(bands, "NETLIST", netlist)
-    monkeypatch.setattr(bands.prescaler, "steering", lambda corner, run_dir: ([0.0, 1.2],
-                                                                              [0.1, 0.7]))
+    monkeypatch.setattr(bands.prescaler, "steering", lambda corner, run_dir, seed=None: (
+        [0.0, 1.2], [0.1, 0.7]))
     monkeypatch.setattr(bands.spice, "simulate", lambda *args, **kwargs: None)
 
 
-def test_calibration_point_that_does_not_oscillate_fails_naming_it(tmp_path, monkeypatch):
-    made_up_runs(tmp_path, monkeypatch)
-
+def free_run_points(dead):
+    """The 13 points of a made-up free-run, those of DEAD not oscillating."""
     def points(folder):
         found = []
         for k in range(13):
-            oscillates = k != 7
+            oscillates = k not in dead
             result = measure.FreeRun(oscillates, (0.5 + 0.1 * k) * GHZ if oscillates else 0.0,
                                      0.3, "oscillates" if oscillates else "swing decays")
             found.append(bands.freerun_points.Point(result, 200.0, 0.9, 0.9, 1e-12))
         return found
+    return points
 
-    monkeypatch.setattr(bands.freerun_points, "read", points)
+
+def test_calibration_point_that_does_not_oscillate_fails_naming_it(tmp_path, monkeypatch):
+    made_up_runs(tmp_path, monkeypatch)
+    monkeypatch.setattr(bands.freerun_points, "read", free_run_points({7}))
     with pytest.raises(bands.BandError,
                        match=r"ff: the free-run point at Vcnt = 0\.7 V does not oscillate "
                              r"\(swing decays\)"):
         bands.calibrate("ff", tmp_path / "runs")
+
+
+def test_sample_leaves_out_a_point_that_does_not_oscillate(tmp_path, monkeypatch):
+    made_up_runs(tmp_path, monkeypatch)
+    asked = []
+    monkeypatch.setattr(bands.spice, "simulate", lambda *args, **kwargs: asked.append(kwargs))
+    monkeypatch.setattr(bands.freerun_points, "read", free_run_points({7, 12}))
+    found = bands.calibrate("ss", tmp_path / "runs", seed=17)
+    assert [v for v, _, _ in found] == pytest.approx([v for k, v in enumerate(VCNT)
+                                                      if k not in (7, 12)])
+    assert asked[0]["seed"] == 17 and asked[0]["may_fail"] == ("t10", "t20")
+
+
+def test_sample_with_fewer_than_two_points_fails_naming_it(tmp_path, monkeypatch):
+    made_up_runs(tmp_path, monkeypatch)
+    monkeypatch.setattr(bands.freerun_points, "read", free_run_points(set(range(12))))
+    with pytest.raises(bands.BandError, match="ss sample 3: 1 of the free-run points"):
+        bands.calibrate("ss", tmp_path / "runs", seed=3)
 
 
 def test_calibration_reads_x_off_the_steering_sweep(tmp_path, monkeypatch):

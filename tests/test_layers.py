@@ -29,7 +29,7 @@ LAYERS = (
                  "thalcml.mismatch_share", "thalcml.resistor_mismatch", "thalcml.ringcheck",
                  "thalcml.rulecheck", "thalcml.handover", "thalcml.slipping",
                  "thalcml.allowance",
-                 "thalcml.areas", "thalcml.draws")),
+                 "thalcml.areas", "thalcml.draws", "thalcml.dice")),
     ("reports", ("thalcml.reports", "thalcml.reports.sizing", "thalcml.reports.eq4",
                  "thalcml.reports.crossings")),
     ("commands", ("thalcml.commands",)),

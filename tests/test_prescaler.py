@@ -57,6 +57,19 @@ def test_steering_needs_both_latches_to_agree():
         prescaler.steering_x(vcnt, dict(tails, master_m2=np.array([1e-4, 0.0, 1e-4])))
 
 
+@pytest.mark.parametrize("factor", [1.05, 0.95])
+def test_sample_takes_the_mean_of_the_latches(factor):
+    vcnt = np.array([0.0, 0.6, 1.2])
+    tails = {k: np.full(3, v) for k, v in TAILS.items()}
+    skewed = dict(tails, slave_m1=tails["slave_m1"] * factor)
+    _, x = prescaler.steering_x(vcnt, skewed, sample=True)
+    assert x == pytest.approx([0.2 * (1 + factor) / 2] * 3)
+    # past 15% apart a sample fails too
+    skewed = dict(tails, slave_m1=tails["slave_m1"] * (1 + 0.16 * (factor - 1) / 0.05))
+    with pytest.raises(prescaler.PrescalerError, match="slave"):
+        prescaler.steering_x(vcnt, skewed, sample=True)
+
+
 def waves(f_hz=1e9, per_cycle=64, stop=None):
     stop = stop or prescaler.KICK_S + 60 / f_hz
     t = np.arange(0, stop, 1 / (f_hz * per_cycle))

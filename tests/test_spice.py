@@ -114,6 +114,50 @@ def test_ngspice_error_names_the_run_folder(tmp_path, deck, error):
     assert str(tmp_path / "run") in str(caught.value)
 
 
+# the free-run deck times each point with meas in its loop, and a point that does not
+# oscillate leaves its crossing time undecided
+UNDECIDED = """\
+v1 in 0 pulse(0 1 1n 1f 1f 1 2)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 1p 10n
+meas tran t63 when v(out)=0.6321206 rise=1
+meas tran never when v(out)=2 rise=1
+.endc
+"""
+
+
+def test_measure_named_as_may_fail_is_no_error(tmp_path):
+    with pytest.raises(SpiceError, match="never"):
+        simulate(UNDECIDED, tmp_path / "run", CORNERS["tt"])
+    with pytest.raises(SpiceError, match="never"):
+        simulate(UNDECIDED, tmp_path / "run", CORNERS["tt"], may_fail=("neve", "t63"))
+    run = simulate(UNDECIDED, tmp_path / "run", CORNERS["tt"], may_fail=("never",))
+    assert run.measures["t63"] == pytest.approx(2e-9, rel=1e-3)
+    # another error still fails
+    with pytest.raises(SpiceError, match="nosuch"):
+        simulate(UNDECIDED.replace(".endc", "print nosuch\n.endc"), tmp_path / "run",
+                 CORNERS["tt"], may_fail=("never",))
+
+
+def test_sample_header_loads_the_mismatch_sections():
+    lines = CORNERS["ss"].sample_header(17)
+    libs = [line.split()[2] for line in lines if line.startswith(".lib")]
+    assert libs == ["mos_ss_mismatch", "mos_ss_mismatch", "res_wcs_mismatch",
+                    "cap_wcs_mismatch", "hbt_typ_mismatch", "dio_ss"]
+    assert lines[-1] == ".option seed=17"
+    assert ".temp 125" in lines and ".param vdd=1.08" in lines
+
+
+def test_sample_differs_from_the_nominal_run(tmp_path):
+    nominal = simulate(NMOS, tmp_path / "nominal", CORNERS["tt"]).measures["id_ua"]
+    first = simulate(NMOS, tmp_path / "a", CORNERS["tt"], seed=1).measures["id_ua"]
+    again = simulate(NMOS, tmp_path / "b", CORNERS["tt"], seed=1).measures["id_ua"]
+    other = simulate(NMOS, tmp_path / "c", CORNERS["tt"], seed=2).measures["id_ua"]
+    assert first == again and first != nominal and other != first
+
+
 def test_missing_raw_file_fails(tmp_path):
     # the deck's own quit ends the run before the raw file is written
     deck = "v1 a 0 1\nr1 a 0 1k\n.op\n.control\nrun\nquit\n.endc\n"

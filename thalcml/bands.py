@@ -32,6 +32,8 @@ USAGE = f"usage: {COMMAND} [calibrate PROCESS]"
 
 GRID_HZ = tuple(k * 1e8 for k in range(5, 31))
 STEP_V = 1e-3
+# Vcnt runs from 0 to vdd, so a setting must lie under the least supply of every corner
+VCNT_MAX_V = min(c.vdd for c in spice.CORNERS.values())
 TARGET = 0.05
 # two calibrations at once, each one ngspice process at a time
 WORKERS = 2
@@ -42,32 +44,41 @@ TOLERANCE = 1e-4
 CAL_CORNERS = {p: calibration_corner(p) for p in PROCESSES}
 
 
-def calibrate(process: str, runs: Path = RUNS) -> list:
+def calibrate(process: str, runs: Path = RUNS, seed=None) -> list:
     """[(Vcnt, x, f_free)] of the whole prescaler at the calibration corner of PROCESS: the 13
-    points of the free-run deck at Vcnt = vdd k/12, with x from the DC steering sweep at rest."""
+    points of the free-run deck at Vcnt = vdd k/12, with x from the DC steering sweep at rest.
+
+    With SEED the die is that mismatch sample, and a point at which it does not oscillate is
+    left out, as a die's calibration leaves it out; without, every point must oscillate."""
     corner = calibration_corner(process)
     if not NETLIST.is_file():
         raise BandError(f"{NETLIST} is missing: run python -m thalcml schematics first")
     if not FREERUN_DECK.is_file():
         raise BandError(f"the free-run deck {FREERUN_DECK} is missing")
-    folder = Path(runs) / process
-    sweep_v, sweep_x = prescaler.steering(corner, folder / "steering")
+    die = process if seed is None else f"{process} sample {seed}"
+    folder = Path(runs) / (process if seed is None else f"{process}_sample{seed}")
+    sweep_v, sweep_x = prescaler.steering(corner, folder / "steering", seed=seed)
 
-    # the deck times each point with meas inside its loop, so its printed lines repeat
+    # the deck times each point with meas inside its loop, so its printed lines repeat, and a
+    # point that does not oscillate leaves its two crossing times undecided
     spice.simulate(FREERUN_DECK.read_text(), folder / "freerun", corner, include=[NETLIST],
-                   read_figures=False)
+                   read_figures=False, seed=seed, may_fail=("t10", "t20"))
     try:
         points = freerun_points.read(folder / "freerun")
     except freerun_points.PointError as e:
-        raise BandError(f"{process}: {e}") from None
+        raise BandError(f"{die}: {e}") from None
 
     found = []
     for k, p in enumerate(points):
         vcnt = corner.vdd * k / (freerun_points.POINTS - 1)
         if not p.result.oscillates:
-            raise BandError(f"{process}: the free-run point at Vcnt = {vcnt:.4g} V does not "
-                            f"oscillate ({p.result.reason})")
+            if seed is None:
+                raise BandError(f"{process}: the free-run point at Vcnt = {vcnt:.4g} V does "
+                                f"not oscillate ({p.result.reason})")
+            continue
         found.append((vcnt, float(np.interp(vcnt, sweep_v, sweep_x)), p.result.f_hz))
+    if len(found) < 2:
+        raise BandError(f"{die}: {len(found)} of the free-run points oscillate")
     return found
 
 
@@ -235,9 +246,10 @@ def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die",
     """The three settings and two handovers of a die from its calibration points FREERUN
     [(Vcnt, x, f_free)] and the tt lock characterisation LOCKCHAR.
 
-    Each candidate Vcnt, in 1 mV steps over the calibration, locks from lo_ratio 2 f_free to
-    hi_ratio 2 f_free, with f_free and x linear in Vcnt between the calibration points and the
-    ratios linear in x, held at the end values beyond the characterised x. Every pair of
+    Each candidate Vcnt, in 1 mV steps over the calibration up to VCNT_MAX_V, locks from
+    lo_ratio 2 f_free to hi_ratio 2 f_free, with f_free and x linear in Vcnt between the
+    calibration points and the ratios linear in x, held at the end values beyond the
+    characterised x. Every pair of
     handovers inside the grid is tried, and for each the three rising settings whose own
     margins, sorted, are greatest in order; the pair with the greatest least margin wins. The
     margins counted are those beyond both handovers and beyond the grid's two ends, because a
@@ -253,8 +265,12 @@ def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die",
     grid = checked_grid(grid_hz)
     lowest, highest = float(grid[0]), float(grid[-1])
 
-    count = int(round((vcnt[-1] - vcnt[0]) / STEP_V)) + 1
-    candidates = np.round(np.linspace(vcnt[0], vcnt[-1], count), 6)
+    top = min(vcnt[-1], VCNT_MAX_V)
+    if not top > vcnt[0]:
+        raise BandError(f"{process}: no calibration point lies under {VCNT_MAX_V:g} V but "
+                        f"{vcnt[0]:g} V")
+    count = int(round((top - vcnt[0]) / STEP_V)) + 1
+    candidates = np.round(np.linspace(vcnt[0], top, count), 6)
     f_free = np.interp(candidates, vcnt, f)
     lo_ratio, hi_ratio = ratios(lockchar, np.interp(candidates, vcnt, x))
     lo, hi = lo_ratio * 2 * f_free, hi_ratio * 2 * f_free
@@ -270,7 +286,7 @@ def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die",
     if hi.max() < highest:
         uncovered.append(f"{hi.max() / 1e9:.3f} to {highest / 1e9:g} GHz")
     if uncovered:
-        raise BandError(f"{process}: no Vcnt from {vcnt[0]:g} to {vcnt[-1]:g} V locks "
+        raise BandError(f"{process}: no Vcnt from {vcnt[0]:g} to {top:g} V locks "
                         f"{' or '.join(uncovered)}")
 
     best, best_key = None, None
@@ -442,6 +458,13 @@ def settings(process: str, fin_hz: float, path=TABLE) -> list:
     if step == h2:
         return [v[1], v[2]]
     return [v[2]]
+
+
+def die(process: str, seed: int, runs: Path = RUNS) -> Bands:
+    """The settings and handovers that the band rule gives mismatch sample SEED of PROCESS
+    from its own calibration, with the lock characterisation and the guard of the table."""
+    return rule(calibrate(process, runs, seed=seed), read_lockchar(LOCKCHAR),
+                process=f"{process} sample {seed}", guard=edge_guard(process))
 
 
 def calibrated(process: str) -> tuple:

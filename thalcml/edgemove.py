@@ -43,11 +43,12 @@ def start_up_reference(corner: spice.Corner) -> str:
     return corner.name if corner.name in spice.CORNERS else corner.process
 
 
-def locks(corner: spice.Corner, vcnt_v: float, fin_hz: float, run_dir: Path) -> bool:
-    """Whether the run at CORNER and VCNT_V holds lock at FIN_HZ; a run that fails its
-    time-zero or step check fails here."""
+def locks(corner: spice.Corner, vcnt_v: float, fin_hz: float, run_dir: Path,
+          seed=None) -> bool:
+    """Whether the run at CORNER and VCNT_V holds lock at FIN_HZ, of mismatch sample SEED if
+    given; a run that fails its time-zero or step check fails here."""
     deck = spice.set_params(lockrun.DECK.read_text(), {"fin": fin_hz, "vcnt_v": vcnt_v})
-    waves = spice.simulate(deck, run_dir, corner, include=[NETLIST]).vectors
+    waves = spice.simulate(deck, run_dir, corner, include=[NETLIST], seed=seed).vectors
     t, _, failures = lockrun.checked(waves, start_up_reference(corner), fin_hz)
     if failures:
         raise EdgemoveError(f"{corner.name}, Vcnt {vcnt_v:g} V, {fin_hz / 1e9:.5g} GHz "

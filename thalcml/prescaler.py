@@ -30,6 +30,8 @@ KICK_S = 150e-9
 STEERING_STEPS = 240
 # master and slave share VB1 and VB2, so their x at rest differ only by numerical error
 LATCHES_AGREE = 0.01
+# in a mismatch sample the tails and replicas of each latch differ: 4.6% was seen at ss
+SAMPLE_LATCHES_AGREE = 0.15
 # ngspice may land a step a hair past its maximum at a breakpoint
 STEP_SLACK = 1.001
 # the closure's operating-point bench holds the clock 100 mV either side of its bias
@@ -57,10 +59,10 @@ def with_values(deck: Path, **values) -> str:
     return f"{title}\n.param {line}\n{rest}"
 
 
-def simulate(deck: str, run_dir: Path, corner: spice.Corner) -> spice.Result:
+def simulate(deck: str, run_dir: Path, corner: spice.Corner, seed=None) -> spice.Result:
     if not NETLIST.is_file():
         raise PrescalerError(f"{NETLIST} is missing: run make schematics first")
-    return spice.simulate(deck, run_dir, corner, include=[NETLIST])
+    return spice.simulate(deck, run_dir, corner, include=[NETLIST], seed=seed)
 
 
 def waves_of(run: spice.Result, names, run_dir) -> dict:
@@ -70,9 +72,10 @@ def waves_of(run: spice.Result, names, run_dir) -> dict:
     return {n: run.vectors[n] for n in names}
 
 
-def steering_x(vcnt, tails: dict) -> tuple:
+def steering_x(vcnt, tails: dict, sample: bool = False) -> tuple:
     """(Vcnt, x) of the master, from the four tail currents of a DC sweep; the slave must
-    agree within LATCHES_AGREE and every tail must conduct."""
+    agree within LATCHES_AGREE and every tail must conduct. A mismatch SAMPLE gives the mean x
+    of the two latches, which must agree within SAMPLE_LATCHES_AGREE."""
     vcnt = np.asarray(vcnt, dtype=float)
     xs = {}
     for latch in ("master", "slave"):
@@ -84,8 +87,10 @@ def steering_x(vcnt, tails: dict) -> tuple:
             raise PrescalerError(f"a tail of the {latch} carries no current in the sweep")
         xs[latch] = ib1 / ib2
     apart = float(np.max(np.abs(xs["slave"] / xs["master"] - 1)))
-    if apart > LATCHES_AGREE:
+    if apart > (SAMPLE_LATCHES_AGREE if sample else LATCHES_AGREE):
         raise PrescalerError(f"the slave's x is {apart:.1%} off the master's at rest")
+    if sample:
+        return vcnt, (xs["master"] + xs["slave"]) / 2
     return vcnt, xs["master"]
 
 
@@ -114,16 +119,17 @@ def vcnt_for(vcnt, x, target: float) -> tuple:
     return float(vcnt[k - 1] + share * (vcnt[k] - vcnt[k - 1])), True
 
 
-def steering(corner: spice.Corner, run_dir: Path) -> tuple:
-    """(Vcnt, x) over 0 .. vdd at rest, from a DC sweep of the whole prescaler."""
+def steering(corner: spice.Corner, run_dir: Path, seed=None) -> tuple:
+    """(Vcnt, x) over 0 .. vdd at rest, from a DC sweep of the whole prescaler; with SEED, of
+    that mismatch sample."""
     deck = with_values(STEERING_DECK, vstep=corner.vdd / STEERING_STEPS)
-    run = simulate(deck, run_dir, corner)
+    run = simulate(deck, run_dir, corner, seed)
     names = ["v(vcnt)"] + [tail_probe(latch, tail) for latch in ("master", "slave")
                            for tail in ("m1", "m2")]
     waves = waves_of(run, names, run_dir)
     tails = {f"{latch}_{tail}": waves[tail_probe(latch, tail)]
              for latch in ("master", "slave") for tail in ("m1", "m2")}
-    return steering_x(waves["v(vcnt)"], tails)
+    return steering_x(waves["v(vcnt)"], tails, sample=seed is not None)
 
 
 def time_mean(t: np.ndarray, wave: np.ndarray) -> float:

@@ -3,14 +3,13 @@ over fixed-seed draws at tt, with one NMOS for comparison."""
 from __future__ import annotations
 
 import math
-import re
 import statistics
 import sys
 from pathlib import Path
 
 from .bench import commit
 from .files import FlowError, write_atomic
-from .spice import CORNERS, figures, simulate, simulate_under
+from .spice import CORNERS, SpiceError, figures, simulate, simulate_under
 
 CORNER = "tt"
 DRAWS = 200
@@ -59,17 +58,10 @@ def deck() -> str:
 def mismatch_header(seed: int) -> list:
     """The header of the corner with the kit's mismatch sections, as signoff loads them for a
     sample: MOS, resistors, capacitors and HBT, the diodes having none."""
-    out = []
-    for line in CORNERS[CORNER].header().splitlines():
-        words = line.split()
-        if words[0].lower() == ".lib" and not words[2].startswith("dio_"):
-            section = f"{words[2]}_mismatch"
-            text = Path(words[1]).read_text(errors="replace")
-            if not re.search(rf"^\.lib\s+{section}\s*$", text, re.I | re.M):
-                raise MismatchError(f"{words[1]} holds no section {section}")
-            line = f".lib {words[1]} {section}"
-        out.append(line)
-    return out + [f".option seed={seed}"]
+    try:
+        return CORNERS[CORNER].sample_header(seed)
+    except SpiceError as error:
+        raise MismatchError(str(error)) from None
 
 
 def resistances(log: str, run_dir) -> dict:

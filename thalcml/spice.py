@@ -52,6 +52,22 @@ class Corner:
         return (f"{self.name}: {self.process}, {self.vdd:g} V, {self.temp:g} C, "
                 f"res {self.res}, cap {self.cap}")
 
+    def sample_header(self, seed: int) -> list:
+        """The header lines of mismatch sample SEED at this corner, as signoff loads a sample:
+        the kit's mismatch section of each library but the diodes', which have none, and the
+        sample's seed."""
+        out = []
+        for line in self.header().splitlines():
+            words = line.split()
+            if words[0].lower() == ".lib" and not words[2].startswith("dio_"):
+                section = f"{words[2]}_mismatch"
+                text = Path(words[1]).read_text(errors="replace")
+                if not re.search(rf"^\.lib\s+{section}\s*$", text, re.I | re.M):
+                    raise SpiceError(f"{words[1]} holds no section {section}")
+                line = f".lib {words[1]} {section}"
+            out.append(line)
+        return out + [f".option seed={seed}"]
+
     def header(self) -> str:
         models = kit_path(MODELS)
         lines = [
@@ -138,9 +154,17 @@ def empty(run_dir: Path) -> None:
         entry.unlink()
 
 
-def error_line(log: str) -> str | None:
+def error_line(log: str, may_fail=()) -> str | None:
+    """The first error of LOG, or None; a measure named in MAY_FAIL that finds no value is no
+    error, as in signoff's may_fail."""
     lines = [line.strip() for line in log.splitlines() if line.strip()]
+    # ngspice reports an undecided measure twice: the error and the failed meas line
+    undecided = [re.compile(rf"^(error: measure\s+{re.escape(name)}\s.*out of interval"
+                            rf"|meas\s+\w+\s+{re.escape(name)}\s.*failed!)$", re.I)
+                 for name in may_fail]
     for i, line in enumerate(lines):
+        if any(u.search(line) for u in undecided):
+            continue
         if ERROR_LINE.search(line):
             # ngspice gives the offending card on the line after a colon
             if line.endswith(":") and i + 1 < len(lines):
@@ -206,23 +230,30 @@ def vectors(log: str, run_dir: Path) -> dict:
     return waves
 
 
-def simulate(deck: str, run_dir, corner: Corner, include=(), read_figures=True) -> Result:
-    """Run DECK at CORNER in RUN_DIR (emptied first), with the files of INCLUDE.
+def simulate(deck: str, run_dir, corner: Corner, include=(), read_figures=True, seed=None,
+             may_fail=()) -> Result:
+    """Run DECK at CORNER in RUN_DIR (emptied first), with the files of INCLUDE; with SEED, as
+    that mismatch sample of the kit's models.
 
     The runner writes the title line, so a title the deck brings must be a comment. Vectors are
     those of the plot current at the end of the run.
     """
-    return simulate_under(f"thalcml run at {corner.describe()}",
-                          [corner.header().rstrip("\n"), ".option seed=1"], deck, run_dir,
-                          include, read_figures)
+    if seed is None:
+        return simulate_under(f"thalcml run at {corner.describe()}",
+                              [corner.header().rstrip("\n"), ".option seed=1"], deck, run_dir,
+                              include, read_figures, may_fail)
+    return simulate_under(f"thalcml run at {corner.describe()}, sample {seed}",
+                          corner.sample_header(seed), deck, run_dir, include, read_figures,
+                          may_fail)
 
 
 def simulate_under(title: str, header: list, deck: str, run_dir, include=(),
-                   read_figures=True) -> Result:
+                   read_figures=True, may_fail=()) -> Result:
     """Run DECK in RUN_DIR (emptied first) under the HEADER lines (models, temperature, supply
     and seed), with the files of INCLUDE; a signoff command brings its own header. Without
     READ_FIGURES the printed lines are not read as figures and the result holds none: for a
-    deck that measures inside a loop and leaves its results in raw files of its own."""
+    deck that measures inside a loop and leaves its results in raw files of its own. A measure
+    named in MAY_FAIL may find no value."""
     run_dir = Path(run_dir).resolve()
     includes = [Path(p).resolve() for p in include]
     for path in includes:
@@ -249,7 +280,7 @@ def simulate_under(title: str, header: list, deck: str, run_dir, include=(),
         raise SpiceError(f"ngspice run in {run_dir} did not finish in {TIMEOUT_S} s") from None
     log = log_path.read_text(errors="replace")
 
-    line = error_line(log)
+    line = error_line(log, may_fail)
     if line is not None:
         raise SpiceError(f"ngspice run in {run_dir} failed: {line}")
     if proc.returncode != 0:

@@ -1,0 +1,88 @@
+"""Dice with mismatch calibrated as a die is, at 1.2 V and 27 C from their own free-run
+points, and run at their process's corner with the settings that the band rule gives them."""
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from thalcml import bands, crossings, dice, edgemove, spice
+
+# an ss die whose own setting 1 did not divide 0.5 GHz with the band rule's guard of the ss
+# corner alone, and an ss die whose own calibration gives no settings
+LOW_END = 1
+TOP = 9
+SEEDS = (LOW_END, TOP)
+
+
+@pytest.fixture(scope="module")
+def ss_dice(tmp_path_factory):
+    """{seed: Bands, or the BandError of its calibration} of each ss die, two at a time."""
+    runs = tmp_path_factory.mktemp("dice")
+
+    def own(seed):
+        try:
+            return bands.die("ss", seed, runs)
+        except bands.BandError as error:
+            return error
+
+    with ThreadPoolExecutor(crossings.WORKERS) as pool:
+        return dict(zip(SEEDS, pool.map(own, SEEDS)))
+
+
+def settings_of(ss_dice, seed):
+    found = ss_dice[seed]
+    if isinstance(found, Exception):
+        pytest.fail(f"ss sample {seed} has no settings: {found}")
+    return found.settings_v
+
+
+def test_own_setting_1_divides_the_low_end(ss_dice, tmp_path):
+    vcnt = settings_of(ss_dice, LOW_END)[0]
+    print(f"ss sample {LOW_END}: settings {ss_dice[LOW_END].settings_v} V")
+    assert edgemove.locks(spice.CORNERS["ss"], vcnt, bands.GRID_HZ[0], tmp_path, seed=LOW_END), \
+        f"ss sample {LOW_END} does not divide 0.5 GHz at ss with its setting 1, {vcnt:g} V"
+
+
+def test_own_calibration_gives_settings(ss_dice):
+    settings_of(ss_dice, TOP)
+
+
+# the command over a set of dice, with made-up dice
+
+@pytest.mark.parametrize("words", [[], ["ss"], ["ss", "1"], ["nokit", "1", "2"],
+                                   ["ss", "2", "1"], ["ss", "0", "2"], ["ss", "1", "x"],
+                                   ["ss", "1", "2", "--jobs"], ["ss", "1", "2", "--jobs", "0"]])
+def test_wrong_words_give_the_usage(words, capsys):
+    assert dice.main(words) == 2
+    assert capsys.readouterr().err.startswith("usage: python -m thalcml.dice")
+
+
+def made_up(monkeypatch, failing=(), unlocked=()):
+    def die(process, seed, runs):
+        if seed in failing:
+            raise bands.BandError(f"{process} sample {seed}: no Vcnt locks 2.9 to 3 GHz")
+        return bands.Bands((0.4, 0.5, 0.6), (1.1e9, 1.7e9), (), (), (), 0.05)
+
+    monkeypatch.setattr(dice.bands, "die", die)
+    monkeypatch.setattr(dice.edgemove, "locks",
+                        lambda corner, vcnt, fin, run_dir, seed: (seed, vcnt) not in unlocked)
+
+
+def test_every_die_locking_both_ends_passes(monkeypatch, capsys, tmp_path):
+    made_up(monkeypatch)
+    monkeypatch.setattr(dice, "RUNS", tmp_path)
+    assert dice.main(["ss", "1", "3", "--jobs", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "seed 2: settings 0.400, 0.500, 0.600 V; setting 1 at 0.5 GHz locked" in out
+    assert "ss, seeds 1 to 3: 3 of 3 give settings; setting 1 locks 0.5 GHz on 3" in out
+
+
+@pytest.mark.parametrize("failing, unlocked", [((2,), ()), ((), ((3, 0.4),)), ((), ((1, 0.6),))])
+def test_a_die_without_settings_or_lock_fails(monkeypatch, capsys, failing, unlocked):
+    made_up(monkeypatch, failing, unlocked)
+    assert dice.main(["ss", "1", "3"]) == 1
+    out = capsys.readouterr().out
+    if failing:
+        assert "seed 2: no settings, ss sample 2: no Vcnt locks 2.9 to 3 GHz" in out
+        assert "2 of 3 give settings" in out
+    else:
+        assert "NOT LOCKED" in out
