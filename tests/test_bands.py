@@ -226,6 +226,7 @@ def test_sample_leaves_out_a_point_that_does_not_oscillate(tmp_path, monkeypatch
     assert [v for v, _, _ in found] == pytest.approx([v for k, v in enumerate(VCNT)
                                                       if k not in (7, 12)])
     assert asked[0]["seed"] == 17 and asked[0]["may_fail"] == ("t10", "t20")
+    assert asked[0]["read_vectors"] is False
 
 
 def test_sample_with_fewer_than_two_points_fails_naming_it(tmp_path, monkeypatch):

@@ -212,6 +212,10 @@ def test_repeated_figure_fails_unless_figures_are_not_read(tmp_path):
     assert result.measures == {}
     assert result.vectors["v(out)"][-1] == pytest.approx(1, abs=1e-3)
 
+    result = simulate(deck, tmp_path / "unread", CORNERS["tt"], read_figures=False,
+                      read_vectors=False)
+    assert result.measures == {} and result.vectors == {}
+
     # an error line still fails the run when its figures are not read
     with pytest.raises(SpiceError, match="failed"):
         simulate(RC + ".control\nrun\nprint nosuchvector\n.endc\n", tmp_path / "error",

@@ -62,7 +62,7 @@ def calibrate(process: str, runs: Path = RUNS, seed=None) -> list:
     # the deck times each point with meas inside its loop, so its printed lines repeat, and a
     # point that does not oscillate leaves its two crossing times undecided
     spice.simulate(FREERUN_DECK.read_text(), folder / "freerun", corner, include=[NETLIST],
-                   read_figures=False, seed=seed, may_fail=("t10", "t20"))
+                   read_figures=False, seed=seed, may_fail=("t10", "t20"), read_vectors=False)
     try:
         points = freerun_points.read(folder / "freerun")
     except freerun_points.PointError as e:

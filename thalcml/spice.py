@@ -231,7 +231,7 @@ def vectors(log: str, run_dir: Path) -> dict:
 
 
 def simulate(deck: str, run_dir, corner: Corner, include=(), read_figures=True, seed=None,
-             may_fail=()) -> Result:
+             may_fail=(), read_vectors=True) -> Result:
     """Run DECK at CORNER in RUN_DIR (emptied first), with the files of INCLUDE; with SEED, as
     that mismatch sample of the kit's models.
 
@@ -241,19 +241,21 @@ def simulate(deck: str, run_dir, corner: Corner, include=(), read_figures=True, 
     if seed is None:
         return simulate_under(f"thalcml run at {corner.describe()}",
                               [corner.header().rstrip("\n"), ".option seed=1"], deck, run_dir,
-                              include, read_figures, may_fail)
+                              include, read_figures, may_fail, read_vectors)
     return simulate_under(f"thalcml run at {corner.describe()}, sample {seed}",
                           corner.sample_header(seed), deck, run_dir, include, read_figures,
-                          may_fail)
+                          may_fail, read_vectors)
 
 
 def simulate_under(title: str, header: list, deck: str, run_dir, include=(),
-                   read_figures=True, may_fail=()) -> Result:
+                   read_figures=True, may_fail=(), read_vectors=True) -> Result:
     """Run DECK in RUN_DIR (emptied first) under the HEADER lines (models, temperature, supply
     and seed), with the files of INCLUDE; a signoff command brings its own header. Without
     READ_FIGURES the printed lines are not read as figures and the result holds none: for a
     deck that measures inside a loop and leaves its results in raw files of its own. A measure
-    named in MAY_FAIL may find no value."""
+    named in MAY_FAIL may find no value. Without READ_VECTORS the result holds no vectors: the
+    raw file of the last plot holds every node of the circuit, and spicelib takes gigabytes to
+    read it."""
     run_dir = Path(run_dir).resolve()
     includes = [Path(p).resolve() for p in include]
     for path in includes:
@@ -287,4 +289,5 @@ def simulate_under(title: str, header: list, deck: str, run_dir, include=(),
         raise SpiceError(f"ngspice run in {run_dir} exited {proc.returncode} (see {log_path})")
     if not (run_dir / RAW).is_file():
         raise SpiceError(f"ngspice run in {run_dir} wrote no raw file {RAW}")
-    return Result(vectors(log, run_dir), log, figures(log, run_dir) if read_figures else {})
+    return Result(vectors(log, run_dir) if read_vectors else {}, log,
+                  figures(log, run_dir) if read_figures else {})
