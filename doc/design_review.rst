@@ -904,6 +904,12 @@ open until the part is built and passes.
      - Binding row 3 fails.
      - VREF from a PMOS diode at the reference's current; guard over those crossings.
      - ``tests/test_crossing_lock.py``.
+   * - C2
+     - A die's own setting 1 missed 0.5 GHz at ss.
+     - Two of 40 ss dice with mismatch, calibrated from their own free-run points.
+     - Binding row 3 fails on those dice.
+     - VREF from MZ and the guard of C1; dice calibrated with mismatch.
+     - ``tests/test_die_calibration.py``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave

@@ -37,7 +37,7 @@ configuration are planned at about 100 CPU-minutes and the rest of CI at under 5
 | `thalcml/`: writers | Magic Tcl and Magic runs (`magic`), xschem symbols, schematics and netlists (`xschem`), GDS layers (`gds`), EXTBlock over rppd (`extblock`), file helpers (`files`) |
 | `thalcml/`: checks | guard rings (`ringcheck`), LU.b and the wide-line spaces (`rulecheck`), the kit's LVS deck (`klvs`), generator against signoff areas (`areas`) |
 | `thalcml/`: design | the sizing from equation (4) and the kept sizes (`sizing`), the startup values (`startup`), the device characterisation (`devchar`); imports no runner, report or command |
-| `thalcml/`: runners and measures | corners and ngspice runs (`spice`), the free-run and lock measures (`measure`), the I/Q error (`iq`), the band rule and its calibration runs (`bands`), the lock-type run that the iq and lock benches share (`lockrun`), the tt lock characterisation (`lockchar`), the MS-DFF free-run, lock and closure runs (`bench`), the whole-prescaler runs (`prescaler`), the prescaler's free-run points (`freerun_points`), the closure record (`closure`), the crossing runs (`crossings`), the compute budget (`budget`) |
+| `thalcml/`: runners and measures | corners and ngspice runs (`spice`), the free-run and lock measures (`measure`), the I/Q error (`iq`), the band rule and its calibration runs (`bands`), the lock-type run that the iq and lock benches share (`lockrun`), the tt lock characterisation (`lockchar`), the MS-DFF free-run, lock and closure runs (`bench`), the whole-prescaler runs (`prescaler`), the prescaler's free-run points (`freerun_points`), the closure record (`closure`), the crossing runs (`crossings`), dice with mismatch calibrated as a die is (`dice`), the compute budget (`budget`) |
 | `thalcml/`: reports | `reports/` with one module a report (`sizing`, `eq4`, `crossings`) |
 | `thalcml/`: commands | `__main__`, the entry of the flow's steps and of the commands that end in a report (`python -m thalcml primitives\|layout\|netlists\|klvs\|schematics\|sizing\|bench\|prescaler\|crossings`), and `commands`, which runs the last four and is imported by `__main__` alone; `tests/test_layers.py` checks on the import graph that the imports hold no circle and that no module imports one of a higher layer |
 | `xschem/` | hand schematics and symbols of the SCL latch (`scl_latch`), the MS-DFF (`msdff`), the bias (`bias`), the clock level shift (`clock_shift`) and the prescaler top (`prescaler`), drawn with the kit's symbols; `make schematics` netlists them into `build/netlist/` |

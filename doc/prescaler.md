@@ -173,6 +173,30 @@ the 78 runs gives a value, and every grid point locks at tt, ss and ff.
 A handover point is run by both settings and counts once in the grid points locked. The supply
 current stays under the row's 400 µA at every point, with 14% to spare at ff.
 
+### Dice with mismatch
+
+A die with mismatch is calibrated as a die is (`thalcml.bands.die`): the free-run deck at its 13
+points at 1.2 V and 27 °C with the kit's mismatch sections and the sample's seed, x from the
+same sample's DC steering sweep as the mean of the two latches, which mismatch sets a few
+percent apart, and the band rule with the lock characterisation and the guard of the table. A
+point at which the die does not oscillate is left out. The rule keeps every setting under
+1.08 V, the least supply, because Vcnt runs from 0 to vdd. `python -m thalcml.dice` runs such a
+die's setting 1 at 0.5 GHz and its setting 3 at 3 GHz at the process's corner, on the lock
+bench's deck and judge.
+
+Of the ss dice of seeds 1 to 40 (`python -m thalcml.dice ss 1 40 --jobs 8` at c98d975), 38 get
+three settings from their own calibration, and each of those locks 0.5 GHz with its setting 1
+and 3 GHz with its setting 3 at ss. Setting 1 lies from 0 to 0.480 V, and setting 3 from 0.600 V
+to 1.080 V where the die's x_max lies low.
+
+Samples 9 and 38 get no settings: the rule predicts no Vcnt to lock past 2.989 and 2.969 GHz
+at ss (`thalcml:miss:test_own_calibration_gives_settings`). Both lock 3 GHz at ss, ss_cold and
+ss_hot_hv at each Vcnt tried from 0.65 to 1.08 V, and sample 9's upper edge at 0.8 V lies at
+3.25 GHz at ss_cold (lock-bench runs of the samples at 10366f2, not kept as a record). Mismatch
+of the steering mirrors puts their x_max at 1.16 and 1.38, where the die without mismatch
+reaches 1.59, and the guard, taken at the Vcnt of the die without mismatch, expects the upper
+edge to come down by as much as it does there.
+
 ### Margin at the handovers
 
 Each handover must be locked by both adjacent settings with at least 5% of frequency to spare on
