@@ -182,7 +182,7 @@ That form must first give the output crossings of the single run within 0.1% for
 bench. If it cannot, the steps a cycle in the window come down next (T_in/32 where the crossing
 check against a T/256 run allows it). Rows, corners and grid points stay as they are.
 
-## Kept crossing tests
+## Kept crossing and die tests
 
 `tests/test_crossing_lock.py` runs the lock bench by `signoff sim` at the 47 grid points of the
 eight crossings of supply and temperature that the band settings once missed, two at a time,
@@ -190,6 +190,11 @@ each a lock-type run of 6920 steps as in the lock bench. At the 4.1 to 4.3 s of 
 measured at a0366d5 that is about 3.3 CPU-minutes, and about 2 minutes of CI on two cores with
 the set-up of each signoff sim. On the machine of 8 cores it took 212 s in pytest at 4c28010,
 while the crossing runs of the prescaler loaded the other cores.
+
+`tests/test_die_calibration.py` calibrates two ss dice with mismatch as a die is calibrated,
+two at a time, each a DC steering sweep and the 13 free-run points of the free-run bench at
+1.2 V and 27 °C, and runs one lock-type run. It took 176 s in pytest at 96d5a7e on the machine
+of 8 cores with the other cores idle, about 6 CPU-minutes.
 
 ## Two-core CI run
 
