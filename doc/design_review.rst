@@ -910,6 +910,12 @@ open until the part is built and passes.
      - Binding row 3 fails on those dice.
      - VREF from MZ and the guard of C1; dice calibrated with mismatch.
      - ``tests/test_die_calibration.py``.
+   * - C3
+     - Supply current over 400 µA at hot crossings.
+     - tt and ff at 125 °C, either supply: 404 to 543 µA.
+     - Binding row 1 fails there.
+     - None kept: three attempts; x_max at ff, 125 °C needs 175 µA a latch.
+     - ``tests/test_crossing_current.py``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave

@@ -12,7 +12,7 @@ IDS = ([f"R{n}" for n in range(1, 13)] + ["S1", "S2"] + [f"T{n}" for n in range(
        + [f"V{n}" for n in range(1, 6)] + ["F1", "F2", "F3", "F4"]
        + [f"Q{n}" for n in range(1, 7)] + [f"W{n}" for n in range(1, 6)]
        + [f"D{n}" for n in range(1, 7)] + ["I1", "I2", "I3"]
-       + [f"X{n}" for n in range(1, 11)] + ["C1", "C2"])
+       + [f"X{n}" for n in range(1, 11)] + ["C1", "C2", "C3"])
 
 
 def problems(path):

@@ -113,6 +113,26 @@ at the locked corners. The reference gives the most current of the locked corner
 ss and −40 °C to 236.7 µA at ff, 1.32 V and 125 °C (`python -m thalcml prescaler spread
 --record` at 69ab65f).
 
+### Supply current at the hot crossings
+
+The constant-gm reference's current rises as 1/(µ·R1²), so it rises with temperature and as
+the low-value resistors fall, and the reference's own current rises by about 15% over the supply
+range. At 125 °C the block draws more than 400 µA free-running at tt_hot_lv (404.2 µA),
+tt_hot_hv (459.6 µA), ff_hot_lv (482.8 µA) and ff_hot_hv (543.4 µA), and at ss_rbcs (417.6 µA)
+(`python -m thalcml crossings prescaler` at 643c7be). `tests/test_crossing_current.py` keeps the
+first three as listed misses.
+
+Attempts 12 to 14 of `doc/redesign.toml` (also in `doc/sizing.md`) were not kept. Removing the
+reference's supply dependence (attempt 12) brings tt_hot_lv and tt_hot_hv under 400 µA but
+lowers the current at tt and ff, where the top free-run points then stop. A latch current held
+flat over temperature (attempt 13) brings every corner and crossing under 400 µA, but the top
+points stop at the hot crossings, and the same law 20% higher (attempt 14) keeps them but draws
+404 µA at tt and 436 µA at ff. With the tails held by the bench at x = 1.6, the top of the
+steering, the MS-DFF oscillates at ff_hot_lv and ff_hot_hv from 175 µA a latch and at tt_hot_lv
+and tt_hot_hv from 160 µA, so with these latch sizes the two latches alone need about 350 µA at
+ff and 125 °C. The row is out of reach there, and the lever left is more gm a microampere in
+the latch.
+
 ## Bands and lock
 
 Each die takes three fixed Vcnt settings and two handover frequencies, in `design/bands.toml`
