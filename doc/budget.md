@@ -191,6 +191,10 @@ measured at a0366d5 that is about 3.3 CPU-minutes, and about 2 minutes of CI on 
 the set-up of each signoff sim. On the machine of 8 cores it took 212 s in pytest at 4c28010,
 while the crossing runs of the prescaler loaded the other cores.
 
+`tests/test_crossing_current.py` runs the free-run bench by `signoff sim` at three hot
+crossings, two at a time, each the 13 points of the bench. It took 341 s in pytest at f27b0d2
+on the machine of 8 cores while a CI run loaded the other cores, about 9 CPU-minutes.
+
 `tests/test_die_calibration.py` calibrates two ss dice with mismatch as a die is calibrated,
 two at a time, each a DC steering sweep and the 13 free-run points of the free-run bench at
 1.2 V and 27 °C, and runs one lock-type run. It took 176 s in pytest at 96d5a7e on the machine
