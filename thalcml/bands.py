@@ -249,13 +249,12 @@ def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die",
     Each candidate Vcnt, in 1 mV steps over the calibration up to VCNT_MAX_V, locks from
     lo_ratio 2 f_free to hi_ratio 2 f_free, with f_free and x linear in Vcnt between the
     calibration points and the ratios linear in x, held at the end values beyond the
-    characterised x. Every pair of
-    handovers inside the grid is tried, and for each the three rising settings whose own
-    margins, sorted, are greatest in order; the pair with the greatest least margin wins. The
-    margins counted are those beyond both handovers and beyond the grid's two ends, because a
-    setting 1 that just reaches 0.5 GHz has none left at its lower edge. The target MARGIN
-    changes no choice, since the best least margin reaches it whenever any choice does: it is
-    kept for the shortfall.
+    characterised x. Every pair of handovers inside the grid is tried, and for each the three
+    rising settings whose own margins, sorted, are greatest in order; the pair with the
+    greatest least margin wins. The margins counted are those beyond both handovers and beyond
+    the grid's two ends, because a setting 1 that just reaches 0.5 GHz has none left at its
+    lower edge. The target MARGIN changes no choice, since the best least margin reaches it
+    whenever any choice does: it is kept for the shortfall.
 
     GUARD [(Vcnt, lo_factor, hi_factor)], from the characterisation of how far the edges move
     between the calibration and the process's corner and crossings, scales each predicted
