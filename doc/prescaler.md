@@ -124,8 +124,9 @@ The constant-gm reference's current rises as 1/(µ·R1²), so it rises with temp
 the low-value resistors fall, and the reference's own current rises by about 15% over the supply
 range. At 125 °C the block draws more than 400 µA free-running at tt_hot_lv (404.2 µA),
 tt_hot_hv (459.6 µA), ff_hot_lv (482.8 µA) and ff_hot_hv (543.4 µA), and at ss_rbcs (417.6 µA)
-(`python -m thalcml crossings prescaler` at 643c7be). `tests/test_crossing_current.py` keeps the
-first three as listed misses.
+(`python -m thalcml crossings prescaler` at 643c7be). `tests/test_crossing_current.py` keeps
+tt_hot_lv, tt_hot_hv and ff_hot_hv as listed misses, and ff_hot_lv and ss_rbcs stand on their
+crossing rows of `signoff/pending`.
 
 Attempts 12 to 14 of `doc/redesign.toml` (also in `doc/sizing.md`) were not kept. Removing the
 reference's supply dependence (attempt 12) brings tt_hot_lv and tt_hot_hv under 400 µA but
