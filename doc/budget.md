@@ -215,8 +215,8 @@ at three corners, and the pytest suite with its short transients.
 | `taskset -c 0,1 bash .ci/run` at d5d3ac1, with the iq and lock benches from the operating point and the time-zero bound | 2 | 684 s |
 | `taskset -c 0,1 bash .ci/run` at 67a2dc3, with the crossing lock, crossing current and die calibration tests | 2 | 1578 s |
 
-The run at 67a2dc3 had the machine to itself; pytest took 824 s of it, of which the three kept
-tests of the crossings and the dice hold most, and signoff 557 s on the rows of the prescaler.
+The run at 67a2dc3 had the machine to itself; pytest took 824 s of it, and signoff 557 s on the
+rows of the prescaler.
 The run at d5d3ac1 shared the machine with free-run and iq runs on five of its other cores,
 and a lock-type run took 4.1 to 4.3 s of CPU on this machine (`thalcml.budget iq` at a0366d5)
 against 6.9 to 8.2 s at 9cae063, so the drop from 1052 s comes mostly from the machine. Of the first run's
