@@ -203,7 +203,10 @@ the 78 runs gives a value, and every grid point locks at tt, ss and ff.
 | ff | 0.260 V: 0.5 to 1.3 GHz, all 9 locked | 0.443 V: 1.3 to 2.2 GHz, all 10 locked | 0.544 V: 2.2 to 3 GHz, all 9 locked | 26 of 26 | 343.3 (2.3 GHz) |
 
 A handover point is run by both settings and counts once in the grid points locked. The supply
-current stays under the row's 400 µA at every point, with 14% to spare at ff.
+current stays under the row's 400 µA at every point, with 14% to spare at ff. At each crossing
+of supply and temperature every grid point locks with the settings of its process, both
+settings at a handover (the lock bench's deck and judge through `thalcml.edgemove.locks` at
+62b5653, 280 runs, not kept as a record); `doc/crossings.md` keeps four points of each crossing.
 
 ### Dice with mismatch
 
