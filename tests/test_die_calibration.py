@@ -7,7 +7,8 @@ import pytest
 from thalcml import bands, crossings, dice, edgemove, spice
 
 # an ss die whose own setting 1 did not divide 0.5 GHz with the band rule's guard of the ss
-# corner alone, and an ss die whose own calibration gives no settings
+# corner alone and whose setting 3 must also divide 3 GHz at 1.08 V and -40 C, and an ss die
+# whose own calibration gives no settings
 LOW_END = 1
 TOP = 9
 SEEDS = (LOW_END, TOP)
@@ -44,6 +45,13 @@ def test_own_setting_1_divides_the_low_end(ss_dice, tmp_path):
 
 def test_own_calibration_gives_settings(ss_dice):
     settings_of(ss_dice, TOP)
+
+
+def test_own_setting_3_divides_the_top_cold(ss_dice, tmp_path):
+    vcnt = settings_of(ss_dice, LOW_END)[2]
+    corner = spice.CORNERS["ss_cold"]
+    assert edgemove.locks(corner, vcnt, bands.GRID_HZ[-1], tmp_path, seed=LOW_END), \
+        f"ss sample {LOW_END} does not divide 3 GHz at ss_cold with its setting 3, {vcnt:g} V"
 
 
 # the command over a set of dice, with made-up dice
