@@ -186,9 +186,10 @@ def test_the_committed_reference_deck_is_the_generators():
     assert (CHARACTERISATION.parent / "reference.sp").read_text() == devchar.reference_deck()
 
 
-# nets of the beta-multiplier and its start-up leg; a device that carries current out of one
-# of them belongs to the reference, one whose gate alone sits there (a mirror) does not
-REFERENCE_NETS = {"pref", "VGREF", "sref", "su"}
+# nets of the beta-multiplier, its cascode and its start-up leg; a device that carries current
+# out of one of them belongs to the reference, one whose gate alone sits there (a mirror) does
+# not
+REFERENCE_NETS = {"pref", "VGREF", "sref", "su", "n2d", "s1", "vc", "vm"}
 
 
 def reference_mismatches(netlist: str, characterised) -> list:
@@ -224,8 +225,8 @@ def test_the_characterised_reference_is_the_drawn_one():
 
 def test_a_redrawn_reference_is_caught():
     netlist = BIAS.read_text()
-    longer = netlist.replace("XMN1 VGREF VGREF VSS VSS sg13_lv_nmos w=2.7u l=0.6u",
-                             "XMN1 VGREF VGREF VSS VSS sg13_lv_nmos w=2.7u l=0.5u")
+    longer = netlist.replace("XMN1 VGREF VGREF s1 VSS sg13_lv_nmos w=10.8u l=0.6u",
+                             "XMN1 VGREF VGREF s1 VSS sg13_lv_nmos w=10.8u l=0.5u")
     assert longer != netlist
     assert [m.split(":")[0] for m in reference_mismatches(longer, devchar.REFERENCE)] == ["XMN1"]
     added = netlist.replace(".ends", "XMS4 su VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 m=1\n"

@@ -32,19 +32,24 @@ RPPD_L_UM = (4.0, 8.0, 12.0, 16.0)
 
 MOS_KEYS = ("vs_v", "gm_us", "gds_us", "cgg_ff", "cgd_ff", "cdd_ff", "cdg_ff")
 
-# The beta-multiplier of the bias and its start-up leg, line for line as the bias schematic
-# netlists them (tests/test_sizing.py holds them to build/netlist/bias.spice). MP1 carries two
-# of the units that the bias's mirrors copy from pref, so its drain current is the reference
-# current.
+# The beta-multiplier of the bias with its cascode and start-up leg, line for line as the bias
+# schematic netlists them (tests/test_sizing.py holds them to build/netlist/bias.spice). MP1
+# carries two of the units that the bias's mirrors copy from pref, so its drain current is the
+# reference current.
 REFERENCE = (
     "XMP2 pref pref VDD VDD sg13_lv_pmos w=2u l=1u ng=2 m=1",
-    "XMN2 pref VGREF sref VSS sg13_lv_nmos w=10.8u l=0.6u ng=4 m=1",
-    "XR1 sref VSS VSS rppd w=0.5u l=55.5u m=1 b=0",
+    "XMN2 n2d VGREF sref VSS sg13_lv_nmos w=43.2u l=0.6u ng=16 m=1",
+    "XR1 sref VSS VSS rppd w=0.5u l=68u m=1 b=0",
     "XMP1 VGREF pref VDD VDD sg13_lv_pmos w=2u l=1u ng=2 m=1",
-    "XMN1 VGREF VGREF VSS VSS sg13_lv_nmos w=2.7u l=0.6u ng=1 m=1",
+    "XMN1 VGREF VGREF s1 VSS sg13_lv_nmos w=10.8u l=0.6u ng=4 m=1",
     "XMS1 su VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 m=1",
-    "XMS2 su VGREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+    "XMS2 su VGREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
     "XMS3 pref su VGREF VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1",
+    "XMNC pref vc n2d VSS sg13_lv_nmos w=5u l=0.5u ng=2 m=1",
+    "XMPV vc pref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1",
+    "XMV1 vc vc vm VSS sg13_lv_nmos w=1u l=1u ng=1 m=1",
+    "XMV2 vm vm VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1",
+    "XR2 s1 VSS VSS rhigh w=1u l=10u m=1 b=0",
 )
 # under this the operating point is the reference's zero-current state
 STARTED_UA = 0.1

@@ -30,27 +30,27 @@ C {devices/lab_pin.sym} 20 -530 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN2
 l=0.6u
-w=10.8u
-ng=4
+w=43.2u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l5 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l5 sig_type=std_logic lab=n2d}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=VGREF}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -140 0 0 {name=R1
 w=0.5u
-l=55.5u
+l=56.8u
 b=0
 m=1
 body=VSS
 model=rppd
-value=28430
+value=29326
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 -170 0 0 {name=l9 sig_type=std_logic lab=sref}
+C {devices/lab_pin.sym} 0 -170 0 0 {name=l9 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 0 -110 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 -500 0 0 {name=MP1
 l=1u
@@ -66,15 +66,15 @@ C {devices/lab_pin.sym} 240 -530 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 -500 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -300 0 0 {name=MN1
 l=0.6u
-w=2.7u
-ng=1
+w=10.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l15 sig_type=std_logic lab=VGREF}
 C {devices/lab_pin.sym} 200 -300 0 0 {name=l16 sig_type=std_logic lab=VGREF}
-C {devices/lab_pin.sym} 240 -270 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 -270 0 1 {name=l17 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 240 -300 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -500 0 0 {name=MS1
 l=5u
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 460 -530 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 460 -500 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -300 0 0 {name=MS2
 l=0.5u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -379,3 +379,76 @@ MNT and MND are cascoded from VREF, which holds both drains at 0.08 to 0.19 V: a
 voltage of 0.87 V, as MA's source reaches at Vcnt = vdd and ff, MNT would carry 12% more
 than its ratio and push x past x_max. MA and MB are wide, so that their common source stays
 above the cascode's knee at Vcnt = 0.} -340 120 0 0 0.3 0.3 {}
+T {cascode of MN2 and its gate bias, R3 under MN2 and the degeneration of MN1} -40 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNC
+l=0.5u
+w=5u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l201 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l202 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l203 sig_type=std_logic lab=n2d}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 100 0 0 {name=MPV
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 130 0 1 {name=l205 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 200 100 0 0 {name=l206 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 240 70 0 1 {name=l207 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 100 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 260 0 0 {name=MV1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 230 0 1 {name=l209 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 200 260 0 0 {name=l210 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 240 290 0 1 {name=l211 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 240 260 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 420 0 0 {name=MV2
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 390 0 1 {name=l213 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l214 sig_type=std_logic lab=vm}
+C {devices/lab_pin.sym} 240 450 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 420 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 440 140 0 0 {name=R2
+w=1u
+l=8u
+b=0
+m=1
+body=VSS
+model=rhigh
+value=11493
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 110 0 0 {name=l217 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 440 170 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rsil.sym} 660 140 0 0 {name=R3
+w=0.5u
+l=200u
+b=0
+m=1
+body=VSS
+model=rsil
+value=2763
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 110 0 0 {name=l230 sig_type=std_logic lab=sref}
+C {devices/lab_pin.sym} 660 170 0 0 {name=l231 sig_type=std_logic lab=s0}
