@@ -189,7 +189,7 @@ def test_the_committed_reference_deck_is_the_generators():
 # nets of the beta-multiplier, its cascode and its start-up leg; a device that carries current
 # out of one of them belongs to the reference, one whose gate alone sits there (a mirror) does
 # not
-REFERENCE_NETS = {"pref", "VGREF", "sref", "su", "n2d", "s1", "vc", "vm"}
+REFERENCE_NETS = {"pref", "VGREF", "sref", "su", "n2d", "s0", "s1", "vc", "vm"}
 
 
 def reference_mismatches(netlist: str, characterised) -> list:
@@ -238,15 +238,15 @@ def test_a_redrawn_reference_is_caught():
 
 
 def test_latch_current_follows_the_reference_by_hand():
-    # design/devchar/devchar.toml: MP1 carries 2.2853 uA at tt, 2.46429 at ss and 2.41187 at
-    # ff, so ss is the worst corner and holds 150 uA; ff 150 * 2.41187 / 2.46429 = 146.809,
-    # tt 150 * 2.2853 / 2.46429 = 139.105, ss_cold 150 * 1.37962 / 2.46429 = 83.977
+    # design/devchar/devchar.toml: MP1 carries 2.39536 uA at tt, 2.47647 at ss and 2.24955 at
+    # ff, so ss is the worst corner and holds 150 uA; ff 150 * 2.24955 / 2.47647 = 136.255,
+    # tt 150 * 2.39536 / 2.47647 = 145.087, ss_cold 150 * 2.06471 / 2.47647 = 125.060
     sizes = sizing.closed()
     assert sizes.worst_corner == "ss"
     assert latch_ua(sizes, "ss") == pytest.approx(150.0)
-    assert latch_ua(sizes, "ff") == pytest.approx(146.809, abs=0.001)
-    assert latch_ua(sizes, "tt") == pytest.approx(139.105, abs=0.001)
-    assert latch_ua(sizes, "ss_cold") == pytest.approx(83.977, abs=0.001)
+    assert latch_ua(sizes, "ff") == pytest.approx(136.255, abs=0.001)
+    assert latch_ua(sizes, "tt") == pytest.approx(145.087, abs=0.001)
+    assert latch_ua(sizes, "ss_cold") == pytest.approx(125.060, abs=0.001)
 
 
 @pytest.mark.parametrize("ss_ua,ff_ua,worst", [(2.5, 2.4, "ss"), (2.4, 2.5, "ff")])
@@ -317,4 +317,4 @@ def test_a_reference_that_did_not_start_fails(tmp_path, monkeypatch, iref):
     monkeypatch.setattr(devchar, "simulate", fake)
     with pytest.raises(spice.SpiceError, match="did not start"):
         devchar.characterise(corner, tmp_path / "bad")
-    assert devices[-2] == "iref_ua = 2.46429"
+    assert devices[-2] == "iref_ua = 2.47647"

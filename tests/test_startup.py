@@ -44,7 +44,7 @@ def test_unit_counts_follow_the_netlist():
     bias = widths(NETLIST, "bias")
     latch = widths(NETLIST, "scl_latch")
     unit_w, unit_l = bias["MPF"]
-    for name in ("MP1", "MP2", "MPZ", "MPT", "MPF", "MPD"):
+    for name in ("MP1", "MP2", "MPZ", "MPT", "MPF", "MPD", "MPV"):
         assert bias[name] == (startup.BIAS_UNITS[name] * unit_w, unit_l), name
     assert bias["MNT"][0] / bias["MND"][0] == startup.PAIR_UNITS
     # MPC is as wide as MPA, carrying the pair tail at Vcnt = 0
@@ -54,21 +54,22 @@ def test_unit_counts_follow_the_netlist():
     assert bias["MP1"][0] / unit_w == startup.REFERENCE_UNITS
 
 
-# By hand at tt from design/startup/startup.toml and a latch of 139.1 uA
-# (design/sizes.toml): a unit of 139.1/120 = 1.159 uA. Each voltage lies between the two
+# By hand at tt from design/startup/startup.toml and a latch of 145.087 uA
+# (design/sizes.toml): a unit of 145.087/120 = 1.209 uA. Each voltage lies between the two
 # characterised currents either side, linear in log current. The replicas are half as wide as
-# the table's device, so MD1 and MD2 sit at half its current.
-#   MD1 at 1 unit, 1.159 uA, between 1.0 and 1.4 uA: 0.278328 + 0.4387 * 0.014384 = 0.28464 V
-#   MD2 at 9 units, 10.43 uA, between 8 and 11 uA: 0.390581 + 0.8338 * 0.024558 = 0.41106 V
-#   MN1 at 2 units, 2.318 uA, between 2.0 and 2.8 uA: 0.284216 + 0.4385 * 0.015353 = 0.29095 V
-#   supply: latches 2 * 139.1 = 278.2, bias 23 units = 26.66, MS1 1.152, R3 0.47 V / 194606
-#   = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.877 (M3 at 2.415 uA: 0.391536 + 0.5606
-#   * 0.015163 = 0.40004 V), 313.30 uA in all
-HAND_TT = {"idd_ua": 313.30, "vb1_v": 0.28464, "vb2_v": 0.41106, "vgref_v": 0.29095}
+# the table's device, so MD1 and MD2 sit at half its current. MN1's gate voltage holds its
+# degeneration R2.
+#   MD1 at 1 unit, 1.209 uA, between 1.0 and 1.4 uA: 0.278328 + 0.5642 * 0.014384 = 0.28644 V
+#   MD2 at 9 units, 10.88 uA, between 8 and 11 uA: 0.390581 + 0.9660 * 0.024558 = 0.41430 V
+#   MN1 at 2 units, 2.418 uA, between 2.0 and 2.8 uA: 0.257964 + 0.5642 * 0.022691 = 0.27077 V
+#   supply: latches 2 * 145.087 = 290.17, bias 24 units = 29.02, MS1 1.152, R3 0.47 V / 194606
+#   = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.876 (M3 at 2.415 uA: 0.391536 + 0.5605
+#   * 0.015163 = 0.40004 V), 327.64 uA in all
+HAND_TT = {"idd_ua": 327.64, "vb1_v": 0.28644, "vb2_v": 0.41430, "vgref_v": 0.27077}
 
 
 def test_expected_against_a_hand_calculation_at_tt():
-    assert latch_ua(closed(), "tt") == pytest.approx(139.1, abs=0.05)
+    assert latch_ua(closed(), "tt") == pytest.approx(145.087, abs=0.05)
     found = startup.expected("tt")
     assert found["idd_ua"] == pytest.approx(HAND_TT["idd_ua"], rel=0.005)
     for name in ("vb1_v", "vb2_v", "vgref_v"):

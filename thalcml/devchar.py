@@ -39,7 +39,7 @@ MOS_KEYS = ("vs_v", "gm_us", "gds_us", "cgg_ff", "cgd_ff", "cdd_ff", "cdg_ff")
 REFERENCE = (
     "XMP2 pref pref VDD VDD sg13_lv_pmos w=2u l=1u ng=2 m=1",
     "XMN2 n2d VGREF sref VSS sg13_lv_nmos w=43.2u l=0.6u ng=16 m=1",
-    "XR1 sref VSS VSS rppd w=0.5u l=68u m=1 b=0",
+    "XR1 s0 VSS VSS rppd w=0.5u l=56.8u m=1 b=0",
     "XMP1 VGREF pref VDD VDD sg13_lv_pmos w=2u l=1u ng=2 m=1",
     "XMN1 VGREF VGREF s1 VSS sg13_lv_nmos w=10.8u l=0.6u ng=4 m=1",
     "XMS1 su VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 m=1",
@@ -49,7 +49,8 @@ REFERENCE = (
     "XMPV vc pref VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1",
     "XMV1 vc vc vm VSS sg13_lv_nmos w=1u l=1u ng=1 m=1",
     "XMV2 vm vm VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1",
-    "XR2 s1 VSS VSS rhigh w=1u l=10u m=1 b=0",
+    "XR2 s1 VSS VSS rhigh w=1u l=8u m=1 b=0",
+    "XR3 sref s0 VSS rsil w=0.5u l=200u m=1 b=0",
 )
 # under this the operating point is the reference's zero-current state
 STARTED_UA = 0.1

@@ -24,10 +24,10 @@ COMMAND = "python -m thalcml.startup"
 # One unit is a 120th of a latch: the two tails of a latch share twelve times the ten units of
 # MPT. Units drawn from VDD at Vcnt = 0, where the steering pair MA is off and MPA, MPB carry
 # nothing: MP1, MP2 (the reference), MPZ (the VREF diode MZ), MPT, MPF, MPD, and the pair tail
-# MNT (five units of MND) through MB from MPC.
+# MNT (five units of MND) through MB from MPC, and MPV, which feeds the gate of MN2's cascode.
 LATCH_UNITS = 120
 REFERENCE_UNITS = 2
-BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPZ": 2, "MPT": 10, "MPF": 1, "MPD": 1, "MPC": 5}
+BIAS_UNITS = {"MP1": 2, "MP2": 2, "MPZ": 2, "MPT": 10, "MPF": 1, "MPD": 1, "MPC": 5, "MPV": 1}
 # MNT over MND
 PAIR_UNITS = 5
 # replica currents at Vcnt = 0: MD1 takes MPF's unit, MD2 what MD3 leaves of MPT's ten
@@ -39,12 +39,12 @@ REPLICA_VDS_V = 0.2
 
 CURRENTS_UA = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0, 22.0, 32.0, 45.0,
                64.0)
-# the level shift's M3 carries only R3's few uA
-M3_CURRENTS_UA = CURRENTS_UA[:9]
+# MN1 carries the reference's two units and the level shift's M3 only R3's few uA
+SMALL_CURRENTS_UA = CURRENTS_UA[:9]
 SWEEP_FROM_V = 0.02
 SWEEP_V = 1.0
 SWEEP_STEP_V = 0.002
-TABLES = ("replica_vgs_v", "mn1_vgs_v", "m3_vsg_v")
+TABLES = ("replica_vgs_v", "mn1_gate_v", "m3_vsg_v")
 SINGLES = ("r3_ohm", "r4_ohm", "ms1_ua")
 FIGURES = ("idd_ua", "vb1_v", "vb2_v", "vgref_v")
 
@@ -64,11 +64,13 @@ def deck() -> str:
 
     # Each device is swept on its gate with VG, and its current is read from a sense source.
     # A tail replica (MD1, MD2) has its drain at about the tail node's voltage; MN1 is a
-    # diode; the level shift's M3 has its source at the clock level and its drain on VSS.
+    # diode on its degeneration R2; the level shift's M3 has its source at the clock level and
+    # its drain on VSS.
     lines += ["vsrep vds rd 0",
               "xrep rd g 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "emn mnx 0 g 0 1", "vsmn mnx mn 0",
-              "xmn1 mn mn 0 0 sg13_lv_nmos w=2.7u l=0.6u ng=1 m=1",
+              "xmn1 mn mn s1 0 sg13_lv_nmos w=10.8u l=0.6u ng=4 m=1",
+              "xr2 s1 0 0 rhigh w=1u l=8u m=1 b=0",
               "em3 m3g 0 cb g 1", "vsm3 cb m3s 0",
               "xm3 0 m3g m3s m3s sg13_lv_pmos w=3u l=0.13u ng=1 m=1", ""]
 
@@ -117,8 +119,8 @@ def characterise(corner, run_dir: Path) -> list:
 
     vgs = wave("v(v-sweep)")
     tables = {"replica_vgs_v": (wave("i(vsrep)"), CURRENTS_UA),
-              "mn1_vgs_v": (wave("i(vsmn)"), CURRENTS_UA),
-              "m3_vsg_v": (wave("i(vsm3)"), M3_CURRENTS_UA)}
+              "mn1_gate_v": (wave("i(vsmn)"), SMALL_CURRENTS_UA),
+              "m3_vsg_v": (wave("i(vsm3)"), SMALL_CURRENTS_UA)}
     lines = [f"[corner.{corner.name}]", f'process = "{corner.process}"',
              f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}", f'res = "{corner.res}"',
              f'cap = "{corner.cap}"']
@@ -136,8 +138,8 @@ def characterisation(path: str = str(CHARACTERISATION / "startup.toml")) -> dict
     data = read_toml(path, StartupError,
                      f"the characterisation {path} is missing: make it with {COMMAND}")
     stated = (data.get("replica_vds_v"), data.get("clock_level_v"), data.get("current_ua"),
-              data.get("m3_current_ua"))
-    if stated != (REPLICA_VDS_V, CLOCK_DC_V, list(CURRENTS_UA), list(M3_CURRENTS_UA)):
+              data.get("small_current_ua"))
+    if stated != (REPLICA_VDS_V, CLOCK_DC_V, list(CURRENTS_UA), list(SMALL_CURRENTS_UA)):
         raise StartupError(f"{path} was made with other levels or currents: remake it with "
                            f"{COMMAND}")
     corners = {}
@@ -152,7 +154,7 @@ def characterisation(path: str = str(CHARACTERISATION / "startup.toml")) -> dict
                                f"{corner.describe()}")
         found = {}
         for key in TABLES:
-            currents = M3_CURRENTS_UA if key == "m3_vsg_v" else CURRENTS_UA
+            currents = CURRENTS_UA if key == "replica_vgs_v" else SMALL_CURRENTS_UA
             values = table.get(key)
             if not isinstance(values, list) or len(values) != len(currents) or any(
                     isinstance(v, bool) or not isinstance(v, (int, float))
@@ -201,7 +203,7 @@ def expected(corner, sizes=None, path: str = str(CHARACTERISATION / "startup.tom
         "idd_ua": 2 * latch + bias + shift,
         "vb1_v": voltage_at(figures, "replica_vgs_v", VB1_UNITS * unit, f"{c.name}, MD1"),
         "vb2_v": voltage_at(figures, "replica_vgs_v", VB2_UNITS * unit, f"{c.name}, MD2"),
-        "vgref_v": voltage_at(figures, "mn1_vgs_v", REFERENCE_UNITS * unit, f"{c.name}, MN1"),
+        "vgref_v": voltage_at(figures, "mn1_gate_v", REFERENCE_UNITS * unit, f"{c.name}, MN1"),
     }
 
 
@@ -252,7 +254,7 @@ def main(argv=None) -> int:
              f'command = "{COMMAND}"', 'deck = "startup.sp"',
              f"replica_vds_v = {REPLICA_VDS_V:g}", f"clock_level_v = {CLOCK_DC_V:g}",
              f"current_ua = {toml_list(CURRENTS_UA)}",
-             f"m3_current_ua = {toml_list(M3_CURRENTS_UA)}", ""]
+             f"small_current_ua = {toml_list(SMALL_CURRENTS_UA)}", ""]
     # every corner runs before anything is written
     for corner in CORNERS.values():
         lines += characterise(corner, RUNS / corner.name)

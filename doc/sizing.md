@@ -198,25 +198,25 @@ Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run
 
 The current, the swing at 3 GHz input and the steering range are judged together at each corner on the schematic, with the tails and the clock bias held by the bench at the current the reference gives there (`python -m thalcml bench closure --reference NAME --record`). Each reference below was one attempt; its rows come from doc/closure_NAME.toml, and each run named in its rows holds the design it judged. The kept reference is constant_gm.
 
-The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml prescaler spread --record at commit 69ab65f). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
+The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml prescaler spread --record at commit 7d8481d with uncommitted changes). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
 
 | corner | bias and clock level shift (µA) |
 |---|---|
-| tt | 41.2 |
-| ss | 41.4 |
-| ff | 46.7 |
-| ss_cold | 24.8 |
-| ff_hot_lv | 60.0 |
-| ss_rbcs | 52.7 |
-| ff_rwcs | 39.9 |
-| tt_hot_lv | 49.6 |
-| tt_hot_hv | 57.9 |
-| tt_cold_lv | 30.4 |
-| tt_cold_hv | 39.4 |
-| ss_hot_hv | 49.0 |
-| ss_cold_hv | 33.2 |
-| ff_cold_lv | 37.4 |
-| ff_hot_hv | 69.5 |
+| tt | 43.8 |
+| ss | 42.8 |
+| ff | 45.5 |
+| ss_cold | 35.3 |
+| ff_hot_lv | 54.3 |
+| ss_rbcs | 49.9 |
+| ff_rwcs | 42.8 |
+| tt_hot_lv | 47.8 |
+| tt_hot_hv | 52.5 |
+| tt_cold_lv | 37.8 |
+| tt_cold_hv | 42.3 |
+| ss_hot_hv | 47.0 |
+| ss_cold_hv | 39.6 |
+| ff_cold_lv | 40.7 |
+| ff_hot_hv | 59.7 |
 
 ### replica
 
@@ -409,54 +409,54 @@ All figures come from one run: python -m thalcml.prescaler headroom --record at 
 
 The kept reference (constant_gm, as drawn in the bias schematic) is costed on the whole prescaler schematic at each corner and crossing. Each row is a DC operating point at rest, from the headroom bench with no clock phase and the clock inputs at vdd − 0.2 V, at Vcnt = 0, vdd/2 and vdd. The latch current is the sum of the drain currents of the tails M1 and M2 of one latch, x is Ib1/Ib2 of the master, and the supply current is the current into VDD of the whole block. The sizing current is latch_ua of the kept sizes at the corner, as in design/sizes.toml, which follows the current of the drawn reference in the device characterisation. The ratio and I·R_L take the mean of the two latches, with R_L from the load generator at the corner. gm·R_L is that of one regeneration device at balance, which carries a quarter of the latch current, with gm read from the device characterisation (w 6 µm, ng 4, log-log between the characterised currents).
 
-The supply current runs from 187.0 µA (ss_cold at Vcnt = 0 V) to 542.9 µA (ff_hot_hv at Vcnt = 1.32 V), and the latch current from 0.964 to 1.027 times the sizing current.
+The supply current runs from 276.2 µA (ss_cold at Vcnt = 0 V) to 438.4 µA (ff_hot_hv at Vcnt = 1.32 V), and the latch current from 0.977 to 1.044 times the sizing current.
 
-All figures come from one run: python -m thalcml prescaler spread --record at commit 69ab65f.
+All figures come from one run: python -m thalcml prescaler spread --record at commit 7d8481d with uncommitted changes.
 
 | corner | Vcnt (V) | x (master) | master (µA) | slave (µA) | sizing (µA) | ratio | supply (µA) | R_L (kΩ) | I·R_L (mV) | gm·R_L |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.114 | 139.3 | 139.3 | 139.1 | 1.002 | 313.6 | 2.870 | 400 | 1.442 |
-| tt | 0.6 | 1.176 | 139.5 | 139.5 | 139.1 | 1.003 | 319.1 | 2.870 | 400 | 1.443 |
-| tt | 1.2 | 1.614 | 139.8 | 139.8 | 139.1 | 1.005 | 320.7 | 2.870 | 401 | 1.445 |
-| ss | 0 | 0.117 | 146.9 | 146.9 | 150.0 | 0.979 | 328.3 | 3.207 | 471 | 1.522 |
-| ss | 0.54 | 0.553 | 147.7 | 147.7 | 150.0 | 0.985 | 333.4 | 3.207 | 474 | 1.528 |
-| ss | 1.08 | 1.564 | 148.8 | 148.8 | 150.0 | 0.992 | 339.1 | 3.207 | 477 | 1.536 |
-| ff | 0 | 0.114 | 147.7 | 147.7 | 146.8 | 1.006 | 335.5 | 2.571 | 380 | 1.426 |
-| ff | 0.66 | 1.592 | 148.3 | 148.3 | 146.8 | 1.010 | 343.1 | 2.571 | 381 | 1.430 |
-| ff | 1.32 | 1.655 | 148.4 | 148.4 | 146.8 | 1.011 | 343.4 | 2.571 | 381 | 1.430 |
-| ss_cold | 0 | 0.113 | 83.0 | 83.0 | 84.0 | 0.988 | 187.0 | 3.125 | 259 | 1.230 |
-| ss_cold | 0.54 | 0.559 | 83.1 | 83.1 | 84.0 | 0.990 | 189.1 | 3.125 | 260 | 1.231 |
-| ss_cold | 1.08 | 1.567 | 83.4 | 83.4 | 84.0 | 0.993 | 191.6 | 3.125 | 261 | 1.234 |
-| ff_hot_lv | 0 | 0.127 | 207.6 | 207.6 | 208.9 | 0.994 | 465.5 | 2.636 | 547 | 1.565 |
-| ff_hot_lv | 0.54 | 0.878 | 208.8 | 208.8 | 208.9 | 1.000 | 474.7 | 2.636 | 550 | 1.572 |
-| ff_hot_lv | 1.08 | 1.605 | 211.0 | 211.0 | 208.9 | 1.010 | 482.1 | 2.636 | 556 | 1.584 |
-| ss_rbcs | 0 | 0.118 | 179.1 | 179.1 | 185.7 | 0.964 | 402.5 | 2.636 | 472 | 1.434 |
-| ss_rbcs | 0.54 | 0.441 | 180.5 | 180.5 | 185.7 | 0.972 | 408.5 | 2.636 | 476 | 1.441 |
-| ss_rbcs | 1.08 | 1.534 | 181.9 | 181.9 | 185.7 | 0.980 | 416.5 | 2.636 | 479 | 1.449 |
-| ff_rwcs | 0 | 0.112 | 138.1 | 138.1 | 134.6 | 1.026 | 310.0 | 3.125 | 432 | 1.653 |
-| ff_rwcs | 0.66 | 1.608 | 136.7 | 136.7 | 134.6 | 1.016 | 313.2 | 3.125 | 427 | 1.641 |
-| ff_rwcs | 1.32 | 1.669 | 136.8 | 136.8 | 134.6 | 1.016 | 313.5 | 3.125 | 427 | 1.642 |
-| tt_hot_lv | 0 | 0.121 | 174.6 | 174.6 | 177.0 | 0.987 | 390.7 | 2.921 | 510 | 1.529 |
-| tt_hot_lv | 0.54 | 0.706 | 175.6 | 175.6 | 177.0 | 0.992 | 397.4 | 2.921 | 513 | 1.535 |
-| tt_hot_lv | 1.08 | 1.585 | 177.0 | 177.0 | 177.0 | 1.000 | 403.7 | 2.921 | 517 | 1.543 |
-| tt_hot_hv | 0 | 0.123 | 199.3 | 199.3 | 197.4 | 1.010 | 447.2 | 2.921 | 582 | 1.660 |
-| tt_hot_hv | 0.66 | 1.269 | 199.7 | 199.7 | 197.4 | 1.012 | 456.0 | 2.921 | 584 | 1.662 |
-| tt_hot_hv | 1.32 | 1.662 | 200.6 | 200.6 | 197.4 | 1.016 | 459.1 | 2.921 | 586 | 1.667 |
-| tt_cold_lv | 0 | 0.113 | 100.8 | 100.8 | 101.6 | 0.992 | 227.4 | 2.848 | 287 | 1.224 |
-| tt_cold_lv | 0.54 | 0.900 | 101.0 | 101.0 | 101.6 | 0.994 | 231.0 | 2.848 | 288 | 1.226 |
-| tt_cold_lv | 1.08 | 1.584 | 101.2 | 101.2 | 101.6 | 0.997 | 232.8 | 2.848 | 288 | 1.228 |
-| tt_cold_hv | 0 | 0.114 | 128.7 | 128.7 | 128.1 | 1.004 | 290.9 | 2.848 | 366 | 1.429 |
-| tt_cold_hv | 0.66 | 1.530 | 129.1 | 129.1 | 128.1 | 1.007 | 297.2 | 2.848 | 368 | 1.432 |
-| tt_cold_hv | 1.32 | 1.647 | 129.1 | 129.1 | 128.1 | 1.008 | 297.6 | 2.848 | 368 | 1.433 |
-| ss_hot_hv | 0 | 0.118 | 170.0 | 170.0 | 169.3 | 1.004 | 380.9 | 3.207 | 545 | 1.668 |
-| ss_hot_hv | 0.66 | 1.116 | 170.1 | 170.1 | 169.3 | 1.005 | 387.5 | 3.207 | 546 | 1.669 |
-| ss_hot_hv | 1.32 | 1.658 | 170.8 | 170.8 | 169.3 | 1.009 | 390.6 | 3.207 | 548 | 1.674 |
-| ss_cold_hv | 0 | 0.114 | 109.5 | 109.5 | 109.6 | 1.000 | 247.2 | 3.125 | 342 | 1.468 |
-| ss_cold_hv | 0.66 | 1.406 | 109.9 | 109.9 | 109.6 | 1.003 | 252.5 | 3.125 | 344 | 1.471 |
-| ss_cold_hv | 1.32 | 1.652 | 110.0 | 110.0 | 109.6 | 1.004 | 253.2 | 3.125 | 344 | 1.472 |
-| ff_cold_lv | 0 | 0.114 | 121.4 | 121.4 | 121.9 | 0.996 | 274.9 | 2.571 | 312 | 1.260 |
-| ff_cold_lv | 0.54 | 1.250 | 121.8 | 121.8 | 121.9 | 0.999 | 280.2 | 2.571 | 313 | 1.262 |
-| ff_cold_lv | 1.08 | 1.603 | 121.9 | 121.9 | 121.9 | 1.000 | 281.2 | 2.571 | 313 | 1.263 |
-| ff_hot_hv | 0 | 0.130 | 233.4 | 233.4 | 230.6 | 1.012 | 525.3 | 2.636 | 615 | 1.681 |
-| ff_hot_hv | 0.66 | 1.392 | 235.6 | 235.6 | 230.6 | 1.022 | 539.5 | 2.636 | 621 | 1.692 |
-| ff_hot_hv | 1.32 | 1.660 | 236.7 | 236.7 | 230.6 | 1.027 | 542.9 | 2.636 | 624 | 1.697 |
+| tt | 0 | 0.114 | 145.8 | 145.8 | 145.1 | 1.005 | 329.0 | 2.870 | 419 | 1.489 |
+| tt | 0.6 | 1.137 | 145.9 | 145.9 | 145.1 | 1.005 | 334.4 | 2.870 | 419 | 1.489 |
+| tt | 1.2 | 1.611 | 146.2 | 146.2 | 145.1 | 1.008 | 336.3 | 2.870 | 420 | 1.491 |
+| ss | 0 | 0.117 | 147.3 | 147.3 | 150.0 | 0.982 | 330.5 | 3.207 | 472 | 1.525 |
+| ss | 0.54 | 0.551 | 148.2 | 148.2 | 150.0 | 0.988 | 335.6 | 3.207 | 475 | 1.531 |
+| ss | 1.08 | 1.563 | 149.3 | 149.3 | 150.0 | 0.995 | 341.4 | 3.207 | 479 | 1.539 |
+| ff | 0 | 0.115 | 137.7 | 137.7 | 136.3 | 1.011 | 314.8 | 2.571 | 354 | 1.357 |
+| ff | 0.66 | 1.599 | 138.4 | 138.4 | 136.3 | 1.016 | 322.2 | 2.571 | 356 | 1.362 |
+| ff | 1.32 | 1.659 | 138.4 | 138.4 | 136.3 | 1.016 | 322.4 | 2.571 | 356 | 1.362 |
+| ss_cold | 0 | 0.113 | 123.2 | 123.2 | 125.1 | 0.985 | 276.2 | 3.125 | 385 | 1.614 |
+| ss_cold | 0.54 | 0.353 | 123.3 | 123.3 | 125.1 | 0.986 | 278.1 | 3.125 | 385 | 1.615 |
+| ss_cold | 1.08 | 1.535 | 123.9 | 123.9 | 125.1 | 0.991 | 283.1 | 3.125 | 387 | 1.621 |
+| ff_hot_lv | 0 | 0.129 | 178.2 | 178.2 | 177.0 | 1.007 | 402.3 | 2.636 | 470 | 1.405 |
+| ff_hot_lv | 0.54 | 1.024 | 179.2 | 179.2 | 177.0 | 1.013 | 410.7 | 2.636 | 472 | 1.411 |
+| ff_hot_lv | 1.08 | 1.620 | 181.0 | 181.0 | 177.0 | 1.022 | 416.2 | 2.636 | 477 | 1.421 |
+| ss_rbcs | 0 | 0.119 | 163.2 | 163.2 | 167.0 | 0.977 | 368.8 | 2.636 | 430 | 1.345 |
+| ss_rbcs | 0.54 | 0.493 | 164.2 | 164.2 | 167.0 | 0.983 | 373.9 | 2.636 | 433 | 1.350 |
+| ss_rbcs | 1.08 | 1.550 | 165.3 | 165.3 | 167.0 | 0.990 | 380.6 | 2.636 | 436 | 1.357 |
+| ff_rwcs | 0 | 0.111 | 145.7 | 145.7 | 141.1 | 1.033 | 328.0 | 3.125 | 455 | 1.717 |
+| ff_rwcs | 0.66 | 1.605 | 144.0 | 144.0 | 141.1 | 1.021 | 330.6 | 3.125 | 450 | 1.703 |
+| ff_rwcs | 1.32 | 1.667 | 144.1 | 144.1 | 141.1 | 1.021 | 331.0 | 3.125 | 450 | 1.703 |
+| tt_hot_lv | 0 | 0.121 | 162.3 | 162.3 | 162.9 | 0.996 | 364.8 | 2.921 | 474 | 1.452 |
+| tt_hot_lv | 0.54 | 0.766 | 162.8 | 162.8 | 162.9 | 1.000 | 370.7 | 2.921 | 476 | 1.456 |
+| tt_hot_lv | 1.08 | 1.597 | 164.1 | 164.1 | 162.9 | 1.007 | 376.0 | 2.921 | 479 | 1.464 |
+| tt_hot_hv | 0 | 0.126 | 170.1 | 170.1 | 167.5 | 1.016 | 384.8 | 2.921 | 497 | 1.490 |
+| tt_hot_hv | 0.66 | 1.380 | 171.2 | 171.2 | 167.5 | 1.022 | 393.9 | 2.921 | 500 | 1.496 |
+| tt_hot_hv | 1.32 | 1.675 | 171.7 | 171.7 | 167.5 | 1.025 | 395.9 | 2.921 | 502 | 1.499 |
+| tt_cold_lv | 0 | 0.113 | 128.3 | 128.3 | 129.1 | 0.993 | 288.6 | 2.848 | 365 | 1.448 |
+| tt_cold_lv | 0.54 | 0.692 | 128.2 | 128.2 | 129.1 | 0.993 | 291.9 | 2.848 | 365 | 1.447 |
+| tt_cold_lv | 1.08 | 1.569 | 128.7 | 128.7 | 129.1 | 0.997 | 295.2 | 2.848 | 367 | 1.451 |
+| tt_cold_hv | 0 | 0.114 | 136.2 | 136.2 | 135.1 | 1.008 | 308.6 | 2.848 | 388 | 1.487 |
+| tt_cold_hv | 0.66 | 1.518 | 136.5 | 136.5 | 135.1 | 1.011 | 315.0 | 2.848 | 389 | 1.490 |
+| tt_cold_hv | 1.32 | 1.644 | 136.6 | 136.6 | 135.1 | 1.011 | 315.5 | 2.848 | 389 | 1.490 |
+| ss_hot_hv | 0 | 0.119 | 156.2 | 156.2 | 154.8 | 1.009 | 352.1 | 3.207 | 501 | 1.576 |
+| ss_hot_hv | 0.66 | 1.187 | 156.6 | 156.6 | 154.8 | 1.012 | 358.8 | 3.207 | 502 | 1.578 |
+| ss_hot_hv | 1.32 | 1.669 | 157.1 | 157.1 | 154.8 | 1.015 | 361.2 | 3.207 | 504 | 1.582 |
+| ss_cold_hv | 0 | 0.113 | 132.3 | 132.3 | 131.8 | 1.004 | 298.3 | 3.125 | 414 | 1.671 |
+| ss_cold_hv | 0.66 | 1.309 | 132.4 | 132.4 | 131.8 | 1.005 | 303.7 | 3.125 | 414 | 1.672 |
+| ss_cold_hv | 1.32 | 1.638 | 132.6 | 132.6 | 131.8 | 1.006 | 304.8 | 3.125 | 414 | 1.673 |
+| ff_cold_lv | 0 | 0.113 | 131.0 | 131.0 | 131.1 | 1.000 | 296.9 | 2.571 | 337 | 1.329 |
+| ff_cold_lv | 0.54 | 1.185 | 131.2 | 131.2 | 131.1 | 1.001 | 302.3 | 2.571 | 337 | 1.331 |
+| ff_cold_lv | 1.08 | 1.598 | 131.5 | 131.5 | 131.1 | 1.003 | 303.6 | 2.571 | 338 | 1.332 |
+| ff_hot_hv | 0 | 0.134 | 185.2 | 185.2 | 181.4 | 1.021 | 421.4 | 2.636 | 488 | 1.432 |
+| ff_hot_hv | 0.66 | 1.498 | 188.8 | 188.8 | 181.4 | 1.040 | 436.6 | 2.636 | 497 | 1.451 |
+| ff_hot_hv | 1.32 | 1.665 | 189.3 | 189.3 | 181.4 | 1.044 | 438.4 | 2.636 | 499 | 1.454 |
