@@ -50,12 +50,12 @@ def test_tails_are_the_direct_mirror_call(today):
 
 
 def test_one_finger_devices_enter_a_mirror_at_half_width(today):
-    # MPF and MPD are one 1 um finger each: a unit of two 0.5 um fingers; with MP2 and MP1 at
+    # MPF, MPD and MPV are one 1 um finger each: a unit of two 0.5 um fingers; with MP2 and MP1 at
     # one unit each, two branches would be odd, so each takes two units
     r = row_of(today, "bias", "reference mirror")
-    assert r.devices == ("MPF", "MPD", "MP2", "MP1", "MPZ", "MPT")
-    assert r.call.startswith('mirror("p", 0.5, 1, ratios=[1, 1, 1, 1, 5], units=2)')
-    assert r.note == "gate width 20 um for 18 um drawn"
+    assert r.devices == ("MPF", "MPD", "MPV", "MP2", "MP1", "MPZ", "MPT")
+    assert r.call.startswith('mirror("p", 0.5, 1, ratios=[1, 1, 1, 1, 1, 5], units=2)')
+    assert r.note == "gate width 22 um for 19 um drawn"
 
 
 def test_bias_groups_share_one_ring_of_each_kind(today):
@@ -70,10 +70,14 @@ def test_bias_groups_share_one_ring_of_each_kind(today):
     n_cores = sum(r.area_um2 for r in bias if r.kind != "ring"
                   and ('("n"' in r.call or r.call.startswith("load(")))
     p_cores = sum(r.area_um2 for r in bias if r.kind != "ring" and '("p"' in r.call)
+    # R2 (rhigh) and R3 (rsil) have no ring
+    unringed = [r for r in bias if r.kind in ("rhigh", "rsil")]
+    assert [r.devices for r in unringed] == [("R3",), ("R2",)]
     assert ptap.call == f"ring around a square of {n_cores:.1f} um2"
     assert ntap.call == f"ring around a square of {p_cores:.1f} um2"
-    assert today.block_um2("bias") == pytest.approx(n_cores + p_cores + ptap.area_um2
-                                                    + ntap.area_um2 + own[0].area_um2)
+    assert today.block_um2("bias") == pytest.approx(
+        n_cores + p_cores + ptap.area_um2 + ntap.area_um2 + own[0].area_um2
+        + sum(r.area_um2 for r in unringed))
 
 
 def test_core_is_the_cell_less_its_ring():
@@ -120,6 +124,13 @@ def test_rhigh_area_by_hand(today):
     assert r.area_um2 == pytest.approx(0.86 * 61.22, abs=1e-9)
 
 
+def test_rsil_area_by_hand(today):
+    # 0.5 um x 200 um body, 0.35 um heads, 0.18 um of EXTBlock past the poly:
+    # (0.5 + 0.36) x (200 + 0.7 + 0.36)
+    r = row_of(today, "bias", "reference resistor, rsil")
+    assert r.area_um2 == pytest.approx(0.86 * 201.06, abs=1e-9)
+
+
 @pytest.mark.parametrize("w_nm,l_nm,fails", [
     (75_000, 75_000, False), (75_000, 75_005, True),      # MIM.g, 5625 um2
     (1_140, 10_000, False), (1_135, 10_000, True)])       # MIM.a, 1.14 um
@@ -136,6 +147,13 @@ def test_rhigh_under_its_rules_fails(w_nm, l_nm, rule):
     with pytest.raises(areaplan.LayoutError, match=rule):
         areaplan.rhigh_um2(w_nm, l_nm)
     areaplan.rhigh_um2(500, 10_000)
+
+
+@pytest.mark.parametrize("w_nm,l_nm,rule", [(495, 10_000, "Rsil.a"), (500, 495, "Rsil.f")])
+def test_rsil_under_its_rules_fails(w_nm, l_nm, rule):
+    with pytest.raises(areaplan.LayoutError, match=rule):
+        areaplan.rsil_um2(w_nm, l_nm)
+    areaplan.rsil_um2(500, 500)
 
 
 # the factors, on a made-up two-group netlist

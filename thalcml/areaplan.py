@@ -11,6 +11,9 @@ rule geometry ("SG13G2 Layout Rules", Rev. 0.4):
 - rhigh: the body w x l, a contacted poly head at each end, Rhi.d (0.20 um SalBlock to
   Cont) + Cnt.a (0.16 um) + Cnt.d (0.07 um) = 0.43 um long as in the kit's rhigh cell, and the
   pSD, nSD and EXTBlock reaching Rhi.c and Rhi.e (0.18 um) past the poly; no guard ring.
+- rsil: the body w x l under RES, a contacted poly head at each end, Rsil.b (0.12 um RES to
+  Cont) + Cnt.a (0.16 um) + Cnt.d (0.07 um) = 0.35 um long, and the EXTBlock reaching Rsil.e
+  (0.18 um) past the poly, with pSD held Rsil.d (0.18 um) away; no guard ring.
 
 Placement and routing take 1.3 to 1.6 times the device area. With the MIM over the circuit
 the block is the larger of that factor times the devices other than the MIM and the MIM area
@@ -39,7 +42,7 @@ TOP = "prescaler"
 FACTORS = (1.3, 1.6)
 
 MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-KIT_DEVICES = tuple(MOS) + ("rppd", "rhigh", "cap_cmim")
+KIT_DEVICES = tuple(MOS) + ("rppd", "rhigh", "rsil", "cap_cmim")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?$", re.I)
 
@@ -51,6 +54,8 @@ FINGER_MIN_NM = R.CNT_A + 2 * R.CNT_C
 FINGER_SPLITS = 2
 RHIGH_HEAD = R.RHI_D + R.CNT_A + R.CNT_D           # 430
 RHIGH_IMPLANT = max(R.RHI_C, R.RHI_E)              # 180
+RSIL_HEAD = R.RSIL_B + R.CNT_A + R.CNT_D           # 350
+RSIL_BLOCK = max(R.RSIL_D, R.RSIL_E)               # 180
 
 
 class AreaPlanError(FlowError):
@@ -78,7 +83,7 @@ class Subcircuit:
 @dataclass(frozen=True)
 class Group:
     name: str
-    kind: str             # pair, mirror, row, load, mim or rhigh
+    kind: str             # pair, mirror, row, load, mim, rhigh or rsil
     devices: tuple
     style: str = "id"     # pair style
     own_well: bool = False    # in an NWell of its own with its own ntap ring, in a shared block
@@ -109,7 +114,12 @@ PLAN = {
     "bias": (
         Group("reference", "mirror", ("MN1", "MN2")),
         Group("reference resistor", "load", ("R1",)),
-        Group("reference mirror", "mirror", ("MP2", "MP1", "MPZ", "MPT", "MPF", "MPD")),
+        Group("reference resistor, rsil", "rsil", ("R3",)),
+        Group("reference degeneration", "rhigh", ("R2",)),
+        Group("reference cascode", "row", ("MNC",)),
+        Group("cascode gate diode, upper", "row", ("MV1",)),
+        Group("cascode gate diode, lower", "row", ("MV2",)),
+        Group("reference mirror", "mirror", ("MP2", "MP1", "MPZ", "MPT", "MPF", "MPD", "MPV")),
         Group("steering pair", "pair", ("MA", "MB"), "cc"),
         Group("steering loads", "mirror", ("MPA", "MPB", "MPC")),
         Group("pair tail", "mirror", ("MND", "MNT")),
@@ -460,21 +470,31 @@ def rhigh_um2(w_nm: float, l_nm: float) -> float:
             * (l_nm + 2 * RHIGH_HEAD + 2 * RHIGH_IMPLANT) / 1e6)
 
 
+def rsil_um2(w_nm: float, l_nm: float) -> float:
+    """An rsil body w x l under RES with a contacted head at each end, inside its EXTBlock."""
+    if w_nm < R.RSIL_A:
+        raise LayoutError(f"w = {um(w_nm)} um is under Rsil.a, {R.RSIL_A / 1000} um")
+    if l_nm < R.RSIL_F:
+        raise LayoutError(f"l = {um(l_nm)} um is under Rsil.f, {R.RSIL_F / 1000} um")
+    return (w_nm + 2 * RSIL_BLOCK) * (l_nm + 2 * RSIL_HEAD + 2 * RSIL_BLOCK) / 1e6
+
+
 def rule_call(group: Group, parts: list) -> tuple:
     if len(parts) != 1:
         raise AreaPlanError(f"{group.name}: one device a {group.kind} group")
     p = parts[0]
-    model = same_model(group, parts, ("cap_cmim",) if group.kind == "mim" else ("rhigh",))
+    models = {"mim": ("cap_cmim",), "rhigh": ("rhigh",), "rsil": ("rsil",)}[group.kind]
+    model = same_model(group, parts, models)
     w_nm, l_nm = grid_up(p.w_nm), grid_up(p.l_nm)
     if group.kind == "mim":
         return f"{model} {um(w_nm)} x {um(l_nm)} um, Metal5 MIM.c past it", \
             mim_um2(w_nm, l_nm), None, "", parts
-    return f"{model} {um(w_nm)} x {um(l_nm)} um, heads and implant", \
-        rhigh_um2(w_nm, l_nm), None, "", parts
+    area = rhigh_um2(w_nm, l_nm) if group.kind == "rhigh" else rsil_um2(w_nm, l_nm)
+    return f"{model} {um(w_nm)} x {um(l_nm)} um, heads and implant", area, None, "", parts
 
 
 CALLS = {"pair": pair_call, "mirror": mirror_call, "row": row_call, "load": load_call,
-         "mim": rule_call, "rhigh": rule_call}
+         "mim": rule_call, "rhigh": rule_call, "rsil": rule_call}
 
 
 # rings

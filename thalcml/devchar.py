@@ -38,10 +38,10 @@ MOS_KEYS = ("vs_v", "gm_us", "gds_us", "cgg_ff", "cgd_ff", "cdd_ff", "cdg_ff")
 # reference current.
 REFERENCE = (
     "XMP2 pref pref VDD VDD sg13_lv_pmos w=2u l=1u ng=2 m=1",
-    "XMN2 n2d VGREF sref VSS sg13_lv_nmos w=43.2u l=0.6u ng=16 m=1",
-    "XR1 s0 VSS VSS rppd w=0.5u l=56.8u m=1 b=0",
+    "XMN2 n2d VGREF sref VSS sg13_lv_nmos w=43.2u l=0.6u ng=8 m=1",
+    "XR1 s0 VSS VSS rppd w=0.5u l=57.5u m=1 b=0",
     "XMP1 VGREF pref VDD VDD sg13_lv_pmos w=2u l=1u ng=2 m=1",
-    "XMN1 VGREF VGREF s1 VSS sg13_lv_nmos w=10.8u l=0.6u ng=4 m=1",
+    "XMN1 VGREF VGREF s1 VSS sg13_lv_nmos w=10.8u l=0.6u ng=2 m=1",
     "XMS1 su VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 m=1",
     "XMS2 su VGREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1",
     "XMS3 pref su VGREF VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1",

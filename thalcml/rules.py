@@ -105,6 +105,13 @@ RHI_D = 200            # Rhi.d  min. and max. SalBlock space to Cont
 RHI_E = 180            # Rhi.e  min. EXTBlock enclosure of GatPoly
 RHI_F = 500            # Rhi.f  min. SalBlock length
 
+# Section 6.2, Rsil
+RSIL_A = 500           # Rsil.a min. GatPoly width
+RSIL_B = 120           # Rsil.b min. RES space to Cont
+RSIL_D = 180           # Rsil.d min. pSD space to GatPoly
+RSIL_E = 180           # Rsil.e min. EXTBlock enclosure of GatPoly
+RSIL_F = 500           # Rsil.f min. RES length
+
 # Section 6.11, MIM
 MIM_A = 1140           # MIM.a  min. MIM width
 MIM_C = 600            # MIM.c  min. Metal5 enclosure of MIM

@@ -69,7 +69,7 @@ def deck() -> str:
     lines += ["vsrep vds rd 0",
               "xrep rd g 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
               "emn mnx 0 g 0 1", "vsmn mnx mn 0",
-              "xmn1 mn mn s1 0 sg13_lv_nmos w=10.8u l=0.6u ng=4 m=1",
+              "xmn1 mn mn s1 0 sg13_lv_nmos w=10.8u l=0.6u ng=2 m=1",
               "xr2 s1 0 0 rhigh w=1u l=8u m=1 b=0",
               "em3 m3g 0 cb g 1", "vsm3 cb m3s 0",
               "xm3 0 m3g m3s m3s sg13_lv_pmos w=3u l=0.13u ng=1 m=1", ""]

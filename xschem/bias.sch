@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MN2
 l=0.6u
 w=43.2u
-ng=16
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 sig_type=std_logic lab=sref}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -140 0 0 {name=R1
 w=0.5u
-l=56.8u
+l=57.5u
 b=0
 m=1
 body=VSS
 model=rppd
-value=29326
+value=29686
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l9 sig_type=std_logic lab=s0}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 240 -500 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -300 0 0 {name=MN1
 l=0.6u
 w=10.8u
-ng=4
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
