@@ -238,15 +238,15 @@ def test_a_redrawn_reference_is_caught():
 
 
 def test_latch_current_follows_the_reference_by_hand():
-    # design/devchar/devchar.toml: MP1 carries 2.39536 uA at tt, 2.47647 at ss and 2.24955 at
-    # ff, so ss is the worst corner and holds 150 uA; ff 150 * 2.24955 / 2.47647 = 136.255,
-    # tt 150 * 2.39536 / 2.47647 = 145.087, ss_cold 150 * 2.06471 / 2.47647 = 125.060
+    # design/devchar/devchar.toml: MP1 carries 2.3774 uA at tt, 2.46504 at ss and 2.29067 at
+    # ff, so ss is the worst corner and holds 150 uA; ff 150 * 2.29067 / 2.46504 = 139.389,
+    # tt 150 * 2.3774 / 2.46504 = 144.667, ss_cold 150 * 2.04525 / 2.46504 = 124.455
     sizes = sizing.closed()
     assert sizes.worst_corner == "ss"
     assert latch_ua(sizes, "ss") == pytest.approx(150.0)
-    assert latch_ua(sizes, "ff") == pytest.approx(136.255, abs=0.001)
-    assert latch_ua(sizes, "tt") == pytest.approx(145.087, abs=0.001)
-    assert latch_ua(sizes, "ss_cold") == pytest.approx(125.060, abs=0.001)
+    assert latch_ua(sizes, "ff") == pytest.approx(139.389, abs=0.001)
+    assert latch_ua(sizes, "tt") == pytest.approx(144.667, abs=0.001)
+    assert latch_ua(sizes, "ss_cold") == pytest.approx(124.455, abs=0.001)
 
 
 @pytest.mark.parametrize("ss_ua,ff_ua,worst", [(2.5, 2.4, "ss"), (2.4, 2.5, "ff")])
@@ -317,4 +317,4 @@ def test_a_reference_that_did_not_start_fails(tmp_path, monkeypatch, iref):
     monkeypatch.setattr(devchar, "simulate", fake)
     with pytest.raises(spice.SpiceError, match="did not start"):
         devchar.characterise(corner, tmp_path / "bad")
-    assert devices[-2] == "iref_ua = 2.47647"
+    assert devices[-2] == "iref_ua = 2.46504"

@@ -54,22 +54,22 @@ def test_unit_counts_follow_the_netlist():
     assert bias["MP1"][0] / unit_w == startup.REFERENCE_UNITS
 
 
-# By hand at tt from design/startup/startup.toml and a latch of 145.087 uA
-# (design/sizes.toml): a unit of 145.087/120 = 1.209 uA. Each voltage lies between the two
+# By hand at tt from design/startup/startup.toml and a latch of 144.667 uA
+# (design/sizes.toml): a unit of 144.667/120 = 1.206 uA. Each voltage lies between the two
 # characterised currents either side, linear in log current. The replicas are half as wide as
 # the table's device, so MD1 and MD2 sit at half its current. MN1's gate voltage holds its
 # degeneration R2.
-#   MD1 at 1 unit, 1.209 uA, between 1.0 and 1.4 uA: 0.278328 + 0.5642 * 0.014384 = 0.28644 V
-#   MD2 at 9 units, 10.88 uA, between 8 and 11 uA: 0.390581 + 0.9660 * 0.024558 = 0.41430 V
-#   MN1 at 2 units, 2.418 uA, between 2.0 and 2.8 uA: 0.257964 + 0.5642 * 0.022691 = 0.27077 V
-#   supply: latches 2 * 145.087 = 290.17, bias 24 units = 29.02, MS1 1.152, R3 0.47 V / 194606
+#   MD1 at 1 unit, 1.206 uA, between 1 and 1.4 uA: 0.278328 + 0.5556 * 0.014384 = 0.28632 V
+#   MD2 at 9 units, 10.85 uA, between 8 and 11 uA: 0.390581 + 0.9569 * 0.024558 = 0.41408 V
+#   MN1 at 2 units, 2.411 uA, between 2 and 2.8 uA: 0.246612 + 0.5556 * 0.022613 = 0.25918 V
+#   supply: latches 2 * 144.667 = 289.33, bias 24 units = 28.93, MS1 1.152, R3 0.47 V / 194606
 #   = 2.415, R4 (1.2 - 0.73 + 0.40004) V / 178416 = 4.876 (M3 at 2.415 uA: 0.391536 + 0.5605
-#   * 0.015163 = 0.40004 V), 327.64 uA in all
-HAND_TT = {"idd_ua": 327.64, "vb1_v": 0.28644, "vb2_v": 0.41430, "vgref_v": 0.27077}
+#   * 0.015163 = 0.40004 V), 326.71 uA in all
+HAND_TT = {"idd_ua": 326.71, "vb1_v": 0.28632, "vb2_v": 0.41408, "vgref_v": 0.25918}
 
 
 def test_expected_against_a_hand_calculation_at_tt():
-    assert latch_ua(closed(), "tt") == pytest.approx(145.087, abs=0.05)
+    assert latch_ua(closed(), "tt") == pytest.approx(144.667, abs=0.05)
     found = startup.expected("tt")
     assert found["idd_ua"] == pytest.approx(HAND_TT["idd_ua"], rel=0.005)
     for name in ("vb1_v", "vb2_v", "vgref_v"):

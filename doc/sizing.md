@@ -198,24 +198,24 @@ Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run
 
 The current, the swing at 3 GHz input and the steering range are judged together at each corner on the schematic, with the tails and the clock bias held by the bench at the current the reference gives there (`python -m thalcml bench closure --reference NAME --record`). Each reference below was one attempt; its rows come from doc/closure_NAME.toml, and each run named in its rows holds the design it judged. The kept reference is constant_gm.
 
-The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml prescaler spread --record at commit 7d8481d with uncommitted changes). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
+The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml prescaler spread --record at commit 05cf6a4 with uncommitted changes). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
 
 | corner | bias and clock level shift (µA) |
 |---|---|
-| tt | 43.8 |
-| ss | 42.8 |
-| ff | 45.5 |
-| ss_cold | 35.3 |
-| ff_hot_lv | 54.3 |
-| ss_rbcs | 49.9 |
-| ff_rwcs | 42.8 |
-| tt_hot_lv | 47.8 |
-| tt_hot_hv | 52.5 |
-| tt_cold_lv | 37.8 |
-| tt_cold_hv | 42.3 |
-| ss_hot_hv | 47.0 |
-| ss_cold_hv | 39.6 |
-| ff_cold_lv | 40.7 |
+| tt | 43.6 |
+| ss | 42.6 |
+| ff | 46.1 |
+| ss_cold | 35.0 |
+| ff_hot_lv | 54.2 |
+| ss_rbcs | 49.7 |
+| ff_rwcs | 42.3 |
+| tt_hot_lv | 47.7 |
+| tt_hot_hv | 52.3 |
+| tt_cold_lv | 37.5 |
+| tt_cold_hv | 42.0 |
+| ss_hot_hv | 46.8 |
+| ss_cold_hv | 39.3 |
+| ff_cold_lv | 40.4 |
 | ff_hot_hv | 59.7 |
 
 ### replica
@@ -409,54 +409,54 @@ All figures come from one run: python -m thalcml.prescaler headroom --record at 
 
 The kept reference (constant_gm, as drawn in the bias schematic) is costed on the whole prescaler schematic at each corner and crossing. Each row is a DC operating point at rest, from the headroom bench with no clock phase and the clock inputs at vdd − 0.2 V, at Vcnt = 0, vdd/2 and vdd. The latch current is the sum of the drain currents of the tails M1 and M2 of one latch, x is Ib1/Ib2 of the master, and the supply current is the current into VDD of the whole block. The sizing current is latch_ua of the kept sizes at the corner, as in design/sizes.toml, which follows the current of the drawn reference in the device characterisation. The ratio and I·R_L take the mean of the two latches, with R_L from the load generator at the corner. gm·R_L is that of one regeneration device at balance, which carries a quarter of the latch current, with gm read from the device characterisation (w 6 µm, ng 4, log-log between the characterised currents).
 
-The supply current runs from 276.2 µA (ss_cold at Vcnt = 0 V) to 438.4 µA (ff_hot_hv at Vcnt = 1.32 V), and the latch current from 0.977 to 1.044 times the sizing current.
+The supply current runs from 273.5 µA (ss_cold at Vcnt = 0 V) to 438.2 µA (ff_hot_hv at Vcnt = 1.32 V), and the latch current from 0.973 to 1.039 times the sizing current.
 
-All figures come from one run: python -m thalcml prescaler spread --record at commit 7d8481d with uncommitted changes.
+All figures come from one run: python -m thalcml prescaler spread --record at commit 05cf6a4 with uncommitted changes.
 
 | corner | Vcnt (V) | x (master) | master (µA) | slave (µA) | sizing (µA) | ratio | supply (µA) | R_L (kΩ) | I·R_L (mV) | gm·R_L |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.114 | 145.8 | 145.8 | 145.1 | 1.005 | 329.0 | 2.870 | 419 | 1.489 |
-| tt | 0.6 | 1.137 | 145.9 | 145.9 | 145.1 | 1.005 | 334.4 | 2.870 | 419 | 1.489 |
-| tt | 1.2 | 1.611 | 146.2 | 146.2 | 145.1 | 1.008 | 336.3 | 2.870 | 420 | 1.491 |
-| ss | 0 | 0.117 | 147.3 | 147.3 | 150.0 | 0.982 | 330.5 | 3.207 | 472 | 1.525 |
-| ss | 0.54 | 0.551 | 148.2 | 148.2 | 150.0 | 0.988 | 335.6 | 3.207 | 475 | 1.531 |
-| ss | 1.08 | 1.563 | 149.3 | 149.3 | 150.0 | 0.995 | 341.4 | 3.207 | 479 | 1.539 |
-| ff | 0 | 0.115 | 137.7 | 137.7 | 136.3 | 1.011 | 314.8 | 2.571 | 354 | 1.357 |
-| ff | 0.66 | 1.599 | 138.4 | 138.4 | 136.3 | 1.016 | 322.2 | 2.571 | 356 | 1.362 |
-| ff | 1.32 | 1.659 | 138.4 | 138.4 | 136.3 | 1.016 | 322.4 | 2.571 | 356 | 1.362 |
-| ss_cold | 0 | 0.113 | 123.2 | 123.2 | 125.1 | 0.985 | 276.2 | 3.125 | 385 | 1.614 |
-| ss_cold | 0.54 | 0.353 | 123.3 | 123.3 | 125.1 | 0.986 | 278.1 | 3.125 | 385 | 1.615 |
-| ss_cold | 1.08 | 1.535 | 123.9 | 123.9 | 125.1 | 0.991 | 283.1 | 3.125 | 387 | 1.621 |
-| ff_hot_lv | 0 | 0.129 | 178.2 | 178.2 | 177.0 | 1.007 | 402.3 | 2.636 | 470 | 1.405 |
-| ff_hot_lv | 0.54 | 1.024 | 179.2 | 179.2 | 177.0 | 1.013 | 410.7 | 2.636 | 472 | 1.411 |
-| ff_hot_lv | 1.08 | 1.620 | 181.0 | 181.0 | 177.0 | 1.022 | 416.2 | 2.636 | 477 | 1.421 |
-| ss_rbcs | 0 | 0.119 | 163.2 | 163.2 | 167.0 | 0.977 | 368.8 | 2.636 | 430 | 1.345 |
-| ss_rbcs | 0.54 | 0.493 | 164.2 | 164.2 | 167.0 | 0.983 | 373.9 | 2.636 | 433 | 1.350 |
-| ss_rbcs | 1.08 | 1.550 | 165.3 | 165.3 | 167.0 | 0.990 | 380.6 | 2.636 | 436 | 1.357 |
-| ff_rwcs | 0 | 0.111 | 145.7 | 145.7 | 141.1 | 1.033 | 328.0 | 3.125 | 455 | 1.717 |
-| ff_rwcs | 0.66 | 1.605 | 144.0 | 144.0 | 141.1 | 1.021 | 330.6 | 3.125 | 450 | 1.703 |
-| ff_rwcs | 1.32 | 1.667 | 144.1 | 144.1 | 141.1 | 1.021 | 331.0 | 3.125 | 450 | 1.703 |
-| tt_hot_lv | 0 | 0.121 | 162.3 | 162.3 | 162.9 | 0.996 | 364.8 | 2.921 | 474 | 1.452 |
-| tt_hot_lv | 0.54 | 0.766 | 162.8 | 162.8 | 162.9 | 1.000 | 370.7 | 2.921 | 476 | 1.456 |
-| tt_hot_lv | 1.08 | 1.597 | 164.1 | 164.1 | 162.9 | 1.007 | 376.0 | 2.921 | 479 | 1.464 |
-| tt_hot_hv | 0 | 0.126 | 170.1 | 170.1 | 167.5 | 1.016 | 384.8 | 2.921 | 497 | 1.490 |
-| tt_hot_hv | 0.66 | 1.380 | 171.2 | 171.2 | 167.5 | 1.022 | 393.9 | 2.921 | 500 | 1.496 |
-| tt_hot_hv | 1.32 | 1.675 | 171.7 | 171.7 | 167.5 | 1.025 | 395.9 | 2.921 | 502 | 1.499 |
-| tt_cold_lv | 0 | 0.113 | 128.3 | 128.3 | 129.1 | 0.993 | 288.6 | 2.848 | 365 | 1.448 |
-| tt_cold_lv | 0.54 | 0.692 | 128.2 | 128.2 | 129.1 | 0.993 | 291.9 | 2.848 | 365 | 1.447 |
-| tt_cold_lv | 1.08 | 1.569 | 128.7 | 128.7 | 129.1 | 0.997 | 295.2 | 2.848 | 367 | 1.451 |
-| tt_cold_hv | 0 | 0.114 | 136.2 | 136.2 | 135.1 | 1.008 | 308.6 | 2.848 | 388 | 1.487 |
-| tt_cold_hv | 0.66 | 1.518 | 136.5 | 136.5 | 135.1 | 1.011 | 315.0 | 2.848 | 389 | 1.490 |
-| tt_cold_hv | 1.32 | 1.644 | 136.6 | 136.6 | 135.1 | 1.011 | 315.5 | 2.848 | 389 | 1.490 |
-| ss_hot_hv | 0 | 0.119 | 156.2 | 156.2 | 154.8 | 1.009 | 352.1 | 3.207 | 501 | 1.576 |
-| ss_hot_hv | 0.66 | 1.187 | 156.6 | 156.6 | 154.8 | 1.012 | 358.8 | 3.207 | 502 | 1.578 |
-| ss_hot_hv | 1.32 | 1.669 | 157.1 | 157.1 | 154.8 | 1.015 | 361.2 | 3.207 | 504 | 1.582 |
-| ss_cold_hv | 0 | 0.113 | 132.3 | 132.3 | 131.8 | 1.004 | 298.3 | 3.125 | 414 | 1.671 |
-| ss_cold_hv | 0.66 | 1.309 | 132.4 | 132.4 | 131.8 | 1.005 | 303.7 | 3.125 | 414 | 1.672 |
-| ss_cold_hv | 1.32 | 1.638 | 132.6 | 132.6 | 131.8 | 1.006 | 304.8 | 3.125 | 414 | 1.673 |
-| ff_cold_lv | 0 | 0.113 | 131.0 | 131.0 | 131.1 | 1.000 | 296.9 | 2.571 | 337 | 1.329 |
-| ff_cold_lv | 0.54 | 1.185 | 131.2 | 131.2 | 131.1 | 1.001 | 302.3 | 2.571 | 337 | 1.331 |
-| ff_cold_lv | 1.08 | 1.598 | 131.5 | 131.5 | 131.1 | 1.003 | 303.6 | 2.571 | 338 | 1.332 |
-| ff_hot_hv | 0 | 0.134 | 185.2 | 185.2 | 181.4 | 1.021 | 421.4 | 2.636 | 488 | 1.432 |
-| ff_hot_hv | 0.66 | 1.498 | 188.8 | 188.8 | 181.4 | 1.040 | 436.6 | 2.636 | 497 | 1.451 |
-| ff_hot_hv | 1.32 | 1.665 | 189.3 | 189.3 | 181.4 | 1.044 | 438.4 | 2.636 | 499 | 1.454 |
+| tt | 0 | 0.114 | 144.7 | 144.7 | 144.7 | 1.000 | 326.5 | 2.870 | 415 | 1.480 |
+| tt | 0.6 | 1.144 | 144.7 | 144.7 | 144.7 | 1.001 | 331.9 | 2.870 | 415 | 1.481 |
+| tt | 1.2 | 1.611 | 145.1 | 145.1 | 144.7 | 1.003 | 333.8 | 2.870 | 416 | 1.483 |
+| ss | 0 | 0.117 | 146.6 | 146.6 | 150.0 | 0.978 | 329.0 | 3.207 | 470 | 1.520 |
+| ss | 0.54 | 0.554 | 147.5 | 147.5 | 150.0 | 0.983 | 334.1 | 3.207 | 473 | 1.526 |
+| ss | 1.08 | 1.564 | 148.6 | 148.6 | 150.0 | 0.991 | 339.8 | 3.207 | 477 | 1.534 |
+| ff | 0 | 0.115 | 140.2 | 140.2 | 139.4 | 1.005 | 320.2 | 2.571 | 360 | 1.374 |
+| ff | 0.66 | 1.597 | 140.8 | 140.8 | 139.4 | 1.010 | 327.6 | 2.571 | 362 | 1.379 |
+| ff | 1.32 | 1.658 | 140.9 | 140.9 | 139.4 | 1.011 | 327.8 | 2.571 | 362 | 1.379 |
+| ss_cold | 0 | 0.113 | 122.0 | 122.0 | 124.5 | 0.980 | 273.5 | 3.125 | 381 | 1.603 |
+| ss_cold | 0.54 | 0.357 | 122.1 | 122.1 | 124.5 | 0.981 | 275.4 | 3.125 | 382 | 1.604 |
+| ss_cold | 1.08 | 1.536 | 122.7 | 122.7 | 124.5 | 0.986 | 280.3 | 3.125 | 383 | 1.609 |
+| ff_hot_lv | 0 | 0.129 | 178.0 | 178.0 | 177.7 | 1.002 | 402.0 | 2.636 | 469 | 1.404 |
+| ff_hot_lv | 0.54 | 1.025 | 179.1 | 179.1 | 177.7 | 1.008 | 410.4 | 2.636 | 472 | 1.410 |
+| ff_hot_lv | 1.08 | 1.620 | 180.8 | 180.8 | 177.7 | 1.017 | 415.9 | 2.636 | 477 | 1.420 |
+| ss_rbcs | 0 | 0.119 | 162.6 | 162.6 | 167.2 | 0.973 | 367.4 | 2.636 | 429 | 1.342 |
+| ss_rbcs | 0.54 | 0.495 | 163.5 | 163.5 | 167.2 | 0.978 | 372.5 | 2.636 | 431 | 1.347 |
+| ss_rbcs | 1.08 | 1.550 | 164.7 | 164.7 | 167.2 | 0.985 | 379.1 | 2.636 | 434 | 1.353 |
+| ff_rwcs | 0 | 0.111 | 143.6 | 143.6 | 139.8 | 1.027 | 323.3 | 3.125 | 449 | 1.699 |
+| ff_rwcs | 0.66 | 1.606 | 141.9 | 141.9 | 139.8 | 1.015 | 326.0 | 3.125 | 444 | 1.686 |
+| ff_rwcs | 1.32 | 1.667 | 142.0 | 142.0 | 139.8 | 1.016 | 326.4 | 3.125 | 444 | 1.686 |
+| tt_hot_lv | 0 | 0.121 | 161.6 | 161.6 | 162.9 | 0.992 | 363.3 | 2.921 | 472 | 1.448 |
+| tt_hot_lv | 0.54 | 0.770 | 162.1 | 162.1 | 162.9 | 0.995 | 369.1 | 2.921 | 473 | 1.451 |
+| tt_hot_lv | 1.08 | 1.597 | 163.4 | 163.4 | 162.9 | 1.003 | 374.4 | 2.921 | 477 | 1.459 |
+| tt_hot_hv | 0 | 0.126 | 169.3 | 169.3 | 167.4 | 1.011 | 382.9 | 2.921 | 494 | 1.485 |
+| tt_hot_hv | 0.66 | 1.383 | 170.3 | 170.3 | 167.4 | 1.017 | 392.0 | 2.921 | 498 | 1.491 |
+| tt_hot_hv | 1.32 | 1.675 | 170.8 | 170.8 | 167.4 | 1.020 | 394.0 | 2.921 | 499 | 1.494 |
+| tt_cold_lv | 0 | 0.113 | 127.0 | 127.0 | 128.5 | 0.988 | 286.0 | 2.848 | 362 | 1.438 |
+| tt_cold_lv | 0.54 | 0.700 | 127.0 | 127.0 | 128.5 | 0.988 | 289.3 | 2.848 | 362 | 1.438 |
+| tt_cold_lv | 1.08 | 1.570 | 127.5 | 127.5 | 128.5 | 0.992 | 292.5 | 2.848 | 363 | 1.441 |
+| tt_cold_hv | 0 | 0.114 | 134.8 | 134.8 | 134.3 | 1.003 | 305.5 | 2.848 | 384 | 1.476 |
+| tt_cold_hv | 0.66 | 1.521 | 135.1 | 135.1 | 134.3 | 1.006 | 311.8 | 2.848 | 385 | 1.479 |
+| tt_cold_hv | 1.32 | 1.644 | 135.2 | 135.2 | 134.3 | 1.006 | 312.3 | 2.848 | 385 | 1.479 |
+| ss_hot_hv | 0 | 0.119 | 155.4 | 155.4 | 154.7 | 1.004 | 350.2 | 3.207 | 498 | 1.570 |
+| ss_hot_hv | 0.66 | 1.192 | 155.7 | 155.7 | 154.7 | 1.007 | 356.8 | 3.207 | 499 | 1.572 |
+| ss_hot_hv | 1.32 | 1.669 | 156.2 | 156.2 | 154.7 | 1.010 | 359.3 | 3.207 | 501 | 1.576 |
+| ss_cold_hv | 0 | 0.113 | 130.8 | 130.8 | 131.0 | 0.999 | 294.9 | 3.125 | 409 | 1.657 |
+| ss_cold_hv | 0.66 | 1.316 | 130.9 | 130.9 | 131.0 | 1.000 | 300.3 | 3.125 | 409 | 1.658 |
+| ss_cold_hv | 1.32 | 1.639 | 131.1 | 131.1 | 131.0 | 1.001 | 301.4 | 3.125 | 410 | 1.660 |
+| ff_cold_lv | 0 | 0.114 | 129.8 | 129.8 | 130.6 | 0.994 | 294.3 | 2.571 | 334 | 1.321 |
+| ff_cold_lv | 0.54 | 1.193 | 130.1 | 130.1 | 130.6 | 0.996 | 299.6 | 2.571 | 334 | 1.322 |
+| ff_cold_lv | 1.08 | 1.599 | 130.3 | 130.3 | 130.6 | 0.998 | 300.9 | 2.571 | 335 | 1.324 |
+| ff_hot_hv | 0 | 0.134 | 185.1 | 185.1 | 182.2 | 1.016 | 421.2 | 2.636 | 488 | 1.431 |
+| ff_hot_hv | 0.66 | 1.498 | 188.6 | 188.6 | 182.2 | 1.035 | 436.3 | 2.636 | 497 | 1.450 |
+| ff_hot_hv | 1.32 | 1.665 | 189.2 | 189.2 | 182.2 | 1.039 | 438.2 | 2.636 | 499 | 1.453 |
