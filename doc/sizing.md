@@ -244,13 +244,13 @@ A beta-multiplier on an rppd: its current as the device characterisation gives i
 
 | corner | current (µA) | swing at 3 GHz (mVpp) | locks 3 GHz at x_max | x_min osc. | x_max osc. | highest lock at x_max (GHz) | least V_DS − V_DSAT (mV) | misses | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 322.3 | 438.7 | yes | yes | yes | 4.0 | -72 (m3_master) | none | python -m thalcml bench closure --record at commit 711c70f (build/freerun/tt/closure_*) |
-| ss | 339.4 | 478.0 | yes | yes | yes | 3.6 | -175 (m4_slave) | none | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ss/closure_*) |
-| ff | 348.8 | 453.1 | yes | yes | yes | 4.0 | 51 (m3_master) | none | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ff/closure_*) |
-| ss_cold | 183.4 | 0.0 | no | yes | no | 2.8 | -62 (m3_master) | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max; x_max does not oscillate | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ss_cold/closure_*) |
-| ff_hot_lv | 498.1 | 587.7 | yes | yes | yes | 4.0 | -224 (m4_slave) | current 498.1 uA over 400 uA | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ff_hot_lv/closure_*) |
-| ss_rbcs | 415.8 | 496.3 | yes | yes | yes | 4.0 | -182 (m4_slave) | current 415.8 uA over 400 uA | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ss_rbcs/closure_*) |
-| ff_rwcs | 318.0 | 493.8 | yes | yes | yes | 3.8 | 33 (m3_master) | none | python -m thalcml bench closure --record at commit 711c70f (build/freerun/ff_rwcs/closure_*) |
+| tt | 335.3 | 462.5 | yes | yes | yes | 4.0 | -78 (m3_master) | none | python -m thalcml bench closure --record at commit cebd331 (build/freerun/tt/closure_*) |
+| ss | 340.6 | 478.0 | yes | yes | yes | 3.6 | -175 (m4_slave) | none | python -m thalcml bench closure --record at commit cebd331 (build/freerun/ss/closure_*) |
+| ff | 333.9 | 424.2 | yes | yes | yes | 4.0 | 60 (m3_master) | none | python -m thalcml bench closure --record at commit cebd331 (build/freerun/ff/closure_*) |
+| ss_cold | 266.2 | 419.6 | yes | yes | yes | 3.8 | -101 (m3_master) | none | python -m thalcml bench closure --record at commit cebd331 (build/freerun/ss_cold/closure_*) |
+| ff_hot_lv | 432.1 | 474.3 | yes | yes | yes | 4.0 | -199 (m4_slave) | current 432.1 uA over 400 uA | python -m thalcml bench closure --record at commit cebd331 (build/freerun/ff_hot_lv/closure_*) |
+| ss_rbcs | 379.9 | 0.0 | no | yes | yes | 3.8 | -168 (m4_slave) | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max | python -m thalcml bench closure --record at commit cebd331 (build/freerun/ss_rbcs/closure_*) |
+| ff_rwcs | 330.6 | 515.4 | yes | yes | yes | 4.0 | 25 (m3_master) | none | python -m thalcml bench closure --record at commit cebd331 (build/freerun/ff_rwcs/closure_*) |
 
 ### Redesign for mismatch and current
 
