@@ -51,8 +51,10 @@ def dead_netlist(tmp_path_factory):
 def test_dead_reference_fails_the_check(dead_netlist, corner, tmp_path):
     zero, _ = time_zero_run(dead_netlist, corner, tmp_path, [DEAD])
     print(corner, zero)
-    # dead: the level shift and the start-up source draw some 10 uA
-    assert zero["idd0_ua"] < 20 and zero["vgref0_v"] < 0.01 and zero["reference_ua"] < 0.1
+    # dead: the level shift and the start-up source draw some 10 uA; at ss MN2, wide and at
+    # 125 C, leaks about 0.12 uA with its gate at 0 V, which the mirrors copy into the tails
+    # (some 26 uA in all)
+    assert zero["idd0_ua"] < 30 and zero["vgref0_v"] < 0.01 and zero["reference_ua"] < 0.15
     failure = lockrun.dead_at_time_zero(zero)
     assert failure and "idd0_err_pct" in failure and "vgref0_err_pct" in failure
 
@@ -62,7 +64,7 @@ def test_dead_reference_stays_dead_once_released(dead_netlist, tmp_path):
     assert waves["time"][-1] == pytest.approx(20e-9, rel=1e-3)
     print(zero, float(max(waves["v(xdut.vgref)"])), float(-waves["i(vdd)"][-1] * 1e6))
     assert max(waves["v(xdut.vgref)"]) < 0.05
-    assert -waves["i(vdd)"][-1] * 1e6 < 20
+    assert -waves["i(vdd)"][-1] * 1e6 < 30
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
