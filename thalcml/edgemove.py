@@ -31,8 +31,9 @@ LO_RATIO, HI_RATIO = 0.35, 1.6
 STEPS = 7
 WORKERS = 6
 # centers tried at a condition, as multiples of the calibration's 2·f_free, after the middle
-# of the calibration's lock range
-FALLBACK = (1.0, 0.8, 1.25, 0.65, 1.5)
+# of the calibration's lock range; the last two find the narrow ranges of the crossings of
+# passives near the top of the steering (at ss_rbcs, Vcnt 0.8 V, 1.04 to 1.17 times)
+FALLBACK = (1.0, 0.8, 1.25, 0.65, 1.5, 1.1, 0.9)
 
 
 
