@@ -109,7 +109,8 @@ def test_condition_locking_at_no_center_fails_naming_it(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(edgemove, "locks", judge({"ss": (5.0, 6.0)}, calls))
     with pytest.raises(edgemove.EdgemoveError, match=r"^ss at Vcnt 0\.6 V locks at none of "
-                                                     r"2, 1\.8, 1\.44, 2\.25, 1\.17, 2\.7 GHz"):
+                                                     r"2, 1\.8, 1\.44, 2\.25, 1\.17, 2\.7, 1\.98, "
+                                                     r"1\.62 GHz"):
         edgemove.center(SS, 0.6, 2 * GHZ, 1.8 * GHZ, tmp_path)
     assert len(calls) == 1 + len(edgemove.FALLBACK)
 
