@@ -33,13 +33,13 @@ The residual over the whole tt sweep of the free-run bench (13 points from x_min
 
 Equation (4) is checked again on the whole prescaler schematic (clock level shift, MS-DFF and bias) at tt. Each band setting's x is turned into Vcnt by a DC sweep of the prescaler at rest, in steps of a 240th of vdd, with the tails' drain currents as the steering. Each point then free-runs from power-up as in the MS-DFF's free-run bench, with the clock inputs at rest at vdd − 0.2 V and a kick at 150 ns. The prediction takes x and the latch current from the tail currents of both latches over the last 20 periods, so that Ic/Icc = (k·x + 1)/(x + k) comes from the bias as simulated.
 
-All figures in this section come from one run: python -m thalcml prescaler eq4 --record at commit 10366f2.
+All figures in this section come from one run: python -m thalcml prescaler eq4 --record at commit 26d049b.
 
 | x wanted | Vcnt (V) | x at rest | x running | latch (µA) | Ic/Icc | f_pred (GHz) | f_sim (GHz) | f_sim/f_pred | within | ngspice (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.1 | 0.000 | 0.114 | 0.115 | 139.8 | 0.355 | 0.404 | 0.474 | 1.175 | yes | 11 |
-| 0.3 | 0.466 | 0.300 | 0.300 | 139.5 | 0.512 | 0.582 | 0.747 | 1.284 | yes | 11 |
-| 0.7 | 0.538 | 0.700 | 0.700 | 139.4 | 0.808 | 0.919 | 1.155 | 1.256 | yes | 17 |
+| 0.1 | 0.000 | 0.114 | 0.114 | 145.3 | 0.354 | 0.403 | 0.465 | 1.153 | yes | 12 |
+| 0.3 | 0.470 | 0.300 | 0.300 | 144.9 | 0.512 | 0.581 | 0.744 | 1.279 | yes | 16 |
+| 0.7 | 0.542 | 0.700 | 0.700 | 144.7 | 0.808 | 0.918 | 1.156 | 1.259 | yes | 17 |
 
 The bias gives x = 0.114 at Vcnt = 0, above the wanted 0.1, so that point runs at Vcnt = 0 and is predicted at the x it reaches.
 

@@ -315,95 +315,95 @@ Each attempt below changes the sizes named with it, from the attempt before. Its
 
 V_DS − V_DSAT of the tails and clock pairs (mV), on the whole prescaler schematic at both ends of Vcnt, beside the closure's operating point (tails held at x_min and x_max, clock bias fixed at 0.73 V). On the prescaler the bias sets the tails and the clock level shift sets the clock gate level, with the clock inputs at vdd − 0.2 V. At rest both clock gates sit at that level, and in one phase they are held 100 mV either side of it by sources in series with the gates, as in the closure's bench. A negative figure is a device in triode. The ss table binds, the others are given for information.
 
-All figures come from one run: python -m thalcml.prescaler headroom --record at commit 8d055e1.
+All figures come from one run: python -m thalcml prescaler headroom --record at commit 26d049b.
 
 ### ss
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.08 | 1.08 |  |
-| x (master) | 0.117 | 0.124 | 0.100 | 1.531 | 1.626 | 1.750 |
-| latch current (µA) | 146.9 | 140.7 | 136.7 | 148.8 | 151.4 | 136.7 |
+| x (master) | 0.117 | 0.124 | 0.100 | 1.564 | 1.661 | 1.750 |
+| latch current (µA) | 146.6 | 140.5 | 150.0 | 148.6 | 151.2 | 150.0 |
 | clock gate level (V) | 0.698 | 0.698 | 0.730 | 0.698 | 0.698 | 0.730 |
-| m1 master | 101 | 109 | 141 | -22 | 15 | 47 |
-| m2 master | -65 | -83 | -41 | 18 | 0 | 41 |
-| m3 master | -66 | -159 | -160 | -48 | -142 | -146 |
-| m4 master | -124 | -54 | -63 | -34 | 23 | 21 |
-| m5 master | 9 | -90 | -93 | -64 | -126 | -133 |
-| m6 master | -48 | 64 | 53 | -50 | 52 | 44 |
-| m1 slave | 101 | 71 | 107 | -22 | -39 | -5 |
-| m2 slave | -65 | -31 | 14 | 18 | 51 | 87 |
-| m3 slave | -66 | 51 | 41 | -48 | 53 | 45 |
-| m4 slave | -124 | -164 | -163 | -34 | -107 | -112 |
-| m5 slave | 9 | 88 | 75 | -64 | -15 | -24 |
-| m6 slave | -48 | -144 | -143 | -50 | -146 | -151 |
-| least | -124 (m4 master) | -164 (m4 slave) | -163 (m4 slave) | -64 (m5 master) | -146 (m6 slave) | -151 (m6 slave) |
+| m1 master | 101 | 109 | 123 | -22 | 14 | 28 |
+| m2 master | -65 | -82 | -55 | 19 | 1 | 26 |
+| m3 master | -66 | -159 | -168 | -48 | -142 | -159 |
+| m4 master | -123 | -54 | -68 | -33 | 24 | 8 |
+| m5 master | 10 | -90 | -108 | -65 | -126 | -148 |
+| m6 master | -48 | 64 | 38 | -49 | 52 | 27 |
+| m1 slave | 101 | 72 | 91 | -22 | -40 | -19 |
+| m2 slave | -65 | -31 | -6 | 19 | 52 | 69 |
+| m3 slave | -66 | 52 | 28 | -48 | 53 | 28 |
+| m4 slave | -123 | -164 | -175 | -33 | -107 | -127 |
+| m5 slave | 10 | 88 | 61 | -65 | -16 | -34 |
+| m6 slave | -48 | -143 | -156 | -49 | -146 | -162 |
+| least | -123 (m4 master) | -164 (m4 slave) | -175 (m4 slave) | -65 (m5 master) | -146 (m6 slave) | -162 (m6 slave) |
 
 ### tt
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.2 | 1.2 |  |
-| x (master) | 0.114 | 0.126 | 0.100 | 1.577 | 1.674 | 1.750 |
-| latch current (µA) | 139.3 | 138.1 | 139.1 | 139.8 | 144.6 | 139.1 |
+| x (master) | 0.114 | 0.126 | 0.100 | 1.611 | 1.711 | 1.750 |
+| latch current (µA) | 144.7 | 143.1 | 144.7 | 145.1 | 150.2 | 144.7 |
 | clock gate level (V) | 0.681 | 0.681 | 0.730 | 0.681 | 0.681 | 0.730 |
-| m1 master | 133 | 197 | 236 | 25 | 90 | 128 |
-| m2 master | -10 | -23 | 20 | 60 | 57 | 102 |
-| m3 master | 105 | -37 | -72 | 124 | 8 | -32 |
-| m4 master | 49 | 65 | 28 | 139 | 183 | 147 |
-| m5 master | 177 | 65 | 26 | 108 | 32 | -11 |
-| m6 master | 122 | 233 | 192 | 123 | 227 | 186 |
-| m1 slave | 133 | 145 | 186 | 25 | 16 | 55 |
-| m2 slave | -10 | 53 | 96 | 60 | 125 | 168 |
-| m3 slave | 105 | 213 | 173 | 124 | 228 | 187 |
-| m4 slave | 49 | -16 | -52 | 139 | 51 | 10 |
-| m5 slave | 177 | 258 | 217 | 108 | 135 | 91 |
-| m6 slave | 122 | 11 | -26 | 123 | -1 | -42 |
-| least | -10 (m2 master) | -37 (m3 master) | -72 (m3 master) | 25 (m1 master) | -1 (m6 slave) | -42 (m6 slave) |
+| m1 master | 130 | 195 | 233 | 21 | 85 | 123 |
+| m2 master | -15 | -28 | 15 | 58 | 55 | 98 |
+| m3 master | 98 | -44 | -78 | 116 | 1 | -39 |
+| m4 master | 41 | 58 | 21 | 132 | 177 | 140 |
+| m5 master | 170 | 56 | 18 | 100 | 24 | -19 |
+| m6 master | 114 | 226 | 186 | 116 | 220 | 179 |
+| m1 slave | 130 | 142 | 182 | 21 | 11 | 50 |
+| m2 slave | -15 | 48 | 91 | 58 | 123 | 165 |
+| m3 slave | 98 | 206 | 167 | 116 | 221 | 180 |
+| m4 slave | 41 | -25 | -60 | 132 | 43 | 2 |
+| m5 slave | 170 | 252 | 211 | 100 | 126 | 84 |
+| m6 slave | 114 | 2 | -34 | 116 | -9 | -49 |
+| least | -15 (m2 master) | -44 (m3 master) | -78 (m3 master) | 21 (m1 master) | -9 (m6 slave) | -49 (m6 slave) |
 
 ### ff
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.32 | 1.32 |  |
-| x (master) | 0.114 | 0.126 | 0.100 | 1.686 | 1.788 | 1.750 |
-| latch current (µA) | 147.7 | 147.3 | 150.0 | 148.4 | 154.0 | 150.0 |
+| x (master) | 0.115 | 0.126 | 0.100 | 1.658 | 1.759 | 1.750 |
+| latch current (µA) | 140.2 | 140.0 | 139.4 | 140.9 | 146.3 | 139.4 |
 | clock gate level (V) | 0.665 | 0.665 | 0.730 | 0.665 | 0.665 | 0.730 |
-| m1 master | 157 | 227 | 281 | 54 | 122 | 174 |
-| m2 master | 23 | 11 | 64 | 92 | 92 | 145 |
-| m3 master | 252 | 105 | 47 | 266 | 148 | 84 |
-| m4 master | 197 | 212 | 152 | 283 | 334 | 273 |
-| m5 master | 318 | 198 | 137 | 250 | 168 | 104 |
-| m6 master | 263 | 380 | 320 | 267 | 377 | 315 |
-| m1 slave | 157 | 176 | 230 | 54 | 46 | 99 |
-| m2 slave | 23 | 90 | 144 | 92 | 161 | 214 |
-| m3 slave | 252 | 362 | 302 | 266 | 376 | 315 |
-| m4 slave | 197 | 127 | 67 | 283 | 186 | 122 |
-| m5 slave | 318 | 405 | 345 | 250 | 278 | 216 |
-| m6 slave | 263 | 150 | 90 | 267 | 138 | 75 |
-| least | 23 (m2 master) | 11 (m2 master) | 47 (m3 master) | 54 (m1 master) | 46 (m1 slave) | 75 (m6 slave) |
+| m1 master | 160 | 230 | 285 | 59 | 127 | 181 |
+| m2 master | 29 | 17 | 73 | 95 | 96 | 152 |
+| m3 master | 262 | 116 | 60 | 276 | 158 | 99 |
+| m4 master | 208 | 222 | 165 | 292 | 342 | 285 |
+| m5 master | 327 | 209 | 151 | 260 | 179 | 119 |
+| m6 master | 273 | 390 | 332 | 277 | 386 | 327 |
+| m1 slave | 160 | 179 | 235 | 59 | 52 | 106 |
+| m2 slave | 29 | 96 | 152 | 95 | 164 | 220 |
+| m3 slave | 262 | 371 | 314 | 276 | 386 | 327 |
+| m4 slave | 208 | 138 | 82 | 292 | 196 | 137 |
+| m5 slave | 327 | 413 | 356 | 260 | 288 | 229 |
+| m6 slave | 273 | 162 | 105 | 277 | 148 | 89 |
+| least | 29 (m2 master) | 17 (m2 master) | 60 (m3 master) | 59 (m1 master) | 52 (m1 slave) | 89 (m6 slave) |
 
 ### ss_cold
 
 | figure | prescaler at rest, x_min | prescaler, one phase, x_min | closure, one phase, x_min | prescaler at rest, x_max | prescaler, one phase, x_max | closure, one phase, x_max |
 |---|---|---|---|---|---|---|
 | Vcnt (V) | 0 | 0 |  | 1.08 | 1.08 |  |
-| x (master) | 0.113 | 0.126 | 0.100 | 1.551 | 1.648 | 1.750 |
-| latch current (µA) | 83.0 | 83.5 | 103.9 | 83.4 | 87.7 | 103.9 |
+| x (master) | 0.113 | 0.122 | 0.100 | 1.536 | 1.636 | 1.750 |
+| latch current (µA) | 122.0 | 119.0 | 124.5 | 122.7 | 127.1 | 124.5 |
 | clock gate level (V) | 0.720 | 0.720 | 0.730 | 0.720 | 0.720 | 0.730 |
-| m1 master | 114 | 180 | 173 | 35 | 103 | 94 |
-| m2 master | 9 | 6 | -1 | 60 | 70 | 70 |
-| m3 master | 75 | -61 | -84 | 86 | -29 | -58 |
-| m4 master | 31 | 55 | 34 | 97 | 150 | 128 |
-| m5 master | 127 | 12 | -18 | 75 | -10 | -42 |
-| m6 master | 83 | 196 | 170 | 87 | 190 | 163 |
-| m1 slave | 114 | 141 | 138 | 35 | 38 | 29 |
-| m2 slave | 9 | 76 | 69 | 60 | 128 | 126 |
-| m3 slave | 75 | 179 | 153 | 86 | 191 | 164 |
-| m4 slave | 31 | -42 | -71 | 97 | 2 | -28 |
-| m5 slave | 127 | 212 | 187 | 75 | 111 | 80 |
-| m6 slave | 83 | -25 | -55 | 87 | -36 | -66 |
-| least | 9 (m2 master) | -61 (m3 master) | -84 (m3 master) | 35 (m1 master) | -36 (m6 slave) | -66 (m6 slave) |
+| m1 master | 96 | 128 | 147 | 4 | 58 | 72 |
+| m2 master | -27 | -39 | -21 | 33 | 30 | 51 |
+| m3 master | 16 | -105 | -101 | 22 | -89 | -84 |
+| m4 master | -33 | 25 | 23 | 35 | 100 | 106 |
+| m5 master | 67 | -53 | -46 | 12 | -73 | -71 |
+| m6 master | 18 | 144 | 146 | 24 | 137 | 139 |
+| m1 slave | 96 | 96 | 115 | 4 | -3 | 9 |
+| m2 slave | -27 | 24 | 45 | 33 | 84 | 104 |
+| m3 slave | 16 | 133 | 134 | 22 | 137 | 139 |
+| m4 slave | -33 | -104 | -97 | 35 | -61 | -56 |
+| m5 slave | 67 | 163 | 165 | 12 | 63 | 60 |
+| m6 slave | 18 | -91 | -83 | 24 | -92 | -90 |
+| least | -33 (m4 master) | -105 (m3 master) | -101 (m3 master) | 4 (m1 master) | -92 (m6 slave) | -90 (m6 slave) |
 
 ## Bias on the whole prescaler at every corner
 
