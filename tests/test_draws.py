@@ -11,9 +11,9 @@ from thalcml.files import kit_path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Sample 1 at tt as signoff gives it, the first of the 30 samples of `signoff run
-# signoff/prescaler.toml` at 643c7be, with the netlist whose device lines have the digest below.
-SIGNOFF_SAMPLE_1 = {"error_deg": 5.77835, "idd_ua": 290.731}
-SIGNOFF_NETLIST_DIGEST = "59e9c735fee0413e"
+# signoff/prescaler.toml` at 26d049b, with the netlist whose device lines have the digest below.
+SIGNOFF_SAMPLE_1 = {"error_deg": 5.44241, "idd_ua": 290.411}
+SIGNOFF_NETLIST_DIGEST = "b3efd194593fd82f"
 
 
 def output(error_deg=2.0, idd_ua=280.0, idd0_err_pct=7.0, failure=None, drop=()):
