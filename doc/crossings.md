@@ -39,87 +39,87 @@ Each primitive bench of `signoff/primitives.toml` runs on the extracted test cel
 
 ## Sizing closure with bench-held tails
 
-The prescaler's schematic runs its free-run bench at x_min and x_max, its lock bench at x_max over inputs from 2.6 to 4.0 GHz and the operating point of one clock phase, with the tails and the clock bias held by the bench at the current the kept reference gives at each corner, beside the locked corners. The figures come from one run: python -m thalcml bench closure --record at commit 711c70f.
+The prescaler's schematic runs its free-run bench at x_min and x_max, its lock bench at x_max over inputs from 2.6 to 4.0 GHz and the operating point of one clock phase, with the tails and the clock bias held by the bench at the current the kept reference gives at each corner, beside the locked corners. The figures come from one run: python -m thalcml bench closure --record at commit cebd331.
 
 | corner | f at x_min (GHz) | f at x_max (GHz) | span over x_min..x_max | current (µA) | swing at 3 GHz (mVpp) | misses |
 |---|---|---|---|---|---|---|
-| tt | 0.481 | 1.702 | 3.54 | 322.3 | 438.7 | none |
-| ss | 0.490 | 1.574 | 3.21 | 339.4 | 478.0 | none |
-| ff | 0.496 | 1.817 | 3.66 | 348.8 | 453.1 | none |
-| ss_cold | 0.471 | 0.000 | 0.00 | 183.4 | 0.0 | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max; x_max does not oscillate |
-| ff_hot_lv | 0.677 | 1.854 | 2.74 | 498.1 | 587.7 | current 498.1 uA over 400 uA |
-| ss_rbcs | 0.616 | 1.852 | 3.01 | 415.8 | 496.3 | current 415.8 uA over 400 uA |
-| ff_rwcs | 0.360 | 1.574 | 4.38 | 318.0 | 493.8 | none |
+| tt | 0.472 | 1.713 | 3.63 | 335.3 | 462.5 | none |
+| ss | 0.490 | 1.574 | 3.21 | 340.6 | 478.0 | none |
+| ff | 0.510 | 1.800 | 3.53 | 333.9 | 424.2 | none |
+| ss_cold | 0.400 | 1.546 | 3.87 | 266.2 | 419.6 | none |
+| ff_hot_lv | 0.632 | 1.863 | 2.95 | 432.1 | 474.3 | current 432.1 uA over 400 uA |
+| ss_rbcs | 0.614 | 1.840 | 3.00 | 379.9 | 0.0 | swing 0.0 mVpp under 300 mVpp; no lock at 3 GHz at x_max |
+| ff_rwcs | 0.348 | 1.586 | 4.55 | 330.6 | 515.4 | none |
 
 ## Whole prescaler with its own bias
 
-The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup, iq and lock benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml crossings prescaler at commit 643c7be.
+The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup, iq and lock benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml crossings prescaler at commit 26d049b.
 
 | crossing | oscillating points | fmin (GHz) | fmax (GHz) | span | idd max (µA) | idd spread (%) | clock gate drift (mV) | rows missed |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 8 of 13 | 0.467 | 1.326 | 0.00 | 191.6 | 2.29 | 0.65 | tuning_span 0 (≥ 3) |
-| ff_hot_lv | 13 of 13 | 0.559 | 1.888 | 3.38 | 482.8 | 2.81 | 1.64 | supply_current 482.78 uA (≤ 400) |
-| ss_rbcs | 13 of 13 | 0.677 | 1.770 | 2.61 | 417.6 | 2.63 | 1.37 | supply_current 417.55 uA (≤ 400); tuning_span 2.61406 (≥ 3) |
-| ff_rwcs | 13 of 13 | 0.331 | 1.563 | 4.72 | 313.7 | 1.24 | 1.53 | none |
-| tt_hot_lv | 13 of 13 | 0.513 | 1.707 | 3.33 | 404.2 | 2.46 | 1.36 | supply_current 404.24 uA (≤ 400) |
-| tt_hot_hv | 13 of 13 | 0.455 | 1.795 | 3.94 | 459.6 | 2.22 | 1.85 | supply_current 459.553 uA (≤ 400) |
-| tt_cold_lv | 7 of 13 | 0.510 | 1.251 | 0.00 | 232.8 | 2.17 | 0.79 | tuning_span 0 (≥ 3) |
-| tt_cold_hv | 13 of 13 | 0.451 | 1.640 | 3.63 | 297.7 | 2.12 | 1.25 | none |
-| ss_hot_hv | 13 of 13 | 0.406 | 1.635 | 4.03 | 391.0 | 2.11 | 1.30 | none |
-| ss_cold_hv | 13 of 13 | 0.403 | 1.513 | 3.76 | 253.3 | 2.25 | 0.93 | none |
-| ff_cold_lv | 7 of 13 | 0.546 | 1.564 | 0.00 | 281.2 | 2.11 | 1.01 | tuning_span 0 (≥ 3) |
-| ff_hot_hv | 13 of 13 | 0.500 | 1.972 | 3.94 | 543.4 | 2.98 | 1.99 | supply_current 543.37 uA (≤ 400) |
+| ss_cold | 13 of 13 | 0.382 | 1.506 | 3.94 | 280.7 | 2.04 | 1.01 | none |
+| ff_hot_lv | 13 of 13 | 0.586 | 1.867 | 3.18 | 415.9 | 3.00 | 1.40 | supply_current 415.941 uA (≤ 400) |
+| ss_rbcs | 13 of 13 | 0.659 | 1.771 | 2.69 | 379.4 | 2.60 | 1.10 | tuning_span 2.68879 (≥ 3) |
+| ff_rwcs | 13 of 13 | 0.315 | 1.575 | 5.00 | 326.7 | 1.15 | 1.60 | none |
+| tt_hot_lv | 13 of 13 | 0.523 | 1.697 | 3.24 | 374.6 | 2.41 | 1.21 | none |
+| tt_hot_hv | 13 of 13 | 0.501 | 1.761 | 3.52 | 394.1 | 2.60 | 1.37 | none |
+| tt_cold_lv | 13 of 13 | 0.460 | 1.605 | 3.49 | 292.7 | 1.91 | 1.07 | none |
+| tt_cold_hv | 13 of 13 | 0.438 | 1.655 | 3.78 | 312.4 | 2.04 | 1.34 | none |
+| ss_hot_hv | 13 of 13 | 0.430 | 1.616 | 3.76 | 359.5 | 2.26 | 1.42 | none |
+| ss_cold_hv | 13 of 13 | 0.345 | 1.570 | 4.55 | 301.8 | 1.98 | 0.76 | none |
+| ff_cold_lv | 13 of 13 | 0.530 | 1.727 | 3.26 | 301.0 | 2.02 | 1.03 | none |
+| ff_hot_hv | 13 of 13 | 0.572 | 1.922 | 3.36 | 438.2 | 3.81 | 1.29 | supply_current 438.219 uA (≤ 400) |
 
 | crossing | figure | simulated | expected | error (%) |
 |---|---|---|---|---|
-| ss_cold | supply current (µA) | 187.0 | 189.5 | 1.28 |
-| ss_cold | VB1 (V) | 0.3671 | 0.3672 | 0.01 |
-| ss_cold | VB2 (V) | 0.4612 | 0.4582 | 0.67 |
-| ss_cold | reference gate (V) | 0.3619 | 0.3624 | 0.13 |
-| ff_hot_lv | supply current (µA) | 465.5 | 467.3 | 0.39 |
-| ff_hot_lv | VB1 (V) | 0.1800 | 0.1785 | 0.81 |
-| ff_hot_lv | VB2 (V) | 0.3683 | 0.3647 | 1.00 |
-| ff_hot_lv | reference gate (V) | 0.2013 | 0.2025 | 0.60 |
-| ss_rbcs | supply current (µA) | 402.5 | 417.6 | 3.63 |
-| ss_rbcs | VB1 (V) | 0.2710 | 0.2752 | 1.54 |
-| ss_rbcs | VB2 (V) | 0.4542 | 0.4575 | 0.73 |
-| ss_rbcs | reference gate (V) | 0.2873 | 0.2884 | 0.40 |
-| ff_rwcs | supply current (µA) | 310.0 | 302.9 | 2.36 |
-| ff_rwcs | VB1 (V) | 0.2823 | 0.2817 | 0.21 |
-| ff_rwcs | VB2 (V) | 0.3923 | 0.3848 | 1.96 |
-| ff_rwcs | reference gate (V) | 0.2884 | 0.2860 | 0.84 |
-| tt_hot_lv | supply current (µA) | 390.7 | 395.4 | 1.19 |
-| tt_hot_lv | VB1 (V) | 0.2181 | 0.2187 | 0.29 |
-| tt_hot_lv | VB2 (V) | 0.4028 | 0.3973 | 1.38 |
-| tt_hot_lv | reference gate (V) | 0.2360 | 0.2370 | 0.44 |
-| tt_hot_hv | supply current (µA) | 447.2 | 444.2 | 0.69 |
-| tt_hot_hv | VB1 (V) | 0.2238 | 0.2253 | 0.68 |
-| tt_hot_hv | VB2 (V) | 0.4096 | 0.4102 | 0.14 |
-| tt_hot_hv | reference gate (V) | 0.2429 | 0.2441 | 0.50 |
-| tt_cold_lv | supply current (µA) | 227.4 | 229.0 | 0.68 |
-| tt_cold_lv | VB1 (V) | 0.3214 | 0.3216 | 0.08 |
-| tt_cold_lv | VB2 (V) | 0.4210 | 0.4174 | 0.88 |
-| tt_cold_lv | reference gate (V) | 0.3207 | 0.3213 | 0.19 |
-| tt_cold_hv | supply current (µA) | 290.9 | 290.4 | 0.19 |
-| tt_cold_hv | VB1 (V) | 0.3284 | 0.3293 | 0.29 |
-| tt_cold_hv | VB2 (V) | 0.4349 | 0.4320 | 0.67 |
-| tt_cold_hv | reference gate (V) | 0.3304 | 0.3295 | 0.27 |
-| ss_hot_hv | supply current (µA) | 380.9 | 380.7 | 0.06 |
-| ss_hot_hv | VB1 (V) | 0.2663 | 0.2697 | 1.24 |
-| ss_hot_hv | VB2 (V) | 0.4467 | 0.4466 | 0.03 |
-| ss_hot_hv | reference gate (V) | 0.2815 | 0.2824 | 0.33 |
-| ss_cold_hv | supply current (µA) | 247.2 | 248.1 | 0.37 |
-| ss_cold_hv | VB1 (V) | 0.3750 | 0.3758 | 0.21 |
-| ss_cold_hv | VB2 (V) | 0.4766 | 0.4737 | 0.61 |
-| ss_cold_hv | reference gate (V) | 0.3725 | 0.3715 | 0.29 |
-| ff_cold_lv | supply current (µA) | 274.9 | 275.2 | 0.11 |
-| ff_cold_lv | VB1 (V) | 0.2778 | 0.2783 | 0.16 |
-| ff_cold_lv | VB2 (V) | 0.3818 | 0.3785 | 0.88 |
-| ff_cold_lv | reference gate (V) | 0.2818 | 0.2824 | 0.19 |
-| ff_hot_hv | supply current (µA) | 525.3 | 519.9 | 1.03 |
-| ff_hot_hv | VB1 (V) | 0.1853 | 0.1844 | 0.51 |
-| ff_hot_hv | VB2 (V) | 0.3740 | 0.3778 | 1.02 |
-| ff_hot_hv | reference gate (V) | 0.2077 | 0.2088 | 0.52 |
+| ss_cold | supply current (µA) | 273.6 | 279.2 | 1.99 |
+| ss_cold | VB1 (V) | 0.3804 | 0.3800 | 0.10 |
+| ss_cold | VB2 (V) | 0.4878 | 0.4820 | 1.19 |
+| ss_cold | reference gate (V) | 0.3592 | 0.3604 | 0.33 |
+| ff_hot_lv | supply current (µA) | 402.0 | 400.5 | 0.37 |
+| ff_hot_lv | VB1 (V) | 0.1709 | 0.1689 | 1.20 |
+| ff_hot_lv | VB2 (V) | 0.3456 | 0.3460 | 0.10 |
+| ff_hot_lv | reference gate (V) | 0.1326 | 0.1338 | 0.94 |
+| ss_rbcs | supply current (µA) | 367.4 | 378.5 | 2.91 |
+| ss_rbcs | VB1 (V) | 0.2649 | 0.2689 | 1.48 |
+| ss_rbcs | VB2 (V) | 0.4407 | 0.4450 | 0.97 |
+| ss_rbcs | reference gate (V) | 0.2171 | 0.2181 | 0.46 |
+| ff_rwcs | supply current (µA) | 323.5 | 315.5 | 2.54 |
+| ff_rwcs | VB1 (V) | 0.2837 | 0.2831 | 0.23 |
+| ff_rwcs | VB2 (V) | 0.3955 | 0.3872 | 2.15 |
+| ff_rwcs | reference gate (V) | 0.2774 | 0.2791 | 0.60 |
+| tt_hot_lv | supply current (µA) | 363.3 | 366.0 | 0.74 |
+| tt_hot_lv | VB1 (V) | 0.2134 | 0.2139 | 0.23 |
+| tt_hot_lv | VB2 (V) | 0.3911 | 0.3876 | 0.91 |
+| tt_hot_lv | reference gate (V) | 0.1760 | 0.1772 | 0.69 |
+| tt_hot_hv | supply current (µA) | 383.0 | 379.8 | 0.83 |
+| tt_hot_hv | VB1 (V) | 0.2145 | 0.2154 | 0.42 |
+| tt_hot_hv | VB2 (V) | 0.3880 | 0.3908 | 0.72 |
+| tt_hot_hv | reference gate (V) | 0.1781 | 0.1791 | 0.61 |
+| tt_cold_lv | supply current (µA) | 286.1 | 289.2 | 1.08 |
+| tt_cold_lv | VB1 (V) | 0.3295 | 0.3295 | 0.01 |
+| tt_cold_lv | VB2 (V) | 0.4375 | 0.4322 | 1.22 |
+| tt_cold_lv | reference gate (V) | 0.3069 | 0.3081 | 0.39 |
+| tt_cold_hv | supply current (µA) | 305.6 | 305.1 | 0.18 |
+| tt_cold_hv | VB1 (V) | 0.3301 | 0.3310 | 0.28 |
+| tt_cold_hv | VB2 (V) | 0.4383 | 0.4351 | 0.73 |
+| tt_cold_hv | reference gate (V) | 0.3097 | 0.3110 | 0.43 |
+| ss_hot_hv | supply current (µA) | 350.3 | 349.9 | 0.10 |
+| ss_hot_hv | VB1 (V) | 0.2612 | 0.2646 | 1.27 |
+| ss_hot_hv | VB2 (V) | 0.4352 | 0.4358 | 0.14 |
+| ss_hot_hv | reference gate (V) | 0.2255 | 0.2270 | 0.67 |
+| ss_cold_hv | supply current (µA) | 295.2 | 296.2 | 0.34 |
+| ss_cold_hv | VB1 (V) | 0.3812 | 0.3818 | 0.15 |
+| ss_cold_hv | VB2 (V) | 0.4891 | 0.4854 | 0.77 |
+| ss_cold_hv | reference gate (V) | 0.3627 | 0.3642 | 0.39 |
+| ff_cold_lv | supply current (µA) | 294.4 | 295.3 | 0.30 |
+| ff_cold_lv | VB1 (V) | 0.2802 | 0.2807 | 0.16 |
+| ff_cold_lv | VB2 (V) | 0.3866 | 0.3829 | 0.97 |
+| ff_cold_lv | reference gate (V) | 0.2560 | 0.2571 | 0.41 |
+| ff_hot_hv | supply current (µA) | 421.2 | 415.4 | 1.39 |
+| ff_hot_hv | VB1 (V) | 0.1721 | 0.1704 | 1.02 |
+| ff_hot_hv | VB2 (V) | 0.3430 | 0.3488 | 1.67 |
+| ff_hot_hv | reference gate (V) | 0.1343 | 0.1357 | 0.98 |
 
 | crossing | startup rows missed |
 |---|---|
@@ -140,68 +140,68 @@ The iq bench runs at 2 GHz input from the operating point, with the Vcnt of the 
 
 | crossing | Vcnt (V) | I/Q error (°) | supply current (µA) | at time zero, supply current (µA) | off (%) | at time zero, reference gate (V) | off (%) | run |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.600 | 0.000 | 191.9 | 190.7 | 0.7 | 0.3619 | 0.1 | ran, none missed |
-| ff_hot_lv | 0.443 | 0.000 | 473.8 | 469.9 | 0.6 | 0.2013 | 0.6 | ran, none missed |
-| ss_rbcs | 0.600 | 0.000 | 415.1 | 411.3 | 1.5 | 0.2872 | 0.4 | ran, none missed |
-| ff_rwcs | 0.443 | 0.000 | 310.9 | 309.0 | 2.0 | 0.2884 | 0.8 | ran, none missed |
-| tt_hot_lv | 0.490 | 0.000 | 398.8 | 395.4 | 0.0 | 0.2360 | 0.4 | ran, none missed |
-| tt_hot_hv | 0.490 | 0.000 | 452.1 | 449.5 | 1.2 | 0.2429 | 0.5 | ran, none missed |
-| tt_cold_lv | 0.490 | 0.000 | 230.6 | 229.2 | 0.1 | 0.3207 | 0.2 | ran, none missed |
-| tt_cold_hv | 0.490 | 0.000 | 294.0 | 292.4 | 0.7 | 0.3304 | 0.3 | ran, none missed |
-| ss_hot_hv | 0.600 | 0.000 | 387.7 | 385.5 | 1.3 | 0.2815 | 0.3 | ran, none missed |
-| ss_cold_hv | 0.600 | 0.000 | 252.8 | 251.3 | 1.3 | 0.3726 | 0.3 | ran, none missed |
-| ff_cold_lv | 0.443 | 0.000 | 278.1 | 276.6 | 0.5 | 0.2818 | 0.2 | ran, none missed |
-| ff_hot_hv | 0.443 | 0.000 | 530.8 | 528.0 | 1.5 | 0.2077 | 0.5 | ran, none missed |
+| ss_cold | 0.568 | 0.000 | 278.7 | 276.5 | 1.0 | 0.3591 | 0.3 | ran, none missed |
+| ff_hot_lv | 0.415 | 0.000 | 407.1 | 404.8 | 1.1 | 0.1326 | 0.9 | ran, none missed |
+| ss_rbcs | 0.568 | 0.000 | 376.3 | 373.7 | 1.3 | 0.2171 | 0.5 | ran, none missed |
+| ff_rwcs | 0.415 | 0.000 | 324.4 | 322.5 | 2.2 | 0.2773 | 0.6 | ran, none missed |
+| tt_hot_lv | 0.499 | 0.000 | 370.0 | 367.5 | 0.4 | 0.1760 | 0.7 | ran, none missed |
+| tt_hot_hv | 0.499 | 0.000 | 388.2 | 386.4 | 1.7 | 0.1780 | 0.6 | ran, none missed |
+| tt_cold_lv | 0.499 | 0.000 | 289.6 | 287.7 | 0.5 | 0.3069 | 0.4 | ran, none missed |
+| tt_cold_hv | 0.499 | 0.000 | 308.8 | 307.1 | 0.7 | 0.3096 | 0.4 | ran, none missed |
+| ss_hot_hv | 0.568 | 0.000 | 355.9 | 354.1 | 1.2 | 0.2254 | 0.7 | ran, none missed |
+| ss_cold_hv | 0.568 | 0.000 | 299.1 | 297.2 | 0.3 | 0.3626 | 0.4 | ran, none missed |
+| ff_cold_lv | 0.415 | 0.000 | 296.7 | 295.0 | 0.1 | 0.2560 | 0.4 | ran, none missed |
+| ff_hot_hv | 0.415 | 0.000 | 426.4 | 424.6 | 2.2 | 0.1343 | 1.0 | ran, none missed |
 
 The lock bench runs at each crossing at 0.5 GHz, at the two handovers that `design/bands.toml` gives the crossing's process and at 3 GHz, with the band settings of that process, one run for each point (`signoff sim signoff/prescaler_crossings.toml lock --schematic --corner NAME --at fin=F`). At a handover both adjacent settings run, and the point is locked only when both lock. The supply current, period error and phase spread are then the greater of the two. Each run starts from the operating point with the time-zero check of the iq bench, and the figures of a run that fails come from its own log.
 
 | crossing | fin (GHz) | Vcnt (V) | locked | supply current (µA) | period error (%) | phase spread (°) | rows missed | not locked or failed |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.5 | 0.405 | yes | 188.4 | 2.01e-06 | 0.000301 | none | — |
-| ss_cold | 1.1 | 0.405, 0.512 | yes | 189.6 | 4.9e-07 | 0.0138 | none | — |
-| ss_cold | 1.7 | 0.512, 0.600 | yes | 191.9 | 5.5e-06 | 0.0221 | none | — |
-| ss_cold | 3 | 0.600 | yes | 191.7 | 1.37e-05 | 0.0235 | none | — |
-| ff_hot_lv | 0.5 | 0.260 | yes | 472.0 | 9.38e-07 | 0.000182 | supply_current_locked 471.982 uA (≤ 400) | — |
-| ff_hot_lv | 1.3 | 0.260, 0.443 | yes | 473.9 | 4.96e-06 | 0.00437 | supply_current_locked 473.92 uA (≤ 400) | — |
-| ff_hot_lv | 2.2 | 0.443, 0.544 | yes | 477.8 | 3.39e-06 | 0.037 | supply_current_locked 477.829 uA (≤ 400) | — |
-| ff_hot_lv | 3 | 0.544 | yes | 477.4 | 2.73e-05 | 0.00575 | supply_current_locked 477.406 uA (≤ 400) | — |
-| ss_rbcs | 0.5 | 0.405 | no | 407.2 | 50 | 1.71e+04 | supply_current_locked 407.155 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.405 V: an output period among the last 16 is 50.00% off 2/fin, more than 1% |
-| ss_rbcs | 1.1 | 0.405, 0.512 | no | 410.0 | 42.8 | 4.49e+03 | supply_current_locked 410.027 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.512 V: an output period among the last 16 is 42.78% off 2/fin, more than 1% |
-| ss_rbcs | 1.7 | 0.512, 0.600 | no | 413.1 | 39 | 4.53e+03 | supply_current_locked 413.147 uA (≤ 400); lock_range 0 (≥ 1) | Vcnt 0.6 V: an output period among the last 16 is 39.04% off 2/fin, more than 1% |
-| ss_rbcs | 3 | 0.600 | yes | 413.8 | 0.00011 | 0.0232 | supply_current_locked 413.796 uA (≤ 400) | — |
-| ff_rwcs | 0.5 | 0.260 | yes | 312.8 | 4.68e-06 | 0.000721 | none | — |
-| ff_rwcs | 1.3 | 0.260, 0.443 | yes | 312.5 | 1.22e-06 | 0.0219 | none | — |
-| ff_rwcs | 2.2 | 0.443, 0.544 | yes | 313.5 | 1.15e-05 | 0.0223 | none | — |
-| ff_rwcs | 3 | 0.544 | yes | 313.3 | 1.54e-05 | 0.0161 | none | — |
-| tt_hot_lv | 0.5 | 0.368 | yes | 397.4 | 2.33e-06 | 0.000334 | none | — |
-| tt_hot_lv | 1.3 | 0.368, 0.490 | yes | 399.1 | 2.06e-06 | 0.00704 | none | — |
-| tt_hot_lv | 2.1 | 0.490, 0.595 | yes | 402.4 | 5.08e-06 | 0.0381 | supply_current_locked 402.35 uA (≤ 400) | — |
-| tt_hot_lv | 3 | 0.595 | yes | 401.8 | 4.22e-05 | 0.00699 | supply_current_locked 401.766 uA (≤ 400) | — |
-| tt_hot_hv | 0.5 | 0.368 | yes | 451.4 | 3.84e-06 | 0.00061 | supply_current_locked 451.359 uA (≤ 400) | — |
-| tt_hot_hv | 1.3 | 0.368, 0.490 | yes | 452.4 | 1.72e-06 | 0.00997 | supply_current_locked 452.422 uA (≤ 400) | — |
-| tt_hot_hv | 2.1 | 0.490, 0.595 | yes | 455.7 | 1.09e-05 | 0.0136 | supply_current_locked 455.675 uA (≤ 400) | — |
-| tt_hot_hv | 3 | 0.595 | yes | 455.2 | 1.91e-05 | 0.0121 | supply_current_locked 455.242 uA (≤ 400) | — |
-| tt_cold_lv | 0.5 | 0.368 | yes | 229.0 | 7.94e-07 | 0.000151 | none | — |
-| tt_cold_lv | 1.3 | 0.368, 0.490 | yes | 230.7 | 1.12e-06 | 0.0152 | none | — |
-| tt_cold_lv | 2.1 | 0.490, 0.595 | yes | 233.5 | 8.2e-06 | 0.0188 | none | — |
-| tt_cold_lv | 3 | 0.595 | yes | 233.4 | 1.69e-05 | 0.0127 | none | — |
-| tt_cold_hv | 0.5 | 0.368 | yes | 292.8 | 3.96e-06 | 0.00065 | none | — |
-| tt_cold_hv | 1.3 | 0.368, 0.490 | yes | 294.3 | 1.15e-06 | 0.0128 | none | — |
-| tt_cold_hv | 2.1 | 0.490, 0.595 | yes | 298.0 | 5.06e-06 | 0.0211 | none | — |
-| tt_cold_hv | 3 | 0.595 | yes | 297.8 | 1.16e-05 | 0.0154 | none | — |
-| ss_hot_hv | 0.5 | 0.405 | yes | 384.7 | 5.84e-06 | 0.00115 | none | — |
-| ss_hot_hv | 1.1 | 0.405, 0.512 | yes | 385.7 | 8.17e-07 | 0.0099 | none | — |
-| ss_hot_hv | 1.7 | 0.512, 0.600 | yes | 387.8 | 5.76e-06 | 0.0164 | none | — |
-| ss_hot_hv | 3 | 0.600 | yes | 387.0 | 2.06e-05 | 0.0198 | none | — |
-| ss_cold_hv | 0.5 | 0.405 | yes | 248.9 | 5.86e-07 | 0.000225 | none | — |
-| ss_cold_hv | 1.1 | 0.405, 0.512 | yes | 249.9 | 3.92e-07 | 0.013 | none | — |
-| ss_cold_hv | 1.7 | 0.512, 0.600 | yes | 252.9 | 4.53e-06 | 0.0214 | none | — |
-| ss_cold_hv | 3 | 0.600 | yes | 252.6 | 9.25e-06 | 0.0194 | none | — |
-| ff_cold_lv | 0.5 | 0.260 | yes | 276.6 | 2.66e-06 | 0.000457 | none | — |
-| ff_cold_lv | 1.3 | 0.260, 0.443 | yes | 278.2 | 2.46e-06 | 0.0105 | none | — |
-| ff_cold_lv | 2.2 | 0.443, 0.544 | yes | 281.7 | 5.02e-06 | 0.018 | none | — |
-| ff_cold_lv | 3 | 0.544 | yes | 281.6 | 1.36e-05 | 0.0152 | none | — |
-| ff_hot_hv | 0.5 | 0.260 | yes | 529.2 | 3.64e-06 | 0.000604 | supply_current_locked 529.185 uA (≤ 400) | — |
-| ff_hot_hv | 1.3 | 0.260, 0.443 | yes | 531.0 | 7.36e-06 | 0.00695 | supply_current_locked 531.046 uA (≤ 400) | — |
-| ff_hot_hv | 2.2 | 0.443, 0.544 | yes | 535.4 | 5.68e-06 | 0.0146 | supply_current_locked 535.371 uA (≤ 400) | — |
-| ff_hot_hv | 3 | 0.544 | yes | 535.0 | 1.37e-05 | 0.014 | supply_current_locked 535.011 uA (≤ 400) | — |
+| ss_cold | 0.5 | 0.464 | yes | 276.9 | 2.16e-06 | 0.00033 | none | — |
+| ss_cold | 1.5 | 0.464, 0.568 | yes | 278.8 | 3.83e-06 | 0.0253 | none | — |
+| ss_cold | 2.5 | 0.568, 0.689 | yes | 281.7 | 1.7e-05 | 0.0185 | none | — |
+| ss_cold | 3 | 0.689 | yes | 281.5 | 2.46e-05 | 0.0137 | none | — |
+| ff_hot_lv | 0.5 | 0.000 | yes | 405.4 | 6.48e-07 | 9.98e-05 | supply_current_locked 405.428 uA (≤ 400) | — |
+| ff_hot_lv | 1.3 | 0.000, 0.415 | yes | 407.3 | 3.92e-06 | 0.00697 | supply_current_locked 407.265 uA (≤ 400) | — |
+| ff_hot_lv | 2 | 0.415, 0.497 | yes | 410.2 | 1.78e-06 | 0.0107 | supply_current_locked 410.179 uA (≤ 400) | — |
+| ff_hot_lv | 3 | 0.497 | yes | 409.7 | 1.83e-05 | 0.00704 | supply_current_locked 409.713 uA (≤ 400) | — |
+| ss_rbcs | 0.5 | 0.464 | no | 371.3 | 68.7 | 3.07e+04 | lock_range 0 (≥ 1) | Vcnt 0.464 V: an output period among the last 16 is 68.72% off 2/fin, more than 1% |
+| ss_rbcs | 1.5 | 0.464, 0.568 | no | 374.7 | 39.4 | 5.73e+03 | lock_range 0 (≥ 1) | Vcnt 0.568 V: an output period among the last 16 is 39.36% off 2/fin, more than 1% |
+| ss_rbcs | 2.5 | 0.568, 0.689 | no | 378.7 | 0.0134 | 1.17e+03 | lock_range 0 (≥ 1) | Vcnt 0.689 V: the output starts toggling late: its first rising crossing lies 2.522 output periods after the start of the window, more than 1 |
+| ss_rbcs | 3 | 0.689 | yes | 379.3 | 4.61e-05 | 0.113 | none | — |
+| ff_rwcs | 0.5 | 0.000 | yes | 326.4 | 4.32e-06 | 0.000663 | none | — |
+| ff_rwcs | 1.3 | 0.000, 0.415 | yes | 326.0 | 1.7e-06 | 0.0191 | none | — |
+| ff_rwcs | 2 | 0.415, 0.497 | yes | 324.5 | 1.2e-05 | 0.0305 | none | — |
+| ff_rwcs | 3 | 0.497 | yes | 323.9 | 1.16e-05 | 0.0241 | none | — |
+| tt_hot_lv | 0.5 | 0.403 | yes | 368.1 | 3.01e-06 | 0.000681 | none | — |
+| tt_hot_lv | 1.4 | 0.403, 0.499 | yes | 370.1 | 3.61e-06 | 0.00934 | none | — |
+| tt_hot_lv | 2.3 | 0.499, 0.586 | yes | 372.8 | 1.31e-05 | 0.0131 | none | — |
+| tt_hot_lv | 3 | 0.586 | yes | 372.3 | 3.32e-05 | 0.00622 | none | — |
+| tt_hot_hv | 0.5 | 0.403 | yes | 386.1 | 4.68e-07 | 6.48e-05 | none | — |
+| tt_hot_hv | 1.4 | 0.403, 0.499 | yes | 388.3 | 2.73e-06 | 0.0114 | none | — |
+| tt_hot_hv | 2.3 | 0.499, 0.586 | yes | 391.3 | 1.06e-05 | 0.0149 | none | — |
+| tt_hot_hv | 3 | 0.586 | yes | 391.1 | 1.64e-05 | 0.0116 | none | — |
+| tt_cold_lv | 0.5 | 0.403 | yes | 288.8 | 3.85e-06 | 0.000658 | none | — |
+| tt_cold_lv | 1.4 | 0.403, 0.499 | yes | 289.8 | 1.07e-06 | 0.0156 | none | — |
+| tt_cold_lv | 2.3 | 0.499, 0.586 | yes | 292.8 | 8.94e-06 | 0.0198 | none | — |
+| tt_cold_lv | 3 | 0.586 | yes | 292.6 | 1.66e-05 | 0.0161 | none | — |
+| tt_cold_hv | 0.5 | 0.403 | yes | 307.6 | 4.7e-06 | 0.000774 | none | — |
+| tt_cold_hv | 1.4 | 0.403, 0.499 | yes | 309.0 | 4.67e-07 | 0.0155 | none | — |
+| tt_cold_hv | 2.3 | 0.499, 0.586 | yes | 312.3 | 6.91e-06 | 0.0221 | none | — |
+| tt_cold_hv | 3 | 0.586 | yes | 312.1 | 1.07e-05 | 0.0151 | none | — |
+| ss_hot_hv | 0.5 | 0.464 | yes | 353.7 | 6.03e-06 | 0.00126 | none | — |
+| ss_hot_hv | 1.5 | 0.464, 0.568 | yes | 356.0 | 2.56e-06 | 0.017 | none | — |
+| ss_hot_hv | 2.5 | 0.568, 0.689 | yes | 359.0 | 1.83e-05 | 0.0161 | none | — |
+| ss_hot_hv | 3 | 0.689 | yes | 358.8 | 1.79e-05 | 0.00836 | none | — |
+| ss_cold_hv | 0.5 | 0.464 | yes | 297.3 | 2.13e-07 | 0.000127 | none | — |
+| ss_cold_hv | 1.5 | 0.464, 0.568 | yes | 299.3 | 2.79e-06 | 0.0245 | none | — |
+| ss_cold_hv | 2.5 | 0.568, 0.689 | yes | 302.5 | 1.23e-05 | 0.0186 | none | — |
+| ss_cold_hv | 3 | 0.689 | yes | 302.3 | 1.13e-05 | 0.0128 | none | — |
+| ff_cold_lv | 0.5 | 0.000 | yes | 296.3 | 1.82e-06 | 0.000312 | none | — |
+| ff_cold_lv | 1.3 | 0.000, 0.415 | yes | 296.9 | 1.27e-06 | 0.00826 | none | — |
+| ff_cold_lv | 2 | 0.415, 0.497 | yes | 299.7 | 1.5e-06 | 0.0234 | none | — |
+| ff_cold_lv | 3 | 0.497 | yes | 299.4 | 1.14e-05 | 0.0205 | none | — |
+| ff_hot_hv | 0.5 | 0.000 | yes | 423.3 | 3.16e-06 | 0.000534 | supply_current_locked 423.281 uA (≤ 400) | — |
+| ff_hot_hv | 1.3 | 0.000, 0.415 | yes | 426.5 | 1.64e-06 | 0.00924 | supply_current_locked 426.495 uA (≤ 400) | — |
+| ff_hot_hv | 2 | 0.415, 0.497 | yes | 430.5 | 1.4e-06 | 0.012 | supply_current_locked 430.529 uA (≤ 400) | — |
+| ff_hot_hv | 3 | 0.497 | yes | 430.2 | 9.99e-06 | 0.0131 | supply_current_locked 430.212 uA (≤ 400) | — |
