@@ -906,16 +906,18 @@ open until the part is built and passes.
      - ``tests/test_crossing_lock.py``.
    * - C2
      - A die's own setting 1 missed 0.5 GHz at ss.
-     - Two of 40 ss dice with mismatch, calibrated from their own free-run points.
+     - Two of 40 ss dice with mismatch, calibrated from their own free-run points; sample 1
+       again with the bias of C3.
      - Binding row 3 fails on those dice.
-     - VREF from MZ and the guard of C1; dice calibrated with mismatch.
-     - ``tests/test_die_calibration.py``.
+     - VREF from MZ and the guard of C1; dice calibrated with mismatch. Open for sample 1.
+     - ``tests/test_die_calibration.py``. Pending:
+       ``thalcml:miss:test_own_setting_1_divides_the_low_end``.
    * - C3
-     - Supply current over 400 µA at hot crossings.
-     - tt and ff at 125 °C, either supply: 404 to 543 µA.
-     - Binding row 1 fails there.
-     - None kept: three attempts; x_max at ff, 125 °C needs 175 µA a latch.
-     - ``tests/test_crossing_current.py``.
+     - Reference current high hot, low cold.
+     - tt, 125 °C: 404 to 460 µA; ss dice at −40 °C missed 3 GHz.
+     - Binding rows 1 and 3 fail.
+     - Cascode, R2 and R3 flatten the law; ff at 125 °C out of reach.
+     - ``tests/test_crossing_current.py``, ``tests/test_die_calibration.py``.
 
 The run names in the P and V rows are runs of the prescaler feasibility study, which used ideal
 tail currents and an ideal clock bias voltage. The other figures are quoted as each finding gave

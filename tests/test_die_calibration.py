@@ -7,11 +7,13 @@ import pytest
 from thalcml import bands, crossings, dice, edgemove, spice
 
 # an ss die whose own setting 1 did not divide 0.5 GHz with the band rule's guard of the ss
-# corner alone and whose setting 3 must also divide 3 GHz at 1.08 V and -40 C, and an ss die
-# whose own calibration gives no settings
+# corner alone and whose setting 3 must also divide 3 GHz at 1.08 V and -40 C, an ss die whose
+# own calibration gave no settings when the rule read too short an upper edge, and one whose
+# lowest free-run points stop at 1.2 V and 27 C
 LOW_END = 1
 TOP = 9
-SEEDS = (LOW_END, TOP)
+LOW_POINTS = 5
+SEEDS = (LOW_END, TOP, LOW_POINTS)
 
 
 @pytest.fixture(scope="module")
@@ -43,8 +45,9 @@ def test_own_setting_1_divides_the_low_end(ss_dice, tmp_path):
         f"ss sample {LOW_END} does not divide 0.5 GHz at ss with its setting 1, {vcnt:g} V"
 
 
-def test_own_calibration_gives_settings(ss_dice):
-    settings_of(ss_dice, TOP)
+@pytest.mark.parametrize("seed", [TOP, LOW_POINTS])
+def test_own_calibration_gives_settings(ss_dice, seed):
+    settings_of(ss_dice, seed)
 
 
 def test_own_setting_3_divides_the_top_cold(ss_dice, tmp_path):

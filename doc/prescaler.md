@@ -24,12 +24,18 @@ startup bench probes the first three, and the layout will label all four.
 
 ## Bias
 
-The current reference is a constant-gm (β-multiplier) reference on an rppd resistor R1. It
-holds gm·R_L of the latch pair devices, because R1 and the latch loads are both rppd, and the
-sizing closure kept it against a replica and a PTAT reference (`doc/sizing.md`, Closure). MN1
-and MN2 are 0.6 µm long (MN1 2.7 µm × 0.6 µm, MN2 four times MN1), four times the area of the
-first 0.3 µm drawing, for the supply current under mismatch. A start-up branch (MS1 to MS3)
-pulls the PMOS gate down while VGREF is low.
+The current reference is a constant-gm (β-multiplier) reference. MN2 (43.2 µm × 0.6 µm, four
+times MN1) sits on R1 (rppd, 0.5 µm × 57.5 µm) and R3 (rsil, 0.5 µm × 200 µm) in series, and
+MN1 (10.8 µm × 0.6 µm) on R2 (rhigh, 1 µm × 8 µm). The current is set by R1 + R3 − R2, about
+20.1 kΩ at tt (`doc/resistor_mismatch.toml`). A reference on rppd alone goes as 1/(µ·R²) and rises about 1.7 times from −40 °C to
+125 °C, which leaves too little latch current cold and too much hot. R2 falls with
+temperature and R3 rises, so the difference rises with temperature and holds the latch current
+within 127 to 171 µA at tt over the supply and temperature ranges. R3's low-value skew also
+lifts the current at the corners with fast devices and low-value resistors, where the top of
+the steering needs the most. MN2 runs under a cascode MNC, whose gate sits on two NMOS diodes
+(MV1, MV2) fed one unit by MPV, and MS2 is wide enough that MS3 passes no current once the
+reference runs, so the latch current moves by 5 to 6% over the supply range. A start-up
+branch (MS1 to MS3) pulls the PMOS gate down while VGREF is low.
 
 The reference runs at a unit of 1/120 of a latch. The tails are set by replicas MD1 and MD2,
 each a twelfth of a tail device, under replicas MC1 and MC2 of the clock branch. The gates of
@@ -47,26 +53,25 @@ of it. The pair tail MNT and its diode MND are cascoded from VREF, which holds b
 pair's common source up to about 0.84 V at Vcnt = vdd.
 
 VREF is the source of MZ (3 µm × 1.8 µm), a PMOS diode to VSS with its NWell on its source,
-fed with two units of the reference by MPZ. It has no path to VDD, and MZ runs near the
-current density at which its V_SG holds still over temperature at the reference's current,
-which rises with temperature. A Vcnt setting therefore steers the latches to about the same x
-at every supply and temperature of its process, so that the settings of a die calibrated at
-1.2 V and 27 °C serve it over the supply and temperature ranges. The table gives VREF at each
-corner and crossing of supply and temperature, at Vcnt = 0 V (`python -m thalcml prescaler
-spread --record` at 69ab65f).
+fed with two units of the reference by MPZ. It has no path to VDD, so a Vcnt setting steers
+the latches to about the same x at every supply of its process. V_SG of MZ falls with
+temperature faster than the reference's current raises it, so VREF is highest cold. The table
+gives VREF at each corner and crossing of supply and temperature, at Vcnt = 0 V (`python -m
+thalcml prescaler spread --record` at 05cf6a4).
 
 | process | corner (V) | crossings of supply and temperature (V) | least to greatest (V) | spread (mV) |
 |---|---|---|---|---|
-| tt | 0.5156 | tt_hot_lv 0.5058, tt_hot_hv 0.5208, tt_cold_lv 0.5035, tt_cold_hv 0.5219 | 0.5035 to 0.5219 | 18.4 |
-| ss | 0.5358 | ss_cold 0.5369, ss_hot_hv 0.5515, ss_cold_hv 0.5566 | 0.5358 to 0.5566 | 20.8 |
-| ff | 0.4835 | ff_hot_lv 0.4747, ff_cold_lv 0.4678, ff_hot_hv 0.4890 | 0.4678 to 0.4890 | 21.1 |
+| tt | 0.5193 | tt_hot_lv 0.4952, tt_hot_hv 0.4991, tt_cold_lv 0.5217, tt_cold_hv 0.5257 | 0.4952 to 0.5257 | 30.5 |
+| ss | 0.5356 | ss_cold 0.5662, ss_hot_hv 0.5399, ss_cold_hv 0.5708 | 0.5356 to 0.5708 | 35.2 |
+| ff | 0.4790 | ff_hot_lv 0.4532, ff_cold_lv 0.4733, ff_hot_hv 0.4569 | 0.4532 to 0.4790 | 25.8 |
 
-Most of the spread comes with the supply, through the reference's own current: at 125 °C and tt
-a latch carries 174.6 µA at 1.08 V and 199.3 µA at 1.32 V, and VREF follows by 15 mV. The
-crossings of passives against transistors put VREF at 0.5630 V (ss_rbcs) and 0.4762 V (ff_rwcs).
+The crossings of passives against transistors put VREF at 0.5491 V (ss_rbcs) and 0.4793 V
+(ff_rwcs). The settings of a die calibrated at 1.2 V and 27 °C serve it over the supply and
+temperature ranges because the band rule's guard holds the lock edges that each crossing
+moves (Bands and lock).
 
-The bias and the clock level shift draw 41.2 µA at tt at most over Vcnt (`python -m thalcml
-prescaler spread --record` at 69ab65f).
+The bias and the clock level shift draw 43.6 µA at tt at most over Vcnt (`python -m thalcml
+prescaler spread --record` at 05cf6a4).
 
 ## Clock level shift
 
@@ -98,13 +103,13 @@ The free-run bench (`benches/prescaler_freerun.sp` with `prescaler_freerun_post.
 VDD from 0 V in 10 ns at each of 13 Vcnt points from 0 to vdd, with the clock inputs at rest,
 kicks the outputs at 150 ns and runs 60 cycles. Each point runs with a step of at most a 48th
 of its own period, taken from the point before it and checked on the run. The figures below
-are the run of `signoff run signoff/prescaler.toml` at 643c7be.
+are the run of `signoff run signoff/prescaler.toml` at 26d049b.
 
 | corner | points oscillating | fmin (GHz) | fmax (GHz) | span | supply current, most (µA) | over Vcnt | clock gate drift (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | 0.474 | 1.670 | 3.52 | 320.9 | 1.98% | 1.3 |
-| ss | 13 | 0.470 | 1.542 | 3.28 | 339.6 | 2.46% | 1.2 |
-| ff | 13 | 0.493 | 1.796 | 3.64 | 343.5 | 2.17% | 1.1 |
+| tt | 13 | 0.464 | 1.681 | 3.62 | 333.9 | 1.92% | 1.4 |
+| ss | 13 | 0.470 | 1.542 | 3.28 | 340.3 | 2.45% | 1.3 |
+| ff | 13 | 0.508 | 1.780 | 3.50 | 327.9 | 2.24% | 1.1 |
 
 The supply current is at least 14% under its limit of 400 µA at every corner, and the span is
 at least 3 at every corner, with 9% to spare at ss.
@@ -112,54 +117,52 @@ at least 3 at every corner, with 9% to spare at ss.
 The latch current, I·R_L and gm·R_L that the bias gives at every corner and crossing are in
 `doc/sizing.md` (Bias on the whole prescaler at every corner). The sizing takes the current
 of the reference at each corner from a characterisation of the reference as drawn, with its
-start-up branch (`python -m thalcml.devchar`), so the latch current lies within 2.1% of the
-sizing's at tt, ss and ff and within 3.6% at the crossings. gm·R_L lies between 1.43 and 1.54
-at the locked corners. The reference gives the most current of the locked corners at ss, and at the crossings the latch current runs from 83.0 µA at
-ss and −40 °C to 236.7 µA at ff, 1.32 V and 125 °C (`python -m thalcml prescaler spread
---record` at 69ab65f).
+cascode and start-up branch (`python -m thalcml.devchar`), so the latch current lies within
+2.2% of the sizing's at tt, ss and ff and within 3.9% at the crossings. gm·R_L lies between
+1.37 and 1.53 at the locked corners. The reference gives the most current of the locked
+corners at ss, and at the crossings the latch current runs from 122.0 µA at ss, 1.08 V and
+−40 °C to 189.2 µA at ff, 1.32 V and 125 °C (`python -m thalcml prescaler spread --record` at
+05cf6a4).
 
 ### Supply current at the hot crossings
 
-The constant-gm reference's current rises as 1/(µ·R1²), so it rises with temperature and as
-the low-value resistors fall, and the reference's own current rises by about 15% over the supply
-range. At 125 °C the block draws more than 400 µA free-running at tt_hot_lv (404.2 µA),
-tt_hot_hv (459.6 µA), ff_hot_lv (482.8 µA) and ff_hot_hv (543.4 µA), and at ss_rbcs (417.6 µA)
-(`python -m thalcml crossings prescaler` at 643c7be). `tests/test_crossing_current.py` keeps
-tt_hot_lv, tt_hot_hv and ff_hot_hv as listed misses, and ff_hot_lv and ss_rbcs stand on their
-crossing rows of `signoff/pending`.
+The top of the steering needs more latch current hot than cold. On the whole prescaler x_max
+stops at 143.6 µA a latch and oscillates from 152.6 µA at tt_hot_lv, and from 160.2 µA at
+tt_hot_hv, while at ff, 1.32 V and −40 °C it oscillates from 134.6 µA and at ff_hot_lv from
+181.1 µA (runs of the free-run deck's top point on copies of the netlist with earlier variants
+of this bias, the cascode and R2 without R3, and R1 scaled, not kept as a record). The bias therefore gives each latch 163.4 µA at tt_hot_lv and
+170.8 µA at tt_hot_hv, where the block draws at most 374.6 and 394.1 µA free-running and
+dividing, and 140.9 µA at ff (`python -m thalcml crossings prescaler` at 26d049b, `python -m
+thalcml prescaler spread --record` at 05cf6a4).
 
-Attempts 12 to 14 of `doc/redesign.toml` (also in `doc/sizing.md`) were not kept. Removing the
-reference's supply dependence (attempt 12) brings tt_hot_lv and tt_hot_hv under 400 µA but
-lowers the current at tt and ff, where the top free-run points then stop. A latch current held
-flat over temperature (attempt 13) brings every corner and crossing under 400 µA, but the top
-points stop at the hot crossings, and the same law 20% higher (attempt 14) keeps them but draws
-404 µA at tt and 436 µA at ff. With the tails held by the bench at x = 1.6, the top of the
-steering, the MS-DFF oscillates at ff_hot_lv and ff_hot_hv from 175 µA a latch and at tt_hot_lv
-and tt_hot_hv from 160 µA, so with these latch sizes the two latches alone need about 350 µA at
-ff and 125 °C. The row is out of reach there, and the lever left is more gm a microampere in
-the latch.
+At ff and 125 °C the block draws 415.9 µA at 1.08 V and 438.2 µA at 1.32 V free-running. With
+these latch sizes the two latches alone need about 355 µA there, so the block with its bias
+draws about 410 µA, and the row is out of reach (attempts 12 to 15 of `doc/redesign.toml`, also
+in `doc/sizing.md`). `tests/test_crossing_current.py` keeps ff_hot_hv as a listed miss, and
+ff_hot_lv stands on its crossing row of `signoff/pending`. The lever left is more gm a
+microampere in the latch.
 
 ## Bands and lock
 
 Each die is calibrated once at 1.2 V and 27 °C. The band rule turns that die's own free-run
 frequencies at the 13 Vcnt points (a point at which it does not oscillate is left out) into its
 three fixed settings and two handovers. `design/bands.toml` (generated by `python -m
-thalcml.bands` at 643c7be) holds this calibration for a die of each process without mismatch,
+thalcml.bands` at f4d4c1b) holds this calibration for a die of each process without mismatch,
 with its own resistor and capacitor skews. It does not give the settings of another die: a die
-with mismatch takes its own, as the ss dice of seeds 1 to 40 take setting 1 anywhere from 0 to
-0.480 V where the ss row gives 0.405 V, and two of them get none (Dice with mismatch, below).
+with mismatch takes its own, as the ss dice of seeds 1 to 40 take setting 1 anywhere from 0.448
+to 0.501 V where the ss row gives 0.464 V, and four of them get none (Dice with mismatch, below).
 The x of a real die cannot be measured, so the rule takes it at each Vcnt from the DC steering
 sweep of the schematic at the die's process. The lock range around 2·f_free comes from the tt
-lock characterisation (`design/lockchar.toml`, `python -m thalcml.lockchar` at 8ddb332), as
-ratios against x, found by bisection on the lock bench's run. At x up to 0.15 the range reaches
-past both ends of the search (0.35 and 1.6 times 2·f_free), and from x = 1.18 up it narrows to
-0.57 to 1.27 times 2·f_free and then to 0.67 to 1.21. The table names the digests of
+lock characterisation (`design/lockchar.toml`, `python -m thalcml.lockchar` on the netlist of
+05cf6a4), as ratios against x, found by bisection on the lock bench's run. At x up to 0.15 the
+range reaches past both ends of the search (0.35 and 1.6 times 2·f_free), and from x = 1.15 up
+it narrows to 0.56 to 1.29 times 2·f_free and then to 0.66 to 1.21. The table names the digests of
 `design/sizes.toml` and of the prescaler netlist it was made from, and a test fails when they
 differ from the built files.
 
 A setting chosen at 1.2 V and 27 °C must still lock its band at every supply and temperature
 of its process, so each predicted edge is scaled by a guard taken from `design/edgemove.toml`
-(`python -m thalcml.edgemove` at 464cfb1). That characterisation finds, by bisection on the lock
+(`python -m thalcml.edgemove` at 6b45893). That characterisation finds, by bisection on the lock
 bench's run, the lock edges at ten Vcnt from 0 to 0.8 V at the calibration point, at the
 process's corner and at its crossings, and the guard factor of an edge is how far it moves from
 the calibration point. The rule takes the greatest movement over the process's corner and its
@@ -169,68 +172,71 @@ the characterisation, which is made once and committed.
 
 | Vcnt (V) | 0.4 | 0.45 | 0.5 | 0.55 | 0.6 | 0.65 | 0.7 | 0.8 |
 |---|---|---|---|---|---|---|---|---|
-| tt: lower edge up, upper edge down | 1.00, 1.00 | 1.20, 0.98 | 1.60, 0.97 | 1.24, 0.97 | 1.09, 0.90 | 1.08, 0.85 | 1.10, 0.84 | 1.17, 0.81 |
-| ss: lower edge up, upper edge down | 1.00, 1.00 | 1.00, 1.00 | 1.30, 1.00 | 1.55, 0.98 | 1.27, 0.96 | 1.16, 0.89 | 1.19, 0.88 | 1.24, 0.87 |
-| ff: lower edge up, upper edge down | 1.24, 1.00 | 1.52, 0.97 | 1.29, 0.97 | 1.08, 0.95 | 1.03, 0.88 | 1.11, 0.85 | 1.14, 0.87 | 1.19, 0.86 |
+| tt: lower edge up, upper edge down | 1.00, 1.00 | 1.44, 1.00 | 1.80, 0.97 | 1.41, 0.99 | 1.21, 0.96 | 1.16, 0.95 | 1.35, 0.95 | 1.36, 0.95 |
+| ss: lower edge up, upper edge down | 1.00, 1.00 | 1.00, 1.00 | 1.44, 1.00 | 1.67, 0.99 | 1.61, 0.96 | 1.27, 0.93 | 1.24, 0.93 | 1.25, 0.93 |
+| ff: lower edge up, upper edge down | 1.63, 1.00 | 1.77, 0.96 | 1.31, 1.00 | 1.12, 0.97 | 1.24, 0.96 | 1.15, 0.94 | 1.19, 0.94 | 1.19, 0.95 |
 
-At 0 and 0.35 V the factors are 1.00, because there the search reached its far ends at both
-the calibration point and the conditions. The lower edge moves up most at low supply and
-125 °C (tt_hot_lv, the ss corner, ff_hot_lv), where the steering is least steep, and the upper
-edge comes down most at −40 °C (tt_cold_lv, ss_cold, ff_cold_lv). Near VREF, where x is
-steepest, the lower edge moves by up to 1.6 times.
+At 0 V the factors are 1.00, because there the search reached its far ends at both the
+calibration point and the conditions (at 0.35 V also for tt and ss, and ff's lower edge moves up
+by 1.04). VREF is lowest at 125 °C, so there a setting steers to a higher x, and the lower edge
+moves up most near VREF, where x is steepest, by up to 1.8 times. The upper edge comes down by
+at most 7%, because the latch current now changes little from 27 °C to −40 °C.
 
 | process | settings (V) | handovers (GHz) | guarded ranges (GHz) | least guarded margin |
 |---|---|---|---|---|
-| tt | 0.368, 0.490, 0.595 | 1.3, 2.1 | 0.36–1.66, 0.95–2.68, 1.80–3.37 | 12.3% |
-| ss | 0.405, 0.512, 0.600 | 1.1, 1.7 | 0.33–1.49, 0.71–2.31, 1.53–3.18 | 6.1% |
-| ff | 0.260, 0.443, 0.544 | 1.3, 2.2 | 0.36–1.66, 0.95–2.79, 1.66–3.74 | 24.6% |
+| tt | 0.403, 0.499, 0.586 | 1.4, 2.3 | 0.39–1.71, 1.13–2.75, 1.87–3.55 | 18.5% |
+| ss | 0.464, 0.568, 0.689 | 1.5, 2.5 | 0.42–1.72, 1.30–2.84, 2.19–3.37 | 12.5% |
+| ff | 0, 0.415, 0.497 | 1.3, 2.0 | 0.38–1.72, 0.95–2.54, 1.52–3.72 | 23.9% |
 
 The crossings of passives against transistors hold resistors and capacitors of the other skew
 than their process's, so they are other dice, and they are not in the guard. They move the lower
-edge of ss up by as much as 2.29 times (ss_rbcs), and are judged by their own lock runs with the
+edge of ss up by as much as 2.55 times (ss_rbcs), and are judged by their own lock runs with the
 settings of their process in `doc/crossings.md`.
 
 The lock bench (`benches/prescaler_lock.py` on `benches/prescaler_lock.sp`) runs each of the 26
 grid points of the lock row at the corner's own supply and temperature with the band's setting,
 and both settings at a handover, from the operating point with the time-zero check of the iq
-bench. The figures below come from `signoff run signoff/prescaler.toml` at 643c7be. Each of
+bench. The figures below come from `signoff run signoff/prescaler.toml` at 26d049b. Each of
 the 78 runs gives a value, and every grid point locks at tt, ss and ff.
 
 | corner | setting 1 | setting 2 | setting 3 | grid points locked | most supply current while dividing (µA) |
 |---|---|---|---|---|---|
-| tt | 0.368 V: 0.5 to 1.3 GHz, all 9 locked | 0.490 V: 1.3 to 2.1 GHz, all 9 locked | 0.595 V: 2.1 to 3 GHz, all 10 locked | 26 of 26 | 320.6 (2.1 GHz) |
-| ss | 0.405 V: 0.5 to 1.1 GHz, all 7 locked | 0.512 V: 1.1 to 1.7 GHz, all 7 locked | 0.600 V: 1.7 to 3 GHz, all 14 locked | 26 of 26 | 338.1 (1.9 GHz) |
-| ff | 0.260 V: 0.5 to 1.3 GHz, all 9 locked | 0.443 V: 1.3 to 2.2 GHz, all 10 locked | 0.544 V: 2.2 to 3 GHz, all 9 locked | 26 of 26 | 343.3 (2.3 GHz) |
+| tt | 0.403 V: 0.5 to 1.4 GHz, all 10 locked | 0.499 V: 1.4 to 2.3 GHz, all 10 locked | 0.586 V: 2.3 to 3 GHz, all 8 locked | 26 of 26 | 333.2 (2.3 GHz) |
+| ss | 0.464 V: 0.5 to 1.5 GHz, all 11 locked | 0.568 V: 1.5 to 2.5 GHz, all 11 locked | 0.689 V: 2.5 to 3 GHz, all 6 locked | 26 of 26 | 340.7 (2.5 GHz) |
+| ff | 0 V: 0.5 to 1.3 GHz, all 9 locked | 0.415 V: 1.3 to 2.0 GHz, all 8 locked | 0.497 V: 2.0 to 3 GHz, all 11 locked | 26 of 26 | 326.1 (2.0 GHz) |
 
 A handover point is run by both settings and counts once in the grid points locked. The supply
-current stays under the row's 400 µA at every point, with 14% to spare at ff. At each crossing
+current stays under the row's 400 µA at every point, with 14% to spare at ss. At each crossing
 of supply and temperature every grid point locks with the settings of its process, both
 settings at a handover (the lock bench's deck and judge through `thalcml.edgemove.locks` at
-62b5653, 280 runs, not kept as a record); `doc/crossings.md` keeps four points of each crossing.
+26d049b, 280 runs at the ten crossings of supply and temperature, not kept as a record);
+`doc/crossings.md` keeps four points of each crossing.
 
 ### Dice with mismatch
 
-A die with mismatch is calibrated as a die is (`thalcml.bands.die`): the free-run deck at its 13
-points at 1.2 V and 27 °C with the kit's mismatch sections and the sample's seed, x from the
-same sample's DC steering sweep as the mean of the two latches, which mismatch sets a few
-percent apart, and the band rule with the lock characterisation and the guard of the table. A
-point at which the die does not oscillate is left out. The rule keeps every setting under
-1.08 V, the least supply, because Vcnt runs from 0 to vdd. `python -m thalcml.dice` runs such a
-die's setting 1 at 0.5 GHz and its setting 3 at 3 GHz at the process's corner, on the lock
-bench's deck and judge.
+A die with mismatch is calibrated from its own free-run points as a die is, but with its own x
+from its DC steering sweep, which a real die cannot give (`thalcml.bands.die`): the free-run
+deck at its 13 points at 1.2 V and 27 °C with the kit's mismatch sections and the sample's seed,
+x from the same sample's sweep as the mean of the two latches, which mismatch sets a few percent
+apart, and the band rule with the lock characterisation and the guard of the table. A point at
+which the die does not oscillate is left out. The rule keeps every setting under 1.08 V, the
+least supply, because Vcnt runs from 0 to vdd. `python -m thalcml.dice` runs such a die's
+setting 1 at 0.5 GHz and its setting 3 at 3 GHz at the process's corner, on the lock bench's
+deck and judge.
 
-Of the ss dice of seeds 1 to 40 (`python -m thalcml.dice ss 1 40 --jobs 8` at c98d975), 38 get
-three settings from their own calibration, and each of those locks 0.5 GHz with its setting 1
-and 3 GHz with its setting 3 at ss. Setting 1 lies from 0 to 0.480 V, and setting 3 from 0.600 V
-to 1.080 V where the die's x_max lies low.
+Of the ss dice of seeds 1 to 40 (`python -m thalcml.dice ss 1 40 --jobs 4` at 26d049b), 36 get
+three settings from their own calibration. Each of those locks 3 GHz with its setting 3 at ss,
+and 35 lock 0.5 GHz with their setting 1. Sample 1's setting 1 (0.478 V) does not, while the
+die locks 0.5 GHz at ss from 0.44 to 0.47 V (`thalcml:miss:test_own_setting_1_divides_the_low_end`).
+Setting 1 lies from 0.448 to 0.501 V, and setting 3 from 0.600 V to 1.080 V where the die's
+x_max lies low. Each of samples 1 to 10 that gets settings also locks 0.5 GHz with its setting 1
+and 3 GHz with its setting 3 at ss, 1.08 V, −40 °C (lock-bench runs of the samples at 26d049b,
+not kept as a record).
 
-Samples 9 and 38 get no settings: the rule predicts no Vcnt to lock past 2.989 and 2.969 GHz
-at ss (`thalcml:miss:test_own_calibration_gives_settings`). Both lock 3 GHz at ss, ss_cold and
-ss_hot_hv at each Vcnt tried from 0.65 to 1.08 V, and sample 9's upper edge at 0.8 V lies at
-3.25 GHz at ss_cold (lock-bench runs of the samples at 10366f2, not kept as a record). Mismatch
-of the steering mirrors puts their x_max at 1.16 and 1.38, where the die without mismatch
-reaches 1.59, and the guard, taken at the Vcnt of the die without mismatch, expects the upper
-edge to come down by as much as it does there.
+Samples 5, 22, 35 and 38 get no settings. At 1.2 V and 27 °C their free-run points up to
+Vcnt = 0.4 V, near x_min, do not keep oscillating, so no calibration point lies near 0.5 GHz, and
+the rule finds no Vcnt to lock from 0.5 GHz up to 0.507 to 0.532 GHz
+(`thalcml:miss:test_own_calibration_gives_settings[5]`).
 
 ### Margin at the handovers
 
@@ -243,20 +249,21 @@ most 16 steps (0.8 GHz). The margin is the distance of the last locked frequency
 handover, as a fraction of the handover frequency. The edge itself lies before the next point
 run, so the true margin is up to one step (2% to 4%) above the figure given, and a margin marked
 ≥ was still locked at the 16th step. The figures below come from `python -m thalcml.handover` at
-643c7be (recorded in `doc/handover_margin.toml`).
+cc93922 (recorded in `doc/handover_margin.toml`).
 
 | corner | handover (GHz) | lower setting (V) | its far edge (GHz) | margin | upper setting (V) | its far edge (GHz) | margin | 5% on both sides |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.3 | 1: 0.368 | 2.05 | +57.7% | 2: 0.490 | 0.50 | ≥ +61.5% | met |
-| tt | 2.1 | 2: 0.490 | 2.75 | +31.0% | 3: 0.595 | 1.65 | +21.4% | met |
-| ss | 1.1 | 1: 0.405 | 1.90 | ≥ +72.7% | 2: 0.512 | 0.75 | +31.8% | met |
-| ss | 1.7 | 2: 0.512 | 2.50 | ≥ +47.1% | 3: 0.600 | 1.45 | +14.7% | met |
-| ff | 1.3 | 1: 0.260 | 2.10 | ≥ +61.5% | 2: 0.443 | 0.50 | ≥ +61.5% | met |
-| ff | 2.2 | 2: 0.443 | 2.75 | +25.0% | 3: 0.544 | 1.70 | +22.7% | met |
+| tt | 1.4 | 1: 0.403 | 2.15 | +53.6% | 2: 0.499 | 0.60 | ≥ +57.1% | met |
+| tt | 2.3 | 2: 0.499 | 2.80 | +21.7% | 3: 0.586 | 1.55 | +32.6% | met |
+| ss | 1.5 | 1: 0.464 | 2.20 | +46.7% | 2: 0.568 | 1.20 | +20.0% | met |
+| ss | 2.5 | 2: 0.568 | 2.95 | +18.0% | 3: 0.689 | 1.95 | +22.0% | met |
+| ff | 1.3 | 1: 0 | 2.10 | ≥ +61.5% | 2: 0.415 | 0.50 | ≥ +61.5% | met |
+| ff | 2.0 | 2: 0.415 | 2.50 | +25.0% | 3: 0.497 | 1.20 | ≥ +40.0% | met |
 
-A bisection at 0.01 GHz over the same span, for setting 1 at tt from 1.3 to 2.1 GHz, puts the
-last locked frequency at 2.09 GHz, inside the scan's interval from 2.05 GHz (locked) to
-2.10 GHz (not locked).
+Lock runs at 0.01 GHz steps over the same span, for setting 1 at tt from 2.16 to 2.20 GHz, put
+the last locked frequency at 2.16 GHz, inside the scan's interval from 2.15 GHz (locked) to
+2.20 GHz (not locked) (the lock bench's deck and judge through `thalcml.edgemove.locks` on the
+netlist of 05cf6a4, not kept as a record).
 
 ## I/Q error
 
@@ -267,41 +274,42 @@ of 96 input cycles, with a step of at most a 48th of the input period, at the ba
 and the divider must hold lock in the window, or the run fails. The error pairs each crossing
 of I with the next crossing of Q in the same direction over the last 16 output cycles, and the
 worse of the rising and falling edges is reported. The supply current is the mean over the
-window. The figures below come from `signoff run signoff/prescaler.toml` at 643c7be, for the
+window. The figures below come from `signoff run signoff/prescaler.toml` at 26d049b, for the
 corners and the 30 samples at tt.
 
 | corner | Vcnt (V) | error (°) | supply current (µA) |
 |---|---|---|---|
-| tt | 0.490 | 0.000 | 317.2 |
-| ss | 0.600 | 0.000 | 338.1 |
-| ff | 0.443 | 0.000 | 338.8 |
+| tt | 0.499 | 0.000 | 330.3 |
+| ss | 0.568 | 0.000 | 337.8 |
+| ff | 0.415 | 0.000 | 322.5 |
 
 Without mismatch the outputs lie in quadrature to better than 0.001° at every corner. Over the
 30 mismatch samples at tt every sample gives a value, and the design does not meet the I/Q row
 yet. The mean of each figure over the samples is given beside its spread. The kit draws each
 resistor's mismatch with a mean of one standard deviation (`thalcml:find:resistor_mismatch_mean`),
-which moves the mean latch current by about 0.1%.
+which lowers R1 + R3 − R2 by about 0.9% on the mean through R2 and raises the mean latch current
+by up to 1.7%.
 
 | figure over 30 samples at tt | value | row |
 |---|---|---|
 | samples above 4° | 6 (samples 1, 4, 18, 22, 25, 27) | iq_error, at most 4° |
-| error | worst 7.15° (sample 4), mean 2.88°, σ 1.76° | |
-| supply current in the window | mean 320.8 µA, σ 6.4%, least 269.6 µA, most 351.8 µA (sample 9) | supply_current_mismatch, at most 400 µA |
-| supply current at time zero | mean 318.9 µA (1.8% over `thalcml.startup`), least 268.2 µA, most 349.4 µA | |
-| reference gate at time zero | mean 0.2905 V, σ 4.7 mV, least 0.2820 V, most 0.2991 V | |
+| error | worst 6.85° (sample 4), mean 2.86°, σ 1.70° | |
+| supply current in the window | mean 339.8 µA, σ 6.8%, least 285.7 µA, most 389.4 µA (sample 9) | supply_current_mismatch, at most 400 µA |
+| supply current at time zero | mean 337.7 µA (3.4% over `thalcml.startup`), least 284.2 µA, most 386.3 µA | |
+| reference gate at time zero | mean 0.2603 V, σ 5.7 mV, least 0.2476 V, most 0.2711 V | |
 | samples failing the time-zero check | none | |
 
 Two fresh sets of 30 samples (`signoff sim signoff/prescaler.toml iq --schematic --corner tt
---samples 30` with `--seed 1001` and `--seed 2001` at 4c28010, seeds 10010001 to 10010030 and
-20010001 to 20010030) read the same way. Every sample of the three sets draws less than 380 µA,
-5% under the row's limit, so the row supply_current_mismatch is met on the schematic with the
-margins of the plan. The I/Q row misses on each set.
+--samples 30` with `--seed 1001` and `--seed 2001` at 26d049b, seeds 10010001 to 10010030 and
+20010001 to 20010030) read the same way. Every sample of the three sets draws less than 400 µA,
+so the row supply_current_mismatch is met on the schematic, but the most, 389.4 µA, lies only
+2.7% under the limit, where the plan keeps 5% at the corners. The I/Q row misses on each set.
 
 | set of 30 at tt | samples above 4° | worst error (°) | mean and σ of the error (°) | supply current, mean and most (µA) |
 |---|---|---|---|---|
-| fixed seeds | 6 | 7.15 | 2.88, 1.76 | 320.8, 351.8 |
-| `--seed 1001` | 10 | 6.57 | 3.35, 1.93 | 317.9, 366.7 |
-| `--seed 2001` | 10 | 7.42 | 2.97, 1.68 | 318.5, 346.0 |
+| fixed seeds | 6 | 6.85 | 2.86, 1.70 | 339.8, 389.4 |
+| `--seed 1001` | 9 | 6.89 | 3.32, 1.94 | 333.3, 375.3 |
+| `--seed 2001` | 9 | 7.16 | 2.94, 1.70 | 329.2, 369.6 |
 
 ## Time-zero check
 
@@ -313,40 +321,41 @@ more than 50% off fails as not running. The bound was set between the two states
 
 The running state was read from every run of the iq and lock benches above, from two fresh
 sets of 30 samples at tt (`signoff sim signoff/prescaler.toml iq --schematic --corner tt
---samples 30 --seed 1001`, and `--seed 2001`, at 643c7be) and from the iq bench at the
-crossings (`python -m thalcml crossings prescaler` at 643c7be).
+--samples 30 --seed 1001`, and `--seed 2001`, at 26d049b) and from the iq bench at the
+crossings (`python -m thalcml crossings prescaler` at 26d049b).
 
 | running state | runs | supply current at time zero (µA) | off (%) | VGREF at time zero (V) | off (%) |
 |---|---|---|---|---|---|
-| tt, 30 mismatch samples | iq | 268.2 to 349.4, mean 318.9 | 0.3 to 14.4, mean 5.5 | 0.2820 to 0.2991, mean 0.2905 | 0.0 to 3.1, mean 1.4 |
-| tt, two fresh sets of 30 (`--seed 1001`, `--seed 2001`) | iq | 260.5 to 363.5, means 316.0 and 316.7 | 0.3 to 16.8, means 5.1 and 3.7 | 0.2764 to 0.3024, means 0.2903 and 0.2914 | 0.0 to 5.0, means 1.3 and 1.2 |
-| tt, ss, ff | iq | 315.4, 335.5, 337.1 | 0.7, 0.1, 1.0 | 0.2901, 0.2741, 0.2897 | 0.3, 0.4, 0.1 |
-| tt, ss, ff, 78 grid points | lock | 313.7 to 341.7 | at most 2.4 | 0.2741 to 0.2901 | at most 0.4 |
-| the twelve crossings (doc/crossings.md) | iq | 190.7 to 528.0 | at most 2.0 | 0.2013 to 0.3726 | at most 0.8 |
+| tt, 30 mismatch samples | iq | 284.2 to 386.3, mean 337.7 | 0.2 to 18.2, mean 5.7 | 0.2476 to 0.2711, mean 0.2603 | 0.0 to 4.6, mean 1.8 |
+| tt, two fresh sets of 30 (`--seed 1001`, `--seed 2001`) | iq | 287.9 to 372.1, means 331.2 and 327.3 | 0.2 to 13.9, means 5.0 and 5.1 | 0.2485 to 0.2727, means 0.2589 and 0.2579 | 0.0 to 5.2, means 1.4 and 1.9 |
+| tt, ss, ff | iq | 328.4, 335.1, 321.0 | 0.5, 0.4, 0.8 | 0.2577, 0.2230, 0.2599 | 0.6, 0.7, 0.3 |
+| tt, ss, ff, 78 grid points | lock | 320.2 to 338.5 | at most 1.8 | 0.2230 to 0.2599 | at most 0.7 |
+| the twelve crossings (doc/crossings.md) | iq | 276.5 to 424.6 | at most 2.2 | 0.1326 to 0.3626 | at most 1.0 |
 
 With a working start-up leg the zero-current state is no DC solution, so it was forced on a copy
 of the schematic with the start-up leg's fault patch (`tests/faults/bias_startup_open.patch`,
-MS3 cut from pref), at Vcnt = 0.65 V (`pytest tests/test_time_zero.py -s` at 4c28010). A
+MS3 cut from pref), at Vcnt = 0.65 V (`pytest tests/test_time_zero.py -s` at 350b54c). A
 `.nodeset` of VGREF at 0 V on that copy still converged to the running bias at tt, ss and ff
-(320.0, 337.0 and 322.2 µA), because ngspice's gmin stepping finds the running state. The state
+(332.9, 337.7 and 319.1 µA), because ngspice's gmin stepping finds the running state. The state
 was therefore forced by an `.ic` of VGREF at 0 V, which holds the node during the operating
-point and releases it at time zero. The reference (MP1) then carries 3 nA at tt against 2.29 µA
-running, and once released at ss VGREF stays under 25 mV and the supply current at 13.9 µA over
-20 ns. That current is drawn by the clock level shift and the start-up source.
+point and releases it at time zero. The reference (MP1) then carries 9 nA at tt against 2.38 µA
+running. At ss, 125 °C, MN2 leaks 0.12 µA with its gate at 0 V, which the mirrors copy into the
+tails, and once released VGREF stays under 25 mV and the supply current at 25.4 µA over 20 ns.
+The rest of the dead state's current is drawn by the clock level shift and the start-up source.
 
 | dead state | supply current at time zero (µA) | off (%) | VGREF at time zero (V) | off (%) |
 |---|---|---|---|---|
-| tt | 8.5 | 97.3 | 0 | 100 |
-| ss | 14.0 | 95.8 | 0 | 100 |
-| ff | 10.8 | 96.8 | 0 | 100 |
+| tt | 9.6 | 97.1 | 0 | 100 |
+| ss | 25.7 | 92.4 | 0 | 100 |
+| ff | 10.9 | 96.6 | 0 | 100 |
 
-The running states lie at most 16.8% off (a sample of a fresh set at tt), and the dead state at
-least 95.8% off, so the bound of 50% leaves 33 points to the running spread and 45 to the dead
-state. The startup rows keep their own 10% against `thalcml.startup`. The dead state at tt and ss
-is run by `tests/test_time_zero.py` on its own patched copy, and must fail the check. Note that
-on the patched copy at ff the running state draws 322.2 µA against the 343.1 µA of the design,
-because MS3 still passes 69 nA into VGREF in the running state at ff (its gate su at 0.55 V)
-and lifts the reference current by about 6% (`thalcml:miss:test_startup_leg_off_while_running[ff]`).
+The running states lie at most 18.2% off (a sample of the fixed seeds at tt), and the dead state
+at least 92.4% off, so the bound of 50% leaves 32 points to the running spread and 42 to the
+dead state. The
+startup rows keep their own 10% against `thalcml.startup`. The dead state at tt and ss is run by
+`tests/test_time_zero.py` on its own patched copy, and must fail the check. In the running
+state MS3 passes at most 17 nA (at ff, 0.7% of the reference current), and the patched copy at
+ff draws 319.1 µA against the 327.6 µA of the design.
 
 The share of each group of devices in the spread was found by rerunning the 30 samples with the
 mismatch of one group only (`python -m thalcml.mismatch_share`, the other devices at
@@ -381,8 +390,9 @@ two further sets of 30 (seeds 1001 to 1030 and 2001 to 2030, `python -m thalcml.
 (`python -m thalcml.allowance`), and the block within 4500 µm² at 1.6 times the device area
 (`python -m thalcml.areaplan`). Attempts 9 to 11 of `doc/redesign.toml`, also in `doc/sizing.md`,
 were not kept, so the sizes stay those of attempt 5. The figures of attempt 5 below were taken
-with the divider reference of VREF. With VREF from MZ the same sizes plan at 4299 µm² at 1.6
-times the devices with the MIM over the circuit (`python -m thalcml.areaplan` at 464cfb1), and
+with the divider reference of VREF. With the present bias the same latch and level-shift
+sizes plan at 4909 µm² at 1.6 times the devices with the MIM over the circuit, over the 4500 µm²
+of the redesign and under the limit of 5000 µm² (`python -m thalcml.areaplan` at 05cf6a4), and
 their I/Q figures are those of the section above.
 
 | figure | attempt 5 (kept) | 9 | 10 | 11 | target |

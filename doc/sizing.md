@@ -256,29 +256,29 @@ A beta-multiplier on an rppd: its current as the device characterisation gives i
 
 Each attempt below changes the sizes named with it, from the attempt before. Its figures come from the runs named with it, on the schematic.
 
-| figure | target | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| mismatch samples at tt above 4° | 0 of 30 | 6 | not run | 6 | 6 | not run | 6 | 3 | 4 | 6 | 0 | 0 | 0 | not run | not run | not run |
-| worst I/Q error over the samples (°) | at most 3.5 | 7.77 | not run | 7.99 | 8.32 | not run | 6.5 | 5.32 | 5.95 | 6.57 | 3.84 | 3.48 | 3.41 | not run | not run | not run |
-| worst I/Q error, seeds 1001 to 1030 (°) | at most 4 | not run | not run | not run | not run | not run | 6.33 | not run | not run | not run | 5.56 | 5.18 | 5.17 | not run | not run | not run |
-| worst I/Q error, seeds 2001 to 2030 (°) | at most 4 | not run | not run | not run | not run | not run | 5.79 | not run | not run | not run | 4.43 | 4.27 | 4.15 | not run | not run | not run |
-| σ of the I/Q error over the samples (°) |  | 1.86 | not run | 1.9 | 1.88 | not run | 1.58 | 1.27 | 1.26 | 1.59 | 0.953 | 0.884 | 0.873 | not run | not run | not run |
-| worst I/Q error at tt, ss and ff (°) | under 1 | 0 | not run | 0 | 0 | not run | 0 | 0 | not run | 0 | 0.002 | not run | not run | not run | not run | not run |
-| most supply current over the samples (µA) | at most 400 | 399.9 | not run | 372 | 347.4 | not run | 350.8 | 349.7 | 354.3 | 340.4 | 352 | 370.3 | 381.4 | not run | not run | not run |
-| σ of the supply current over the samples (%) |  | 7.74 | not run | 9.17 | 6.14 | not run | 6.4 | 6.42 | 6.38 | 6.12 | 6.43 | 6.39 | 6.37 | not run | not run | not run |
-| samples failing the time-zero check | 0 | 8 | not run | 10 | 3 | not run | 3 | 3 | 4 | 1 | 0 | 0 | 0 | not run | not run | not run |
-| supply current free-running at tt, most (µA) | at most 380 | 361.1 | 335.9 | 330.7 | not run | 313.3 | 319.1 | 319.2 | 319.8 | not run | 319.4 | 336.7 | 346.9 | 285 | 335 | 404 |
-| supply current free-running at ss, most (µA) | at most 380 | 353.9 | 325.7 | 325.7 | not run | 326.9 | 337.4 | 336.8 | 338.9 | not run | 337 | 356.9 | 367.7 | 329 | 306 | 367 |
-| supply current free-running at ff, most (µA) | at most 380 | 392.1 | 360.6 | 355.7 | not run | 320.9 | 342.7 | 343.3 | 343.2 | not run | 342.9 | 352.2 | 358.2 | 266 | 362 | 436 |
-| supply current free-running at ss_rbcs and ff_hot_lv, most (µA) | at most 400 | not run | not run | not run | not run | not run | 479.7 | not run | not run | not run | 481.3 | not run | 523.2 | 443 | 360 | 418 |
-| the bias's own current at tt, Vcnt = 0 (µA) | about 40 | 71.2 | 45.4 | 39.4 | 38.2 | not run | 33.6 | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| span at tt | at least 3.3 | 4.09 | 4.17 | 4.17 | not run | 3.4 | 3.5 | 2.9 | 4.37 | not run | 4.14 | 5.03 | 4.59 | 0 | 3.61 | 4.28 |
-| span at ss | at least 3.3 | 3.58 | 3.66 | 3.66 | not run | 3.12 | 3.26 | 2.57 | 4.11 | not run | 3.19 | 3.94 | 3.76 | 3.25 | 3.16 | 3.31 |
-| span at ff | at least 3.3 | 4.33 | 4.46 | 4.46 | not run | 0 | 3.67 | 3.05 | 4.71 | not run | 4.49 | 0 | 5.37 | 0 | 3.78 | 4.69 |
-| swing at 3 GHz at ss, 10 fF added on each output, locked (mVpp) | at least 300 | not run | not run | not run | not run | not run | 308.8 | not run | not run | not run | 284.1 | 4.3 | 1.7 | not run | not run | not run |
-| least clock gate amplitude over the input's | at least 0.90 | 0.91 | not run | not run | not run | 0.914 | 0.914 | 0.927 | not run | not run | 0.916 | not run | not run | not run | not run | not run |
-| MIM area, both sides (µm²) |  | 512 | 512 | 512 | 512 | 968 | 968 | 2312 | 968 | 968 | 2312 | 2312 | 2312 | not run | not run | not run |
-| block at 1.6 times the devices, MIM over the circuit (µm²) | at most 4500 | not run | not run | not run | not run | not run | 4464 | not run | not run | not run | 4716 | 4757 | 4749 | not run | not run | not run |
+| figure | target | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mismatch samples at tt above 4° | 0 of 30 | 6 | not run | 6 | 6 | not run | 6 | 3 | 4 | 6 | 0 | 0 | 0 | not run | not run | not run | 6 |
+| worst I/Q error over the samples (°) | at most 3.5 | 7.77 | not run | 7.99 | 8.32 | not run | 6.5 | 5.32 | 5.95 | 6.57 | 3.84 | 3.48 | 3.41 | not run | not run | not run | 6.85 |
+| worst I/Q error, seeds 1001 to 1030 (°) | at most 4 | not run | not run | not run | not run | not run | 6.33 | not run | not run | not run | 5.56 | 5.18 | 5.17 | not run | not run | not run | 6.89 |
+| worst I/Q error, seeds 2001 to 2030 (°) | at most 4 | not run | not run | not run | not run | not run | 5.79 | not run | not run | not run | 4.43 | 4.27 | 4.15 | not run | not run | not run | 7.16 |
+| σ of the I/Q error over the samples (°) |  | 1.86 | not run | 1.9 | 1.88 | not run | 1.58 | 1.27 | 1.26 | 1.59 | 0.953 | 0.884 | 0.873 | not run | not run | not run | 1.7 |
+| worst I/Q error at tt, ss and ff (°) | under 1 | 0 | not run | 0 | 0 | not run | 0 | 0 | not run | 0 | 0.002 | not run | not run | not run | not run | not run | 0 |
+| most supply current over the samples (µA) | at most 400 | 399.9 | not run | 372 | 347.4 | not run | 350.8 | 349.7 | 354.3 | 340.4 | 352 | 370.3 | 381.4 | not run | not run | not run | 389.4 |
+| σ of the supply current over the samples (%) |  | 7.74 | not run | 9.17 | 6.14 | not run | 6.4 | 6.42 | 6.38 | 6.12 | 6.43 | 6.39 | 6.37 | not run | not run | not run | 6.79 |
+| samples failing the time-zero check | 0 | 8 | not run | 10 | 3 | not run | 3 | 3 | 4 | 1 | 0 | 0 | 0 | not run | not run | not run | 0 |
+| supply current free-running at tt, most (µA) | at most 380 | 361.1 | 335.9 | 330.7 | not run | 313.3 | 319.1 | 319.2 | 319.8 | not run | 319.4 | 336.7 | 346.9 | 285 | 335 | 404 | 333.9 |
+| supply current free-running at ss, most (µA) | at most 380 | 353.9 | 325.7 | 325.7 | not run | 326.9 | 337.4 | 336.8 | 338.9 | not run | 337 | 356.9 | 367.7 | 329 | 306 | 367 | 340.3 |
+| supply current free-running at ff, most (µA) | at most 380 | 392.1 | 360.6 | 355.7 | not run | 320.9 | 342.7 | 343.3 | 343.2 | not run | 342.9 | 352.2 | 358.2 | 266 | 362 | 436 | 327.9 |
+| supply current free-running at ss_rbcs and ff_hot_lv, most (µA) | at most 400 | not run | not run | not run | not run | not run | 479.7 | not run | not run | not run | 481.3 | not run | 523.2 | 443 | 360 | 418 | 415.9 |
+| the bias's own current at tt, Vcnt = 0 (µA) | about 40 | 71.2 | 45.4 | 39.4 | 38.2 | not run | 33.6 | not run | not run | not run | not run | not run | not run | not run | not run | not run | 37.1 |
+| span at tt | at least 3.3 | 4.09 | 4.17 | 4.17 | not run | 3.4 | 3.5 | 2.9 | 4.37 | not run | 4.14 | 5.03 | 4.59 | 0 | 3.61 | 4.28 | 3.62 |
+| span at ss | at least 3.3 | 3.58 | 3.66 | 3.66 | not run | 3.12 | 3.26 | 2.57 | 4.11 | not run | 3.19 | 3.94 | 3.76 | 3.25 | 3.16 | 3.31 | 3.28 |
+| span at ff | at least 3.3 | 4.33 | 4.46 | 4.46 | not run | 0 | 3.67 | 3.05 | 4.71 | not run | 4.49 | 0 | 5.37 | 0 | 3.78 | 4.69 | 3.5 |
+| swing at 3 GHz at ss, 10 fF added on each output, locked (mVpp) | at least 300 | not run | not run | not run | not run | not run | 308.8 | not run | not run | not run | 284.1 | 4.3 | 1.7 | not run | not run | not run | 215.1 |
+| least clock gate amplitude over the input's | at least 0.90 | 0.91 | not run | not run | not run | 0.914 | 0.914 | 0.927 | not run | not run | 0.916 | not run | not run | not run | not run | not run | not run |
+| MIM area, both sides (µm²) |  | 512 | 512 | 512 | 512 | 968 | 968 | 2312 | 968 | 968 | 2312 | 2312 | 2312 | not run | not run | not run | 968 |
+| block at 1.6 times the devices, MIM over the circuit (µm²) | at most 4500 | not run | not run | not run | not run | not run | 4464 | not run | not run | not run | 4716 | 4757 | 4749 | not run | not run | not run | 4909 |
 
 0: As drawn before the redesign: tail replicas at 1/6 of a tail, the steering pair with the dump mirror MPC, MPE, MN1 1.35 um x 0.3 um, clock unit 2 um, MIM 16 um a side. Runs: iq: signoff sim signoff/prescaler.toml iq --schematic at fd25a94; free-run: signoff run signoff/prescaler.toml at dc15109; the bias's own current: python -m thalcml.prescaler spread at 0374964; clock gate amplitude: prescaler.clock_gains on the netlist of d3601f2.
 
@@ -309,6 +309,8 @@ Each attempt below changes the sizes named with it, from the attempt before. Its
 13: Not kept. The latch current from VREF over a 0.5 um x 220 um rppd, forced by an ideal amplifier (a VCVS of gain 1000) onto the source of an NMOS whose drain feeds a PMOS diode of four units, on whose gate MPT, MPF and MPD mirror; the reference keeps MPZ, and the rest stays. The latch current then holds within 129 to 160 uA over every corner and crossing, and the supply current within 256 uA (ss_cold) and 375 uA (ff_hot_hv), while the top free-run points stop at the hot crossings (6 to 9 of 13 oscillate at tt_hot_lv, tt_hot_hv, ff_hot_lv, ff_hot_hv and ss_rbcs), where the latch current is too small for gm R_L at x_max; at the cold crossings every point oscillates. The same with the amplifier drawn (an NMOS pair of 2 um x 1 um on a tail mirrored off VGREF, PMOS loads) gave the same operating points within 2 uA. Runs: free-run: benches/prescaler_freerun.sp through thalcml.spice at each corner and crossing on a copy of the netlist of 22a7f90 with the attempt's devices and the ideal amplifier; the amplifier drawn: DC operating points at each corner and crossing; neither kept as a record.
 
 14: Not kept. Attempt 13 with the rppd at 180 um, for about 20% more latch current. Every point of the sweep oscillates at tt, ss, ff and the hot crossings tried, but the supply current reads 404 uA at tt and 436 uA at ff, and at the hot crossings tt_hot_lv 390, tt_hot_hv 415, ff_hot_lv 418 and ff_hot_hv 446 uA. With the tails held by the bench at x = 1.6, the top of the steering, x_max oscillates from 175 uA a latch at ff_hot_lv and ff_hot_hv (not at 160 uA) and from 160 uA at tt_hot_lv and tt_hot_hv (not at 140 uA): with these latch sizes the two latches alone need about 350 uA at ff, 125 C, so the block with its bias cannot stay under 400 uA there. Runs: free-run: benches/prescaler_freerun.sp through thalcml.spice at tt, ss, ff and the hot crossings on a copy of the netlist of 22a7f90 with the attempt's devices and the ideal amplifier; the tails held: thalcml.bench.run_points at x = 1.6 and 140 to 210 uA a latch at 22a7f90; neither kept as a record.
+
+15: Kept. Against the supply current at the hot crossings and the latch current at ss, 1.08 V, -40 C: MN2 under a cascode MNC whose gate sits on two NMOS diodes fed one unit by MPV, MS2 at twice its width, MN1 and MN2 four times as wide (10.8 um and 43.2 um x 0.6 um), MN1 degenerated by R2 (rhigh, 1 x 8 um) and R3 (rsil, 0.5 x 200 um) in series with R1 (rppd, 57.5 um). The current is set by R1 + R3 - R2; R2 falls and R3 rises with temperature, and R3's low-value skew lifts the fast corners. The latch current runs from 122 uA at ss_cold to 171 uA at tt_hot_hv and 189 uA at ff_hot_hv, every free-run point oscillates at every corner and crossing, and every crossing of tt and ss draws under 400 uA, while ff at 125 C, where x_max needs about 180 uA a latch, draws 416 and 438 uA. 3 GHz at ss with 10 fF added on each output still does not lock (215.1 mVpp). The bias grows by about 610 um2 of plan at 1.6 times the devices. Runs: iq and free-run: signoff run signoff/prescaler.toml at 26d049b; the bias's own current: python -m thalcml prescaler spread --record at 05cf6a4; the crossings: python -m thalcml crossings prescaler at 26d049b; seeds 1001 to 1030 and 2001 to 2030: signoff sim signoff/prescaler.toml iq --schematic --corner tt --samples 30 --seed 1001 and --seed 2001 at 26d049b; 10 fF added: python -m thalcml.allowance ss 3 10 at 26d049b; area: python -m thalcml.areaplan at 05cf6a4.
 
 
 ## Headroom with the clock level shift
