@@ -25,17 +25,17 @@ startup bench probes the first three, and the layout will label all four.
 ## Bias
 
 The current reference is a constant-gm (β-multiplier) reference. MN2 (43.2 µm × 0.6 µm, four
-times MN1) sits on R1 (rppd, 0.5 µm × 57.5 µm) and R3 (rsil, 0.5 µm × 200 µm) in series, and
-MN1 (10.8 µm × 0.6 µm) on R2 (rhigh, 1 µm × 8 µm). The current is set by R1 + R3 − R2, about
-20.1 kΩ at tt (`doc/resistor_mismatch.toml`). A reference on rppd alone goes as 1/(µ·R²) and rises about 1.7 times from −40 °C to
-125 °C, which leaves too little latch current cold and too much hot. R2 falls with
-temperature and R3 rises, so the difference rises with temperature and holds the latch current
-within 127 to 171 µA at tt over the supply and temperature ranges. R3's low-value skew also
-lifts the current at the corners with fast devices and low-value resistors, where the top of
-the steering needs the most. MN2 runs under a cascode MNC, whose gate sits on two NMOS diodes
-(MV1, MV2) fed one unit by MPV, and MS2 is wide enough that MS3 passes no current once the
-reference runs, so the latch current moves by 5 to 6% over the supply range. A start-up
-branch (MS1 to MS3) pulls the PMOS gate down while VGREF is low.
+times MN1) sits on R1 (rppd, 0.5 µm × 57.5 µm) and R3 (rsil, 0.5 µm × 200 µm) in series, and MN1
+(10.8 µm × 0.6 µm) on R2 (rhigh, 1 µm × 8 µm). The current is set by R1 + R3 − R2, about 20.1 kΩ
+at tt (`doc/resistor_mismatch.toml`). A reference on rppd alone goes as 1/(µ·R²) and rises about
+1.7 times from −40 °C to 125 °C, which leaves too little latch current cold and too much hot. R2
+falls with temperature and R3 rises, so the difference rises with temperature and holds the
+latch current within 127 to 171 µA at tt over the supply and temperature ranges. R3's low-value
+skew also lifts the current at the corners with fast devices and low-value resistors, where the
+top of the steering needs the most. MN2 runs under a cascode MNC, whose gate sits on two NMOS
+diodes (MV1, MV2) fed one unit by MPV, and MS2 is wide enough that MS3 passes under 1% of the
+reference's current once it runs, so the latch current moves by 5 to 6% over the supply range. A
+start-up branch (MS1 to MS3) pulls the PMOS gate down while VGREF is low.
 
 The reference runs at a unit of 1/120 of a latch. The tails are set by replicas MD1 and MD2,
 each a twelfth of a tail device, under replicas MC1 and MC2 of the clock branch. The gates of
@@ -130,10 +130,11 @@ The top of the steering needs more latch current hot than cold. On the whole pre
 stops at 143.6 µA a latch and oscillates from 152.6 µA at tt_hot_lv, and from 160.2 µA at
 tt_hot_hv, while at ff, 1.32 V and −40 °C it oscillates from 134.6 µA and at ff_hot_lv from
 181.1 µA (runs of the free-run deck's top point on copies of the netlist with earlier variants
-of this bias, the cascode and R2 without R3, and R1 scaled, not kept as a record). The bias therefore gives each latch 163.4 µA at tt_hot_lv and
-170.8 µA at tt_hot_hv, where the block draws at most 374.6 and 394.1 µA free-running and
-dividing, and 140.9 µA at ff (`python -m thalcml crossings prescaler` at 26d049b, `python -m
-thalcml prescaler spread --record` at 05cf6a4).
+of this bias, the cascode and R2 without R3, and R1 scaled, not kept as a record). The bias
+therefore gives each latch 163.4 µA at tt_hot_lv and 170.8 µA at tt_hot_hv, where the block
+draws at most 374.6 and 394.1 µA free-running and dividing, and 140.9 µA at ff (`python -m
+thalcml crossings prescaler` at 26d049b, `python -m thalcml prescaler spread --record` at
+05cf6a4).
 
 At ff and 125 °C the block draws 415.9 µA at 1.08 V and 438.2 µA at 1.32 V free-running. With
 these latch sizes the two latches alone need about 355 µA there, so the block with its bias
@@ -180,7 +181,7 @@ At 0 V the factors are 1.00, because there the search reached its far ends at bo
 calibration point and the conditions (at 0.35 V also for tt and ss, and ff's lower edge moves up
 by 1.04). VREF is lowest at 125 °C, so there a setting steers to a higher x, and the lower edge
 moves up most near VREF, where x is steepest, by up to 1.8 times. The upper edge comes down by
-at most 7%, because the latch current now changes little from 27 °C to −40 °C.
+at most 7%.
 
 | process | settings (V) | handovers (GHz) | guarded ranges (GHz) | least guarded margin |
 |---|---|---|---|---|
@@ -226,8 +227,8 @@ deck and judge.
 
 Of the ss dice of seeds 1 to 40 (`python -m thalcml.dice ss 1 40 --jobs 4` at 26d049b), 36 get
 three settings from their own calibration. Each of those locks 3 GHz with its setting 3 at ss,
-and 35 lock 0.5 GHz with their setting 1. Sample 1's setting 1 (0.478 V) does not, while the
-die locks 0.5 GHz at ss from 0.44 to 0.47 V (`thalcml:miss:test_own_setting_1_divides_the_low_end`).
+and 35 lock 0.5 GHz with their setting 1. Sample 1's setting 1 (0.478 V) does not, while the die
+locks 0.5 GHz at ss from 0.44 to 0.47 V (`thalcml:miss:test_own_setting_1_divides_the_low_end`).
 Setting 1 lies from 0.448 to 0.501 V, and setting 3 from 0.600 V to 1.080 V where the die's
 x_max lies low. Each of samples 1 to 10 that gets settings also locks 0.5 GHz with its setting 1
 and 3 GHz with its setting 3 at ss, 1.08 V, −40 °C (lock-bench runs of the samples at 26d049b,
