@@ -118,16 +118,16 @@ def test_bias_allowance_of_a_garbled_record_fails(tmp_path):
         bench.bias_allowance_ua([spread_op("tt", 0.0, math.nan)], "tt")
     path = tmp_path / "spread_prescaler.toml"
     text = (ROOT / prescaler.SPREAD_RECORD).read_text()
-    path.write_text(text.replace("supply_ua = 313.602", 'supply_ua = "313.602"'))
-    with pytest.raises(prescaler.PrescalerError, match="supply_ua = '313.602' is not a float"):
+    path.write_text(text.replace("supply_ua = 326.475", 'supply_ua = "326.475"'))
+    with pytest.raises(prescaler.PrescalerError, match="supply_ua = '326.475' is not a float"):
         prescaler.read_spread(path)
 
 
 def test_bias_allowance_at_tt_by_hand():
-    # doc/spread_prescaler.toml at tt: 313.602 - 2 * 139.336 = 34.930 uA at Vcnt = 0,
-    # 319.070 - 2 * 139.479 = 40.112 at vdd/2 and 320.736 - 2 * 139.784 = 41.168 at vdd
+    # doc/spread_prescaler.toml at tt: 326.475 - 2 * 144.690 = 37.095 uA at Vcnt = 0,
+    # 331.881 - 2 * 144.742 = 42.397 at vdd/2 and 333.761 - 2 * 145.095 = 43.571 at vdd
     spread = prescaler.read_spread(ROOT / prescaler.SPREAD_RECORD)
-    assert bench.bias_allowance_ua(spread, "tt") == pytest.approx(41.168, abs=1e-3)
+    assert bench.bias_allowance_ua(spread, "tt") == pytest.approx(43.571, abs=1e-3)
 
 
 def test_closure_refuses_a_corner_missing_from_the_spread_before_running():
