@@ -232,10 +232,10 @@ def test_spread_record_round_trip_and_section(tmp_path):
     assert read == spreads()
     sizes = sizing.closed()
     text = "\n".join(sizing_report.spread_table(list(reversed(read)), sizes))
-    # by hand at tt, Vcnt = vdd/2: 120 uA over the sizing's 139.09 uA is 0.863, I*R_L is
+    # by hand at tt, Vcnt = vdd/2: 120 uA over the sizing's 144.667 uA is 0.829, I*R_L is
     # 120 uA * 2870.4 Ohm = 344 mV, and gm at 30 uA of the characterised w 6 um device is
     # 452.652 uS, times 2870.4 Ohm 1.299
-    row = "| tt | 0.6 | 0.600 | 120.0 | 120.0 | 139.1 | 0.863 | 360.0 | 2.870 | 344 | 1.299 |"
+    row = "| tt | 0.6 | 0.600 | 120.0 | 120.0 | 144.7 | 0.829 | 360.0 | 2.870 | 344 | 1.299 |"
     assert row in text
     # corners in the order of thalcml.spice, each by rising Vcnt
     assert text.index("| tt | 0 |") < text.index("| tt | 0.6 |") < text.index("| ss | 0 |")

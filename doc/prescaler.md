@@ -57,7 +57,7 @@ fed with two units of the reference by MPZ. It has no path to VDD, so a Vcnt set
 the latches to about the same x at every supply of its process. V_SG of MZ falls with
 temperature faster than the reference's current raises it, so VREF is highest cold. The table
 gives VREF at each corner and crossing of supply and temperature, at Vcnt = 0 V (`python -m
-thalcml prescaler spread --record` at 05cf6a4).
+thalcml prescaler spread --record` at 761d43f).
 
 | process | corner (V) | crossings of supply and temperature (V) | least to greatest (V) | spread (mV) |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ temperature ranges because the band rule's guard holds the lock edges that each 
 moves (Bands and lock).
 
 The bias and the clock level shift draw 43.6 µA at tt at most over Vcnt (`python -m thalcml
-prescaler spread --record` at 05cf6a4).
+prescaler spread --record` at 761d43f).
 
 ## Clock level shift
 
@@ -122,7 +122,7 @@ cascode and start-up branch (`python -m thalcml.devchar`), so the latch current 
 1.37 and 1.53 at the locked corners. The reference gives the most current of the locked
 corners at ss, and at the crossings the latch current runs from 122.0 µA at ss, 1.08 V and
 −40 °C to 189.2 µA at ff, 1.32 V and 125 °C (`python -m thalcml prescaler spread --record` at
-05cf6a4).
+761d43f).
 
 ### Supply current at the hot crossings
 
@@ -134,7 +134,7 @@ of this bias, the cascode and R2 without R3, and R1 scaled, not kept as a record
 therefore gives each latch 163.4 µA at tt_hot_lv and 170.8 µA at tt_hot_hv, where the block
 draws at most 374.6 and 394.1 µA free-running and dividing, and 140.9 µA at ff (`python -m
 thalcml crossings prescaler` at 26d049b, `python -m thalcml prescaler spread --record` at
-05cf6a4).
+761d43f).
 
 At ff and 125 °C the block draws 415.9 µA at 1.08 V and 438.2 µA at 1.32 V free-running. With
 these latch sizes the two latches alone need about 355 µA there, so the block with its bias

@@ -198,7 +198,7 @@ Rows are filled only from freerun_results.toml in doc/, one [[point]] a free-run
 
 The current, the swing at 3 GHz input and the steering range are judged together at each corner on the schematic, with the tails and the clock bias held by the bench at the current the reference gives there (`python -m thalcml bench closure --reference NAME --record`). Each reference below was one attempt; its rows come from doc/closure_NAME.toml, and each run named in its rows holds the design it judged. The kept reference is constant_gm.
 
-The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml prescaler spread --record at commit 05cf6a4 with uncommitted changes). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
+The current of a row of constant_gm is that of both latches on the bench plus the current that the rest of the prescaler (the bias and the clock level shift) draws at the same corner. That current is the supply current of the whole prescaler schematic at rest less both latches, the most over Vcnt = 0, vdd/2 and vdd, as given under Bias on the whole prescaler at every corner (python -m thalcml prescaler spread --record at commit 761d43f). The rows of the other attempts add the sizing's allowance of 100 µA for the bias instead, as the closure did when they were recorded.
 
 | corner | bias and clock level shift (µA) |
 |---|---|
@@ -413,7 +413,7 @@ The kept reference (constant_gm, as drawn in the bias schematic) is costed on th
 
 The supply current runs from 273.5 µA (ss_cold at Vcnt = 0 V) to 438.2 µA (ff_hot_hv at Vcnt = 1.32 V), and the latch current from 0.973 to 1.039 times the sizing current.
 
-All figures come from one run: python -m thalcml prescaler spread --record at commit 05cf6a4 with uncommitted changes.
+All figures come from one run: python -m thalcml prescaler spread --record at commit 761d43f.
 
 | corner | Vcnt (V) | x (master) | master (µA) | slave (µA) | sizing (µA) | ratio | supply (µA) | R_L (kΩ) | I·R_L (mV) | gm·R_L |
 |---|---|---|---|---|---|---|---|---|---|---|
