@@ -238,7 +238,7 @@ def test_record_reads_back(record):
     ("setting = 3", "setting = 1"),
     (f"steps = {handover.STEPS}", f"steps = {handover.STEPS + 1}"),
     ("inside = true", "inside = false"),
-    ("edge_ghz = 1.56\ncoarse", "edge_ghz = 1.57\ncoarse"),
+    ("edge_ghz = 1.68\ncoarse", "edge_ghz = 1.69\ncoarse"),
 ])
 def test_garbled_record_fails(record, old, new):
     text = record.read_text()
@@ -252,7 +252,7 @@ def test_record_without_a_scan_fails(record):
     text = record.read_text()
     start = text.index("[[scan]]")
     record.write_text(text[:start] + text[text.index("[[scan]]", start + 1):])
-    with pytest.raises(handover.HandoverError, match="no scan of tt_1.3_lower"):
+    with pytest.raises(handover.HandoverError, match="no scan of tt_1.4_lower"):
         handover.read(record)
 
 

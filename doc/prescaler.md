@@ -261,10 +261,9 @@ cc93922 (recorded in `doc/handover_margin.toml`).
 | ff | 1.3 | 1: 0 | 2.10 | ≥ +61.5% | 2: 0.415 | 0.50 | ≥ +61.5% | met |
 | ff | 2.0 | 2: 0.415 | 2.50 | +25.0% | 3: 0.497 | 1.20 | ≥ +40.0% | met |
 
-Lock runs at 0.01 GHz steps over the same span, for setting 1 at tt from 2.16 to 2.20 GHz, put
-the last locked frequency at 2.16 GHz, inside the scan's interval from 2.15 GHz (locked) to
-2.20 GHz (not locked) (the lock bench's deck and judge through `thalcml.edgemove.locks` on the
-netlist of 05cf6a4, not kept as a record).
+A bisection at 0.01 GHz over the same span, for setting 1 at tt from 1.4 to 2.2 GHz, puts the
+last locked frequency at 2.16 GHz, inside the scan's interval from 2.15 GHz (locked) to
+2.20 GHz (not locked).
 
 ## I/Q error
 
