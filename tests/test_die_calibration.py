@@ -14,6 +14,8 @@ LOW_END = 1
 TOP = 9
 LOW_POINTS = 5
 SEEDS = (LOW_END, TOP, LOW_POINTS)
+# a tt die whose own setting 1 sits on the steep foot of its steering, run at 1.08 V and 125 C
+TT_HOT = 1
 
 
 @pytest.fixture(scope="module")
@@ -55,6 +57,19 @@ def test_own_setting_3_divides_the_top_cold(ss_dice, tmp_path):
     corner = spice.CORNERS["ss_cold"]
     assert edgemove.locks(corner, vcnt, bands.GRID_HZ[-1], tmp_path, seed=LOW_END), \
         f"ss sample {LOW_END} does not divide 3 GHz at ss_cold with its setting 3, {vcnt:g} V"
+
+
+@pytest.fixture(scope="module")
+def tt_die(tmp_path_factory):
+    """The Bands of tt sample 1 from its own calibration."""
+    return bands.die("tt", TT_HOT, tmp_path_factory.mktemp("tt_die"))
+
+
+def test_tt_setting_1_divides_the_low_end_hot_at_low_supply(tt_die, tmp_path):
+    vcnt = tt_die.settings_v[0]
+    corner = spice.CORNERS["tt_hot_lv"]
+    assert edgemove.locks(corner, vcnt, bands.GRID_HZ[0], tmp_path, seed=TT_HOT), \
+        f"tt sample {TT_HOT} does not divide 0.5 GHz at tt_hot_lv with its setting 1, {vcnt:g} V"
 
 
 # the command over a set of dice, with made-up dice
