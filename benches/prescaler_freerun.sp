@@ -23,15 +23,22 @@ let k = 0
 while k < 13
   let frac = k / 12
   alterparam vcnt_frac = $&frac
-* a point whose own period is shorter than 48 steps runs once more at its own period
+* a point whose own period is shorter than 48 steps runs once more at its own period; a point
+* that gives no 11 rising crossings in its last 20 periods of the one before runs once more
+* for tlong after the kick, and counts them over the second half of that run
   let tries = 0
+  let tlong = 0
   while tries < 2
     reset
     let tstop = tkick + 60 * tperiod
+    let tlast = tstop - 20 * tperiod
+    if tlong > 0
+      let tstop = tkick + tlong
+      let tlast = tkick + tlong / 2
+    end
     tran $&tmax $&tstop 0 $&tmax
     write freerun_{$&k}.raw v(q) v(qb) v(i) v(ib) v(xdut.ck) v(xdut.ckb) i(vdd)
     let vd = v(q) - v(qb)
-    let tlast = tstop - 20 * tperiod
     let t10 = 0
     let t20 = 0
     meas tran t10 when vd=0 rise=1 from=$&tlast
@@ -45,7 +52,12 @@ while k < 13
         let tries = 2
       end
     else
-      let tries = 2
+      if tlong > 0
+        let tries = 2
+      else
+        let tlong = 300n
+        let tries = 1
+      end
     end
   end
   let tmax = tperiod / (48 * 1.3)

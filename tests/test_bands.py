@@ -2,6 +2,7 @@ import hashlib
 import math
 import re
 
+import numpy as np
 import pytest
 
 from thalcml import bands, files, measure
@@ -222,9 +223,9 @@ def test_sample_leaves_out_a_point_that_does_not_oscillate(tmp_path, monkeypatch
     asked = []
     monkeypatch.setattr(bands.spice, "simulate", lambda *args, **kwargs: asked.append(kwargs))
     monkeypatch.setattr(bands.freerun_points, "read", free_run_points({7, 12}))
-    found = bands.calibrate("ss", tmp_path / "runs", seed=17)
-    assert [v for v, _, _ in found] == pytest.approx([v for k, v in enumerate(VCNT)
-                                                      if k not in (7, 12)])
+    found = bands.free_running("ss", tmp_path / "runs", seed=17)
+    assert [v for v, _ in found] == pytest.approx([v for k, v in enumerate(VCNT)
+                                                   if k not in (7, 12)])
     assert asked[0]["seed"] == 17 and asked[0]["may_fail"] == ("t10", "t20")
     assert asked[0]["read_vectors"] is False
 
@@ -233,7 +234,7 @@ def test_sample_with_fewer_than_two_points_fails_naming_it(tmp_path, monkeypatch
     made_up_runs(tmp_path, monkeypatch)
     monkeypatch.setattr(bands.freerun_points, "read", free_run_points(set(range(12))))
     with pytest.raises(bands.BandError, match="ss sample 3: 1 of the free-run points"):
-        bands.calibrate("ss", tmp_path / "runs", seed=3)
+        bands.free_running("ss", tmp_path / "runs", seed=3)
 
 
 def test_calibration_reads_x_off_the_steering_sweep(tmp_path, monkeypatch):
@@ -688,3 +689,74 @@ def test_command_without_the_edge_record_fails_before_any_run(tmp_path, monkeypa
     assert bands.main([]) == 1
     assert "edgemove.toml is missing" in capsys.readouterr().err
     assert not (tmp_path / "bands.toml").exists()
+
+
+# a die with mismatch: its own free-run points, with the schematic's x of the die without
+# mismatch as the reference
+
+def test_die_with_the_reference_s_own_frequencies_gets_the_reference_s_bands():
+    own = [(v, f) for v, _, f in LINEAR]
+    assert bands.rule(own, WIDE, reference=LINEAR) == bands.rule(LINEAR, WIDE)
+
+
+def test_die_reads_x_off_the_reference_at_its_own_vcnt():
+    # ratios that narrow with x: a reference whose x is higher at each Vcnt narrows the range
+    narrowing = [bands.LockPoint(0.1, 0.5, 1.8), bands.LockPoint(0.7, 0.7, 1.3)]
+    own = [(v, f) for v, _, f in LINEAR]
+    higher = [(v, x + 0.1, f) for v, x, f in LINEAR]
+    found = bands.rule(own, narrowing, reference=higher)
+    v = found.settings_v[1]
+    lo, hi = bands.ratios(narrowing, 0.1 + 0.5 * v + 0.1)
+    assert found.ranges_hz[1] == pytest.approx((lo * (0.4 + 2.5 * v) * GHZ,
+                                               hi * (0.4 + 2.5 * v) * GHZ), rel=1e-6)
+
+
+@pytest.mark.parametrize("reference, match", [
+    ([(0.0, 0.1, 1e9)], "reference: the calibration needs at least 2 points"),
+    ([(0.0, 0.1, 1e9), (0.1, -0.1, 1e9)], "reference: a calibration point has an x or f_free"),
+    ([(0.0, 0.1), (0.1, 0.2)], "reference: the calibration needs at least 2 points")])
+def test_garbled_reference_fails_naming_it(reference, match):
+    own = [(v, f) for v, _, f in LINEAR]
+    with pytest.raises(bands.BandError, match=match):
+        bands.rule(own, WIDE, process="ss sample 3", reference=reference)
+
+
+def test_die_given_x_beside_a_reference_fails():
+    with pytest.raises(bands.BandError, match="ss sample 3: the calibration needs at least 2 "
+                                              r"points of \(Vcnt, f_free\)"):
+        bands.rule(LINEAR, WIDE, process="ss sample 3", reference=LINEAR)
+
+
+@pytest.mark.parametrize("values, pick, expected", [
+    ([1.0, 3.0, 2.0, 5.0, 4.0], np.maximum, [3.0, 5.0, 5.0]),
+    ([4.0, 5.0, 2.0, 3.0, 1.0], np.maximum, [5.0, 5.0, 3.0]),
+    ([1.0, 3.0, 2.0, 5.0, 4.0], np.minimum, [1.0, 2.0, 2.0]),
+    ([4.0, 5.0, 2.0, 3.0, 1.0], np.minimum, [2.0, 2.0, 1.0])])
+def test_worst_is_taken_over_each_window_in_both_orders(values, pick, expected):
+    assert list(bands.worst(np.array(values), pick, 3)) == expected
+
+
+def test_spread_takes_each_edge_at_the_worst_vcnt_near_the_candidate(monkeypatch):
+    # the lower edge moves up by 1.5 from 0.8 V on, above setting 3 of the plain rule (0.754 V,
+    # where 2 f_free = 2 / (0.6 / 1.6 + 1.5 / 3.0) GHz); within SPREAD_V below 0.8 V a candidate
+    # already carries it, so setting 3 must move
+    guard = [(0.0, 1.0, 1.0), (0.799, 1.0, 1.0), (0.8, 1.5, 1.0), (1.2, 1.5, 1.0)]
+    monkeypatch.setattr(bands, "SPREAD_V", 0.0)
+    plain = bands.rule(LINEAR, WIDE, guard=guard)
+    assert plain == bands.rule(LINEAR, WIDE)
+    assert plain.settings_v[2] == pytest.approx((2 / (0.6 / 1.6 + 1.5 / 3.0) - 0.4) / 2.5,
+                                                abs=2e-3)
+    monkeypatch.setattr(bands, "SPREAD_V", 0.1)
+    found = bands.rule(LINEAR, WIDE, guard=guard)
+    assert found.settings_v[2] != pytest.approx(plain.settings_v[2], abs=1e-3)
+    for v, (lo, _) in zip(found.settings_v, found.ranges_hz):
+        factor = 1.5 if v >= 0.7 - 1e-9 else 1.0
+        assert lo == pytest.approx(0.6 * factor * (0.4 + 2.5 * v) * GHZ, rel=1e-6)
+
+
+def test_die_below_its_lowest_point_reads_the_reference_scaled():
+    # a die that runs at 0.9 times the reference's f_free and oscillates from 0.5 V alone gets
+    # the bands of the die that gives all 13 such points
+    slower = [(v, x, 0.9 * f) for v, x, f in LINEAR]
+    own = [(v, f) for v, _, f in slower if v > 0.45]
+    assert bands.rule(own, WIDE, reference=LINEAR) == bands.rule(slower, WIDE)

@@ -82,33 +82,62 @@ def test_wrong_words_give_the_usage(words, capsys):
     assert capsys.readouterr().err.startswith("usage: python -m thalcml.dice")
 
 
-def made_up(monkeypatch, failing=(), unlocked=()):
+def made_up(monkeypatch, failing=(), unlocked=(), broken=()):
+    """Dice with settings 0.4, 0.5, 0.6 V and handovers 1.1 and 1.7 GHz, but those of FAILING,
+    whose calibration gives none; a run of UNLOCKED (seed, condition, Vcnt, GHz) does not lock
+    and one of BROKEN fails its time-zero check."""
     def die(process, seed, runs):
         if seed in failing:
             raise bands.BandError(f"{process} sample {seed}: no Vcnt locks 2.9 to 3 GHz")
         return bands.Bands((0.4, 0.5, 0.6), (1.1e9, 1.7e9), (), (), (), 0.05)
 
+    def locks(corner, vcnt, fin, run_dir, seed):
+        key = (seed, corner.name, vcnt, round(fin / 1e9, 6))
+        if key in broken:
+            raise edgemove.EdgemoveError(f"{corner.name}: the time-zero check fails")
+        return key not in unlocked
+
     monkeypatch.setattr(dice.bands, "die", die)
-    monkeypatch.setattr(dice.edgemove, "locks",
-                        lambda corner, vcnt, fin, run_dir, seed: (seed, vcnt) not in unlocked)
+    monkeypatch.setattr(dice.edgemove, "locks", locks)
 
 
-def test_every_die_locking_both_ends_passes(monkeypatch, capsys, tmp_path):
+def test_conditions_are_the_corner_and_its_crossings_of_supply_and_temperature():
+    assert [c.name for c in dice.conditions("tt")] == \
+        ["tt", "tt_hot_lv", "tt_hot_hv", "tt_cold_lv", "tt_cold_hv"]
+    assert [c.name for c in dice.conditions("ss")] == ["ss", "ss_cold", "ss_hot_hv", "ss_cold_hv"]
+    assert [c.name for c in dice.conditions("ff")] == ["ff", "ff_hot_lv", "ff_cold_lv", "ff_hot_hv"]
+
+
+def test_every_die_locking_every_run_passes(monkeypatch, capsys, tmp_path):
     made_up(monkeypatch)
     monkeypatch.setattr(dice, "RUNS", tmp_path)
     assert dice.main(["ss", "1", "3", "--jobs", "2"]) == 0
     out = capsys.readouterr().out
-    assert "seed 2: settings 0.400, 0.500, 0.600 V; setting 1 at 0.5 GHz locked" in out
-    assert "ss, seeds 1 to 3: 3 of 3 give settings; setting 1 locks 0.5 GHz on 3" in out
+    assert "seed 2: settings 0.400, 0.500, 0.600 V, handovers 1.1, 1.7 GHz; 24 of 24 runs lock" \
+        in out
+    assert "ss, seeds 1 to 3: 3 of 3 give settings, and 3 of them lock every run at ss, " \
+        "ss_cold, ss_hot_hv, ss_cold_hv" in out
 
 
-@pytest.mark.parametrize("failing, unlocked", [((2,), ()), ((), ((3, 0.4),)), ((), ((1, 0.6),))])
-def test_a_die_without_settings_or_lock_fails(monkeypatch, capsys, failing, unlocked):
-    made_up(monkeypatch, failing, unlocked)
+def test_the_runs_of_a_die_are_both_ends_and_both_settings_at_each_handover():
+    found = bands.Bands((0.4, 0.5, 0.6), (1.1e9, 1.7e9), (), (), (), 0.05)
+    assert dice.runs_of(found) == [(1, 0.4, 0.5e9), (1, 0.4, 1.1e9), (2, 0.5, 1.1e9),
+                                   (2, 0.5, 1.7e9), (3, 0.6, 1.7e9), (3, 0.6, 3e9)]
+
+
+@pytest.mark.parametrize("failing, unlocked, broken, told", [
+    ((2,), (), (), "seed 2: no settings, ss sample 2: no Vcnt locks 2.9 to 3 GHz"),
+    ((), ((3, "ss_cold", 0.4, 0.5),), (),
+     "NOT LOCKED: ss_cold, setting 1 (0.400 V) at 0.5 GHz"),
+    ((), ((1, "ss_hot_hv", 0.6, 1.7),), (),
+     "NOT LOCKED: ss_hot_hv, setting 3 (0.600 V) at 1.7 GHz"),
+    ((), (), ((2, "ss", 0.5, 1.1),),
+     "NOT LOCKED: ss, setting 2 (0.500 V) at 1.1 GHz (run failed: ss: the time-zero check")])
+def test_a_die_without_settings_or_lock_fails(monkeypatch, capsys, tmp_path, failing, unlocked,
+                                              broken, told):
+    made_up(monkeypatch, failing, unlocked, broken)
+    monkeypatch.setattr(dice, "RUNS", tmp_path)
     assert dice.main(["ss", "1", "3"]) == 1
     out = capsys.readouterr().out
-    if failing:
-        assert "seed 2: no settings, ss sample 2: no Vcnt locks 2.9 to 3 GHz" in out
-        assert "2 of 3 give settings" in out
-    else:
-        assert "NOT LOCKED" in out
+    assert told in out
+    assert "2 of them lock every run" in out or "2 of 3 give settings, and 2 of them" in out

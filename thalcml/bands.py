@@ -35,6 +35,11 @@ STEP_V = 1e-3
 # Vcnt runs from 0 to vdd, so a setting must lie under the least supply of every corner
 VCNT_MAX_V = min(c.vdd for c in spice.CORNERS.values())
 TARGET = 0.05
+# each factor on 2 f_free is taken at the worst Vcnt within this of a candidate's own: the DC
+# steering sweeps of 33 ss dice (seeds 1 to 9 and 17 to 40, at 1.2 V and 27 C, at b6add4a, not
+# kept as a record) cross x = 0.3 within 24 mV and x = 0.6 within 45 mV of the Vcnt where that
+# of the die without mismatch does (standard deviations 9 and 17 mV)
+SPREAD_V = 0.03
 # two calibrations at once, each one ngspice process at a time
 WORKERS = 2
 # the table holds 6 significant digits, so a margin read back is checked to this
@@ -44,9 +49,9 @@ TOLERANCE = 1e-4
 CAL_CORNERS = {p: calibration_corner(p) for p in PROCESSES}
 
 
-def calibrate(process: str, runs: Path = RUNS, seed=None) -> list:
-    """[(Vcnt, x, f_free)] of the whole prescaler at the calibration corner of PROCESS: the 13
-    points of the free-run deck at Vcnt = vdd k/12, with x from the DC steering sweep at rest.
+def free_running(process: str, runs: Path = RUNS, seed=None) -> list:
+    """[(Vcnt, f_free)] of the whole prescaler at the calibration corner of PROCESS: the 13
+    points of the free-run deck at Vcnt = vdd k/12, what a die gives on its own.
 
     With SEED the die is that mismatch sample, and a point at which it does not oscillate is
     left out, as a die's calibration leaves it out; without, every point must oscillate."""
@@ -57,7 +62,6 @@ def calibrate(process: str, runs: Path = RUNS, seed=None) -> list:
         raise BandError(f"the free-run deck {FREERUN_DECK} is missing")
     die = process if seed is None else f"{process} sample {seed}"
     folder = Path(runs) / (process if seed is None else f"{process}_sample{seed}")
-    sweep_v, sweep_x = prescaler.steering(corner, folder / "steering", seed=seed)
 
     # the deck times each point with meas inside its loop, so its printed lines repeat, and a
     # point that does not oscillate leaves its two crossing times undecided
@@ -76,10 +80,19 @@ def calibrate(process: str, runs: Path = RUNS, seed=None) -> list:
                 raise BandError(f"{process}: the free-run point at Vcnt = {vcnt:.4g} V does "
                                 f"not oscillate ({p.result.reason})")
             continue
-        found.append((vcnt, float(np.interp(vcnt, sweep_v, sweep_x)), p.result.f_hz))
+        found.append((vcnt, p.result.f_hz))
     if len(found) < 2:
         raise BandError(f"{die}: {len(found)} of the free-run points oscillate")
     return found
+
+
+def calibrate(process: str, runs: Path = RUNS) -> list:
+    """[(Vcnt, x, f_free)] of the die of PROCESS without mismatch at its calibration corner:
+    the free-run points, with x from the DC steering sweep at rest."""
+    sweep_v, sweep_x = prescaler.steering(calibration_corner(process),
+                                          Path(runs) / process / "steering")
+    return [(vcnt, float(np.interp(vcnt, sweep_v, sweep_x)), f_hz)
+            for vcnt, f_hz in free_running(process, runs)]
 
 
 @dataclass(frozen=True)
@@ -160,14 +173,15 @@ class Bands:
                 for edge, m in zip(edges, pair) if m < self.target]
 
 
-def columns(rows, process: str, what: str, least: int, needs: str) -> tuple:
-    """The three columns of ROWS, each row three finite numbers, at least LEAST rows;
+def columns(rows, process: str, what: str, least: int, needs: str, width: int = 3) -> tuple:
+    """The WIDTH columns of ROWS, each row WIDTH finite numbers, at least LEAST rows;
     BandError naming PROCESS and WHAT otherwise."""
+    words = {2: "two", 3: "three"}[width]
     try:
         rows = [tuple(float(value) for value in row) for row in rows]
     except (TypeError, ValueError) as e:
-        raise BandError(f"{process}: a {what} point is not three numbers ({e})") from None
-    if len(rows) < least or any(len(row) != 3 for row in rows):
+        raise BandError(f"{process}: a {what} point is not {words} numbers ({e})") from None
+    if len(rows) < least or any(len(row) != width for row in rows):
         raise BandError(f"{process}: the {what} needs {needs}")
     found = tuple(np.array(column) for column in zip(*rows))
     if not all(np.all(np.isfinite(column)) for column in found):
@@ -175,15 +189,27 @@ def columns(rows, process: str, what: str, least: int, needs: str) -> tuple:
     return found
 
 
-def checked_freerun(freerun, process: str) -> tuple:
-    vcnt, x, f = columns(freerun, process, "calibration", 2,
-                         "at least 2 points of (Vcnt, x, f_free)")
-    if np.any(np.diff(vcnt) <= 0):
+def checked_freerun(freerun, process: str, width: int = 3) -> tuple:
+    """The columns of the calibration points FREERUN, (Vcnt, x, f_free) or with WIDTH 2
+    (Vcnt, f_free), Vcnt rising and the others positive."""
+    needs = "(Vcnt, x, f_free)" if width == 3 else "(Vcnt, f_free)"
+    found = columns(freerun, process, "calibration", 2, f"at least 2 points of {needs}", width)
+    if np.any(np.diff(found[0]) <= 0):
         raise BandError(f"{process}: the calibration's Vcnt does not rise from point to point")
-    if np.any(x <= 0) or np.any(f <= 0):
-        raise BandError(f"{process}: a calibration point has an x or f_free that is not "
-                        "positive")
-    return vcnt, x, f
+    if any(np.any(column <= 0) for column in found[1:]):
+        raise BandError(f"{process}: a calibration point has an "
+                        f"{'x or f_free' if width == 3 else 'f_free'} that is not positive")
+    return found
+
+
+def worst(values, pick, count: int) -> np.ndarray:
+    """PICK (np.maximum or np.minimum) of VALUES over each window of 2 SPREAD_V / STEP_V + 1
+    steps, for the COUNT windows that VALUES holds."""
+    width = values.size - count + 1
+    out = values[:count].copy()
+    for k in range(1, width):
+        out = pick(out, values[k:k + count])
+    return out
 
 
 def checked_grid(grid_hz) -> np.ndarray:
@@ -242,7 +268,7 @@ def checked_guard(guard, process: str) -> tuple:
 
 
 def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die",
-         guard=None) -> Bands:
+         guard=None, reference=None) -> Bands:
     """The three settings and two handovers of a die from its calibration points FREERUN
     [(Vcnt, x, f_free)] and the tt lock characterisation LOCKCHAR.
 
@@ -259,8 +285,27 @@ def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die",
     GUARD [(Vcnt, lo_factor, hi_factor)], from the characterisation of how far the edges move
     between the calibration and the process's corner and crossings, scales each predicted
     edge, linear in Vcnt between its points and held beyond them, so that the margins counted
-    are those left at the worst of them. Without it the factors are 1."""
-    vcnt, x, f = checked_freerun(freerun, process)
+    are those left at the worst of them. Without it the factors are 1.
+
+    With REFERENCE, the calibration points [(Vcnt, x, f_free)] of the die of the same process
+    without mismatch, FREERUN holds [(Vcnt, f_free)] alone, what a die with mismatch gives of
+    itself, and x is the reference's at each Vcnt, the schematic's. Below the die's lowest
+    point that oscillates, where such a die holds its state as a static latch, f_free is the
+    reference's scaled to the die's own at that point.
+
+    Mismatch moves a die's steering along Vcnt by some tens of millivolts from that of the
+    reference, whose x and guard the rule reads, so each factor on 2 f_free is taken at the
+    worst Vcnt within SPREAD_V of the candidate: the greatest for the lower edge, the least for
+    the upper."""
+    found = checked_freerun(freerun, process, 3 if reference is None else 2)
+    vcnt, f = found[0], found[-1]
+    if reference is not None:
+        ref_v, ref_x, ref_f = checked_freerun(reference, f"{process}'s reference")
+        below = ref_v < vcnt[0] - STEP_V / 2
+        if below.any():
+            scale = f[0] / np.interp(vcnt[0], ref_v, ref_f)
+            vcnt = np.concatenate((ref_v[below], vcnt))
+            f = np.concatenate((ref_f[below] * scale, f))
     grid = checked_grid(grid_hz)
     lowest, highest = float(grid[0]), float(grid[-1])
 
@@ -271,12 +316,17 @@ def rule(freerun, lockchar, grid_hz=GRID_HZ, margin=TARGET, process="the die",
     count = int(round((top - vcnt[0]) / STEP_V)) + 1
     candidates = np.round(np.linspace(vcnt[0], top, count), 6)
     f_free = np.interp(candidates, vcnt, f)
-    lo_ratio, hi_ratio = ratios(lockchar, np.interp(candidates, vcnt, x))
-    lo, hi = lo_ratio * 2 * f_free, hi_ratio * 2 * f_free
+    # the factors on 2 f_free, each at the worst Vcnt within SPREAD_V of the candidate
+    reach = int(round(SPREAD_V / STEP_V))
+    span = np.round(candidates[0] + STEP_V * np.arange(-reach, count + reach), 6)
+    x_at = np.interp(span, *((vcnt, found[1]) if reference is None else (ref_v, ref_x)))
+    lo_k, hi_k = ratios(lockchar, x_at)
     if guard is not None:
         guard_v, lo_f, hi_f = checked_guard(guard, process)
-        lo = lo * np.interp(candidates, guard_v, lo_f)
-        hi = hi * np.interp(candidates, guard_v, hi_f)
+        lo_k = lo_k * np.interp(span, guard_v, lo_f)
+        hi_k = hi_k * np.interp(span, guard_v, hi_f)
+    lo = worst(lo_k, np.maximum, candidates.size) * 2 * f_free
+    hi = worst(hi_k, np.minimum, candidates.size) * 2 * f_free
 
     # the ranges move continuously with Vcnt, so together they span one interval
     uncovered = []
@@ -459,11 +509,15 @@ def settings(process: str, fin_hz: float, path=TABLE) -> list:
     return [v[2]]
 
 
-def die(process: str, seed: int, runs: Path = RUNS) -> Bands:
+def die(process: str, seed: int, runs: Path = RUNS, path=TABLE) -> Bands:
     """The settings and handovers that the band rule gives mismatch sample SEED of PROCESS
-    from its own calibration, with the lock characterisation and the guard of the table."""
-    return rule(calibrate(process, runs, seed=seed), read_lockchar(LOCKCHAR),
-                process=f"{process} sample {seed}", guard=edge_guard(process))
+    from its own free-run points alone, as a real die gives them, with the lock
+    characterisation, the guard of the process and the calibration points of the die without
+    mismatch in the band table at PATH as the reference."""
+    check_table(path)
+    return rule(free_running(process, runs, seed=seed), read_lockchar(LOCKCHAR),
+                process=f"{process} sample {seed}", guard=edge_guard(process),
+                reference=free_run(process, path))
 
 
 def calibrated(process: str) -> tuple:
