@@ -1,20 +1,21 @@
 """Dice with mismatch calibrated as a die is, at 1.2 V and 27 C from their own free-run
-points, and run at their process's corner with the settings that the band rule gives them."""
+points, and run with the settings that the band rule gives them."""
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from thalcml import bands, crossings, dice, edgemove, spice
 
-# an ss die whose own setting 1 did not divide 0.5 GHz with the band rule's guard of the ss
-# corner alone and whose setting 3 must also divide 3 GHz at 1.08 V and -40 C, an ss die whose
-# own calibration gave no settings when the rule read too short an upper edge, and one whose
-# lowest free-run points stop at 1.2 V and 27 C
+# ss dice: one whose setting 1 must divide 0.5 GHz at ss and whose setting 3 must divide 3 GHz at
+# 1.08 V and -40 C; one whose free-run points stop from 0 to 0.3 V and that oscillates at
+# 0.15 GHz at 0.4 V; one that oscillates at 0.17 GHz from 0 to 0.3 V, longer than the free-run
+# deck's first run; and one that holds its state from 0 to 0.4 V, as a static latch
 LOW_END = 1
 TOP = 9
 LOW_POINTS = 5
-SEEDS = (LOW_END, TOP, LOW_POINTS)
-# a tt die whose own setting 1 sits on the steep foot of its steering, run at 1.08 V and 125 C
+STOPPED = 22
+SEEDS = (LOW_END, TOP, LOW_POINTS, STOPPED)
+# a tt die whose setting 1 lies on the steep foot of its steering, run at 1.08 V and 125 C
 TT_HOT = 1
 
 
@@ -47,7 +48,7 @@ def test_own_setting_1_divides_the_low_end(ss_dice, tmp_path):
         f"ss sample {LOW_END} does not divide 0.5 GHz at ss with its setting 1, {vcnt:g} V"
 
 
-@pytest.mark.parametrize("seed", [TOP, LOW_POINTS])
+@pytest.mark.parametrize("seed", [TOP, LOW_POINTS, STOPPED])
 def test_own_calibration_gives_settings(ss_dice, seed):
     settings_of(ss_dice, seed)
 
