@@ -894,7 +894,8 @@ open until the part is built and passes.
        ``python -m thalcml.edgemove``. The crossings of passives against transistors are other
        dice and are not in the guard.
      - ``tests/test_bands.py`` and ``tests/test_edgemove.py`` for the guard, the lock bench at
-       tt, ss and ff (26 of 26 each at 90d5244). Pending: ``thalcml:bands:guard_band``, and the
+       tt, ss and ff (26 of 26 each at be0519a), the dice with mismatch
+       (``python -m thalcml.dice``). Pending: ``thalcml:bands:guard_band``, and the
        lock points missed at the four crossings in ``thalcml:crossing:prescaler:ss_cold``,
        ``ff_hot_lv``, ``ss_rbcs`` and ``ff_rwcs``.
 
@@ -905,13 +906,11 @@ open until the part is built and passes.
      - VREF from a PMOS diode at the reference's current; guard over those crossings.
      - ``tests/test_crossing_lock.py``.
    * - C2
-     - A die's own setting 1 missed 0.5 GHz at ss.
-     - Two of 40 ss dice with mismatch, calibrated from their own free-run points; sample 1
-       again with the bias of C3.
-     - Binding row 3 fails on those dice.
-     - VREF from MZ and the guard of C1; dice calibrated with mismatch. Open for sample 1.
-     - ``tests/test_die_calibration.py``. Pending:
-       ``thalcml:miss:test_own_setting_1_divides_the_low_end``.
+     - Dice with mismatch lost lock with their own settings.
+     - ss sample 1 at ss, tt sample 1 at 1.08 V, 125 °C; four ss dice had none.
+     - Binding row 3 fails.
+     - Guard taken within 30 mV; slow free-run points run longer.
+     - ``tests/test_die_calibration.py``.
    * - C3
      - Reference current high hot, low cold.
      - tt, 125 °C: 404 to 460 µA; ss dice at −40 °C missed 3 GHz.

@@ -699,8 +699,10 @@ def test_die_with_the_reference_s_own_frequencies_gets_the_reference_s_bands():
     assert bands.rule(own, WIDE, reference=LINEAR) == bands.rule(LINEAR, WIDE)
 
 
-def test_die_reads_x_off_the_reference_at_its_own_vcnt():
-    # ratios that narrow with x: a reference whose x is higher at each Vcnt narrows the range
+def test_die_reads_x_off_the_reference_at_its_own_vcnt(monkeypatch):
+    # ratios that narrow with x: a reference whose x is higher at each Vcnt narrows the range;
+    # without the spread each ratio is read at the setting's own Vcnt
+    monkeypatch.setattr(bands, "SPREAD_V", 0.0)
     narrowing = [bands.LockPoint(0.1, 0.5, 1.8), bands.LockPoint(0.7, 0.7, 1.3)]
     own = [(v, f) for v, _, f in LINEAR]
     higher = [(v, x + 0.1, f) for v, x, f in LINEAR]

@@ -11,8 +11,8 @@ from thalcml.files import kit_path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Sample 1 at tt as signoff gives it, the first of the 30 samples of `signoff run
-# signoff/prescaler.toml` at 26d049b, with the netlist whose device lines have the digest below.
-SIGNOFF_SAMPLE_1 = {"error_deg": 5.44241, "idd_ua": 290.411}
+# signoff/prescaler.toml` at be0519a, with the netlist whose device lines have the digest below.
+SIGNOFF_SAMPLE_1 = {"error_deg": 5.3391, "idd_ua": 290.411}
 SIGNOFF_NETLIST_DIGEST = "b3efd194593fd82f"
 
 

@@ -231,7 +231,7 @@ def test_record_reads_back(record):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("margin = 0.192308", "margin = 0.2"),
+    ("margin", "a margin 0.01 off its edge"),
     ("locked = [true, true, true, true, false]", "locked = [true, true, true, true, true]"),
     ('verdict = "missed"', 'verdict = "met"'),
     ('bound = "grid"', 'bound = "at least"'),
@@ -242,6 +242,11 @@ def test_record_reads_back(record):
 ])
 def test_garbled_record_fails(record, old, new):
     text = record.read_text()
+    if old == "margin":
+        # the first margin of the record, which follows from the made-up edge and the band
+        # table's handover, moved off it
+        old = next(line for line in text.splitlines() if line.startswith("margin = "))
+        new = f"margin = {float(old.split(' = ')[1]) + 0.01:g}"
     assert old in text
     record.write_text(text.replace(old, new, 1))
     with pytest.raises(handover.HandoverError):

@@ -195,12 +195,12 @@ while the crossing runs of the prescaler loaded the other cores.
 crossings, two at a time, each the 13 points of the bench. It took 341 s in pytest at f27b0d2
 on the machine of 8 cores while a CI run loaded the other cores, about 9 CPU-minutes.
 
-`tests/test_die_calibration.py` calibrates three ss dice with mismatch as a die is calibrated,
-two at a time, each a DC steering sweep and the 13 free-run points of the free-run bench at
-1.2 V and 27 °C, and runs two lock-type runs. With two dice it took 176 s in pytest at 96d5a7e
-on the machine of 8 cores with the other cores idle, about 6 CPU-minutes, and 220 s at cc93922
-with other runs loading the machine. The third die calibrates in a second round, not timed
-yet.
+`tests/test_die_calibration.py` calibrates four ss dice and one tt die with mismatch as a die
+is calibrated, two at a time, each the 13 free-run points of the free-run bench at 1.2 V and
+27 °C, a point that gives no crossings run once more for 300 ns, and runs three lock-type runs.
+It took 810 s in pytest at be0519a on the machine of 8 cores while signoff, crossing and
+handover runs loaded the other cores; with three dice it took 220 s at cc93922 with other runs
+loading the machine. It is not timed on an idle machine yet.
 
 ## Two-core CI run
 

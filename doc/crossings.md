@@ -53,11 +53,11 @@ The prescaler's schematic runs its free-run bench at x_min and x_max, its lock b
 
 ## Whole prescaler with its own bias
 
-The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup, iq and lock benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml crossings prescaler at commit 26d049b.
+The whole prescaler's schematic, with its own bias, clock level shift and start-up, runs its freerun, startup, iq and lock benches at each crossing (`signoff sim signoff/prescaler_crossings.toml BENCH --schematic --corner NAME`). The freerun bench sweeps Vcnt over 13 points from 0 V to the supply, and the startup bench ramps VDD from 0 V over 1 µs and compares the supply current and the bias nets with the values the sizing expects at the crossing. The rows are those of the prescaler's configuration. The figures come from one run: python -m thalcml crossings prescaler at commit be0519a.
 
 | crossing | oscillating points | fmin (GHz) | fmax (GHz) | span | idd max (µA) | idd spread (%) | clock gate drift (mV) | rows missed |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 13 of 13 | 0.382 | 1.506 | 3.94 | 280.7 | 2.04 | 1.01 | none |
+| ss_cold | 13 of 13 | 0.382 | 1.506 | 3.94 | 280.7 | 2.04 | 1.07 | none |
 | ff_hot_lv | 13 of 13 | 0.586 | 1.867 | 3.18 | 415.9 | 3.00 | 1.40 | supply_current 415.941 uA (≤ 400) |
 | ss_rbcs | 13 of 13 | 0.659 | 1.771 | 2.69 | 379.4 | 2.60 | 1.10 | tuning_span 2.68879 (≥ 3) |
 | ff_rwcs | 13 of 13 | 0.315 | 1.575 | 5.00 | 326.7 | 1.15 | 1.60 | none |
@@ -66,7 +66,7 @@ The whole prescaler's schematic, with its own bias, clock level shift and start-
 | tt_cold_lv | 13 of 13 | 0.460 | 1.605 | 3.49 | 292.7 | 1.91 | 1.07 | none |
 | tt_cold_hv | 13 of 13 | 0.438 | 1.655 | 3.78 | 312.4 | 2.04 | 1.34 | none |
 | ss_hot_hv | 13 of 13 | 0.430 | 1.616 | 3.76 | 359.5 | 2.26 | 1.42 | none |
-| ss_cold_hv | 13 of 13 | 0.345 | 1.570 | 4.55 | 301.8 | 1.98 | 0.76 | none |
+| ss_cold_hv | 13 of 13 | 0.345 | 1.570 | 4.55 | 301.8 | 1.99 | 1.30 | none |
 | ff_cold_lv | 13 of 13 | 0.530 | 1.727 | 3.26 | 301.0 | 2.02 | 1.03 | none |
 | ff_hot_hv | 13 of 13 | 0.572 | 1.922 | 3.36 | 438.2 | 3.81 | 1.29 | supply_current 438.219 uA (≤ 400) |
 
@@ -140,68 +140,68 @@ The iq bench runs at 2 GHz input from the operating point, with the Vcnt of the 
 
 | crossing | Vcnt (V) | I/Q error (°) | supply current (µA) | at time zero, supply current (µA) | off (%) | at time zero, reference gate (V) | off (%) | run |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.568 | 0.000 | 278.7 | 276.5 | 1.0 | 0.3591 | 0.3 | ran, none missed |
-| ff_hot_lv | 0.415 | 0.000 | 407.1 | 404.8 | 1.1 | 0.1326 | 0.9 | ran, none missed |
-| ss_rbcs | 0.568 | 0.000 | 376.3 | 373.7 | 1.3 | 0.2171 | 0.5 | ran, none missed |
-| ff_rwcs | 0.415 | 0.000 | 324.4 | 322.5 | 2.2 | 0.2773 | 0.6 | ran, none missed |
-| tt_hot_lv | 0.499 | 0.000 | 370.0 | 367.5 | 0.4 | 0.1760 | 0.7 | ran, none missed |
-| tt_hot_hv | 0.499 | 0.000 | 388.2 | 386.4 | 1.7 | 0.1780 | 0.6 | ran, none missed |
-| tt_cold_lv | 0.499 | 0.000 | 289.6 | 287.7 | 0.5 | 0.3069 | 0.4 | ran, none missed |
-| tt_cold_hv | 0.499 | 0.000 | 308.8 | 307.1 | 0.7 | 0.3096 | 0.4 | ran, none missed |
-| ss_hot_hv | 0.568 | 0.000 | 355.9 | 354.1 | 1.2 | 0.2254 | 0.7 | ran, none missed |
-| ss_cold_hv | 0.568 | 0.000 | 299.1 | 297.2 | 0.3 | 0.3626 | 0.4 | ran, none missed |
-| ff_cold_lv | 0.415 | 0.000 | 296.7 | 295.0 | 0.1 | 0.2560 | 0.4 | ran, none missed |
-| ff_hot_hv | 0.415 | 0.000 | 426.4 | 424.6 | 2.2 | 0.1343 | 1.0 | ran, none missed |
+| ss_cold | 0.562 | 0.000 | 278.4 | 276.3 | 1.0 | 0.3591 | 0.3 | ran, none missed |
+| ff_hot_lv | 0.436 | 0.000 | 407.8 | 405.6 | 1.3 | 0.1326 | 0.9 | ran, none missed |
+| ss_rbcs | 0.562 | 0.000 | 376.1 | 373.4 | 1.3 | 0.2171 | 0.5 | ran, none missed |
+| ff_rwcs | 0.436 | 0.000 | 324.1 | 322.1 | 2.1 | 0.2773 | 0.6 | ran, none missed |
+| tt_hot_lv | 0.502 | 0.000 | 370.1 | 367.6 | 0.4 | 0.1760 | 0.7 | ran, none missed |
+| tt_hot_hv | 0.502 | 0.000 | 388.3 | 386.5 | 1.8 | 0.1780 | 0.6 | ran, none missed |
+| tt_cold_lv | 0.502 | 0.000 | 289.7 | 287.8 | 0.5 | 0.3069 | 0.4 | ran, none missed |
+| tt_cold_hv | 0.502 | 0.000 | 308.9 | 307.2 | 0.7 | 0.3096 | 0.4 | ran, none missed |
+| ss_hot_hv | 0.562 | 0.000 | 355.7 | 353.9 | 1.1 | 0.2254 | 0.7 | ran, none missed |
+| ss_cold_hv | 0.562 | 0.000 | 298.9 | 297.0 | 0.3 | 0.3626 | 0.4 | ran, none missed |
+| ff_cold_lv | 0.436 | 0.000 | 297.2 | 295.6 | 0.1 | 0.2560 | 0.4 | ran, none missed |
+| ff_hot_hv | 0.436 | 0.000 | 427.3 | 425.6 | 2.5 | 0.1343 | 1.0 | ran, none missed |
 
 The lock bench runs at each crossing at 0.5 GHz, at the two handovers that `design/bands.toml` gives the crossing's process and at 3 GHz, with the band settings of that process, one run for each point (`signoff sim signoff/prescaler_crossings.toml lock --schematic --corner NAME --at fin=F`). At a handover both adjacent settings run, and the point is locked only when both lock. The supply current, period error and phase spread are then the greater of the two. Each run starts from the operating point with the time-zero check of the iq bench, and the figures of a run that fails come from its own log.
 
 | crossing | fin (GHz) | Vcnt (V) | locked | supply current (µA) | period error (%) | phase spread (°) | rows missed | not locked or failed |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 0.5 | 0.464 | yes | 276.9 | 2.16e-06 | 0.00033 | none | — |
-| ss_cold | 1.5 | 0.464, 0.568 | yes | 278.8 | 3.83e-06 | 0.0253 | none | — |
-| ss_cold | 2.5 | 0.568, 0.689 | yes | 281.7 | 1.7e-05 | 0.0185 | none | — |
-| ss_cold | 3 | 0.689 | yes | 281.5 | 2.46e-05 | 0.0137 | none | — |
-| ff_hot_lv | 0.5 | 0.000 | yes | 405.4 | 6.48e-07 | 9.98e-05 | supply_current_locked 405.428 uA (≤ 400) | — |
-| ff_hot_lv | 1.3 | 0.000, 0.415 | yes | 407.3 | 3.92e-06 | 0.00697 | supply_current_locked 407.265 uA (≤ 400) | — |
-| ff_hot_lv | 2 | 0.415, 0.497 | yes | 410.2 | 1.78e-06 | 0.0107 | supply_current_locked 410.179 uA (≤ 400) | — |
-| ff_hot_lv | 3 | 0.497 | yes | 409.7 | 1.83e-05 | 0.00704 | supply_current_locked 409.713 uA (≤ 400) | — |
-| ss_rbcs | 0.5 | 0.464 | no | 371.3 | 68.7 | 3.07e+04 | lock_range 0 (≥ 1) | Vcnt 0.464 V: an output period among the last 16 is 68.72% off 2/fin, more than 1% |
-| ss_rbcs | 1.5 | 0.464, 0.568 | no | 374.7 | 39.4 | 5.73e+03 | lock_range 0 (≥ 1) | Vcnt 0.568 V: an output period among the last 16 is 39.36% off 2/fin, more than 1% |
-| ss_rbcs | 2.5 | 0.568, 0.689 | no | 378.7 | 0.0134 | 1.17e+03 | lock_range 0 (≥ 1) | Vcnt 0.689 V: the output starts toggling late: its first rising crossing lies 2.522 output periods after the start of the window, more than 1 |
-| ss_rbcs | 3 | 0.689 | yes | 379.3 | 4.61e-05 | 0.113 | none | — |
-| ff_rwcs | 0.5 | 0.000 | yes | 326.4 | 4.32e-06 | 0.000663 | none | — |
-| ff_rwcs | 1.3 | 0.000, 0.415 | yes | 326.0 | 1.7e-06 | 0.0191 | none | — |
-| ff_rwcs | 2 | 0.415, 0.497 | yes | 324.5 | 1.2e-05 | 0.0305 | none | — |
-| ff_rwcs | 3 | 0.497 | yes | 323.9 | 1.16e-05 | 0.0241 | none | — |
-| tt_hot_lv | 0.5 | 0.403 | yes | 368.1 | 3.01e-06 | 0.000681 | none | — |
-| tt_hot_lv | 1.4 | 0.403, 0.499 | yes | 370.1 | 3.61e-06 | 0.00934 | none | — |
-| tt_hot_lv | 2.3 | 0.499, 0.586 | yes | 372.8 | 1.31e-05 | 0.0131 | none | — |
-| tt_hot_lv | 3 | 0.586 | yes | 372.3 | 3.32e-05 | 0.00622 | none | — |
-| tt_hot_hv | 0.5 | 0.403 | yes | 386.1 | 4.68e-07 | 6.48e-05 | none | — |
-| tt_hot_hv | 1.4 | 0.403, 0.499 | yes | 388.3 | 2.73e-06 | 0.0114 | none | — |
-| tt_hot_hv | 2.3 | 0.499, 0.586 | yes | 391.3 | 1.06e-05 | 0.0149 | none | — |
-| tt_hot_hv | 3 | 0.586 | yes | 391.1 | 1.64e-05 | 0.0116 | none | — |
-| tt_cold_lv | 0.5 | 0.403 | yes | 288.8 | 3.85e-06 | 0.000658 | none | — |
-| tt_cold_lv | 1.4 | 0.403, 0.499 | yes | 289.8 | 1.07e-06 | 0.0156 | none | — |
-| tt_cold_lv | 2.3 | 0.499, 0.586 | yes | 292.8 | 8.94e-06 | 0.0198 | none | — |
-| tt_cold_lv | 3 | 0.586 | yes | 292.6 | 1.66e-05 | 0.0161 | none | — |
-| tt_cold_hv | 0.5 | 0.403 | yes | 307.6 | 4.7e-06 | 0.000774 | none | — |
-| tt_cold_hv | 1.4 | 0.403, 0.499 | yes | 309.0 | 4.67e-07 | 0.0155 | none | — |
-| tt_cold_hv | 2.3 | 0.499, 0.586 | yes | 312.3 | 6.91e-06 | 0.0221 | none | — |
-| tt_cold_hv | 3 | 0.586 | yes | 312.1 | 1.07e-05 | 0.0151 | none | — |
-| ss_hot_hv | 0.5 | 0.464 | yes | 353.7 | 6.03e-06 | 0.00126 | none | — |
-| ss_hot_hv | 1.5 | 0.464, 0.568 | yes | 356.0 | 2.56e-06 | 0.017 | none | — |
-| ss_hot_hv | 2.5 | 0.568, 0.689 | yes | 359.0 | 1.83e-05 | 0.0161 | none | — |
-| ss_hot_hv | 3 | 0.689 | yes | 358.8 | 1.79e-05 | 0.00836 | none | — |
-| ss_cold_hv | 0.5 | 0.464 | yes | 297.3 | 2.13e-07 | 0.000127 | none | — |
-| ss_cold_hv | 1.5 | 0.464, 0.568 | yes | 299.3 | 2.79e-06 | 0.0245 | none | — |
-| ss_cold_hv | 2.5 | 0.568, 0.689 | yes | 302.5 | 1.23e-05 | 0.0186 | none | — |
-| ss_cold_hv | 3 | 0.689 | yes | 302.3 | 1.13e-05 | 0.0128 | none | — |
-| ff_cold_lv | 0.5 | 0.000 | yes | 296.3 | 1.82e-06 | 0.000312 | none | — |
-| ff_cold_lv | 1.3 | 0.000, 0.415 | yes | 296.9 | 1.27e-06 | 0.00826 | none | — |
-| ff_cold_lv | 2 | 0.415, 0.497 | yes | 299.7 | 1.5e-06 | 0.0234 | none | — |
-| ff_cold_lv | 3 | 0.497 | yes | 299.4 | 1.14e-05 | 0.0205 | none | — |
-| ff_hot_hv | 0.5 | 0.000 | yes | 423.3 | 3.16e-06 | 0.000534 | supply_current_locked 423.281 uA (≤ 400) | — |
-| ff_hot_hv | 1.3 | 0.000, 0.415 | yes | 426.5 | 1.64e-06 | 0.00924 | supply_current_locked 426.495 uA (≤ 400) | — |
-| ff_hot_hv | 2 | 0.415, 0.497 | yes | 430.5 | 1.4e-06 | 0.012 | supply_current_locked 430.529 uA (≤ 400) | — |
-| ff_hot_hv | 3 | 0.497 | yes | 430.2 | 9.99e-06 | 0.0131 | supply_current_locked 430.212 uA (≤ 400) | — |
+| ss_cold | 0.5 | 0.450 | yes | 276.9 | 7.17e-07 | 0.000105 | none | — |
+| ss_cold | 1.5 | 0.450, 0.562 | yes | 278.6 | 3.64e-06 | 0.024 | none | — |
+| ss_cold | 2.4 | 0.562, 0.680 | yes | 281.7 | 1.53e-05 | 0.0186 | none | — |
+| ss_cold | 3 | 0.680 | yes | 281.4 | 2.4e-05 | 0.014 | none | — |
+| ff_hot_lv | 0.5 | 0.306 | yes | 405.6 | 1.47e-06 | 0.000225 | supply_current_locked 405.609 uA (≤ 400) | — |
+| ff_hot_lv | 1.5 | 0.306, 0.436 | yes | 407.9 | 5.85e-07 | 0.00996 | supply_current_locked 407.866 uA (≤ 400) | — |
+| ff_hot_lv | 2.3 | 0.436, 0.529 | yes | 411.7 | 9.7e-06 | 0.0339 | supply_current_locked 411.66 uA (≤ 400) | — |
+| ff_hot_lv | 3 | 0.529 | yes | 411.4 | 2.03e-05 | 0.00427 | supply_current_locked 411.395 uA (≤ 400) | — |
+| ss_rbcs | 0.5 | 0.450 | no | 371.0 | 65.3 | 2.53e+04 | lock_range 0 (≥ 1) | Vcnt 0.45 V: an output period among the last 16 is 65.26% off 2/fin, more than 1% |
+| ss_rbcs | 1.5 | 0.450, 0.562 | no | 374.6 | 40.5 | 4.23e+03 | lock_range 0 (≥ 1) | Vcnt 0.562 V: an output period among the last 16 is 40.54% off 2/fin, more than 1% |
+| ss_rbcs | 2.4 | 0.562, 0.680 | no | 377.8 | 31.4 | 3.52e+03 | lock_range 0 (≥ 1) | Vcnt 0.68 V: an output period among the last 16 is 31.44% off 2/fin, more than 1% |
+| ss_rbcs | 3 | 0.680 | yes | 379.1 | 6.39e-05 | 0.121 | none | — |
+| ff_rwcs | 0.5 | 0.306 | yes | 326.4 | 4.56e-06 | 0.000708 | none | — |
+| ff_rwcs | 1.5 | 0.306, 0.436 | yes | 325.8 | 2.36e-06 | 0.0278 | none | — |
+| ff_rwcs | 2.3 | 0.436, 0.529 | yes | 325.6 | 1.12e-05 | 0.032 | none | — |
+| ff_rwcs | 3 | 0.529 | yes | 325.3 | 1.51e-05 | 0.0176 | none | — |
+| tt_hot_lv | 0.5 | 0.385 | yes | 368.1 | 3.92e-07 | 9.13e-05 | none | — |
+| tt_hot_lv | 1.4 | 0.385, 0.502 | yes | 370.1 | 3.17e-06 | 0.0106 | none | — |
+| tt_hot_lv | 2.3 | 0.502, 0.592 | yes | 373.0 | 1.26e-05 | 0.0138 | none | — |
+| tt_hot_lv | 3 | 0.592 | yes | 372.6 | 3.32e-05 | 0.00643 | none | — |
+| tt_hot_hv | 0.5 | 0.385 | yes | 385.9 | 4.92e-06 | 0.000796 | none | — |
+| tt_hot_hv | 1.4 | 0.385, 0.502 | yes | 388.4 | 5.04e-06 | 0.013 | none | — |
+| tt_hot_hv | 2.3 | 0.502, 0.592 | yes | 391.5 | 1.2e-05 | 0.016 | none | — |
+| tt_hot_hv | 3 | 0.592 | yes | 391.3 | 1.71e-05 | 0.0112 | none | — |
+| tt_cold_lv | 0.5 | 0.385 | yes | 288.8 | 5.07e-06 | 0.000879 | none | — |
+| tt_cold_lv | 1.4 | 0.385, 0.502 | yes | 289.9 | 1.6e-06 | 0.0183 | none | — |
+| tt_cold_lv | 2.3 | 0.502, 0.592 | yes | 292.9 | 9.41e-06 | 0.0193 | none | — |
+| tt_cold_lv | 3 | 0.592 | yes | 292.7 | 1.65e-05 | 0.016 | none | — |
+| tt_cold_hv | 0.5 | 0.385 | yes | 307.5 | 3.96e-06 | 0.000641 | none | — |
+| tt_cold_hv | 1.4 | 0.385, 0.502 | yes | 309.1 | 1.06e-06 | 0.0181 | none | — |
+| tt_cold_hv | 2.3 | 0.502, 0.592 | yes | 312.5 | 6.8e-06 | 0.0212 | none | — |
+| tt_cold_hv | 3 | 0.592 | yes | 312.3 | 1.21e-05 | 0.0162 | none | — |
+| ss_hot_hv | 0.5 | 0.450 | yes | 353.6 | 6.14e-07 | 0.000191 | none | — |
+| ss_hot_hv | 1.5 | 0.450, 0.562 | yes | 355.8 | 2.51e-06 | 0.0178 | none | — |
+| ss_hot_hv | 2.4 | 0.562, 0.680 | yes | 358.9 | 1.59e-05 | 0.0139 | none | — |
+| ss_hot_hv | 3 | 0.680 | yes | 358.7 | 1.79e-05 | 0.00901 | none | — |
+| ss_cold_hv | 0.5 | 0.450 | yes | 297.3 | 1.74e-06 | 0.000424 | none | — |
+| ss_cold_hv | 1.5 | 0.450, 0.562 | yes | 299.0 | 3.19e-06 | 0.0283 | none | — |
+| ss_cold_hv | 2.4 | 0.562, 0.680 | yes | 302.4 | 1.08e-05 | 0.0184 | none | — |
+| ss_cold_hv | 3 | 0.680 | yes | 302.2 | 1.17e-05 | 0.0121 | none | — |
+| ff_cold_lv | 0.5 | 0.306 | yes | 296.3 | 2.09e-06 | 0.000354 | none | — |
+| ff_cold_lv | 1.5 | 0.306, 0.436 | yes | 297.4 | 3.21e-07 | 0.015 | none | — |
+| ff_cold_lv | 2.3 | 0.436, 0.529 | yes | 300.8 | 5.23e-06 | 0.0223 | none | — |
+| ff_cold_lv | 3 | 0.529 | yes | 300.7 | 1.24e-05 | 0.0171 | none | — |
+| ff_hot_hv | 0.5 | 0.306 | yes | 423.8 | 4.21e-06 | 0.000715 | supply_current_locked 423.796 uA (≤ 400) | — |
+| ff_hot_hv | 1.5 | 0.306, 0.436 | yes | 427.4 | 1.24e-06 | 0.0118 | supply_current_locked 427.381 uA (≤ 400) | — |
+| ff_hot_hv | 2.3 | 0.436, 0.529 | yes | 432.4 | 7.97e-06 | 0.0138 | supply_current_locked 432.384 uA (≤ 400) | — |
+| ff_hot_hv | 3 | 0.529 | yes | 432.2 | 1.28e-05 | 0.0105 | supply_current_locked 432.205 uA (≤ 400) | — |
