@@ -241,9 +241,9 @@ both settings at each handover and setting 3 at 3 GHz, on the lock bench's deck 
 Each ss die of seeds 1 to 40 and each tt and ff die of seeds 1 to 10 gets three settings and
 two handovers, and each divides in every one of those runs: 960 runs at ss, ss_cold, ss_hot_hv
 and ss_cold_hv, 300 at tt and its four crossings, 240 at ff, ff_hot_lv, ff_cold_lv and
-ff_hot_hv, 1500 in all with none missed. These runs were made by a script on the tree of
-0f9226e that gives each die the rule's settings from its free-run points and runs
-`thalcml.dice.lock_run`; it is not kept as a record.
+ff_hot_hv, 1500 in all with none missed (`python -m thalcml.dice ss 1 40 --jobs 7` at b4a7936,
+2497 s on the machine of 8 cores, and `tt 1 10` and `ff 1 10` with the same module and band
+table, 1138 s and 747 s).
 
 | process | dice | setting 1 (V) | setting 2 (V) | setting 3 (V) | handovers (GHz) | least guarded margin |
 |---|---|---|---|---|---|---|
